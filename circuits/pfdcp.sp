@@ -1,0 +1,370 @@
+* pfdcp -- PFD1 + CP1 (the loop's detector and pump) and the self-test part, one drawn block.
+*
+* pfdcp_loop
+*   PFD1: tri-state detector from two kit flip-flops (sg13g2_dfrbp_1, D high). UP.DN resets both
+*   through an AOI and a kit delay cell (>= 120 ps), so both pumps are on briefly every cycle: no dead zone.
+*   pfd_en low holds the flip-flops reset: no pump current reaches vctrl, vctrl holds.
+*   CP1: current steering. Each tail always conducts; its switch pair sends the current either to
+*   vctrl or to vfol, a node held at vctrl by a unity-gain follower, so switching does not kick vctrl.
+*   Current chain (all ratios by unit devices with m=, so they hold over corners):
+*     ib_cp 10 uA -> MN0 (16 units)
+*     -> N legs 13 + n0 + 2*n1 units (NMOS)         I_A = 10 uA * N/16      into MPA (8 units)
+*     -> range legs 4 + icp units (PMOS)             I_B = I_A * (4+icp)/8   into the DN reference
+*     -> DN tail 2.5 x I_B (cascoded NMOS)           Idn = 25 uA * N/16 * (4+icp)/8
+*     -> stage C 0.25 x I_B into MPC (16 units), UP = (144 + trim) units:
+*                                                    Iup = Idn * (144 + trim)/160
+*   trim = 16 balances UP and DN; one step is Icp/160 = 0.625 %, the range -10 % .. +9.4 %.
+*   The DN side is cascoded (the kit's NMOS output conductance is too high even at L = 4 um);
+*   the UP side is long-channel PMOS, flat to 0.36 V of headroom, so no cascode is needed there.
+* pfdcp (top): pfdcp_loop plus pfdcp_st (the self-test part, below in this file).
+*
+* Unit devices
+*   NMOS "A" unit  W=1u L=4u   0.625 uA (mirror of ib_cp; long for matching of the N ratio)
+*   PMOS "P" unit  W=0.5u L=5u 1.25 uA at N=16; strong inversion, Vsg 0.85 V puts vbpa at the Vgs of
+*                               MN0, so the N legs copy ib_cp at the diode's own Vds (no CLM error)
+*   NMOS "D" unit  W=2u L=1u   2.5 uA nominal (DN reference and tail; moderate inversion, low Vdsat)
+*   NMOS "K" unit  W=2u L=0.5u cascode of a D unit (wide and short: small Vgs, small Vdsat)
+*   PMOS "U" unit  W=0.5u L=4u 0.156 uA nominal (UP tail and trim; 160 units = 25 uA)
+
+.subckt pfdcp_loop ref fb pfd_en trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 n0 n1 ib_cp vctrl vdd vss
+
+*---------------------------------------------------------------- PFD1
+* input buffers: two kit inverters each, so the flip-flops see the rising edges of ref and fb
+XBR1 refb1 ref vdd vss sg13g2_inv_1    ; minimum kit inverter: drives one inverter
+XBR2 refb refb1 vdd vss sg13g2_inv_1   ; minimum kit inverter: drives one flip-flop clock
+* fb swings only to vst = 0.95 V: a kit inverter on vdd still switches (its PMOS then has Vsg 0.25 V, off)
+XBF1 fbb1 fb vdd vss sg13g2_inv_2      ; twice XBR1: with 0.95 V of gate drive it then falls as fast as XBR1 (fb - ref 22 -> -3 ps)
+XBF2 fbb fbb1 vdd vss sg13g2_inv_1     ; same cell as XBR2
+* detector flip-flops, D tied high
+XFU up upq_n refb vdd rstb vdd vss sg13g2_dfrbp_1   ; kit flip-flop: UP (Q)
+XFD dn dnb fbb vdd rstb vdd vss sg13g2_dfrbp_1      ; kit flip-flop: DN (Q) and DNB (Q_N)
+* reset: RESET_B = delayed NOT(UP.DN + NOT pfd_en); one AOI stage, then the kit delay cell
+XEN en_n pfd_en vdd vss sg13g2_inv_1             ; minimum kit inverter: static pfd_en, inverted
+XRN rsta up dn en_n vdd vss sg13g2_a21oi_1       ; kit AOI: both pumps on, or pfd_en low, pulls rsta low
+XRD rstb rsta vdd vss sg13g2_dlygate4sd1_1       ; kit delay cell: 150 ps in the reset path, no dead zone
+* switch drive. Each pump's on-switch (to vctrl) is driven one inverter after its off-switch (to vfol):
+* UP from Q, DN from Q_N, so both pumps see the same order (open to vfol, then close to vctrl) and
+* the same Q / Q_N skew at both ends of the pulse: the UP and DN charge windows stay equal.
+XUI upb_l up vdd vss sg13g2_inv_1     ; minimum kit inverter: drives one PMOS switch gate
+XDI dn_l dnb vdd vss sg13g2_inv_1     ; minimum kit inverter: drives one NMOS switch gate
+* wire load (undrawn block): local switching nodes
+CW1 refb1 vss 3f   ; wire load
+CW2 refb vss 3f    ; wire load
+CW3 fbb1 vss 3f    ; wire load
+CW4 fbb vss 3f     ; wire load
+CW5 up vss 4f      ; wire load (to a switch, an inverter and the AOI)
+CW6 upq_n vss 2f   ; wire load (unused Q_N)
+CW7 dn vss 4f      ; wire load (to the AOI)
+CW8 dnb vss 4f     ; wire load (to a switch and an inverter)
+CW9 upb_l vss 3f   ; wire load
+CW10 dn_l vss 3f   ; wire load
+CW11 rsta vss 2f   ; wire load
+CW16 rstb vss 4f   ; wire load (to both flip-flops)
+CW17 en_n vss 2f   ; wire load
+
+*---------------------------------------------------------------- CP1 current chain
+* ib_cp input: diode-connected NMOS, 16 A units for 10 uA (0.625 uA a unit, moderate inversion)
+XMN0 ib_cp ib_cp vss vss sg13_lv_nmos w=1u l=4u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6 m=16 ; 16 units: 10 uA in
+* N legs: 13 fixed units + n0 (1 unit) + n1 (2 units) -> I_A = 10 uA * N/16
+XMA13 vbpa ib_cp vss vss sg13_lv_nmos w=1u l=4u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6 m=13 ; 13 units: N = 13 part
+XMA1 na1 ib_cp vss vss sg13_lv_nmos w=1u l=4u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6 m=1     ; 1 unit: n0
+XMA2 na2 ib_cp vss vss sg13_lv_nmos w=1u l=4u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6 m=2     ; 2 units: n1
+XSA1 vbpa n0 na1 vss sg13_lv_nmos w=1u l=0.13u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6       ; drain switch: mV drop at 0.6 uA
+XSA2 vbpa n1 na2 vss sg13_lv_nmos w=1u l=0.13u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6       ; drain switch: mV drop at 1.25 uA
+XMPA vbpa vbpa vdd vdd sg13_lv_pmos w=0.5u l=5u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=8      ; 8 P units take I_A
+* range legs: 4 fixed units + icp0 (1) + icp1 (2) + icp2 (4) -> I_B = I_A * (4+icp)/8, into vbn
+XMB4 vbn vbpa vdd vdd sg13_lv_pmos w=0.5u l=5u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=4      ; 4 units: the fixed half
+XMB1 nb1 vbpa vdd vdd sg13_lv_pmos w=0.5u l=5u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=1      ; 1 unit: icp0
+XMB2 nb2 vbpa vdd vdd sg13_lv_pmos w=0.5u l=5u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=2      ; 2 units: icp1
+XMB3 nb3 vbpa vdd vdd sg13_lv_pmos w=0.5u l=5u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=4      ; 4 units: icp2
+XSB1 vbn icp0 nb1 vss sg13_lv_nmos w=1u l=0.13u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6       ; NMOS drain switch: vbn ~0.35 V, gate at vdd
+XSB2 vbn icp1 nb2 vss sg13_lv_nmos w=1u l=0.13u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6       ; NMOS drain switch
+XSB3 vbn icp2 nb3 vss sg13_lv_nmos w=1u l=0.13u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6       ; NMOS drain switch
+* cascode gate: a long diode fed from 3 P units, set so the D units sit at Vds ~ 0.15 V (saturated)
+XMPK vcas vbpa vdd vdd sg13_lv_pmos w=0.5u l=5u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=3      ; 3 units: 3.75 uA into the cascode bias
+XMNK vcas vcas vss vss sg13_lv_nmos w=1u l=4u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6 m=1      ; W/L 1/4 at 3.75 uA: vcas ~0.49 V = cascode Vgs + 0.15 V
+* DN reference (low-voltage cascode mirror input): 4 D units carry I_B
+XMNR nr vbn vss vss sg13_lv_nmos w=2u l=1u ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6 m=4        ; 4 D units: I_B
+XMNRC vbn vcas nr vss sg13_lv_nmos w=2u l=0.5u ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6 m=4     ; 4 K units: cascode, sets nr = DN tail Vds
+* DN tail: 10 D units = 2.5 x I_B = 25 uA nominal
+XMND nd vbn vss vss sg13_lv_nmos w=2u l=1u ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6 m=10       ; 10 D units: 25 uA
+XMNDC x_dn vcas nd vss sg13_lv_nmos w=2u l=0.5u ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6 m=10   ; 10 K units: flat to vctrl = 0.3 V
+* stage C: 1 D unit (I_B/4 = 2.5 uA) into the UP diode
+XMNC nc vbn vss vss sg13_lv_nmos w=2u l=1u ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6 m=1         ; 1 D unit: 2.5 uA
+XMNCC vbpc vcas nc vss sg13_lv_nmos w=2u l=0.5u ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6 m=1    ; 1 K unit: same Vds as the DN tail
+XMPC vbpc vbpc vdd vdd sg13_lv_pmos w=0.5u l=4u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=16   ; 16 U units take 2.5 uA
+* UP tail: 144 U units fixed + trim legs 1, 2, 4, 8, 16 units (trim = 16: 160 units = Idn)
+XMPU x_up vbpc vdd vdd sg13_lv_pmos w=0.5u l=4u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=144  ; 144 U units: 0.9 x Idn
+XMPT0 x_up gt0 vdd vdd sg13_lv_pmos w=0.5u l=4u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=1    ; 1 U unit: trim0, Icp/160
+XMPT1 x_up gt1 vdd vdd sg13_lv_pmos w=0.5u l=4u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=2    ; 2 U units: trim1
+XMPT2 x_up gt2 vdd vdd sg13_lv_pmos w=0.5u l=4u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=4    ; 4 U units: trim2
+XMPT3 x_up gt3 vdd vdd sg13_lv_pmos w=0.5u l=4u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=8    ; 8 U units: trim3
+XMPT4 x_up gt4 vdd vdd sg13_lv_pmos w=0.5u l=4u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=16   ; 16 U units: trim4
+* trim legs are switched at the gate (static code): NMOS passes vbpc when the bit is 1, PMOS pulls the gate to vdd when 0
+XNT0 vbpc trim0 gt0 vss sg13_lv_nmos w=0.5u l=0.13u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6   ; small pass: static, no current
+XPT0 gt0 trim0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6    ; small pull-up: static
+XNT1 vbpc trim1 gt1 vss sg13_lv_nmos w=0.5u l=0.13u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6   ; small pass
+XPT1 gt1 trim1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6    ; small pull-up
+XNT2 vbpc trim2 gt2 vss sg13_lv_nmos w=0.5u l=0.13u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6   ; small pass
+XPT2 gt2 trim2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6    ; small pull-up
+XNT3 vbpc trim3 gt3 vss sg13_lv_nmos w=0.5u l=0.13u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6   ; small pass
+XPT3 gt3 trim3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6    ; small pull-up
+XNT4 vbpc trim4 gt4 vss sg13_lv_nmos w=0.5u l=0.13u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6   ; small pass
+XPT4 gt4 trim4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6    ; small pull-up
+
+*---------------------------------------------------------------- CP1 steering switches
+XSU1 vctrl upb_l x_up vdd sg13_lv_pmos w=2u l=0.13u ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6   ; UP on: to vctrl; 2 um: low drop at 35 uA, fast steering node, ~3 fF of gate
+XSU2 vfol up x_up vdd sg13_lv_pmos w=2u l=0.13u ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6     ; UP off: to vfol; same size, same x_up either way
+XSD1 vctrl dn_l x_dn vss sg13_lv_nmos w=2u l=0.13u ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6    ; DN on: to vctrl
+XSD2 vfol dnb x_dn vss sg13_lv_nmos w=2u l=0.13u ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6    ; DN off: to vfol
+CW12 x_up vss 3f    ; wire load
+CW13 x_dn vss 3f    ; wire load
+CW14 vctrl vss 15f  ; wire load (leaves the block)
+
+*---------------------------------------------------------------- vfol: unity-gain follower of vctrl
+* 5-transistor OTA, NMOS pair in weak inversion so it follows down to ~0.35 V; output vfol fed back
+XMO1 no1 vctrl not vss sg13_lv_nmos w=8u l=1u ad=2.72e-12 as=2.72e-12 pd=16.68e-6 ps=16.68e-6   ; wide pair: low Vgs, input range to ~0.35 V
+XMO2 vfol vfol not vss sg13_lv_nmos w=8u l=1u ad=2.72e-12 as=2.72e-12 pd=16.68e-6 ps=16.68e-6   ; matched to XMO1
+XMOP1 no1 no1 vdd vdd sg13_lv_pmos w=8u l=1u ad=2.72e-12 as=2.72e-12 pd=16.68e-6 ps=16.68e-6     ; mirror load at 5 uA: wide, Vsg ~0.47 V puts no1 near vfol at vmid (small systematic offset)
+XMOP2 vfol no1 vdd vdd sg13_lv_pmos w=8u l=1u ad=2.72e-12 as=2.72e-12 pd=16.68e-6 ps=16.68e-6    ; mirror load, matched to XMOP1
+XMOT not ib_cp vss vss sg13_lv_nmos w=1u l=4u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6 m=16 ; 16 A units: 10 uA tail, gm to hold vfol within mV
+* vfol reservoir: holds vfol during long pump pulses (acquisition); the OTA only restores the mean
+XCF vfol vss cap_cmim w=18u l=18u   ; 0.5 pF: 25 uA x 2 ns moves vfol 0.1 V at most
+CW15 vfol vss 5f   ; wire load
+.ends pfdcp_loop
+
+*---------------------------------------------------------------- top of the block
+.subckt pfdcp ref fb calp pfd_en st_arm st_cal st_zero trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2
++ ist0 ist1 ist2 n0 n1 ib_cp ib_st vst vctrl vc1 vdd vss
+xloop ref fb pfd_en trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 n0 n1 ib_cp vctrl vdd vss pfdcp_loop
+xst ref fb calp st_arm st_cal st_zero ist0 ist1 ist2 ib_st vst vc1 vdd vss pfdcp_st
+.ends pfdcp
+
+*******************************************************************************
+* pfdcp_st -- the self-test part of the detector-and-pump cell (Hsu & Su Section III-A, III-C):
+* DL1, the one-shot PFD2, the calp mux, the one-pulse arm gate and the single-switch pump CP2.
+* Part of the pfdcp cell (this file); pfdcp instantiates it as xst; helpers are pfdcp_st_*.
+*
+* Timing path, on the quiet rail vst (0.95 V): ref and fb input inverters; a matched select of four
+* equal tri-state inverters (st_zero puts ref on the fb side; the ref side carries a permanently off
+* twin so both input inverters see the same load); DL1, six inverters on the fb side only; PFD2 as
+* static set-reset latches, cleared only by st_arm low:
+*   A  set by ref rising while st_arm is high              (pulse start; st_arm rises with ref low)
+*   E  set by fd low while st_arm is high                  (B may now take an fd rising edge)
+*   B  set by fd rising once E is set, or by st_cal         (pulse end; no PFD2 pulse in calibration)
+*   F  set by ref low once A is set                        (closes the arm gate)
+* PFD2 pulse = A and not B: ONE pulse per arming, from ref rising to fd rising (fd = fb + DL1).
+* Arm gate w = st_arm and not F: open from st_arm rising (after a falling ref edge) to the next falling
+* ref edge. Both sources pass through it (p2n: PFD2; c1n: calp while st_cal), so exactly one pulse
+* reaches CP2 per arming (DR8).
+* After the latches the gates run on vdd: a 0.95 V input turns a vdd PMOS off (Vsg 0.25 V < |Vth|
+* ~0.5 V) and its NMOS on, so no level shifter is needed; the 1.2 V gates are about twice as fast.
+* vdd inputs (st_*, ist*, calp, ref, fb) may drive vst gates: a high above vst only turns PMOS off.
+*
+* CP2: ib_st (10 uA) -> NMOS diode (2 B units, always on)
+*      -> NMOS legs 60 + 15*ist0 + 30*ist1 + 60*ist2 B units, switched to the PMOS diode by st_arm
+*      -> PMOS diode (6 S units) -> PMOS source MPO (30 S units): Ip2 = 5 * 5 uA * (60 + 15*ist)
+*         = 1.5 + 0.375*ist mA by ratios (ist = ist0 + 2*ist1 + 4*ist2); measured at typ 1.42, 2.31,
+*         3.34 mA at ist 0, 3, 7 (MPO's short channel at Vsd 0.4 V and the legs' Vds: ~10 % low).
+*   MPO drives node ns. During the pulse one PMOS switch (gate to 0 V) passes it into vc1; otherwise
+*   an equal PMOS (two halves, make-before-break at both edges) passes it into a diode-connected
+*   NMOS that sits where vc1 sits at mid-window, so ns is held at its pumping level, not at VDD
+*   (DR7: no fixed charge dumps into vc1 at turn-on). With st_arm low the pump draws no current;
+*   while armed it draws Ip2 + Ip2/5 from vdd (steered into the hold diode between pulses).
+*
+* Unit devices
+*   NMOS mirror unit "B"  W=0.3u L=0.3u 5 uA at 0.52 V: small gate area, so the ib_st node
+*                         recovers quickly from the legs' arming kick; ratio ~2 %, ist is calibrated
+*   PMOS source unit "S"  W=5u L=0.2u 47..111 uA (short: headroom and small gate charge;
+*                         Ip2 falls ~7 % from vc1 0.6 to 0.8 V: pfdcp_st_range)
+* Diffusion: ng=1, ad=as=W*0.34u, pd=ps=2*(W+0.34u), per finger with m=.
+
+.subckt pfdcp_st ref fb calp st_arm st_cal st_zero ist0 ist1 ist2 ib_st vst vc1 vdd vss
+
+*---------------------------------------------------------------- input buffers (vst)
+* equal inverters for ref and fb, each loaded by two tri-state inverters (one live, one off twin)
+XNIR rb ref vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; ref input, same as fb's
+XPIR rb ref vst vst sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u ; 2x N for equal edges
+XNIF fbb fb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; fb input, same as ref's
+XPIF fbb fb vst vst sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u ; 2x N for equal edges
+* fbb also carries a gate equal to the one latch F puts on rb, so both buffers see the same load
+XNDM vss fbb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; dummy of F's set gate on rb
+C_rb  rb  vss 3f ; wire load
+C_fbb fbb vss 3f ; wire load
+
+*---------------------------------------------------------------- st_zero select (vst)
+* zb, z: st_zero re-made at vst swing so the enable gates of the live and tied-on inverters match
+XIZ1 zb st_zero vst vss sg13g2_inv_1 ; minimum: static select
+XIZ2 z  zb      vst vss sg13g2_inv_1 ; minimum: static select
+C_zb zb vss 2f ; wire load
+C_z  z  vss 2f ; wire load
+* fb side: fo = st_zero ? ref : fb
+XTA fo fbb zb z  vst vss pfdcp_st_tsi ; fb in, on when st_zero low
+XTB fo rb  z  zb vst vss pfdcp_st_tsi ; ref in, on when st_zero high
+* ref side: ro = ref always, through the same kind of stage, with the same off twin on its output
+XTC ro rb  vst vss vst vss pfdcp_st_tsi ; ref in, tied on
+XTD ro fbb vss vst vst vss pfdcp_st_tsi ; fb in, tied off: load twin of XTB
+C_fo fo vss 3f ; wire load
+C_ro ro vss 3f ; wire load
+
+*---------------------------------------------------------------- DL1 (vst), fb side only
+* six small inverters, ~90 ps each at 0.95 V (~0.55 ns fo to fd). Less the ref side's latch-output
+* inverter and the gates after PFD2, a reading at zero phase error equals ~0.45 ns of Ip2 (the
+* effective DL1, pfdcp_st_tb). A pulse shorter than ~0.2 ns at the latches does not pass the gates
+* (0.95 V latch edges): the reading is within 2.5 ps for fb leading ref by 0.1 ns and 13 ps short
+* at 0.2 ns (pfdcp_st_range).
+XND1 d1 fo vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; DL1 stage, small: ~90 ps
+XPD1 d1 fo vst vst sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 2x N: equal edges
+XND2 d2 d1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; DL1 stage, small: ~90 ps
+XPD2 d2 d1 vst vst sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 2x N: equal edges
+XND3 d3 d2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; DL1 stage, small: ~90 ps
+XPD3 d3 d2 vst vst sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 2x N: equal edges
+XND4 d4 d3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; DL1 stage, small: ~90 ps
+XPD4 d4 d3 vst vst sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 2x N: equal edges
+XND5 d5 d4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; DL1 stage, small: ~90 ps
+XPD5 d5 d4 vst vst sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 2x N: equal edges
+XND6 fd d5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; DL1 stage, small: ~90 ps
+XPD6 fd d5 vst vst sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 2x N: equal edges
+C_d1 d1 vss 2f ; wire load
+C_d2 d2 vss 2f ; wire load
+C_d3 d3 vss 2f ; wire load
+C_d4 d4 vss 2f ; wire load
+C_d5 d5 vss 2f ; wire load
+C_fd fd vss 3f ; wire load
+
+*---------------------------------------------------------------- PFD2 one-shot and arm latch (vst)
+* A: ref rising while armed. E: fd low while armed. B: fd rising once E is set. F: ref low once A is set.
+XLA xa qa ro  st_arm st_arm vst vss pfdcp_st_latch ; start of the PFD2 pulse
+XLE xe qe d5  st_arm st_arm vst vss pfdcp_st_latch ; fd has been low since arming: B may now take an fd rising edge
+* B is also set outright while st_cal is high, so PFD2 gives no pulse in calibration
+XLB xb qb fd  qe     st_arm st_cal vst vss pfdcp_st_latchc ; end of the PFD2 pulse
+XLF xf qf rb  qa     st_arm vst vss pfdcp_st_latch ; closes the arm gate at the next falling ref edge
+
+*---------------------------------------------------------------- mux and arm gate (vdd)
+* The gates after the latches run on vdd: 0.95 V gates turn their PMOS off (Vsg 0.25 V < |Vth|) and
+* their NMOS on, and the 1.2 V gates are about twice as fast: a 0.25 ns calp pulse passes whole (a
+* 0.1 ns one loses ~70 ps: pfdcp_st_lin).
+* w: the arm gate, open while armed and latch F clear (static during any pulse)
+XGW w st_arm xf vdd vss sg13g2_and2_1 ; minimum: static level, drives two gates
+C_w w vss 3f ; wire load
+* p2n: PFD2 pulse (A and not B) through the arm gate; the pulse's start input (qa) sits next to
+* the output, its end input (xb) has the wider pull-up
+XP2N1 p2n qa  n2a vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; start edge, top of a stack of 3
+XP2N2 n2a xb  n2b vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; stack of 3: ~30 ps fall into ~25 fF
+XP2N3 n2b w   vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; gate enable, static in the pulse
+XP2P1 p2n qa  vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; static pull-up
+XP2P2 p2n xb  vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; end edge; weaker than the start edge's stack,
+* which offsets the pulse shortening of the gates after it (a 0.25 ns pulse passes whole)
+XP2P3 p2n w   vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; static pull-up
+C_p2n p2n vss 3f ; wire load
+* c1n: calp while st_cal is high, through the arm gate; the same gate as p2n
+XC1N1 c1n calp  n1a vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; start edge, top of a stack of 3
+XC1N2 n1a st_cal n1b vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; static select
+XC1N3 n1b w     vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; gate enable, static in the pulse
+XC1P1 c1n calp  vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; end edge, as XP2P2
+XC1P2 c1n st_cal vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; static pull-up
+XC1P3 c1n w     vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; static pull-up
+C_c1n c1n vss 3f ; wire load
+* ga = p2n NAND c1n: the mux's OR; drives gb's inverter and half of the hold switch (~110 fF)
+XGAN1 ga  p2n nga vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; stack of 2 into ~110 fF: end edge
+XGAN2 nga c1n vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; stack of 2
+XGAP1 ga  p2n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; pulse start edge into ga, ~35 ps
+XGAP2 ga  c1n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; same for calp
+C_ga ga vss 3f ; wire load
+
+*---------------------------------------------------------------- switch drivers (vdd)
+* ga (high during the pulse) -> gb (low: pump switch on) -> gc (high); hold switch off = ga and gc high
+XNG2 gb ga vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; drives ~210 fF (pump switch + XNG3): start edge ~30 ps
+XPG2 gb ga vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u ; 1.5x N: the end edge may be the slower
+XNG3 gc gb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; drives ~90 fF (hold switch half)
+XPG3 gc gb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; 2x N: equal edges
+C_gb gb vss 5f ; wire load
+C_gc gc vss 5f ; wire load
+
+*---------------------------------------------------------------- CP2 current chain
+* NMOS diode on ib_st: always fed by bias (10 uA); 2 B units
+XMND ib_st ib_st vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=2 ; 2 B units, 5 uA each
+* legs of B units: base 60 (1.5 mA out), ist bits 15, 30, 60 (0.375 mA per step)
+XMNB cm  ib_st vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=60 ; base: 300 uA -> 1.5 mA
+XMN0 l0  ib_st vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=15 ; ist0: 75 uA -> 0.375 mA
+XMN1 l1  ib_st vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=30 ; ist1: 150 uA -> 0.75 mA
+XMN2 l2  ib_st vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=60 ; ist2: 300 uA -> 1.5 mA
+XSN0 cm ist0 l0 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; leg switch, <20 mV at 75 uA
+XSN1 cm ist1 l1 vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; leg switch, <20 mV at 150 uA
+XSN2 cm ist2 l2 vss sg13_lv_nmos w=16u l=0.13u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u ; leg switch, <20 mV at 300 uA
+* arm switch: the legs reach the PMOS diode only while st_arm is high (self-test off draws nothing)
+XSNA pg st_arm cm vss sg13_lv_nmos w=16u l=0.13u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u ; carries up to 825 uA, <50 mV
+C_cm cm vss 3f ; wire load
+* arming-kick cancel: the legs' drains jump ~0.45 V at arming and kick the ib_st node up ~75 mV
+* through their Cgd; an equal and opposite charge from the inverted arm edge through a cmim cancels it
+XNAI armn st_arm vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; inverts st_arm, drives ~20 fF
+XPAI armn st_arm vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 2x N: equal edges
+XCK ib_st armn cap_cmim w=2.6u l=2.6u ; 10 fF: sized in simulation, ib_st back within 0.1 mV 1 ns after arming
+C_armn armn vss 2f ; wire load
+C_l0 l0 vss 2f ; wire load
+C_l1 l1 vss 2f ; wire load
+C_l2 l2 vss 2f ; wire load
+* PMOS diode (6 S units) and its idle pull-up; MPO = 30 S units, ratio 5. The low ratio gives the
+* diode 1/5 of MPO's gm: pg settles in ~0.1 ns after a kick from ns (a ratio of 15 left a 10 %
+* current overshoot decaying over 1 ns), and within 2 ns of arming.
+XMPD pg pg vdd vdd sg13_lv_pmos w=5u l=0.2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u m=6 ; 6 S units: ratio 5 to MPO
+XMPU pg st_arm vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; holds MPO off when disarmed
+XMPO ns pg vdd vdd sg13_lv_pmos w=5u l=0.2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u m=30 ; 150 um: |Vgs| ~0.75 V, Vdsat ~0.25 V at 4 mA
+C_pg pg vss 5f ; wire load
+C_ns ns vss 5f ; wire load
+
+*---------------------------------------------------------------- CP2 switch and idle hold
+* the one switch: PMOS ns -> vc1, gate to 0 V. Its own Vsg = ns sets ns = max(~0.75 V, vc1 + drop),
+* which leaves MPO >= 0.25 V of Vsd up to vc1 ~0.75 V; Ip2 falls 7 % from vc1 0.6 to 0.75 V at ist 7
+* and from 0.6 to 0.8 V at ist 3 (pfdcp_st_range).
+XSWP ns gb vc1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=25 ; 100 um: ns 0.80 V at 2.35 mA into vc1 = 0.6 V
+* hold: between pulses MPO's current goes through an equal PMOS into a diode that sits where vc1
+* sits at mid-window (0.6 V at 2.6 mA), so ns is held at its pumping level (DR7)
+* two halves in parallel, gated by ga (leads the pump gate gb) and gc (lags it): one half stays on
+* until the pump switch is on and is back on before it goes off, so ns never floats up to VDD
+XSWH1 ns ga nd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=12 ; 48 um: half of the XSWP replica
+XSWH2 ns gc nd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=13 ; 52 um: other half
+XMNH nd nd vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=36 ; 144 um: ~0.6 V at 2.4 mA (17 uA/um): ns held at 0.78 V vs 0.80 V pumping
+C_nd nd vss 3f ; wire load
+C_vc1 vc1 vss 15f ; wire load (leaves the block)
+.ends
+
+* Tri-state inverter: z = not a while en is high (en_b low). The enable devices sit next to the output:
+* when off, the data input's edges reach z only through an off device, not through the data device's
+* gate-drain overlap (with the data device at z, fb's edges leaked into the ref side through the off
+* twin and moved the reading by 9 ps at zero lag).
+.subckt pfdcp_st_tsi z a en en_b vdd vss
+XN2 z  en n1  vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; enable, next to the output
+XN1 n1 a  vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; data: stack of two
+XP2 z  en_b p1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u ; enable, 2x N: equal edges
+XP1 p1 a  vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u ; data, 2x N: equal edges
+.ends
+
+* Static set-reset latch: x is pulled low when s (edge, next to x) and e (enable) are both high;
+* rst_n low pulls x high. q = not x. A weak keeper holds either state for as long as needed.
+.subckt pfdcp_st_latch x q s e rst_n vdd vss
+XNS x  s vm  vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; set, timing input next to x: fast edge
+XNE vm e vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; set enable, vm already low
+XPR x rst_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; clear; only fights the weak keeper
+XNQ q  x vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; output: drives the 3u pulse gate
+XPQ q  x vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 2x N: equal edges
+XNK x  q vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; weak keeper: ~1/20 of the clear device
+XPK x  q vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; weak keeper: ~1/30 of the set stack
+C_x x vss 2f ; wire load
+C_q q vss 2f ; wire load
+.ends
+
+* The same latch with a second set path: x is also pulled low while s2 and e2 are both high.
+.subckt pfdcp_st_latchc x q s e rst_n s2 vdd vss
+XNS x  s vm  vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; set, timing input next to x: fast edge
+XNE vm e vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; set enable, vm already low
+XN2 x  s2 vm2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; static set, small: little load on x
+XN3 vm2 rst_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; only while armed
+XPR x rst_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; clear; only fights the weak keeper
+XNQ q  x vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; output: drives the 3u pulse gate
+XPQ q  x vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 2x N: equal edges
+XNK x  q vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; weak keeper: ~1/20 of the clear device
+XPK x  q vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; weak keeper: ~1/30 of the set stack
+C_x x vss 2f ; wire load
+C_q q vss 2f ; wire load
+.ends

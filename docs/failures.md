@@ -1,0 +1,165 @@
+# Design failures
+
+Each entry: what failed, its cause, its fix. Newest last.
+
+## Behavioural loop: locked control voltage 35 mV off the expected point
+- What: the behavioural reference loop (benches/behavioural.sp) locked with vctrl at 0.667 V where
+  Kvco/f = 1.6 /V and a +3 % search error put it at 0.701 V.
+- Cause: the ideal VCO's table ran from 0 V, where the linear law gave a negative frequency; the
+  table clipped it to 1 MHz and the slope between the two table points was wrong.
+- Fix: table points at vmid +- 0.40 V, where the law stays positive; lock then lands at 0.701 V.
+
+## Ring: the plan's band frequencies at vmid = 0.72 V are out of reach on this kit
+- What: with the plan's wire loads (ring at 0.6 of its bare speed) band 0 runs at 842 MHz with
+  vreg = 0.72 V at typ, against 1.35 GHz aimed for; Kvco/f there is 5.4 /V, not 1.6 /V.
+- Cause: the kit's core devices have a threshold near 0.5 V, so 0.72 V is close to threshold; the bare
+  three-stage ring at minimum length reaches only 1.45 GHz there.
+- Fix: the window was moved up (a plan target): clamp at 0.94 V, vmid 0.82 V, vmid_hi 0.87 V. The clamp
+  still leaves the regulator its 0.2 V of dropout at 1.14 V, and is made as I x R so it does not follow
+  VDD. At 0.82 V band 0 runs near 1.35 GHz and Kvco/f is about 4 /V. The loop's Icp x R and the self-test's
+  Ip2 range follow from the measured Kvco (signoff/pending: the Ip2 range).
+
+## Ring: L = 2 x Lmin costs too much speed
+- What: a bare ring at 0.26 um runs at 0.59 of the 0.13 um ring (0.86 against 1.45 GHz at 0.72 V).
+- Cause: near threshold the longer channel's current falls more than its gate load.
+- Fix: Lmin, with width (8/13 um) for flicker instead of length.
+
+## Ring: first level-shifter slicer gave the wrong duty cycle
+- What: 56-64 % duty at 0.9-1.3 GHz with Wp = 2 Wn in the first vdd inverter.
+- Cause: its trip point sat away from the middle of the mirror output's swing.
+- Fix: Wp = Wn and a 2 um tail: 47-52 %.
+
+## Ring: the level shifter's ck edge moves 0.34 ps per mV of vdd (open)
+- What: 13.6 ps p-p for 40 mV, against the plan's 6 ps for shifter, divider and output buffer together.
+- Cause: every vdd stage adds about 0.1 ps/mV; a 6x tail current gave only 0.20-0.27 ps/mV.
+- Fix: not yet; a quiet rail for the ck path is the candidate (signoff/pending, supply_jitter).
+
+## Bias: the self-biased core found its zero-current state at -40 C
+- What: the DC solution at -40 C settled with no current even with a start-up device.
+- Cause: the cascode gate line is biased by the core current, so with no current the cascodes stay off.
+- Fix: a second start-up device pulls the cascode line down as well.
+
+## Bias: vmid followed VDD
+- What: vmid moved 12 mV over 1.14-1.26 V with 1 um mirrors (8 mV with 2 um).
+- Cause: the mirror outputs' own output conductance.
+- Fix: every output cascoded from a self-biased cascode line, each cascode's n-well on its source: 2.7 mV.
+
+## Bias: the quiet rail vst rejected supply ripple by only 24 dB at 10 MHz
+- What: -24 dB at typ, -21 dB at slow.
+- Cause: ripple on the ladder tap that sets its reference, a source PMOS near triode at slow, 4.6 % of the
+  ripple on the core node, and the source's gate line pulled by its gate-drain capacitance.
+- Fix: 100 kOhm / 2 pF filters on the reference and the source's bias, a separate weak-inversion gate line
+  with 2 pF to vdd, a short-channel shunt device, vst lowered to 0.935 V: -33.7 dB at typ, -29.7 dB at slow.
+
+## Filter: preset follower offset, slow preset and leakage at 125 C
+- What: the preset follower sat 11-14 mV low; preset took 1.2-2 us; the held vctrl leaked 1.46 nA at 125 C
+  (4.2 mV over one 262 us count at 0.30 V).
+- Cause: a mirror gate near 0.72 V left the input device 0.15 V; 1.1 kOhm of switch on 80 pF; the PMOS half
+  of each transmission gate leaked from its n-well into vc1.
+- Fix: a W/L = 160 mirror (+0.6 mV), larger switches with a W/L = 80 pair and a 180 uA tail (0.58 us),
+  NMOS-only switches (0.013 nA).
+
+## Output buffer: slow edges and 55 % duty cycle
+- What: the two-stage buffer gave 200 ps edges and 55 % duty into 200 fF.
+- Cause: a fanout of about 11 into the last stage.
+- Fix: a four-stage taper, duty trimmed by the NAND's ck pull-up: 82/79 ps, 50.35 %.
+
+## Regulator: latch in a separate clamp amplifier
+- What: with a preamplifier driving a clamp steering pair, vreg ran to about 1.0 V at high vctrl.
+- Cause: the steering pair's source rose above what the push mirror needed, and the push died.
+- Fix: a stacked min selector inside the NMOS input pair (clamp device on the vctrl device).
+
+## Regulator: gain collapse near the clamp
+- What: -13 to -24 mV tracking error near the clamp.
+- Cause: with the stack draining into the pass gate, the clamp device went into triode when the gate fell
+  to about 0.55 V at 1.4-1.7 mA.
+- Fix: the stack drains into its own PMOS diode and reaches the gate through a mirror.
+
+## Regulator: clamp reference followed VDD, rejection lost through the body and the reference
+- What: the clamp reference moved 0.23 V/V with VDD; vdd -> vreg at 10 MHz was -23 dB.
+- Cause: DIBL of the device feeding the reference; the PMOS pair's bulks on vdd; vdd coupled into the
+  unfiltered reference.
+- Fix: a cascode (0.05 V/V); bulks on the pair's common source; 4 pF on the reference: -35 dB at typ.
+
+## Regulator: soft clamp knee
+- What: the min selector is exponential in weak inversion, so vreg bends away from vctrl well before the
+  clamp: with the clamp at 0.94 V (typ), vreg sits 4 mV low at vmid (0.82 V) and 18 mV low at vmid_hi.
+- Cause: inherent to a weak-inversion min of two gates.
+- Fix: open. The loop bench reads Kvco through the real regulator, so the icp code already sees the
+  compressed gain; a harder clamp is listed in signoff/pending.
+
+## Detector and pump: DN current not flat over the window
+- What: plain NMOS mirrors moved 13-16 % over vctrl 0.25-0.8 V even at L = 2-4 um.
+- Cause: the kit's NMOS output conductance.
+- Fix: a low-voltage cascode on the DN tail and its reference; the long-channel PMOS UP side needs none.
+
+## Detector and pump: Icp 28 uA instead of 25
+- What: the N-leg mirror's legs ran at 0.62 V against its diode's 0.33 V; channel-length modulation added 9 %.
+- Fix: the PMOS receiving the legs was made strong-inversion (W 0.5 um, L 5 um), which puts that node at
+  the diode's voltage: 25.3 uA.
+
+## Detector and pump: UP/DN mismatch 3-5.6 % changing with icp
+- Cause: the cascode gate at 0.41 V left the tail devices at Vds 0.08 V, in triode.
+- Fix: cascode bias diode at L = 4 um fed with 3.75 uA (tail Vds about 0.17 V): 0.57 % at 0.72 V.
+
+## Detector and pump: static offset -37 ps
+- Cause: Q_N switches about 33 ps before Q; UP's switch followed the early edge and DN's the late one.
+- Fix: each pump's switch to vctrl is driven one inverter after its switch to the follower node, and the
+  switches widened to 2 um: about -3 ps with equal input buffers. A transmission-gate delay match was
+  tried first and reverted (300 ps edges, worse offset).
+
+## Detector and pump: fb path 22 ps slow at the 0.95 V swing
+- Fix: an inv_2 as fb's first stage; fb now arrives 3 ps before ref.
+
+## Detector and pump: reset pulse 563 ps, then 494 ps (open)
+- What: both pumps stay on about 495 ps every cycle; about 260 ps of it is the kit flip-flop's
+  reset-to-Q delay. It sets a trim step of about 3.2 ps against the 1 ps budgeted.
+- Fix so far: an AOI and one delay cell in place of NAND2, delay cell and AND2. A faster reset path is
+  listed in signoff/pending (static_phase_error).
+
+## Self-test part: DL1 too slow, then lengthened on purpose
+- What: four L = 0.35 um inverters on the 0.95 V rail gave 0.65 ns, not 0.2 ns; later, 0.37 ns of DL1
+  left no range for fb leading ref (100 ps lead read 29 ps short).
+- Cause: gates at 0.95 V with |Vth| near 0.5 V are about twice as slow as at 1.2 V; pulses under
+  about 0.2 ns do not pass the latches.
+- Fix: six minimum-length inverters, DL1 = 415 ps (-2.3 ps at 100 ps lead). Its supply sensitivity
+  (0.97 ps per mV of vst) is open (design review DR9, signoff/pending).
+
+## Self-test part: CP2's idle node at VDD (DR7)
+- What: a 16 um NMOS steering switch could not carry 2.6 mA; the node sat at 1.18 V and Q0 was 375 fC.
+- Fix: a PMOS hold switch equal to the pump switch into a 144 um diode that sits where vc1 sits; the
+  hold switch split in halves driven before and after the pump gate, so the node never floats up.
+
+## Self-test part: PFD2 pulse lost, calp pulse shortened, current overshoot, arming kick
+- What: a 0.26 ns pulse did not survive kit nand3 -> nand2 -> nand2 on vst; a kit nand4_1 shortened each
+  calp pulse by about 0.3 ns (Q0 -740 fC); a 1/15 PMOS mirror ratio overshot 10 % for 1 ns; arming
+  kicked the ib_st node 75 mV; mixed unit widths made Ip2 24 % high; fb edges coupled into the ref path
+  through the off tri-state copy (9 ps at zero lag).
+- Fix: gates after the latches on vdd with custom wide NAND3s and one mux level; a precomputed arm gate
+  and the same NAND3 for calp; mirror ratio 5; a 10 fF cancel capacitor driven by inverted st_arm; one
+  0.3 x 0.3 um unit everywhere; enable transistors next to the tri-state outputs (fit error 0.3 ps).
+
+## Divider: fb rose slowly, in two steps
+- What: at 2 GHz fb reached only 0.7 V in the first ck-high phase.
+- Cause: its input came from the prescaler output, which settles late, and its pull-up was two stacked
+  PMOS at 0.95 V.
+- Fix: fb set by the end-of-cycle pulse and its delayed copies (inputs settle a whole ck earlier), reset
+  moved to an NMOS on the first stage, a single 2 um pull-up: fb rises in about 150 ps.
+
+## Divider: calp width off by -35 ps
+- Cause: the falling edge passes one stage and the rising edge two.
+- Fix: output pull-down stack at 0.74 um: 1000.04 ps at 1 GHz.
+
+## Divider bench: "timestep too small" on quiet ideal sources
+- What: runs stopped near 130 ns on a ck edge with a 2.5e-23 s step, naming a quiet ideal source.
+- Cause: ideal control sources wired straight to latch inputs.
+- Fix: control pins driven through kit buf_1 cells in the bench, runs under about 120 ck periods,
+  minbreak = 1e-13.
+
+## Whole deck: operating point failed with the bench's lock timer
+- What: with the bench's event-driven lock timer in the deck, the whole-loop operating point failed
+  ("timestep too small, initial timepoint"); a forced ring node (.ic) failed the same way.
+- Cause: source stepping, which the deck's operating point needs, does not converge with the event-driven
+  elements under the default solver; a forced ring node makes the ring's DC point inconsistent.
+- Fix: the KLU solver for the lock decks (the operating point then converges), and a 200 ps current kick
+  into one ring node at 1 ns in place of the forced node.
