@@ -230,14 +230,15 @@ aerrl errd errl dly50
 abad [errd errl] badd and0
 abada [badd] [bada] dac_bad
 .model dac_bad dac_bridge(out_low=0 out_high=1 t_rise=1e-12 t_fall=1e-12)
-itim vss tmr dc 1u
-bdead dead vss v=1e6*time-v(tmr)
+* timer: 1 uA into 1 pF (1 V per us) while released and in tolerance; a 1 S discharge (1 ps) otherwise
+btim vss tmr i=1e-6*(1-v(bada))*(1-v(preset)/{vdd}) - v(tmr)*(v(bada)+v(preset)/{vdd})
 ctim tmr vss 1p
-sbad tmr vss bada vss swtim
-spre tmr vss preset vss swtim
-.model swtim sw(vt=0.5 vh=0.1 ron=1 roff=1e12)
+bdead dead vss v=1e6*time-v(tmr)
 .control
 set filetype=binary
+* operating point: the usual iteration, gmin and source stepping, and if those fail (fast corner) a
+* 30 ns transient from which the run starts
+optran 1 1 1 20p 30n 0
 stop when v(tmr) > {HOLD_STOP_US}
 stop when v(dead) > {t_stop * 1e6 - HOLD_STOP_US:.3f}
 tran {MAXSTEP} {t_stop} 0 {MAXSTEP}

@@ -23,3 +23,53 @@ Loops" (its Sections II to IV). Each change and its reason:
 | 9 | Fixed pump current | CP1 legs in the ratio 13:14:15:16 by N, a 3-bit range set from the Kvco read at vmid and vmid_hi, and a 5-bit balance trim set from the self-test's mean | Holds the loop gain within +-20 % over ratios and corners (DR2) and the static phase error after trim |
 | 10 | No reference monitor | A monitor not clocked by ref drops lock and holds vctrl when ref stops | A stopped reference would freeze the ref-clocked logic with lock still high (DR6) |
 | 11 | Negative VCO gain | Positive Kvco (frequency rises with vctrl) | Supply-regulated ring; signs in the equations follow |
+
+## Plan values changed in the first cut
+
+| Value | Plan | Now | Reason |
+|---|---|---|---|
+| Control window top (clamp) | <= VDD - 0.30 V, 0.84 V | 0.94 V at typ, made as I x R (supply-independent) | The kit's core devices have a threshold near 0.5 V: at 0.72 V the ring with its wire loads reaches only 842 MHz in its fastest band; 0.94 V still leaves the regulator 0.2 V at 1.14 V |
+| vmid, vmid_hi | 0.72 V, 0.77 V | 0.82 V, 0.87 V (0.818 V and 0.859 V as the filter's preset follower holds them, typ) | As above; vmid stays 0.12 V below the clamp |
+| Kvco/f at the lock point | 1.6 /V | about 3.7 /V (3.73 GHz/V at 1 GHz, typ) | Measured; the icp code (lowest, 0.5 x) holds Icp x Kvco near the plan's loop gain |
+| DL1 | about 200 ps | 415 ps | Gates on the 0.95 V rail; the extra length gives 100 ps of range for fb leading ref |
+| Ring device length | 2 x Lmin | Lmin, width for flicker | 2 x Lmin ran at 0.59 of the Lmin ring's speed near threshold |
+| Divider | 2/3 chain, last cell switched out | 2/3 prescaler and a Johnson swallow counter: N = 12 + S, S = 1..4 | Exactly 13..16 with no cell switched in or out, 166 transistors instead of over 200 |
+
+## Block figures (first cut, typical corner)
+
+Each figure names the run that made it: the block's own bench, run with `scripts/sim BENCH typ` on
+2026-12-20 on the circuits of the first commit (00c484a) unless marked "before the window moved"
+(the run was on the same block before the clamp and vmid resistors were changed).
+
+| Block | Figure | Value | Run |
+|---|---|---|---|
+| ring | band 0 / band 15 at vreg 0.72 V | 842 / 434 MHz | benches/ring_bands.sp |
+| ring | bare / wired speed, band 0 | 1360 / 842 MHz (0.62) | benches/ring_bands.sp |
+| ring | power at 1008 MHz (band 0, vreg 0.755 V) | 0.48 mW | benches/ring_tb.sp |
+| ring | ck duty cycle, vreg 0.45-0.84 V | 46.7-52.4 % | benches/ring_vsweep.sp |
+| ring, reg | every band at vmid (loop step 2) | 1382 (band 0) to 706 MHz (band 15) | loop bench, signoff sim at typ, commit 00c484a |
+| reg | closed-loop -3 dB, vctrl to vreg | 150 MHz | benches/reg_tb.sp, before the window moved |
+| reg | vdd to vreg at 10 MHz | -35.2 dB (-34.8 dB with the ring) | benches/reg_tb.sp, benches/reg_ring.sp, before the window moved |
+| reg | quiescent | 0.87 mW | benches/reg_tb.sp, before the window moved |
+| reg | vreg at vctrl = 1.2 V (clamp) | 0.943 V | a DC sweep of reg into 2.8 kOhm at typ (not kept as a bench) |
+| pfdcp | Icp at N = 16, icp 4; spread over 0.30-0.84 V | 25.3 uA; 2.4 % | benches/pfdcp_tb.sp |
+| pfdcp | trim step; range | 0.64 %; -9.7 % to +10.2 % | benches/pfdcp_tb.sp |
+| pfdcp | both pumps on at reset | 494 ps | benches/pfdcp_tb.sp |
+| pfdcp | Ip2 at ist 0 / 3 / 7 | 1.42 / 2.31 / 3.34 mA | benches/pfdcp_st_range.sp |
+| pfdcp | DL1; Q0 | 415 ps; +130 fC | benches/pfdcp_st_tb.sp |
+| pfdcp | calp every 16 ns with st_cal held: charge delivered / one pulse | 1.00000 | benches/pfdcp_st_tb.sp |
+| div | wrong counts, N = 13..16 at 1 and 2 GHz | 0 | benches/div_tb.sp |
+| div | ratio steps 15->16, 16->13: mixed periods | 0 of 16 runs | benches/div_step.sp |
+| div | calp width, cal2 = 0 / 1, 1 GHz | 1000.0 / 2000.1 ps | benches/div_tb.sp |
+| div | power at 1 GHz | 85-93 uW | benches/div_tb.sp |
+| bias | ib_cp, ib_st, ib_reg | 10.00 uA each | benches/bias_dc.sp |
+| bias | vst at VDD 1.14 / 1.20 / 1.26 V | 0.934 / 0.935 / 0.936 V | benches/bias_dc.sp |
+| bias | vmid over VDD 1.14-1.26 V | 2.7 mV | benches/bias_dc.sp, before the window moved |
+| lf | R, C1, C2 | 4700 Ohm, 80.0 pF, 2.02 pF | benches/lf_preset.sp |
+| lf | preset, 0 to vmid within 5 mV | 0.58 us | benches/lf_preset.sp |
+| lf | held vctrl over 262 us at 125 C (slow) | 0.04 mV | scripts/sim benches/lf_leak.sp slow |
+| obuf | duty cycle; edges into 200 fF; power at 1 GHz | 50.35 %; 82 / 79 ps; 0.58 mW | benches/obuf_tb.sp |
+
+## Whole loop
+
+LOOP_TABLE
