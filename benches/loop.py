@@ -11,8 +11,8 @@ transistor netlist and the kit cells they use), SIGNOFF_DIR (the run folder) and
      released at T_REL; phase error at the PFD inputs each reference cycle; lock_us to the last edge
      outside +-50 ps with at least 2 us held after it; power_mw, the supply's average power over the last
      1 us (locked, self-test off, clk_out into 200 fF); steps, the accepted time points, against the step
-     budget (design review DR10). A bench-side timer stops each run 2.1 us after the last cycle outside
-     +-50 ps, or as soon as the hold can no longer fit in the span (docs/speed.md).
+     budget (design review DR10). The span is fixed by the CI budget (docs/speed.md): a lock later than
+     T_SPAN - 2 us after the release is printed as 1000 us (not locked in the span) and fails the row.
 Prints name = value lines; exits non-zero when a simulation fails.
 """
 import os
@@ -30,11 +30,10 @@ import pllwave  # noqa: E402
 FREF = 62.5e6
 RATIOS = (16, 13)
 KVCO_TARGET = 1.6e9  # Hz/V: plan's Kvco at 1 GHz; Icp x Kvco is held to its nominal by the icp code
-T_REL = 0.2e-6       # preset released, PFD enabled
-T_SPAN = 3.8e-6      # longest run after the release (CI budget, docs/speed.md): lock measurable to 1.7 us
-HOLD_STOP_US = 2.1   # the run stops this long after the last cycle outside +-50 ps (bench timer)
+T_REL = 0.1e-6       # preset released, PFD enabled
+T_SPAN = 3.2e-6      # simulated after the release (CI budget, docs/speed.md): lock measurable up to 1.2 us
 MAXSTEP = 20e-12     # 50 steps a cycle at 1 GHz
-STEP_BUDGET = 230000  # accepted time points per lock run: (T_REL + T_SPAN) / MAXSTEP and 15 % for edges (DR10)
+STEP_BUDGET = 190000  # accepted time points per lock run: 52 a ns measured (docs/speed.md) over 3.3 us, +10 % (DR10)
 IST_CODE = 3         # self-test off; CP2 range code only sets an idle mirror
 TRIM_CODE = 16       # balanced pump
 
@@ -204,43 +203,11 @@ cload clk_out vss 200f
 ikick vss xpll.xring.p1 pulse(0 100u 1n 10p 10p 200p 1)
 .ic v(xpll.vctrl)={vmid} v(xpll.vc1)={vmid}
 .option klu
-* run length: an ideal rising-edge detector between the PFD inputs (bench only) discharges a timer at
-* any reference cycle whose phase error exceeds 50 ps; the timer charges 1 V per us after the release,
-* and the run stops when it reaches {HOLD_STOP_US} (lock plus the 2 us held), or at {t_stop * 1e6:.1f} us.
-* dead = time of the last cycle outside +-50 ps (us): once it passes {t_stop * 1e6 - HOLD_STOP_US:.3f} us the hold
-* can no longer fit before {t_stop * 1e6:.1f} us, so the run stops there, unlocked.
-* lock_us itself is measured afterwards from the edge times (benches/pllwave.py).
-aref [ref] [refd] adc_ref
-.model adc_ref adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12)
-afb [xpll.fb] [fbd] adc_fb
-.model adc_fb adc_bridge(in_low={vst_v / 2:.4f} in_high={vst_v / 2:.4f} rise_delay=1e-12 fall_delay=1e-12)
-aone one_d hi
-.model hi d_pullup(load=0)
-anil nil lo
-.model lo d_pulldown(load=0)
-aup one_d refd nil rstd upd upbd dff0
-adn one_d fbd nil rstd dnd dnbd dff0
-.model dff0 d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
-arst [upd dnd] rstd and0
-.model and0 d_and(rise_delay=1e-12 fall_delay=1e-12)
-aerr [upd dnd] errd or0
-.model or0 d_or(rise_delay=1e-12 fall_delay=1e-12)
-aerrl errd errl dly50
-.model dly50 d_buffer(rise_delay=50e-12 fall_delay=1e-12)
-abad [errd errl] badd and0
-abada [badd] [bada] dac_bad
-.model dac_bad dac_bridge(out_low=0 out_high=1 t_rise=1e-12 t_fall=1e-12)
-* timer: 1 uA into 1 pF (1 V per us) while released and in tolerance; a 1 S discharge (1 ps) otherwise
-btim vss tmr i=1e-6*(1-v(bada))*(1-v(preset)/{vdd}) - v(tmr)*(v(bada)+v(preset)/{vdd})
-ctim tmr vss 1p
-bdead dead vss v=1e6*time-v(tmr)
 .control
 set filetype=binary
 * operating point: the usual iteration, gmin and source stepping, and if those fail (fast corner) a
 * 30 ns transient from which the run starts
 optran 1 1 1 20p 30n 0
-stop when v(tmr) > {HOLD_STOP_US}
-stop when v(dead) > {t_stop * 1e6 - HOLD_STOP_US:.3f}
 tran {MAXSTEP} {t_stop} 0 {MAXSTEP}
 let npts = length(time)
 echo "steps = $&npts"

@@ -1,27 +1,30 @@
 # Simulation speed and the run budget (design review DR10)
 
 Measured before the loop bench's budget was written, on this machine (8 cores), one ngspice 45 thread a
-run, the kit's compiled PSP 103 models.
+run, the kit's compiled PSP 103 models. Each figure names the run that made it.
 
-| What | Figure | Command that measured it |
+| What | Figure | Run |
 |---|---|---|
-| Cost of one PSP device evaluation | about 20 us (100 kit inverters, 557 Newton iterations in 1.12 s of matrix load) | a 100-inverter chain deck, `ngspice -b`, `rusage loadtime traniter` |
-| Whole typ deck, first 225 time points | 10 steps/s with the machine loaded by six other runs, 3.5 iterations a step, matrix load 90 % of the time | the loop bench's lock deck cut to 4 ns, `rusage` |
-| Whole typ deck, long run | SPEED_WHOLE | SPEED_CMD |
+| Cost of one PSP device evaluation | about 20 us (100 kit inverters: 557 Newton iterations, 1.12 s of matrix load) | a 100-inverter chain, `ngspice -b` with `rusage traniter loadtime`, 2026-12-20 |
+| Whole typ deck, 1.2 us from the preset release at N = 13 | 77,004 accepted steps in 37.3 min: 34 steps/s (machine shared with six other runs); 64 steps a ns | the loop bench's lock deck at typ cut to 1.2 us, `ngspice -b`, 2026-12-20, circuits of commit 00c484a |
+| Whole typ deck, first 40 ns, with and without an event-driven lock timer in the bench | 2,500 against 2,068 accepted steps, 10,309 against 7,755 iterations (3.5 a step) | the same deck cut to 40 ns, `rusage traniter tranpoints` |
+| Whole typ deck, the signed-off run | SPEED_WHOLE | SPEED_CMD |
 
 The whole deck holds 536 transistors (pfdcp 255, div 166, bias 31, reg 28, ring 28, lf 18, obuf 10),
-13 rppd and 28 cmim; at about 20 us an evaluation and 3.5 iterations a step it cannot run much faster
-than 30-40 steps a second on one thread.
+13 rppd and 28 cmim. At about 20 us an evaluation and 3.5 iterations a step it cannot run much faster
+than 30-40 steps a second on one thread, an order below the few hundred the plan assumed.
 
 ## The budget that follows
 
-- 50 steps a VCO cycle (20 ps at most a step) for every frequency and lock figure (tool notes).
-- Lock run: preset released at 0.2 us; the run stops 2.1 us after the last reference cycle whose phase
-  error exceeds 50 ps (a timer in the bench deck, not in the circuit), or as soon as the 2 us hold can no
-  longer fit before 4.0 us. So lock_us is measurable up to 1.7 us; a slower lock is reported as 1000 us
-  (not locked in the span), which fails the 20 us row rather than passing it.
-- Step budget per lock run: 230,000 accepted time points (4.0 us / 20 ps, and 15 % for edges); the bench
-  prints its count and fails above the budget.
-- N = 16 and N = 13 run in parallel; signoff runs the three corners in parallel: six lock runs on eight cores.
-- Not in the budget yet: N = 14 and 15, the spur run (200 steps a cycle) and the phase-step run; each
-  needs the deck to be faster or a shorter span (signoff/pending).
+- 50 steps a VCO cycle at the least (20 ps a step at most) for every frequency and lock figure (tool
+  notes); the deck takes about 52 a ns without the bench timer.
+- Lock run: preset released at 0.1 us, a fixed span of 3.2 us after it, so lock_us is measurable up to
+  1.2 us; a slower lock is printed as 1000 us (not locked in the span), which fails the 20 us row rather
+  than passing it. An event-driven timer that stopped each run 2 us after lock was tried first: its
+  breakpoints added 20 % to the steps and 33 % to the iterations, more than it saved.
+- Step budget per lock run: 190,000 accepted time points (3.3 us at 52 a ns, and 10 %); the bench prints
+  its count and fails above the budget.
+- N = 16 and N = 13 run in parallel; signoff runs the three corners in parallel: six lock runs on eight
+  cores, about 85-90 minutes of the CI's 120.
+- Not in the budget: N = 14 and 15, the spur run (200 steps a cycle) and the phase-step run, and a lock
+  longer than 1.2 us; each needs a faster deck (signoff/pending).
