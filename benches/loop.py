@@ -37,6 +37,7 @@ STEP_BUDGET = 190000  # accepted time points per lock run: 52 a ns measured (doc
 IST_CODE = 3         # self-test off; CP2 range code only sets an idle mirror
 TRIM_CODE = 16       # balanced pump
 
+sys.stdout.reconfigure(line_buffering=True)  # figures reach the run's log as they are made
 root = os.getcwd()
 run = os.environ.get("SIGNOFF_DIR") or os.path.join(root, "build", "loop")
 vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
@@ -79,7 +80,14 @@ def ngspice(name, text):
 
 
 def bits(name, code, width):
-    return "\n".join(f"v{name}{i} {name}{i} vss {vdd if (code >> i) & 1 else 0}" for i in range(width))
+    """Static control bits, each driven as pll_ctrl drives it: a kit inverter from an inverted level."""
+    return "\n".join(drive(f"{name}{i}", vdd if (code >> i) & 1 else 0) for i in range(width))
+
+
+def drive(node, level):
+    """One control input through a kit inverter (an ideal source on a latch input stalls the time step)."""
+    src = f"{vdd - level}" if isinstance(level, (int, float)) else level
+    return f"v{node} {node}_b vss {src}\nxd{node} {node} {node}_b vdd vss sg13g2_inv_1"
 
 
 # ---- 1. vmid and vmid_hi as the preset follower holds them -------------------------------------------
@@ -180,17 +188,17 @@ def lock_deck(n):
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 vref ref vss pulse(0 {vdd} 5n 50p 50p 7.95n 16n)
-vbias bias_en vss {vdd}
-vregen reg_en vss {vdd}
-vpreset preset vss pwl(0 {vdd} {T_REL} {vdd} {T_REL + 1e-9} 0)
-vprehi preset_hi vss 0
-vpfden pfd_en vss pwl(0 0 {T_REL} 0 {T_REL + 1e-9} {vdd})
-vstarm st_arm vss 0
-vstcal st_cal vss 0
-vstzero st_zero vss 0
-vcal2 cal2 vss 0
-vdivrst div_rst vss 0
-vobufen obuf_en vss {vdd}
+{drive("bias_en", vdd)}
+{drive("reg_en", vdd)}
+{drive("preset", f"pwl(0 0 {T_REL} 0 {T_REL + 1e-9} {vdd})")}
+{drive("preset_hi", 0)}
+{drive("pfd_en", f"pwl(0 {vdd} {T_REL} {vdd} {T_REL + 1e-9} 0)")}
+{drive("st_arm", 0)}
+{drive("st_cal", 0)}
+{drive("st_zero", 0)}
+{drive("cal2", 0)}
+{drive("div_rst", 0)}
+{drive("obuf_en", vdd)}
 {bits("band", b, 4)}
 {bits("n", nc, 2)}
 {bits("trim", TRIM_CODE, 5)}

@@ -156,10 +156,28 @@ Each entry: what failed, its cause, its fix. Newest last.
 - Fix: control pins driven through kit buf_1 cells in the bench, runs under about 120 ck periods,
   minbreak = 1e-13.
 
-## Whole deck: operating point failed with the bench's lock timer
-- What: with the bench's event-driven lock timer in the deck, the whole-loop operating point failed
-  ("timestep too small, initial timepoint"); a forced ring node (.ic) failed the same way.
-- Cause: source stepping, which the deck's operating point needs, does not converge with the event-driven
-  elements under the default solver; a forced ring node makes the ring's DC point inconsistent.
-- Fix: the KLU solver for the lock decks (the operating point then converges), and a 200 ps current kick
-  into one ring node at 1 ns in place of the forced node.
+## Whole deck: operating point failed at the fast corner
+- What: at the fast corner the whole deck's operating point failed through gmin and source stepping
+  ("timestep too small, initial timepoint"); at typ it failed once an event-driven lock timer was added
+  to the bench deck, and with a forced ring node (.ic).
+- Cause: source stepping does not converge on this deck at fast, nor with event-driven elements under the
+  default solver; a forced ring node makes the ring's DC point inconsistent.
+- Fix: the KLU solver, a 30 ns transient operating point when the usual steps fail (ngspice optran), and
+  a 200 ps current kick into one ring node at 1 ns in place of the forced node.
+
+## Loop bench: an event-driven lock timer cost more than it saved
+- What: a bench-side timer (ideal detector between the PFD inputs) that stopped each run 2 us after lock
+  added event breakpoints: 20 % more steps and 33 % more iterations over the first 40 ns.
+- Fix: a fixed span from the release, sized from the measured speed (docs/speed.md).
+
+## Loop bench: the corner files overwritten in signoff's run folder
+- What: the bench copied SIGNOFF_HEADER and SIGNOFF_NETLIST to header.spice and cells.spice in the run
+  folder, which are those files themselves; the netlist was emptied before it was read.
+- Fix: the texts are read once and written into each deck's own folder.
+
+## Loop bench: time step collapsed on an ideal control source at the slow corner
+- What: the slow lock run stopped at 149 ns, "timestep too small", naming the ideal source on n0 (the
+  divider's ratio latch input); the divider's designer met the same on its own bench.
+- Cause: a zero-impedance source straight on a latch input, kicked by the latch's fast internal edges.
+- Fix: every control input of the deck is driven as pll_ctrl will drive it, through a kit inverter;
+  the slow run then passed the same point (250 ns, 12,890 steps).

@@ -16,4 +16,4 @@ review of the plan are in "Design review: cases from the second review" (doc/des
 | DR7 | CP2's switch dumps a fixed charge Q0 folded into kRES | selftest bench: single pulses of 0.2, 1, 2, 3 x T0, charge fitted as Ip2*t + Q0; Q0/(Ip2*T0) and dQ0/dVDD; the model compares one- and two-point calibration | circuits/pfdcp.sp (CP2 idle node held near vc1); benches/pfdcp_st_tb.sp fits Ip2, DL1 and Q0 at typ (designer's bench) | CP2 built; the signed-off selftest bench and the model are pending (`selftest_bench`, planned fault `cp2_idle_at_vdd`) |
 | DR8 | calp reaches CP2 every 16 ns with st_cal held | transistor pfdcp + lf with calp every 16 ns and st_cal as the RTL drives it: one pulse's charge within 2 %; a model assertion of one CP2 pulse per reading | circuits/pfdcp.sp (arm gate after the mux); benches/pfdcp_st_tb.sp (typ, designer's bench) | Gate built and measured at typ; the signed-off bench and the assertion are pending (`selftest_bench`, `model_bench`, planned fault `cal_gate_removed`) |
 | DR9 | Self-test timing path on raw VDD moves the sampled edge | pfdcp and div at slow with 40 mV at 1 and 10 MHz: PFD2 pulse-width modulation; the model's st_error | circuits/bias.sp (vst), DL1/PFD2/fb retime on vst | Rail built; the runs are pending (`vst_ripple_bench`, pll:spec:selftest_accuracy) |
-| DR10 | The whole loop at 1 GHz does not fit CI | steps per second of the typ whole deck measured and recorded; each bench prints its steps against its budget; CI under 100 minutes | docs/speed.md; benches/loop.py (STEP_BUDGET, prints steps_n16 and steps_n13, fails over budget) | Built |
+| DR10 | The whole loop at 1 GHz does not fit CI | steps per second of the typ whole deck measured and recorded; each bench prints its steps against its budget; CI under 100 minutes | docs/speed.md (34 steps/s measured, 20 us a PSP evaluation); benches/loop.py (fixed 3.3 us span, STEP_BUDGET, prints steps_n16 and steps_n13 and fails over budget) | Built; the spur and phase-step runs and N = 14, 15 do not fit yet (signoff/pending) |
