@@ -10,7 +10,7 @@ loop:
 	signoff sim signoff/pll.toml loop --corner typ
 
 plot:
-	$(PYTHON) scripts/plot_lock.py $(LOOP_TYP)/lock_n16 docs/lock_typ.png
+	$(PYTHON) scripts/plot_lock.py $(LOOP_TYP)/lock_n16 docs/lock_typ.png 0.1
 
 # the full sign-off run; its last line is the verdict (only SIGNOFF PASS is signed off).
 # signoff/pending is printed whatever the verdict, and the run's exit status is kept.

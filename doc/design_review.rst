@@ -39,8 +39,8 @@ plan's first round, DR1 to DR10, is the project's "Review table" (docs/review.md
      - A divider that counts wrong at 13-15, or drops counts near the clamp frequency, passes every row.
      - Partly handled. The divider is now a 2/3 prescaler with a Johnson swallow counter that gives
        exactly 13..16; its designer's benches count every ratio at 1 and 2 GHz and step the ratio at
-       typ with no wrong period, and the loop bench locks the whole transistor loop at N = 16 and N = 13
-       at every corner it runs. The signed-off div bench at every corner and at 1.25 x f_max, with any
+       typ with no wrong period, and the loop bench runs the whole transistor loop at N = 16 and N = 13
+       at every corner (no run has completed the lock yet: signoff/pending). The signed-off div bench at every corner and at 1.25 x f_max, with any
        wrong count failing, is open (signoff/pending, div_bench).
    * - 5. Nothing can put vmid_hi on the control node
      - The Kvco reading needs the filter preset to vmid_hi, but the filter had only a vmid port.

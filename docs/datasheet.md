@@ -2,8 +2,9 @@
 
 Supply-regulated ring PLL with the Hsu & Su jitter self-test, IHP SG13G2 1.2 V core devices:
 812.5, 875, 937.5 and 1000 MHz from a 62.5 MHz reference (N = 13..16), the clock and strobe source of a
-DRAM PHY. First cut: every block is transistors; the loop locks at the typical corner. Every figure
-below names the run that made it; rows not yet met stand in signoff/pending.
+DRAM PHY. First cut: every block is transistors and the whole-loop bench runs at every corner; its lock at
+the typical corner is not yet shown by a completed run. Every figure below names the run that made it;
+rows not yet met stand in signoff/pending.
 
 ## Changes from the original design
 
@@ -72,4 +73,17 @@ Each figure names the run that made it: the block's own bench, run with `scripts
 
 ## Whole loop
 
-LOOP_TABLE
+No run of the loop bench has completed the typ lock yet: the clean-clone sign-off run on commit 639e9af
+(2026-12-20) cut the lock runs at the bench's 60-minute limit. What that run and a shorter designer run
+did measure:
+
+| Figure | Value | Run |
+|---|---|---|
+| vmid / vmid_hi as the preset holds them, typ | 0.818 / 0.859 V | loop bench steps 1-2, typ, commit 639e9af |
+| Band, search error at vmid, Kvco, icp code at N = 16 | 6, +0.54 %, 3.73 GHz/V, 0 | as above |
+| Band, search error at vmid, Kvco, icp code at N = 13 | 10, +3.78 %, 3.15 GHz/V, 0 | as above |
+| Phase error at the PFD inputs, N = 13, typ | inside +-50 ps from 0.97 us after the release; peak +1.37 ns | lock deck cut to 1.2 us, circuits of commit 00c484a |
+| Phase error at slow, N = 16 | 336 ps at 1.17 us after the release, decaying with about 0.36 us | lock deck at slow with rshunt = 1e12, cut to 1.3 us (designer run) |
+| Lock time, power | not measured yet (signoff/pending) | |
+
+![lock transient at typ, N = 13, first 1.2 us](lock_typ.png)

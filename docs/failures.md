@@ -181,3 +181,12 @@ Each entry: what failed, its cause, its fix. Newest last.
 - Cause: a zero-impedance source straight on a latch input, kicked by the latch's fast internal edges.
 - Fix: every control input of the deck is driven as pll_ctrl will drive it, through a kit inverter;
   the slow run then passed the same point (250 ns, 12,890 steps).
+
+## Whole deck at slow: time step collapsed at 1.2 us (open)
+- What: in the sign-off run at slow, the N = 16 lock run stopped at 1.205 us (61,994 steps) with
+  "timestep too small", naming the deck's ideal vss source.
+- Cause: not found yet; a collapse on an ideal source usually marks a stiff event elsewhere (the
+  divider's dynamic nodes and the detector's latches are the candidates at 125 C).
+- Fix: open. The same deck with a 1e12 Ohm shunt on every node (trap kept), or with gear integration,
+  ran past 1.3 us (designer runs of 66,836 and 66,362 steps); neither is in the bench yet
+  (signoff/pending, pll:spec:lock).

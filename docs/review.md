@@ -7,7 +7,7 @@ review of the plan are in "Design review: cases from the second review" (doc/des
 
 | ID | Fault (short) | Test or run that guards it | Where | Status |
 |---|---|---|---|---|
-| DR1 | Plain 2/3 chains cannot divide by 13-15; a ratio write could give a mixed cycle | div bench: ck periods per fb period exactly 13..16 at slow and fast; ratio steps 15->16 and 16->13 give only old or new periods; the loop bench locks at every ratio | circuits/div.sp (range-extended chain, ratio loaded at the end of a cycle); benches/div_tb.sp (typ, designer's bench); benches/loop.py locks at N = 16 and N = 13 | Partly built: the divider is range-extended and the loop locks at 16 and 13 at typ; the div bench at slow and fast as a signed-off row is pending (`div_bench`) |
+| DR1 | Plain 2/3 chains cannot divide by 13-15; a ratio write could give a mixed cycle | div bench: ck periods per fb period exactly 13..16 at slow and fast; ratio steps 15->16 and 16->13 give only old or new periods; the loop bench locks at every ratio | circuits/div.sp (range-extended chain, ratio loaded at the end of a cycle); benches/div_tb.sp (typ, designer's bench); benches/loop.py runs N = 16 and N = 13 | Partly built: the divider counts 13..16 (designer's benches at typ) and the loop bench runs the whole loop at N = 16 and 13, though no run has completed the lock yet (pll:spec:lock_typical); the div bench at slow and fast as a signed-off row is pending (`div_bench`) |
 | DR2 | Loop-gain spread x3.0 against a x2.67 window | budget.py over corners, ratios, Kvco, window ends and trim; a kept failing case (Kvco 2.0 GHz/V, Icp*R 0.198 V, N = 13, no icp code) | model/ (not built) | Pending (`model_bench`, `budget_case_dr2`); the loop bench already sets the icp code from the Kvco read at vmid and vmid_hi |
 | DR3 | kRES above 2 ps at low Kvco or slow C and Ip2 | selftest bench at every corner and ratio, band as searched, ist as calibrated: kres_ps <= 2 and equal to the formula | benches/ (not built) | Pending (`selftest_bench`, pll:spec:tdc_resolution) |
 | DR4 | 30 dB regulator rejection is not enough for supply_jitter | regulator-and-ring run at slow: 40 mV p-p at 10 MHz on vdd, vctrl at each ratio's lock point, deviation from edge times; the model uses that product | benches/reg_tb.sp reports vdd->vreg rejection at typ (designer's bench); the slow run and the model are not built | Pending (`regring_bench`, pll:spec:supply_jitter) |
