@@ -50,7 +50,7 @@ not built stand there too, with their reasons; each block figure's own run is na
 | Band searched at N = 16 / 13 and its error at vmid, typ | 6 / 10; +0.54 % / +3.78 % | as above |
 | Kvco of that band, N = 16 / 13; icp code, typ | 3.73 / 3.15 GHz/V; 0 / 0 (Icp 12.5 / 10.2 uA) | as above |
 | Bands at slow / fast, N = 16 / 13 | 2 / 6 and 4 / 9, errors +3.72 / +3.65 % and +3.20 / +2.91 % | loop bench steps 1-2, slow and fast, same run |
-| Phase error at the PFD inputs, N = 13, typ | inside +-50 ps from 0.97 us after the release (peak +1.37 ns at 0.2 us after it); the 2 us hold not simulated | the loop bench's lock deck cut to 1.2 us, ngspice -b, circuits of commit 00c484a (plot below) |
+| Phase error at the PFD inputs, N = 13, typ | last outside +-50 ps at 0.96 us after the release (the run ended 0.04 us later) (peak +1.37 ns at 0.2 us after it); the 2 us hold not simulated | the loop bench's lock deck cut to 1.2 us, ngspice -b, circuits of commit 00c484a (plot below) |
 | Behavioural reference loop, lock at N = 16 / 13 | 1.16 / 1.11 us | `make behavioural`, 2026-12-20 |
 
 ![lock transient at typ](docs/lock_typ.png)

@@ -82,7 +82,7 @@ did measure:
 | vmid / vmid_hi as the preset holds them, typ | 0.818 / 0.859 V | loop bench steps 1-2, typ, commit 639e9af |
 | Band, search error at vmid, Kvco, icp code at N = 16 | 6, +0.54 %, 3.73 GHz/V, 0 | as above |
 | Band, search error at vmid, Kvco, icp code at N = 13 | 10, +3.78 %, 3.15 GHz/V, 0 | as above |
-| Phase error at the PFD inputs, N = 13, typ | inside +-50 ps from 0.97 us after the release; peak +1.37 ns | lock deck cut to 1.2 us, circuits of commit 00c484a |
+| Phase error at the PFD inputs, N = 13, typ | last outside +-50 ps at 0.96 us after the release (the run ended 0.04 us later); peak +1.37 ns | lock deck cut to 1.2 us, circuits of commit 00c484a |
 | Phase error at slow, N = 16 | 336 ps at 1.17 us after the release, decaying with about 0.36 us | lock deck at slow with rshunt = 1e12, cut to 1.3 us (designer run) |
 | Lock time, power | not measured yet (signoff/pending) | |
 
