@@ -1,26 +1,43 @@
-# dingo-strobe: `make` runs the main job (the whole transistor loop at the typical corner and its
-# lock-transient plot); `make test` runs the tests (the full sign-off run, then signoff/pending).
+# `make` runs the main job: the loop bench at the typical corner (its settling and ten-cycle runs) and the
+# lock-transient plot. `make test` runs the tests: the measurement tests, the full sign-off run, then
+# signoff/pending.
 PYTHON ?= /usr/bin/python3
 LOOP_TYP := build/signoff/pll.sim.loop/spec/loop/typ
 
-.PHONY: all loop plot test behavioural clean
+.PHONY: all loop plot test unit signoff behavioural loop-full tuning clean
 all: loop plot
 
 loop:
 	signoff sim signoff/pll.toml loop --corner typ
 
 plot:
-	$(PYTHON) scripts/plot_lock.py $(LOOP_TYP)/lock_n16 docs/lock_typ.png 0.1
+	$(PYTHON) scripts/plot_lock.py $(LOOP_TYP) 16 doc/lock_typ.png
+
+unit:
+	$(PYTHON) -m pytest -q tests
 
 # the full sign-off run; its last line is the verdict (only SIGNOFF PASS is signed off).
 # signoff/pending is printed whatever the verdict, and the run's exit status is kept.
-test:
+signoff:
 	@status=0; signoff run signoff/pll.toml || status=$$?; \
 	echo "---- signoff/pending: rows, cells, benches and faults not met or not built yet ----"; \
 	cat signoff/pending; exit $$status
 
+test: unit signoff
+
+tuning:
+	signoff sim signoff/pll.toml vco --corner typ
+	$(PYTHON) scripts/plot_tuning.py build/signoff/pll.sim.vco/spec/vco/typ/tuning.csv doc/tuning_typ.png
+
 behavioural:
 	$(PYTHON) benches/behavioural.py
+
+# the whole transistor deck's lock from the preset release at N = 16 and 13 (over an hour a corner)
+loop-full:
+	mkdir -p build
+	sed -e '/^\[\[bench\]\]/,$$d' signoff/pll.toml > build/loop-full.toml
+	printf '[[bench]]\nname = "loop_full"\ncommand = "$(PYTHON) benches/loop_full.py"\ncell = ["pfdcp", "lf", "reg", "ring", "div", "bias", "obuf"]\nminutes = 150\n' >> build/loop-full.toml
+	signoff sim build/loop-full.toml loop_full --corner typ
 
 clean:
 	rm -rf build

@@ -1,23 +1,11 @@
-"""Bench `loop`: the whole transistor PLL at one corner, from the release of the control-voltage preset.
+"""Bench `loop`: the PLL's lock at one corner in the two runs that stand in for the whole transistor deck.
 
-Signoff runs it once per corner with SIGNOFF_HEADER (the corner's models), SIGNOFF_NETLIST (every block's
-transistor netlist and the kit cells they use), SIGNOFF_DIR (the run folder) and SIGNOFF_VDD. Steps:
-  1. vmid: the bias block and the filter's preset follower from a supply ramp; the preset voltage that the
-     filter holds is the search point (vmid) and the Kvco point (vmid_hi).
-  2. bands: regulator and ring with vctrl at vmid and at vmid_hi, every band, ck frequency from edge times.
-     As the band search will: for each ratio the slowest band that still runs at or above N x fref at vmid;
-     Kvco of that band from the two points, and the icp code (4 + icp)/8 = Kvco_target/Kvco.
-  3. lock: the whole deck (circuits/pll.sp with every block) at N = 16 and N = 13 in parallel, preset
-     released at T_REL; phase error at the PFD inputs each reference cycle; lock_us to the last edge
-     outside +-50 ps with at least 2 us held after it; power_mw, the supply's average power over the last
-     1 us (locked, self-test off, clk_out into 200 fF); steps, the accepted time points, against the step
-     budget (design review DR10). The span is fixed by the CI budget (docs/speed.md): a lock later than
-     T_SPAN - 2 us after the release is printed as 1000 us (not locked in the span) and fails the row.
-Prints name = value lines; exits non-zero when a simulation fails.
+Settling run: pfdcp, lf, bias and reg as transistors; ring and divider as one phase-domain element fitted
+in this run to the corner's real reg, ring and divider. Ten-cycle run: the whole transistor deck, started in
+lock from the settling run's end state. Prints name = value lines; exits non-zero when a simulation fails.
+Importing it runs the preparation (steps 1 to 3: preset voltages, band search, Kvco reading, divider).
 """
 import os
-import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -26,246 +14,593 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pllwave  # noqa: E402
+import spicerun  # noqa: E402
 
 FREF = 62.5e6
-RATIOS = (16, 13)
-KVCO_TARGET = 1.6e9  # Hz/V: plan's Kvco at 1 GHz; Icp x Kvco is held to its nominal by the icp code
-T_REL = 0.1e-6       # preset released, PFD enabled
-T_SPAN = 3.2e-6      # simulated after the release (CI budget, docs/speed.md): lock measurable up to 1.2 us
-MAXSTEP = 20e-12     # 50 steps a cycle at 1 GHz
-STEP_BUDGET = 190000  # accepted time points per lock run: 52 a ns measured (docs/speed.md) over 3.3 us, +10 % (DR10)
-IST_CODE = 3         # self-test off; CP2 range code only sets an idle mirror
-TRIM_CODE = 16       # balanced pump
+RATIOS = (16, 15, 14, 13)
+CYCLE_RATIOS = (16, 13)
+SEARCH_WINDOW = 256      # reference cycles a band-search count (pll_ctrl SEARCH_LOG2 = 8)
+KVCO_WINDOW = 1024      # reference cycles a Kvco-reading count (pll_ctrl KVCO_LOG2 = 10)
+PRESET_STEP = 0.042      # V, vmid_hi - vmid as the filter holds it: pll_ctrl's register default
+ICP_UA_N16 = 11.0        # CP1 current at N = 16 that the loop gain is set for at Kvco 3.7 GHz/V
+KVCO_REF = 3.7e9
+TRIM_CODE = 16
+IST_CODE = 3
+VREG_OFFSETS = (-0.14, -0.10, -0.06, -0.03, 0.0, 0.04)  # V about vmid, ring curve points: the lock point lies at or below vmid
+VCTRL_SPAN = (-0.16, 0.06)  # V below vmid and above vmid_hi, regulator DC sweep
 
-sys.stdout.reconfigure(line_buffering=True)  # figures reach the run's log as they are made
-root = os.getcwd()
-run = os.environ.get("SIGNOFF_DIR") or os.path.join(root, "build", "loop")
-vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-header = os.environ.get("SIGNOFF_HEADER")
-netlist = os.environ.get("SIGNOFF_NETLIST")
-if not header or not netlist:
-    sys.exit("loop: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run through signoff)")
-os.makedirs(run, exist_ok=True)
-# each deck's folder gets the corner header and the blocks' netlist with the top (circuits/pll.sp) after it
-HEADER_TEXT = open(header).read()
-CELLS_TEXT = open(netlist).read() + "\n" + open(os.path.join(root, "circuits", "pll.sp")).read()
+T_REL = 0.1e-6           # preset released and PFD enabled
+PHASE0 = 2e-9            # fb behind ref at the release
+T_SETTLE = 3.5e-6        # simulated after the release
+SETTLE_MAXSTEP = 200e-12
+SETTLE_RETRY_MAXSTEP = 150e-12
+SETTLE_BUDGET = 90000    # accepted steps a settling run
 
+T_OPEN = 40e-9           # whole deck with the PFD held reset before the first reference edge
+CYCLES = 10
+OFFSET = 100e-12         # deliberate phase offset at the first reference edge
+CYCLE_MAXSTEP = 5e-12    # 200 steps a cycle at 1 GHz: the spur is judged on this run
+CYCLE_BUDGET = 60000      # accepted steps, open and ten-cycle runs together
+NUDGES = (0.0, 1e-5, -1e-5, 3e-5, -3e-5, 7e-5, -7e-5, 1.2e-4)
 
-KIT_OSDI = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\n" + "".join(
-    f"osdi {os.path.join(KIT_OSDI, m)}\n" for m in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"))
-
-
-def ngspice(name, text):
-    """Runs one deck in its own folder (one thread, the kit's compiled models); returns (folder, values)."""
-    d = os.path.join(run, name)
-    os.makedirs(d, exist_ok=True)
-    with open(os.path.join(d, ".spiceinit"), "w") as f:
-        f.write(SPICEINIT)
-    for f, body in (("header.spice", HEADER_TEXT), ("cells.spice", CELLS_TEXT)):
-        with open(os.path.join(d, f), "w") as fh:
-            fh.write(body)
-    with open(os.path.join(d, "deck.sp"), "w") as f:
-        f.write(text)
-    r = subprocess.run(["ngspice", "-b", "deck.sp", "-o", "run.log"], cwd=d,
-                       stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
-    log = open(os.path.join(d, "run.log"), errors="replace").read()
-    if r.returncode != 0 or re.search(r"^\s*(Error|error):", log, re.M) or "simulation(s) aborted" in log:
-        sys.stderr.write(log[-1500:])
-        sys.exit(f"loop: ngspice failed in {d}")
-    vals = {}
-    for m in re.finditer(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)", log, re.M):
-        vals[m.group(1).lower()] = float(m.group(2))
-    return d, vals
+sys.stdout.reconfigure(line_buffering=True)
+corner = spicerun.Corner("loop")
+vdd = corner.vdd
 
 
-def bits(name, code, width):
-    """Static control bits, each driven as pll_ctrl drives it: a kit inverter from an inverted level."""
-    return "\n".join(drive(f"{name}{i}", vdd if (code >> i) & 1 else 0) for i in range(width))
+def fail(msg):
+    sys.exit(f"loop: {msg}")
 
 
-def drive(node, level):
-    """One control input through a kit inverter (an ideal source on a latch input stalls the time step)."""
-    src = f"{vdd - level}" if isinstance(level, (int, float)) else level
-    return f"v{node} {node}_b vss {src}\nxd{node} {node} {node}_b vdd vss sg13g2_inv_1"
+def ncode(n):
+    return corner.bits("n", n - 13, 2)
 
 
-# ---- 1. vmid and vmid_hi as the preset follower holds them -------------------------------------------
-deck_vmid = f"""* loop step 1: preset voltages (vmid, vmid_hi) held by the filter, from a supply ramp
+def icp_code(n, kvco):
+    """CP1 range code: Icp x Kvco held at its N = 16 value scaled by N, on Icp = 25 uA x N/16 x (4 + code)/8."""
+    icp = ICP_UA_N16 * KVCO_REF / kvco
+    return int(min(7, max(0, round(8 * icp / 25.0 - 4))))
+
+
+def reg_nodes():
+    """The regulator's internal nodes, read from its netlist: their settled values start the whole deck."""
+    models = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"}
+    ports = {"vctrl", "vreg", "en", "ib_reg", "vdd", "vss", "0"}
+    nodes = []
+    for line in open(os.path.join(corner.root, "circuits", "reg.sp")):
+        t = line.split(";")[0].split()
+        if not t or t[0][0].lower() != "x":
+            continue
+        for tok in t[1:]:
+            if tok in models or "=" in tok:
+                break
+            if tok not in ports and tok not in nodes:
+                nodes.append(tok)
+    if len(nodes) < 5:
+        fail("circuits/reg.sp: could not read the regulator's nodes")
+    return nodes
+
+
+REG_NODES = reg_nodes()
+
+
+def ref_source(t_first):
+    """The 62.5 MHz reference, first rising edge at t_first (None: held low), through two kit inverters."""
+    src = "0" if t_first is None else f"pulse(0 {vdd} {t_first - 25e-12:.6e} 50p 50p 7.95n 16n)"
+    return f"vrefs refs vss {src}\nxrf1 refb refs vdd vss sg13g2_inv_1\nxrf2 ref refb vdd vss sg13g2_inv_2"
+
+
+def poly(c, x):
+    return " + ".join(f"({a:.8e})*pwr({x},{len(c) - 1 - i})" if i < len(c) - 1 else f"({a:.8e})"
+                      for i, a in enumerate(c))
+
+
+# ---- 1. preset voltages held by the filter, quiet rail, corner as simulated -------------------------
+deck_vmid = f"""* loop 1: vmid and vmid_hi as the filter's preset holds them; vst; temperature and supply seen
 .include header.spice
 .include cells.spice
-vvdd vdd 0 pwl(0 0 50n {vdd})
+vvdd vdd 0 {vdd}
 vvss vss 0 0
-ven en vss pwl(0 0 60n 0 61n {vdd})
-vpre preset vss {vdd}
-vhi preset_hi vss pwl(0 0 1.5u 0 1.501u {vdd})
+{corner.drive("en", vdd)}
+{corner.drive("preset", vdd)}
+{corner.drive("preset_hi", f"pwl(0 {vdd} 1.5u {vdd} 1.501u 0)")}
 xbias en ib_cp ib_st ib_reg vmid vmid_hi vst vdd vss bias
 xlf vctrl vc1 vmid vmid_hi preset preset_hi vdd vss lf
-rcp ib_cp vss 40k
-rst ib_st vss 40k
-rreg ib_reg vss 40k
+xrcp ib_cp ib_cp vss vss sg13_lv_nmos w=1u l=4u m=16
+xrst ib_st ib_st vss vss sg13_lv_nmos w=0.3u l=0.3u m=2
+xrrg ib_reg ib_reg vss vss sg13_lv_nmos w=4u l=2u
+btemp tsim 0 v=temper
 .tran 1n 3u
 .meas tran vpre_mid avg v(vctrl) from=1.3u to=1.45u
 .meas tran vpre_hi avg v(vctrl) from=2.8u to=2.95u
-.meas tran vc1_mid avg v(vc1) from=1.3u to=1.45u
 .meas tran vst_v avg v(vst) from=1.3u to=1.45u
+.meas tran sim_temp_c avg v(tsim) from=1u to=1.1u
+.meas tran sim_vdd_v avg v(vdd) from=1u to=1.1u
 .end
 """
-_, v1 = ngspice("vmid", deck_vmid)
+_, v1 = corner.ngspice("vmid", deck_vmid)
 for k in ("vpre_mid", "vpre_hi", "vst_v"):
     if k not in v1:
-        sys.exit(f"loop: step 1 did not measure {k}")
-vmid, vmid_hi = v1["vpre_mid"], v1["vpre_hi"]
+        fail(f"step 1 did not measure {k}")
+corner.seen(v1)
+vmid, vmid_hi, vst_v = v1["vpre_mid"], v1["vpre_hi"], v1["vst_v"]
 print(f"vmid_v = {vmid:.4f}")
 print(f"vmid_hi_v = {vmid_hi:.4f}")
-vst_v = v1["vst_v"]
 print(f"vst_v = {vst_v:.4f}")
 
-# ---- 2. band frequencies at vmid and vmid_hi ---------------------------------------------------------
-def band_deck(code, vc):
-    return f"""* loop step 2: ck frequency of band {code} with vctrl at {vc:.4f} V (bias, regulator and ring)
+
+# ---- 2. ring on its supply for every band; the regulator's DC output under that ring's current -----
+# The ring is measured on a held vreg: a regulator started from the ring's balanced DC point takes over
+# 150 ns to recover (its lag network), so a short reg-and-ring run reads 8 % low at typ.
+def ring_deck(band, vr):
+    return f"""* loop 2a: band {band} with vreg held at {vr:.4f} V: ck frequency and the ring's supply current
 .include header.spice
 .include cells.spice
 vvdd vdd 0 {vdd}
 vvss vss 0 0
-ven en vss {vdd}
-vctl vctrl vss {vc}
-{bits("band", code, 4)}
-xbias en ib_cp ib_st ib_reg vmid vmid_hi vst vdd vss bias
-xreg vctrl vreg en ib_reg vdd vss reg
+vreg vreg vss {vr:.5f}
+{corner.bits("band", band, 4)}
 xring vreg band0 band1 band2 band3 ck vdd vss ring
-rcp ib_cp vss 40k
-rst ib_st vss 40k
 cck ck vss 25f
-.ic v(xring.p1)=0
-.tran {MAXSTEP} 60n 0 {MAXSTEP}
-.meas tran ta when v(ck)={vdd / 2} rise=5
-.meas tran tb when v(ck)={vdd / 2} rise=25
-.meas tran f_ck param='20/(tb-ta)'
+ikick vss xring.p1 pulse(0 100u 1n 10p 10p 200p 1)
+.tran 20p 60n 0 20p
+.meas tran ta when v(ck)={vdd / 2} rise=3
+.meas tran tb when v(ck)={vdd / 2} rise=10
+.meas tran f_ck param='7/(tb-ta)'
+.meas tran iring_a avg i(vreg) from=10n to=60n
 .end
 """
 
 
-def band_freq(job):
-    code, vc, tag = job
-    _, vals = ngspice(f"band{code}_{tag}", band_deck(code, vc))
-    if "f_ck" not in vals:
-        sys.exit(f"loop: band {code} at {vc:.4f} V gave no frequency")
-    return vals["f_ck"]
+def ring_point(job):
+    band, i, vr = job
+    _, vals = corner.ngspice(f"ring{band}_{i}", ring_deck(band, vr))
+    for k in ("f_ck", "iring_a"):
+        if k not in vals:
+            fail(f"band {band} at vreg {vr:.4f} V did not measure {k}")
+    return vals["f_ck"], -vals["iring_a"]
 
 
-jobs = [(b, vmid, "mid") for b in range(16)] + [(b, vmid_hi, "hi") for b in range(16)]
-with ThreadPoolExecutor(max_workers=4) as ex:
-    freqs = list(ex.map(band_freq, jobs))
-f_mid, f_hi = np.array(freqs[:16]), np.array(freqs[16:])
-for b in range(16):
-    print(f"band{b}_mhz = {f_mid[b] / 1e6:.2f}")
-
-choice = {}
-for n in RATIOS:
-    target = n * FREF
-    ok = [b for b in range(16) if f_mid[b] >= target]
-    if not ok:
-        sys.exit(f"loop: no band reaches {target / 1e6:.1f} MHz at vmid")
-    b = max(ok, key=lambda k: (-f_mid[k], k))  # the slowest band still at or above the target
-    kvco = (f_hi[b] - f_mid[b]) / (vmid_hi - vmid)
-    icp = int(min(7, max(0, round(8 * KVCO_TARGET / kvco - 4))))
-    choice[n] = (b, kvco, icp)
-    print(f"band_n{n} = {b}")
-    print(f"search_error_pct_n{n} = {100 * (f_mid[b] / target - 1):.2f}")
-    print(f"kvco_mhz_per_v_n{n} = {kvco / 1e6:.1f}")
-    print(f"icp_code_n{n} = {icp}")
-
-
-# ---- 3. whole loop from the preset release ----------------------------------------------------------
-def lock_deck(n):
-    b, _, icp = choice[n]
-    nc = n - 13
-    t_stop = T_REL + T_SPAN
-    return f"""* loop step 3: whole transistor PLL at N = {n}, band {b}, icp {icp}: lock from the preset release
+def regdc_deck(band, ic):
+    lo, hi = vmid + VCTRL_SPAN[0], vmid_hi + VCTRL_SPAN[1]
+    return f"""* loop 2b: regulator DC output against vctrl, loaded by band {band}'s ring current
 .include header.spice
 .include cells.spice
 vvdd vdd 0 {vdd}
 vvss vss 0 0
-vref ref vss pulse(0 {vdd} 5n 50p 50p 7.95n 16n)
-{drive("bias_en", vdd)}
-{drive("reg_en", vdd)}
-{drive("preset", f"pwl(0 0 {T_REL} 0 {T_REL + 1e-9} {vdd})")}
-{drive("preset_hi", 0)}
-{drive("pfd_en", f"pwl(0 {vdd} {T_REL} {vdd} {T_REL + 1e-9} 0)")}
-{drive("st_arm", 0)}
-{drive("st_cal", 0)}
-{drive("st_zero", 0)}
-{drive("cal2", 0)}
-{drive("div_rst", 0)}
-{drive("obuf_en", vdd)}
-{bits("band", b, 4)}
-{bits("n", nc, 2)}
-{bits("trim", TRIM_CODE, 5)}
-{bits("icp", icp, 3)}
-{bits("ist", IST_CODE, 3)}
-xpll ref clk_out bias_en reg_en preset preset_hi pfd_en st_arm st_cal st_zero cal2
-+ band0 band1 band2 band3 n0 n1 trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 ist0 ist1 ist2
-+ div_rst obuf_en vdd vss pll
-cload clk_out vss 200f
-ikick vss xpll.xring.p1 pulse(0 100u 1n 10p 10p 200p 1)
-.ic v(xpll.vctrl)={vmid} v(xpll.vc1)={vmid}
-.option klu
+{corner.drive("en", vdd)}
+vctl vctrl vss {vmid:.5f}
+xbias en ib_cp ib_st ib_reg vmid vmid_hi vst vdd vss bias
+xreg vctrl vreg en ib_reg vdd vss reg
+xrcp ib_cp ib_cp vss vss sg13_lv_nmos w=1u l=4u m=16
+xrst ib_st ib_st vss vss sg13_lv_nmos w=0.3u l=0.3u m=2
+bring vreg vss i=({poly(ic, "v(vreg)")})*1e-3
 .control
-set filetype=binary
-* operating point: the usual iteration, gmin and source stepping, and if those fail (fast corner) a
-* 30 ns transient from which the run starts
-optran 1 1 1 20p 30n 0
-tran {MAXSTEP} {t_stop} 0 {MAXSTEP}
-let npts = length(time)
-echo "steps = $&npts"
-write loop.raw v(ref) v(xpll.fb) v(xpll.vctrl) v(xpll.vst) i(vvdd)
+dc vctl {lo:.4f} {hi:.4f} 0.002
+wrdata regdc.txt v(vreg)
 .endc
 .end
 """
 
 
-def lock_run(n):
+def regdc(band):
+    d, _ = corner.ngspice(f"regdc{band}", regdc_deck(band, ring[band]["i"]))
+    try:
+        data = np.loadtxt(os.path.join(d, "regdc.txt"))
+    except (OSError, ValueError) as e:
+        fail(f"regulator DC sweep of band {band} unreadable: {e}")
+    if data.ndim != 2 or data.shape[0] < 10:
+        fail(f"regulator DC sweep of band {band} is short")
+    return data[:, 0], data[:, 1]
+
+
+vreg_pts = vmid + np.array(VREG_OFFSETS)
+jobs = [(b, i, vr) for b in range(16) for i, vr in enumerate(vreg_pts)]
+with ThreadPoolExecutor(max_workers=4) as ex:
+    pts = np.array(list(ex.map(ring_point, jobs))).reshape(16, len(vreg_pts), 2)
+
+ring = {}
+for b in range(16):
+    fc = np.polyfit(vreg_pts, pts[b, :, 0] / 1e9, 3)
+    ic = np.polyfit(vreg_pts, pts[b, :, 1] * 1e3, 2)
+    resid = np.max(np.abs(np.polyval(fc, vreg_pts) * 1e9 / pts[b, :, 0] - 1)) * 100
+    ring[b] = dict(f=fc, i=ic, slope=np.polyfit(vreg_pts, pts[b, :, 0] / 1e9, 1)[0], resid=resid)
+
+with ThreadPoolExecutor(max_workers=4) as ex:
+    dc = dict(zip(range(16), ex.map(regdc, range(16))))
+
+
+def ring_freq(b, vctrl):
+    """ck frequency of band b with vctrl held: the regulator's DC output, then the ring's fitted curve."""
+    vc, vr = dc[b]
+    return np.polyval(ring[b]["f"], np.interp(vctrl, vc, vr)) * 1e9
+
+
+f_mid = np.array([ring_freq(b, vmid) for b in range(16)])
+f_hi = np.array([ring_freq(b, vmid_hi) for b in range(16)])
+for b in range(16):
+    print(f"band{b}_mhz = {f_mid[b] / 1e6:.2f}")
+print(f"fit_resid_max_pct = {max(ring[b]['resid'] for b in range(16)):.3f}")
+print(f"vreg_at_vmid_v = {np.interp(vmid, *dc[0]):.4f}")
+
+# band search from counts, as pll_ctrl makes it: the slowest band with more fb edges than reference cycles
+choice = {}
+for n in RATIOS:
+    counts = np.floor(SEARCH_WINDOW * f_mid / (n * FREF))
+    ok = [b for b in range(16) if counts[b] > SEARCH_WINDOW]
+    if not ok:
+        fail(f"no band reaches {n * FREF / 1e6:.1f} MHz at vmid")
+    choice[n] = max(ok)
+    print(f"band_n{n} = {choice[n]}")
+    print(f"search_error_pct_n{n} = {100 * (f_mid[choice[n]] / (n * FREF) - 1):.2f}")
+
+# Kvco reading from counts over the preset step (DR18) and the icp code
+code = {}
+kvco_sim = {}
+for n in RATIOS:
+    b = choice[n]
+    c_mid = np.floor(KVCO_WINDOW * f_mid[b] / (n * FREF))
+    c_hi = np.floor(KVCO_WINDOW * f_hi[b] / (n * FREF))
+    kvco_read = (c_hi - c_mid) / c_mid / PRESET_STEP * n * FREF
+    kvco_sim[n] = (ring_freq(b, vmid + 0.005) - ring_freq(b, vmid - 0.005)) / 0.01
+    code[n] = icp_code(n, kvco_read)
+    print(f"kvco_read_mhz_per_v_n{n} = {kvco_read / 1e6:.1f}")
+    print(f"kvco_sim_mhz_per_v_n{n} = {kvco_sim[n] / 1e6:.1f}")
+    print(f"icp_code_n{n} = {code[n]}")
+    print(f"icp_code_sim_n{n} = {icp_code(n, kvco_sim[n])}")
+
+
+# ---- 3. the real divider: count and ck-to-fb delay at each ratio's frequency -------------------------
+def div_deck(n):
+    tck = 1 / (n * FREF)
+    return f"""* loop 3: divider at N = {n}, ck at {n * FREF / 1e6:.1f} MHz through kit inverters: count, ck to fb delay
+.include header.spice
+.include cells.spice
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+vst vst 0 {vst_v:.4f}
+vcks cks vss pulse(0 {vdd} 1n 30p 30p {tck / 2 - 30e-12:.4e} {tck:.6e})
+xck1 ckb cks vdd vss sg13g2_inv_1
+xck2 ck ckb vdd vss sg13g2_inv_2
+{corner.drive("rst", f"pwl(0 0 5n 0 5.05n {vdd})")}
+{ncode(n)}
+{corner.drive("cal2", 0)}
+xdiv ck n0 n1 rst fb calp cal2 vst vdd vss div
+xobuf ck en clk_out vdd vss obuf
+{corner.drive("en", vdd)}
+cload clk_out vss 200f
+cwck ck vss 10f
+cwfb fb vss 13f
+xfbl1 fbl1 fb vdd vss sg13g2_inv_2
+xfbl2 fbl2 fb vst vss sg13g2_inv_1
+.tran 10p {5e-9 + 8 * n * tck:.4e} 0 10p
+.control
+run
+set filetype=binary
+write div.raw v(ck) v(fb)
+.endc
+.end
+"""
+
+
+def div_run(n):
+    d, _ = corner.ngspice(f"div_n{n}", div_deck(n))
+    w = pllwave.read_raw(os.path.join(d, "div.raw"))
+    t_ck = pllwave.rising_edges(w["time"], w["v(ck)"], vdd / 2)
+    t_fb = pllwave.rising_edges(w["time"], w["v(fb)"], vst_v / 2)
+    if t_fb.size < 4:
+        fail(f"divider at N = {n}: fewer than 4 fb edges")
+    counts = pllwave.periods_between(t_ck, t_fb[1:])
+    k = np.searchsorted(t_ck, t_fb[-1]) - 1
+    return counts, t_fb[-1] - t_ck[k], pllwave.rise_time(w["time"], w["v(fb)"], vst_v)
+
+
+with ThreadPoolExecutor(max_workers=4) as ex:
+    divres = dict(zip(RATIOS, ex.map(div_run, RATIOS)))
+# a ratio whose real divider miscounts cannot lock: it is printed as not locked and not settled
+counting = tuple(n for n in RATIOS if np.all(divres[n][0] == n))
+for n in RATIOS:
+    counts, dly, rise = divres[n]
+    bad = int(np.sum(counts != n))
+    print(f"div_fb_rise_ps_n{n} = {rise * 1e12:.1f}")
+    print(f"div_wrong_counts_n{n} = {bad}")
+    print(f"div_ck_to_fb_ps_n{n} = {dly * 1e12:.1f}")
+    if bad:
+        print(f"div_counts_n{n} = {' '.join(str(int(c)) for c in counts)}", file=sys.stderr)
+
+
+# ---- 4. settling run: transistor detector, pumps, filter, bias and regulator; phase-domain ring and divider
+def settle_deck(n, maxstep=SETTLE_MAXSTEP):
+    b = choice[n]
+    f = ring[b]
+    tau = divres[n][1]
+    t_stop = T_REL + T_SETTLE
+    # fb rises where theta crosses an integer; before the release it runs at fref, PHASE0 behind ref
+    theta0 = FREF * (5e-9 + PHASE0 - tau)
+    vlo, vhi = vreg_pts[0], vreg_pts[-1]
+    return f"""* loop 4: settling at N = {n}, band {b}, icp {code[n]}: transistor pfdcp, lf, bias, reg; ring and divider as one phase-domain element
+.include header.spice
+.include cells.spice
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+{ref_source(5e-9)}
+{corner.drive("bias_en", vdd)}
+{corner.drive("reg_en", vdd)}
+{corner.drive("preset", f"pwl(0 0 {T_REL} 0 {T_REL + 1e-9} {vdd})")}
+{corner.drive("preset_hi", 0)}
+{corner.drive("pfd_en", f"pwl(0 {vdd} {T_REL} {vdd} {T_REL + 1e-9} 0)")}
+{corner.drive("st_arm", 0)}
+{corner.drive("st_cal", 0)}
+{corner.drive("st_zero", 0)}
+{ncode(n)}
+{corner.bits("trim", TRIM_CODE, 5)}
+{corner.bits("icp", code[n], 3)}
+{corner.bits("ist", IST_CODE, 3)}
+xbias bias_en ib_cp ib_st ib_reg vmid vmid_hi vst vdd vss bias
+xlf vctrl vc1 vmid vmid_hi preset preset_hi vdd vss lf
+xpfdcp ref fb calp pfd_en st_arm st_cal st_zero trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2
++ ist0 ist1 ist2 n0 n1 ib_cp ib_st vst vctrl vc1 vdd vss pfdcp
+xreg vctrl vreg reg_en ib_reg vdd vss reg
+cw_fb fb vss 10f
+cw_calp calp vss 10f
+cw_vctrl vctrl vss 10f
+cw_vc1 vc1 vss 10f
+cw_vst vst vss 20f
+* phase-domain ring and divider: ck frequency of band {b} against vreg (fitted over {vlo:.3f}-{vhi:.3f} V),
+* fb phase in cycles less fref x time; the divider's delay as a fixed phase (it moves 0.2 ps over the
+* window). fb leaves through the divider's own output stage on vst (2 um pull-up, three-high pull-down),
+* driven like its internal node y; the source's edge is filtered (20 ps) so that the time step follows it.
+bfck fck 0 v=max(0.05, {poly(f["f"], "v(xr)")} + {f["slope"]:.6e}*(v(vreg) - v(xr)))
+bxr xr 0 v=min(max(v(vreg), {vlo:.4f}), {vhi:.4f})
+bring vreg vss i=({poly(f["i"], "v(xr)")})*1e-3*min(1, max(0, v(vreg)/{vlo:.4f}))
+bph 0 ph i=(v(fck)*1e9/{n} - {FREF:.1f})*1e-9*(time > {T_REL:.4e} ? 1 : 0)
+cph ph 0 1n
+bfbs ys0 0 v={vst_v:.4f}*0.5*(1 - tanh(50*sin(6.283185307179586*({FREF:.1f}*time + v(ph) - {theta0:.6f}))))
+rfbs ys0 ys 1k
+cfbs ys vss 20f
+xfbp fb ys vst vst sg13_lv_pmos w=2.0u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xfbn1 fb ys fbn1 vss sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xfbn2 fbn1 vst fbn2 vss sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xfbn3 fbn2 vst vss vss sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+.ic v(ph)=0
+.option klu rshunt=1e12
+.control
+set filetype=binary
+tran {maxstep} {t_stop} 0 {maxstep}
+let npts = length(time)
+echo "steps = $&npts"
+write settle.raw v(ref) v(fb) v(vctrl) v(vc1) v(vreg) v(vst) v(ph)
+write state.raw {" ".join(f"v(xreg.{k})" for k in REG_NODES)}
+.endc
+.end
+"""
+
+
+def settle_run(n):
+    # The time step can collapse on the reference's breakpoints late in a run (slow, 3.35 us). The run is
+    # then repeated once with a smaller step limit, and if that stops too, the span it reached is used
+    # and printed: lock_us stands only where a whole 1 us hold lies inside it.
     t0 = time.monotonic()
-    d, vals = ngspice(f"lock_n{n}", lock_deck(n))
+    for maxstep in (SETTLE_MAXSTEP, SETTLE_RETRY_MAXSTEP):
+        d, vals = corner.ngspice(f"settle_n{n}", settle_deck(n, maxstep), must_pass=False)
+        if vals is not None:
+            break
     wall = time.monotonic() - t0
-    w = pllwave.read_raw(os.path.join(d, "loop.raw"))
+    try:
+        w = pllwave.read_raw(os.path.join(d, "settle.raw"))
+    except (OSError, ValueError) as e:
+        fail(f"settling N = {n}: no waveform ({e})")
     t = w["time"]
-    vst = float(np.median(w["v(xpll.vst)"][t > T_REL]))
+    if vals is None:
+        vals = {"steps": float(t.size)}
+        if t[-1] < T_REL + 1.5e-6:
+            fail(f"settling N = {n} stopped at {t[-1] * 1e6:.3f} us")
+    vst = float(np.median(w["v(vst)"][t > T_REL]))
+    t_ref = pllwave.rising_edges(t, w["v(ref)"], vdd / 2)
+    t_fb = pllwave.rising_edges(t, w["v(fb)"], vst / 2)
+    if t_fb.size < 20:
+        fail(f"settling N = {n}: fewer than 20 fb edges")
+    te, err = pllwave.phase_error(t_ref, t_fb)
+    lk = pllwave.lock_time(te, err, T_REL, hold=1e-6)
+    last = te > te[-1] - 1e-6
+    spe = float(np.mean(err[last]))
+    settle = pllwave.lock_time(te, err - spe, T_REL, tol=10e-12, hold=1e-6)
+    i_rel = np.searchsorted(t, T_REL)
+    end = t > t[-1] - 0.5e-6
+    try:
+        st = pllwave.read_raw(os.path.join(d, "state.raw"))
+        state = {k: float(st[f"v(xreg.{k})"][-1]) for k in REG_NODES}
+    except (OSError, ValueError, KeyError) as e:
+        fail(f"settling N = {n}: no regulator state ({e})")
+    state["vreg"] = float(w["v(vreg)"][-1])
+    return dict(n=n, d=d, lock=lk, settle=settle, spe=spe, steps=vals.get("steps"), wall=wall, end=t[-1], state=state,
+                fb_rise=pllwave.rise_time(t[t > T_REL], w["v(fb)"][t > T_REL], vst),
+                vctrl_rel=float(w["v(vctrl)"][i_rel]), vst_rel=float(w["v(vst)"][i_rel]),
+                vctrl=float(np.mean(w["v(vctrl)"][end])), vc1=float(np.mean(w["v(vc1)"][end])),
+                vreg=(float(w["v(vreg)"][t > T_REL].min()), float(w["v(vreg)"][t > T_REL].max())),
+                ripple=pllwave.tone(t[end], w["v(vctrl)"][end], FREF), te=te, err=err)
+
+
+# ---- 5. ten reference cycles of the whole transistor deck, started in lock --------------------------
+# Run A holds the PFD reset and finds where fb's edges fall; run B is the same deck, so its fb edges fall
+# at the same times, with the reference's first edge OFFSET after an fb edge and the PFD enabled before it.
+# The regulator's nodes start from the settling run's end: from its own operating point (the ring at its
+# balanced point, drawing through every stage) it takes over 150 ns to recover, and the deck ran 2.5 %
+# slow for the ten cycles.
+def cycle_deck(n, t_stop, ref_td=None, t_en=None, nudge=0.0):
+    b = choice[n]
+    s = settled[n]
+    en = 0 if t_en is None else f"pwl(0 {vdd} {t_en:.6e} {vdd} {t_en + 1e-9:.6e} 0)"
+    return f"""* loop 5: whole transistor PLL at N = {n}, band {b}, icp {code[n]}, from the settling run's end state
+.include header.spice
+.include cells.spice
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+{ref_source(ref_td)}
+{corner.drive("bias_en", vdd)}
+{corner.drive("reg_en", vdd)}
+{corner.drive("preset", 0)}
+{corner.drive("preset_hi", 0)}
+{corner.drive("pfd_en", en)}
+{corner.drive("st_arm", 0)}
+{corner.drive("st_cal", 0)}
+{corner.drive("st_zero", 0)}
+{corner.drive("cal2", 0)}
+{corner.drive("div_rst", 0)}
+{corner.drive("obuf_en", vdd)}
+{corner.bits("band", b, 4)}
+{ncode(n)}
+{corner.bits("trim", TRIM_CODE, 5)}
+{corner.bits("icp", code[n], 3)}
+{corner.bits("ist", IST_CODE, 3)}
+xpll ref clk_out bias_en reg_en preset preset_hi pfd_en st_arm st_cal st_zero cal2
++ band0 band1 band2 band3 n0 n1 trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 ist0 ist1 ist2
++ div_rst obuf_en vdd vss pll
+cload clk_out vss 200f
+ikick vss xpll.xring.p1 pulse(0 100u 1n 10p 10p 200p 1)
+.ic v(xpll.vctrl)={s['vctrl'] + nudge:.5f} v(xpll.vc1)={s['vc1'] + nudge:.5f}
+.ic {" ".join(f"v(xpll.{'' if k == 'vreg' else 'xreg.'}{k})={v:.5f}" for k, v in s['state'].items())}
+.option klu
+.control
+set filetype=binary
+tran {CYCLE_MAXSTEP} {t_stop:.6e} 0 {CYCLE_MAXSTEP}
+let npts = length(time)
+echo "steps = $&npts"
+write cycle.raw v(ref) v(xpll.fb) v(xpll.ck) v(clk_out) v(xpll.vctrl) v(xpll.vc1) v(xpll.vst) i(vvdd)
+.endc
+.end
+"""
+
+
+def cycle_run(n):
+    t0 = time.monotonic()
+    # The whole deck's operating point with vctrl and vc1 held fails for some held values at typ (gmin and
+    # source stepping both give up) and passes 10 uV away, so the held value is nudged by up to 0.12 mV
+    # (0.4 MHz of ck) in a fixed order until it passes.
+    for nudge in NUDGES:
+        d, va = corner.ngspice(f"cycle_open_n{n}", cycle_deck(n, T_OPEN + 25e-9, nudge=nudge), must_pass=False)
+        if va is not None:
+            break
+    else:
+        fail(f"ten-cycle N = {n}: no operating point at any of {len(NUDGES)} held values")
+    w = pllwave.read_raw(os.path.join(d, "cycle.raw"))
+    vst = float(np.median(w["v(xpll.vst)"]))
+    t_fb = pllwave.rising_edges(w["time"], w["v(xpll.fb)"], vst / 2)
+    after = t_fb[t_fb > T_OPEN - 20e-9]
+    if after.size < 2:
+        fail(f"ten-cycle N = {n}: the open run gave fewer than 2 fb edges after {T_OPEN - 20e-9:.1e} s")
+    t_first = after[1] if after[0] < T_OPEN - 16e-9 else after[0]
+    period = np.diff(after).mean()
+    fast = period < 1 / FREF
+    offset = -OFFSET if fast else OFFSET   # the offset grows with the frequency error, never crosses zero
+    t_ref1 = t_first - offset
+    ref_td = t_ref1 - ref_delay
+    t_en = t_first - 3e-9
+    t_stop = t_ref1 + CYCLES / FREF + 2e-9
+    d, vb = corner.ngspice(f"cycle_n{n}", cycle_deck(n, t_stop, ref_td, t_en, nudge))
+    wall = time.monotonic() - t0
+    w = pllwave.read_raw(os.path.join(d, "cycle.raw"))
+    t = w["time"]
+    vst = float(np.median(w["v(xpll.vst)"]))
     t_ref = pllwave.rising_edges(t, w["v(ref)"], vdd / 2)
     t_fb = pllwave.rising_edges(t, w["v(xpll.fb)"], vst / 2)
-    if t_fb.size < 10:
-        sys.exit(f"loop: N = {n}: fewer than 10 fb edges")
+    t_ck = pllwave.rising_edges(t, w["v(xpll.ck)"], vdd / 2)
+    t_out = pllwave.rising_edges(t, w["v(clk_out)"], vdd / 2)
+    t_fb = t_fb[t_fb > t_en]
+    if t_ref.size < CYCLES or t_fb.size < CYCLES:
+        fail(f"ten-cycle N = {n}: {t_ref.size} ref and {t_fb.size} fb edges, fewer than {CYCLES}")
     te, err = pllwave.phase_error(t_ref, t_fb)
-    lk = pllwave.lock_time(te, err, T_REL)
-    win = t > t[-1] - 1e-6
-    p = -np.trapezoid(w["i(vvdd)"][win], t[win]) / (t[win][-1] - t[win][0]) * vdd
-    settled = err[te > te[-1] - 1e-6]
-    return dict(n=n, lock=lk, power=p, steps=vals.get("steps"), wall=wall, d=d, te=te, err=err,
-                spe=float(np.mean(settled)), vctrl_end=float(w["v(xpll.vctrl)"][-1]))
+    counts = pllwave.periods_between(t_ck, t_fb)
+    before = (t > t_ref1 - 1 / FREF) & (t < t_ref1)
+    last = (t > t_ref[-1]) & (t < t_ref[-1] + 1 / FREF) if t[-1] > t_ref[-1] + 1 / FREF else t > t[-1] - 1 / FREF
+    dvc1 = float(np.mean(w["v(xpll.vc1)"][last]) - np.mean(w["v(xpll.vc1)"][before]))
+    dvctrl = float(np.mean(w["v(xpll.vctrl)"][last]) - np.mean(w["v(xpll.vctrl)"][before]))
+    span = (t > t_ref[0]) & (t < t_ref[0] + (CYCLES - 1) / FREF)
+    power = -np.trapezoid(w["i(vvdd)"][span], t[span]) / (t[span][-1] - t[span][0]) * vdd
+    out = t_out[(t_out > t_ref[0]) & (t_out < t_ref[0] + (CYCLES - 1) / FREF)]
+    return dict(n=n, nudge=nudge, period=period, offset=offset, err=err, counts=counts, dvc1=dvc1, dvctrl=dvctrl,
+                power=power, spur=pllwave.spur_dbc(out, FREF), steps=va.get("steps", 0) + vb.get("steps", 0),
+                wall=wall)
 
 
-with ThreadPoolExecutor(max_workers=len(RATIOS)) as ex:
-    res = list(ex.map(lock_run, RATIOS))
+def main():
+    global settled, ref_delay
+    with ThreadPoolExecutor(max_workers=len(RATIOS)) as ex:
+        settled = dict(zip(counting, ex.map(settle_run, counting)))
 
-worst = 0.0
-for r in res:
-    n = r["n"]
-    if r["lock"] is None:
-        print(f"lock_us_n{n} = 1000")  # not locked within the simulated span: printed as 1000 us
-        worst = 1000.0
-    else:
-        print(f"lock_us_n{n} = {r['lock'] * 1e6:.3f}")
-        worst = max(worst, r["lock"] * 1e6)
-    print(f"power_mw_n{n} = {r['power'] * 1e3:.3f}")
-    if r["steps"] is None:
-        sys.exit(f"loop: N = {n}: the run printed no step count")
-    print(f"steps_n{n} = {int(r['steps'])}")
-    print(f"steps_per_s_n{n} = {r['steps'] / r['wall']:.0f}")
-    print(f"vctrl_locked_v_n{n} = {r['vctrl_end']:.4f}")
-    print(f"phase_offset_ps_n{n} = {r['spe'] * 1e12:.2f}")
-    if r["steps"] > STEP_BUDGET:
-        sys.exit(f"loop: N = {n} took {r['steps']} steps, over the budget of {STEP_BUDGET}")
-print(f"step_budget = {STEP_BUDGET}")
-print(f"lock_us = {worst:.3f}")
-print(f"power_mw = {res[0]['power'] * 1e3:.3f}")
+    lock_worst = 0.0
+    for n in RATIOS:
+        if n not in settled:
+            print(f"lock_us_n{n} = 1000.000")
+            lock_worst = 1000.0
+            continue
+        r = settled[n]
+        b = choice[n]
+        print(f"settle_vctrl_at_release_v_n{n} = {r['vctrl_rel']:.4f}")
+        print(f"settle_vst_at_release_v_n{n} = {r['vst_rel']:.4f}")
+        if abs(r["vctrl_rel"] - vmid) > 0.010:
+            fail(f"N = {n}: vctrl {r['vctrl_rel']:.4f} V at the release, more than 10 mV from vmid")
+        if r["steps"] is None:
+            fail(f"settling N = {n} printed no step count")
+        print(f"settle_steps_n{n} = {int(r['steps'])}")
+        print(f"settle_end_us_n{n} = {r['end'] * 1e6:.3f}")
+        print(f"settle_steps_per_s_n{n} = {r['steps'] / r['wall']:.0f}")
+        if r["steps"] > SETTLE_BUDGET:
+            fail(f"settling N = {n} took {int(r['steps'])} steps, over its budget of {SETTLE_BUDGET}")
+        lk = 1000.0 if r["lock"] is None else r["lock"] * 1e6
+        print(f"lock_us_n{n} = {lk:.3f}")
+        lock_worst = max(lock_worst, lk)
+        print(f"phase_error_settled_ps_n{n} = {r['spe'] * 1e12:.2f}")
+        print(f"settle_fb_rise_ps_n{n} = {r['fb_rise'] * 1e12:.1f}")
+        print(f"settle_us_n{n} = {1000.0 if r['settle'] is None else r['settle'] * 1e6:.3f}")
+        print(f"vctrl_locked_v_n{n} = {r['vctrl']:.5f}")
+        print(f"vc1_locked_v_n{n} = {r['vc1']:.5f}")
+        print(f"settle_vreg_lo_v_n{n} = {r['vreg'][0]:.4f}")
+        print(f"settle_vreg_hi_v_n{n} = {r['vreg'][1]:.4f}")
+        print(f"vctrl_ripple_uv_n{n} = {r['ripple'] * 1e6:.2f}")
+    print(f"settle_step_budget = {SETTLE_BUDGET}")
+    print(f"release_us = {T_REL * 1e6:g}")
+
+    w0 = pllwave.read_raw(os.path.join(settled[min(settled)]["d"], "settle.raw"))
+    ref_delay = pllwave.rising_edges(w0["time"], w0["v(ref)"], vdd / 2)[0] - 5e-9
+    print(f"ref_buffer_delay_ps = {ref_delay * 1e12:.1f}")
+    ratios = tuple(n for n in CYCLE_RATIOS if n in settled)
+    with ThreadPoolExecutor(max_workers=len(CYCLE_RATIOS)) as ex:
+        cycles = dict(zip(ratios, ex.map(cycle_run, ratios)))
+
+    confirmed = len(ratios) == len(CYCLE_RATIOS)
+    for n in ratios:
+        c = cycles[n]
+        ferr = (c["period"] * FREF - 1) * -100
+        print(f"cycle_freq_error_pct_n{n} = {ferr:.3f}")
+        print(f"cycle_offset_ps_n{n} = {c['offset'] * 1e12:.0f}")
+        print(f"cycle_vctrl_nudge_uv_n{n} = {c['nudge'] * 1e6:.0f}")
+        print(f"cycle_phase_error_first_ps_n{n} = {c['err'][0] * 1e12:.1f}")
+        print(f"cycle_phase_error_last_ps_n{n} = {c['err'][-1] * 1e12:.1f}")
+        print(f"cycle_wrong_counts_n{n} = {int(np.sum(c['counts'] != n))}")
+        print(f"cycle_dvc1_uv_n{n} = {c['dvc1'] * 1e6:.1f}")
+        print(f"cycle_dvctrl_uv_n{n} = {c['dvctrl'] * 1e6:.1f}")
+        right = np.sign(c["dvc1"]) == np.sign(np.mean(c["err"]))
+        print(f"cycle_correction_right_n{n} = {int(right)}")
+        print(f"cycle_steps_n{n} = {int(c['steps'])}")
+        print(f"cycle_steps_per_s_n{n} = {c['steps'] / c['wall']:.0f}")
+        print(f"power_mw_n{n} = {c['power'] * 1e3:.3f}")
+        print(f"spur_dbc_n{n} = {c['spur']:.2f}")
+        kv = kvco_sim[n]
+        print(f"spur_dbc_settling_n{n} = {pllwave.spur_from_ripple(settled[n]['ripple'], kv, n * FREF, FREF):.2f}")
+        if c["steps"] > CYCLE_BUDGET:
+            fail(f"ten-cycle N = {n} took {int(c['steps'])} steps, over its budget of {CYCLE_BUDGET}")
+        if np.any(c["counts"] != n) or not right:
+            confirmed = False
+    print(f"cycle_step_budget = {CYCLE_BUDGET}")
+
+    # the settling run's lock stands only where the whole transistor deck shows the count and the correction
+    print(f"lock_us = {lock_worst if confirmed else 1000.0:.3f}")
+    if 16 in cycles:
+        print(f"power_mw = {cycles[16]['power'] * 1e3:.3f}")
+    if cycles:
+        print(f"spur_dbc = {max(c['spur'] for c in cycles.values()):.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -68,3 +68,52 @@ def lock_time(t_ref, err, t_release, tol=50e-12, hold=2e-6):
     if t_ref[-1] - t_last < hold:
         return None
     return t_last - t_release
+
+
+def periods_between(t_ck, t_fb):
+    """Number of ck rising edges in each interval between consecutive fb rising edges."""
+    return np.diff(np.searchsorted(t_ck, t_fb))
+
+
+def tone(t, v, f):
+    """Amplitude of the component of v at frequency f, over the whole periods of f that t spans."""
+    span = np.floor((t[-1] - t[0]) * f) / f
+    if span <= 0:
+        raise ValueError("tone: the waveform is shorter than one period")
+    k = t <= t[0] + span
+    t, v = t[k], v[k]
+    c = np.trapezoid(v * np.cos(2 * np.pi * f * t), t) * 2 / span
+    s = np.trapezoid(v * np.sin(2 * np.pi * f * t), t) * 2 / span
+    return float(np.hypot(c, s))
+
+
+def spur_dbc(t_edges, fref):
+    """Reference spur of a clock from its rising-edge times: the edge-time deviation from a quadratic fit,
+    its component at fref as a phase modulation of index beta, and the sideband 20 log10(beta / 2)."""
+    if t_edges.size < 8:
+        raise ValueError("spur_dbc: fewer than 8 edges")
+    k = np.arange(t_edges.size)
+    dev = t_edges - np.polyval(np.polyfit(k, t_edges, 2), k)
+    f0 = (t_edges.size - 1) / (t_edges[-1] - t_edges[0])
+    span = np.floor((t_edges[-1] - t_edges[0]) * fref) / fref
+    use = t_edges <= t_edges[0] + span + 0.5 / f0
+    a = 2 * np.mean(dev[use] * np.exp(-2j * np.pi * fref * t_edges[use]))
+    beta = 2 * np.pi * f0 * abs(a)
+    return float(20 * np.log10(max(beta, 1e-12) / 2))
+
+
+def spur_from_ripple(amplitude_v, kvco, f0, fref):
+    """Reference spur from a sinusoidal control ripple of the given amplitude at fref: beta = Kvco A / fref."""
+    beta = kvco * amplitude_v / fref
+    return float(20 * np.log10(max(beta, 1e-12) / 2))
+
+
+def rise_time(t, v, swing):
+    """Median 10-90 % rise time of the rising edges of v, a signal from 0 to swing."""
+    lo = rising_edges(t, v, 0.1 * swing)
+    hi = rising_edges(t, v, 0.9 * swing)
+    if lo.size == 0 or hi.size == 0:
+        raise ValueError("rise_time: no rising edge")
+    j = np.searchsorted(hi, lo)
+    ok = j < hi.size
+    return float(np.median(hi[j[ok]] - lo[ok]))

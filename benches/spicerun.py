@@ -27,8 +27,9 @@ class Corner:
         self.header = open(header).read()
         self.cells = open(netlist).read() + "\n" + open(os.path.join(self.root, "circuits", "pll.sp")).read()
 
-    def ngspice(self, name, text, extra=None):
-        """Runs one deck in its own folder; returns (folder, {name: value}) from its 'name = value' lines."""
+    def ngspice(self, name, text, extra=None, must_pass=True):
+        """Runs one deck in its own folder; returns (folder, {name: value}) from its 'name = value' lines.
+        With must_pass False a failed run returns (folder, None) instead of ending the bench."""
         d = os.path.join(self.run, name)
         os.makedirs(d, exist_ok=True)
         files = {".spiceinit": SPICEINIT, "header.spice": self.header, "cells.spice": self.cells,
@@ -41,6 +42,8 @@ class Corner:
                            stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
         log = open(os.path.join(d, "run.log"), errors="replace").read()
         if r.returncode != 0 or re.search(r"^\s*(Error|error):", log, re.M) or "simulation(s) aborted" in log:
+            if not must_pass:
+                return d, None
             sys.stderr.write(log[-1500:])
             sys.exit(f"{self.bench}: ngspice failed in {d}")
         vals = {}

@@ -53,7 +53,7 @@ xmo3c ib_reg nc no3 no3 sg13_lv_pmos w=24u l=0.5u ad=8.16p as=8.16p pd=48.68u ps
 xmol nol nz vdd vdd sg13_lv_pmos w=24u l=2u ad=8.16p as=8.16p pd=48.68u ps=48.68u ; 1:1 mirror unit, 10.0 uA into the ladder
 xmolc vmid_hi nc nol nol sg13_lv_pmos w=24u l=0.5u ad=8.16p as=8.16p pd=48.68u ps=48.68u ; cascode: vmid moves < 5 mV over VDD +-5 %
 xrc vmid_hi vmid vss rppd w=0.5u l=9.58u ; 5.0k: vmid_hi - vmid = 50 mV
-xrb vmid ng vss rppd w=0.5u l=81.46u ; 41.5k: vmid = 0.82 V (window moved up: ring near threshold at 0.72 V, docs/failures.md)
+xrb vmid ng vss rppd w=0.5u l=81.46u ; 41.5k: vmid = 0.82 V (window moved up: ring near threshold at 0.72 V)
 xra ng vss vss rppd w=0.5u l=79.56u ; 40.5k: ng = 0.405 V, the reference of the vst regulator
 xcnc nc vdd cap_cmim w=30u l=30u ; 1.35 pF: holds the cascode line to vdd above its 8 MHz pole (supply rejection)
 xcg vmid vss cap_cmim w=30u l=30u ; 1.35 pF: filters mirror-drain ripple off vmid and vmid_hi

@@ -7,7 +7,7 @@
 * With preset low the bias branch is open (no current), the OTA's mirror is pulled to vdd, the switches
 * are open and fo is held at vsel by a small PMOS, so an open switch sees at most 0.42 V and a gate
 * 0.3 V below both its ends. The switches are NMOS only: a PMOS drain on vc1 leaked 1.3 nA from its
-* n-well at 125 C (docs/failures.md); n+ junctions leak ~1000x less.
+* n-well at 125 C; n+ junctions leak ~1000x less.
 * typ (benches/lf_preset.sp): 0 -> vmid within 5 mV in 0.58 us, error +0.6 mV (vmid_hi -1.8 mV), 0.22 mW while
 * preset is high, 6 nW idle. slow 125 C (benches/lf_leak.sp): leakage |I| < 0.02 nA, held vctrl moves < 0.05 mV
 * in 262 us. Transistors: 18 device lines.

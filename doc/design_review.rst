@@ -1,50 +1,388 @@
-Design review: cases from the second review
-============================================
+Design review
+=============
 
-A second review of the plan (filed as an issue; found by reading, nothing simulated) raised five cases.
-Each is entered here in the project's words, with what was done about it. The review table of the
-plan's first round, DR1 to DR10, is the project's "Review table" (docs/review.md).
+The plan of the macro was reviewed by working concrete cases through it: headroom, range, stability and
+start-up at the worst corner, the logic's sequences and the CPU time of the longest run. Faults DR1 to
+DR10 were found in the plan before any circuit existed, cases 1 to 5 in a second review of the plan, and
+DR11 to DR21 in the first transistor loop, its sign-off run and the plan as revised after it. The plan
+carries every fix, and no limit of the specification was eased.
+
+Figures measured on the first transistor loop come from its sign-off run unless another run is named,
+and the other figures in a failing case are arithmetic on the plan's values. Every run simulated the
+schematic, because no block is drawn yet. A status gives its key in signoff/pending, the list that CI
+prints (keys of the form pll:spec:ROW are rows of the sign-off run). "In progress" marks a part that is
+being built against that key and is not yet in the sign-off run.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
+   :widths: 5 27 10 18 16 11 13
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that guards it
+     - Where
+     - Status
+   * - DR1
+     - A chain of four plain 2/3 cells divides by 16 to 31 and a chain of three by 8 to 15, so 812.5,
+       875 and 937.5 MHz can never lock. A ratio written while running can give one mixed cycle and a
+       half-period phase step.
+     - High, because three of the four rates are lost.
+     - A range-extended divider with n decoded inside div and loaded at the end of a division cycle.
+       A ratio write re-runs the search.
+     - The div bench checks that ck periods per fb period are exactly 13 to 16 at slow and fast, and
+       that ratio steps 15 to 16 and 16 to 13 at swept phases give only old or new periods. The loop
+       bench locks at every ratio.
+     - benches/div_tb.sp and div_step.sp (designer's decks, typ), loop bench
+     - Divider built. At typ it makes no wrong count at N = 13 to 16 at 1 and 2 GHz and no mixed period
+       in 16 ratio steps (div_tb, div_step). Pending: div_bench, loop_ratios_14_15.
+   * - DR2
+     - With Kvco 1.0 to 2.0 GHz/V, Icp·R ±10 % and N = 13 to 16 the loop gain spans ×3.0 against a
+       window of ×2.67. At Kvco 2.0 GHz/V, Icp·R 0.198 V and N = 13 the crossover is 4.60 MHz at 52.8°,
+       and the nominal −3 dB frequency is already 4.0 MHz.
+     - High, because phase_margin and bandwidth_high fail.
+     - CP1 current proportional to N by legs and an icp range code set from the Kvco reading, every
+       cause of spread held to ±20 %, crossover 1.9 MHz. bandwidth_low is judged on the crossover and
+       bandwidth_high on the −3 dB frequency.
+     - budget.py over three corners, four ratios, the measured Kvco, both window ends and the trim
+       extremes, and the case above kept as a failing case with no icp code.
+     - model/budget.py
+     - CP1 legs and icp code built. In progress: budget.py (model). Pending: budget_case_dr2.
+   * - DR3
+     - kRES = 16·82 pF/(1.4 GHz/V·2 mA·262.144 µs) = 1.79 ps, not 1.6 ps. At Kvco 1.0 GHz/V, or with
+       C 10 % high and Ip2 10 % low at slow, it exceeds 2 ps.
+     - High, because tdc_resolution fails.
+     - kRES = C/((Kvco/f)·Ip2·16384). The Ip2 code is chosen by the first calibration for 1.3 to
+       1.8 ps, and the band aim reserves twice the calibration step.
+     - Selftest bench at every corner and ratio, with the band as searched and ist as calibrated,
+       requiring kres_ps of at most 2 ps and equal to the formula from the same run.
+     - selftest bench
+     - Pending: selftest_bench, pll:spec:tdc_resolution. The Ip2 range moves with DR14.
+   * - DR4
+     - 30 dB of regulator rejection with Kvco 1.4 GHz/V gives 28 ps p-p at 10 MHz before the loop's
+       \|1 − H\| of 1.2 to 1.6, and 41 to 62 ps with the delay terms, against 40 ps.
+     - High, because supply_jitter fails.
+     - Regulator and ring specified together as one supply-to-frequency gain at 10 MHz at slow, at
+       every ratio's lock point. DR12 restates the budget in fractional terms.
+     - Regulator-and-ring run at slow with 40 mV p-p at 10 MHz on vdd and vctrl at each ratio's lock
+       point, deviation read from edge times. The model uses that product.
+     - benches/reg_ring.sp (designer's deck, typ), regulator-and-ring bench
+     - Not met. At typ the regulator and ring give 106 MHz/V at 10 MHz against 20 MHz/V (reg_ring).
+       Pending: regring_bench, pll:spec:supply_jitter.
+   * - DR5
+     - At fast the ring reaches about 1.5 to 1.7 GHz inside the window, above the divider's 1.6 GHz.
+       The divider drops counts, fb looks slow, CP1 pumps up and the loop stays at the rail. A search
+       reads such a band as too slow.
+     - High, because the loop is stuck at the rail with no way back.
+     - A regulator clamp at the window top and a divider good to 1.25 × the clamp frequency of band 0
+       at fast. A search window with no fb edge counts as too fast, and loss of lock returns through
+       preset and search.
+     - Vco bench (f_max_mhz at the clamp), div bench at 1.25 × f_max at slow and fast, the whole loop
+       at fast relocking within 20 µs after the divider reset is held for 2 µs, and the planned fault
+       search_no_fb_slow.
+     - circuits/reg.sp, benches/div_fmax.sp (designer's deck), vco bench, logic bench
+     - Clamp built (vreg 0.943 V at vctrl 1.2 V at typ, from a DC sweep not kept as a bench).
+       In progress: vco_bench. Pending: div_bench, loop_fast_divider_reset, search_no_fb_slow, reg_clamp.
+   * - DR6
+     - A stopped reference freezes the ref-clocked logic with lock still 1. DN stays on and vctrl falls
+       at 0.49 V/µs, an APB access waiting on the ref domain hangs, and a reading is corrupted.
+     - High, because the clock drifts with lock asserted and the bus hangs.
+     - A reference monitor not clocked by ref (ref/16 into pclk, 1 µs time-out) drops lock, ready and
+       pfd_en and discards a reading. Configuration and status are in pclk, every handshake time-out
+       ends in PSLVERR, and the loop relocks when ref returns.
+     - Logic bench with ref stopped for 10 µs in every state and during APB transfers (lol within
+       2 µs, bounded transfers, no reading in the sums), the planned fault ref_monitor_stuck, and the
+       whole loop at typ relocking within 20 µs after ref is gated for 5 µs.
+     - pll_ctrl, logic bench, loop bench
+     - In progress: pll_ctrl, logic_bench. Pending: ref_monitor_stuck, loop_ref_gated.
+   * - DR7
+     - CP2's single switch dumps a fixed charge Q0 at each turn-on (its idle node at VDD, 0.1 to 0.5 pF,
+       about 0.5 V). A calibration against a no-pulse reading folds Q0 into kRES, so readings are 2 to
+       13 % low, and Q0 follows the supply.
+     - Medium, because it takes up to 13 % of the 20 % accuracy limit.
+     - Two-point calibration with pulses of one and two VCO periods, both retimed by ck. CP2's idle
+       node is held near vc1, and CP2 is linear to 2.5 ns.
+     - Selftest bench with single pulses of 0.2, 1, 2 and 3 × T0 into the real filter, charge fitted as
+       Ip2·t + Q0, reporting Q0/(Ip2·T0) and dQ0/dVDD. The model compares one- and two-point
+       calibration. Planned fault cp2_idle_at_vdd.
+     - benches/pfdcp_st_tb.sp and pfdcp_st_lin.sp (designer's decks, typ), selftest bench, model
+     - CP2 hold built (Q0 +130 fC at typ, pfdcp_st_tb). Pending: selftest_bench, model,
+       cp2_idle_at_vdd.
+   * - DR8
+     - calp reaches CP2 through the mux beside the one-shot. With st_cal held for a reading, CP2 fires
+       every 16 ns at 24 mV each, and the headroom is gone after 0.22 µs of a 262 µs count.
+     - High, because the calibration empties the control window.
+     - A gate after the mux, open from one falling ref edge to the next, passes exactly one pulse to
+       CP2.
+     - Transistor pfdcp and lf with calp every 16 ns and st_cal driven as the logic drives it, with
+       the charge delivered equal to one pulse within 2 %. A model assertion of one CP2 pulse per reading.
+       Planned fault cal_gate_removed.
+     - benches/pfdcp_st_tb.sp (designer's deck, typ), selftest bench, model
+     - Gate built (charge delivered over one pulse 1.00000 at typ, pfdcp_st_tb). Pending:
+       selftest_bench, model, cal_gate_removed.
+   * - DR9
+     - DL1, PFD2 and the fb path on raw VDD move the sampled edge about 2 ps p-p under 40 mV, against a
+       truth that the regulator makes small (10 to 14 ps, less at 1 MHz). Summed linearly the error
+       budget reaches 20 to 31 %.
+     - High, because selftest_accuracy fails.
+     - DL1, PFD2, their input buffers and the last fb retiming flop on the quiet rail vst, with a
+       differential ref-versus-fb sensitivity of at most 0.0125 ps/mV. Supply lines add linearly, and
+       the truth is taken at the PFD inputs.
+     - pfdcp and div at slow with 40 mV at 1 and 10 MHz on the supply (PFD2 pulse-width modulation in
+       ps p-p), and the model's st_error at 1 and 10 MHz and every ratio.
+     - benches/pfdcp_st_psr.sp and bias_tran.sp (designer's decks, typ), model
+     - vst built but not met. At typ DL1 moves the reading 0.97 ps per mV of vst and 0.022 ps per mV of
+       vdd (pfdcp_st_psr). Pending: vst_ripple_bench, pll:spec:selftest_accuracy.
+   * - DR10
+     - One whole transistor loop at 1 GHz and 50 steps a cycle, with lock, spur and step in one run,
+       is several million steps at a few hundred a second on one thread and does not fit the
+       120 minutes of CI.
+     - High, because the loop rows cannot be judged in CI.
+     - Steps per second measured first and recorded. Each bench states and checks a step budget,
+       spur and step are short runs from the locked state, and no planted fault is aimed at the loop
+       bench.
+     - The recorded speed of the typ whole deck, each bench's steps printed against its budget, and
+       CI's minutes printed.
+     - Simulation speed and the run budget, loop bench (STEP_BUDGET, steps_n16, steps_n13)
+     - Built. The whole typ deck runs 34 steps/s (1.2 µs from the preset release at N = 13), and the
+       loop bench fails above 190,000 steps. CI does not print its minutes yet. The measured speed
+       gave DR15 and DR16.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 10 18 16 11 13
 
    * - Case
-     - What can go wrong
-     - Status and where it is guarded
-   * - 1. Band runs out of range after supply or temperature moves
-     - A band searched at one supply and temperature is kept when they change; if the clamp and vmid
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that guards it
+     - Where
+     - Status
+   * - 1
+     - A band searched at one supply and temperature is kept when they change. If the clamp and vmid
        follow VDD, a fall from 1.26 V to 1.14 V takes the clamp down to the locked point, and heating
-       after a cold start uses the same headroom as the two-period calibration pulse. The plan searches
-       again only after a ratio write or a reference return.
-     - Partly fixed. vmid, vmid_hi (bias ladder) and the clamp (regulator reference) are now each a
-       current from the same self-biased reference times an rppd resistor, not a fraction of VDD:
-       vmid moves 2.7 mV over 1.14-1.26 V at typ. They still follow the process through Vgs (about
-       +-10 %). The check that searches at one extreme and runs at the other with the band frozen, and
-       the headroom budget for temperature travel plus the pulse, are open: signoff/pending,
-       band_drift_check and pll:spec:lock.
-   * - 2. Static phase error bench trims on the true error
+       after a cold start uses the headroom that the two-period calibration pulse needs. The plan
+       searches again only after a ratio write or a reference return.
+     - Medium, because lock can be lost in operation.
+     - vmid, vmid_hi and the clamp are each a current from one reference times an rppd resistor, not a
+       fraction of VDD, so vmid moves 2.7 mV over 1.14 to 1.26 V at typ (bias_dc, before the window
+       moved). They still follow the process. The lock point leaves room for temperature travel and
+       the two-period pulse with the band frozen.
+     - A search at one supply and temperature extreme and a run at the other with the band frozen,
+       and a headroom budget for temperature travel plus the pulse.
+     - benches/bias_dc.sp (designer's deck, typ), band drift check
+     - Bias built. Pending: band_drift_check, pll:spec:lock.
+   * - 2
      - The chip trims until its self-test mean reads zero, so a delay difference between the st_zero
-       path and the real fb path becomes a residual error; a bench that searches trim codes for the
-       least simulated error never sees it.
-     - Not built yet. The rule is written into the pfdcp bench's pending row: in each mismatch sample the
-       trim is chosen from CP2's charge difference between normal and st_zero readings, and the true
-       error is reported at that code (signoff/pending, pll:spec:static_phase_error).
-   * - 3. Evenly spaced readings are blind to reference-synchronous jitter
-     - With a fixed spacing of P reference cycles between readings, jitter at multiples of fref/P is
-       sampled at one phase and reads as none (17,408 cycles and 7.8125 MHz, for example).
-     - Not built yet (the self-test unit of pll_ctrl). Rule: a pseudo-random wait spread over at least
-       1,024 reference cycles before each reading, and a 7.8125 MHz case in the model's accuracy check
-       (signoff/pending, selftest_sync_jitter).
-   * - 4. No bench shows the divider at 13-15 or at the clamp frequency
-     - A divider that counts wrong at 13-15, or drops counts near the clamp frequency, passes every row.
-     - Partly handled. The divider is now a 2/3 prescaler with a Johnson swallow counter that gives
-       exactly 13..16; its designer's benches count every ratio at 1 and 2 GHz and step the ratio at
-       typ with no wrong period, and the loop bench runs the whole transistor loop at N = 16 and N = 13
-       at every corner (no run has completed the lock yet: signoff/pending). The signed-off div bench at every corner and at 1.25 x f_max, with any
-       wrong count failing, is open (signoff/pending, div_bench).
-   * - 5. Nothing can put vmid_hi on the control node
+       path and the real fb path becomes a residual error. A bench that searches the trim codes for
+       the least simulated error never sees it.
+     - High, because static_phase_error could pass on the bench and fail on the chip.
+     - In each mismatch sample the pfdcp bench chooses the trim from CP2's charge difference between
+       normal and st_zero readings, as the chip does, and reports the true error at that code.
+     - pfdcp bench, 30 mismatch samples
+     - pfdcp bench
+     - Pending: pfdcp_bench, pll:spec:static_phase_error.
+   * - 3
+     - With readings spaced by a fixed P reference cycles, jitter at multiples of fref/P is sampled at
+       one phase and reads as none (7.8125 MHz with a spacing of 17,408 cycles, for example).
+     - Medium, because the self-test is blind to reference-synchronous jitter.
+     - A pseudo-random wait of 0 to 1023 reference cycles before each reading.
+     - A 7.8125 MHz case in the model's accuracy check.
+     - pll_ctrl self-test unit, model
+     - In progress: the wait in pll_ctrl (pll_ctrl). Pending: selftest_sync_jitter, model.
+   * - 4
+     - No bench shows the divider at 13 to 15 or at the clamp frequency, so a divider that counts
+       wrong at 13 to 15, or drops counts near the clamp frequency, passes every row.
+     - Medium, because a wrong count would go unseen.
+     - A div bench at every corner with all four ratios at the locked frequency and at 1.25 × f_max,
+       ratio changes, and any wrong count failing.
+     - Div bench
+     - benches/div_tb.sp, div_step.sp and div_fmax.sp (designer's decks, typ), div bench
+     - Pending: div_bench. At typ the designer's decks count every ratio at 1 and 2 GHz with no wrong
+       count.
+   * - 5
      - The Kvco reading needs the filter preset to vmid_hi, but the filter had only a vmid port.
-     - Fixed in the circuits: the filter (lf) takes vmid and vmid_hi and a preset_hi select, and its
-       preset follower drives vctrl and vc1 to the one selected; the top netlist wires preset_hi, and
-       the loop bench reads the held voltage at both points through it. The logic's preset_hi output
-       comes with pll_ctrl (signoff/pending, pll_ctrl).
+     - High, because without the reading there is no icp code.
+     - lf takes vmid, vmid_hi and a preset_hi select, and its preset follower drives vctrl and vc1 to
+       the one selected. The top netlist wires preset_hi.
+     - The loop bench reads the held voltage at both points (0.818 V and 0.859 V at typ, loop bench
+       step 1).
+     - circuits/lf.sp, circuits/pll.sp, loop bench
+     - Built in the circuits. In progress: the preset_hi output of pll_ctrl (pll_ctrl).
+
+Review of the first transistor loop
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 10 18 16 11 13
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that guards it
+     - Where
+     - Status
+   * - DR11
+     - CP1's range code sits at its floor (code 0) at five of the six corner and ratio pairs that the
+       loop bench ran, because Kvco is 3.2 to 4.2 GHz/V, not 1.6. At fast, N = 16 (Kvco 4.21 GHz/V,
+       Icp 12.5 µA, R 4.7 kΩ) the crossover is about 2.5 MHz and the −3 dB frequency about 3.9 MHz
+       against 4 MHz, and no lower code exists.
+     - Medium, because bandwidth_high keeps 2.5 % of margin and nothing is left to trim it.
+     - CP1 re-centred with Icp about 11 µA at N = 16 in the middle of the code range, which spans
+       Kvco 2.5 to 5 GHz/V.
+     - budget.py and the model over three corners and four ratios with the measured Kvco
+       (bandwidth_high, phase_margin), printing the icp code per ratio and corner, never at an end of
+       its range.
+     - circuits/pfdcp.sp, model/budget.py
+     - In progress: CP1 and budget.py (model, pll:spec:bandwidth_high, pll:spec:phase_margin).
+   * - DR12
+     - The first cut's regulator-and-ring deck, re-run at the new window (vctrl 0.80 to 0.82 V, the
+       searched band, 40 mV p-p at 10 MHz on vdd), gives vdd to vreg −26.8 dB and 175 MHz/V at
+       956 MHz at typ (0.18 /V), and −18.4 dB and 400 MHz/V at 927 MHz at slow (0.43 /V), where the
+       regulator's step pole falls from 66 to 11 MHz. At slow that is about 300 ps p-p, plus 13.6 ps
+       from the level shifter, against 40 ps.
+     - High, because supply_jitter fails nearly eightfold.
+     - Reg and ring together at most 0.035 /V at 10 MHz at slow at every ratio's lock point (22 dB
+       better than the first cut), and the ck path to clk_out at most 0.1 ps/mV. The regulator is
+       redesigned to meet it.
+     - Regulator-and-ring run at slow at each ratio's lock point with 40 mV p-p at 10 MHz, the ck-path
+       delay against vdd, and model.supply_jitter_pp_ps.
+     - regulator-and-ring bench, model
+     - Pending: regring_bench, ck_supply_sensitivity, pll:spec:supply_jitter.
+   * - DR13
+     - The divider is a 2/3 prescaler with a Johnson swallow counter, not the TSPC 2/3 prescaler
+       followed by 2/3 cells that the specification's block list asks for, and the datasheet describes
+       it both ways.
+     - Medium, because the count is right but the specified structure is not met.
+     - A range-extended chain of four 2/3 cells, TSPC first, with the last cell switched out for 13 to
+       15.
+     - Div bench at every corner with every ratio at its locked frequency and at 1.25 × f_max and
+       ratio steps, any wrong count failing.
+     - circuits/div.sp, div bench
+     - Pending: div_bench. The prescaler with a Johnson counter stands.
+   * - DR14
+     - CP2 at 1.42 to 3.34 mA with Kvco/f 3.7 /V gives kRES 0.4 to 0.95 ps. The one-period pulse moves
+       the VCO 6 to 15 % and the two-period pulse 13 to 30 % (up to 80 mV of vctrl), so kRES is taken
+       on a stretch of the tuning curve far from the readings, and the curve's bend enters them.
+     - High, because cal_in_band fails and kRES is misread.
+     - CP2 at 0.5 to 1.5 mA by ist, so the first calibration lands at 1.3 to 1.8 ps, 3.4 to 4.7 % a
+       period.
+     - Selftest bench at every corner and ratio, reporting kres_ps, cal_margin_mv, and kRES from the
+       one- and two-period pulses against the local slope at the reading point.
+     - circuits/pfdcp.sp, selftest bench
+     - In progress: CP2 range (cp2_range). Pending: selftest_bench, pll:spec:tdc_resolution,
+       pll:spec:cal_in_band.
+   * - DR15
+     - The whole transistor deck runs 30 to 50 steps/s (compiled PSP at 20 µs an evaluation). The two
+       3.3 µs lock runs of a corner take 60 to 75 minutes, the CI run took 83 minutes against an aim
+       of 30, a two-core machine would exceed CI's 120, and no slow or fast lock, spur or step figure
+       fits.
+     - High, because the loop rows cannot be shown at slow and fast.
+     - The specification's rule for a loop over 30 minutes a corner: a settling run with a behavioural
+       oscillator and divider fitted at that corner (pfdcp, lf, bias and reg as transistors), then ten
+       reference cycles of the whole transistor deck started in lock, showing the right count and a
+       correction of the right sign. The whole deck's lock stays a make target with recorded results.
+     - CI's minutes printed, each run's steps printed against its budget, and the settling run's lock
+       point and count checked against the ten-cycle run.
+     - loop bench, make loop-full
+     - In progress: the loop bench's two runs (pll:spec:lock_typical, pll:spec:lock, pll:spec:power).
+   * - DR16
+     - A settling run with a behavioural ring and a separate behavioural divider still has a 1 GHz ck
+       node. At 50 steps a cycle a 3.3 µs lock is 165,000 steps on 332 transistors at 45 to 80
+       steps/s, 34 to 61 minutes before the phase step and 50 to 120 minutes a corner with the
+       ten-cycle run.
+     - High, because the run is two to four times the 30-minute aim and can reach the 105-minute
+       bench limit.
+     - Ring and divider as one phase-domain element that integrates f(vreg, band), emits only fb with
+       the measured ck-to-fb delay and loads vreg with the ring's measured current. The phase step
+       runs alone from the saved locked state, and 200 steps a cycle are used only where the spur is
+       judged.
+     - The loop bench prints each run's steps against its budget, and CI prints its minutes.
+     - loop bench
+     - In progress: the settling run (pll:spec:lock, pll:spec:spur, pll:spec:step_agreement).
+   * - DR17
+     - A reading opens the loop without telling the lock logic. At slow, N = 16, CP2 puts DL1 + e
+       (about 415 ps) at 0.9 mA into 82 pF. The control voltage rises 4.6 mV, the VCO runs 1.7 % fast,
+       fb leaves ±50 ps on the first cycle, and loss of lock presets the filter, so no reading
+       completes. After
+       a reading the loop needs about 150 cycles to settle to 0.5 ps rms, but 10 % of the random waits
+       are shorter than 100 cycles, so the sampled error averages about 300 ps rms against an 8.7 ps
+       truth and the trim's mean moves about 13 ps.
+     - High, because no reading completes, and selftest_accuracy would fail 35 times over.
+     - Loss of lock is masked while pfd_en is low for a reading (the reference monitor stays live).
+       After each reading lock is qualified again (16 cycles within ±50 ps) before the random wait
+       starts.
+     - A model case with no injected jitter whose reading must be near zero, and a logic-bench check
+       that st_arm never rises before lock is qualified again.
+     - pll_ctrl, logic bench, model
+     - In progress: pll_ctrl, logic_bench. Pending: model, pll:spec:selftest_accuracy.
+   * - DR18
+     - The Kvco reading divides the count difference by the ladder's 50 mV, but the filter's preset
+       holds 41 to 44 mV (0.818 V and 0.859 V at typ). At typ, N = 13 (true Kvco 3.15 GHz/V) it reads
+       2.58 GHz/V, 18 % low, and picks an icp code two steps high. The loop gain is then 1.25 ×
+       nominal and the −3 dB frequency 3.85 MHz before any other spread, 4.9 MHz with the ±20 %. The
+       first loop bench hides this by taking Kvco from simulated voltages that the chip cannot see.
+     - High, because bandwidth_high fails by 22 %.
+     - The icp code comes from Δf/f over the preset step as the filter holds it, through a register
+       whose default the vco bench measures. Every bench chooses band and icp from counts as pll_ctrl
+       does, and the step's ±4 % spread is carried in the loop-gain budget.
+     - budget.py keeps the 50 mV assumption at typ, N = 13 as a failing case, and the loop bench
+       prints the code chosen from counts beside the code that the simulated voltages give.
+     - model/budget.py, loop bench, pll_ctrl, vco bench
+     - In progress: pll_ctrl, model, vco_bench and the loop bench (pll:spec:bandwidth_high).
+   * - DR19
+     - The random-jitter split was not rescaled for Kvco/f of 3.7 /V. R = 4.7 kΩ at 398 K gives
+       10.2 nV/√Hz on vctrl and 5.3 ps rms from 10 kHz to 31 MHz (4.9 ps without the regulator pole
+       and the sampling delay) against 1.0 ps budgeted. The regulator's share scales to about 3.5 ps,
+       and the sum is about 7 ps against a 4 ps target before the ring's flicker at slow is known.
+     - Medium, because the 12 ps limit still holds but the target is missed.
+     - Target 7 ps with the recomputed split. The levers are a lower R with Icp and C1 raised to hold
+       fc and fz, or a lower Kvco/f at the lock point, which also eases DR12.
+     - budget.py's noise at the measured Kvco/f by source at slow, and model.rj_rms_ps.
+     - model/budget.py
+     - In progress: budget.py (model). Pending: pll:spec:random_jitter.
+   * - DR20
+     - Four of the six lock runs of the first loop's sign-off run started from a half-started bias.
+       The transient operating point gave vst 0.43 V at typ and fast (N = 13) and 0.53 V at slow
+       instead of 0.93 to 0.95 V, and lost the initial vctrl (0.49 to 0.57 V, not vmid). The preset,
+       released at 0.1 µs, had pulled the filter toward a vmid not yet there (0.39 V at slow), so the
+       loop acquired from below the window. At slow, N = 13, it was still slewing at 0.1 V/µs and
+       slipping cycles at 3.3 µs, and at slow, N = 16, the time step collapsed at 1.205 µs. vst reached
+       0.93 V only after about 1 µs at slow.
+     - High, because the lock figures came from a start that the chip never makes.
+     - Every bench starts the macro as pll_ctrl does: bias enabled and settled, then the regulator,
+       then the preset held until vctrl is within 5 mV of vmid, then the release. The settling run
+       starts from that state.
+     - A bias start-up bench at every corner (time from en until vst, ib_* and vmid are within 1 %),
+       and the loop bench printing vctrl and vst at the release and failing if vctrl is more than
+       10 mV from vmid.
+     - benches/bias_tran.sp (designer's deck, typ), loop bench
+     - In progress: the start sequence in the loop bench (pll:spec:lock, pll:spec:lock_typical). The
+       bias start-up bench at every corner is not built.
+   * - DR21
+     - The loop locks with a static phase error beyond the lock window and the trim's reach. With the
+       trim at mid-code the phase error at the PFD inputs settles to −54 ps at typ, N = 16, about
+       −47 ps at typ, N = 13, and −125 ps and −139 ps at fast, N = 16 and 13 (the first loop's sign-off
+       run). The ±50 ps criterion never holds at typ, N = 16 or at fast, pll_ctrl's lock detector would
+       never let the sequence reach the trim, and the trim (±10 % of Icp over a 495 ps reset pulse,
+       about ±50 ps) cannot bring fast inside 20 ps. The detector and pump alone settle at −21, −37 and
+       −4 ps at typ, slow and fast (benches/pfdcp_tb.sp), so most of the offset comes from the loop
+       around them.
+     - High, because lock is never declared and static_phase_error cannot be met at fast.
+     - The untrimmed static phase error is held to 25 ps at every corner and ratio at the lock point,
+       so lock is declared before the trim. The trim's range covers at least twice the worst untrimmed
+       error, and the lock window of the bench and of pll_ctrl is stated against that budget.
+     - pfdcp bench at every corner (untrimmed error at each ratio's lock point, trim range), and the
+       loop bench printing the settled phase error and its settling apart from lock_us.
+     - circuits/pfdcp.sp, pfdcp bench, loop bench
+     - In progress: pfdcp (pll:spec:static_phase_error, pfdcp_bench). Pending: pfd_no_reset_delay.

@@ -2,9 +2,9 @@
 
 Supply-regulated ring PLL with the Hsu & Su jitter self-test, IHP SG13G2 1.2 V core devices:
 812.5, 875, 937.5 and 1000 MHz from a 62.5 MHz reference (N = 13..16), the clock and strobe source of a
-DRAM PHY. First cut: every block is transistors and the whole-loop bench runs at every corner; its lock at
-the typical corner is not yet shown by a completed run. Every figure below names the run that made it;
-rows not yet met stand in signoff/pending.
+DRAM PHY. Every analog block is transistors; the logic pll_ctrl is described in the pll_ctrl reference.
+Every figure below names the run that made it and comes from the schematic unless it is marked as the
+model's; no block is drawn yet. Rows not yet met stand in signoff/pending.
 
 ## Changes from the original design
 
@@ -13,14 +13,14 @@ Loops" (its Sections II to IV). Each change and its reason:
 
 | # | Original (Hsu & Su) | Here | Reason |
 |---|---|---|---|
-| 1 | 1.25 GHz VCO from a 78.125 MHz reference, one ratio | 812.5-1000 MHz from 62.5 MHz, N = 13..16 by a range-extended 2/3 chain (TSPC first cell), ratio loaded at the end of a division cycle | The PHY's four rates; plain 2/3 chains cannot divide by 13-15, and a ratio written mid-cycle must not give a mixed period (design review DR1) |
+| 1 | 1.25 GHz VCO from a 78.125 MHz reference, one ratio | 812.5-1000 MHz from 62.5 MHz, N = 13..16, ratio loaded at the end of a division cycle. Built: a TSPC 2/3 prescaler with a Johnson swallow counter (N = 12 + S, S = 1..4); the range-extended chain of 2/3 cells that the specification's block list names is not built yet (signoff/pending, div_chain) | The PHY's four rates; plain 2/3 chains cannot divide by 13-15, and a ratio written mid-cycle must not give a mixed period (design review DR1) |
 | 2 | Self-test fails below 1.85 V (Section IV) | Self-test made to work at 1.14 V: DL1, PFD2, their buffers and fb's last retiming flop on a quiet rail vst; CP2 a mirrored source with one switch, its idle node held near vc1 | The specification asks for the self-test at 1.14 V; the measuring path must not see supply noise that the truth does not (DR9), and a single switch with its idle node at VDD dumps a fixed charge (DR7) |
 | 3 | VCO on the raw supply; supply noise moves the held control voltage during the count (Section II) | Supply-regulated three-stage ring (PMOS-pass regulator, 16 capacitor bands), the regulator inside the self-test's gain | Supply rejection for the jitter rows, and less supply error in the held control voltage, which the specification asks to measure and report (held_supply_error) |
 | 4 | Calibration against a no-pulse count N0 (eqs. 9-10); pulse width kept by DL2 | Two-point calibration: one- and two-VCO-period pulses, both retimed by ck in the divider; kRES = T0/(mean N_2 - mean N_1) | CP2's fixed switching charge appears in both readings and cancels (DR7); retiming by ck keeps the width without DL2 |
 | 5 | MUX passes the divider pulse to CP2 in calibration mode | An arm gate after the mux, open from one falling ref edge to the next, passes exactly one pulse a reading | With the calibration select held, the divider would fire CP2 every reference cycle and empty the control window (DR8) |
 | 6 | CP2 into the loop filter modelled as C = C1 + C2 | CP2 into vc1, the C1 node | Into vctrl the pulse's charge would jump C2 by over a volt before R shares it |
 | 7 | Jitter from the histogram | Exact sum and sum of squares of the readings (optional bins) | No assumed histogram shape ("Analysis of on-chip jitter measurements based on the dead-zone method") |
-| 8 | kRES about 1.17 ps from one fixed CP2 current | Ip2 1.5-4 mA by a 3-bit code chosen by the first calibration for 1.3-1.8 ps | kRES = C/((Kvco/f) Ip2 16384) spreads with Kvco, C and Ip2 over corners; the limit is 2 ps per count (DR3) |
+| 8 | kRES about 1.17 ps from one fixed CP2 current | Ip2 by a 3-bit code chosen by the first calibration for 1.3-1.8 ps. Built: 1.42-3.34 mA; at the measured Kvco/f the range must be 0.5-1.5 mA (signoff/pending, cp2_range) | kRES = C/((Kvco/f) Ip2 16384) spreads with Kvco, C and Ip2 over corners; the limit is 2 ps per count (DR3, DR14) |
 | 9 | Fixed pump current | CP1 legs in the ratio 13:14:15:16 by N, a 3-bit range set from the Kvco read at vmid and vmid_hi, and a 5-bit balance trim set from the self-test's mean | Holds the loop gain within +-20 % over ratios and corners (DR2) and the static phase error after trim |
 | 10 | No reference monitor | A monitor not clocked by ref drops lock and holds vctrl when ref stops | A stopped reference would freeze the ref-clocked logic with lock still high (DR6) |
 | 11 | Negative VCO gain | Positive Kvco (frequency rises with vctrl) | Supply-regulated ring; signs in the equations follow |
@@ -34,7 +34,7 @@ Loops" (its Sections II to IV). Each change and its reason:
 | Kvco/f at the lock point | 1.6 /V | about 3.7 /V (3.73 GHz/V at 1 GHz, typ) | Measured; the icp code (lowest, 0.5 x) holds Icp x Kvco near the plan's loop gain |
 | DL1 | about 200 ps | 415 ps | Gates on the 0.95 V rail; the extra length gives 100 ps of range for fb leading ref |
 | Ring device length | 2 x Lmin | Lmin, width for flicker | 2 x Lmin ran at 0.59 of the Lmin ring's speed near threshold |
-| Divider | 2/3 chain, last cell switched out | 2/3 prescaler and a Johnson swallow counter: N = 12 + S, S = 1..4 | Exactly 13..16 with no cell switched in or out, 166 transistors instead of over 200 |
+| Divider | 2/3 chain, last cell switched out | 2/3 prescaler and a Johnson swallow counter: N = 12 + S, S = 1..4 (to be replaced by the chain, signoff/pending, div_chain) | Exactly 13..16 with no cell switched in or out, 166 transistors instead of over 200 |
 
 ## Block figures (first cut, typical corner)
 
@@ -48,7 +48,7 @@ Each figure names the run that made it: the block's own bench, run with `scripts
 | ring | bare / wired speed, band 0 | 1360 / 842 MHz (0.62) | benches/ring_bands.sp |
 | ring | power at 1008 MHz (band 0, vreg 0.755 V) | 0.48 mW | benches/ring_tb.sp |
 | ring | ck duty cycle, vreg 0.45-0.84 V | 46.7-52.4 % | benches/ring_vsweep.sp |
-| ring, reg | every band at vmid (loop step 2) | 1382 (band 0) to 706 MHz (band 15) | loop bench, signoff sim at typ, commit 00c484a |
+| ring, reg | every band at vmid | 1290.6 (band 0) to 668.8 MHz (band 15); vreg 0.8114 V | loop bench step 2 at typ (ring on a held vreg, regulator DC output under the ring's current); the first loop bench's 60 ns reg-and-ring runs read 8 % low (failures, "Band frequencies read 8 % low") |
 | reg | closed-loop -3 dB, vctrl to vreg | 150 MHz | benches/reg_tb.sp, before the window moved |
 | reg | vdd to vreg at 10 MHz | -35.2 dB (-34.8 dB with the ring) | benches/reg_tb.sp, benches/reg_ring.sp, before the window moved |
 | reg | quiescent | 0.87 mW | benches/reg_tb.sp, before the window moved |
@@ -71,19 +71,81 @@ Each figure names the run that made it: the block's own bench, run with `scripts
 | lf | held vctrl over 262 us at 125 C (slow) | 0.04 mV | scripts/sim benches/lf_leak.sp slow |
 | obuf | duty cycle; edges into 200 fF; power at 1 GHz | 50.35 %; 82 / 79 ps; 0.58 mW | benches/obuf_tb.sp |
 
+## Tuning range and band overlap
+
+The vco bench holds vctrl at five points across the control window (its bottom, halfway to vmid, vmid,
+halfway to the top and its top) and reads the ck frequency of every band from the times of ck's rising
+edges, at 50 or more time points a cycle. Bias, regulator and ring are transistors, and ck drives 25 fF
+(the divider and output-buffer inputs and the top-level route). At each point the regulator is first
+settled with band 0 running, until vreg moves less than 0.15 mV between two 25 ns means, and the sixteen
+bands are then read in one run.
+
+The window's top is the regulator's knee, the vctrl at which d(vreg)/d(vctrl) falls to 0.5, measured at
+the corner with the ring running. The knee is soft, so the top lies below the vreg that the clamp reaches
+with vctrl at the supply. The bottom lies as far below vmid as the top lies above it, because the band
+search places the lock point at vmid less the search error. The overlap of adjacent bands b and b + 1 is
+min(H_b, H_b+1) - max(L_b, L_b+1) in per cent of the midpoint of those two frequencies, where L and H are
+the lowest and highest frequencies the band reaches inside the window. It is judged for every pair whose
+union touches 812.5-1000 MHz.
+
+| Corner | vmid | Window | f_low | f_high | Least overlap | f_max (band 0, vctrl = vdd) |
+|---|---|---|---|---|---|---|
+| typ | 0.819 V | 0.732-0.906 V | 469.0 MHz | 1624.8 MHz | 51.1 % | 1979.4 MHz |
+| slow | 0.878 V | 0.767-0.989 V | 428.4 MHz | 1554.1 MHz | 50.1 % | 1798.0 MHz |
+| fast | 0.742 V | 0.668-0.816 V | 446.0 MHz | 1534.0 MHz | 56.4 % | 1801.0 MHz |
+
+Schematic, vco bench (`signoff sim signoff/pll.toml vco` at each corner, 2026-12-20). Each band's
+frequency is known to about +-0.2 %: the regulator lags the band-to-band load change within a sweep (vreg
+moves up to 0.9 mV at slow), and the bottom plates of capacitors just switched out settle over
+microseconds (0.09-0.17 %). The fastest ck is at typ, not at fast, because the clamp at fast is lower
+(vreg 0.831 V against 0.934 V), so the divider must count to 1.25 x 1979 MHz = 2.47 GHz (DR5).
+
+![tuning curves at typ](tuning_typ.png)
+
+The regulator-and-ring supply run at slow (`benches/vco.py --supply`, a designer run, not in the
+sign-off) puts 40 mV p-p at 10 MHz on vdd with each ratio's band at its lock point: (df/f)/dV is
+0.51-0.53 /V and vdd to vreg -15.6 to -16.2 dB, against the 0.035 /V budget, and the ck path moves
+0.59-0.63 ps per mV against 0.1 (signoff/pending, pll:spec:supply_jitter).
+
 ## Whole loop
 
-No run of the loop bench has completed the typ lock yet: the clean-clone sign-off run on commit 639e9af
-(2026-12-20) cut the lock runs at the bench's 60-minute limit. What that run and a shorter designer run
-did measure:
+The whole transistor deck (536 transistors) runs 30-50 steps a second, so its lock from the preset
+release takes over an hour a corner. Its lock is therefore shown in the two runs that the specification
+allows in that case, both in the loop bench (`signoff sim signoff/pll.toml loop --corner C`):
 
-| Figure | Value | Run |
-|---|---|---|
-| vmid / vmid_hi as the preset holds them, typ | 0.818 / 0.859 V | loop bench steps 1-2, typ, commit 639e9af |
-| Band, search error at vmid, Kvco, icp code at N = 16 | 6, +0.54 %, 3.73 GHz/V, 0 | as above |
-| Band, search error at vmid, Kvco, icp code at N = 13 | 10, +3.78 %, 3.15 GHz/V, 0 | as above |
-| Phase error at the PFD inputs, N = 13, typ | last outside +-50 ps at 0.96 us after the release (the run ended 0.04 us later); peak +1.37 ns | lock deck cut to 1.2 us, circuits of commit 00c484a |
-| Phase error at slow, N = 16 | 336 ps at 1.17 us after the release, decaying with about 0.36 us | lock deck at slow with rshunt = 1e12, cut to 1.3 us (designer run) |
-| Lock time, power | not measured yet (signoff/pending) | |
+1. Preparation at the corner. vmid and vmid_hi as the filter's preset holds them; every band's ring on a
+   held vreg at six points about vmid, and the regulator's DC output under that band's ring current; the
+   band search and the Kvco reading from counts, as pll_ctrl makes them (a band passes with more fb edges
+   than reference cycles in 256 cycles; Kvco from the counts at vmid and vmid_hi over 1024 cycles and the
+   preset step register, 42 mV); the real divider at each ratio's frequency, for its count, its ck-to-fb
+   delay and its fb edge into the detector's input load.
+2. Settling run at N = 13..16. pfdcp, lf, bias and reg are transistors. The ring and divider are one
+   phase-domain element: it integrates the ck frequency of the searched band as a cubic in vreg (fitted to
+   the six ring points; residual under 0.01 %), emits fb through the divider's own output stage on vst,
+   and loads vreg with the band's fitted ring current. No 1 GHz node is left, so the reference and fb
+   edges set the time step (200 ps at most). The macro starts as pll_ctrl starts it: bias and regulator
+   on, the preset held at vmid (the bench fails if vctrl is more than 10 mV from vmid at the release),
+   then the preset released and the PFD enabled with fb 2 ns behind ref. lock_us is the time from the
+   release to the last reference edge whose phase error at the PFD inputs lies outside +-50 ps, with at
+   least 1 us inside after it; the settled phase error (the mean over the last 1 us) and the settling
+   (to within 10 ps of it) are printed apart.
+3. Ten reference cycles of the whole transistor deck (circuits/pll.sp, every block) at N = 16 and 13,
+   started from the settling run's end state (vctrl, vc1, band and codes) at 200 steps a ck cycle. An
+   open run with the PFD held reset finds where fb's edges fall; the same deck then runs with the PFD
+   enabled and the reference's first edge 100 ps from an fb edge, the sign chosen so that the whole
+   deck's own frequency error carries the phase error away from zero. The bench prints the ck periods in
+   every fb period (each must equal N) and vc1's move against the sign of the phase error (it must
+   correct). The settling run's lock_us stands as loop.lock_us only if both hold at both ratios;
+   otherwise it is printed as 1000 us. power_mw (self-test off, clk_out into 200 fF) and spur_dbc (the
+   edge-time deviation of clk_out at 62.5 MHz) come from this run; the settling run's vctrl ripple
+   through Kvco gives a cross-check of the spur.
 
-![lock transient at typ, N = 13, first 1.2 us](lock_typ.png)
+WHOLE_LOOP_TABLE
+
+Earlier records of the whole transistor deck's lock from the preset release (the first loop bench, now
+`make loop-full`): a designer run of the typ deck at N = 13 (circuits of commit 00c484a) had the phase
+error last outside +-50 ps at 0.96 us after the release, 0.04 us before it ended; the sign-off run of
+that loop settled to -54 ps at typ, N = 16 and to -125 / -139 ps at fast (design review DR21), and its
+bands came from reg-and-ring reads that were 8 % low.
+
+![lock transient at typ, N = 16](lock_typ.png)

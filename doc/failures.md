@@ -168,7 +168,7 @@ Each entry: what failed, its cause, its fix. Newest last.
 ## Loop bench: an event-driven lock timer cost more than it saved
 - What: a bench-side timer (ideal detector between the PFD inputs) that stopped each run 2 us after lock
   added event breakpoints: 20 % more steps and 33 % more iterations over the first 40 ns.
-- Fix: a fixed span from the release, sized from the measured speed (docs/speed.md).
+- Fix: a fixed span from the release, sized from the measured speed (Simulation speed and the run budget).
 
 ## Loop bench: the corner files overwritten in signoff's run folder
 - What: the bench copied SIGNOFF_HEADER and SIGNOFF_NETLIST to header.spice and cells.spice in the run
@@ -190,3 +190,57 @@ Each entry: what failed, its cause, its fix. Newest last.
 - Fix: open. The same deck with a 1e12 Ohm shunt on every node (trap kept), or with gear integration,
   ran past 1.3 us (designer runs of 66,836 and 66,362 steps); neither is in the bench yet
   (signoff/pending, pll:spec:lock).
+
+## Band frequencies read 8 % low by a short regulator-and-ring run
+- What: the band measurement of the first loop bench (regulator and ring for 60 ns from the operating
+  point) gave 1010.6 MHz for band 3 at vmid at typ. The same deck run for 400 ns settles at 1092.7 MHz.
+  vreg is 790 mV at 10 ns, 807 mV at 60 ns and 811.4 mV from 150 ns on.
+- Cause: the operating point puts the ring at its balanced point, where every stage conducts from vreg
+  to ground. When the ring starts, the load falls to its running current, and the regulator's lag network
+  (its zero at 6 MHz) takes over 150 ns to return vreg. The frequency was read while vreg was still rising.
+  The band choices, Kvco and search errors of the first loop came from these reads.
+- Fix: the ring is measured on a held vreg (ring alone, 40 ns from a kick), and the regulator's DC output
+  is solved under that band's ring current. The operating point of the regulator with the ring's current
+  as a DC load gives 811.4 mV for band 3 at vmid, equal to the 400 ns run's settled value.
+
+## Divider counts 12 at N = 15 at fast (open)
+- What: the loop bench's divider run at fast (ck at 937.5 MHz through kit inverters, n0 = 0, n1 = 1, the
+  detector's fb input load) gave eight periods of 12 ck cycles; N = 13, 14 and 16 counted right. At typ
+  every ratio counts right.
+- Cause: not found yet. N = 12 + S with S = 0 means the swallow window never opens for n = 2 at -40 C.
+- Fix: open (signoff/pending, div_bench). The loop bench now prints the ratio as not locked (lock_us
+  1000) instead of stopping, so the other ratios' figures at fast are still measured.
+
+## The filter's preset holds vmid_hi only 15 mV above vmid at slow (open)
+- What: loop bench step 1 at slow: vmid 0.8635 V and vmid_hi 0.8786 V as the preset follower holds them,
+  against the ladder's 50 mV step (typ: 0.8147 and 0.8588 V, 44 mV; fast: 0.7449 and 0.7885 V).
+- Cause: not confirmed; at 1.14 V and 125 C the NMOS-input follower runs out of headroom near 0.88 V.
+- Effect: the Kvco reading divides the count difference by the preset step register (42 mV), so at slow
+  it reads Kvco about three times low and picks too high an icp code (design review DR18).
+- Fix: open (signoff/pending, preset_step_slow).
+
+## Settling run: time step collapsed on the reference's breakpoints
+- What: the settling run stopped with "timestep too small" at node refb (the bench's reference buffer)
+  at 0.69 us (typ, no shunt) and at 3.35 us (slow, N = 14, with rshunt = 1e12). A tanh-of-sine reference
+  with no breakpoints ran, but then the phase error at lock wandered by +-30 ps from step to step.
+- Cause: a pulse source's breakpoints late in a long run at a 200 ps step limit.
+- Fix: rshunt = 1e12 in the settling deck (typ then ran to the end at every ratio); a run that still
+  stops is repeated once at 150 ps, and if that stops too, the span reached is used and printed.
+
+## Whole deck: operating point with vctrl and vc1 held fails for some held values
+- What: the ten-cycle run's operating point (whole deck, .ic on vctrl and vc1) failed at typ, N = 16,
+  with vctrl held at 0.80418 V (gmin, source stepping and the transient operating point all gave up) and
+  passed at 0.80417 V. With rshunt = 1e12 it failed at N = 13 as well. An explicit transient operating
+  point (optran) gave a half-started bias (vst 0.43 V), as in design review DR20.
+- Fix: no shunt in the ten-cycle deck, and the held value is nudged by 10-120 uV in a fixed order until
+  the operating point passes; the nudge is printed.
+
+## Settling run: fb's edge set the static phase error by 45 ps
+- What: with fb made by two kit inverters on vst, the settled phase error at typ, N = 16 was -76 ps with
+  inv_1 last (fb rising in 288 ps) and -30 ps with inv_2 last (128 ps). The real divider's fb rises in
+  253 ps into the detector's input load.
+- Cause: the detector's fb input inverter runs on vdd and trips away from the middle of fb's 0.93 V
+  swing, so fb's slope moves the edge the detector sees (design review DR21).
+- Fix: the phase-domain element drives fb through a copy of the divider's own output stage (2 um
+  pull-up, three-high pull-down) on vst; fb rises in 212 ps and the settled error is -44 ps at every
+  ratio at typ. The bench prints both rise times.

@@ -1,4 +1,4 @@
-# Simulation speed and the run budget (design review DR10)
+# Simulation speed and the run budget
 
 Measured before the loop bench's budget was written, on this machine (8 cores), one ngspice 45 thread a
 run, the kit's compiled PSP 103 models. Each figure names the run that made it.
@@ -16,16 +16,18 @@ than 30-40 steps a second on one thread, an order below the few hundred the plan
 
 ## The budget that follows
 
-- 50 steps a VCO cycle at the least (20 ps a step at most) for every frequency and lock figure (tool
-  notes); the deck takes about 52 a ns without the bench timer.
-- Lock run: preset released at 0.1 us, a fixed span of 3.2 us after it, so lock_us is measurable up to
-  1.2 us; a slower lock is printed as 1000 us (not locked in the span), which fails the 20 us row rather
-  than passing it. An event-driven timer that stopped each run 2 us after lock was tried first: its
-  breakpoints added 20 % to the steps and 33 % to the iterations, more than it saved.
-- Step budget per lock run: 190,000 accepted time points (3.3 us at 52 a ns, and 10 %); the bench prints
-  its count and fails above the budget.
-- N = 16 and N = 13 run in parallel; signoff runs the three corners in parallel: six lock runs on eight
-  cores, 60-75 minutes at 40-50 steps/s; the bench limit in signoff/pll.toml is 105 minutes, inside
-  the CI's 120.
-- Not in the budget: N = 14 and 15, the spur run (200 steps a cycle) and the phase-step run, and a lock
-  longer than 1.2 us; each needs a faster deck (signoff/pending).
+The whole deck's lock from the preset release does not fit CI, so the loop bench uses the two runs of
+the datasheet's "Whole loop" section, and the whole deck's lock is the make target `make loop-full`.
+Measured at typ on 2026-12-20 (loop bench, `signoff sim signoff/pll.toml loop --corner typ`, schematic),
+with the machine shared with other runs:
+
+| Run | Deck | Steps | Speed | Budget in the bench |
+|---|---|---|---|---|
+| ring on a held vreg, one band at one point (96 a corner) | 40 transistors, 60 ns at 20 ps | about 3,000 | | |
+| settling run, each of N = 13..16 | 332 transistors and the phase-domain element, 3.6 us at 200 ps at most | 25,010-25,023 | 35-36 steps/s (12 minutes) | 90,000 |
+| open and ten-cycle runs of the whole deck, N = 16 and 13 | 536 transistors, 65 ns and about 200 ns at 5 ps (200 steps a ck cycle) | 51,643 and 51,956 | about 39 steps/s (22 minutes) | 60,000 |
+
+Each run prints its steps against its budget and fails above it. The four settling runs of a corner run
+in parallel, then the two ten-cycle pairs; signoff runs the three corners in parallel, so a corner takes
+about 45 minutes on a shared machine, and .ci/run prints its own minutes. The ten-cycle run keeps the
+200 steps a cycle that the spur needs, and is the longest part of the bench.

@@ -1,0 +1,270 @@
+# pll_ctrl
+
+pll_ctrl is the logic of the PLL macro. It powers the macro up in order, searches the oscillator band,
+reads Kvco and sets the CP1 range, closes the loop and declares lock, watches the reference, runs the
+Hsu & Su self-test and trims the pump balance from it, and gives software an APB3 register block. It is
+synthesisable SystemVerilog in rtl/, one module a file, with pll_ctrl.sv as the top.
+
+## Ports
+
+The reference input is named `ref_clk` because `ref` is a SystemVerilog keyword. Every other name
+matches the macro's port of the same name.
+
+| Port | Dir | Width | Domain | Function |
+|---|---|---|---|---|
+| pclk | in | 1 | | APB clock, up to 100 MHz; the reference monitor's time-out is counted in it (parameter PCLK_MHZ) |
+| presetn | in | 1 | async | power-on and APB reset, active low |
+| psel, penable, pwrite, paddr[7:0], pwdata[31:0] | in | | pclk | APB3 request |
+| prdata[31:0], pready, pslverr | out | | pclk | APB3 response |
+| ref_clk | in | 1 | | 62.5 MHz reference |
+| fb | in | 1 | | divided oscillator from div |
+| bias_en, reg_en, div_rst | out | 1 | pclk | power sequence (flops) |
+| preset, preset_hi, pfd_en | out | 1 | ref | filter preset to vmid or vmid_hi, PFD1 enable |
+| st_arm, st_cal, st_zero, cal2 | out | 1 | ref | self-test controls of pfdcp and div |
+| obuf_en | out | 1 | ref | output buffer on while locked |
+| band[3:0], n[1:0], trim[4:0], icp[2:0], ist[2:0] | out | | ref | codes; n selects N = 13 + n |
+| lock, lol, ready, ref_ok | out | 1 | pclk | status |
+
+The ref domain runs on the falling edge of ref_clk (Hsu & Su, "BIST for Measuring Clock Jitter of
+Charge-Pump Phase-Locked Loops", Section III-B), so pfd_en, st_arm and the codes change half a period
+before the rising edges that the detectors use.
+
+## Clock domains and resets
+
+| Domain | Clock | Contents | Reset |
+|---|---|---|---|
+| pclk | pclk rising | registers, power sequencer, reference monitor, status | presetn, released on pclk |
+| ref codes | ref_clk falling | band, icp, ist, trim, configuration copy, self-test sums | presetn only |
+| ref port | ref_clk falling | handshake responder | presetn or ref_ok low |
+| ref run | ref_clk falling | sequencer, lock detector, self-test sequence | presetn, ref_ok low or power not up |
+| fb | fb rising | 15-bit Gray counter | presetn |
+
+Every reset is asserted at once and released on the second edge of its own clock. The codes and the
+sums survive a lost reference, so the oscillator keeps its band while ref_clk is absent and results
+already taken can still be read.
+
+## Operating sequence
+
+After reset the power sequencer enables the bias, waits BIAS_WAIT pclk cycles, enables the regulator,
+waits REGULATOR_WAIT cycles and releases div_rst. The ref-domain sequencer then runs:
+
+1. Preset. The filter is held at vmid for PRESET_WAIT reference cycles with pfd_en low.
+2. Band search. A successive approximation, most significant bit first, finds the slowest band that
+   runs at or above N x fref at vmid. Each trial band settles for 8 cycles and fb is counted over
+   2^SEARCH_LOG2 reference cycles. A band passes with more fb edges than reference cycles, because one
+   edge either way is sampling. A window with no fb edge is read as a band beyond the divider, and so as
+   too fast (design review DR5).
+3. Kvco reading. fb is counted over 2^KVCO_LOG2 cycles at vmid (C_mid), then with the filter preset to
+   vmid_hi (preset_hi) after PRESET_WAIT cycles (C_hi). The filter is held at vmid again for
+   PRESET_WAIT cycles before the release.
+4. icp code. Kvco = (C_hi - C_mid) x N x fref / (C_mid x PRESET_STEP_MV). PRESET_STEP_MV is the preset
+   step as the filter holds it, 42 mV by default, not the ladder's 50 mV (DR18). The code comes from the
+   table below.
+5. Close. preset falls and pfd_en rises on the same edge. Lock must be qualified within 1250 cycles
+   (20 us); after three attempts through preset and search the sequencer stops with the lock error.
+6. Locked. lock and obuf_en are set, and ready is set when no band or Kvco error is flagged.
+
+A write that changes n starts again from step 1 without setting lol. A loss of lock sets lol and starts
+again from step 1.
+
+### icp and ist code laws
+
+CP1's range is taken as geometric, 2^(1/7) a code, so that Icp x Kvco is held over Kvco 2.5-5 GHz/V with
+3.7 GHz/V at code 3. The edges are the parameter KVCO_EDGES_MHZ of the sequencer.
+
+| Kvco (GHz/V) | below 2.38 | 2.38-2.63 | 2.63-2.90 | 2.90-3.20 | 3.20-3.53 | 3.53-3.90 | 3.90-4.30 | 4.30-4.75 | 4.75-5.25 | 5.25 and above |
+|---|---|---|---|---|---|---|---|---|---|---|
+| icp | 7, error | 7 | 6 | 5 | 4 | 3 | 2 | 1 | 0 | 0, error |
+
+CP2's current is taken as (7 + 2 x ist)/14 mA, 0.5-1.5 mA. The first calibration measures kRES at the
+start code IST_START, scales it to a reading of 16384 cycles, and picks the code whose kRES lies in
+1.3-1.8 ps and nearest 1.55 ps, using kRES x Ip2 constant. With no such code the run ends with the kRES
+error and the codes unchanged. The laws are parameters of self_test (IST_BASE, IST_STEP, KRES_*_FS), to
+be set again when CP1 and CP2 are re-centred.
+
+## Lock and loss of lock
+
+Lock needs both windows.
+
+- Frequency window. fb is counted in consecutive windows of 64 reference cycles; a window passes with
+  63 to 65 edges.
+- Phase window. Two flip-flops sense it from ref and fb. One is clocked by ref delayed by the window
+  and samples fb, so it reads high unless fb is late by more than the window. The other is clocked by
+  ref and samples fb delayed by the window, so it reads high only when fb is early by more than the
+  window. Both are synchronised into the ref domain. The window is two inverter delays on each side,
+  about 50 ps at typ, and it follows the cells over corners. The inverters carry the keep attribute and
+  must stay beside the two flip-flops in the layout.
+
+Lock is qualified by a passing frequency window and 16 consecutive cycles inside the phase window. Lock
+is lost by a failing frequency window (a missing fb counts there) or by 4 consecutive cycles outside the
+phase window. The 50 ps window leaves room for the untrimmed static phase error of up to 25 ps (DR21).
+
+## Reference monitor
+
+ref/16 from a free-running counter on ref_clk is synchronised into pclk. An edge restarts a 100-cycle
+timer (1 us at 100 MHz). When the timer runs out ref_ok falls, and with it the ref run and port
+domains are held in reset: pfd_en, st_arm and the self-test controls fall at once, lock and ready fall in
+pclk, and lol is set. A reading in progress is discarded and the run is flagged aborted. After four
+edges of ref/16 ref_ok rises again, the configuration is copied again and the sequencer starts from the
+preset.
+
+## Self-test
+
+A run is started by writing CMD.ST_START while locked. It has two parts.
+
+- Calibration. ST_READINGS rounds of N_1 (st_cal, calp one VCO period wide) and N_2 (st_cal and cal2,
+  two periods) at IST_START, then the ist choice above.
+- Measurement. ST_READINGS rounds of N_Z (st_zero), N_1, N_2 and N at the chosen ist.
+
+Each reading follows the same steps. Lock is qualified again (16 cycles in the window) with the loop
+closed, and loss of lock is masked from the opening of the previous reading until then (DR17). A wait of
+1-1023 reference cycles from a 10-bit LFSR (x^10 + x^7 + 1, seeded by ST_SEED) follows, unmasked. Then
+pfd_en falls, st_arm rises one cycle later and stays high for 9 cycles, and fb is counted over
+ST_LENGTH cycles by the Gray counter. The count and its square (15 cycles, shift and add) enter the sums
+of their kind in one cycle, and the next reading begins. A reading is never added before its count is
+whole.
+
+After the measurement the trim step count is computed by a serial divider:
+
+    delta = round(Tref x (sum N - sum N_Z) / (N x (sum N_2 - sum N_1) x TRIM_STEP_FS))
+
+which is kRES x (mean N - mean N_Z) over the trim step. fb late (delta positive) raises trim, which
+strengthens UP. With TRIM_APPLY set the new code is applied. The run ends when lock is qualified again.
+Jitter is kRES x sigma(N), computed by software from SUM_N and SQUARES_N, with
+kRES = Tref x READINGS / (N x (SUM_2 - SUM_1)).
+
+## Registers
+
+Offsets are bytes. Registers below 0x28 are held in pclk and read without a handshake. A write to any
+of them except STATUS and POWER, and every read at 0x40 and above, goes through the handshake to the
+ref domain. An unmapped address ends in PSLVERR.
+
+| Offset | Name | Access | Fields (reset value) |
+|---|---|---|---|
+| 0x00 | CTRL | RW | [0] EN (1), [2:1] NSEL (3, N = 16), [3] TRIM_APPLY (1) |
+| 0x04 | CMD | W | [0] ST_START |
+| 0x08 | STATUS | RO, W1C | [0] LOCK, [1] LOL (write 1 to clear), [2] READY, [3] REF_OK, [4] ST_BUSY, [5] ST_DONE, [6] ERROR |
+| 0x0C | TIMING | RW | [11:0] PRESET_WAIT (64), [15:12] SEARCH_LOG2 (8), [19:16] KVCO_LOG2 (10) |
+| 0x10 | STEP | RW | [7:0] PRESET_STEP_MV (42), [23:8] TRIM_STEP_FS (3100) |
+| 0x14 | ST_LENGTH | RW | [15:0] reading length in reference cycles (16384) |
+| 0x18 | ST_READINGS | RW | [9:0] rounds (512) |
+| 0x1C | ST_SEED | RW | [9:0] LFSR seed (0x2A5; 0 is taken as 1) |
+| 0x20 | TRIM | RW | [4:0] TRIM (16), applied when written; [10:8] IST_START (3) |
+| 0x24 | POWER | RW | [15:0] BIAS_WAIT (500), [31:16] REGULATOR_WAIT (500), pclk cycles |
+| 0x40 | CODES | RO | [3:0] band, [6:4] icp, [10:8] ist, [20:16] trim, [27:24] sequencer state |
+| 0x44 | ERRORS | RO | [0] band, [1] Kvco, [2] lock, [3] kRES, [4] self-test aborted |
+| 0x48 | KVCO | RO | [15:0] C_mid, [31:16] C_hi - C_mid |
+| 0x4C | ST_RESULT | RO | [7:0] trim step count, signed; [31:16] readings taken |
+| 0x50-0x5C | SUM_Z, SUM_1, SUM_2, SUM_N | RO | [24:0] sum of the readings of the measurement |
+| 0x60-0x7C | SQUARES_Z, _1, _2, _N | RO | low word, then [7:0] of the high word, sum of squares |
+
+The sums hold the calibration readings until the ist choice and the measurement readings after it. They
+are read while ST_BUSY is low.
+
+## Crossings
+
+| From | To | Signals | Scheme |
+|---|---|---|---|
+| pclk | ref | configuration, address, write flag | held stable in pclk while a toggle request is pending; the ref side copies them on the synchronised toggle (two flops), so no data bit is synchronised |
+| ref | pclk | read data | captured in ref on the request and held until the next one; read in pclk after the acknowledge toggle is synchronised (two flops) |
+| pclk | ref | ref_ok, power up | asynchronous reset assertion, released by two ref flops |
+| ref | pclk | lock, ready, ST_BUSY, ST_DONE, ERROR | single bits, two flops each |
+| ref | pclk | loss-of-lock event | toggle, two flops, edge detected into the sticky LOL |
+| ref | pclk | ref/16 | two flops, edge detected by the monitor |
+| fb | ref | fb count | 15-bit Gray counter, each bit through two flops; a sample is the old or the new count |
+| ref, fb | ref | phase window samples | two flops each after the sampling flip-flops |
+
+Every ref-domain transfer waits for the acknowledge at most 64 pclk cycles and then ends with PSLVERR
+and zero read data. With ref_ok low it ends at once with PSLVERR. A write that ends in PSLVERR has
+still changed the pclk register, and the ref domain takes it when the reference returns, except TRIM and
+CMD, whose events are lost. The pclk side drops its request while ref_ok is low, so no stale request is
+served on return.
+
+## Errors
+
+| Error | Cause | Behaviour |
+|---|---|---|
+| band | no band reaches N x fref at vmid, or fb is missing in the Kvco reading | the loop is closed on the band found, ready stays low |
+| Kvco | Kvco outside 2.38-5.25 GHz/V, or C_hi not above C_mid | icp takes the end code, the loop is closed, ready stays low |
+| lock | three closings without qualified lock | pfd_en stays high, lock follows the detector, ready stays low |
+| kRES | no ist code gives 1.3-1.8 ps | the run ends after calibration, codes unchanged, the loop stays locked |
+| aborted | loss of lock, a lost reference or a ratio write during a run | the run ends, readings in progress are discarded |
+
+Band, Kvco and lock errors are cleared by a new search. kRES and aborted are cleared by the next run.
+
+## Macro model
+
+model/macro.sv is a real-number model of the macro for the logic bench to close its loops around. Time
+is exact to the femtosecond. Between events the currents are constant, so the filter is solved exactly.
+R joins vctrl on C2 to vc1 on C1, CP1 charges vctrl and CP2 charges vc1. The oscillator runs at
+f_band x (1 + Kvco/f x (vctrl - vmid)), with vctrl clipped to the floor and the clamp, and its cycles
+are integrated exactly (Simpson's rule where the clip may act). fb rises every N cycles and stays high
+three VCO periods. PFD1 is tri-state with the reset delay. PFD2, the arm gate and the calp mux follow
+the pfdcp cell: CP2 runs from the ref edge to fb plus DL1 (ref plus DL1 with st_zero), or for calp while
+st_cal. calp is placed at fb's rising edge, one VCO period later than in div, because only its width
+and the arm window it falls in matter here. The preset pulls both nodes to its target with the
+follower's time constant. A divider beyond its limit gives no fb.
+
+The model flags four assertions, printed with `macro: assertion`, and the bench counts them: more than
+one CP2 pulse in a reading (or none when the gate saw a reference edge), vctrl outside the window after
+lock, no lock 20 us after the preset release, and the closed loop beyond the divider's limit.
+
+Parameters are read from the file named by `+macro_params=PATH` (lines `key = value`, `#` for
+comments; an unknown key or unread line stops the run), then from `+key=value` plusargs.
+
+| Key | Default | Meaning |
+|---|---|---|
+| r_kohm, c1_pf, c2_pf | 4.7, 80, 2 | loop filter |
+| icp_mid_ua | 11 | CP1 current at N = 16 between codes 3 and 4; it scales with N/16 |
+| icp_code_ratio | 1.104 | CP1 ratio a code |
+| pump_mismatch_pct | 0 | UP over DN less one at trim 16, in per cent; UP scales with (144 + trim)/160 |
+| reset_ps | 495 | PFD1 reset delay |
+| leak_na | 0 | current into vctrl |
+| band0_mhz, band_step_pct | 1309, 4.5 | band 0 at vmid, and the ratio between bands |
+| kvco_per_v | 3.7 | Kvco/f |
+| vmid, preset_step_mv | 0.82, 42 | preset levels: vmid, and vmid_hi = vmid + step |
+| vclamp, vfloor | 0.94, 0.60 | limits of vctrl seen by the oscillator |
+| window_low | 0.70 | lower edge of the window assertion |
+| preset_tau_ns | 100 | preset follower |
+| div_fmax_mhz | 2400 | divider's highest input frequency |
+| dl1_ps, zero_offset_ps | 400, 0 | DL1, and the st_zero path's extra delay |
+| ip2_base_ma, ip2_step_ma, ip2_scale | 0.5, 0.142857, 1 | CP2 current (base + step x ist) x scale |
+| lock_limit_us | 20 | lock assertion |
+| icp_code0_ua .. icp_code7_ua | not given | measured CP1 current at N = 16 by code, in place of icp_mid_ua and icp_code_ratio |
+| ip2_code0_ma .. ip2_code7_ma | not given | measured CP2 current by code, in place of the base and step (ip2_scale still applies) |
+
+The keys differ from those of the budget's parameter file (model/params_typical.json), whose per-code
+current tables map onto the last two rows and whose Kvco at each ratio, divided by N x fref, gives
+kvco_per_v.
+
+## Verification
+
+`python3 benches/logic.py` compiles rtl/, the model and tests/logic/pll_ctrl_tb.sv with `iverilog
+-g2012`, runs each case with its model parameters, synthesises the RTL with `yosys -p "read_slang
+rtl/*.sv; synth -top pll_ctrl"`, and prints `failures = N` (the sign-off figure logic.failures). A case
+that crashes or prints no result counts as one failure. Every case also fails on any model assertion,
+on any X or Z on an output after reset, and on st_arm rising before lock was qualified again after the
+previous reading (DR17). Every APB transfer must end within 80 pclk cycles.
+
+| Case | Model parameters | Checks |
+|---|---|---|
+| reset | typical | outputs at reset values while presetn is low and at once when it falls again while locked |
+| start_n13 .. start_n16 | typical | ready within 150 us at N; band and icp as the model's figures give; model lock within 20 us; then a ratio write, which clears ready and locks at the new N without lol |
+| divider_limit | band0_mhz 1954, div_fmax_mhz 1212 | the search's first trial gives no fb edge; the right band (15) and lock follow |
+| kvco_out | kvco_per_v 1.5 | Kvco error flagged, icp 7, ready never set |
+| kres_out | ip2_scale 0.25 | the run ends with the kRES error, the loop stays ready |
+| reference_stop | typical | ref_clk stopped 10 us during power-up, in preset, search, both Kvco counts, closing, locked, in the random wait, armed and counting: lol set and lock, ready and pfd_en low within 2 us, reads and writes during the stop and in flight end with PSLVERR, no reading enters the sums, lock and ready again after the return |
+| self_test | pump_mismatch_pct -5.7 | ST_LENGTH 2048 and 3 rounds: kRES scaled to 16384 cycles in 1.3-1.8 ps, readings spread at most one count with no jitter injected, mean error read within one count and 3 ps of the model's, phase error within 20 ps after the trim |
+| synthesis | | yosys ends without error |
+
+The self-test case uses readings of 2048 cycles, so a count is about 11.5 ps and the deterministic
+counting of a noiseless model reads the mean error to within one count. The full-length figures of
+the self-test rows come from the model bench, not from this one.
+
+Results of the bench on this RTL (model figures, `python3 benches/logic.py`, 83 s on one core):
+failures = 0. The searched band and icp code were 10 and 5 at N = 13, 9 and 4 at N = 14, 7 and 4 at
+N = 15, and 6 and 3 at N = 16, and the model locked 1.3-1.9 us after the release. In the self-test case
+ist 3 gave kRES 1.44 ps scaled to the full length, the mean error read 23.0 ps against the model's
+26.6 ps, and the trim moved from 16 to 23, leaving 7.9 ps. Each of the three planted faults
+(tests/faults/) makes the bench fail: search_no_fb_slow in divider_limit, ref_monitor_stuck in
+reference_stop, trim_sign_flipped in self_test.
