@@ -580,7 +580,8 @@ def main():
         print(f"cycle_wrong_counts_n{n} = {int(np.sum(c['counts'] != n))}")
         print(f"cycle_dvc1_uv_n{n} = {c['dvc1'] * 1e6:.1f}")
         print(f"cycle_dvctrl_uv_n{n} = {c['dvctrl'] * 1e6:.1f}")
-        right = np.sign(c["dvc1"]) == np.sign(np.mean(c["err"]))
+        # the pump's net charge (vc1) must move the way the deliberate offset asks: up when fb lags
+        right = np.sign(c["dvc1"]) == np.sign(c["offset"])
         print(f"cycle_correction_right_n{n} = {int(right)}")
         print(f"cycle_steps_n{n} = {int(c['steps'])}")
         print(f"cycle_steps_per_s_n{n} = {c['steps'] / c['wall']:.0f}")

@@ -8,10 +8,12 @@ DR11 to DR21 in the first transistor loop, its sign-off run and the plan as revi
 carries every fix, and no limit of the specification was eased.
 
 Figures measured on the first transistor loop come from its sign-off run unless another run is named,
-and the other figures in a failing case are arithmetic on the plan's values. Every run simulated the
-schematic, because no block is drawn yet. A status gives its key in signoff/pending, the list that CI
-prints (keys of the form pll:spec:ROW are rows of the sign-off run). "In progress" marks a part that is
-being built against that key and is not yet in the sign-off run.
+and the other figures in a failing case are arithmetic on the plan's values. Every circuit run simulated
+the schematic, because no block is drawn yet. Figures from model/budget.py and from the real-number model
+of the logic bench are marked model. A status says what is built and what stands now, and its figures
+come from the runs of the loop, vco and logic benches of 2026-12-20 unless another run is named. It gives
+the keys in signoff/pending, the list that CI prints, for what is still open (keys of the form
+pll:spec:ROW are rows of the sign-off run).
 
 Review of the plan
 ------------------
@@ -39,7 +41,9 @@ Review of the plan
        bench locks at every ratio.
      - benches/div_tb.sp and div_step.sp (designer's decks, typ), loop bench
      - Divider built. At typ it makes no wrong count at N = 13 to 16 at 1 and 2 GHz and no mixed period
-       in 16 ratio steps (div_tb, div_step). Pending: div_bench, loop_ratios_14_15.
+       in 16 ratio steps (div_tb, div_step). The loop bench's settling run locks at every ratio at typ.
+       At fast its divider run (step 3, schematic) counts 12 at N = 15, so that ratio cannot lock.
+       Pending: div_bench, pll:spec:lock.
    * - DR2
      - With Kvco 1.0 to 2.0 GHz/V, Icp·R ±10 % and N = 13 to 16 the loop gain spans ×3.0 against a
        window of ×2.67. At Kvco 2.0 GHz/V, Icp·R 0.198 V and N = 13 the crossover is 4.60 MHz at 52.8°,
@@ -51,7 +55,10 @@ Review of the plan
      - budget.py over three corners, four ratios, the measured Kvco, both window ends and the trim
        extremes, and the case above kept as a failing case with no icp code.
      - model/budget.py
-     - CP1 legs and icp code built. In progress: budget.py (model). Pending: budget_case_dr2.
+     - CP1 legs and icp code built. budget.py is built with its tests, and it reports the case above,
+       kept as a parameter file in tests/cases, as failing (model, crossover 4.58 MHz and 52.4° with a
+       60 MHz regulator pole). No bench feeds it measured figures yet. Pending: model_bench,
+       pll:spec:phase_margin, pll:spec:bandwidth_high.
    * - DR3
      - kRES = 16·82 pF/(1.4 GHz/V·2 mA·262.144 µs) = 1.79 ps, not 1.6 ps. At Kvco 1.0 GHz/V, or with
        C 10 % high and Ip2 10 % low at slow, it exceeds 2 ps.
@@ -72,7 +79,8 @@ Review of the plan
        point, deviation read from edge times. The model uses that product.
      - benches/reg_ring.sp (designer's deck, typ), regulator-and-ring bench
      - Not met. At typ the regulator and ring give 106 MHz/V at 10 MHz against 20 MHz/V (reg_ring).
-       Pending: regring_bench, pll:spec:supply_jitter.
+       At slow the supply run of the vco bench gives 0.51 to 0.53 /V against 0.035 /V (DR12).
+       Pending: pll:spec:supply_jitter, model_bench.
    * - DR5
      - At fast the ring reaches about 1.5 to 1.7 GHz inside the window, above the divider's 1.6 GHz.
        The divider drops counts, fb looks slow, CP1 pumps up and the loop stays at the rail. A search
@@ -85,8 +93,12 @@ Review of the plan
        at fast relocking within 20 µs after the divider reset is held for 2 µs, and the planned fault
        search_no_fb_slow.
      - circuits/reg.sp, benches/div_fmax.sp (designer's deck), vco bench, logic bench
-     - Clamp built (vreg 0.943 V at vctrl 1.2 V at typ, from a DC sweep not kept as a bench).
-       In progress: vco_bench. Pending: div_bench, loop_fast_divider_reset, search_no_fb_slow, reg_clamp.
+     - Clamp built (vreg 0.943 V at vctrl 1.2 V at typ, from a DC sweep not kept as a bench). The vco
+       bench prints f_max at 1979.4, 1798.0 and 1801.0 MHz at typ, slow and fast (schematic), so the
+       divider must count to 1.25 × 1979 MHz. In the logic bench a window with no fb edge counts as too
+       fast, a fast-ring case checks it (band 0 at 1954 MHz against a divider limit of 1212 MHz), and
+       the fault search_no_fb_slow is caught (model). Pending: div_bench, loop_fast_divider_reset,
+       reg_clamp.
    * - DR6
      - A stopped reference freezes the ref-clocked logic with lock still 1. DN stays on and vctrl falls
        at 0.49 V/µs, an APB access waiting on the ref domain hangs, and a reading is corrupted.
@@ -98,7 +110,10 @@ Review of the plan
        2 µs, bounded transfers, no reading in the sums), the planned fault ref_monitor_stuck, and the
        whole loop at typ relocking within 20 µs after ref is gated for 5 µs.
      - pll_ctrl, logic bench, loop bench
-     - In progress: pll_ctrl, logic_bench. Pending: ref_monitor_stuck, loop_ref_gated.
+     - Logic side built. With the reference stopped for 10 µs in every state and during APB transfers,
+       the logic bench sees lol within about 1 µs and every transfer end in PSLVERR within 66 pclk cycles
+       (model). It catches the fault ref_monitor_stuck, and pll:spec:logic_bench is met. Pending:
+       loop_ref_gated.
    * - DR7
      - CP2's single switch dumps a fixed charge Q0 at each turn-on (its idle node at VDD, 0.1 to 0.5 pF,
        about 0.5 V). A calibration against a no-pulse reading folds Q0 into kRES, so readings are 2 to
@@ -110,8 +125,8 @@ Review of the plan
        Ip2·t + Q0, reporting Q0/(Ip2·T0) and dQ0/dVDD. The model compares one- and two-point
        calibration. Planned fault cp2_idle_at_vdd.
      - benches/pfdcp_st_tb.sp and pfdcp_st_lin.sp (designer's decks, typ), selftest bench, model
-     - CP2 hold built (Q0 +130 fC at typ, pfdcp_st_tb). Pending: selftest_bench, model,
-       cp2_idle_at_vdd.
+     - CP2 hold built (Q0 +130 fC at typ, pfdcp_st_tb). The model's comparison of one- and two-point
+       calibration is not built. Pending: selftest_bench, model_bench, cp2_idle_at_vdd.
    * - DR8
      - calp reaches CP2 through the mux beside the one-shot. With st_cal held for a reading, CP2 fires
        every 16 ns at 24 mV each, and the headroom is gone after 0.22 µs of a 262 µs count.
@@ -122,8 +137,9 @@ Review of the plan
        the charge delivered equal to one pulse within 2 %. A model assertion of one CP2 pulse per reading.
        Planned fault cal_gate_removed.
      - benches/pfdcp_st_tb.sp (designer's deck, typ), selftest bench, model
-     - Gate built (charge delivered over one pulse 1.00000 at typ, pfdcp_st_tb). Pending:
-       selftest_bench, model, cal_gate_removed.
+     - Gate built (charge delivered over one pulse 1.00000 at typ, pfdcp_st_tb). The real-number model
+       asserts one CP2 pulse per reading in every logic bench case. Pending: selftest_bench,
+       cal_gate_removed.
    * - DR9
      - DL1, PFD2 and the fb path on raw VDD move the sampled edge about 2 ps p-p under 40 mV, against a
        truth that the regulator makes small (10 to 14 ps, less at 1 MHz). Summed linearly the error
@@ -149,8 +165,9 @@ Review of the plan
        CI's minutes printed.
      - Simulation speed and the run budget, loop bench (STEP_BUDGET, steps_n16, steps_n13)
      - Built. The whole typ deck runs 34 steps/s (1.2 µs from the preset release at N = 13), and the
-       loop bench fails above 190,000 steps. CI does not print its minutes yet. The measured speed
-       gave DR15 and DR16.
+       measured speed gave DR15 and DR16. Each run of the loop bench prints its steps against its
+       budget (90,000 for a settling run and 60,000 for a ten-cycle run) and fails above it. CI prints
+       its minutes.
 
 Second review of the plan
 -------------------------
@@ -197,7 +214,8 @@ Second review of the plan
      - A pseudo-random wait of 0 to 1023 reference cycles before each reading.
      - A 7.8125 MHz case in the model's accuracy check.
      - pll_ctrl self-test unit, model
-     - In progress: the wait in pll_ctrl (pll_ctrl). Pending: selftest_sync_jitter, model.
+     - The wait is built in pll_ctrl, 1 to 1023 pseudo-random reference cycles before each reading.
+       The model's 7.8125 MHz case is not built. Pending: selftest_sync_jitter.
    * - 4
      - No bench shows the divider at 13 to 15 or at the clamp frequency, so a divider that counts
        wrong at 13 to 15, or drops counts near the clamp frequency, passes every row.
@@ -207,7 +225,7 @@ Second review of the plan
      - Div bench
      - benches/div_tb.sp, div_step.sp and div_fmax.sp (designer's decks, typ), div bench
      - Pending: div_bench. At typ the designer's decks count every ratio at 1 and 2 GHz with no wrong
-       count.
+       count. At fast the loop bench's divider run (step 3, schematic) counts 12 at N = 15.
    * - 5
      - The Kvco reading needs the filter preset to vmid_hi, but the filter had only a vmid port.
      - High, because without the reading there is no icp code.
@@ -216,7 +234,9 @@ Second review of the plan
      - The loop bench reads the held voltage at both points (0.818 V and 0.859 V at typ, loop bench
        step 1).
      - circuits/lf.sp, circuits/pll.sp, loop bench
-     - Built in the circuits. In progress: the preset_hi output of pll_ctrl (pll_ctrl).
+     - Built. pll_ctrl drives preset_hi. At slow the preset holds vmid_hi only 15 mV above vmid
+       (loop bench step 1, schematic), against the 42 mV that the Kvco reading assumes. Pending:
+       preset_step_slow.
 
 Review of the first transistor loop
 -----------------------------------
@@ -244,7 +264,9 @@ Review of the first transistor loop
        (bandwidth_high, phase_margin), printing the icp code per ratio and corner, never at an end of
        its range.
      - circuits/pfdcp.sp, model/budget.py
-     - In progress: CP1 and budget.py (model, pll:spec:bandwidth_high, pll:spec:phase_margin).
+     - budget.py is built (model). CP1 is not re-centred, and its code sits at 0 or 1 at every ratio at
+       typ in the loop bench. Pending: icp_recentre, model_bench, pll:spec:bandwidth_high,
+       pll:spec:phase_margin.
    * - DR12
      - The first cut's regulator-and-ring deck, re-run at the new window (vctrl 0.80 to 0.82 V, the
        searched band, 40 mV p-p at 10 MHz on vdd), gives vdd to vreg −26.8 dB and 175 MHz/V at
@@ -258,7 +280,10 @@ Review of the first transistor loop
      - Regulator-and-ring run at slow at each ratio's lock point with 40 mV p-p at 10 MHz, the ck-path
        delay against vdd, and model.supply_jitter_pp_ps.
      - regulator-and-ring bench, model
-     - Pending: regring_bench, ck_supply_sensitivity, pll:spec:supply_jitter.
+     - Not met. At slow the supply run of the vco bench (benches/vco.py --supply, schematic, a run kept
+       outside the sign-off) gives (df/f)/dV of 0.51 to 0.53 /V and vdd to vreg −15.6 to −16.2 dB
+       against 0.035 /V. The ck path moves 0.59 to 0.63 ps/mV against 0.1. The regulator's redesign is
+       open. Pending: pll:spec:supply_jitter, ck_supply_sensitivity, model_bench.
    * - DR13
      - The divider is a 2/3 prescaler with a Johnson swallow counter, not the TSPC 2/3 prescaler
        followed by 2/3 cells that the specification's block list asks for, and the datasheet describes
@@ -269,7 +294,7 @@ Review of the first transistor loop
      - Div bench at every corner with every ratio at its locked frequency and at 1.25 × f_max and
        ratio steps, any wrong count failing.
      - circuits/div.sp, div bench
-     - Pending: div_bench. The prescaler with a Johnson counter stands.
+     - Not done. The prescaler with a Johnson counter stands. Pending: div_chain, div_bench.
    * - DR14
      - CP2 at 1.42 to 3.34 mA with Kvco/f 3.7 /V gives kRES 0.4 to 0.95 ps. The one-period pulse moves
        the VCO 6 to 15 % and the two-period pulse 13 to 30 % (up to 80 mV of vctrl), so kRES is taken
@@ -280,8 +305,8 @@ Review of the first transistor loop
      - Selftest bench at every corner and ratio, reporting kres_ps, cal_margin_mv, and kRES from the
        one- and two-period pulses against the local slope at the reading point.
      - circuits/pfdcp.sp, selftest bench
-     - In progress: CP2 range (cp2_range). Pending: selftest_bench, pll:spec:tdc_resolution,
-       pll:spec:cal_in_band.
+     - Not done. CP2 still spans 1.42 to 3.34 mA. Pending: cp2_range, selftest_bench,
+       pll:spec:tdc_resolution, pll:spec:cal_in_band.
    * - DR15
      - The whole transistor deck runs 30 to 50 steps/s (compiled PSP at 20 µs an evaluation). The two
        3.3 µs lock runs of a corner take 60 to 75 minutes, the CI run took 83 minutes against an aim
@@ -295,7 +320,12 @@ Review of the first transistor loop
      - CI's minutes printed, each run's steps printed against its budget, and the settling run's lock
        point and count checked against the ten-cycle run.
      - loop bench, make loop-full
-     - In progress: the loop bench's two runs (pll:spec:lock_typical, pll:spec:lock, pll:spec:power).
+     - Built. The loop bench runs the settling run at N = 13 to 16, then ten reference cycles of the
+       whole deck at N = 16 and 13 from its end state. At typ the settling run locks in 1.18 to 1.63 µs
+       (schematic). A development run of the ten-cycle part at typ counted N in every fb period,
+       corrected with the right sign and drew 2.43 mW at N = 16 (schematic). CI prints its minutes.
+       The whole deck's lock from the release has not been run on the present circuits. Pending:
+       pll:spec:lock, loop_full_record.
    * - DR16
      - A settling run with a behavioural ring and a separate behavioural divider still has a 1 GHz ck
        node. At 50 steps a cycle a 3.3 µs lock is 165,000 steps on 332 transistors at 45 to 80
@@ -309,7 +339,10 @@ Review of the first transistor loop
        judged.
      - The loop bench prints each run's steps against its budget, and CI prints its minutes.
      - loop bench
-     - In progress: the settling run (pll:spec:lock, pll:spec:spur, pll:spec:step_agreement).
+     - Built. The ring is measured on a held vreg at six points, and the regulator's DC output is
+       solved under that ring current. fb leaves the element through a copy of the divider's own output
+       stage. The phase step from the saved state is not built. Pending: step_run,
+       pll:spec:step_agreement, pll:spec:spur.
    * - DR17
      - A reading opens the loop without telling the lock logic. At slow, N = 16, CP2 puts DL1 + e
        (about 415 ps) at 0.9 mA into 82 pF. The control voltage rises 4.6 mV, the VCO runs 1.7 % fast,
@@ -325,7 +358,9 @@ Review of the first transistor loop
      - A model case with no injected jitter whose reading must be near zero, and a logic-bench check
        that st_arm never rises before lock is qualified again.
      - pll_ctrl, logic bench, model
-     - In progress: pll_ctrl, logic_bench. Pending: model, pll:spec:selftest_accuracy.
+     - Built in pll_ctrl. The logic bench checks that st_arm never rises before lock is qualified
+       again, and pll:spec:logic_bench is met (model). The model case with no injected jitter is not
+       built. Pending: model_bench, pll:spec:selftest_accuracy.
    * - DR18
      - The Kvco reading divides the count difference by the ladder's 50 mV, but the filter's preset
        holds 41 to 44 mV (0.818 V and 0.859 V at typ). At typ, N = 13 (true Kvco 3.15 GHz/V) it reads
@@ -339,7 +374,11 @@ Review of the first transistor loop
      - budget.py keeps the 50 mV assumption at typ, N = 13 as a failing case, and the loop bench
        prints the code chosen from counts beside the code that the simulated voltages give.
      - model/budget.py, loop bench, pll_ctrl, vco bench
-     - In progress: pll_ctrl, model, vco_bench and the loop bench (pll:spec:bandwidth_high).
+     - Built in pll_ctrl and the loop bench. Both take Kvco from counts over 1024 cycles divided by
+       the preset-step register (42 mV), and the loop bench prints the code from counts beside the code
+       from simulated voltages. budget.py reports the case above as failing (model, Kvco read
+       2.58 GHz/V, code two steps high, −3 dB at 4.92 MHz with +20 %). Pending: preset_step_slow,
+       model_bench, pll:spec:bandwidth_high.
    * - DR19
      - The random-jitter split was not rescaled for Kvco/f of 3.7 /V. R = 4.7 kΩ at 398 K gives
        10.2 nV/√Hz on vctrl and 5.3 ps rms from 10 kHz to 31 MHz (4.9 ps without the regulator pole
@@ -350,7 +389,9 @@ Review of the first transistor loop
        fc and fz, or a lower Kvco/f at the lock point, which also eases DR12.
      - budget.py's noise at the measured Kvco/f by source at slow, and model.rj_rms_ps.
      - model/budget.py
-     - In progress: budget.py (model). Pending: pll:spec:random_jitter.
+     - budget.py is built. Its loop-resistor noise on the plan's loop is 5.9 ps against the 5.3 ps
+       above (model). The noise runs are not built. Pending: dr19_noise_check, model_bench,
+       pll:spec:random_jitter.
    * - DR20
      - Four of the six lock runs of the first loop's sign-off run started from a half-started bias.
        The transient operating point gave vst 0.43 V at typ and fast (N = 13) and 0.53 V at slow
@@ -367,8 +408,9 @@ Review of the first transistor loop
        and the loop bench printing vctrl and vst at the release and failing if vctrl is more than
        10 mV from vmid.
      - benches/bias_tran.sp (designer's deck, typ), loop bench
-     - In progress: the start sequence in the loop bench (pll:spec:lock, pll:spec:lock_typical). The
-       bias start-up bench at every corner is not built.
+     - The start sequence is built in the loop bench, which prints vctrl and vst at the release and
+       fails if vctrl is more than 10 mV from vmid. The bias start-up bench at every corner is not
+       built. Pending: bias_startup_bench.
    * - DR21
      - The loop locks with a static phase error beyond the lock window and the trim's reach. With the
        trim at mid-code the phase error at the PFD inputs settles to −54 ps at typ, N = 16, about
@@ -385,4 +427,7 @@ Review of the first transistor loop
      - pfdcp bench at every corner (untrimmed error at each ratio's lock point, trim range), and the
        loop bench printing the settled phase error and its settling apart from lock_us.
      - circuits/pfdcp.sp, pfdcp bench, loop bench
-     - In progress: pfdcp (pll:spec:static_phase_error, pfdcp_bench). Pending: pfd_no_reset_delay.
+     - Not fixed. With fb through a copy of the divider's output stage the settled phase error is
+       −44 ps at every ratio at typ (settling run, schematic), against 25 ps. The loop bench prints it
+       and its settling apart from lock_us. Pending: dr21_static_offset, pll:spec:static_phase_error,
+       pfdcp_bench, pfd_no_reset_delay.

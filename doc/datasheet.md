@@ -134,7 +134,7 @@ allows in that case, both in the loop bench (`signoff sim signoff/pll.toml loop 
    open run with the PFD held reset finds where fb's edges fall; the same deck then runs with the PFD
    enabled and the reference's first edge 100 ps from an fb edge, the sign chosen so that the whole
    deck's own frequency error carries the phase error away from zero. The bench prints the ck periods in
-   every fb period (each must equal N) and vc1's move against the sign of the phase error (it must
+   every fb period (each must equal N) and vc1's move against the sign of the deliberate offset (it must
    correct). The settling run's lock_us stands as loop.lock_us only if both hold at both ratios;
    otherwise it is printed as 1000 us. power_mw (self-test off, clk_out into 200 fF) and spur_dbc (the
    edge-time deviation of clk_out at 62.5 MHz) come from this run; the settling run's vctrl ripple

@@ -203,11 +203,12 @@ Each entry: what failed, its cause, its fix. Newest last.
   is solved under that band's ring current. The operating point of the regulator with the ring's current
   as a DC load gives 811.4 mV for band 3 at vmid, equal to the 400 ns run's settled value.
 
-## Divider counts 12 at N = 15 at fast (open)
-- What: the loop bench's divider run at fast (ck at 937.5 MHz through kit inverters, n0 = 0, n1 = 1, the
-  detector's fb input load) gave eight periods of 12 ck cycles; N = 13, 14 and 16 counted right. At typ
-  every ratio counts right.
-- Cause: not found yet. N = 12 + S with S = 0 means the swallow window never opens for n = 2 at -40 C.
+## Divider miscounts at N = 13, 14 and 15 at fast (open)
+- What: the loop bench's divider runs at fast (ck at N x 62.5 MHz through kit inverters, the detector's
+  fb input load) gave eight periods of 11, 11 and 12 ck cycles at N = 13, 14 and 15; N = 16 counted
+  right. At typ and slow every ratio counts right.
+- Cause: not found yet. Counts of 11 lie outside N = 12 + S (S = 1..4), so the prescaler or the
+  counter itself drops a cycle at -40 C, not only the swallow window.
 - Fix: open (signoff/pending, div_bench). The loop bench now prints the ratio as not locked (lock_us
   1000) instead of stopping, so the other ratios' figures at fast are still measured.
 
@@ -244,3 +245,79 @@ Each entry: what failed, its cause, its fix. Newest last.
 - Fix: the phase-domain element drives fb through a copy of the divider's own output stage (2 um
   pull-up, three-high pull-down) on vst; fb rises in 212 ps and the settled error is -44 ps at every
   ratio at typ. The bench prints both rise times.
+
+## Model: fb edges fired several times
+- What: the real-number model of the macro fired some fb edges more than once.
+- Cause: in Icarus, threads forked with join_none do not keep an automatic task's argument, so every
+  pending thread passed the generation check.
+- Fix: each event has one due time, and a thread fires only if the current time equals it.
+
+## Model and logic bench: two constructs that Icarus misreads
+- What: the model's parameter overrides were ignored, and the reset test flagged X on outputs that were
+  known.
+- Cause: Icarus misreads a case on a string ("%cmp/u operand width mismatch"), and its $isunknown misreads
+  concatenations wider than 32 bits.
+- Fix: an if/else chain in place of the case, and a reduction XOR compared with 1'bx in place of
+  $isunknown.
+
+## pll_ctrl: the search kept a band 0.7 % slow at N = 13
+- Cause: the test count >= W accepts a band that is up to one count slow.
+- Fix: a band passes only with more than W fb edges in its window.
+
+## pll_ctrl: a self-test run stopped with the kRES error and a wrong trim
+- Cause: the serial divider's inputs were loaded in the cycle in which the last reading entered the sums.
+- Fix: a LOAD state loads them one cycle later.
+
+## pll_ctrl: self-test runs aborted after calibration
+- Cause: loss of lock was unmasked during the ist choice and the trim division, while the loop was still
+  relocking.
+- Fix: the mask is held until lock is qualified again.
+
+## pll_ctrl: loop released 8 mV above vmid
+- What: straight after the vmid_hi reading the loop was released with vctrl 8 mV above vmid (design
+  review DR20).
+- Fix: the preset is held at vmid for PRESET_WAIT before the release.
+
+## pll_ctrl: band 0 selected for one reference cycle between search trials
+- Cause: clearing one band bit and setting the next happened on separate edges.
+- Fix: the band is updated once per trial.
+
+## pll_ctrl: synthesis took 30 minutes
+- Cause: the ist choice chained 64 x 64-bit products.
+- Fix: kRES comes from the serial divider with narrow products, and synthesis now takes about 25 s.
+
+## Logic bench: the first divider-limit case could not fail at N = 16
+- What: the first case for the divider's limit (design review DR5) could not make the limit bite at
+  N = 16.
+- Cause: the Kvco reading's 15.5 % step runs above any limit that cuts only the search's trial bands.
+- Fix: a fast-ring case, with band 0 at 1954 MHz and the divider limited to 1212 MHz.
+
+## vco bench: slow runs and a wrong regulator knee from the ring's balanced operating point
+- What: runs of one point each from the operating point were too slow, because each left a regulator tail
+  of 150-450 ns. A DC sweep put the regulator's knee at slow at 1.04 V, where the running ring puts it at
+  0.989 V, and gave vreg 11 mV apart at vmid.
+- Cause: at the operating point the ring is balanced, not running, and draws more current from vreg than
+  when it runs (as in "Band frequencies read 8 % low by a short regulator-and-ring run").
+- Fix: each level is settled once in chunks carried by .ic, and all 16 bands are then read in one run.
+  The knee is measured with the ring running.
+
+## Detector and pump: static phase error with real input edges (open, partly mended)
+- What: in a detector-and-pump deck with the loop's input edges (ref through kit inverters on vdd, fb at
+  vst swing, 10 fF each, vctrl held, CP2 idle), the first cut settles -110 / -77 ps at typ and -63 / -28 ps
+  at fast (N = 16, icp 0, vctrl 0.80 / 0.88 V), untrimmed.
+- Cause: fb's slow edge at vst swing against ref's fast edge at vdd swing (the detector's buffers see fb
+  22-56 ps late), UP and DN windows skewed by 17 ps (DN driven from Q_N, UP from Q), and CP1's NMOS DN
+  switches, which have only 0.26-0.3 V of gate drive at vctrl 0.85-0.94 V, so DN's charge follows vctrl.
+- Fix: partial, not yet in the loop. A cascoded UP tail, both pumps driven from Q, dummy switches, UP 5 %
+  above DN at trim 16, with CP1's range re-centred (Icp = (7/6 uA)(7 + icp) N/16) and CP2 at 0.55-1.6 mA,
+  gives -6.7 / +18 ps at typ and +18 / +112 ps at slow. PMOS DN switches were tried and were worse
+  (+104 / +168 ps at typ). The DN steering pair needs gate drive above vdd or transmission gates
+  (signoff/pending, dr21_static_offset).
+
+## Self-test input stage: fb seen 59-81 ps late (open)
+- What: pfdcp_st's vst input inverters see fb 65 / 59 / 81 ps later than ref (typ / slow / fast) with the
+  loop's edges; its own bench never shows it because it feeds a full-swing fb.
+- Cause: ref and fb enter equal inverters with different swings, gate drive and edge rates.
+- Effect: the trim drives the self-test's mean to zero, so the loop would settle about that far off after
+  the trim, against the 20 ps limit.
+- Fix: open (signoff/pending, selftest_input_offset).
