@@ -36,7 +36,24 @@ phase-domain element fitted at that corner, and ten reference cycles of the whol
 started in lock (the datasheet, "Whole loop"). Rows not met and parts not built stand in
 signoff/pending, which `make test` prints.
 
-RESULTS_TABLE
+| Row (the specification's limit) | Value | Source and run |
+|---|---|---|
+| lock_typical (<= 20 us at typ) | 1.633 us (N = 16, the worst; 1.185-1.409 us at N = 13..15) | schematic: loop bench settling run at typ, confirmed by the ten-cycle run (see below) |
+| lock (<= 20 us, every corner) | not met: slow locks only at N = 14 (1.217 us); fast locks at no ratio | schematic: loop bench at slow and fast; signoff/pending |
+| power (<= 12 mW at typ, self-test off) | 2.424 mW at N = 16 (2.289 mW at N = 13) | schematic: ten-cycle run of the whole deck at typ, clk_out into 200 fF |
+| spur (<= -32 dBc; stretch -35) | -64.5 / -50.0 / -56.3 dBc at typ / slow / fast (the worst of N = 16 and 13; stretch -35 met) | schematic: clk_out edge times in the ten-cycle run, with a deliberate 100 ps offset |
+| range_low, range_high (812.5-1000 MHz) | f_low 469.0 / 428.4 / 446.0 MHz, f_high 1624.8 / 1554.1 / 1534.0 MHz (typ / slow / fast) | schematic: vco bench |
+| band_overlap (>= 5 %) | 51.1 / 50.1 / 56.4 % | schematic: vco bench |
+| logic_bench (0 failures) | 0 (ten cases, three planted faults caught) | model: logic bench, pll_ctrl against the real-number macro model in Icarus |
+| static_phase_error, tdc_resolution, cal_in_band, step_agreement, model rows, flow rows | not built yet | signoff/pending |
+
+| Loop detail at typ | Value | Run |
+|---|---|---|
+| vmid, vst, vreg at vmid | 0.8147 V, 0.9346 V, 0.8114 V | loop bench step 1-2, typ |
+| Band and search error, N = 16 / 15 / 14 / 13 | 4 / 6 / 7 / 9; +3.80 / +0.70 / +3.38 / +1.91 % | loop bench, search from counts as pll_ctrl makes it |
+| Kvco read from counts / from the simulated curve, N = 16 | 3.32 / 3.56 GHz/V; icp code 0 (at its floor, design review DR11) | as above |
+| Settled phase error at the PFD inputs (untrimmed) | -44 ps at every ratio (-118 ps at fast, N = 16; +20 to +53 ps at slow) | settling run at each corner |
+| Whole deck started in lock, N = 16 / 13 | N ck periods in every fb period; +100 ps offset corrected (vc1 +76 / +108 uV); frequency -0.06 / -0.11 % from the fitted element | ten-cycle run at typ |
 
 ![lock transient at typ](doc/lock_typ.png)
 

@@ -140,7 +140,30 @@ allows in that case, both in the loop bench (`signoff sim signoff/pll.toml loop 
    edge-time deviation of clk_out at 62.5 MHz) come from this run; the settling run's vctrl ripple
    through Kvco gives a cross-check of the spur.
 
-WHOLE_LOOP_TABLE
+Loop bench results (schematic; the clean-clone sign-off run of commit b6eb56d, 2026-12-20, and at typ
+the same bench on commit c18d42a, whose only change judges the ten-cycle correction against the sign of
+the deliberate offset):
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| vmid, vmid_hi held by the preset | 0.8147, 0.8588 V | 0.8635, 0.8786 V | 0.7449, 0.7885 V |
+| Bands at N = 16 / 15 / 14 / 13 | 4 / 6 / 7 / 9 | 3 / 4 / 5 / 7 | 3 / 5 / 7 / 8 |
+| icp code from counts | 0 / 0 / 0 / 1 | 7 at every ratio (preset step 15 mV) | 0 at every ratio |
+| Divider count at each ratio | right | right | 11 / 11 / 12 at N = 13 / 14 / 15; right at 16 |
+| Settling run: lock_us at N = 16 / 15 / 14 / 13 | 1.633 / 1.185 / 1.313 / 1.409 us | not locked / not locked / 1.217 us / not locked | not locked (N = 16; the others cannot count) |
+| Settled phase error, untrimmed | -44.2 / -44.0 / -44.0 / -44.2 ps | +20 / +53 / +27 / +49 ps | -118.5 ps (N = 16) |
+| Settling run steps, speed | 25,010-25,023; 31 steps/s | 3.6 us reached at every ratio | 3.6 us reached |
+| Ten-cycle run, N = 16: counts, offset, vc1 move | N in every period; +100 ps; +76 uV | N in every period; +100 ps; +147 uV | N in every period; -100 ps; -24 uV |
+| Ten-cycle run, N = 13 | N in every period; +100 ps; +108 uV | N in every period; +100 ps; +254 uV | not run (the divider miscounts) |
+| Whole deck against the fitted element, frequency | -0.06 % (N = 16), -0.11 % (N = 13) | -0.17 %, -0.25 % | +0.006 % |
+| power_mw (N = 16) | 2.424 mW | 2.236 mW | 2.660 mW |
+| spur_dbc from clk_out (N = 16), settling-run cross-check | -64.5 dBc, -66.1 dBc | -50.0 dBc, -40.2 dBc | -56.3 dBc, -51.2 dBc |
+| loop.lock_us | 1.633 us | 1000 (not locked) | 1000 (not locked) |
+
+At slow the preset holds vmid_hi only 15 mV above vmid, so the Kvco reading is about three times low and
+the icp code goes to its top (CP1 2.75 times its nominal current): the loop then settles 20-53 ps late
+and wanders across the +-50 ps window. At fast the untrimmed static phase error is -118.5 ps (design
+review DR21) and the divider miscounts at N = 13..15. Both stand in signoff/pending.
 
 Earlier records of the whole transistor deck's lock from the preset release (the first loop bench, now
 `make loop-full`): a designer run of the typ deck at N = 13 (circuits of commit 00c484a) had the phase

@@ -321,3 +321,11 @@ Each entry: what failed, its cause, its fix. Newest last.
 - Effect: the trim drives the self-test's mean to zero, so the loop would settle about that far off after
   the trim, against the 20 ps limit.
 - Fix: open (signoff/pending, selftest_input_offset).
+
+## Ten-cycle run: the correction judged against the mean phase error
+- What: the clean-clone sign-off run of commit b6eb56d printed loop.lock_us = 1000 at typ, though the
+  whole deck counted N in every period and vc1 rose 76 and 108 uV for a +100 ps offset at N = 16 and 13.
+- Cause: the bench compared vc1's move with the sign of the mean phase error over the ten cycles; the
+  proportional kicks carry the error through zero towards the whole deck's own static offset within the
+  ten cycles (+96 to -119 ps at N = 16), so the mean took the other sign.
+- Fix: vc1's move is judged against the sign of the deliberate offset, as the check is meant.
