@@ -34,7 +34,9 @@ its run. The loop's lock is shown in the two runs that the specification allows 
 transistor deck would take over 30 minutes a corner: a settling run with the ring and divider as one
 phase-domain element fitted at that corner, and ten reference cycles of the whole transistor deck
 started in lock (the datasheet, "Whole loop"). Rows not met and parts not built stand in
-signoff/pending, which `make test` prints.
+signoff/pending, which `make test` prints. Figures come from the clean-clone sign-off runs (`bash .ci/run`)
+of 2026-12-20: commit b6eb56d (52 minutes), and commit 451eb27 for lock_typical, whose ten-cycle check
+was corrected in between (the datasheet, "Whole loop").
 
 | Row (the specification's limit) | Value | Source and run |
 |---|---|---|
@@ -67,7 +69,7 @@ the logic, Python 3 with NumPy, SciPy, Matplotlib and pytest, GNU make, and `sig
 command of this machine. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that everything that failed is on signoff/pending.
 
-    make          # the main job: the loop bench at typ (settling and ten-cycle runs) and doc/lock_typ.png
+    make          # the main job: the loop bench at typ (settling and ten-cycle runs, about 45 minutes) and doc/lock_typ.png
     make test     # the tests: the measurement tests, the full sign-off run, then signoff/pending
 
 While designing, one bench at one corner: `signoff sim signoff/pll.toml loop --corner typ` (benches

@@ -31,7 +31,7 @@ Loops" (its Sections II to IV). Each change and its reason:
 |---|---|---|---|
 | Control window top (clamp) | <= VDD - 0.30 V, 0.84 V | 0.94 V at typ, made as I x R (supply-independent) | The kit's core devices have a threshold near 0.5 V: at 0.72 V the ring with its wire loads reaches only 842 MHz in its fastest band; 0.94 V still leaves the regulator 0.2 V at 1.14 V |
 | vmid, vmid_hi | 0.72 V, 0.77 V | 0.82 V, 0.87 V (0.818 V and 0.859 V as the filter's preset follower holds them, typ) | As above; vmid stays 0.12 V below the clamp |
-| Kvco/f at the lock point | 1.6 /V | about 3.7 /V (3.73 GHz/V at 1 GHz, typ) | Measured; the icp code (lowest, 0.5 x) holds Icp x Kvco near the plan's loop gain |
+| Kvco/f at the lock point | 1.6 /V | about 3.5 /V (3.56 GHz/V at N = 16, band 4, typ; loop bench step 2) | Measured; the icp code sits at its floor (0.5 x), so CP1 must be re-centred (design review DR11) |
 | DL1 | about 200 ps | 415 ps | Gates on the 0.95 V rail; the extra length gives 100 ps of range for fb leading ref |
 | Ring device length | 2 x Lmin | Lmin, width for flicker | 2 x Lmin ran at 0.59 of the Lmin ring's speed near threshold |
 | Divider | 2/3 chain, last cell switched out | 2/3 prescaler and a Johnson swallow counter: N = 12 + S, S = 1..4 (to be replaced by the chain, signoff/pending, div_chain) | Exactly 13..16 with no cell switched in or out, 166 transistors instead of over 200 |
@@ -107,6 +107,20 @@ sign-off) puts 40 mV p-p at 10 MHz on vdd with each ratio's band at its lock poi
 0.51-0.53 /V and vdd to vreg -15.6 to -16.2 dB, against the 0.035 /V budget, and the ck path moves
 0.59-0.63 ps per mV against 0.1 (signoff/pending, pll:spec:supply_jitter).
 
+## Logic and model
+
+pll_ctrl sequences the macro from power-on (bias, regulator, preset) through the band search, the Kvco
+reading over the held preset step and the icp code, to lock. It watches the reference with a
+pclk-clocked monitor and runs the Hsu & Su self-test with the pump-balance trim. Lock needs 63-65 fb
+edges in 64 reference cycles and 16 consecutive cycles within a phase window of about +-50 ps. A stopped
+reference drops lock, ready and pfd_en within 1.1 us, and each APB transfer then ends in PSLVERR within
+66 pclk cycles (model figures, logic bench). Ports, the register map, the operating modes and the
+clock-domain crossings are in the pll_ctrl reference. The logic bench closes pll_ctrl around the
+real-number model of the macro (model/macro.sv) in Icarus and prints logic.failures = 0 over ten cases,
+and the three planted faults (search_no_fb_slow, ref_monitor_stuck, trim_sign_flipped) are caught
+(clean-clone sign-off run of commit b6eb56d). The loop and noise budget (model/budget.py) is described
+in the budget reference; no corner's measured parameter file feeds it yet, so no model row is signed off.
+
 ## Whole loop
 
 The whole transistor deck (536 transistors) runs 30-50 steps a second, so its lock from the preset
@@ -141,7 +155,7 @@ allows in that case, both in the loop bench (`signoff sim signoff/pll.toml loop 
    through Kvco gives a cross-check of the spur.
 
 Loop bench results (schematic; the clean-clone sign-off run of commit b6eb56d, 2026-12-20, and at typ
-the same bench on commit c18d42a, whose only change judges the ten-cycle correction against the sign of
+the clean-clone sign-off run of commit 451eb27, whose ten-cycle check judges the correction against the sign of
 the deliberate offset):
 
 | Figure | typ | slow | fast |

@@ -24,10 +24,12 @@ with the machine shared with other runs:
 | Run | Deck | Steps | Speed | Budget in the bench |
 |---|---|---|---|---|
 | ring on a held vreg, one band at one point (96 a corner) | 40 transistors, 60 ns at 20 ps | about 3,000 | | |
-| settling run, each of N = 13..16 | 332 transistors and the phase-domain element, 3.6 us at 200 ps at most | 25,010-25,023 | 35-36 steps/s (12 minutes) | 90,000 |
-| open and ten-cycle runs of the whole deck, N = 16 and 13 | 536 transistors, 65 ns and about 200 ns at 5 ps (200 steps a ck cycle) | 51,643 and 51,956 | about 39 steps/s (22 minutes) | 60,000 |
+| settling run, each of N = 13..16 | 332 transistors and the phase-domain element, 3.6 us at 200 ps at most | 25,007-25,023 | 30-36 steps/s (12-14 minutes) | 90,000 |
+| open and ten-cycle runs of the whole deck, N = 16 and 13 | 536 transistors, 65 ns and about 200 ns at 5 ps (200 steps a ck cycle) | 51,218-51,554 | 45-50 steps/s (about 18 minutes) | 60,000 |
 
 Each run prints its steps against its budget and fails above it. The four settling runs of a corner run
 in parallel, then the two ten-cycle pairs; signoff runs the three corners in parallel, so a corner takes
-about 45 minutes on a shared machine, and .ci/run prints its own minutes. The ten-cycle run keeps the
+about 45 minutes. The whole clean-clone CI run (`bash .ci/run`: the measurement tests, then the sign-off
+run with the loop, vco and logic benches and the three logic faults) took 52 minutes on 8 cores
+(commit b6eb56d, 2026-12-20), against an aim of 30. The ten-cycle run keeps the
 200 steps a cycle that the spur needs, and is the longest part of the bench.
