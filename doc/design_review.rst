@@ -322,8 +322,9 @@ Review of the first transistor loop
      - loop bench, make loop-full
      - Built. The loop bench runs the settling run at N = 13 to 16, then ten reference cycles of the
        whole deck at N = 16 and 13 from its end state. At typ the settling run locks in 1.18 to 1.63 µs
-       (schematic). A development run of the ten-cycle part at typ counted N in every fb period,
-       corrected with the right sign and drew 2.43 mW at N = 16 (schematic). CI prints its minutes.
+       (schematic). In the clean-clone sign-off run the ten-cycle part counted N in every fb period at
+       typ, slow and fast, corrected with the right sign and drew 2.424 mW at typ, N = 16 (schematic).
+       The clean-clone CI run took 52 minutes against the 30-minute aim, and prints its minutes.
        The whole deck's lock from the release has not been run on the present circuits. Pending:
        pll:spec:lock, loop_full_record.
    * - DR16
@@ -341,8 +342,8 @@ Review of the first transistor loop
      - loop bench
      - Built. The ring is measured on a held vreg at six points, and the regulator's DC output is
        solved under that ring current. fb leaves the element through a copy of the divider's own output
-       stage. The phase step from the saved state is not built. Pending: step_run,
-       pll:spec:step_agreement, pll:spec:spur.
+       stage. The spur is met at every corner (-64.5, -50.0 and -56.3 dBc at typ, slow and fast). The
+       phase step from the saved state is not built. Pending: step_run, pll:spec:step_agreement.
    * - DR17
      - A reading opens the loop without telling the lock logic. At slow, N = 16, CP2 puts DL1 + e
        (about 415 ps) at 0.9 mA into 82 pF. The control voltage rises 4.6 mV, the VCO runs 1.7 % fast,
