@@ -322,8 +322,9 @@ Review of the first transistor loop
      - loop bench, make loop-full
      - Built. The loop bench runs the settling run at N = 13 to 16, then ten reference cycles of the
        whole deck at N = 16 and 13 from its end state. At typ the settling run locks in 1.18 to 1.63 µs
-       (schematic). In the clean-clone sign-off run the ten-cycle part counted N in every fb period at
-       typ, slow and fast, corrected with the right sign and drew 2.424 mW at typ, N = 16 (schematic).
+       (schematic). In the clean-clone sign-off run the ten-cycle part counted N in every fb period in
+       every run (N = 16 and 13, only 16 at fast), corrected with the right sign and drew 2.424 mW at
+       typ, N = 16 (schematic).
        The clean-clone CI run took 52 minutes against the 30-minute aim, and prints its minutes.
        The whole deck's lock from the release has not been run on the present circuits. Pending:
        pll:spec:lock, loop_full_record.
