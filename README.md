@@ -35,7 +35,7 @@ transistor deck would take over 30 minutes a corner: a settling run with the rin
 phase-domain element fitted at that corner, and ten reference cycles of the whole transistor deck
 started in lock (the datasheet, "Whole loop"). Rows not met and parts not built stand in
 signoff/pending, which `make test` prints. Figures come from the clean-clone sign-off runs (`bash .ci/run`)
-of 2026-12-20: commit b6eb56d (52 minutes), and commit 451eb27 for lock_typical, whose ten-cycle check
+of 2026-12-20: commit b6eb56d (52 minutes), and commit 451eb27 (49 minutes, SIGNOFF OPEN) for lock_typical, whose ten-cycle check
 was corrected in between (the datasheet, "Whole loop").
 
 | Row (the specification's limit) | Value | Source and run |

@@ -31,5 +31,5 @@ Each run prints its steps against its budget and fails above it. The four settli
 in parallel, then the two ten-cycle pairs; signoff runs the three corners in parallel, so a corner takes
 about 45 minutes. The whole clean-clone CI run (`bash .ci/run`: the measurement tests, then the sign-off
 run with the loop, vco and logic benches and the three logic faults) took 52 minutes on 8 cores
-(commit b6eb56d, 2026-12-20), against an aim of 30. The ten-cycle run keeps the
+(commit b6eb56d, 2026-12-20), and 49 minutes on commit 451eb27, against an aim of 30. The ten-cycle run keeps the
 200 steps a cycle that the spur needs, and is the longest part of the bench.
