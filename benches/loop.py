@@ -22,8 +22,7 @@ CYCLE_RATIOS = (16, 13)
 SEARCH_WINDOW = 256      # reference cycles a band-search count (pll_ctrl SEARCH_LOG2 = 8)
 KVCO_WINDOW = 1024      # reference cycles a Kvco-reading count (pll_ctrl KVCO_LOG2 = 10)
 PRESET_STEP = 0.042      # V, vmid_hi - vmid as the filter holds it: pll_ctrl's register default
-ICP_UA_N16 = 11.0        # CP1 current at N = 16 that the loop gain is set for at Kvco 3.7 GHz/V
-KVCO_REF = 3.7e9
+KVCO_EDGES = (2.38e9, 2.63e9, 2.90e9, 3.20e9, 3.53e9, 3.90e9, 4.30e9, 4.75e9, 5.25e9)  # pll_ctrl KVCO_EDGES_MHZ
 TRIM_CODE = 16
 IST_CODE = 3
 VREG_OFFSETS = (-0.14, -0.10, -0.06, -0.03, 0.0, 0.04)  # V about vmid, ring curve points: the lock point lies at or below vmid
@@ -57,9 +56,11 @@ def ncode(n):
 
 
 def icp_code(n, kvco):
-    """CP1 range code: Icp x Kvco held at its N = 16 value scaled by N, on Icp = 25 uA x N/16 x (4 + code)/8."""
-    icp = ICP_UA_N16 * KVCO_REF / kvco
-    return int(min(7, max(0, round(8 * icp / 25.0 - 4))))
+    """CP1 range code as pll_ctrl picks it from the Kvco reading: its edge table, code 3 at 3.7 GHz/V."""
+    passed = sum(kvco >= edge for edge in KVCO_EDGES)
+    if passed in (0, len(KVCO_EDGES)):
+        return None
+    return 7 if passed == 1 else max(0, 8 - passed)
 
 
 def reg_nodes():
@@ -244,10 +245,13 @@ for n in RATIOS:
     kvco_read = (c_hi - c_mid) / c_mid / PRESET_STEP * n * FREF
     kvco_sim[n] = (ring_freq(b, vmid + 0.005) - ring_freq(b, vmid - 0.005)) / 0.01
     code[n] = icp_code(n, kvco_read)
+    if code[n] is None:
+        fail(f"Kvco reading {kvco_read / 1e6:.0f} MHz/V at N = {n} lies outside every icp code (pll_ctrl flags it)")
     print(f"kvco_read_mhz_per_v_n{n} = {kvco_read / 1e6:.1f}")
     print(f"kvco_sim_mhz_per_v_n{n} = {kvco_sim[n] / 1e6:.1f}")
     print(f"icp_code_n{n} = {code[n]}")
-    print(f"icp_code_sim_n{n} = {icp_code(n, kvco_sim[n])}")
+    code_sim = icp_code(n, kvco_sim[n])
+    print(f"icp_code_sim_n{n} = {-1 if code_sim is None else code_sim}")
 
 
 # ---- 3. the real divider: count and ck-to-fb delay at each ratio's frequency -------------------------

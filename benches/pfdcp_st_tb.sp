@@ -1,6 +1,6 @@
 pfdcp_st_tb -- self-test pump charge per armed reading (fb lag 0/100/500 ps), zero reading, one calp pulse per arming, quiescent current; typ
 * Eight copies of pfdcp_st run side by side in one 60 ns transient, each with its own ideal
-* C1 = 80 pF on vc1 (starting at 0.6 V), ideal 62.5 MHz ref and fb, ist = 3 (nominal).
+* C1 = 80 pF on vc1 (starting at 0.85 V, the lock point), ideal 62.5 MHz ref and fb, ist = 3 (nominal).
 * Charge Q = C1 * (v(vc1) at 56 ns - v(vc1) at 9 ns).
 *   xl0, xl1, xl2: normal reading, fb lagging ref by 0, 100, 500 ps.  Least-squares slope -> Ip2.
 *   xs1, xs2: st_cal with ONE calp pulse of 1 ns and of 2 ns.  Q0 = the charge a calp pulse of
@@ -67,7 +67,7 @@ cs2 vc_s2 0 {c1}
 cz  vc_z  0 {c1}
 cc  vc_c  0 {c1}
 cq  vc_q  0 {c1}
-.ic v(vc_l0)=0.6 v(vc_l1)=0.6 v(vc_l2)=0.6 v(vc_s1)=0.6 v(vc_s2)=0.6 v(vc_z)=0.6 v(vc_c)=0.6 v(vc_q)=0.6
+.ic v(vc_l0)=0.85 v(vc_l1)=0.85 v(vc_l2)=0.85 v(vc_s1)=0.85 v(vc_s2)=0.85 v(vc_z)=0.85 v(vc_c)=0.85 v(vc_q)=0.85
 
 .option method=trap itl4=50
 .tran 1p 60n 0 5p

@@ -9,22 +9,24 @@
 *   Current chain (all ratios by unit devices with m=, so they hold over corners):
 *     ib_cp 10 uA -> MN0 (16 units)
 *     -> N legs 13 + n0 + 2*n1 units (NMOS)         I_A = 10 uA * N/16      into MPA (8 units)
-*     -> range legs 4 + icp units (PMOS)             I_B = I_A * (4+icp)/8   into the DN reference
-*     -> DN tail 2.5 x I_B (cascoded NMOS)           Idn = 25 uA * N/16 * (4+icp)/8
-*     -> stage C 0.25 x I_B into MPC (16 units), UP = (144 + trim) units:
-*                                                    Iup = Idn * (144 + trim)/160
-*   trim = 16 balances UP and DN; one step is Icp/160 = 0.625 %, the range -10 % .. +9.4 %.
-*   The DN side is cascoded (the kit's NMOS output conductance is too high even at L = 4 um);
-*   the UP side is long-channel PMOS, flat to 0.36 V of headroom, so no cascode is needed there.
+*     -> range legs 7 + icp units (PMOS)             I_B = I_A * (7+icp)/8   into the DN reference (15 units)
+*     -> DN tail 14 units (cascoded NMOS)            Idn = 7/6 uA * (7+icp) * N/16
+*     -> stage C 7 units into MPC (80 units), UP = (152 + trim) units:
+*                                                    Iup = Idn * (152 + trim)/160
+*   icp 0..7 gives 8.2..16.3 uA at N = 16, so Icp x Kvco stays at 11 uA x 3.7 GHz/V for Kvco 5.0..2.5 GHz/V.
+*   UP sits 5 % above DN at trim 16: the switches deliver less UP than DN charge a cycle at the lock
+*   point, and the offset balances it at typ. One trim step is Icp/160 = 0.625 %, the range -10 % .. +9.4 %.
+*   Both tails are cascoded, so the UP array's ~80 fF of drain stays off the switching node, where the
+*   follower's offset and vctrl's ripple would turn it into charge.
 * pfdcp (top): pfdcp_loop plus pfdcp_st (the self-test part, below in this file).
 *
 * Unit devices
 *   NMOS "A" unit  W=1u L=4u   0.625 uA (mirror of ib_cp; long for matching of the N ratio)
 *   PMOS "P" unit  W=0.5u L=5u 1.25 uA at N=16; strong inversion, Vsg 0.85 V puts vbpa at the Vgs of
 *                               MN0, so the N legs copy ib_cp at the diode's own Vds (no CLM error)
-*   NMOS "D" unit  W=2u L=1u   2.5 uA nominal (DN reference and tail; moderate inversion, low Vdsat)
-*   NMOS "K" unit  W=2u L=0.5u cascode of a D unit (wide and short: small Vgs, small Vdsat)
-*   PMOS "U" unit  W=0.5u L=4u 0.156 uA nominal (UP tail and trim; 160 units = 25 uA)
+*   NMOS "D" unit  W=2u L=1u   0.6..1.2 uA (DN reference and tail; weak to moderate inversion, low Vdsat)
+*   NMOS "K" unit  W=0.5u L=0.5u cascode of a D unit (small drain on the switching node)
+*   PMOS "U" unit  W=0.5u L=4u 0.05..0.1 uA (UP tail and trim; 160 units = Idn)
 
 .subckt pfdcp_loop ref fb pfd_en trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 n0 n1 ib_cp vctrl vdd vss
 
@@ -42,11 +44,12 @@ XFD dn dnb fbb vdd rstb vdd vss sg13g2_dfrbp_1      ; kit flip-flop: DN (Q) and 
 XEN en_n pfd_en vdd vss sg13g2_inv_1             ; minimum kit inverter: static pfd_en, inverted
 XRN rsta up dn en_n vdd vss sg13g2_a21oi_1       ; kit AOI: both pumps on, or pfd_en low, pulls rsta low
 XRD rstb rsta vdd vss sg13g2_dlygate4sd1_1       ; kit delay cell: 150 ps in the reset path, no dead zone
-* switch drive. Each pump's on-switch (to vctrl) is driven one inverter after its off-switch (to vfol):
-* UP from Q, DN from Q_N, so both pumps see the same order (open to vfol, then close to vctrl) and
-* the same Q / Q_N skew at both ends of the pulse: the UP and DN charge windows stay equal.
+* switch drive, both pumps from Q. UP's off-switch takes Q and its on-switch one inverter later; DN's
+* off-switch takes Q inverted and its on-switch one more inverter later. Q_N is not used: its edges
+* against Q made the DN window wider than the UP window.
 XUI upb_l up vdd vss sg13g2_inv_1     ; minimum kit inverter: drives one PMOS switch gate
-XDI dn_l dnb vdd vss sg13g2_inv_1     ; minimum kit inverter: drives one NMOS switch gate
+XDI0 dnq_b dn vdd vss sg13g2_inv_1    ; minimum kit inverter: DN off-switch gate and the dummy
+XDI dn_l dnq_b vdd vss sg13g2_inv_1   ; minimum kit inverter: drives one NMOS switch gate
 * wire load (undrawn block): local switching nodes
 CW1 refb1 vss 3f   ; wire load
 CW2 refb vss 3f    ; wire load
@@ -55,7 +58,8 @@ CW4 fbb vss 3f     ; wire load
 CW5 up vss 4f      ; wire load (to a switch, an inverter and the AOI)
 CW6 upq_n vss 2f   ; wire load (unused Q_N)
 CW7 dn vss 4f      ; wire load (to the AOI)
-CW8 dnb vss 4f     ; wire load (to a switch and an inverter)
+CW8 dnq_b vss 4f   ; wire load (to a switch, a dummy and an inverter)
+CW8B dnb vss 2f    ; wire load (unused Q_N)
 CW9 upb_l vss 3f   ; wire load
 CW10 dn_l vss 3f   ; wire load
 CW11 rsta vss 2f   ; wire load
@@ -72,8 +76,8 @@ XMA2 na2 ib_cp vss vss sg13_lv_nmos w=1u l=4u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 p
 XSA1 vbpa n0 na1 vss sg13_lv_nmos w=1u l=0.13u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6       ; drain switch: mV drop at 0.6 uA
 XSA2 vbpa n1 na2 vss sg13_lv_nmos w=1u l=0.13u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6       ; drain switch: mV drop at 1.25 uA
 XMPA vbpa vbpa vdd vdd sg13_lv_pmos w=0.5u l=5u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=8      ; 8 P units take I_A
-* range legs: 4 fixed units + icp0 (1) + icp1 (2) + icp2 (4) -> I_B = I_A * (4+icp)/8, into vbn
-XMB4 vbn vbpa vdd vdd sg13_lv_pmos w=0.5u l=5u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=4      ; 4 units: the fixed half
+* range legs: 7 fixed units + icp0 (1) + icp1 (2) + icp2 (4) -> I_B = I_A * (7+icp)/8, into vbn
+XMB4 vbn vbpa vdd vdd sg13_lv_pmos w=0.5u l=5u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=7      ; 7 units: the fixed part
 XMB1 nb1 vbpa vdd vdd sg13_lv_pmos w=0.5u l=5u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=1      ; 1 unit: icp0
 XMB2 nb2 vbpa vdd vdd sg13_lv_pmos w=0.5u l=5u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=2      ; 2 units: icp1
 XMB3 nb3 vbpa vdd vdd sg13_lv_pmos w=0.5u l=5u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=4      ; 4 units: icp2
@@ -83,23 +87,30 @@ XSB3 vbn icp2 nb3 vss sg13_lv_nmos w=1u l=0.13u ad=3.4e-13 as=3.4e-13 pd=2.68e-6
 * cascode gate: a long diode fed from 3 P units, set so the D units sit at Vds ~ 0.15 V (saturated)
 XMPK vcas vbpa vdd vdd sg13_lv_pmos w=0.5u l=5u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=3      ; 3 units: 3.75 uA into the cascode bias
 XMNK vcas vcas vss vss sg13_lv_nmos w=1u l=4u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6 m=1      ; W/L 1/4 at 3.75 uA: vcas ~0.49 V = cascode Vgs + 0.15 V
-* DN reference (low-voltage cascode mirror input): 4 D units carry I_B
-XMNR nr vbn vss vss sg13_lv_nmos w=2u l=1u ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6 m=4        ; 4 D units: I_B
-XMNRC vbn vcas nr vss sg13_lv_nmos w=2u l=0.5u ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6 m=4     ; 4 K units: cascode, sets nr = DN tail Vds
-* DN tail: 10 D units = 2.5 x I_B = 25 uA nominal
-XMND nd vbn vss vss sg13_lv_nmos w=2u l=1u ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6 m=10       ; 10 D units: 25 uA
-XMNDC x_dn vcas nd vss sg13_lv_nmos w=2u l=0.5u ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6 m=10   ; 10 K units: flat to vctrl = 0.3 V
-* stage C: 1 D unit (I_B/4 = 2.5 uA) into the UP diode
-XMNC nc vbn vss vss sg13_lv_nmos w=2u l=1u ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6 m=1         ; 1 D unit: 2.5 uA
-XMNCC vbpc vcas nc vss sg13_lv_nmos w=2u l=0.5u ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6 m=1    ; 1 K unit: same Vds as the DN tail
-XMPC vbpc vbpc vdd vdd sg13_lv_pmos w=0.5u l=4u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=16   ; 16 U units take 2.5 uA
-* UP tail: 144 U units fixed + trim legs 1, 2, 4, 8, 16 units (trim = 16: 160 units = Idn)
-XMPU x_up vbpc vdd vdd sg13_lv_pmos w=0.5u l=4u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=144  ; 144 U units: 0.9 x Idn
-XMPT0 x_up gt0 vdd vdd sg13_lv_pmos w=0.5u l=4u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=1    ; 1 U unit: trim0, Icp/160
-XMPT1 x_up gt1 vdd vdd sg13_lv_pmos w=0.5u l=4u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=2    ; 2 U units: trim1
-XMPT2 x_up gt2 vdd vdd sg13_lv_pmos w=0.5u l=4u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=4    ; 4 U units: trim2
-XMPT3 x_up gt3 vdd vdd sg13_lv_pmos w=0.5u l=4u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=8    ; 8 U units: trim3
-XMPT4 x_up gt4 vdd vdd sg13_lv_pmos w=0.5u l=4u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=16   ; 16 U units: trim4
+* DN reference (low-voltage cascode mirror input): 15 D units carry I_B
+XMNR nr vbn vss vss sg13_lv_nmos w=2u l=1u ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6 m=15       ; 15 D units: I_B
+XMNRC vbn vcas nr vss sg13_lv_nmos w=0.5u l=0.5u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=15 ; 15 K units: cascode, sets nr = DN tail Vds
+* DN tail: 14 D units = 14/15 x I_B
+XMND nd vbn vss vss sg13_lv_nmos w=2u l=1u ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6 m=14       ; 14 D units: Idn
+XMNDC x_dn vcas nd vss sg13_lv_nmos w=0.5u l=0.5u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=14 ; 14 K units: small drain on the switching node
+* stage C: 7 D units (7/15 x I_B) into the UP diode
+XMNC nc vbn vss vss sg13_lv_nmos w=2u l=1u ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6 m=7         ; 7 D units
+XMNCC vbpc vcas nc vss sg13_lv_nmos w=0.5u l=0.5u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=7  ; 7 K units: same Vds as the DN tail
+XMPC vbpc vbpc vdd vdd sg13_lv_pmos w=0.5u l=4u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=80   ; 80 U units take 7/15 x I_B
+* UP cascode gate: 1 D unit into a narrow PMOS diode, vcasp = vdd - Vsg(casc) - ~0.12 V
+XMNE ncp vbn vss vss sg13_lv_nmos w=2u l=1u ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6 m=1         ; 1 D unit: I_B/15
+XMPE vcasp vcasp vdd vdd sg13_lv_pmos w=0.5u l=6u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=1   ; dense diode: Vsg of the cascode plus the tail's headroom
+XMNEC vcasp vcas ncp vss sg13_lv_nmos w=0.5u l=0.5u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=1 ; K unit: matches the tail's Vds
+* UP tail: 144 U units fixed + trim legs 1, 2, 4, 8, 16 units (trim = 16: 160 units = Idn), into the cascode
+XMPU x_upt vbpc vdd vdd sg13_lv_pmos w=0.5u l=4u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=152  ; 152 U units: with trim 16, UP 5 % above DN, which balances the switches' charge at the lock point
+XMPT0 x_upt gt0 vdd vdd sg13_lv_pmos w=0.5u l=4u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=1    ; 1 U unit: trim0, Icp/160
+XMPT1 x_upt gt1 vdd vdd sg13_lv_pmos w=0.5u l=4u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=2    ; 2 U units: trim1
+XMPT2 x_upt gt2 vdd vdd sg13_lv_pmos w=0.5u l=4u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=4    ; 4 U units: trim2
+XMPT3 x_upt gt3 vdd vdd sg13_lv_pmos w=0.5u l=4u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=8    ; 8 U units: trim3
+XMPT4 x_upt gt4 vdd vdd sg13_lv_pmos w=0.5u l=4u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=16   ; 16 U units: trim4
+XMPUC x_up vcasp x_upt vdd sg13_lv_pmos w=4u l=0.5u ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6 m=1 ; cascode: the array's 80 fF stays off the switching node
+CW18 x_upt vss 3f   ; wire load
+CW19 vcasp vss 2f   ; wire load
 * trim legs are switched at the gate (static code): NMOS passes vbpc when the bit is 1, PMOS pulls the gate to vdd when 0
 XNT0 vbpc trim0 gt0 vss sg13_lv_nmos w=0.5u l=0.13u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6   ; small pass: static, no current
 XPT0 gt0 trim0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6    ; small pull-up: static
@@ -116,7 +127,9 @@ XPT4 gt4 trim4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=1.7e-13 as=1.7e-13 pd=1.68
 XSU1 vctrl upb_l x_up vdd sg13_lv_pmos w=2u l=0.13u ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6   ; UP on: to vctrl; 2 um: low drop at 35 uA, fast steering node, ~3 fF of gate
 XSU2 vfol up x_up vdd sg13_lv_pmos w=2u l=0.13u ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6     ; UP off: to vfol; same size, same x_up either way
 XSD1 vctrl dn_l x_dn vss sg13_lv_nmos w=2u l=0.13u ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6    ; DN on: to vctrl
-XSD2 vfol dnb x_dn vss sg13_lv_nmos w=2u l=0.13u ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6    ; DN off: to vfol
+XSD2 vfol dnq_b x_dn vss sg13_lv_nmos w=2u l=0.13u ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6    ; DN off: to vfol
+XSU1D vctrl up vctrl vdd sg13_lv_pmos w=1u l=0.13u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6     ; half-size dummy, opposite gate: cancels XSU1's channel charge on vctrl
+XSD1D vctrl dnq_b vctrl vss sg13_lv_nmos w=1u l=0.13u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6  ; half-size dummy, opposite gate: cancels XSD1's channel charge on vctrl
 CW12 x_up vss 3f    ; wire load
 CW13 x_dn vss 3f    ; wire load
 CW14 vctrl vss 15f  ; wire load (leaves the block)
@@ -162,10 +175,10 @@ xst ref fb calp st_arm st_cal st_zero ist0 ist1 ist2 ib_st vst vc1 vdd vss pfdcp
 * vdd inputs (st_*, ist*, calp, ref, fb) may drive vst gates: a high above vst only turns PMOS off.
 *
 * CP2: ib_st (10 uA) -> NMOS diode (2 B units, always on)
-*      -> NMOS legs 60 + 15*ist0 + 30*ist1 + 60*ist2 B units, switched to the PMOS diode by st_arm
-*      -> PMOS diode (6 S units) -> PMOS source MPO (30 S units): Ip2 = 5 * 5 uA * (60 + 15*ist)
-*         = 1.5 + 0.375*ist mA by ratios (ist = ist0 + 2*ist1 + 4*ist2); measured at typ 1.42, 2.31,
-*         3.34 mA at ist 0, 3, 7 (MPO's short channel at Vsd 0.4 V and the legs' Vds: ~10 % low).
+*      -> NMOS legs 22 + 6*ist0 + 12*ist1 + 24*ist2 B units, switched to the PMOS diode by st_arm
+*      -> PMOS diode (6 S units) -> PMOS source MPO (30 S units): Ip2 = 5 * 5 uA * (22 + 6*ist)
+*         = 0.55 + 0.15*ist mA by ratios (ist = ist0 + 2*ist1 + 4*ist2); measured at typ 0.91 mA at
+*         ist 3 with vc1 at 0.85 V (pfdcp_st_tb), ~9 % under the ratio.
 *   MPO drives node ns. During the pulse one PMOS switch (gate to 0 V) passes it into vc1; otherwise
 *   an equal PMOS (two halves, make-before-break at both edges) passes it into a diode-connected
 *   NMOS that sits where vc1 sits at mid-window, so ns is held at its pumping level, not at VDD
@@ -175,7 +188,7 @@ xst ref fb calp st_arm st_cal st_zero ist0 ist1 ist2 ib_st vst vc1 vdd vss pfdcp
 * Unit devices
 *   NMOS mirror unit "B"  W=0.3u L=0.3u 5 uA at 0.52 V: small gate area, so the ib_st node
 *                         recovers quickly from the legs' arming kick; ratio ~2 %, ist is calibrated
-*   PMOS source unit "S"  W=5u L=0.2u 47..111 uA (short: headroom and small gate charge;
+*   PMOS source unit "S"  W=5u L=0.2u 18..53 uA (short: headroom and small gate charge;
 *                         Ip2 falls ~7 % from vc1 0.6 to 0.8 V: pfdcp_st_range)
 * Diffusion: ng=1, ad=as=W*0.34u, pd=ps=2*(W+0.34u), per finger with m=.
 
@@ -284,16 +297,16 @@ C_gc gc vss 5f ; wire load
 *---------------------------------------------------------------- CP2 current chain
 * NMOS diode on ib_st: always fed by bias (10 uA); 2 B units
 XMND ib_st ib_st vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=2 ; 2 B units, 5 uA each
-* legs of B units: base 60 (1.5 mA out), ist bits 15, 30, 60 (0.375 mA per step)
-XMNB cm  ib_st vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=60 ; base: 300 uA -> 1.5 mA
-XMN0 l0  ib_st vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=15 ; ist0: 75 uA -> 0.375 mA
-XMN1 l1  ib_st vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=30 ; ist1: 150 uA -> 0.75 mA
-XMN2 l2  ib_st vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=60 ; ist2: 300 uA -> 1.5 mA
+* legs of B units: base 22 (0.55 mA out), ist bits 6, 12, 24 (0.15 mA per step)
+XMNB cm  ib_st vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=22 ; base: 110 uA -> 0.55 mA
+XMN0 l0  ib_st vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=6 ; ist0: 30 uA -> 0.15 mA
+XMN1 l1  ib_st vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=12 ; ist1: 60 uA -> 0.3 mA
+XMN2 l2  ib_st vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=24 ; ist2: 120 uA -> 0.6 mA
 XSN0 cm ist0 l0 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; leg switch, <20 mV at 75 uA
 XSN1 cm ist1 l1 vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; leg switch, <20 mV at 150 uA
 XSN2 cm ist2 l2 vss sg13_lv_nmos w=16u l=0.13u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u ; leg switch, <20 mV at 300 uA
 * arm switch: the legs reach the PMOS diode only while st_arm is high (self-test off draws nothing)
-XSNA pg st_arm cm vss sg13_lv_nmos w=16u l=0.13u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u ; carries up to 825 uA, <50 mV
+XSNA pg st_arm cm vss sg13_lv_nmos w=16u l=0.13u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u ; carries up to 320 uA
 C_cm cm vss 3f ; wire load
 * arming-kick cancel: the legs' drains jump ~0.45 V at arming and kick the ib_st node up ~75 mV
 * through their Cgd; an equal and opposite charge from the inverted arm edge through a cmim cancels it
@@ -309,22 +322,21 @@ C_l2 l2 vss 2f ; wire load
 * current overshoot decaying over 1 ns), and within 2 ns of arming.
 XMPD pg pg vdd vdd sg13_lv_pmos w=5u l=0.2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u m=6 ; 6 S units: ratio 5 to MPO
 XMPU pg st_arm vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; holds MPO off when disarmed
-XMPO ns pg vdd vdd sg13_lv_pmos w=5u l=0.2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u m=30 ; 150 um: |Vgs| ~0.75 V, Vdsat ~0.25 V at 4 mA
+XMPO ns pg vdd vdd sg13_lv_pmos w=5u l=0.2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u m=30 ; 150 um: low Vdsat at 1.6 mA
 C_pg pg vss 5f ; wire load
 C_ns ns vss 5f ; wire load
 
 *---------------------------------------------------------------- CP2 switch and idle hold
 * the one switch: PMOS ns -> vc1, gate to 0 V. Its own Vsg = ns sets ns = max(~0.75 V, vc1 + drop),
-* which leaves MPO >= 0.25 V of Vsd up to vc1 ~0.75 V; Ip2 falls 7 % from vc1 0.6 to 0.75 V at ist 7
-* and from 0.6 to 0.8 V at ist 3 (pfdcp_st_range).
-XSWP ns gb vc1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=25 ; 100 um: ns 0.80 V at 2.35 mA into vc1 = 0.6 V
-* hold: between pulses MPO's current goes through an equal PMOS into a diode that sits where vc1
-* sits at mid-window (0.6 V at 2.6 mA), so ns is held at its pumping level (DR7)
+* which leaves MPO its Vsd at vc1 up to the lock point.
+XSWP ns gb vc1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=25 ; 100 um: small drop at 1.5 mA into vc1 at the lock point
+* hold: between pulses MPO's current goes through an equal PMOS into a diode that sits near vc1
+* at the lock point (0.8 V at 1 mA), so ns is held near its pumping level (DR7)
 * two halves in parallel, gated by ga (leads the pump gate gb) and gc (lags it): one half stays on
 * until the pump switch is on and is back on before it goes off, so ns never floats up to VDD
 XSWH1 ns ga nd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=12 ; 48 um: half of the XSWP replica
 XSWH2 ns gc nd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=13 ; 52 um: other half
-XMNH nd nd vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=36 ; 144 um: ~0.6 V at 2.4 mA (17 uA/um): ns held at 0.78 V vs 0.80 V pumping
+XMNH nd nd vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=3 ; 12 um: ~0.8 V at 1 mA, where vc1 sits at the lock point
 C_nd nd vss 3f ; wire load
 C_vc1 vc1 vss 15f ; wire load (leaves the block)
 .ends
