@@ -13,8 +13,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "model" / "macro.sv",
-                                                 ROOT / "tests" / "logic" / "pll_ctrl_tb.sv"]
+# packages first: Icarus needs them compiled before the modules that import them
+PACKAGES = sorted((ROOT / "rtl").glob("*_pkg.sv"))
+RTL = PACKAGES + sorted(set((ROOT / "rtl").glob("*.sv")) - set(PACKAGES))
+SOURCES = RTL + [ROOT / "model" / "macro.sv", ROOT / "tests" / "logic" / "pll_ctrl_tb.sv"]
 
 # case name, plusargs for the model
 CASES = [
@@ -80,7 +82,7 @@ def main():
     # the RTL must synthesise as it is written
     synth_log = work / "synth.log"
     synth = subprocess.run([yosys, "-q", "-l", str(synth_log), "-p",
-                            "read_slang " + " ".join(str(s) for s in sorted((ROOT / "rtl").glob("*.sv")))
+                            "read_slang " + " ".join(str(s) for s in RTL)
                             + "; synth -top pll_ctrl; stat"],
                            capture_output=True, text=True)
     if synth.returncode != 0:

@@ -46,6 +46,10 @@ sys.stdout.reconfigure(line_buffering=True)
 corner = spicerun.Corner("loop")
 vdd = corner.vdd
 
+# drive sources ahead of the inverting kit buffer: preset high and pfd_en low until T_REL
+PRESET_RELEASE = f"pwl(0 0 {T_REL} 0 {T_REL + 1e-9} {vdd})"
+PFD_ENABLE = f"pwl(0 {vdd} {T_REL} {vdd} {T_REL + 1e-9} 0)"
+
 
 def fail(msg):
     sys.exit(f"loop: {msg}")
@@ -53,6 +57,20 @@ def fail(msg):
 
 def ncode(n):
     return corner.bits("n", n - 13, 2)
+
+
+def controls(n, preset, pfd_en, whole):
+    """The macro's control inputs as pll_ctrl drives them; `whole` adds those of the blocks that the
+    settling run leaves out (divider, output buffer, ring bands)."""
+    lines = [corner.drive("bias_en", vdd), corner.drive("reg_en", vdd), corner.drive("preset", preset),
+             corner.drive("preset_hi", 0), corner.drive("pfd_en", pfd_en), corner.drive("st_arm", 0),
+             corner.drive("st_cal", 0), corner.drive("st_zero", 0)]
+    if whole:
+        lines += [corner.drive("cal2", 0), corner.drive("div_rst", 0), corner.drive("obuf_en", vdd),
+                  corner.bits("band", choice[n], 4)]
+    lines += [ncode(n), corner.bits("trim", TRIM_CODE, 5), corner.bits("icp", code[n], 3),
+              corner.bits("ist", IST_CODE, 3)]
+    return "\n".join(lines)
 
 
 def icp_code(n, kvco):
@@ -328,18 +346,7 @@ def settle_deck(n, maxstep=SETTLE_MAXSTEP):
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 {ref_source(5e-9)}
-{corner.drive("bias_en", vdd)}
-{corner.drive("reg_en", vdd)}
-{corner.drive("preset", f"pwl(0 0 {T_REL} 0 {T_REL + 1e-9} {vdd})")}
-{corner.drive("preset_hi", 0)}
-{corner.drive("pfd_en", f"pwl(0 {vdd} {T_REL} {vdd} {T_REL + 1e-9} 0)")}
-{corner.drive("st_arm", 0)}
-{corner.drive("st_cal", 0)}
-{corner.drive("st_zero", 0)}
-{ncode(n)}
-{corner.bits("trim", TRIM_CODE, 5)}
-{corner.bits("icp", code[n], 3)}
-{corner.bits("ist", IST_CODE, 3)}
+{controls(n, PRESET_RELEASE, PFD_ENABLE, whole=False)}
 xbias bias_en ib_cp ib_st ib_reg vmid vmid_hi vst vdd vss bias
 xlf vctrl vc1 vmid vmid_hi preset preset_hi vdd vss lf
 xpfdcp ref fb calp pfd_en st_arm st_cal st_zero trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2
@@ -441,22 +448,7 @@ def cycle_deck(n, t_stop, ref_td=None, t_en=None, nudge=0.0):
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 {ref_source(ref_td)}
-{corner.drive("bias_en", vdd)}
-{corner.drive("reg_en", vdd)}
-{corner.drive("preset", 0)}
-{corner.drive("preset_hi", 0)}
-{corner.drive("pfd_en", en)}
-{corner.drive("st_arm", 0)}
-{corner.drive("st_cal", 0)}
-{corner.drive("st_zero", 0)}
-{corner.drive("cal2", 0)}
-{corner.drive("div_rst", 0)}
-{corner.drive("obuf_en", vdd)}
-{corner.bits("band", b, 4)}
-{ncode(n)}
-{corner.bits("trim", TRIM_CODE, 5)}
-{corner.bits("icp", code[n], 3)}
-{corner.bits("ist", IST_CODE, 3)}
+{controls(n, 0, en, whole=True)}
 xpll ref clk_out bias_en reg_en preset preset_hi pfd_en st_arm st_cal st_zero cal2
 + band0 band1 band2 band3 n0 n1 trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 ist0 ist1 ist2
 + div_rst obuf_en vdd vss pll
@@ -510,7 +502,8 @@ def cycle_run(n):
     t_fb = pllwave.rising_edges(t, w["v(xpll.fb)"], vst / 2)
     t_ck = pllwave.rising_edges(t, w["v(xpll.ck)"], vdd / 2)
     t_out = pllwave.rising_edges(t, w["v(clk_out)"], vdd / 2)
-    t_fb = t_fb[t_fb > t_en]
+    # one fb edge before the enable is kept, so the first reference edge (OFFSET from fb) has fb on both sides
+    t_fb = t_fb[t_fb > t_en - 1.5 / FREF]
     if t_ref.size < CYCLES or t_fb.size < CYCLES:
         fail(f"ten-cycle N = {n}: {t_ref.size} ref and {t_fb.size} fb edges, fewer than {CYCLES}")
     te, err = pllwave.phase_error(t_ref, t_fb)
@@ -522,9 +515,10 @@ def cycle_run(n):
     span = (t > t_ref[0]) & (t < t_ref[0] + (CYCLES - 1) / FREF)
     power = -np.trapezoid(w["i(vvdd)"][span], t[span]) / (t[span][-1] - t[span][0]) * vdd
     out = t_out[(t_out > t_ref[0]) & (t_out < t_ref[0] + (CYCLES - 1) / FREF)]
+    if "steps" not in va or "steps" not in vb:
+        fail(f"ten-cycle N = {n}: a run printed no step count")
     return dict(n=n, nudge=nudge, period=period, offset=offset, err=err, counts=counts, dvc1=dvc1, dvctrl=dvctrl,
-                power=power, spur=pllwave.spur_dbc(out, FREF), steps=va.get("steps", 0) + vb.get("steps", 0),
-                wall=wall)
+                power=power, spur=pllwave.spur_dbc(out, FREF), steps=va["steps"] + vb["steps"], wall=wall)
 
 
 def main():
@@ -592,7 +586,7 @@ def main():
         print(f"power_mw_n{n} = {c['power'] * 1e3:.3f}")
         print(f"spur_dbc_n{n} = {c['spur']:.2f}")
         kv = kvco_sim[n]
-        print(f"spur_dbc_settling_n{n} = {pllwave.spur_from_ripple(settled[n]['ripple'], kv, n * FREF, FREF):.2f}")
+        print(f"spur_dbc_settling_n{n} = {pllwave.spur_from_ripple(settled[n]['ripple'], kv, FREF):.2f}")
         if c["steps"] > CYCLE_BUDGET:
             fail(f"ten-cycle N = {n} took {int(c['steps'])} steps, over its budget of {CYCLE_BUDGET}")
         if np.any(c["counts"] != n) or not right:

@@ -16,7 +16,7 @@ import loop  # noqa: E402
 import pllwave  # noqa: E402
 
 RATIOS = (16, 13)
-T_REL = 0.1e-6
+T_REL = loop.T_REL
 T_SPAN = 3.2e-6
 MAXSTEP = 20e-12
 STEP_BUDGET = 190000
@@ -32,22 +32,7 @@ def lock_deck(n):
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 {loop.ref_source(5e-9)}
-{corner.drive("bias_en", vdd)}
-{corner.drive("reg_en", vdd)}
-{corner.drive("preset", f"pwl(0 0 {T_REL} 0 {T_REL + 1e-9} {vdd})")}
-{corner.drive("preset_hi", 0)}
-{corner.drive("pfd_en", f"pwl(0 {vdd} {T_REL} {vdd} {T_REL + 1e-9} 0)")}
-{corner.drive("st_arm", 0)}
-{corner.drive("st_cal", 0)}
-{corner.drive("st_zero", 0)}
-{corner.drive("cal2", 0)}
-{corner.drive("div_rst", 0)}
-{corner.drive("obuf_en", vdd)}
-{corner.bits("band", b, 4)}
-{loop.ncode(n)}
-{corner.bits("trim", loop.TRIM_CODE, 5)}
-{corner.bits("icp", icp, 3)}
-{corner.bits("ist", loop.IST_CODE, 3)}
+{loop.controls(n, loop.PRESET_RELEASE, loop.PFD_ENABLE, whole=True)}
 xpll ref clk_out bias_en reg_en preset preset_hi pfd_en st_arm st_cal st_zero cal2
 + band0 band1 band2 band3 n0 n1 trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 ist0 ist1 ist2
 + div_rst obuf_en vdd vss pll

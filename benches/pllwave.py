@@ -102,7 +102,7 @@ def spur_dbc(t_edges, fref):
     return float(20 * np.log10(max(beta, 1e-12) / 2))
 
 
-def spur_from_ripple(amplitude_v, kvco, f0, fref):
+def spur_from_ripple(amplitude_v, kvco, fref):
     """Reference spur from a sinusoidal control ripple of the given amplitude at fref: beta = Kvco A / fref."""
     beta = kvco * amplitude_v / fref
     return float(20 * np.log10(max(beta, 1e-12) / 2))

@@ -1,6 +1,7 @@
 `timescale 1ns/1fs
 
-module pll_ctrl #(
+module pll_ctrl
+  import pll_ctrl_pkg::*; #(
   parameter int  PCLK_MHZ        = 100,
   parameter real WINDOW_NS       = 0.05
 ) (
@@ -131,18 +132,18 @@ module pll_ctrl #(
   // ref-domain copy of the configuration, taken inside the handshake
   always_ff @(posedge ref_n or negedge codes_rst_n)
     if (!codes_rst_n) begin
-      nsel         <= 2'd3;
-      trim_apply   <= 1'b1;
-      preset_wait  <= 12'd64;
-      search_log2  <= 4'd8;
-      kvco_log2    <= 4'd10;
-      step_mv      <= 8'd42;
-      trim_step_fs <= 16'd3100;
-      st_length    <= 16'd16384;
-      st_readings  <= 10'd512;
-      st_seed      <= 10'h2A5;
-      trim_value   <= 5'd16;
-      ist_start    <= 3'd3;
+      nsel         <= NSEL_RESET;
+      trim_apply   <= TRIM_APPLY_RESET;
+      preset_wait  <= PRESET_WAIT_RESET;
+      search_log2  <= SEARCH_LOG2_RESET;
+      kvco_log2    <= KVCO_LOG2_RESET;
+      step_mv      <= STEP_MV_RESET;
+      trim_step_fs <= TRIM_STEP_FS_RESET;
+      st_length    <= ST_LENGTH_RESET;
+      st_readings  <= ST_READINGS_RESET;
+      st_seed      <= ST_SEED_RESET;
+      trim_value   <= TRIM_VALUE_RESET;
+      ist_start    <= IST_START_RESET;
     end else if (load) begin
       nsel         <= nsel_p;
       trim_apply   <= trim_apply_p;

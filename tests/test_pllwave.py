@@ -76,7 +76,7 @@ def test_spur_dbc_known_modulation():
 
 
 def test_spur_from_ripple():
-    assert pllwave.spur_from_ripple(1e-3, 3.7e9, 1e9, FREF) == pytest.approx(20 * np.log10(3.7e6 / FREF / 2))
+    assert pllwave.spur_from_ripple(1e-3, 3.7e9, FREF) == pytest.approx(20 * np.log10(3.7e6 / FREF / 2))
 
 
 def test_read_raw_garbled(tmp_path):
