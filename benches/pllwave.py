@@ -80,8 +80,11 @@ def tone(t, v, f):
     span = np.floor((t[-1] - t[0]) * f) / f
     if span <= 0:
         raise ValueError("tone: the waveform is shorter than one period")
-    k = t <= t[0] + span
-    t, v = t[k], v[k]
+    # the window ends exactly on a whole period, or the mean leaks into the tone
+    t_end = t[0] + span
+    k = t < t_end
+    t, v = np.append(t[k], t_end), np.append(v[k], np.interp(t_end, t, v))
+    v = v - np.trapezoid(v, t) / span
     c = np.trapezoid(v * np.cos(2 * np.pi * f * t), t) * 2 / span
     s = np.trapezoid(v * np.sin(2 * np.pi * f * t), t) * 2 / span
     return float(np.hypot(c, s))

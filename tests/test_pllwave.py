@@ -62,6 +62,13 @@ def test_tone_amplitude():
         pllwave.tone(t[:10], v[:10], FREF)
 
 
+def test_tone_on_a_large_mean_over_a_part_period():
+    # 190 ps steps: a window cut on the last sample, not on a whole period, leaked the mean into the tone
+    t = np.arange(0, 31.3 / FREF, 190e-12)
+    v = 0.8 + 20e-6 * np.sin(2 * np.pi * FREF * t)
+    assert pllwave.tone(t, v, FREF) == pytest.approx(20e-6, rel=0.02)
+
+
 def test_spur_dbc_known_modulation():
     f0 = 1e9
     k = np.arange(640)
