@@ -33,7 +33,7 @@ module macro (
   real band_step_pct     = 4.5;
   real kvco_per_v        = 3.7;
   real vmid              = 0.82;
-  real preset_step_mv    = 42.0;
+  real preset_step_mv    = 50.0;
   real vclamp            = 0.94;
   real vfloor            = 0.60;
   real window_low        = 0.70;

@@ -212,13 +212,22 @@ Each entry: what failed, its cause, its fix. Newest last.
 - Fix: open (signoff/pending, div_bench). The loop bench now prints the ratio as not locked (lock_us
   1000) instead of stopping, so the other ratios' figures at fast are still measured.
 
-## The filter's preset holds vmid_hi only 15 mV above vmid at slow (open)
+## The filter's preset holds vmid_hi only 15 mV above vmid at slow
 - What: loop bench step 1 at slow: vmid 0.8635 V and vmid_hi 0.8786 V as the preset follower holds them,
-  against the ladder's 50 mV step (typ: 0.8147 and 0.8588 V, 44 mV; fast: 0.7449 and 0.7885 V).
-- Cause: not confirmed; at 1.14 V and 125 C the NMOS-input follower runs out of headroom near 0.88 V.
-- Effect: the Kvco reading divides the count difference by the preset step register (42 mV), so at slow
-  it reads Kvco about three times low and picks too high an icp code (design review DR18).
-- Fix: open (signoff/pending, preset_step_slow).
+  against the ladder's 0.878 and 0.931 V (typ: 0.8147 and 0.8588 V, 44 mV; fast: 0.7449 and 0.7885 V).
+  The Kvco reading divides the count difference by the preset step register, so at slow it read Kvco
+  about three times low and picked too high an icp code (design review DR18).
+- Cause: two faults, both found with the real bias at slow. The five-transistor follower's PMOS mirror
+  output kept only 0.21 V to vdd with its output at vmid_hi, so it settled 15 mV low at vmid and 28 mV low
+  at vmid_hi. The NMOS switches, gate at 1.14 V and both ends near 0.9 V, conducted below threshold:
+  vc1 was still 25 mV below the follower 1.4 us after preset_hi. Longer amplifier devices made it worse.
+- Fix: a two-stage amplifier with a PMOS common-source output, and a PMOS switch on vc1 with a small NMOS
+  beside it for the first 0.45 V from 0 V. A p+ drain on vc1 leaks about 40 times an n+ one at 125 C,
+  so while preset is low the amplifier follows vc1 onto the switch's n-well and far side and its
+  junctions sit at zero bias. Held within 0.75 mV of vmid and vmid_hi at every corner, the step within
+  0.61 % of the ladder's, settled from 0 V in 0.19-0.39 us, a held vctrl moves 0.07 mV in 262 us at slow
+  (bias bench and benches/lf_preset.sp, lf_leak.sp, schematic). The amplifier is now always on (0.15 mW
+  at typ). The step register's default moved from 42 to 50 mV, the ladder's step at typ.
 
 ## Settling run: time step collapsed on the reference's breakpoints
 - What: the settling run stopped with "timestep too small" at node refb (the bench's reference buffer)
@@ -329,3 +338,12 @@ Each entry: what failed, its cause, its fix. Newest last.
   proportional kicks carry the error through zero towards the whole deck's own static offset within the
   ten cycles (+96 to -119 ps at N = 16), so the mean took the other sign.
 - Fix: vc1's move is judged against the sign of the deliberate offset, as the check is meant.
+
+## Spur cross-check read 30 times high
+- What: the loop bench's spur cross-check from the settling run's vctrl ripple gave -34 dBc at typ,
+  N = 16, against -61 dBc from clk_out's edges in the whole deck.
+- Cause: pllwave.tone cut its window on the last sample before a whole number of reference periods, not
+  on the period itself, so 0.8 V of vctrl's mean leaked into the 62.5 MHz component (676 uV against
+  21 uV). The earlier cross-checks (-66.1, -40.2, -51.2 dBc at typ, slow, fast) carried the same leak.
+- Fix: the window ends exactly on a whole period (the last point interpolated) and the mean is removed
+  first; a test with 190 ps steps over 31.3 periods guards it.
