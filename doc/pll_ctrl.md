@@ -70,9 +70,12 @@ again from step 1.
 ### icp and ist code laws
 
 CP1's range is taken as geometric, 2^(1/7) a code, so that Icp x Kvco is held over Kvco 2.5-5 GHz/V with
-3.7 GHz/V at code 3. The edges are the parameter KVCO_EDGES_MHZ of the sequencer.
+3.7 GHz/V at code 3. The edges are the parameter KVCO_EDGES_MHZ of the sequencer. CP1 itself is linear
+in the code, (7 + icp) units, which holds Icp x Kvco within -10 % and +5 % of its value at 3.7 GHz/V and
+code 3 over the spans of codes 0 to 6. The first edge lies lower (1.95 GHz/V), because the regulator's gain falls
+near vmid_hi at slow and the reading there is 2.0-2.5 GHz/V (N = 13 to 16); code 7 then gives down to -26 %.
 
-| Kvco (GHz/V) | below 2.38 | 2.38-2.63 | 2.63-2.90 | 2.90-3.20 | 3.20-3.53 | 3.53-3.90 | 3.90-4.30 | 4.30-4.75 | 4.75-5.25 | 5.25 and above |
+| Kvco (GHz/V) | below 1.95 | 1.95-2.63 | 2.63-2.90 | 2.90-3.20 | 3.20-3.53 | 3.53-3.90 | 3.90-4.30 | 4.30-4.75 | 4.75-5.25 | 5.25 and above |
 |---|---|---|---|---|---|---|---|---|---|---|
 | icp | 7, error | 7 | 6 | 5 | 4 | 3 | 2 | 1 | 0 | 0, error |
 
@@ -185,7 +188,7 @@ served on return.
 | Error | Cause | Behaviour |
 |---|---|---|
 | band | no band reaches N x fref at vmid, or fb is missing in the Kvco reading | the loop is closed on the band found, ready stays low |
-| Kvco | Kvco outside 2.38-5.25 GHz/V, or C_hi not above C_mid | icp takes the end code, the loop is closed, ready stays low |
+| Kvco | Kvco outside 1.95-5.25 GHz/V, or C_hi not above C_mid | icp takes the end code, the loop is closed, ready stays low |
 | lock | three closings without qualified lock | pfd_en stays high, lock follows the detector, ready stays low |
 | kRES | no ist code gives 1.3-1.8 ps | the run ends after calibration, codes unchanged, the loop stays locked |
 | aborted | loss of lock, a lost reference or a ratio write during a run | the run ends, readings in progress are discarded |
