@@ -1,4 +1,5 @@
 """Loop and noise budget of the PLL at one corner, from the block figures in one parameter file."""
+import argparse
 import json
 import math
 import sys
@@ -14,6 +15,14 @@ RIPPLE_PP = 0.040              # V on vdd
 RIPPLE_F = 10e6
 RJ_BAND = (10e3, 31e6)
 SCAN = (1e3, 1e10)
+READINGS = 512                 # self-test readings an rms figure
+WAIT_MAX = 1023                # pseudo-random wait before a reading, reference cycles
+REQUALIFY = 166                # reference cycles to settle and qualify lock again after a reading
+NOISE_TONES = 256              # random supply noise as this many tones of random phase
+ST_CASES = {"ripple_1mhz": ([(RIPPLE_PP, 1e6)], [], None),
+            "ripple_10mhz": ([(RIPPLE_PP, 10e6)], [], None),
+            "ripple_7p8125mhz": ([(RIPPLE_PP, 7.8125e6)], [], None),
+            "refmod_10mhz": ([], [(20e-12, 10e6)], None)}
 
 Loop = namedtuple("Loop", "n icp kvco r c1 c2 tref f_reg")
 
@@ -112,6 +121,10 @@ def psd_r(f, lp, temp_k):
 
 
 def psd_reg(f, lp, v_reg):
+    """v_reg: a white density, or [frequency, density] points taken log-log and held flat beyond them."""
+    if isinstance(v_reg, list):
+        fs, vs = zip(*sorted(v_reg))
+        v_reg = np.exp(np.interp(np.log(f), np.log(fs), np.log(vs)))
     v = v_reg * abs(p_reg(2j * math.pi * f, lp))
     return (kvco_f(lp) * v * abs(error_transfer(f, lp)) / (2 * math.pi * f)) ** 2
 
@@ -136,9 +149,86 @@ def rms(f, psd):
 
 # supply
 
-def supply_pp(lp, sens, ck_s_per_v):
-    shaped = sens * RIPPLE_PP / (2 * math.pi * RIPPLE_F) * abs(error_transfer(RIPPLE_F, lp))
-    return shaped + ck_s_per_v * RIPPLE_PP
+def supply_pp(lp, sens, ck_s_per_v, pp=RIPPLE_PP, f=RIPPLE_F):
+    shaped = sens * pp / (2 * math.pi * f) * abs(error_transfer(f, lp))
+    return shaped + ck_s_per_v * pp
+
+
+def sens_at(ratio, f):
+    """(df/f)/dV of reg and ring at f: log-log between measured points, held flat beyond them; the 10 MHz
+    figure alone where no points are given."""
+    points = ratio.get("supply_sens_points")
+    if not points:
+        return ratio["supply_sens_per_v"]
+    fs, ss = zip(*sorted(points))
+    return float(np.exp(np.interp(math.log(f), np.log(fs), np.log(np.maximum(ss, 1e-12)))))
+
+
+# disturbances: supply tones (p-p V at Hz), reference phase modulation (peak s at Hz), random supply noise
+
+Disturbance = namedtuple("Disturbance", "ripple refmod noise")
+
+
+def noise_tones(noise):
+    """Random supply noise (rms V, bandwidth Hz, seed) as tones of random phase, equal power up to the band edge."""
+    rms_v, bw, seed = noise
+    rng = np.random.default_rng(seed)
+    f = bw * (np.arange(NOISE_TONES) + rng.uniform(0, 1, NOISE_TONES)) / NOISE_TONES
+    return [(2 * rms_v * math.sqrt(2 / NOISE_TONES), fk, ph)
+            for fk, ph in zip(f, rng.uniform(0, 2 * math.pi, NOISE_TONES))]
+
+
+def supply_tones(dist, seed):
+    rng = np.random.default_rng(seed + 1)
+    tones = [(pp, f, rng.uniform(0, 2 * math.pi)) for pp, f in dist.ripple]
+    return tones + (noise_tones(dist.noise) if dist.noise else [])
+
+
+def disturbance_pp(lp, ratio, ck_s_per_v, dist, seed):
+    """Output jitter p-p: one tone exactly; several, the sum of their p-p; with random noise, the p-p of a
+    record of 2^16 points an eighth of a reference period apart."""
+    tones = supply_tones(dist, seed)
+    per_tone = [(supply_pp(lp, sens_at(ratio, f), ck_s_per_v, pp, f), f, ph) for pp, f, ph in tones]
+    refs = [(2 * pk * abs(error_transfer(f, lp)), f, 0.0) for pk, f in dist.refmod]
+    if not dist.noise:
+        return sum(x[0] for x in per_tone + refs)
+    t = np.arange(2 ** 16) * lp.tref / 8
+    x = np.zeros_like(t)
+    for pp, f, ph in per_tone + refs:
+        x += pp / 2 * np.sin(2 * math.pi * f * t + ph)
+    return float(x.max() - x.min())
+
+
+def selftest_error(lp, ratio, k_res, k_path, cal_error, dist, seed, readings=READINGS):
+    """Error of the self-test's rms reading against the truth, sigma of fb - ref at the PFD inputs, in
+    per cent. Each reading samples the error at one reference edge after a random wait, adds the sampling
+    path's supply term in phase with the truth (worst case) and the held oscillator's count error over the
+    count's window, and is counted in whole kRES; the calibration's error scales the result both ways."""
+    rng = np.random.default_rng(seed)
+    waits = rng.integers(0, WAIT_MAX + 1, readings)
+    start = np.cumsum(COUNT + REQUALIFY + waits) * lp.tref
+    window = COUNT * lp.tref
+    truth_var = 0.0
+    sampled = np.zeros(readings)
+    error = np.zeros(readings)
+    for pp, f, ph in supply_tones(dist, seed):
+        a = sens_at(ratio, f) * pp / 2 / (2 * math.pi * f) * abs(error_transfer(f, lp))
+        w = 2 * math.pi * f
+        held = sens_at(ratio, f) * COUNT * k_res * pp / 2
+        mean_in_window = (np.cos(w * start + ph) - np.cos(w * (start + window) + ph)) / (w * window)
+        truth_var += a ** 2 / 2
+        sampled += a * np.sin(w * start + ph)
+        error += k_path * pp / 2 * np.sin(w * start + ph) + held * mean_in_window
+    for pk, f in dist.refmod:
+        a = pk * abs(error_transfer(f, lp))
+        truth_var += a ** 2 / 2
+        sampled += a * np.sin(2 * math.pi * f * start)
+    if truth_var <= 0:
+        raise ParameterError("the self-test case has no disturbance")
+    counts = np.floor((sampled + error) / k_res + rng.uniform(0, 1, readings))
+    read = np.std(counts * k_res)
+    truth = math.sqrt(truth_var)
+    return 100 * max(abs(read * (1 + s * cal_error) - truth) for s in (-1, 1)) / truth
 
 
 # self-test
@@ -178,13 +268,14 @@ TOP = {"temp_c": "temp", "fref_hz": "pos", "r_ohm": "pos", "c1_f": "pos", "c2_f"
        "f_reg_hz": "pos", "gain_spread": "fraction", "ring_pn_1mhz_dbc_hz": "dbc",
        "ring_pn_carrier_hz": "pos", "ring_flicker_corner_hz": "nonneg", "reg_noise_v_rthz": "nonneg",
        "cp_noise_a_rthz": "nonneg", "ref_jitter_ps": "nonneg", "div_jitter_ps": "nonneg",
-       "ck_path_ps_per_mv": "nonneg", "ip2_a": "poslist", "ratios": "list"}
+       "ck_path_ps_per_mv": "nonneg", "st_path_ps_per_mv": "nonneg", "st_cal_error_pct": "nonneg",
+       "ip2_a": "poslist", "ratios": "list"}
 LAW = {"icp_n16_a": "poslist", "fc_target_hz": "pos", "preset_step_held_v": "pos",
        "preset_step_read_v": "pos"}
 TEXT = {"corner", "note"}
 RATIO = {"n": "ratio", "kvco_hz_per_v": "pos", "supply_sens_per_v": "nonneg",
          "supply_sens_dc_per_v": "nonneg"}
-RATIO_ENDS = {"kvco_ends_hz_per_v": "poslist"}
+RATIO_ENDS = {"kvco_ends_hz_per_v": "poslist", "supply_sens_points": "points"}
 
 
 def number(x):
@@ -206,6 +297,9 @@ KINDS = {
     "poslist": (lambda x: isinstance(x, list) and len(x) > 0 and all(number(v) and v > 0 for v in x),
                 "a list of positive numbers"),
     "list": (lambda x: isinstance(x, list) and len(x) > 0, "a list of ratio entries"),
+    "points": (lambda x: isinstance(x, list) and len(x) > 0
+               and all(isinstance(p, list) and len(p) == 2 and all(number(v) and v > 0 for v in p) for p in x)
+               and len({p[0] for p in x}) == len(x), "a list of [frequency, value] pairs, positive, no frequency twice"),
     "text": (lambda x: isinstance(x, str), "text"),
 }
 
@@ -228,7 +322,7 @@ def check_keys(where, got, required, optional):
 def check(p):
     has_law = isinstance(p, dict) and "icp_n16_a" in p
     check_keys("parameters", p, {**TOP, **(LAW if has_law else {})},
-               {key: "text" for key in TEXT})
+               {**{key: "text" for key in TEXT}, "reg_noise_points": "points"})
     codes = len(p["icp_n16_a"]) if has_law else 0
     seen = set()
     for i, ratio in enumerate(p["ratios"]):
@@ -258,13 +352,15 @@ def load(path):
 
 # the budget at one corner
 
-def budget(p):
+def budget(p, dist=None, seed=1):
     temp_k = p["temp_c"] + 273.15
     tref = 1 / p["fref_hz"]
     c = p["c1_f"] + p["c2_f"]
     spread = sorted({1 - p["gain_spread"], 1.0, 1 + p["gain_spread"]})
     f = np.geomspace(*RJ_BAND, 4001)
     out, rows = {}, []
+    supply_case = dist or Disturbance([(RIPPLE_PP, RIPPLE_F)], [], None)
+    st_cases = {"custom": dist} if dist else {k: Disturbance(*v) for k, v in ST_CASES.items()}
 
     for ratio in sorted(p["ratios"], key=lambda x: x["n"]):
         n, kvco = ratio["n"], ratio["kvco_hz_per_v"]
@@ -293,10 +389,10 @@ def budget(p):
         row["pm"] = min(phase_margin(lp) for lp in cases)
 
         lp = loop(1.0)
-        row["supply_pp"] = supply_pp(lp, ratio["supply_sens_per_v"], p["ck_path_ps_per_mv"] * 1e-9)
+        row["supply_pp"] = disturbance_pp(lp, ratio, p["ck_path_ps_per_mv"] * 1e-9, supply_case, seed)
         row["rj"] = {
             "r": rms(f, psd_r(f, lp, temp_k)),
-            "reg": rms(f, psd_reg(f, lp, p["reg_noise_v_rthz"])),
+            "reg": rms(f, psd_reg(f, lp, p.get("reg_noise_points", p["reg_noise_v_rthz"]))),
             "ring": rms(f, psd_ring(f, lp, p["ring_pn_1mhz_dbc_hz"], p["ring_flicker_corner_hz"],
                                     p["ring_pn_carrier_hz"])),
             "cp": rms(f, psd_cp(f, lp, p["cp_noise_a_rthz"])),
@@ -311,6 +407,9 @@ def budget(p):
         row["kres_in_window"] = int(KRES_WINDOW[0] <= row["kres"] <= KRES_WINDOW[1])
         row["held"] = held_error(ratio["supply_sens_dc_per_v"], row["kres"])
         row["held_noreg"] = held_error(kvco_f(lp), row["kres"])
+        row["st"] = {name: selftest_error(lp, ratio, row["kres"], p["st_path_ps_per_mv"] * 1e-9,
+                                          p["st_cal_error_pct"] / 100, case, seed)
+                     for name, case in st_cases.items()}
         rows.append(row)
 
     worst_rj = max(rows, key=lambda x: x["rj_total"])
@@ -322,6 +421,9 @@ def budget(p):
     out["rj_ratio"] = worst_rj["n"]
     for source, value in worst_rj["rj"].items():
         out[f"rj_{source}_ps"] = value * 1e12
+    out["st_error_pct"] = max(max(x["st"].values()) for x in rows)
+    for name in st_cases:
+        out[f"st_error_pct_{name}"] = max(x["st"][name] for x in rows)
     out["st_kres_ps"] = max(x["kres"] for x in rows) * 1e12
     out["held_error_ps_per_mv"] = max(x["held"] for x in rows) * 1e9
     out["held_error_noreg_ps_per_mv"] = max(x["held_noreg"] for x in rows) * 1e9
@@ -346,16 +448,39 @@ def budget(p):
         out[f"ist_code_n{n}"] = x["ist_code"]
         out[f"kres_ps_n{n}"] = x["kres"] * 1e12
         out[f"kres_in_window_n{n}"] = x["kres_in_window"]
+        out[f"st_error_pct_n{n}"] = max(x["st"].values())
     return out
 
 
-def main(argv):
-    if len(argv) != 2:
-        sys.exit("usage: budget.py PARAMS.json")
+def tone_arg(text, what):
     try:
-        out = budget(load(argv[1]))
+        value, freq = (float(x) for x in text.split("@"))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{what} {text!r} is not VALUE@HZ")
+    if not (value > 0 and freq > 0 and math.isfinite(value) and math.isfinite(freq)):
+        raise argparse.ArgumentTypeError(f"{what} {text!r}: value and frequency must be positive")
+    return value, freq
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="budget.py", description="Loop and noise budget at one corner.")
+    parser.add_argument("params", metavar="PARAMS.json")
+    parser.add_argument("--ripple", action="append", default=[], metavar="PP@HZ",
+                        type=lambda x: tone_arg(x, "ripple"), help="supply tone, V peak-to-peak at Hz")
+    parser.add_argument("--refmod", action="append", default=[], metavar="PK@HZ",
+                        type=lambda x: tone_arg(x, "refmod"), help="reference phase modulation, s peak at Hz")
+    parser.add_argument("--supply-noise", metavar="RMS@HZ", type=lambda x: tone_arg(x, "supply noise"),
+                        help="random supply noise, V rms, flat up to a bandwidth in Hz")
+    parser.add_argument("--seed", type=int, default=1, help="seed of the noise, the waits and the counter phase")
+    args = parser.parse_args(argv[1:])
+    dist = None
+    if args.ripple or args.refmod or args.supply_noise:
+        noise = (*args.supply_noise, args.seed) if args.supply_noise else None
+        dist = Disturbance(args.ripple, args.refmod, noise)
+    try:
+        out = budget(load(args.params), dist, args.seed)
     except ParameterError as err:
-        print(f"budget: {argv[1]}: {err}", file=sys.stderr)
+        print(f"budget: {args.params}: {err}", file=sys.stderr)
         return 2
     for name, value in out.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4g}")

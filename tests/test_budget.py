@@ -302,3 +302,234 @@ def test_loop_without_crossover_fails(tmp_path):
     result = run(write(tmp_path, json.dumps(p)))
     assert result.returncode == 2
     assert "does not cross unity" in result.stderr
+
+
+# disturbances and the self-test's reading
+
+def sens_ratio(points=None, s10=0.5):
+    ratio = {"n": 16, "kvco_hz_per_v": 3.7e9, "supply_sens_per_v": s10, "supply_sens_dc_per_v": s10}
+    if points is not None:
+        ratio["supply_sens_points"] = points
+    return ratio
+
+
+def test_sensitivity_between_points_is_log_log():
+    points = [[1e6, 0.1], [1e7, 1.0]]
+    for order in (points, points[::-1]):
+        ratio = sens_ratio(order)
+        assert close(budget.sens_at(ratio, 10 ** 6.5), 10 ** -0.5)
+        assert close(budget.sens_at(ratio, 1e3), 0.1)
+        assert close(budget.sens_at(ratio, 1e9), 1.0)
+    assert budget.sens_at(sens_ratio(), 1e6) == 0.5
+
+
+def test_noise_tones_carry_the_rms():
+    tones = budget.noise_tones((0.01, 20e6, 7))
+    assert len(tones) == budget.NOISE_TONES
+    assert close(math.sqrt(sum((pp / 2) ** 2 / 2 for pp, _, _ in tones)), 0.01)
+    assert all(0 < f <= 20e6 for _, f, _ in tones)
+    assert tones == budget.noise_tones((0.01, 20e6, 7))
+    assert tones != budget.noise_tones((0.01, 20e6, 8))
+
+
+def test_one_tone_gives_the_supply_formula():
+    lp = open_loop_ring()
+    dist = budget.Disturbance([(0.04, 10e6)], [], None)
+    assert close(budget.disturbance_pp(lp, sens_ratio(s10=0.035), 0.1e-9, dist, 1), 26.28e-12)
+    two = budget.Disturbance([(0.04, 10e6), (0.02, 5e6)], [], None)
+    # 0.035 x 20 mV / (2 pi 5 MHz) + 0.1 ps/mV x 20 mV = 24.28 ps more
+    assert close(budget.disturbance_pp(lp, sens_ratio(s10=0.035), 0.1e-9, two, 1), 50.56e-12)
+
+
+def test_selftest_reads_reference_modulation_within_its_statistics():
+    lp = second_order(16e-9)
+    dist = budget.Disturbance([], [(20e-12, 10e6)], None)
+    err = [budget.selftest_error(lp, sens_ratio(), 0.05e-12, 0, 0, dist, seed) for seed in range(8)]
+    # 512 readings: the rms is known to about 1/sqrt(2 x 512) = 3.1 %
+    assert max(err) < 10
+    assert np.mean(err) < 5
+
+
+def test_selftest_path_term_in_phase_doubles_the_reading():
+    lp = open_loop_ring()
+    ratio = sens_ratio(s10=0.5)
+    # truth amplitude 0.5 x 20 mV / (2 pi 10 MHz) = 159.2 ps; a path of 7.958 ps/mV adds as much again
+    dist = budget.Disturbance([(0.04, 10e6)], [], None)
+    plain = budget.selftest_error(lp, ratio, 0.05e-12, 0, 0, dist, 3)
+    doubled = budget.selftest_error(lp, ratio, 0.05e-12, 7.958e-9, 0, dist, 3)
+    assert plain < 10
+    assert 90 < doubled < 110
+
+
+def test_selftest_calibration_error_adds_both_ways():
+    lp = second_order(16e-9)
+    dist = budget.Disturbance([], [(20e-12, 10e6)], None)
+    base = budget.selftest_error(lp, sens_ratio(), 0.05e-12, 0, 0, dist, 2)
+    with_cal = budget.selftest_error(lp, sens_ratio(), 0.05e-12, 0, 0.05, dist, 2)
+    assert 4 < with_cal - base <= 5.3
+
+
+def test_selftest_without_disturbance_fails():
+    with pytest.raises(budget.ParameterError):
+        budget.selftest_error(second_order(), sens_ratio(), 1e-12, 0, 0, budget.Disturbance([], [], None), 1)
+
+
+def test_default_cases_are_printed():
+    out = figures(run(TYPICAL).stdout)
+    for name in ("st_error_pct", "st_error_pct_ripple_1mhz", "st_error_pct_ripple_10mhz",
+                 "st_error_pct_ripple_7p8125mhz", "st_error_pct_refmod_10mhz"):
+        assert name in out
+    assert out["st_error_pct"] == max(out[k] for k in out if k.startswith("st_error_pct_r"))
+
+
+def test_ripple_argument_repeats_the_default_case():
+    default = figures(run(TYPICAL).stdout)
+    result = subprocess.run([sys.executable, str(SCRIPT), str(TYPICAL), "--ripple", "0.04@10e6"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    out = figures(result.stdout)
+    assert out["supply_jitter_pp_ps"] == default["supply_jitter_pp_ps"]
+    assert "st_error_pct_custom" in out and "st_error_pct_ripple_1mhz" not in out
+
+
+def test_supply_noise_is_seeded():
+    def noisy(seed):
+        result = subprocess.run([sys.executable, str(SCRIPT), str(TYPICAL), "--supply-noise", "0.01@20e6",
+                                 "--seed", str(seed)], capture_output=True, text=True)
+        assert result.returncode == 0, result.stderr
+        return figures(result.stdout)["supply_jitter_pp_ps"]
+    assert noisy(4) == noisy(4)
+    assert noisy(4) != noisy(5)
+
+
+@pytest.mark.parametrize("args", [["--ripple", "0.04"], ["--ripple", "x@10e6"], ["--refmod", "-2e-11@1e7"],
+                                  ["--supply-noise", "0.01@0"]])
+def test_garbled_disturbance_fails(args):
+    result = subprocess.run([sys.executable, str(SCRIPT), str(TYPICAL)] + args, capture_output=True, text=True)
+    assert result.returncode == 2
+    assert result.stdout == ""
+
+
+def test_bad_sensitivity_points_fail(tmp_path):
+    p = params()
+    p["ratios"][0]["supply_sens_points"] = [[1e6, 0.2], [1e6, 0.3]]
+    result = run(write(tmp_path, json.dumps(p)))
+    assert result.returncode == 2 and "supply_sens_points" in result.stderr
+
+
+def test_regulator_noise_points_match_a_white_density():
+    lp = open_loop_ring()
+    white = budget.rms(BAND, budget.psd_reg(BAND, lp, 10e-9))
+    assert close(budget.rms(BAND, budget.psd_reg(BAND, lp, [[1e3, 10e-9], [1e8, 10e-9]])), white)
+    # density falling as 1/sqrt(f) from 20 nV at 10 kHz: (Kvco/f)^2 (20 nV)^2 1e4 (1/f1^2 - 1/f2^2)/2 / (4 pi^2)
+    falling = [[1e4, 20e-9], [1e8, 20e-9 / 100]]
+    expected = 3.7 * 20e-9 * math.sqrt(1e4 * (1 / 1e4 ** 2 - 1 / 31e6 ** 2) / 2) / (2 * math.pi)
+    assert close(budget.rms(BAND, budget.psd_reg(BAND, lp, falling)), expected)
+
+
+# the model bench's measurements (benches/model.py), on signals with known answers
+
+sys.path.insert(0, str(ROOT / "benches"))
+import model as bench  # noqa: E402
+
+
+def test_filter_from_its_two_port():
+    w = 2 * math.pi * 1e6
+    r, c1, c2 = 4700, 80e-12, 2e-12
+    got = bench.filter_from_admittance(1e6, complex(1 / r, w * c2), complex(1 / r, w * c1), complex(-1 / r, 0))
+    assert close(got[0], r) and close(got[1], c1) and close(got[2], c2)
+    with pytest.raises(ValueError):
+        bench.filter_from_admittance(1e6, complex(1 / r, w * c2), complex(1 / r, w * c1), complex(1 / r, 0))
+
+
+def test_equivalent_pole_of_a_single_pole():
+    assert close(bench.equivalent_pole(2e6, 1 / (1 + 2j / 35)), 35e6)
+    with pytest.raises(ValueError):
+        bench.equivalent_pole(2e6, 1 + 0.1j)
+
+
+def test_search_takes_the_slowest_band_above_the_target():
+    f = [1300e6, 1100e6, 1040e6, 990e6, 900e6]
+    assert bench.search_band(f, 1000e6) == 2
+    assert bench.search_band(f[::-1], 1000e6) == 2
+    # a count of exactly the window is not above it
+    assert bench.search_band([1000e6, 1010e6], 1000e6) == 1
+    with pytest.raises(ValueError):
+        bench.search_band(f, 1400e6)
+
+
+def test_kvco_reading_and_code():
+    # 1 GHz at N = 16 and 3.7 GHz/V over a 42 mV step: counts 1024 and 1183 (1183.1 floored)
+    kread = bench.kvco_from_counts(1000e6, 1000e6 + 3.7e9 * 0.042, 16, 0.042)
+    assert abs(kread / 3.7e9 - 1) < 0.002
+    assert bench.icp_code_from_kvco(kread) == 3
+    assert bench.icp_code_from_kvco(2.5e9) == 7
+    assert bench.icp_code_from_kvco(5.0e9) == 0
+    assert bench.icp_code_from_kvco(2.0e9) is None and bench.icp_code_from_kvco(6.0e9) is None
+
+
+def test_lock_point_on_a_line():
+    assert close(bench.lock_vctrl(lambda v: 1e9 + 3.7e9 * (v - 0.8), 0.95e9, 0.7, 0.85), 0.8 - 0.05 / 3.7)
+    with pytest.raises(ValueError):
+        bench.lock_vctrl(lambda v: 1e9 + 3.7e9 * (v - 0.8), 1.5e9, 0.7, 0.85)
+
+
+def test_kick_shifts_signed_and_separated():
+    period = 1e-9
+    quiet = np.arange(200) * period
+    kicks = [10.3e-9, 40.6e-9, 70.1e-9]
+    late = [1e-12, -2e-12, 0.5e-12]
+    kicked = quiet.copy()
+    for tk, d in zip(kicks, late):
+        kicked[quiet > tk] += d
+    shifts = bench.phase_shifts(kicked, quiet, kicks, period)
+    assert np.allclose(shifts, [-2 * math.pi * d / period for d in late], rtol=1e-9, atol=1e-12)
+
+
+def test_phase_noise_of_a_flat_sensitivity():
+    # h 1e12 rad/C and 1e-24 A^2/Hz white on 3 nodes: S_theta(1 MHz) = 3e-24 x 1e24 / (2 pi 1e6)^2
+    phases = np.linspace(0, 2 * math.pi, 8, endpoint=False)
+    l_1m, corner, _ = bench.phase_noise(phases, np.full(8, 1e12), phases, np.full(8, 1e-24),
+                                        np.full(8, 1e-22), 3, 1e9)
+    assert abs(l_1m - 10 * math.log10(3 / (2 * math.pi * 1e6) ** 2 / 2)) < 1e-6
+    # flicker 100 times the white at 1 kHz and h without a zero mean: corner at 100 kHz
+    assert close(corner, 1e5)
+    # an odd sensitivity does not turn flicker into phase noise
+    _, odd, _ = bench.phase_noise(phases, 1e12 * np.sin(phases), phases, np.full(8, 1e-24), np.full(8, 1e-22), 3, 1e9)
+    assert odd < 1e-6 * corner
+
+
+def test_pump_noise_average_white_and_flicker():
+    f = np.geomspace(1e3, 1e8, 26)
+    white = np.full(f.size, 1e-23)
+    assert close(bench.pump_noise_average(f, white, 0.04, 2e6), math.sqrt(0.04 * 1e-23))
+    # a 1 MHz flicker corner, gated by the duty squared: 0.04^2 x 1e-17 x ln(200) / 1.99 MHz more power
+    flicker = 1e-23 + 1e-23 * 1e6 / f
+    assert close(bench.pump_noise_average(f, flicker, 0.04, 2e6), math.sqrt(4e-25 + 4.26e-26))
+    with pytest.raises(ValueError):
+        bench.pump_noise_average(f, white, 0, 2e6)
+
+
+def test_circular_mean_across_the_wrap():
+    period = 1e-9
+    # edges 20 ps either side of the wrap average to the wrap, not to half a period
+    wrapped = bench.circular_mean([0.98e-9, 0.99e-9, 0.01e-9, 0.02e-9], period)
+    assert min(wrapped, period - wrapped) < 1e-15
+    assert close(bench.circular_mean([0.30e-9, 0.32e-9], period), 0.31e-9)
+    with pytest.raises(ValueError):
+        bench.circular_mean([0.0, 0.5e-9], period)
+
+
+def test_rtl_settings_read_and_garbled(tmp_path):
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "rtl" / "pll_ctrl_pkg.sv").write_text(
+        "localparam logic [3:0] SEARCH_LOG2_RESET = 4'd8;\nlocalparam logic [3:0] KVCO_LOG2_RESET = 4'd10;\n"
+        "localparam logic [7:0] STEP_MV_RESET = 8'd42;\n")
+    edges = ", ".join(f"13'd{m}" for m in (5250, 4750, 4300, 3900, 3530, 3200, 2900, 2630, 2380))
+    (tmp_path / "rtl" / "sequencer.sv").write_text(f"parameter logic [9*13-1:0] KVCO_EDGES_MHZ = {{{edges}}},\n")
+    got = bench.rtl_settings(tmp_path)
+    assert got["search"] == 256 and got["kvco"] == 1024 and close(got["step"], 0.042)
+    assert got["edges"][0] == 2.38e9 and got["edges"][-1] == 5.25e9
+    (tmp_path / "rtl" / "sequencer.sv").write_text("parameter logic [9*13-1:0] KVCO_EDGES_MHZ = {13'd2380},\n")
+    with pytest.raises(ValueError):
+        bench.rtl_settings(tmp_path)
