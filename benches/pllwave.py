@@ -120,3 +120,12 @@ def rise_time(t, v, swing):
     j = np.searchsorted(hi, lo)
     ok = j < hi.size
     return float(np.median(hi[j[ok]] - lo[ok]))
+
+
+def trim_code(reading, step, start):
+    """The code pll_ctrl loads from one self-test result: the reading (s, fb late positive) over the step,
+    rounded half away from zero, at most 31 steps, and the code held inside 0..31."""
+    if not (np.isfinite(reading) and step > 0):
+        raise ValueError("trim_code: reading must be finite and the step positive")
+    delta = min(int(np.floor(abs(reading) / step + 0.5)), 31)
+    return max(0, start - delta) if reading < 0 else min(31, start + delta)

@@ -102,3 +102,18 @@ def test_rise_time_of_ramp():
     assert pllwave.rise_time(t, 2 * v, 1.8) == pytest.approx(160e-12, rel=1e-3)
     with pytest.raises(ValueError):
         pllwave.rise_time(t, np.zeros_like(t), 0.9)
+
+
+def test_trim_code_steps_round_and_clamp():
+    step = 3.1e-12
+    assert pllwave.trim_code(10e-12, step, 16) == 19
+    assert pllwave.trim_code(-10e-12, step, 16) == 13
+    assert pllwave.trim_code(1.51 * step, step, 16) == 18
+    assert pllwave.trim_code(-1.51 * step, step, 16) == 14
+    assert pllwave.trim_code(1.49 * step, step, 16) == 17
+    assert pllwave.trim_code(200e-12, step, 16) == 31
+    assert pllwave.trim_code(-200e-12, step, 16) == 0
+    with pytest.raises(ValueError):
+        pllwave.trim_code(float("nan"), step, 16)
+    with pytest.raises(ValueError):
+        pllwave.trim_code(1e-12, 0.0, 16)

@@ -1,0 +1,289 @@
+"""Bench `pfdcp`: the detector and pumps' static phase error after the pump-balance trim, one mismatch sample.
+
+The transistor pfdcp (PFD1, CP1 and the self-test part), lf and bias run in a fast behavioural loop: fb's
+phase moves by a fixed fraction of the charge that CP1 delivers a cycle, so the loop settles where that
+charge is zero, which is where the whole loop settles at the same control voltage. vctrl and vc1 start at
+vmid as bias and the filter's preset hold it at the corner (step 1, a run of its own). At each ratio the
+loop first settles at trim 16; the self-test then takes a normal and a st_zero reading with the loop open
+(at the first ratio also the one- and two-period calibration pulses), and the trim code follows from their
+CP2 charges into vc1 as pll_ctrl computes it from counts, with its trim step register's reset value. The
+loop then settles again at that code, and the error there is the figure. One ngspice run holds every step
+of a sample, so the trim is applied to the same mismatch.
+With --vctrl V the lock point is V instead of vmid (a designer's sweep of the control window).
+Prints name = value lines; exits non-zero when a simulation fails or the loop does not settle.
+"""
+import os
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import pllwave  # noqa: E402
+import spicerun  # noqa: E402
+
+FREF = 62.5e6
+TREF = 1 / FREF
+RATIOS = (16, 13)
+ICP_CODE = 3             # pll_ctrl's code for Kvco 3.7 GHz/V, the middle of its table
+IST_CODE = 3
+TRIM_MID = 16
+T_FIRST = 5e-9           # first reference edge
+SETTLE_CYCLES = 6        # at trim 16, from fb 20 ps behind ref
+TRIMMED_CYCLES = 7       # at the chosen code, from the phase that the register's step predicts
+MEAN_CYCLES = 3          # settled error: the mean over the last reference edges of the settling
+SETTLE_TOL = 5e-12       # largest spread of those edges' errors (numerical noise up to +-2 ps)
+LOOP_GAIN = 0.9          # fraction of a cycle's phase error that its charge corrects
+PHASE0 = 20e-12          # fb behind ref at the first edge
+MAXSTEP = 200e-12
+RELTOL = 1e-4            # 3e-4 moved the settled error by up to 10 ps; 3e-5 agrees with 1e-4 within 0.5 ps
+VST_TOL = 30e-3          # V; step 1 draws its own mismatch, a half-started bias is 0.5 V off
+STEP_BUDGET = 12000      # accepted time points, all runs of a sample
+
+sys.stdout.reconfigure(line_buffering=True)
+corner = spicerun.Corner("pfdcp")
+vdd = corner.vdd
+
+
+def fail(msg):
+    sys.exit(f"pfdcp: {msg}")
+
+
+def trim_step_fs():
+    """pll_ctrl's reset value of TRIM_STEP_FS, the trim step that the chip divides by."""
+    text = open(os.path.join(corner.root, "rtl", "pll_ctrl_pkg.sv")).read()
+    m = re.search(r"TRIM_STEP_FS_RESET\s*=\s*16'd(\d+)", text)
+    if not m:
+        fail("rtl/pll_ctrl_pkg.sv: TRIM_STEP_FS_RESET not found")
+    return int(m.group(1))
+
+
+def level(name, events):
+    """A full-swing control waveform from (time, 0 or 1) events, 50 ps edges, driven through a kit
+    inverter as pll_ctrl drives it."""
+    pts = [(0.0, events[0][1])]
+    for t, v in events[1:]:
+        pts.append((t, pts[-1][1]))
+        pts.append((t + 50e-12, v))
+    return corner.drive(name, "pwl(" + " ".join(f"{t:.6e} {vdd * (1 - v):.4f}" for t, v in pts) + ")")
+
+
+def edge(k):
+    """Time of the k-th reference edge, k = 1 the first."""
+    return T_FIRST + (k - 1) * TREF
+
+
+# 1. vmid as the filter's preset holds it, vst, and the corner as simulated
+deck_vmid = f"""* pfdcp 1: vmid as the filter's preset holds it; vst; temperature and supply seen
+.include header.spice
+.include cells.spice
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+{corner.drive("en", vdd)}
+{corner.drive("preset", vdd)}
+{corner.drive("preset_hi", 0)}
+xbias en ib_cp ib_st ib_reg vmid vmid_hi vst vdd vss bias
+xlf vctrl vc1 vmid vmid_hi preset preset_hi vdd vss lf
+xrcp ib_cp ib_cp vss vss sg13_lv_nmos w=1u l=4u m=16
+xrst ib_st ib_st vss vss sg13_lv_nmos w=0.3u l=0.3u m=2
+xrrg ib_reg ib_reg vss vss sg13_lv_nmos w=4u l=2u
+btemp tsim 0 v=temper
+.tran 1n 1.5u
+.meas tran vpre_mid avg v(vctrl) from=1.3u to=1.45u
+.meas tran vc1_mid avg v(vc1) from=1.3u to=1.45u
+.meas tran vst_v avg v(vst) from=1.3u to=1.45u
+.meas tran sim_temp_c avg v(tsim) from=1u to=1.1u
+.meas tran sim_vdd_v avg v(vdd) from=1u to=1.1u
+.end
+"""
+_, v1 = corner.ngspice("vmid", deck_vmid)
+for key in ("vpre_mid", "vc1_mid", "vst_v"):
+    if key not in v1:
+        fail(f"step 1 did not measure {key}")
+corner.seen(v1)
+vlock, vst_v = v1["vpre_mid"], v1["vst_v"]
+vc1_lock = v1["vc1_mid"]
+if "--vctrl" in sys.argv:
+    vlock = vc1_lock = float(sys.argv[sys.argv.index("--vctrl") + 1])
+print(f"vctrl_lock_v = {vlock:.4f}")
+print(f"vst_v = {vst_v:.4f}")
+
+
+# 2. one run: at each ratio, settling at trim 16 and the readings, then settling at the chosen code
+# The controls replay in every transient; each transient's stop time decides how much of them it sees.
+k = SETTLE_CYCLES
+t_open = edge(k) + 9e-9
+arm = [edge(k + j) + 12e-9 for j in range(4)]          # st_arm rises with ref low
+disarm = [edge(k + 1 + j) + 10e-9 for j in range(4)]   # after PFD2 or calp has fired in the ref-high half
+t0_cal = 1 / (RATIOS[0] * FREF)
+stops = {"cal": disarm[3] + 1.5e-9, "phase": disarm[1] + 1.5e-9, "settle": edge(TRIMMED_CYCLES) + 10e-9}
+step = trim_step_fs() * 1e-15
+
+
+# pfd_en's source (inverted by its kit inverter): opened for the readings, or held closed to the end
+pfd_en_open = f"0 {vdd} 3e-9 {vdd} 3.05e-9 0 {t_open:.6e} 0 {t_open + 50e-12:.6e} {vdd}"
+pfd_en_closed = f"0 {vdd} 3e-9 {vdd} 3.05e-9 0"
+
+
+def gain(n):
+    icp = 7 / 6 * 1e-6 * (7 + ICP_CODE) * n / 16
+    return LOOP_GAIN * FREF * 1e-9 / icp
+
+
+def window(j):
+    return f"from={arm[j] - 0.3e-9:.6e} to={disarm[j] + 0.3e-9:.6e}"
+
+
+def script():
+    s = ["set filetype=binary", 'set steps = "0"']
+    for i, n in enumerate(RATIOS):
+        kind = "cal" if i == 0 else "phase"
+        s += [f"alter vn0 dc={vdd if (n - 13) & 1 else 0}", f"alter vn1 dc={vdd if (n - 13) & 2 else 0}",
+              f"alter vkg dc={gain(n):.6e}", f"alter vth0 dc={FREF * (T_FIRST + PHASE0):.6f}",
+              f"alter vtopen dc={t_open * 1e9:.4f}", f"alter vpfd_en pwl = [ {pfd_en_open} ]"]
+        s += [f"alter vtrim{b} dc={vdd if (TRIM_MID >> b) & 1 else 0}" for b in range(5)]
+        s += [f"tran {MAXSTEP} {stops[kind]:.6e} 0 {MAXSTEP}",
+              "let total = $steps + length(time)", 'set steps = "$&total"',
+              f"write n{n}_trim16.raw v(ref) v(fb) v(vctrl) v(vc1) v(ph) v(vst)",
+              f"meas tran q_normal_n{n} integ i(vsst) {window(0)}",
+              f"meas tran q_zero_n{n} integ i(vsst) {window(1)}"]
+        if kind == "cal":
+            s += [f"meas tran q_cal1 integ i(vsst) {window(2)}",
+                  f"meas tran q_cal2 integ i(vsst) {window(3)}",
+                  f"let ip2 = (q_cal2 - q_cal1) / {t0_cal:.6e}",
+                  "echo ip2_a = $&ip2", 'set ip2s = "$&ip2"']
+        else:
+            # vectors stay in the plot of the transient that made them
+            s += ["let ip2 = $ip2s"]
+        s += [f"let rd = (q_normal_n{n} - q_zero_n{n}) / ip2",
+              f"let dl = floor(abs(rd) / {step:.6e} + 0.5)",
+              "if dl > 31", "let dl = 31", "end",
+              f"let code = {TRIM_MID} + dl",
+              "if rd < 0", f"let code = {TRIM_MID} - dl", "end",
+              "if code < 0", "let code = 0", "end",
+              "if code > 31", "let code = 31", "end",
+              f"echo code_n{n} = $&code",
+              f"echo q_normal_n{n} = $&q_normal_n{n}",
+              f"echo q_zero_n{n} = $&q_zero_n{n}",
+              f"meas tran pha{n} find v(ph) at={edge(k) + 5e-9:.6e}",
+              # start the trimmed run where the settled phase moves by the trim's nominal step
+              f"let th = {FREF * (T_FIRST + PHASE0):.6f} - pha{n} - (code - {TRIM_MID}) * {step * FREF:.6e}",
+              "alter vth0 dc=$&th"]
+        s += ["alter vtopen dc=1e6", f"alter vpfd_en pwl = [ {pfd_en_closed} ]"]
+        for b in range(5):
+            s += [f"let bit = (floor(code / {2 ** b}) - 2 * floor(code / {2 ** (b + 1)})) * {vdd}",
+                  f"alter vtrim{b} dc=$&bit"]
+        s += [f"tran {MAXSTEP} {stops['settle']:.6e} 0 {MAXSTEP}",
+              "let total = $steps + length(time)", 'set steps = "$&total"',
+              f"write n{n}_trimmed.raw v(ref) v(fb) v(vctrl) v(vc1) v(ph) v(vst)"]
+    s += ["echo steps = $steps"]
+    return "\n".join(s)
+
+
+deck = f"""* pfdcp 2: static phase error at N = {", ".join(map(str, RATIOS))}, trim 16 and the self-test's trim; icp {ICP_CODE}, ist {IST_CODE}
+.include header.spice
+.include cells.spice
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+vrefs refs vss pulse(0 {vdd} {T_FIRST - 25e-12:.6e} 50p 50p 7.95n 16n)
+xrf1 refb refs vdd vss sg13g2_inv_1
+xrf2 ref refb vdd vss sg13g2_inv_2
+{corner.drive("en", vdd)}
+{corner.drive("preset", 0)}
+{corner.drive("preset_hi", 0)}
+{level("pfd_en", [(0, 0), (3e-9, 1), (t_open, 0)])}
+{level("st_arm", [(0, 0)] + [e for a, d in zip(arm, disarm) for e in ((a, 1), (d, 0))])}
+{level("st_zero", [(0, 0), (disarm[0] + 0.5e-9, 1), (disarm[1] + 0.5e-9, 0)])}
+{level("st_cal", [(0, 0), (disarm[1] + 0.5e-9, 1), (disarm[3] + 0.5e-9, 0)])}
+{level("calp", [(0, 0), (edge(k + 3) + 3e-9, 1), (edge(k + 3) + 3e-9 + t0_cal, 0),
+                (edge(k + 4) + 3e-9, 1), (edge(k + 4) + 3e-9 + 2 * t0_cal, 0)])}
+* static codes as DC levels: they reach only switch gates
+vn0 n0 0 0
+vn1 n1 0 0
+{chr(10).join(f"vtrim{b} trim{b} 0 0" for b in range(5))}
+{chr(10).join(f"vicp{b} icp{b} 0 {vdd if (ICP_CODE >> b) & 1 else 0}" for b in range(3))}
+{chr(10).join(f"vist{b} ist{b} 0 {vdd if (IST_CODE >> b) & 1 else 0}" for b in range(3))}
+xbias en ib_cp ib_st ib_reg vmid vmid_hi vst vdd vss bias
+xrrg ib_reg ib_reg vss vss sg13_lv_nmos w=4u l=2u
+xpfdcp ref fb calp pfd_en st_arm st_cal st_zero trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2
++ ist0 ist1 ist2 n0 n1 ib_cp ib_st vst vcp vcs vdd vss pfdcp
+vscp vcp vctrl 0
+vsst vcs vc1 0
+xlf vctrl vc1 vmid vmid_hi preset preset_hi vdd vss lf
+cw_fb fb vss 10f
+cw_calp calp vss 10f
+cw_vctrl vctrl vss 10f
+cw_vc1 vc1 vss 10f
+cw_vst vst vss 20f
+* fast loop: fb's phase (cycles) advances by {LOOP_GAIN} of the error that CP1's net charge a cycle stands
+* for (gain v(kg) per ratio); fb leaves through the divider's own output stage on vst, driven like its
+* internal node y; v(th0) is the phase of fb's first edge; the loop opens at v(topen) ns
+vkg kg 0 0
+vth0 th0 0 0
+vtopen topen 0 0
+bph 0 ph i=v(kg)*i(vscp)*(time*1e9 < v(topen) ? 1 : 0)
+cph ph 0 1n
+* the limits only keep the operating point's first iterates finite
+bfbs ys0 0 v=min(max(v(vst), 0), 2)*0.5*(1 - tanh(50*sin(6.283185307179586*({FREF:.1f}*time + min(max(v(ph), -10), 10) - v(th0)))))
+rfbs ys0 ys 1k
+cfbs ys vss 20f
+xfbp fb ys vst vst sg13_lv_pmos w=2.0u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xfbn1 fb ys fbn1 vss sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xfbn2 fbn1 vst fbn2 vss sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xfbn3 fbn2 vst vss vss sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+.ic v(ph)=0 v(vctrl)={vlock:.5f} v(vc1)={vc1_lock:.5f}
+.option klu reltol={RELTOL}
+.control
+{script()}
+.endc
+.end
+"""
+d, vals = corner.ngspice("loop", deck)
+
+
+def settled_error(raw, cycles):
+    """Mean of t_fb - t_ref over the last settling edges, and vctrl at the last of them."""
+    try:
+        w = pllwave.read_raw(os.path.join(d, raw))
+    except (OSError, ValueError) as e:
+        fail(f"{raw}: {e}")
+    t = w["time"]
+    vst = float(np.median(w["v(vst)"]))
+    if abs(vst - vst_v) > VST_TOL:
+        fail(f"{raw}: vst {vst:.4f} V against {vst_v:.4f} V in step 1 (half-started bias)")
+    te, err = pllwave.phase_error(pllwave.rising_edges(t, w["v(ref)"], vdd / 2),
+                                  pllwave.rising_edges(t, w["v(fb)"], vst / 2))
+    last = err[te < edge(cycles) + 1e-9][-MEAN_CYCLES:]
+    if last.size < MEAN_CYCLES:
+        fail(f"{raw}: {last.size} settled edges, {MEAN_CYCLES} needed")
+    if np.ptp(last) > SETTLE_TOL:
+        fail(f"{raw}: not settled (last errors {', '.join(f'{e * 1e12:.2f}' for e in last)} ps)")
+    return float(np.mean(last)), float(np.interp(edge(cycles), t, w["v(vctrl)"]))
+
+
+for key in ["ip2_a", "steps", "q_cal1", "q_cal2"] + [f"{q}_n{n}" for n in RATIOS for q in ("code", "q_normal", "q_zero")]:
+    if key not in vals:
+        fail(f"the run did not report {key}")
+if vals["steps"] > STEP_BUDGET:
+    fail(f"{vals['steps']:.0f} time points against the budget of {STEP_BUDGET}")
+ip2 = vals["ip2_a"]
+if not ip2 > 0:
+    fail(f"CP2 calibration: the two-period pulse gave no more charge than the one-period pulse ({ip2} A)")
+print(f"trim_step_register_ps = {step * 1e12:.3f}")
+print(f"ip2_ma = {ip2 * 1e3:.4f}")
+worst = 0.0
+for n in RATIOS:
+    spe0, vctrl = settled_error(f"n{n}_trim16.raw", k)
+    reading = (vals[f"q_normal_n{n}"] - vals[f"q_zero_n{n}"]) / ip2
+    code = pllwave.trim_code(reading, step, TRIM_MID)
+    if code != int(vals[f"code_n{n}"]):
+        fail(f"N = {n}: the run loaded code {vals[f'code_n{n}']:.0f}, the reading {reading * 1e12:.2f} ps gives {code}")
+    spe, _ = settled_error(f"n{n}_trimmed.raw", TRIMMED_CYCLES)
+    print(f"spe_untrimmed_ps_n{n} = {spe0 * 1e12:.2f}")
+    print(f"selftest_reading_ps_n{n} = {reading * 1e12:.2f}")
+    print(f"trim_code_n{n} = {code}")
+    print(f"spe_trimmed_ps_n{n} = {spe * 1e12:.2f}")
+    print(f"vctrl_settled_v_n{n} = {vctrl:.4f}")
+    worst = max(worst, abs(spe))
+print(f"steps = {vals['steps']:.0f}")
+print(f"spe_ps = {worst * 1e12:.2f}")
