@@ -57,8 +57,10 @@ Review of the plan
      - model/budget.py
      - CP1 legs and icp code built. budget.py is built with its tests, and it reports the case above,
        kept as a parameter file in tests/cases, as failing (model, crossover 4.58 MHz and 52.4° with a
-       60 MHz regulator pole). No bench feeds it measured figures yet. Pending: model_bench,
-       pll:spec:phase_margin, pll:spec:bandwidth_high.
+       60 MHz regulator pole). The model bench feeds it the blocks measured at each corner: the
+       crossover stays at or above 1.62 MHz, but the −3 dB frequency reaches 4.68 MHz and the phase
+       margin falls to 41.0° at slow (model on the schematic blocks). Pending: pll:spec:phase_margin,
+       pll:spec:bandwidth_high.
    * - DR3
      - kRES = 16·82 pF/(1.4 GHz/V·2 mA·262.144 µs) = 1.79 ps, not 1.6 ps. At Kvco 1.0 GHz/V, or with
        C 10 % high and Ip2 10 % low at slow, it exceeds 2 ps.
@@ -79,8 +81,8 @@ Review of the plan
        point, deviation read from edge times. The model uses that product.
      - benches/reg_ring.sp (designer's deck, typ), regulator-and-ring bench
      - Not met. At typ the regulator and ring give 106 MHz/V at 10 MHz against 20 MHz/V (reg_ring).
-       At slow the supply run of the vco bench gives 0.51 to 0.53 /V against 0.035 /V (DR12).
-       Pending: pll:spec:supply_jitter, model_bench.
+       At slow the model bench gives 0.51 to 0.53 /V against 0.035 /V at every ratio's lock point
+       (DR12). Pending: pll:spec:supply_jitter.
    * - DR5
      - At fast the ring reaches about 1.5 to 1.7 GHz inside the window, above the divider's 1.6 GHz.
        The divider drops counts, fb looks slow, CP1 pumps up and the loop stays at the rail. A search
@@ -126,7 +128,7 @@ Review of the plan
        calibration. Planned fault cp2_idle_at_vdd.
      - benches/pfdcp_st_tb.sp and pfdcp_st_lin.sp (designer's decks, typ), selftest bench, model
      - CP2 hold built (Q0 +130 fC at typ, pfdcp_st_tb). The model's comparison of one- and two-point
-       calibration is not built. Pending: selftest_bench, model_bench, cp2_idle_at_vdd.
+       calibration is not built. Pending: selftest_bench, macro_disturbance, cp2_idle_at_vdd.
    * - DR8
      - calp reaches CP2 through the mux beside the one-shot. With st_cal held for a reading, CP2 fires
        every 16 ns at 24 mV each, and the headroom is gone after 0.22 µs of a 262 µs count.
@@ -234,9 +236,10 @@ Second review of the plan
      - The loop bench reads the held voltage at both points (0.818 V and 0.859 V at typ, loop bench
        step 1).
      - circuits/lf.sp, circuits/pll.sp, loop bench
-     - Built. pll_ctrl drives preset_hi. At slow the preset holds vmid_hi only 15 mV above vmid
-       (loop bench step 1, schematic), against the 42 mV that the Kvco reading assumes. Pending:
-       preset_step_slow.
+     - Built. pll_ctrl drives preset_hi. The first preset held vmid_hi only 15 mV above vmid at slow;
+       the redesigned preset holds both within 0.75 mV and the step within 0.61 % of the ladder's at
+       every corner (bias bench, schematic). The step follows the ladder (45.5 to 53.3 mV), so the
+       fixed 50 mV register reads Kvco up to 10 % off. Pending: preset_step_spread.
 
 Review of the first transistor loop
 -----------------------------------
@@ -264,8 +267,11 @@ Review of the first transistor loop
        (bandwidth_high, phase_margin), printing the icp code per ratio and corner, never at an end of
        its range.
      - circuits/pfdcp.sp, model/budget.py
-     - budget.py is built (model). CP1 is not re-centred, and its code sits at 0 or 1 at every ratio at
-       typ in the loop bench. Pending: icp_recentre, model_bench, pll:spec:bandwidth_high,
+     - CP1 re-centred: Icp = (7/6 µA)(7 + icp) N/16, measured 8.7 to 17.3 µA at N = 16 at typ (model
+       bench). The model bench prints the code per ratio and corner: 7, 6, 6, 5 (N = 13 to 16) at typ,
+       7 at slow, 5, 4, 4, 3 at fast, high because the Kvco reading is a secant 10 to 20 % below the
+       lock point's slope. bw_max is 4.68, 4.16 and 4.37 MHz and the phase margin 60.1, 41.0 and 62.1°
+       at typ, slow and fast (model). Pending: icp_recentre, pll:spec:bandwidth_high,
        pll:spec:phase_margin.
    * - DR12
      - The first cut's regulator-and-ring deck, re-run at the new window (vctrl 0.80 to 0.82 V, the
@@ -280,10 +286,10 @@ Review of the first transistor loop
      - Regulator-and-ring run at slow at each ratio's lock point with 40 mV p-p at 10 MHz, the ck-path
        delay against vdd, and model.supply_jitter_pp_ps.
      - regulator-and-ring bench, model
-     - Not met. At slow the supply run of the vco bench (benches/vco.py --supply, schematic, a run kept
-       outside the sign-off) gives (df/f)/dV of 0.51 to 0.53 /V and vdd to vreg −15.6 to −16.2 dB
-       against 0.035 /V. The ck path moves 0.59 to 0.63 ps/mV against 0.1. The regulator's redesign is
-       open. Pending: pll:spec:supply_jitter, ck_supply_sensitivity, model_bench.
+     - Not met. At slow the model bench gives (df/f)/dV of 0.51 to 0.53 /V at 10 MHz against
+       0.035 /V, the ck path to clk_out 1.14 to 1.18 ps/mV against 0.1, and 401 ps p-p (model on the
+       schematic blocks), as the supply run of the vco bench did. The regulator's redesign is open.
+       Pending: pll:spec:supply_jitter, ck_supply_sensitivity.
    * - DR13
      - The divider is a 2/3 prescaler with a Johnson swallow counter, not the TSPC 2/3 prescaler
        followed by 2/3 cells that the specification's block list asks for, and the datasheet describes
@@ -305,8 +311,11 @@ Review of the first transistor loop
      - Selftest bench at every corner and ratio, reporting kres_ps, cal_margin_mv, and kRES from the
        one- and two-period pulses against the local slope at the reading point.
      - circuits/pfdcp.sp, selftest bench
-     - Not done. CP2 still spans 1.42 to 3.34 mA. Pending: cp2_range, selftest_bench,
-       pll:spec:tdc_resolution, pll:spec:cal_in_band.
+     - CP2 re-ranged to 0.55 + 0.15 ist mA by ratios: 0.54 to 1.43 mA at typ, 0.49 to 1.22 at slow,
+       0.61 to 1.63 at fast (model bench). budget.py's first calibration lands at kRES 1.59, 1.70 and
+       1.64 ps, at ist 3, 7 and 0 (model), so slow and fast sit at the ends of the range. The selftest
+       bench is not in the sign-off run. Pending: cp2_range, selftest_bench, pll:spec:tdc_resolution,
+       pll:spec:cal_in_band.
    * - DR15
      - The whole transistor deck runs 30 to 50 steps/s (compiled PSP at 20 µs an evaluation). The two
        3.3 µs lock runs of a corner take 60 to 75 minutes, the CI run took 83 minutes against an aim
@@ -361,8 +370,9 @@ Review of the first transistor loop
        that st_arm never rises before lock is qualified again.
      - pll_ctrl, logic bench, model
      - Built in pll_ctrl. The logic bench checks that st_arm never rises before lock is qualified
-       again, and pll:spec:logic_bench is met (model). The model case with no injected jitter is not
-       built. Pending: model_bench, pll:spec:selftest_accuracy.
+       again, and pll:spec:logic_bench is met (model). budget.py's linear estimate of the accuracy
+       cases gives 4.4 % at slow (model bench), but the real-number model's case with no injected
+       jitter is not built. Pending: macro_disturbance.
    * - DR18
      - The Kvco reading divides the count difference by the ladder's 50 mV, but the filter's preset
        holds 41 to 44 mV (0.818 V and 0.859 V at typ). At typ, N = 13 (true Kvco 3.15 GHz/V) it reads
@@ -377,10 +387,12 @@ Review of the first transistor loop
        prints the code chosen from counts beside the code that the simulated voltages give.
      - model/budget.py, loop bench, pll_ctrl, vco bench
      - Built in pll_ctrl and the loop bench. Both take Kvco from counts over 1024 cycles divided by
-       the preset-step register (42 mV), and the loop bench prints the code from counts beside the code
-       from simulated voltages. budget.py reports the case above as failing (model, Kvco read
-       2.58 GHz/V, code two steps high, −3 dB at 4.92 MHz with +20 %). Pending: preset_step_slow,
-       model_bench, pll:spec:bandwidth_high.
+       the preset-step register (50 mV, the ladder's step at typ, which the preset now holds), and the
+       loop bench prints the code from counts beside the code from simulated voltages. The model bench
+       reads the register and the edges from rtl/. budget.py reports the case above as failing (model,
+       Kvco read 2.58 GHz/V, code two steps high, −3 dB at 4.92 MHz with +20 %). The reading is still a
+       secant above the lock point, 10 to 20 % below its slope (model bench). Pending:
+       preset_step_spread, icp_recentre, pll:spec:bandwidth_high.
    * - DR19
      - The random-jitter split was not rescaled for Kvco/f of 3.7 /V. R = 4.7 kΩ at 398 K gives
        10.2 nV/√Hz on vctrl and 5.3 ps rms from 10 kHz to 31 MHz (4.9 ps without the regulator pole
@@ -391,8 +403,10 @@ Review of the first transistor loop
        fc and fz, or a lower Kvco/f at the lock point, which also eases DR12.
      - budget.py's noise at the measured Kvco/f by source at slow, and model.rj_rms_ps.
      - model/budget.py
-     - budget.py is built. Its loop-resistor noise on the plan's loop is 5.9 ps against the 5.3 ps
-       above (model). The noise runs are not built. Pending: dr19_noise_check, model_bench,
+     - The model bench's noise runs (.noise at the regulator's and the pump's operating points, 24
+       charge kicks and .noise at 16 points of the ring's cycle) give 35.7 ps at slow: R 5.2, regulator
+       34.6, ring 6.5 and pump 2.2 ps (model on the schematic blocks). The resistor is as this row
+       expected, the regulator ten times its share. Pending: dr19_noise_check,
        pll:spec:random_jitter.
    * - DR20
      - Four of the six lock runs of the first loop's sign-off run started from a half-started bias.
@@ -410,9 +424,10 @@ Review of the first transistor loop
        and the loop bench printing vctrl and vst at the release and failing if vctrl is more than
        10 mV from vmid.
      - benches/bias_tran.sp (designer's deck, typ), loop bench
-     - The start sequence is built in the loop bench, which prints vctrl and vst at the release and
-       fails if vctrl is more than 10 mV from vmid. The bias start-up bench at every corner is not
-       built. Pending: bias_startup_bench.
+     - Built. The loop bench starts the macro as pll_ctrl does, prints vctrl and vst at the release and
+       fails if vctrl is more than 10 mV from vmid. The bias bench starts the bias from en with each
+       output on its consumer's input stage: settled in 886, 1157 and 749 ns at typ, slow and fast,
+       under its 2000 ns row (schematic).
    * - DR21
      - The loop locks with a static phase error beyond the lock window and the trim's reach. With the
        trim at mid-code the phase error at the PFD inputs settles to −54 ps at typ, N = 16, about

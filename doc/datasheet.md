@@ -20,7 +20,7 @@ Loops" (its Sections II to IV). Each change and its reason:
 | 5 | MUX passes the divider pulse to CP2 in calibration mode | An arm gate after the mux, open from one falling ref edge to the next, passes exactly one pulse a reading | With the calibration select held, the divider would fire CP2 every reference cycle and empty the control window (DR8) |
 | 6 | CP2 into the loop filter modelled as C = C1 + C2 | CP2 into vc1, the C1 node | Into vctrl the pulse's charge would jump C2 by over a volt before R shares it |
 | 7 | Jitter from the histogram | Exact sum and sum of squares of the readings (optional bins) | No assumed histogram shape ("Analysis of on-chip jitter measurements based on the dead-zone method") |
-| 8 | kRES about 1.17 ps from one fixed CP2 current | Ip2 by a 3-bit code chosen by the first calibration for 1.3-1.8 ps. Built: 1.42-3.34 mA; at the measured Kvco/f the range must be 0.5-1.5 mA (signoff/pending, cp2_range) | kRES = C/((Kvco/f) Ip2 16384) spreads with Kvco, C and Ip2 over corners; the limit is 2 ps per count (DR3, DR14) |
+| 8 | kRES about 1.17 ps from one fixed CP2 current | Ip2 by a 3-bit code chosen by the first calibration for 1.3-1.8 ps: 0.55 + 0.15 ist mA by ratios, 0.54-1.43 mA measured at typ (model bench) | kRES = C/((Kvco/f) Ip2 16384) spreads with Kvco, C and Ip2 over corners; the limit is 2 ps per count (DR3, DR14) |
 | 9 | Fixed pump current | CP1 legs in the ratio 13:14:15:16 by N, a 3-bit range set from the Kvco read at vmid and vmid_hi, and a 5-bit balance trim set from the self-test's mean | Holds the loop gain within +-20 % over ratios and corners (DR2) and the static phase error after trim |
 | 10 | No reference monitor | A monitor not clocked by ref drops lock and holds vctrl when ref stops | A stopped reference would freeze the ref-clocked logic with lock still high (DR6) |
 | 11 | Negative VCO gain | Positive Kvco (frequency rises with vctrl) | Supply-regulated ring; signs in the equations follow |
@@ -30,8 +30,8 @@ Loops" (its Sections II to IV). Each change and its reason:
 | Value | Plan | Now | Reason |
 |---|---|---|---|
 | Control window top (clamp) | <= VDD - 0.30 V, 0.84 V | 0.94 V at typ, made as I x R (supply-independent) | The kit's core devices have a threshold near 0.5 V: at 0.72 V the ring with its wire loads reaches only 842 MHz in its fastest band; 0.94 V still leaves the regulator 0.2 V at 1.14 V |
-| vmid, vmid_hi | 0.72 V, 0.77 V | 0.82 V, 0.87 V (0.818 V and 0.859 V as the filter's preset follower holds them, typ) | As above; vmid stays 0.12 V below the clamp |
-| Kvco/f at the lock point | 1.6 /V | about 3.5 /V (3.56 GHz/V at N = 16, band 4, typ; loop bench step 2) | Measured; the icp code sits at its floor (0.5 x), so CP1 must be re-centred (design review DR11) |
+| vmid, vmid_hi | 0.72 V, 0.77 V | 0.82 V, 0.87 V (0.819 V and 0.869 V as the filter's preset holds them at typ, bias bench) | As above; vmid stays 0.12 V below the clamp |
+| Kvco/f at the lock point | 1.6 /V | about 3.4 /V at typ, 2.8 /V at slow, 4.6 /V at fast (model bench) | Measured; CP1 re-centred to (7/6 uA)(7 + icp) N/16, 8.2-16.3 uA at N = 16 (design review DR11) |
 | DL1 | about 200 ps | 415 ps | Gates on the 0.95 V rail; the extra length gives 100 ps of range for fb leading ref |
 | Ring device length | 2 x Lmin | Lmin, width for flicker | 2 x Lmin ran at 0.59 of the Lmin ring's speed near threshold |
 | Divider | 2/3 chain, last cell switched out | 2/3 prescaler and a Johnson swallow counter: N = 12 + S, S = 1..4 (to be replaced by the chain, signoff/pending, div_chain) | Exactly 13..16 with no cell switched in or out, 166 transistors instead of over 200 |
@@ -53,10 +53,10 @@ Each figure names the run that made it: the block's own bench, run with `scripts
 | reg | vdd to vreg at 10 MHz | -35.2 dB (-34.8 dB with the ring) | benches/reg_tb.sp, benches/reg_ring.sp, before the window moved |
 | reg | quiescent | 0.87 mW | benches/reg_tb.sp, before the window moved |
 | reg | vreg at vctrl = 1.2 V (clamp) | 0.943 V | a DC sweep of reg into 2.8 kOhm at typ (not kept as a bench) |
-| pfdcp | Icp at N = 16, icp 4; spread over 0.30-0.84 V | 25.3 uA; 2.4 % | benches/pfdcp_tb.sp |
+| pfdcp | Icp at N = 16, icp 4; spread over 0.30-0.84 V | 25.3 uA; 2.4 % (first cut's law; 8.7-17.3 uA over codes 0-7 after re-centring, model bench) | benches/pfdcp_tb.sp |
 | pfdcp | trim step; range | 0.64 %; -9.7 % to +10.2 % | benches/pfdcp_tb.sp |
 | pfdcp | both pumps on at reset | 494 ps | benches/pfdcp_tb.sp |
-| pfdcp | Ip2 at ist 0 / 3 / 7 | 1.42 / 2.31 / 3.34 mA | benches/pfdcp_st_range.sp |
+| pfdcp | Ip2 at ist 0 / 7 | 1.42 / 3.34 mA first cut; 0.538 / 1.433 mA after the change for DR14 | benches/pfdcp_st_range.sp; model bench |
 | pfdcp | DL1; Q0 | 415 ps; +130 fC | benches/pfdcp_st_tb.sp |
 | pfdcp | calp every 16 ns with st_cal held: charge delivered / one pulse | 1.00000 | benches/pfdcp_st_tb.sp |
 | div | wrong counts, N = 13..16 at 1 and 2 GHz | 0 | benches/div_tb.sp |
@@ -67,8 +67,8 @@ Each figure names the run that made it: the block's own bench, run with `scripts
 | bias | vst at VDD 1.14 / 1.20 / 1.26 V | 0.934 / 0.935 / 0.936 V | benches/bias_dc.sp |
 | bias | vmid over VDD 1.14-1.26 V | 2.7 mV | benches/bias_dc.sp, before the window moved |
 | lf | R, C1, C2 | 4700 Ohm, 80.0 pF, 2.02 pF | benches/lf_preset.sp |
-| lf | preset, 0 to vmid within 5 mV | 0.58 us | benches/lf_preset.sp |
-| lf | held vctrl over 262 us at 125 C (slow) | 0.04 mV | scripts/sim benches/lf_leak.sp slow |
+| lf | preset, 0 to vmid within 5 mV | 250 ns (typ), 379 ns (slow), 152 ns (fast) | bias bench |
+| lf | held vctrl over 262 us at 125 C (slow), 0.76-0.99 V | 0.07 mV at most | benches/lf_leak.sp at slow |
 | obuf | duty cycle; edges into 200 fF; power at 1 GHz | 50.35 %; 82 / 79 ps; 0.58 mW | benches/obuf_tb.sp |
 
 ## Tuning range and band overlap
@@ -107,6 +107,27 @@ sign-off) puts 40 mV p-p at 10 MHz on vdd with each ratio's band at its lock poi
 0.51-0.53 /V and vdd to vreg -15.6 to -16.2 dB, against the 0.035 /V budget, and the ck path moves
 0.59-0.63 ps per mV against 0.1 (signoff/pending, pll:spec:supply_jitter).
 
+## Start-up and preset
+
+The bias block is settled 886 / 1157 / 749 ns after en at typ / slow / fast, and 987 / 686 ns at
+slow and cold / fast and hot at 1.14 V, with each output on a copy of its consumer's input stage. Settled
+means every output current, vmid and vst within 1 % of its final value, vst judged on its mean over each
+reference period because the self-test's load dips it at every edge (schematic, bias bench). pll_ctrl's
+default bias wait of 500 pclk cycles (5 us at 100 MHz) covers it.
+
+The filter's preset is a two-stage amplifier with a PMOS common-source output that drives vsel (vmid, or
+vmid_hi while preset_hi is high) onto vc1 through a PMOS switch with a small NMOS beside it; vctrl follows
+through R within about 10 ns. While preset is low the amplifier follows vc1 instead, and holds the
+switch's far side and n-well within 0.5 mV of vc1, so the switch's junctions on vc1 sit at zero bias and
+do not discharge the held filter. The amplifier is always on and draws 151 uW at typ. From 0 V the preset
+settles within 5 mV of vmid in 250 / 379 / 152 ns at typ / slow / fast, holds vctrl within 0.75 mV of
+vmid and vmid_hi, and holds the step vmid_hi - vmid within 0.61 % of the ladder's (49.9 / 52.9 / 45.5 mV;
+schematic, bias bench). A held vctrl moves 0.07 mV at most in 262 us at slow over 0.76-0.99 V (schematic,
+benches/lf_leak.sp at slow).
+
+The step follows the ladder over corners, so pll_ctrl's fixed step register (50 mV) reads Kvco up to
+10 % off at slow and fast (signoff/pending, preset_step_spread).
+
 ## Logic and model
 
 pll_ctrl sequences the macro from power-on (bias, regulator, preset) through the band search, the Kvco
@@ -119,7 +140,43 @@ clock-domain crossings are in the pll_ctrl reference. The logic bench closes pll
 real-number model of the macro (model/macro.sv) in Icarus and prints logic.failures = 0 over ten cases,
 and the three planted faults (search_no_fb_slow, ref_monitor_stuck, trim_sign_flipped) are caught
 (clean-clone sign-off run of commit b6eb56d). The loop and noise budget (model/budget.py) is described
-in the budget reference; no corner's measured parameter file feeds it yet, so no model row is signed off.
+in the budget reference.
+
+The model bench measures every block at the corner with short transistor decks, writes budget.py's
+parameter file (params.json) into its own run folder and runs budget.py on it. Band and icp code are
+chosen from counts with the search windows, step register and Kvco edges read from rtl/. The figures
+below are from the model bench at each corner (`signoff sim signoff/pll.toml model --corner C`, schematic,
+2026-12-20, circuits of commit 21e83e5 except the self-test input stage, which was under change).
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| model.pm_min_deg (limit 55) | 60.1 | 41.0 | 62.1 |
+| model.bw_min_mhz, crossover (limit 1.5) | 2.09 | 1.62 | 2.27 |
+| model.bw_max_mhz, closed-loop -3 dB (limit 4) | 4.68 | 4.16 | 4.37 |
+| model.supply_jitter_pp_ps (limit 40, slow) | 155 | 401 | 87 |
+| model.rj_rms_ps (limit 12, slow): R / regulator / ring / pump | 14.3 (4.7 / 12.7 / 4.2 / 1.9) | 35.7 (5.2 / 34.6 / 6.5 / 2.2) | 12.3 (4.8 / 10.5 / 3.7 / 1.7) |
+| model.st_kres_ps (limit 2, slow), ist code | 1.59, 3 | 1.70, 7 | 1.64, 0 |
+| model.st_error_pct (limit 20, slow), budget.py's linear estimate | 4.9 | 4.4 | 5.9 |
+| model.held_error_ps_per_mv (stretch 2.5) | 2.5 | 22.9 | 2.3 |
+| icp code at N = 13 / 14 / 15 / 16 | 7 / 6 / 6 / 5 | 7 at every ratio | 5 / 4 / 4 / 3 |
+| Kvco at the lock point, N = 13..16; as read from counts | 2.89-3.38; 2.46-3.04 GHz/V | 2.26-2.76; 2.04-2.50 GHz/V | 3.74-4.64; 3.02-3.69 GHz/V |
+| Reg and ring (df/f)/dV at 10 MHz; ck to clk_out | 0.145-0.157 /V; 0.79-0.82 ps/mV | 0.512-0.529 /V; 1.14-1.18 ps/mV | 0.079-0.083 /V; 0.52-0.55 ps/mV |
+| Regulator: equivalent pole; output noise at 1.9 MHz | 33-36 MHz; 18-21 nV/rtHz | 4.8-5.3 MHz; 60-64 nV/rtHz | 76 MHz; 13-14 nV/rtHz |
+| Ring L(1 MHz); flicker corner | -98.2 dBc/Hz; 2.65 MHz | -97.2 dBc/Hz; 2.49 MHz | -98.0 dBc/Hz; 1.91 MHz |
+| R / C1 / C2 | 4.700 kOhm / 80.06 / 2.016 pF | 5.261 kOhm / 88.09 / 2.216 pF | 4.201 kOhm / 72.05 / 1.816 pF |
+| CP1 UP / DN at N = 16, code 0 and code 7 | 8.68 / 8.35, 17.34 / 16.58 uA | 8.34 / 8.11, 15.62 / 15.71 uA | 9.24 / 8.96, 18.60 / 17.84 uA |
+| CP2 at ist 0 and 7 | 0.538, 1.433 mA | 0.485, 1.224 mA | 0.609, 1.628 mA |
+
+The regulator sets most of what fails. At slow it lags 21 degrees at 2 MHz, which takes the phase
+margin to 41 degrees, and its output noise, about 61 nV/rtHz from its error amplifier's mirrors and bias
+by .noise, gives 34.6 ps of the random jitter, ten times the share that design review DR19 assumed. Its
+rejection at 10 MHz leaves reg and ring at 0.51-0.53 /V against 0.035 /V (DR12). The Kvco reading is a
+secant over vmid to vmid_hi, 10-20 % below the slope at the lock point, so the icp codes come out high
+and bw_max exceeds 4 MHz at every corner. model.st_error_pct is budget.py's linear estimate of the four
+cases (40 mV p-p at 1, 10 and 7.8125 MHz, 20 ps reference modulation at 10 MHz), because the real-number
+model has no supply or reference-modulation input yet. The reference and divider edge jitter (0.5 ps
+each), the self-test path's supply term (0.04 ps/mV) and the calibration error (2 %) are stated values,
+not measured by the bench.
 
 ## Whole loop
 
