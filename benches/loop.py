@@ -13,16 +13,15 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import model as blocks  # noqa: E402
 import pllwave  # noqa: E402
 import spicerun  # noqa: E402
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
+import budget  # noqa: E402
 
 FREF = 62.5e6
 RATIOS = (16, 15, 14, 13)
 CYCLE_RATIOS = (16, 13)
-SEARCH_WINDOW = 256      # reference cycles a band-search count (pll_ctrl SEARCH_LOG2 = 8)
-KVCO_WINDOW = 1024      # reference cycles a Kvco-reading count (pll_ctrl KVCO_LOG2 = 10)
-PRESET_STEP = 0.042      # V, vmid_hi - vmid as the filter holds it: pll_ctrl's register default
-KVCO_EDGES = (2.38e9, 2.63e9, 2.90e9, 3.20e9, 3.53e9, 3.90e9, 4.30e9, 4.75e9, 5.25e9)  # pll_ctrl KVCO_EDGES_MHZ
 TRIM_CODE = 16
 IST_CODE = 3
 VREG_OFFSETS = (-0.14, -0.10, -0.06, -0.03, 0.0, 0.04)  # V about vmid, ring curve points: the lock point lies at or below vmid
@@ -40,10 +39,14 @@ CYCLES = 10
 OFFSET = 100e-12         # deliberate phase offset at the first reference edge
 CYCLE_MAXSTEP = 5e-12    # 200 steps a cycle at 1 GHz: the spur is judged on this run
 CYCLE_BUDGET = 60000      # accepted steps, open and ten-cycle runs together
+STEP = 200e-12           # every reference edge after STEP_AT delayed by this
+STEP_AT = 0.5e-6         # after the start from the settled state
+STEP_SPAN = 1.5e-6       # followed after the step
 NUDGES = (0.0, 1e-5, -1e-5, 3e-5, -3e-5, 7e-5, -7e-5, 1.2e-4)
 
 sys.stdout.reconfigure(line_buffering=True)
 corner = spicerun.Corner("loop")
+ctrl = blocks.rtl_settings(corner.root)   # pll_ctrl's count windows, step register and Kvco edges
 vdd = corner.vdd
 
 # drive sources ahead of the inverting kit buffer: preset high and pfd_en low until T_REL
@@ -71,14 +74,6 @@ def controls(n, preset, pfd_en, whole):
     lines += [ncode(n), corner.bits("trim", TRIM_CODE, 5), corner.bits("icp", code[n], 3),
               corner.bits("ist", IST_CODE, 3)]
     return "\n".join(lines)
-
-
-def icp_code(n, kvco):
-    """CP1 range code as pll_ctrl picks it from the Kvco reading: its edge table, code 3 at 3.7 GHz/V."""
-    passed = sum(kvco >= edge for edge in KVCO_EDGES)
-    if passed in (0, len(KVCO_EDGES)):
-        return None
-    return 7 if passed == 1 else max(0, 8 - passed)
 
 
 def reg_nodes():
@@ -245,11 +240,10 @@ print(f"vreg_at_vmid_v = {np.interp(vmid, *dc[0]):.4f}")
 # band search from counts, as pll_ctrl makes it: the slowest band with more fb edges than reference cycles
 choice = {}
 for n in RATIOS:
-    counts = np.floor(SEARCH_WINDOW * f_mid / (n * FREF))
-    ok = [b for b in range(16) if counts[b] > SEARCH_WINDOW]
-    if not ok:
-        fail(f"no band reaches {n * FREF / 1e6:.1f} MHz at vmid")
-    choice[n] = max(ok)
+    try:
+        choice[n] = blocks.search_band(f_mid, n * FREF, ctrl["search"])
+    except ValueError as e:
+        fail(str(e))
     print(f"band_n{n} = {choice[n]}")
     print(f"search_error_pct_n{n} = {100 * (f_mid[choice[n]] / (n * FREF) - 1):.2f}")
 
@@ -258,17 +252,15 @@ code = {}
 kvco_sim = {}
 for n in RATIOS:
     b = choice[n]
-    c_mid = np.floor(KVCO_WINDOW * f_mid[b] / (n * FREF))
-    c_hi = np.floor(KVCO_WINDOW * f_hi[b] / (n * FREF))
-    kvco_read = (c_hi - c_mid) / c_mid / PRESET_STEP * n * FREF
+    kvco_read = blocks.kvco_from_counts(f_mid[b], f_hi[b], n, ctrl["step"], ctrl["kvco"])
     kvco_sim[n] = (ring_freq(b, vmid + 0.005) - ring_freq(b, vmid - 0.005)) / 0.01
-    code[n] = icp_code(n, kvco_read)
+    code[n] = blocks.icp_code_from_kvco(kvco_read, ctrl["edges"])
     if code[n] is None:
         fail(f"Kvco reading {kvco_read / 1e6:.0f} MHz/V at N = {n} lies outside every icp code (pll_ctrl flags it)")
     print(f"kvco_read_mhz_per_v_n{n} = {kvco_read / 1e6:.1f}")
     print(f"kvco_sim_mhz_per_v_n{n} = {kvco_sim[n] / 1e6:.1f}")
     print(f"icp_code_n{n} = {code[n]}")
-    code_sim = icp_code(n, kvco_sim[n])
+    code_sim = blocks.icp_code_from_kvco(kvco_sim[n], ctrl["edges"])
     print(f"icp_code_sim_n{n} = {-1 if code_sim is None else code_sim}")
 
 
@@ -332,22 +324,31 @@ for n in RATIOS:
 
 
 # ---- 4. settling run: transistor detector, pumps, filter, bias and regulator; phase-domain ring and divider
-def settle_deck(n, maxstep=SETTLE_MAXSTEP):
+def phase_element(n, theta0, t_on):
+    """Ring and divider as one phase-domain element: ck frequency of the searched band against vreg, fb
+    phase in cycles less fref x time from t_on, fb through a copy of the divider's output stage on vst."""
     b = choice[n]
     f = ring[b]
-    tau = divres[n][1]
-    t_stop = T_REL + T_SETTLE
-    # fb rises where theta crosses an integer; before the release it runs at fref, PHASE0 behind ref
-    theta0 = FREF * (5e-9 + PHASE0 - tau)
     vlo, vhi = vreg_pts[0], vreg_pts[-1]
-    return f"""* loop 4: settling at N = {n}, band {b}, icp {code[n]}: transistor pfdcp, lf, bias, reg; ring and divider as one phase-domain element
-.include header.spice
-.include cells.spice
-vvdd vdd 0 {vdd}
-vvss vss 0 0
-{ref_source(5e-9)}
-{controls(n, PRESET_RELEASE, PFD_ENABLE, whole=False)}
-xbias bias_en ib_cp ib_st ib_reg vmid vmid_hi vst vdd vss bias
+    return f"""* phase-domain ring and divider: ck frequency of band {b} against vreg (fitted over {vlo:.3f}-{vhi:.3f} V),
+* fb phase in cycles less fref x time; the divider's delay as a fixed phase (it moves 0.2 ps over the
+* window). fb leaves through the divider's own output stage on vst (2 um pull-up, three-high pull-down),
+* driven like its internal node y; the source's edge is filtered (20 ps) so that the time step follows it.
+bfck fck 0 v=max(0.05, {poly(f["f"], "v(xr)")} + {f["slope"]:.6e}*(v(vreg) - v(xr)))
+bxr xr 0 v=min(max(v(vreg), {vlo:.4f}), {vhi:.4f})
+bring vreg vss i=({poly(f["i"], "v(xr)")})*1e-3*min(1, max(0, v(vreg)/{vlo:.4f}))
+bph 0 ph i=(v(fck)*1e9/{n} - {FREF:.1f})*1e-9*(time > {t_on:.4e} ? 1 : 0)
+cph ph 0 1n
+bfbs ys0 0 v={vst_v:.4f}*0.5*(1 - tanh(50*sin(6.283185307179586*({FREF:.1f}*time + v(ph) - {theta0:.6f}))))
+rfbs ys0 ys 1k
+cfbs ys vss 20f
+xfbp fb ys vst vst sg13_lv_pmos w=2.0u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xfbn1 fb ys fbn1 vss sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xfbn2 fbn1 vst fbn2 vss sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xfbn3 fbn2 vst vss vss sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u"""
+
+
+SETTLE_BLOCKS = """xbias bias_en ib_cp ib_st ib_reg vmid vmid_hi vst vdd vss bias
 xlf vctrl vc1 vmid vmid_hi preset preset_hi vdd vss lf
 xpfdcp ref fb calp pfd_en st_arm st_cal st_zero trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2
 + ist0 ist1 ist2 n0 n1 ib_cp ib_st vst vctrl vc1 vdd vss pfdcp
@@ -356,28 +357,26 @@ cw_fb fb vss 10f
 cw_calp calp vss 10f
 cw_vctrl vctrl vss 10f
 cw_vc1 vc1 vss 10f
-cw_vst vst vss 20f
-* phase-domain ring and divider: ck frequency of band {b} against vreg (fitted over {vlo:.3f}-{vhi:.3f} V),
-* fb phase in cycles less fref x time; the divider's delay as a fixed phase (it moves 0.2 ps over the
-* window). fb leaves through the divider's own output stage on vst (2 um pull-up, three-high pull-down),
-* driven like its internal node y; the source's edge is filtered (20 ps) so that the time step follows it.
-bfck fck 0 v=max(0.05, {poly(f["f"], "v(xr)")} + {f["slope"]:.6e}*(v(vreg) - v(xr)))
-bxr xr 0 v=min(max(v(vreg), {vlo:.4f}), {vhi:.4f})
-bring vreg vss i=({poly(f["i"], "v(xr)")})*1e-3*min(1, max(0, v(vreg)/{vlo:.4f}))
-bph 0 ph i=(v(fck)*1e9/{n} - {FREF:.1f})*1e-9*(time > {T_REL:.4e} ? 1 : 0)
-cph ph 0 1n
-bfbs ys0 0 v={vst_v:.4f}*0.5*(1 - tanh(50*sin(6.283185307179586*({FREF:.1f}*time + v(ph) - {theta0:.6f}))))
-rfbs ys0 ys 1k
-cfbs ys vss 20f
-xfbp fb ys vst vst sg13_lv_pmos w=2.0u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xfbn1 fb ys fbn1 vss sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xfbn2 fbn1 vst fbn2 vss sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xfbn3 fbn2 vst vss vss sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+cw_vst vst vss 20f"""
+
+
+def settle_deck(n, maxstep=SETTLE_MAXSTEP):
+    # fb rises where theta crosses an integer; before the release it runs at fref, PHASE0 behind ref
+    theta0 = FREF * (5e-9 + PHASE0 - divres[n][1])
+    return f"""* loop 4: settling at N = {n}, band {choice[n]}, icp {code[n]}: transistor pfdcp, lf, bias, reg; ring and divider as one phase-domain element
+.include header.spice
+.include cells.spice
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+{ref_source(5e-9)}
+{controls(n, PRESET_RELEASE, PFD_ENABLE, whole=False)}
+{SETTLE_BLOCKS}
+{phase_element(n, theta0, T_REL)}
 .ic v(ph)=0
 .option klu rshunt=1e12
 .control
 set filetype=binary
-tran {maxstep} {t_stop} 0 {maxstep}
+tran {maxstep} {T_REL + T_SETTLE} 0 {maxstep}
 let npts = length(time)
 echo "steps = $&npts"
 write settle.raw v(ref) v(fb) v(vctrl) v(vc1) v(vreg) v(vst) v(ph)
@@ -430,6 +429,106 @@ def settle_run(n):
                 vctrl=float(np.mean(w["v(vctrl)"][end])), vc1=float(np.mean(w["v(vc1)"][end])),
                 vreg=(float(w["v(vreg)"][t > T_REL].min()), float(w["v(vreg)"][t > T_REL].max())),
                 ripple=pllwave.tone(t[end], w["v(vctrl)"][end], FREF), te=te, err=err)
+
+
+# ---- 6. reference phase step from the settled state, against the model ---------------------------------
+# Starts from the settling run's end (vctrl, vc1, the regulator's nodes, fb at the settled error), waits for
+# the start-up to die out, delays every reference edge after STEP_AT by STEP, and follows the phase error.
+def step_ref_source(t_first, t_stop):
+    edges = t_first + np.arange(int((t_stop - t_first) * FREF) + 1) / FREF
+    edges = np.where(edges > STEP_AT, edges + STEP, edges)
+    pts = []
+    for e in edges:
+        pts += [(e - 25e-12, 0), (e + 25e-12, vdd), (e + 7.975e-9, vdd), (e + 8.025e-9, 0)]
+    body = "\n".join(f"+ {t:.6e} {v:.4f}" for t, v in pts)
+    return f"vrefs refs vss pwl(0 0\n{body})\nxrf1 refb refs vdd vss sg13g2_inv_1\nxrf2 ref refb vdd vss sg13g2_inv_2"
+
+
+def step_deck(n):
+    s = settled[n]
+    theta0 = FREF * (5e-9 + s["spe"] - divres[n][1])
+    ic = " ".join(f"v({'' if k == 'vreg' else 'xreg.'}{k})={v:.5f}" for k, v in s["state"].items())
+    return f"""* loop 6: reference phase step of {STEP * 1e12:.0f} ps at N = {n}, band {choice[n]}, icp {code[n]}, from the settled state
+.include header.spice
+.include cells.spice
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+{step_ref_source(5e-9, STEP_AT + STEP_SPAN)}
+{controls(n, 0, vdd, whole=False)}
+{SETTLE_BLOCKS}
+{phase_element(n, theta0, 0)}
+.ic v(ph)=0 v(vctrl)={s["vctrl"]:.5f} v(vc1)={s["vc1"]:.5f}
+.ic {ic}
+.option klu rshunt=1e12
+.control
+set filetype=binary
+tran {SETTLE_MAXSTEP} {STEP_AT + STEP_SPAN} 0 {SETTLE_MAXSTEP}
+let npts = length(time)
+echo "steps = $&npts"
+write step.raw v(ref) v(fb) v(vctrl) v(vst)
+.endc
+.end
+"""
+
+
+def step_model(lp, t):
+    """The model's phase error after a unit reference phase step: 1 - the step response of budget.py's
+    closed loop, from its impulse response (inverse FFT over 64 us at 1 ns)."""
+    dt, size = 1e-9, 65536
+    f = np.fft.rfftfreq(size, dt)
+    h = np.ones(f.size, dtype=complex)
+    h[1:] = budget.closed_loop(f[1:], lp)
+    rise = np.cumsum(np.fft.irfft(h, size))
+    return 1 - np.interp(t, np.arange(size) * dt, rise)
+
+
+def model_loops(ratios):
+    """budget.py's loop at each ratio from blocks measured in this run: the filter, CP1 at the ratio's code
+    (measured at N = 16 and scaled by N/16, as its legs are), Kvco at the settled vctrl through the
+    regulator's DC transfer, and the regulator's pole there under the band's ring current. Sequential:
+    the measuring decks share folder names."""
+    measure = blocks.Bench()
+    vc = {n: settled[n]["vctrl"] for n in ratios}
+    r, c1, c2 = measure.filter(float(np.mean(list(vc.values()))))
+    loops = {}
+    for n in ratios:
+        b = choice[n]
+        pump = measure.icp(code[n], vc[n])
+        h = 0.002
+        kvco = (ring_freq(b, vc[n] + h) - ring_freq(b, vc[n] - h)) / (2 * h)
+        small = measure.reg_small_signal(f"step_reg_n{n}", vc[n], np.array(ring[b]["i"]) * 1e-3,
+                                         (vreg_pts[0], vreg_pts[-1]))
+        try:
+            f_reg = blocks.equivalent_pole(2e6, small["ctl"][2e6] / small["ctl"][1e3])
+        except ValueError as e:
+            fail(f"step N = {n}: {e}")
+        icp = (pump["up"] + pump["dn"]) / 2 * n / 16
+        loops[n] = budget.Loop(n, icp, kvco, r, c1, c2, 1 / FREF, f_reg)
+    return loops
+
+
+def step_run(n, model_job):
+    d, vals = corner.ngspice(f"step_n{n}", step_deck(n))
+    if "steps" not in vals:
+        fail(f"step N = {n} printed no step count")
+    w = pllwave.read_raw(os.path.join(d, "step.raw"))
+    t = w["time"]
+    vst = float(np.median(w["v(vst)"]))
+    te, err = pllwave.phase_error(pllwave.rising_edges(t, w["v(ref)"], vdd / 2),
+                                  pllwave.rising_edges(t, w["v(fb)"], vst / 2))
+    before = (te > STEP_AT - 0.2e-6) & (te < STEP_AT)
+    after = te > STEP_AT
+    if before.sum() < 5 or after.sum() < 0.9 * STEP_SPAN * FREF:
+        fail(f"step N = {n}: too few reference edges around the step")
+    base = float(np.mean(err[before]))
+    drift = float(np.ptp(err[before]))
+    response = (err[after] - base) / -STEP
+    lp = model_job.result()[n]
+    model = step_model(lp, te[after] - STEP_AT)
+    np.savetxt(os.path.join(d, "step.csv"), np.column_stack([te[after] - STEP_AT, response, model]),
+               delimiter=",", header="t_s,transistor,model", comments="")
+    return dict(steps=vals["steps"], base=base, drift=drift, lp=lp, response=response, model=model,
+                error=float(np.max(np.abs(response - model)) * 100))
 
 
 # ---- 5. ten reference cycles of the whole transistor deck, started in lock --------------------------
@@ -563,8 +662,12 @@ def main():
     ref_delay = pllwave.rising_edges(w0["time"], w0["v(ref)"], vdd / 2)[0] - 5e-9
     print(f"ref_buffer_delay_ps = {ref_delay * 1e12:.1f}")
     ratios = tuple(n for n in CYCLE_RATIOS if n in settled)
-    with ThreadPoolExecutor(max_workers=len(CYCLE_RATIOS)) as ex:
-        cycles = dict(zip(ratios, ex.map(cycle_run, ratios)))
+    with ThreadPoolExecutor(max_workers=2 * len(CYCLE_RATIOS) + 1) as ex:
+        model_job = ex.submit(model_loops, ratios)
+        cycle_jobs = {n: ex.submit(cycle_run, n) for n in ratios}
+        step_jobs = {n: ex.submit(step_run, n, model_job) for n in ratios}
+        cycles = {n: j.result() for n, j in cycle_jobs.items()}
+        steps = {n: j.result() for n, j in step_jobs.items()}
 
     confirmed = len(ratios) == len(CYCLE_RATIOS)
     for n in ratios:
@@ -592,6 +695,20 @@ def main():
         if np.any(c["counts"] != n) or not right:
             confirmed = False
     print(f"cycle_step_budget = {CYCLE_BUDGET}")
+
+    for n, r in steps.items():
+        print(f"step_steps_n{n} = {int(r['steps'])}")
+        if r["steps"] > SETTLE_BUDGET:
+            fail(f"step N = {n} took {int(r['steps'])} steps, over its budget of {SETTLE_BUDGET}")
+        print(f"step_drift_before_ps_n{n} = {r['drift'] * 1e12:.2f}")
+        print(f"step_model_icp_ua_n{n} = {r['lp'].icp * 1e6:.3f}")
+        print(f"step_model_kvco_mhz_per_v_n{n} = {r['lp'].kvco / 1e6:.1f}")
+        print(f"step_model_f_reg_mhz_n{n} = {r['lp'].f_reg / 1e6:.2f}")
+        print(f"step_undershoot_sim_pct_n{n} = {-100 * r['response'].min():.1f}")
+        print(f"step_undershoot_model_pct_n{n} = {-100 * r['model'].min():.1f}")
+        print(f"step_error_pct_n{n} = {r['error']:.2f}")
+    if steps:
+        print(f"step_error_pct = {max(r['error'] for r in steps.values()):.2f}")
 
     # the settling run's lock stands only where the whole transistor deck shows the count and the correction
     print(f"lock_us = {lock_worst if confirmed else 1000.0:.3f}")
