@@ -203,14 +203,21 @@ Each entry: what failed, its cause, its fix. Newest last.
   is solved under that band's ring current. The operating point of the regulator with the ring's current
   as a DC load gives 811.4 mV for band 3 at vmid, equal to the 400 ns run's settled value.
 
-## Divider miscounts at N = 13, 14 and 15 at fast (open)
+## Divider miscounts at N = 13, 14 and 15 at fast (open in this divider)
 - What: the loop bench's divider runs at fast (ck at N x 62.5 MHz through kit inverters, the detector's
   fb input load) gave eight periods of 11, 11 and 12 ck cycles at N = 13, 14 and 15; N = 16 counted
   right. At typ and slow every ratio counts right.
-- Cause: not found yet. Counts of 11 lie outside N = 12 + S (S = 1..4), so the prescaler or the
-  counter itself drops a cycle at -40 C, not only the swallow window.
-- Fix: open (signoff/pending, div_bench). The loop bench now prints the ratio as not locked (lock_us
-  1000) instead of stopping, so the other ratios' figures at fast are still measured.
+- Cause: charge sharing in the first stage of the Johnson counter's C1 flip-flop, reproduced with the
+  loop bench's N = 13 deck at fast. Its clocked PMOS sat at the top of a three-high pull-up, whose inner
+  nodes charged to vdd while the counter clock was low. When J0 fell just after the clock edge, the
+  J0 PMOS joined them to the low node x, which rose to about 0.45 V. In a swallowed prescaler cycle the
+  clock stays high for two ck periods (2.46 ns at 812.5 MHz), and at ff the stage-2 NMOS drained y
+  over that time, so the counter skipped a state: five prescaler cycles a division instead of six. A
+  faster ck or N = 16 shortens or removes the long hold.
+- Fix: the 2/3 chain of design review DR13, with every TSPC first stage's clocked PMOS next to x, so x
+  is cut off from the stack while the clock is high. It counts right at every ratio's locked frequency
+  and at 2474 MHz at typ, slow and fast (div bench, schematic), but it is kept on the branch
+  div-chain-wip until the loop bench has run with it (signoff/pending, div_chain).
 
 ## The filter's preset holds vmid_hi only 15 mV above vmid at slow
 - What: loop bench step 1 at slow: vmid 0.8635 V and vmid_hi 0.8786 V as the preset follower holds them,
