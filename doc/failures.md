@@ -330,13 +330,26 @@ Each entry: what failed, its cause, its fix. Newest last.
   (+104 / +168 ps at typ). The DN steering pair needs gate drive above vdd or transmission gates
   (signoff/pending, dr21_static_offset).
 
-## Self-test input stage: fb seen 59-81 ps late (open)
-- What: pfdcp_st's vst input inverters see fb 65 / 59 / 81 ps later than ref (typ / slow / fast) with the
-  loop's edges; its own bench never shows it because it feeds a full-swing fb.
-- Cause: ref and fb enter equal inverters with different swings, gate drive and edge rates.
+## Self-test input stage: fb seen 142-158 ps late (open)
+- What: pfdcp_st's vst input inverters see fb 142 / 142 / 158 ps later than ref (typ / slow / fast) with
+  fb from a copy of the divider's output stage (selftest bench), 65 / 59 / 81 ps with fb from kit
+  inverters; its own designer deck never showed it because it feeds a full-swing fb.
+- Cause: fb rises in about 240 ps to 0.93 V, and the vst input inverter, both devices near threshold at
+  vst/2, first moves when fb reaches about 0.72 of vst: 123 ps of the 150 ps at typ is in that inverter.
 - Effect: the trim drives the self-test's mean to zero, so the loop would settle about that far off after
-  the trim, against the 20 ps limit.
-- Fix: open (signoff/pending, selftest_input_offset).
+  the trim, against the 20 ps limit; in the pfdcp bench the trim went the wrong way (spe_ps 99-130 ps).
+- Tried: resizing the fb inverter trades the offset for corner spread (Wn/Wp 4/0.5 um: 30 / 7 / 49 ps).
+  PMOS-pair comparators against vst/2 on vdd brought it to +1.6 / -5.1 / +5.9 ps, but at fast the ref
+  comparator was still switching 0.3 ns after the falling ref edge when st_arm rose, so the arm gate
+  closed at arming and no calibration charge reached vc1; they were reverted. A faster falling response
+  of the ref comparator, or arming later after the falling edge, remain. Open (signoff/pending,
+  selftest_input_offset).
+
+## CP2 at slow: ist code at the top of its range (open)
+- What: the first calibration picks ist 7 at every ratio at slow, where code 7 gives 1.21 mA against
+  1.6 mA by ratios; kRES is then 1.71-1.85 ps (selftest bench), above the chip's 1.3-1.8 ps aim.
+- Cause: not confirmed; CP2's source likely runs out of headroom with vc1 at 0.86 V on 1.14 V.
+- Fix: open (signoff/pending, cp2_range).
 
 ## Ten-cycle run: the correction judged against the mean phase error
 - What: the clean-clone sign-off run of commit b6eb56d printed loop.lock_us = 1000 at typ, though the
