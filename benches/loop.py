@@ -29,7 +29,7 @@ VCTRL_SPAN = (-0.16, 0.06)  # V below vmid and above vmid_hi, regulator DC sweep
 
 T_REL = 0.1e-6           # preset released and PFD enabled
 PHASE0 = 2e-9            # fb behind ref at the release
-T_SETTLE = 3.5e-6        # simulated after the release
+T_SETTLE = 5.0e-6        # simulated after the release
 SETTLE_MAXSTEP = 200e-12
 SETTLE_RETRY_MAXSTEP = 150e-12
 SETTLE_BUDGET = 90000    # accepted steps a settling run
@@ -39,7 +39,7 @@ CYCLES = 10
 OFFSET = 100e-12         # deliberate phase offset at the first reference edge
 CYCLE_MAXSTEP = 5e-12    # 200 steps a cycle at 1 GHz: the spur is judged on this run
 CYCLE_BUDGET = 60000      # accepted steps, open and ten-cycle runs together
-STEP = 200e-12           # every reference edge after STEP_AT delayed by this
+STEP = 500e-12           # every reference edge after STEP_AT delayed by this: well above the pump's +-25 ps dither
 STEP_AT = 0.5e-6         # after the start from the settled state
 STEP_SPAN = 1.5e-6       # followed after the step
 NUDGES = (0.0, 1e-5, -1e-5, 3e-5, -3e-5, 7e-5, -7e-5, 1.2e-4)

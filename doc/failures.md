@@ -367,3 +367,16 @@ Each entry: what failed, its cause, its fix. Newest last.
   21 uV). The earlier cross-checks (-66.1, -40.2, -51.2 dBc at typ, slow, fast) carried the same leak.
 - Fix: the window ends exactly on a whole period (the last point interpolated) and the mean is removed
   first; a test with 190 ps steps over 31.3 periods guards it.
+
+## Detector and pump: a second settling point 40 ps below the first (open)
+- What: with CP1 re-centred and the step register at 50 mV, the settling run at typ held the phase error
+  near -66 ps with +-25 ps from cycle to cycle for 0.5-1.6 us before it jumped to -23 ps (N = 15 jumped
+  only at 3.0 us), and at N = 16 one cycle reached -51 ps at 3.24 us. With 3.5 us after the release no
+  whole 1 us hold fitted, and lock_us read 1000 at N = 15 and 16. The run before the register change
+  showed the same plateau, left earlier.
+- Cause: not found. The pump's charge against phase has a second balance point near -66 ps, where the
+  loop dithers; the jump is a sudden change of the net charge (about 30 nA in the mean), as if a slow
+  node in the new pump (UP cascode, both pumps from Q, dummy switches) settled.
+- Fix so far: the settling run follows 5 us after the release, where N = 15 and 16 lock at 2.99 and
+  3.14 us and hold to the end (designer runs of the typ decks). The pump itself is open
+  (signoff/pending, dr21_static_offset).
