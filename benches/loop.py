@@ -601,8 +601,9 @@ def cycle_run(n):
     t_fb = pllwave.rising_edges(t, w["v(xpll.fb)"], vst / 2)
     t_ck = pllwave.rising_edges(t, w["v(xpll.ck)"], vdd / 2)
     t_out = pllwave.rising_edges(t, w["v(clk_out)"], vdd / 2)
-    # one fb edge before the enable is kept, so the first reference edge (OFFSET from fb) has fb on both sides
-    t_fb = t_fb[t_fb > t_en - 1.5 / FREF]
+    # the fb edge just before the enable is kept, so the first reference edge (OFFSET from fb) has fb on
+    # both sides; an earlier one can end the divider's partial first division after the deck's start
+    t_fb = t_fb[max(int(np.searchsorted(t_fb, t_en)) - 1, 0):]
     if t_ref.size < CYCLES or t_fb.size < CYCLES:
         fail(f"ten-cycle N = {n}: {t_ref.size} ref and {t_fb.size} fb edges, fewer than {CYCLES}")
     te, err = pllwave.phase_error(t_ref, t_fb)
