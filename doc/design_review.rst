@@ -226,8 +226,10 @@ Second review of the plan
        ratio changes, and any wrong count failing.
      - Div bench
      - benches/div_tb.sp, div_step.sp and div_fmax.sp (designer's decks, typ), div bench
-     - Pending: div_bench. At typ the designer's decks count every ratio at 1 and 2 GHz with no wrong
-       count. At fast the loop bench's divider run (step 3, schematic) counts 12 at N = 15.
+     - The div bench is built with the chain of DR13 on the branch div-chain-wip (no wrong count at typ,
+       slow and fast). main's divider still counts 11, 11 and 12 at N = 13, 14 and 15 at fast (loop bench
+       step 3), from charge sharing in its counter's first stage (Design failures). Pending: div_bench,
+       div_chain.
    * - 5
      - The Kvco reading needs the filter preset to vmid_hi, but the filter had only a vmid port.
      - High, because without the reading there is no icp code.
@@ -300,7 +302,11 @@ Review of the first transistor loop
      - Div bench at every corner with every ratio at its locked frequency and at 1.25 × f_max and
        ratio steps, any wrong count failing.
      - circuits/div.sp, div bench
-     - Not done. The prescaler with a Johnson counter stands. Pending: div_chain, div_bench.
+     - Built on the branch div-chain-wip, not merged: a TSPC 2/3 prescaler and a TSPC cell, two cells
+       of kit flip-flops, the fourth held for 13 to 15, the ratio taken on cell 3's modulus edge (337
+       transistors). Its div bench counts every ratio right at its locked frequency and at 2474 MHz and
+       gives no wrong period in the ratio steps at typ, slow and fast (schematic). The loop bench has not
+       run with it. main keeps the prescaler with a Johnson counter. Pending: div_chain, div_bench.
    * - DR14
      - CP2 at 1.42 to 3.34 mA with Kvco/f 3.7 /V gives kRES 0.4 to 0.95 ps. The one-period pulse moves
        the VCO 6 to 15 % and the two-period pulse 13 to 30 % (up to 80 mV of vctrl), so kRES is taken
@@ -329,12 +335,10 @@ Review of the first transistor loop
      - CI's minutes printed, each run's steps printed against its budget, and the settling run's lock
        point and count checked against the ten-cycle run.
      - loop bench, make loop-full
-     - Built. The loop bench runs the settling run at N = 13 to 16, then ten reference cycles of the
-       whole deck at N = 16 and 13 from its end state. At typ the settling run locks in 1.18 to 1.63 µs
-       (schematic). In the clean-clone sign-off run the ten-cycle part counted N in every fb period in
-       every run (N = 16 and 13, only 16 at fast), corrected with the right sign and drew 2.424 mW at
-       typ, N = 16 (schematic).
-       The clean-clone CI run took 52 minutes against the 30-minute aim, and prints its minutes.
+     - Built. The loop bench runs the settling run at N = 13 to 16 (5 µs after the release), then ten
+       reference cycles of the whole deck at N = 16 and 13 from its end state, with the phase step
+       beside them. In the clean-clone sign-off run of commit 6a9d032 the settling run locks in 1.52 to
+       3.14 µs at typ and 2.39 to 3.31 µs at slow, and at no ratio at fast (schematic); the ten-cycle runs count N in every fb period where they run and correct with the right sign, and loop.lock_us is 3.137 / 3.313 / 1000.000 us at typ / slow / fast.
        The whole deck's lock from the release has not been run on the present circuits. Pending:
        pll:spec:lock, loop_full_record.
    * - DR16
@@ -352,8 +356,10 @@ Review of the first transistor loop
      - loop bench
      - Built. The ring is measured on a held vreg at six points, and the regulator's DC output is
        solved under that ring current. fb leaves the element through a copy of the divider's own output
-       stage. The spur is met at every corner (-64.5, -50.0 and -56.3 dBc at typ, slow and fast). The
-       phase step from the saved state is not built. Pending: step_run, pll:spec:step_agreement.
+       stage. The spur is met at every corner (-64.5, -50.0 and -56.3 dBc at typ, slow and fast, sign-off
+       run of commit b6eb56d). The phase step runs alone from the settling run's end state beside the
+       ten-cycle runs, against budget.py's loop fed with blocks measured in the same run. Pending:
+       pll:spec:step_agreement.
    * - DR17
      - A reading opens the loop without telling the lock logic. At slow, N = 16, CP2 puts DL1 + e
        (about 415 ps) at 0.9 mA into 82 pF. The control voltage rises 4.6 mV, the VCO runs 1.7 % fast,
@@ -444,7 +450,10 @@ Review of the first transistor loop
      - pfdcp bench at every corner (untrimmed error at each ratio's lock point, trim range), and the
        loop bench printing the settled phase error and its settling apart from lock_us.
      - circuits/pfdcp.sp, pfdcp bench, loop bench
-     - Not fixed. With fb through a copy of the divider's output stage the settled phase error is
-       −44 ps at every ratio at typ (settling run, schematic), against 25 ps. The loop bench prints it
-       and its settling apart from lock_us. Pending: dr21_static_offset, pll:spec:static_phase_error,
-       pfdcp_bench, pfd_no_reset_delay.
+     - Not fixed. CP1's UP tail cascoded, both pumps driven from Q, dummy switches and UP 5 % above DN
+       bring the settling run to -23 to -25 ps at typ and -31 to +38 ps at slow, but -111.6 ps at fast
+       (loop bench, sign-off run of commit 6a9d032, schematic). The pfdcp bench (no mismatch, at vmid)
+       gives -19.9 / -9.5 ps at typ, +89 / +94 ps at slow and -67 / -62 ps at fast at N = 16 / 13, and
+       the trim's range is not twice the worst at slow or fast. The new pump also has a second settling
+       point near -66 ps at typ (Design failures). Pending: dr21_static_offset,
+       pll:spec:static_phase_error, pfdcp_bench, trim_step_register, pfd_no_reset_delay.

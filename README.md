@@ -34,28 +34,42 @@ its run. The loop's lock is shown in the two runs that the specification allows 
 transistor deck would take over 30 minutes a corner: a settling run with the ring and divider as one
 phase-domain element fitted at that corner, and ten reference cycles of the whole transistor deck
 started in lock (the datasheet, "Whole loop"). Rows not met and parts not built stand in
-signoff/pending, which `make test` prints. Figures come from the clean-clone sign-off runs (`bash .ci/run`)
-of 2026-12-20: commit b6eb56d (52 minutes), and commit 451eb27 (49 minutes, SIGNOFF OPEN) for lock_typical, whose ten-cycle check
-was corrected in between (the datasheet, "Whole loop").
+signoff/pending, which `make test` prints. Unless marked, figures come from the clean-clone sign-off run
+(`bash .ci/run`) of commit 6a9d032 on 2026-12-21 (its verdict not yet printed when this was written, over 60 minutes).
 
 | Row (the specification's limit) | Value | Source and run |
 |---|---|---|
-| lock_typical (<= 20 us at typ) | 1.633 us (N = 16, the worst; 1.185-1.409 us at N = 13..15) | schematic: loop bench settling run at typ, confirmed by the ten-cycle run (see below) |
-| lock (<= 20 us, every corner) | not met: slow locks only at N = 14 (1.217 us); fast locks at no ratio | schematic: loop bench at slow and fast; signoff/pending |
-| power (<= 12 mW at typ, self-test off) | 2.424 mW at N = 16 (2.289 mW at N = 13) | schematic: ten-cycle run of the whole deck at typ, clk_out into 200 fF |
-| spur (<= -32 dBc; stretch -35) | -64.5 / -50.0 / -56.3 dBc at typ / slow / fast (the worst of N = 16 and 13; stretch -35 met) | schematic: clk_out edge times in the ten-cycle run, with a deliberate 100 ps offset |
+| lock_typical (<= 20 us at typ) | 3.137 us (N = 16, the worst; 2.99 / 1.54 / 1.52 us at N = 15 / 14 / 13) | schematic: loop bench settling run at typ, confirmed by the ten-cycle run |
+| lock (<= 20 us, every corner) | not met at fast (untrimmed static error -111.6 ps; the divider miscounts at N = 13..15); slow locks: 3.313 us | schematic: loop bench; signoff/pending |
+| power (<= 12 mW at typ, self-test off) | 2.626 mW | schematic: ten-cycle run of the whole deck at typ, N = 16, clk_out into 200 fF |
+| spur (<= -32 dBc; stretch -35) | -59.9 / -47.3 / -51.5 dBc at typ / slow / fast | schematic: clk_out edge times in the ten-cycle run |
+| step_agreement (<= 20 %) | not met: 18.5 % / 25.3 % at typ, 15.6 % / 21.2 % at slow, 20.4 % at fast (N = 16 / 13) | schematic loop against budget.py on blocks measured in the same run |
 | range_low, range_high (812.5-1000 MHz) | f_low 469.0 / 428.4 / 446.0 MHz, f_high 1624.8 / 1554.1 / 1534.0 MHz (typ / slow / fast) | schematic: vco bench |
 | band_overlap (>= 5 %) | 51.1 / 50.1 / 56.4 % | schematic: vco bench |
-| logic_bench (0 failures) | 0 (ten cases, three planted faults caught) | model: logic bench, pll_ctrl against the real-number macro model in Icarus |
-| static_phase_error, tdc_resolution, cal_in_band, step_agreement, model rows, flow rows | not built yet | signoff/pending |
+| tdc_resolution (<= 2 ps) | 1.66 / 1.85 / 1.38 ps (worst ratio; ist 3-4 / 7 / 1) | schematic: selftest bench |
+| cal_in_band (>= 0 mV) | 61.7 / 89.8 / 45.1 mV | schematic: selftest bench |
+| phase_margin (>= 55 deg) | not met: 60.1 / 41.0 / 62.1 deg | model on the schematic blocks: model bench |
+| bandwidth_low (>= 1.5 MHz) | 2.09 / 1.62 / 2.27 MHz | model bench |
+| bandwidth_high (<= 4 MHz) | not met: 4.68 / 4.16 / 4.37 MHz | model bench |
+| supply_jitter (<= 40 ps p-p, slow) | not met: 401 ps | model bench (regulator, design review DR12) |
+| random_jitter (<= 12 ps rms, slow) | not met: 35.7 ps (regulator 34.6 ps) | model bench |
+| selftest_accuracy (<= 20 %, slow) | 4.4 % (budget.py's linear estimate) | model bench |
+| selftest_resolution (<= 2 ps, slow) | 1.70 ps | model bench |
+| static_phase_error (<= 20 ps, 30 samples) | not in the sign-off run: the pfdcp bench runs by hand (signoff/pending) | schematic: pfdcp bench |
+| logic_bench (0 failures) | 0 (ten cases; faults search_no_fb_slow, ref_monitor_stuck, trim_sign_flipped caught) | model: logic bench |
+| flow rows | not built | signoff/pending |
+
+The project's own rows (bias start-up 886 / 1157 / 749 ns against 2000, the preset within 0.75 mV and
+its step within 0.61 %, CP2's Q0 0.4-2.3 % of a pulse, one pulse's charge with st_cal held) are met at
+every corner, and the fault cal_gate_removed is caught by cal_in_band.
 
 | Loop detail at typ | Value | Run |
 |---|---|---|
-| vmid, vst, vreg at vmid | 0.8147 V, 0.9346 V, 0.8114 V | loop bench step 1-2, typ |
-| Band and search error, N = 16 / 15 / 14 / 13 | 4 / 6 / 7 / 9; +3.80 / +0.70 / +3.38 / +1.91 % | loop bench, search from counts as pll_ctrl makes it |
-| Kvco read from counts / from the simulated curve, N = 16 | 3.32 / 3.56 GHz/V; icp code 0 (at its floor, design review DR11) | as above |
-| Settled phase error at the PFD inputs (untrimmed) | -44 ps at every ratio (-118 ps at fast, N = 16; +20 to +53 ps at slow) | settling run at each corner |
-| Whole deck started in lock, N = 16 / 13 | N ck periods in every fb period; +100 ps offset corrected (vc1 +76 / +108 uV); frequency -0.06 / -0.11 % from the fitted element | ten-cycle run at typ |
+| vmid, vst, vreg at vmid | 0.8188 V, 0.9346 V, 0.8148 V | loop bench step 1-2, typ |
+| Band, N = 16 / 15 / 14 / 13 | 5 / 6 / 7 / 9 | loop bench, search from counts as pll_ctrl makes it |
+| Kvco read from counts, N = 16 / 13; icp code | 3.02 / 2.46 GHz/V; codes 5 / 6 / 6 / 7 | as above |
+| Settled phase error at the PFD inputs (untrimmed) | -23 to -25 ps at typ, -31 to +38 ps at slow, -111.6 ps at fast (N = 16) | settling run at each corner |
+| Whole deck started in lock, N = 16 / 13 | N = 16: N in every period; +100 ps; vc1 +90 uV (corrects); N = 13: N in every period; +100 ps; vc1 +114 uV (corrects) | ten-cycle run at typ |
 
 ![lock transient at typ](doc/lock_typ.png)
 
@@ -69,13 +83,15 @@ the logic, Python 3 with NumPy, SciPy, Matplotlib and pytest, GNU make, and `sig
 command of this machine. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that everything that failed is on signoff/pending.
 
-    make          # the main job: the loop bench at typ (settling and ten-cycle runs, about 45 minutes) and doc/lock_typ.png
+    make          # the main job: the loop bench at typ (settling, step and ten-cycle runs, about 50 minutes) and doc/lock_typ.png
     make test     # the tests: the measurement tests, the full sign-off run, then signoff/pending
 
 While designing, one bench at one corner: `signoff sim signoff/pll.toml loop --corner typ` (benches
-loop, vco, logic). `make loop-full` runs the whole transistor deck's lock from the preset release at
-typ (over an hour), `make behavioural` the behavioural reference loop, `make tuning` the vco bench at
-typ and doc/tuning_typ.png.
+loop, model, vco, bias, selftest, logic). `make loop-full` runs the whole transistor deck's lock from
+the preset release at typ (over an hour), `make behavioural` the behavioural reference loop, `make
+tuning` the vco bench at typ and doc/tuning_typ.png. benches/pfdcp.py (the detector and pumps with 30
+mismatch samples) runs by hand for now, with a configuration that lists it, and signoff/crossings.toml
+runs the benches at the corners where the ranges cross.
 
 ## Documents
 

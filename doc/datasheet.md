@@ -128,6 +128,29 @@ benches/lf_leak.sp at slow).
 The step follows the ladder over corners, so pll_ctrl's fixed step register (50 mV) reads Kvco up to
 10 % off at slow and fast (signoff/pending, preset_step_spread).
 
+## Crossings
+
+The locked corners pair slow devices with slow passives, a low supply and heat, and fast with fast, a
+high supply and cold. The ranges also allow the crossings, kept in signoff/crossings.toml (no rows, run
+outside CI with `signoff sim signoff/crossings.toml BENCH --corner C`): slow_cold (ss, 1.14 V, -40 C,
+wcs), fast_hot_low (ff, 1.14 V, 125 C, bcs), slow_fast_passives (ss, 1.14 V, 125 C, bcs) and
+fast_slow_passives (ff, 1.26 V, -40 C, wcs). Run so far (schematic, 2026-12-20):
+
+| Bench | slow_cold | fast_hot_low |
+|---|---|---|
+| vco: vmid; window | 0.875 V; 0.822-0.928 V | 0.761 V; 0.621-0.902 V |
+| vco: f_low, f_high; least overlap | 407.0, 1196.4 MHz; 29.5 % | 569.7, 2255.2 MHz; 69.5 % |
+| vco: f_max (band 0, vctrl at vdd) | 1509.5 MHz | 2626.4 MHz |
+| bias: start-up; vst | 987 ns; 1.026 V | 686 ns; 0.786 V |
+| bias: preset error; step against the ladder | 0.63 mV; 0.29 % | 0.19 mV; 0.09 % |
+
+The vco figures are from the vco bench through signoff/crossings.toml on commit e97d7e4's circuits; the
+bias figures from benches/bias.py run with its corner's header at the two crossings. Both range rows and
+the overlap would hold there. At fast_hot_low the ring reaches 2626 MHz with vctrl at the supply, above
+the 2474 MHz to which the divider has been counted (1.25 x the typ clamp frequency), and the window's
+slow_cold width is 0.106 V against 0.17-0.22 V at the locked corners. The passives-against-transistors
+pairs and the div, pfdcp and selftest benches at the crossings are not run yet.
+
 ## Logic and model
 
 pll_ctrl sequences the macro from power-on (bias, regulator, preset) through the band search, the Kvco
@@ -188,18 +211,19 @@ allows in that case, both in the loop bench (`signoff sim signoff/pll.toml loop 
    held vreg at six points about vmid, and the regulator's DC output under that band's ring current; the
    band search and the Kvco reading from counts, as pll_ctrl makes them (a band passes with more fb edges
    than reference cycles in 256 cycles; Kvco from the counts at vmid and vmid_hi over 1024 cycles and the
-   preset step register, 42 mV); the real divider at each ratio's frequency, for its count, its ck-to-fb
-   delay and its fb edge into the detector's input load.
+   preset step register, 50 mV; the icp code from pll_ctrl's Kvco edges), with the windows, register and
+   edges read from rtl/; the real divider at each ratio's frequency, for its count, its ck-to-fb delay and
+   its fb edge into the detector's input load.
 2. Settling run at N = 13..16. pfdcp, lf, bias and reg are transistors. The ring and divider are one
    phase-domain element: it integrates the ck frequency of the searched band as a cubic in vreg (fitted to
    the six ring points; residual under 0.01 %), emits fb through the divider's own output stage on vst,
    and loads vreg with the band's fitted ring current. No 1 GHz node is left, so the reference and fb
    edges set the time step (200 ps at most). The macro starts as pll_ctrl starts it: bias and regulator
    on, the preset held at vmid (the bench fails if vctrl is more than 10 mV from vmid at the release),
-   then the preset released and the PFD enabled with fb 2 ns behind ref. lock_us is the time from the
-   release to the last reference edge whose phase error at the PFD inputs lies outside +-50 ps, with at
-   least 1 us inside after it; the settled phase error (the mean over the last 1 us) and the settling
-   (to within 10 ps of it) are printed apart.
+   then the preset released and the PFD enabled with fb 2 ns behind ref, and the run follows 5 us after
+   the release. lock_us is the time from the release to the last reference edge whose phase error at the
+   PFD inputs lies outside +-50 ps, with at least 1 us inside after it; the settled phase error (the mean
+   over the last 1 us) and the settling (to within 10 ps of it) are printed apart.
 3. Ten reference cycles of the whole transistor deck (circuits/pll.sp, every block) at N = 16 and 13,
    started from the settling run's end state (vctrl, vc1, band and codes) at 200 steps a ck cycle. An
    open run with the PFD held reset finds where fb's edges fall; the same deck then runs with the PFD
@@ -210,31 +234,37 @@ allows in that case, both in the loop bench (`signoff sim signoff/pll.toml loop 
    otherwise it is printed as 1000 us. power_mw (self-test off, clk_out into 200 fF) and spur_dbc (the
    edge-time deviation of clk_out at 62.5 MHz) come from this run; the settling run's vctrl ripple
    through Kvco gives a cross-check of the spur.
+4. Reference phase step at N = 16 and 13, beside the ten-cycle runs. The settling deck starts again from
+   the settling run's end state (vctrl, vc1, the regulator's nodes, fb at the settled error), and every
+   reference edge from 0.5 us on is delayed by 500 ps. The phase error at the PFD inputs, less its mean
+   over the 0.2 us before the step and divided by the step, is compared over the following 1.5 us with
+   budget.py's closed loop (1 minus its step response, from the inverse FFT of H) fed with blocks
+   measured in the same run by the model bench's decks: the filter's R, C1 and C2, CP1 at the ratio's
+   code (at N = 16, scaled by N/16 as its legs are), Kvco at the settled vctrl and the regulator's pole
+   there. step_error_pct is the largest difference, in per cent of the step.
 
-Loop bench results (schematic; the clean-clone sign-off run of commit b6eb56d, 2026-12-20, and at typ
-the clean-clone sign-off run of commit 451eb27, whose ten-cycle check judges the correction against the sign of
-the deliberate offset):
+Loop bench results (schematic; the clean-clone sign-off run of commit 6a9d032, 2026-12-21):
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| vmid, vmid_hi held by the preset | 0.8147, 0.8588 V | 0.8635, 0.8786 V | 0.7449, 0.7885 V |
-| Bands at N = 16 / 15 / 14 / 13 | 4 / 6 / 7 / 9 | 3 / 4 / 5 / 7 | 3 / 5 / 7 / 8 |
-| icp code from counts | 0 / 0 / 0 / 1 | 7 at every ratio (preset step 15 mV) | 0 at every ratio |
-| Divider count at each ratio | right | right | 11 / 11 / 12 at N = 13 / 14 / 15; right at 16 |
-| Settling run: lock_us at N = 16 / 15 / 14 / 13 | 1.633 / 1.185 / 1.313 / 1.409 us | not locked / not locked / 1.217 us / not locked | not locked (N = 16; the others cannot count) |
-| Settled phase error, untrimmed | -44.2 / -44.0 / -44.0 / -44.2 ps | +20 / +53 / +27 / +49 ps | -118.5 ps (N = 16) |
-| Settling run steps, speed | 25,010-25,023; 31 steps/s | 3.6 us reached at every ratio | 3.6 us reached |
-| Ten-cycle run, N = 16: counts, offset, vc1 move | N in every period; +100 ps; +76 uV | N in every period; +100 ps; +147 uV | N in every period; -100 ps; -24 uV |
-| Ten-cycle run, N = 13 | N in every period; +100 ps; +108 uV | N in every period; +100 ps; +254 uV | not run (the divider miscounts) |
-| Whole deck against the fitted element, frequency | -0.06 % (N = 16), -0.11 % (N = 13) | -0.17 %, -0.25 % | +0.006 % |
-| power_mw (N = 16) | 2.424 mW | 2.236 mW | 2.660 mW |
-| spur_dbc from clk_out (N = 16), settling-run cross-check | -64.5 dBc, -66.1 dBc | -50.0 dBc, -40.2 dBc | -56.3 dBc, -51.2 dBc |
-| loop.lock_us | 1.633 us | 1000 (not locked) | 1000 (not locked) |
+| vmid, vmid_hi held by the preset | 0.8188, 0.8687 V | 0.8776, 0.9305 V | 0.7422, 0.7877 V |
+| Bands at N = 16 / 15 / 14 / 13 | 5 / 6 / 7 / 9 | 3 / 4 / 6 / 7 | 3 / 5 / 6 / 8 |
+| Kvco read from counts at N = 16 / 13; icp codes at N = 16 / 15 / 14 / 13 | 3016 / 2458 MHz/V; 5 / 6 / 6 / 7 | 2484 / 2041 MHz/V; 7 at every ratio | 3698 / 3015 MHz/V; 3 / 4 / 4 / 5 |
+| Divider count at each ratio | right | right | 8 of 8 periods wrong at N = 13 / 14 / 15; right at 16 |
+| Settling run: lock_us at N = 16 / 15 / 14 / 13 | 3.137 / 2.993 / 1.537 / 1.521 us | 3.313 / 2.385 / 2.465 / 2.417 us | not locked (N = 16; the others cannot count) |
+| Settled phase error, untrimmed | -23.1 / -23.3 / -24.7 / -23.5 ps | +37.1 / -31.5 / +37.7 / -31.5 ps | -111.6 ps (N = 16) |
+| Settling run steps, speed | 33,682-36,105; 27-29 steps/s | | |
+| Ten-cycle run, N = 16: counts, offset, vc1 move | N in every period; +100 ps; vc1 +90 uV (corrects) | N in every period; +100 ps; vc1 +131 uV (corrects) | N in every period; -100 ps; vc1 -49 uV (corrects) |
+| Ten-cycle run, N = 13 | N in every period; +100 ps; vc1 +114 uV (corrects) | N in every period; +100 ps; vc1 +192 uV (corrects) | not run |
+| power_mw (N = 16) | 2.626 mW | 2.343 mW | 2.874 mW |
+| spur_dbc from clk_out (worst of N = 16 and 13) | -59.9 dBc | -47.3 dBc | -51.5 dBc |
+| step_error_pct, N = 16 / 13 | 18.5 % / 25.3 % | 15.6 % / 21.2 % | 20.4 % |
+| loop.lock_us | 3.137 us | 3.313 us | 1000.000 us |
 
-At slow the preset holds vmid_hi only 15 mV above vmid, so the Kvco reading is about three times low and
-the icp code goes to its top (CP1 2.75 times its nominal current): the loop then settles 20-53 ps late
-and wanders across the +-50 ps window. At fast the untrimmed static phase error is -118.5 ps (design
-review DR21) and the divider miscounts at N = 13..15. Both stand in signoff/pending.
+The typ settling runs at N = 15 and 16 hold the phase error near -66 ps for up to 1.6 us before it
+jumps to -23 ps, which is why the run follows 5 us (Design failures, "a second settling point"). At fast
+the untrimmed static phase error is -111.6 ps (design review DR21) and the divider miscounts at N = 13..15;
+both stand in signoff/pending, and the divider's fix is on the branch div-chain-wip.
 
 Earlier records of the whole transistor deck's lock from the preset release (the first loop bench, now
 `make loop-full`): a designer run of the typ deck at N = 13 (circuits of commit 00c484a) had the phase

@@ -380,3 +380,11 @@ Each entry: what failed, its cause, its fix. Newest last.
 - Fix so far: the settling run follows 5 us after the release, where N = 15 and 16 lock at 2.99 and
   3.14 us and hold to the end (designer runs of the typ decks). The pump itself is open
   (signoff/pending, dr21_static_offset).
+
+## Ten-cycle run: the divider's first division counted
+- What: the sign-off run of commit 61273c6 printed one wrong count at slow in the ten-cycle runs at
+  N = 16 and 13 (5 ck periods), so the settling run's lock was not confirmed there.
+- Cause: to give the first reference edge an fb edge on both sides, the run kept the fb edges of the
+  last 1.5 reference periods before the enable; that reached back to the deck's first fb edge, which
+  ends the divider's partial first division after the start.
+- Fix: only the fb edge just before the enable is kept; the interval from it is a whole division.

@@ -58,7 +58,8 @@ waits REGULATOR_WAIT cycles and releases div_rst. The ref-domain sequencer then 
    vmid_hi (preset_hi) after PRESET_WAIT cycles (C_hi). The filter is held at vmid again for
    PRESET_WAIT cycles before the release.
 4. icp code. Kvco = (C_hi - C_mid) x N x fref / (C_mid x PRESET_STEP_MV). PRESET_STEP_MV is the preset
-   step as the filter holds it, 42 mV by default, not the ladder's 50 mV (DR18). The code comes from the
+   step as the filter holds it, 50 mV by default: the ladder's step at typ, which the preset holds within
+   0.6 % at every corner (DR18). The code comes from the
    table below.
 5. Close. preset falls and pfd_en rises on the same edge. Lock must be qualified within 1250 cycles
    (20 us); after three attempts through preset and search the sequencer stops with the lock error.
@@ -148,7 +149,7 @@ ref domain. An unmapped address ends in PSLVERR.
 | 0x04 | CMD | W | [0] ST_START |
 | 0x08 | STATUS | RO, W1C | [0] LOCK, [1] LOL (write 1 to clear), [2] READY, [3] REF_OK, [4] ST_BUSY, [5] ST_DONE, [6] ERROR |
 | 0x0C | TIMING | RW | [11:0] PRESET_WAIT (64), [15:12] SEARCH_LOG2 (8), [19:16] KVCO_LOG2 (10) |
-| 0x10 | STEP | RW | [7:0] PRESET_STEP_MV (42), [23:8] TRIM_STEP_FS (3100) |
+| 0x10 | STEP | RW | [7:0] PRESET_STEP_MV (50), [23:8] TRIM_STEP_FS (3100) |
 | 0x14 | ST_LENGTH | RW | [15:0] reading length in reference cycles (16384) |
 | 0x18 | ST_READINGS | RW | [9:0] rounds (512) |
 | 0x1C | ST_SEED | RW | [9:0] LFSR seed (0x2A5; 0 is taken as 1) |
@@ -225,7 +226,7 @@ comments; an unknown key or unread line stops the run), then from `+key=value` p
 | leak_na | 0 | current into vctrl |
 | band0_mhz, band_step_pct | 1309, 4.5 | band 0 at vmid, and the ratio between bands |
 | kvco_per_v | 3.7 | Kvco/f |
-| vmid, preset_step_mv | 0.82, 42 | preset levels: vmid, and vmid_hi = vmid + step |
+| vmid, preset_step_mv | 0.82, 50 | preset levels: vmid, and vmid_hi = vmid + step |
 | vclamp, vfloor | 0.94, 0.60 | limits of vctrl seen by the oscillator |
 | window_low | 0.70 | lower edge of the window assertion |
 | preset_tau_ns | 100 | preset follower |

@@ -25,7 +25,9 @@ with the machine shared with other runs:
 |---|---|---|---|---|
 | ring on a held vreg, one band at one point (96 a corner) | 40 transistors, 60 ns at 20 ps | about 3,000 | | |
 | settling run, each of N = 13..16 | 332 transistors and the phase-domain element, 3.6 us at 200 ps at most | 25,007-25,023 | 30-36 steps/s (12-14 minutes) | 90,000 |
-| open and ten-cycle runs of the whole deck, N = 16 and 13 | 536 transistors, 65 ns and about 200 ns at 5 ps (200 steps a ck cycle) | 51,218-51,554 | 45-50 steps/s (about 18 minutes) | 60,000 |
+| settling run from commit 61273c6 on, 5.1 us | as above | 33,682-36,105 | 27-29 steps/s in the clean-clone sign-off run (about 21 minutes) | 90,000 |
+| reference phase step, N = 16 and 13, beside the ten-cycle runs | the settling deck, 2 us at 200 ps at most | 13,278-13,923 | | 90,000 |
+| open and ten-cycle runs of the whole deck, N = 16 and 13 | 536 transistors, 65 ns and about 200 ns at 5 ps (200 steps a ck cycle) | 51,218-51,554 | 42-50 steps/s (about 18-20 minutes) | 60,000 |
 
 Each run prints its steps against its budget and fails above it. The four settling runs of a corner run
 in parallel, then the two ten-cycle pairs; signoff runs the three corners in parallel, so a corner takes
@@ -33,3 +35,9 @@ about 45 minutes. The whole clean-clone CI run (`bash .ci/run`: the measurement 
 run with the loop, vco and logic benches and the three logic faults) took 52 minutes on 8 cores
 (commit b6eb56d, 2026-12-20), and 49 minutes on commit 451eb27, against an aim of 30. The ten-cycle run keeps the
 200 steps a cycle that the spur needs, and is the longest part of the bench.
+
+From commit 61273c6 the sign-off run also holds the model bench (9-10 minutes a corner on two threads),
+the selftest bench (10-12 minutes), the bias bench and the fault cal_gate_removed, and the settling run
+follows 5 us; the vco bench took 9-17 minutes a corner beside them. The clean-clone run of that commit
+had reached the loop bench's last ten-cycle runs and none of the faults after 53 minutes when it was
+stopped for a fault in the ten-cycle run's counting (Design failures).
