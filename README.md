@@ -35,7 +35,7 @@ transistor deck would take over 30 minutes a corner: a settling run with the rin
 phase-domain element fitted at that corner, and ten reference cycles of the whole transistor deck
 started in lock (the datasheet, "Whole loop"). Rows not met and parts not built stand in
 signoff/pending, which `make test` prints. Unless marked, figures come from the clean-clone sign-off run
-(`bash .ci/run`) of commit 6a9d032 on 2026-12-21 (its verdict not yet printed when this was written, over 60 minutes).
+(`bash .ci/run`) of commit 6a9d032 on 2026-12-21 (SIGNOFF OPEN, exit 0, 66 minutes).
 
 | Row (the specification's limit) | Value | Source and run |
 |---|---|---|
