@@ -10,13 +10,13 @@ xc2 vctrl vss cap_cmim w=36.46u l=36.46u ; C2 = 2.0 pF
 
 * control inverters
 xipp presetb preset vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; static, two gates
-xipn presetb preset vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xipn presetb preset vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; half the pmos, static
 xihp preset_hib preset_hi vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; static, one gate
-xihn preset_hib preset_hi vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xihn preset_hib preset_hi vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; half the pmos, static
 
 * vsel: vmid or vmid_hi, gates only
 xslo vsel preset_hi vmid vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; pmos passes 0.74-0.93 V
-xshi vsel preset_hib vmid_hi vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xshi vsel preset_hib vmid_hi vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as xslo
 
 * amplifier bias, always on
 xrb vdd nbn vss rppd w=0.5u l=84u ; 42.8k: about 18 uA
@@ -34,7 +34,7 @@ xd2 n1 presetb n2 vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20
 xi3 n3 vc1 ntail vss sg13_lv_nmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u ; guard input, only a gate on vc1
 xd3 n1 preset n3 vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u ; on while preset is low
 xm1 nm nm vdd vdd sg13_lv_pmos w=10u l=0.5u ad=3.4p as=3.4p pd=20.68u ps=20.68u m=2 ; mirror, low vdsat
-xm2 n1 nm vdd vdd sg13_lv_pmos w=10u l=0.5u ad=3.4p as=3.4p pd=20.68u ps=20.68u m=2
+xm2 n1 nm vdd vdd sg13_lv_pmos w=10u l=0.5u ad=3.4p as=3.4p pd=20.68u ps=20.68u m=2 ; matched to xm1
 
 * output stage
 * A pmos common source, because a mirror output (the first cut's follower) has only 0.21 V at 1.14 V
