@@ -388,3 +388,12 @@ Each entry: what failed, its cause, its fix. Newest last.
   last 1.5 reference periods before the enable; that reached back to the deck's first fb edge, which
   ends the divider's partial first division after the start.
 - Fix: only the fb edge just before the enable is kept; the interval from it is a whole division.
+
+## Sign-off run: the vco bench's time-out at slow
+- What: the CI run of commit e61edb0 ended SIGNOFF with exit 1 after 69 minutes, where the clean-clone run
+  of 6a9d032 (the same circuits and benches) passed its checks in 66.
+- Cause: the vco bench at slow took 18.9 of its 20 minutes in the clean-clone run (00:01:29 to 00:20:22,
+  beside the loop, model and selftest benches on eight cores); a time-out is a failed check. The cause of
+  the CI run's failure is inferred from that margin: its report was not kept.
+- Fix: the bench's minutes raised to 45, model's and selftest's to 40 (their slowest corner took 9.3 and
+  11 minutes beside the others).
