@@ -22,7 +22,6 @@ RATIOS = (13, 14, 15, 16)
 BANDS = 16
 SEARCH_WINDOW = 256      # reference cycles a band-search count (pll_ctrl SEARCH_LOG2 = 8)
 KVCO_WINDOW = 1024       # reference cycles a Kvco-reading count (pll_ctrl KVCO_LOG2 = 10)
-KVCO_EDGES = (2.15e9, 2.63e9, 2.90e9, 3.20e9, 3.53e9, 3.90e9, 4.30e9, 4.75e9, 5.25e9)  # pll_ctrl KVCO_EDGES_MHZ
 ICP_CODES = 8
 IST_CODES = 8
 TRIM_MID = 16
@@ -92,8 +91,8 @@ def kvco_from_counts(f_mid, f_hi, n, step, window=KVCO_WINDOW):
     return (c_hi - c_mid) / c_mid / step * n * FREF
 
 
-def icp_code_from_kvco(kvco, edges=KVCO_EDGES):
-    """CP1 range code from pll_ctrl's edge table (code 3 at 3.7 GHz/V); None outside the table."""
+def icp_code_from_kvco(kvco, edges):
+    """CP1 range code from pll_ctrl's Kvco edges (rtl_settings, lowest first); None outside the table."""
     passed = sum(kvco >= edge for edge in edges)
     if passed in (0, len(edges)):
         return None

@@ -462,10 +462,12 @@ def test_kvco_reading_and_code():
     # 1 GHz at N = 16 and 3.7 GHz/V over a 42 mV step: counts 1024 and 1183 (1183.1 floored)
     kread = bench.kvco_from_counts(1000e6, 1000e6 + 3.7e9 * 0.042, 16, 0.042)
     assert abs(kread / 3.7e9 - 1) < 0.002
-    assert bench.icp_code_from_kvco(kread) == 3
-    assert bench.icp_code_from_kvco(2.5e9) == 7
-    assert bench.icp_code_from_kvco(5.0e9) == 0
-    assert bench.icp_code_from_kvco(2.0e9) is None and bench.icp_code_from_kvco(6.0e9) is None
+    edges = tuple(m * 1e6 for m in (1950, 2260, 2440, 2650, 2900, 3210, 3580, 4060, 5250))
+    assert bench.icp_code_from_kvco(kread, edges) == 1
+    assert bench.icp_code_from_kvco(2.1e9, edges) == 7
+    assert bench.icp_code_from_kvco(2.5e9, edges) == 5
+    assert bench.icp_code_from_kvco(5.0e9, edges) == 0
+    assert bench.icp_code_from_kvco(1.9e9, edges) is None and bench.icp_code_from_kvco(6.0e9, edges) is None
 
 
 def test_lock_point_on_a_line():

@@ -50,7 +50,7 @@ signoff/pending, which `make test` prints. Unless marked, figures come from the 
 | cal_in_band (>= 0 mV) | 61.7 / 89.8 / 45.1 mV | schematic: selftest bench |
 | phase_margin (>= 55 deg) | not met: 60.1 / 41.0 / 62.1 deg | model on the schematic blocks: model bench |
 | bandwidth_low (>= 1.5 MHz) | 2.09 / 1.62 / 2.27 MHz | model bench |
-| bandwidth_high (<= 4 MHz) | not met: 4.68 / 4.16 / 4.37 MHz | model bench |
+| bandwidth_high (<= 4 MHz) | 3.77 / 3.79 / 3.44 MHz (budget.py on the model bench's block figures of run 6a9d032 with the new Kvco edges; to be confirmed by the next sign-off run) | model |
 | supply_jitter (<= 40 ps p-p, slow) | not met: 401 ps | model bench (regulator, design review DR12) |
 | random_jitter (<= 12 ps rms, slow) | not met: 35.7 ps (regulator 34.6 ps) | model bench |
 | selftest_accuracy (<= 20 %, slow) | 4.4 % (budget.py's linear estimate) | model bench |

@@ -397,3 +397,15 @@ Each entry: what failed, its cause, its fix. Newest last.
   the CI run's failure is inferred from that margin: its report was not kept.
 - Fix: the bench's minutes raised to 45, model's and selftest's to 40 (their slowest corner took 9.3 and
   11 minutes beside the others).
+
+## pll_ctrl: icp codes two to three steps high, closed-loop bandwidth 4.68 MHz at typ
+- What: the model bench gave bandwidth_high 4.68 / 4.16 / 4.37 MHz at typ / slow / fast against 4, with
+  a nominal crossover of 2.25-2.5 MHz at typ and fast against the 1.9 MHz aimed at.
+- Cause: the Kvco reading is a secant from vmid to vmid_hi and reads 1.05-1.26 times low against the
+  tuning curve's slope at the lock point (model bench, kvco_mhz_per_v against kvco_read_mhz_per_v, run
+  6a9d032), and the sequencer's edges were set for the first cut's CP1 law, about 5 % above the geometric
+  means of the present codes. The codes came out two to three steps high at typ and fast.
+- Fix: the inner edges at the geometric means of CP1's codes at typ for a 1.9 MHz crossover, taken 10 %
+  lower. budget.py on the same run's block figures with the codes the new edges give: crossover 1.77 /
+  1.62 / 1.88 MHz (at least 1.5) and closed-loop -3 dB 3.77 / 3.79 / 3.44 MHz (at most 4) at typ / slow /
+  fast. A 15 % correction gave 1.55 MHz at slow, too close to bandwidth_low.

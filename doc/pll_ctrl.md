@@ -70,13 +70,15 @@ again from step 1.
 
 ### icp and ist code laws
 
-CP1's range is taken as geometric, 2^(1/7) a code, so that Icp x Kvco is held over Kvco 2.5-5 GHz/V with
-3.7 GHz/V at code 3. The edges are the parameter KVCO_EDGES_MHZ of the sequencer. CP1 itself is linear
-in the code, (7 + icp) units, which holds Icp x Kvco within -10 % and +5 % of its value at 3.7 GHz/V and
-code 3 over the spans of codes 0 to 6. The first edge lies lower (1.95 GHz/V), because the regulator's gain falls
-near vmid_hi at slow and the reading there is 2.0-2.5 GHz/V (N = 13 to 16); code 7 then gives down to -26 %.
+CP1 is linear in the code, (7 + icp) units. The edges (the parameter KVCO_EDGES_MHZ of the sequencer)
+lie at the geometric means of neighbouring codes for a 1.9 MHz crossover at typ, with CP1 and R as the
+model bench measures them there, and are taken 10 % lower than that: the reading is a secant from vmid to
+vmid_hi and comes out 5-25 % below the tuning curve's slope at the lock point (model bench, typ, slow and
+fast, clean-clone sign-off run of commit 6a9d032, schematic). The first edge lies lower (1.95 GHz/V),
+because the regulator's gain falls near vmid_hi at slow and the reading there is 2.0-2.5 GHz/V (N = 13 to
+16).
 
-| Kvco (GHz/V) | below 1.95 | 1.95-2.63 | 2.63-2.90 | 2.90-3.20 | 3.20-3.53 | 3.53-3.90 | 3.90-4.30 | 4.30-4.75 | 4.75-5.25 | 5.25 and above |
+| Kvco read (GHz/V) | below 1.95 | 1.95-2.26 | 2.26-2.44 | 2.44-2.65 | 2.65-2.90 | 2.90-3.21 | 3.21-3.58 | 3.58-4.06 | 4.06-5.25 | 5.25 and above |
 |---|---|---|---|---|---|---|---|---|---|---|
 | icp | 7, error | 7 | 6 | 5 | 4 | 3 | 2 | 1 | 0 | 0, error |
 
