@@ -20,6 +20,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import model  # noqa: E402
 import pllwave  # noqa: E402
 import spicerun  # noqa: E402
 from vco import KNEE_LEVELS, KNEE_STEP, knee  # noqa: E402
@@ -30,11 +31,6 @@ SEARCH_WINDOW = 256      # reference cycles a band-search count (pll_ctrl SEARCH
 TC_CYCLES = 16384        # reference cycles a reading counts
 ARM_CYCLES = 9           # st_arm high from PREPARE to the end of ARM (self_test SETTLE = 8)
 
-# self_test.sv: CP2 current in units of 1/14 mA is IST_BASE + IST_STEP x ist; the start code and the window
-IST_START = 3
-IST_BASE = 7
-IST_STEP = 2
-KRES_MIN, KRES_AIM, KRES_MAX = 1.30e-12, 1.55e-12, 1.80e-12
 
 RING_SPAN = 60e-9
 RING_STEP = 20e-12
@@ -60,6 +56,9 @@ STEP_BUDGET = 260000     # time points over every run of a corner: 217,172 at sl
 
 sys.stdout.reconfigure(line_buffering=True)
 corner = spicerun.Corner("selftest")
+law = model.self_test_settings(corner.root)
+IST_START, IST_BASE, IST_STEP = law["start"], law["base"], law["step"]
+KRES_MIN, KRES_AIM, KRES_MAX = law["kres"]
 vdd = corner.vdd
 steps = []
 

@@ -1,9 +1,9 @@
 `timescale 1ns/1fs
 
 module self_test #(
-  // CP2 current is IST_BASE + IST_STEP x ist in units of 1/14 mA (0.5-1.5 mA)
-  parameter int IST_BASE      = 7,
-  parameter int IST_STEP      = 2,
+  // CP2 current is IST_BASE + IST_STEP x ist in units of 1/32 mA (0.53-1.41 mA), as CP2 measures at typ
+  parameter int IST_BASE      = 17,
+  parameter int IST_STEP      = 4,
   parameter int KRES_MIN_FS   = 1300,
   parameter int KRES_AIM_FS   = 1550,
   parameter int KRES_MAX_FS   = 1800,
@@ -65,7 +65,7 @@ module self_test #(
   logic [3:0]  code;
   logic [2:0]  best_code;
   logic        best_valid;
-  logic [19:0] best_error;
+  logic [23:0] best_error;
   logic [63:0] numerator, denominator, remainder, quotient;
   logic [6:0]  divide_bit;
   logic        error_kres, error_abort;
@@ -78,8 +78,8 @@ module self_test #(
   logic [25:0] length_readings;
   logic [29:0] ratio_counts;
   logic [15:0] kres_fs;
-  logic [4:0]  current_used, current_code;
-  logic [19:0] kres_scaled, kres_low, kres_high, kres_aim, aim_error;
+  logic [5:0]  current_used, current_code;
+  logic [23:0] kres_scaled, kres_low, kres_high, kres_aim, aim_error;
   logic [63:0] limited;
 
   assign ratio           = 5'd13 + {3'd0, nsel};
@@ -94,12 +94,12 @@ module self_test #(
   assign length_readings = 26'(readings) * 26'(length);
   assign ratio_counts    = 30'(ratio) * 30'(cal_counts);
   assign kres_fs         = (quotient > 64'hFFFF) ? 16'hFFFF : quotient[15:0];
-  assign current_used    = 5'(IST_BASE) + 5'(IST_STEP) * {2'd0, ist_used};
-  assign current_code    = 5'(IST_BASE) + 5'(IST_STEP) * {2'd0, code[2:0]};
-  assign kres_scaled     = 20'(kres_fs) * 20'(current_used);
-  assign kres_low        = 20'(KRES_MIN_FS) * 20'(current_code);
-  assign kres_high       = 20'(KRES_MAX_FS) * 20'(current_code);
-  assign kres_aim        = 20'(KRES_AIM_FS) * 20'(current_code);
+  assign current_used    = 6'(IST_BASE) + 6'(IST_STEP) * {3'd0, ist_used};
+  assign current_code    = 6'(IST_BASE) + 6'(IST_STEP) * {3'd0, code[2:0]};
+  assign kres_scaled     = 24'(kres_fs) * 24'(current_used);
+  assign kres_low        = 24'(KRES_MIN_FS) * 24'(current_code);
+  assign kres_high       = 24'(KRES_MAX_FS) * 24'(current_code);
+  assign kres_aim        = 24'(KRES_AIM_FS) * 24'(current_code);
   assign aim_error       = (kres_scaled > kres_aim) ? kres_scaled - kres_aim : kres_aim - kres_scaled;
 
   always_ff @(posedge clk or negedge codes_rst_n)

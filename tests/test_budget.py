@@ -535,3 +535,20 @@ def test_rtl_settings_read_and_garbled(tmp_path):
     (tmp_path / "rtl" / "sequencer.sv").write_text("parameter logic [9*13-1:0] KVCO_EDGES_MHZ = {13'd2380},\n")
     with pytest.raises(ValueError):
         bench.rtl_settings(tmp_path)
+
+
+def test_self_test_settings_read_and_missing(tmp_path):
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "rtl" / "pll_ctrl_pkg.sv").write_text("localparam logic [2:0]  IST_START_RESET    = 3'd3;\n")
+    (tmp_path / "rtl" / "self_test.sv").write_text(
+        "  parameter int IST_BASE      = 17,\n  parameter int IST_STEP      = 4,\n"
+        "  parameter int KRES_MIN_FS   = 1300,\n  parameter int KRES_AIM_FS   = 1550,\n"
+        "  parameter int KRES_MAX_FS   = 1800,\n")
+    got = bench.self_test_settings(tmp_path)
+    assert got["start"] == 3 and got["base"] == 17 and got["step"] == 4
+    assert close(got["kres"][0], 1.30e-12) and close(got["kres"][2], 1.80e-12)
+    (tmp_path / "rtl" / "self_test.sv").write_text("  parameter int IST_BASE      = 17,\n")
+    with pytest.raises(ValueError):
+        bench.self_test_settings(tmp_path)
+    # the repository's own RTL parses
+    assert bench.self_test_settings(ROOT)["kres"][0] < bench.self_test_settings(ROOT)["kres"][2]

@@ -409,3 +409,11 @@ Each entry: what failed, its cause, its fix. Newest last.
   lower. budget.py on the same run's block figures with the codes the new edges give: crossover 1.77 /
   1.62 / 1.88 MHz (at least 1.5) and closed-loop -3 dB 3.77 / 3.79 / 3.44 MHz (at most 4) at typ / slow /
   fast. A 15 % correction gave 1.55 MHz at slow, too close to bandwidth_low.
+
+## pll_ctrl: CP2's current law against the circuit's
+- What: self_test took CP2 as (7 + 2 ist)/14 mA, where the model bench measures 0.54-1.43 mA at typ over
+  ist 0-7 (0.49-1.22 at slow, 0.61-1.63 at fast), so the code it chose from the start code's kRES was
+  off by up to a code.
+- Fix: the law is (17 + 4 ist)/32 mA, the typical measurement's ratio of base to step; its products are
+  widened to 24 bits. The selftest bench reads the law and kRES window from the RTL instead of its own
+  copy.

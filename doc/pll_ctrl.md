@@ -82,7 +82,7 @@ because the regulator's gain falls near vmid_hi at slow and the reading there is
 |---|---|---|---|---|---|---|---|---|---|---|
 | icp | 7, error | 7 | 6 | 5 | 4 | 3 | 2 | 1 | 0 | 0, error |
 
-CP2's current is taken as (7 + 2 x ist)/14 mA, 0.5-1.5 mA. The first calibration measures kRES at the
+CP2's current is taken as (17 + 4 x ist)/32 mA, 0.53-1.41 mA, as the model bench measures CP2 at typ (0.54-1.43 mA, run 6a9d032, schematic). The first calibration measures kRES at the
 start code IST_START, scales it to a reading of 16384 cycles, and picks the code whose kRES lies in
 1.3-1.8 ps and nearest 1.55 ps, using kRES x Ip2 constant. With no such code the run ends with the kRES
 error and the codes unchanged. The laws are parameters of self_test (IST_BASE, IST_STEP, KRES_*_FS), to
