@@ -9,7 +9,7 @@ package pll_ctrl_pkg;
   localparam logic [3:0]  SEARCH_LOG2_RESET  = 4'd8;
   localparam logic [3:0]  KVCO_LOG2_RESET    = 4'd10;
   localparam logic [7:0]  STEP_MV_RESET      = 8'd50;
-  localparam logic [15:0] TRIM_STEP_FS_RESET = 16'd3100;
+  localparam logic [15:0] TRIM_STEP_FS_RESET = 16'd5350;
   localparam logic [15:0] ST_LENGTH_RESET    = 16'd16384;
   localparam logic [9:0]  ST_READINGS_RESET  = 10'd512;
   localparam logic [9:0]  ST_SEED_RESET      = 10'h2A5;

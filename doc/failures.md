@@ -417,3 +417,11 @@ Each entry: what failed, its cause, its fix. Newest last.
 - Fix: the law is (17 + 4 ist)/32 mA, the typical measurement's ratio of base to step; its products are
   widened to 24 bits. The selftest bench reads the law and kRES window from the RTL instead of its own
   copy.
+
+## pll_ctrl: trim step register 3.1 ps against 3.0-7.7 ps a code
+- What: one trim code moves the static error 4.3-5.0 ps at typ, 7.2-7.7 ps at slow and 3.0-3.1 ps at
+  fast (pfdcp bench, schematic), and the register's reset value was 3.1 ps, so one pass overshot 2.4
+  times at slow, and an iterated trim would not have converged there.
+- Fix: the reset value is 5.35 ps, where one pass leaves 44 % of the untrimmed error at both slow
+  (overshoot) and fast (short). It still needs an untrimmed error within about 45 ps for a trimmed one
+  within 20 ps (open: trim_step_register).

@@ -151,7 +151,7 @@ ref domain. An unmapped address ends in PSLVERR.
 | 0x04 | CMD | W | [0] ST_START |
 | 0x08 | STATUS | RO, W1C | [0] LOCK, [1] LOL (write 1 to clear), [2] READY, [3] REF_OK, [4] ST_BUSY, [5] ST_DONE, [6] ERROR |
 | 0x0C | TIMING | RW | [11:0] PRESET_WAIT (64), [15:12] SEARCH_LOG2 (8), [19:16] KVCO_LOG2 (10) |
-| 0x10 | STEP | RW | [7:0] PRESET_STEP_MV (50), [23:8] TRIM_STEP_FS (3100) |
+| 0x10 | STEP | RW | [7:0] PRESET_STEP_MV (50), [23:8] TRIM_STEP_FS (5350) |
 | 0x14 | ST_LENGTH | RW | [15:0] reading length in reference cycles (16384) |
 | 0x18 | ST_READINGS | RW | [9:0] rounds (512) |
 | 0x1C | ST_SEED | RW | [9:0] LFSR seed (0x2A5; 0 is taken as 1) |
