@@ -270,11 +270,14 @@ Review of the first transistor loop
        its range.
      - circuits/pfdcp.sp, model/budget.py
      - CP1 re-centred: Icp = (7/6 µA)(7 + icp) N/16, measured 8.7 to 17.3 µA at N = 16 at typ (model
-       bench). The model bench prints the code per ratio and corner: 7, 6, 6, 5 (N = 13 to 16) at typ,
-       7 at slow, 5, 4, 4, 3 at fast, high because the Kvco reading is a secant 10 to 20 % below the
-       lock point's slope. bw_max is 4.68, 4.16 and 4.37 MHz and the phase margin 60.1, 41.0 and 62.1°
-       at typ, slow and fast (model). Pending: icp_recentre, pll:spec:bandwidth_high,
-       pll:spec:phase_margin.
+       bench). With the first edge table the codes came out 7, 6, 6, 5 (N = 13 to 16) at typ, 7 at
+       slow and 5, 4, 4, 3 at fast, two to three steps high, because the Kvco reading is a secant 5 to
+       25 % below the lock point's slope (bw_max 4.68, 4.16 and 4.37 MHz, model bench of run 6a9d032).
+       pll_ctrl's edges now lie at the geometric means of CP1's codes, 10 % low for the secant: with
+       the same run's block figures budget.py gives codes 5, 4, 4, 3 at typ, 7, 7, 6, 5 at slow and
+       3, 2, 2, 1 at fast, crossover at least 1.62 MHz and bw_max 3.77, 3.79 and 3.44 MHz (model; the
+       next sign-off run measures it). Slow's N = 13 and 14 remain at the top code. Pending:
+       icp_recentre, pll:spec:phase_margin.
    * - DR12
      - The first cut's regulator-and-ring deck, re-run at the new window (vctrl 0.80 to 0.82 V, the
        searched band, 40 mV p-p at 10 MHz on vdd), gives vdd to vreg −26.8 dB and 175 MHz/V at
@@ -397,8 +400,8 @@ Review of the first transistor loop
        loop bench prints the code from counts beside the code from simulated voltages. The model bench
        reads the register and the edges from rtl/. budget.py reports the case above as failing (model,
        Kvco read 2.58 GHz/V, code two steps high, −3 dB at 4.92 MHz with +20 %). The reading is still a
-       secant above the lock point, 10 to 20 % below its slope (model bench). Pending:
-       preset_step_spread, icp_recentre, pll:spec:bandwidth_high.
+       secant above the lock point, 5 to 25 % below its slope (model bench), which the edge table now
+       allows for (DR11). Pending: preset_step_spread, icp_recentre.
    * - DR19
      - The random-jitter split was not rescaled for Kvco/f of 3.7 /V. R = 4.7 kΩ at 398 K gives
        10.2 nV/√Hz on vctrl and 5.3 ps rms from 10 kHz to 31 MHz (4.9 ps without the regulator pole
