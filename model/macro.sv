@@ -46,9 +46,30 @@ module macro (
   real ip2_scale         = 1.0;
   real lock_limit_us     = 20.0;
 
+  // supply and reference disturbances, off by default
+  real ck_path_ps_per_mv   = 0.0;
+  real st_path_ps_per_mv   = 0.0;
+  real disturbance_from_us = 0.0;
+  real noise_tones         = 64.0;
+  real seed                = 1.0;
+
   // measured currents by code, used in place of the laws above where given (below zero: not given)
   real icp_code_ua [8]   = '{-1.0, -1.0, -1.0, -1.0, -1.0, -1.0, -1.0, -1.0};
   real ip2_code_ma [8]   = '{-1.0, -1.0, -1.0, -1.0, -1.0, -1.0, -1.0, -1.0};
+
+  // (df/f)/dV of regulator and ring with vctrl held, by ratio: points in Hz, taken log-log between them
+  integer sens_ratio [$];
+  real    sens_hz [$];
+  real    sens_per_v [$];
+
+  // supply tones (V p-p, Hz, rad), random noise among them as tones; reference modulation (s peak, Hz)
+  real tone_pp [$];
+  real tone_hz [$];
+  real tone_phase [$];
+  real tone_sens [$];
+  real refmod_pk [$];
+  real refmod_hz [$];
+  real noise_rms, noise_hz;
 
   // state: filter nodes in volts, VCO phase in cycles since the last fb edge
   real vctrl, vc1, phase, t_last;
@@ -58,7 +79,8 @@ module macro (
 
   // figures for the testbench
   real    error_ps, error_mean_ps, lock_us, t_ref, ref_period, t_release, t_fb;
-  integer violations, cp2_pulses, locked_cycles;
+  real    error_sum_ps, error_square_sum_ps;
+  integer violations, cp2_pulses, locked_cycles, error_count;
   logic   release_armed, truth_lock, armed_ref_edge, beyond_divider;
 
   function automatic real seconds();
@@ -78,7 +100,92 @@ module macro (
     icp_up_now = icp_dn_now * (1.0 + pump_mismatch_pct / 100.0) * (144.0 + trim) / 160.0;
     ip2_now    = ((ip2_code_ma[ist] >= 0.0) ? ip2_code_ma[ist] : ip2_base_ma + ip2_step_ma * ist)
                * ip2_scale * 1.0e-3;
+    tone_sens.delete();
+    foreach (tone_hz[k]) tone_sens.push_back(sensitivity(n, tone_hz[k]));
   endtask
+
+  // held flat beyond the first and last points
+  function automatic real sensitivity(input integer code, input real hz);
+    integer below, above;
+    real x;
+    below = -1;
+    above = -1;
+    foreach (sens_hz[k])
+      if (sens_ratio[k] == 13 + code) begin
+        if (sens_hz[k] <= hz && (below < 0 || sens_hz[k] > sens_hz[below])) below = k;
+        if (sens_hz[k] >= hz && (above < 0 || sens_hz[k] < sens_hz[above])) above = k;
+      end
+    if (below < 0 && above < 0) return 0.0;
+    if (below < 0) return sens_per_v[above];
+    if (above < 0 || above == below) return sens_per_v[below];
+    x = $ln(hz / sens_hz[below]) / $ln(sens_hz[above] / sens_hz[below]);
+    return $exp($ln(sens_per_v[below]) + x * $ln(sens_per_v[above] / sens_per_v[below]));
+  endfunction
+
+  function automatic integer sens_points(input integer ratio);
+    integer count;
+    count = 0;
+    foreach (sens_ratio[k]) if (sens_ratio[k] == ratio) count = count + 1;
+    return count;
+  endfunction
+
+  // supply and reference disturbances from disturbance_from_us on; before it the time is held at the start
+  function automatic real since_start(input real s);
+    return (s > disturbance_from_us * 1.0e-6) ? s - disturbance_from_us * 1.0e-6 : 0.0;
+  endfunction
+
+  function automatic logic disturbed();
+    return tone_hz.size() != 0 || refmod_hz.size() != 0;
+  endfunction
+
+  function automatic real supply_v(input real s);
+    real v;
+    v = 0.0;
+    if (s < disturbance_from_us * 1.0e-6) return 0.0;
+    foreach (tone_hz[k]) v = v + tone_pp[k] / 2.0 * $sin(2.0 * 3.141592653589793 * tone_hz[k] * since_start(s) + tone_phase[k]);
+    return v;
+  endfunction
+
+  // df/f of the supply at s, and its integral: the antiderivative of sin(w t + phase) is -cos(w t + phase) / w
+  function automatic real supply_fraction(input real s);
+    real x;
+    x = 0.0;
+    if (s < disturbance_from_us * 1.0e-6) return 0.0;
+    foreach (tone_hz[k]) x = x + tone_sens[k] * tone_pp[k] / 2.0 * $sin(2.0 * 3.141592653589793 * tone_hz[k] * since_start(s) + tone_phase[k]);
+    return x;
+  endfunction
+
+  function automatic real supply_fraction_integral(input real s);
+    real w, x;
+    x = 0.0;
+    foreach (tone_hz[k]) begin
+      w = 2.0 * 3.141592653589793 * tone_hz[k];
+      x = x - tone_sens[k] * tone_pp[k] / 2.0 * $cos(w * since_start(s) + tone_phase[k]) / w;
+    end
+    return x;
+  endfunction
+
+  // the ck path's delay, ck_path x v, taken as a phase of the oscillator against the divider: the count
+  // reaches N that much later
+  function automatic real supply_cycles(input real s0, input real h);
+    if (tone_hz.size() == 0) return 0.0;
+    return band_hz() * (supply_fraction_integral(s0 + h) - supply_fraction_integral(s0))
+         - band_hz() * ck_path_ps_per_mv * 1.0e-9 * (supply_v(s0 + h) - supply_v(s0));
+  endfunction
+
+  // the reference reaches the PFDs late by sum pk (1 + sin), never early
+  function automatic real ref_delay_ns();
+    real d, t;
+    d = 0.0;
+    t = seconds();
+    if (t < disturbance_from_us * 1.0e-6) return 0.0;
+    foreach (refmod_hz[k]) d = d + refmod_pk[k] * (1.0 + $sin(2.0 * 3.141592653589793 * refmod_hz[k] * since_start(t)));
+    return d * 1.0e9;
+  endfunction
+
+  function automatic real dl1_ns();
+    return (dl1_ps + st_path_ps_per_mv * 1.0e3 * supply_v(seconds())) * 1.0e-3;
+  endfunction
 
   function automatic real band_hz();
     return band_now;
@@ -140,11 +247,11 @@ module macro (
     if (!(bias_en && reg_en)) return 0.0;
     v_end = vctrl_at(h);
     if (vctrl > vfloor && vctrl < vclamp && v_end > vfloor && v_end < vclamp)
-      return band_hz() * (h + kvco_per_v * (vctrl_integral(h) - vmid * h));
+      return band_hz() * (h + kvco_per_v * (vctrl_integral(h) - vmid * h)) + supply_cycles(t_last, h);
     total = vco_hz(vctrl) + vco_hz(v_end);
     for (int k = 1; k < 8; k++)
       total = total + ((k % 2) ? 4.0 : 2.0) * vco_hz(vctrl_at(h * k / 8.0));
-    return total * h / 24.0;
+    return total * h / 24.0 + supply_cycles(t_last, h);
   endfunction
 
   task automatic advance();
@@ -177,7 +284,7 @@ module macro (
 
   // one pending fb edge: a waiting thread fires only if its time is still the predicted one
   task automatic predict_fb();
-    real remaining, h, f;
+    real remaining, h, f, step;
     integer k_skip;
     fb_due = -1.0;
     f = vco_hz(vctrl);
@@ -187,9 +294,21 @@ module macro (
     h = remaining / f;
     if (!preset && i_vctrl == 0.0 && i_vc1 == 0.0 && vctrl - vc1 < 1.0e-7 && vc1 - vctrl < 1.0e-7) k_skip = 1;
     else k_skip = 0;
-    for (int k = 0; k < 2 * (1 - k_skip); k++) begin
-      f = vco_hz(vctrl_at(h));
-      if (f > 0.0) h = h - (cycles_in(h) - remaining) / f;
+    if (tone_hz.size() == 0) begin
+      for (int k = 0; k < 2 * (1 - k_skip); k++) begin
+        f = vco_hz(vctrl_at(h));
+        if (f > 0.0) h = h - (cycles_in(h) - remaining) / f;
+      end
+    end else begin
+      // Newton on the count with the supply's rate; the ck path's term slows it to a linear rate of
+      // about 1e-3 a step, so it runs until the step is below 0.01 fs
+      for (int k = 0; k < 12; k++) begin
+        f = vco_hz(vctrl_at(h)) + band_hz() * supply_fraction(t_last + h);
+        if (f <= 0.0) break;
+        step = (cycles_in(h) - remaining) / f;
+        h = h - step;
+        if (step < 1.0e-17 && step > -1.0e-17) break;
+      end
     end
     if (h < 0.0) h = 0.0;
     fb_due = $realtime + h * 1.0e9;
@@ -213,6 +332,9 @@ module macro (
     error_ps = (seconds() - t_ref) * 1.0e12;
     if (error_ps > ref_period * 0.5e12) error_ps = error_ps - ref_period * 1.0e12;
     error_mean_ps = error_mean_ps + (error_ps - error_mean_ps) / 64.0;
+    error_sum_ps        = error_sum_ps + error_ps;
+    error_square_sum_ps = error_square_sum_ps + error_ps * error_ps;
+    error_count         = error_count + 1;
     locked_cycles = (error_ps < 50.0 && error_ps > -50.0) ? locked_cycles + 1 : 0;
     if (release_armed && locked_cycles == 32) begin
       truth_lock    = 1'b1;
@@ -236,7 +358,7 @@ module macro (
       end
       begin
         if (!st_zero && st_arm) begin
-          #(dl1_ps * 1.0e-3) fd_edge(1'b1);
+          #(dl1_ns()) fd_edge(1'b1);
           #(3.0 * period * 1.0e9) fd_edge(1'b0);
         end
       end
@@ -272,7 +394,23 @@ module macro (
     update();
   endtask
 
-  always @(posedge ref_clk) begin
+  always @(posedge ref_clk)
+    if (refmod_hz.size() == 0) ref_rise();
+    else fork
+      begin
+        #(ref_delay_ns()) ref_rise();
+      end
+    join_none
+
+  always @(negedge ref_clk)
+    if (refmod_hz.size() == 0) ref_fall();
+    else fork
+      begin
+        #(ref_delay_ns()) ref_fall();
+      end
+    join_none
+
+  task automatic ref_rise();
     advance();
     if (t_ref > 0.0) ref_period = seconds() - t_ref;
     t_ref = seconds();
@@ -285,19 +423,20 @@ module macro (
     check_reset();
     if (st_zero && st_arm) fork
       begin
-        #((dl1_ps + zero_offset_ps) * 1.0e-3) fd_edge(1'b1);
+        #(dl1_ns() + zero_offset_ps * 1.0e-3) fd_edge(1'b1);
         #(3.0) fd_edge(1'b0);
       end
     join_none
     check_window();
-  end
+  endtask
 
-  always @(negedge ref_clk)
+  task automatic ref_fall();
     if (st_arm && pfd2_a) begin
       advance();
       pfd2_f = 1'b1;
       update();
     end
+  endtask
 
   always @(posedge st_arm) begin
     advance();
@@ -397,6 +536,11 @@ module macro (
     else if (key == "ip2_step_ma")           ip2_step_ma = value;
     else if (key == "ip2_scale")             ip2_scale = value;
     else if (key == "lock_limit_us")         lock_limit_us = value;
+    else if (key == "ck_path_ps_per_mv")     ck_path_ps_per_mv = value;
+    else if (key == "st_path_ps_per_mv")     st_path_ps_per_mv = value;
+    else if (key == "disturbance_from_us")   disturbance_from_us = value;
+    else if (key == "noise_tones")           noise_tones = value;
+    else if (key == "seed")                  seed = value;
     else begin
       known = 1'b0;
       for (int k = 0; k < 8; k++) begin
@@ -413,6 +557,8 @@ module macro (
     cache_figures();
   endtask
 
+  string pairs [$] = '{"ripple", "refmod", "supply_noise"};
+
   string keys [$] = '{"r_kohm", "c1_pf", "c2_pf", "icp_mid_ua", "icp_code_ratio", "pump_mismatch_pct",
                       "reset_ps", "leak_na", "band0_mhz", "band_step_pct", "kvco_per_v", "vmid",
                       "preset_step_mv", "vclamp", "vfloor", "window_low", "preset_tau_ns", "div_fmax_mhz",
@@ -420,13 +566,78 @@ module macro (
                       "lock_limit_us", "icp_code0_ua", "icp_code1_ua", "icp_code2_ua", "icp_code3_ua",
                       "icp_code4_ua", "icp_code5_ua", "icp_code6_ua", "icp_code7_ua", "ip2_code0_ma",
                       "ip2_code1_ma", "ip2_code2_ma", "ip2_code3_ma", "ip2_code4_ma", "ip2_code5_ma",
-                      "ip2_code6_ma", "ip2_code7_ma"};
+                      "ip2_code6_ma", "ip2_code7_ma", "ck_path_ps_per_mv", "st_path_ps_per_mv",
+                      "disturbance_from_us", "noise_tones", "seed"};
+
+  // keys of two numbers, a line each in the file: supply tone (V p-p, Hz), reference modulation (s peak,
+  // Hz), random supply noise (V rms, Hz) and a sensitivity point of a ratio (Hz, per V)
+  task automatic set_pair(input string key, input real value, input real hz, output logic known);
+    known = 1'b1;
+    if (!(hz > 0.0)) $fatal(1, "macro: %s needs a frequency above zero", key);
+    if (key == "ripple") begin
+      tone_pp.push_back(value);
+      tone_hz.push_back(hz);
+      tone_phase.push_back(0.0);
+    end else if (key == "refmod") begin
+      refmod_pk.push_back(value);
+      refmod_hz.push_back(hz);
+    end else if (key == "supply_noise") begin
+      noise_rms = value;
+      noise_hz  = hz;
+    end else begin
+      known = 1'b0;
+      for (int k = 13; k <= 16; k++)
+        if (key == $sformatf("supply_sens_n%0d", k)) begin
+          if (!(value > 0.0)) $fatal(1, "macro: %s needs a sensitivity above zero", key);
+          foreach (sens_hz[j])
+            if (sens_ratio[j] == k && sens_hz[j] == hz) $fatal(1, "macro: %s given twice at %g Hz", key, hz);
+          sens_ratio.push_back(k);
+          sens_hz.push_back(hz);
+          sens_per_v.push_back(value);
+          known = 1'b1;
+        end
+    end
+  endtask
+
+  // a plusarg list VALUE@HZ,VALUE@HZ,...
+  task automatic set_pairs(input string key, input string text);
+    string item;
+    real value, hz;
+    logic known;
+    integer start;
+    start = 0;
+    for (int k = 0; k <= text.len(); k++)
+      if (k == text.len() || text[k] == ",") begin
+        item = text.substr(start, k - 1);
+        if ($sscanf(item, "%f@%f", value, hz) != 2) $fatal(1, "macro: +%s=%s is not VALUE@HZ", key, text);
+        set_pair(key, value, hz, known);
+        start = k + 1;
+      end
+  endtask
+
+  // random supply noise as tones of random phase, one in each equal slice of the band, of equal power
+  task automatic add_noise();
+    integer state, count;
+    real u, v;
+    state = $rtoi(seed);
+    count = $rtoi(noise_tones);
+    for (int k = 0; k < count; k++) begin
+      u = real'($random(state) & 32'h7fffffff) / 2147483648.0;
+      v = real'($random(state) & 32'h7fffffff) / 2147483648.0;
+      tone_pp.push_back(2.0 * noise_rms * $sqrt(2.0 / count));
+      tone_hz.push_back(noise_hz * (k + u) / count);
+      tone_phase.push_back(2.0 * 3.141592653589793 * v);
+    end
+  endtask
 
   initial begin
     string path, line, key, text;
-    real value;
+    real value, hz;
     integer file, fields;
     logic known;
+
+    noise_rms = 0.0;
+    noise_hz  = 0.0;
 
     if ($value$plusargs("macro_params=%s", path)) begin
       file = $fopen(path, "r");
@@ -434,8 +645,11 @@ module macro (
       while (!$feof(file)) begin
         line = "";
         void'($fgets(line, file));
-        fields = $sscanf(line, "%s = %f", key, value);
-        if (fields == 2 && key.substr(0, 0) != "#") begin
+        fields = $sscanf(line, "%s = %f %f", key, value, hz);
+        if (fields == 3 && key.substr(0, 0) != "#") begin
+          set_pair(key, value, hz, known);
+          if (!known) $fatal(1, "macro: unknown key %s in %s", key, path);
+        end else if (fields == 2 && key.substr(0, 0) != "#") begin
           set_parameter(key, value, known);
           if (!known) $fatal(1, "macro: unknown key %s in %s", key, path);
         end else if (fields == 1 && key.substr(0, 0) != "#") begin
@@ -449,6 +663,12 @@ module macro (
         if ($sscanf(text, "%f", value) != 1) $fatal(1, "macro: %s=%s is not a number", keys[k], text);
         set_parameter(keys[k], value, known);
       end
+    foreach (pairs[k])
+      if ($value$plusargs({pairs[k], "=%s"}, text)) set_pairs(pairs[k], text);
+    if (noise_rms > 0.0) add_noise();
+    if (tone_hz.size() != 0)
+      for (int k = 13; k <= 16; k++)
+        if (sens_points(k) == 0) $fatal(1, "macro: supply disturbance with no supply_sens_n%0d points", k);
 
     vctrl = vmid;
     vc1 = vmid;
@@ -469,6 +689,9 @@ module macro (
     violations = 0;
     cp2_pulses = 0;
     locked_cycles = 0;
+    error_sum_ps = 0.0;
+    error_square_sum_ps = 0.0;
+    error_count = 0;
     {release_armed, truth_lock, armed_ref_edge, beyond_divider} = '0;
     cache_figures();
   end
