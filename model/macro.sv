@@ -71,6 +71,14 @@ module macro (
   real refmod_hz [$];
   real noise_rms, noise_hz;
 
+  // the supply's offset at the last update is kept, as every prediction from it starts there
+  real offset_time = -1.0;
+  real offset_then, fraction_at;
+  real latest_time = -1.0;
+  real latest_offset;
+  real tone_w [$];
+  real tone_swing [$];
+
   // state: filter nodes in volts, VCO phase in cycles since the last fb edge
   real vctrl, vc1, phase, t_last;
   real i_vctrl, i_vc1;
@@ -101,7 +109,15 @@ module macro (
     ip2_now    = ((ip2_code_ma[ist] >= 0.0) ? ip2_code_ma[ist] : ip2_base_ma + ip2_step_ma * ist)
                * ip2_scale * 1.0e-3;
     tone_sens.delete();
-    foreach (tone_hz[k]) tone_sens.push_back(sensitivity(n, tone_hz[k]));
+    tone_w.delete();
+    tone_swing.delete();
+    foreach (tone_hz[k]) begin
+      tone_sens.push_back(sensitivity(n, tone_hz[k]));
+      tone_w.push_back(2.0 * 3.141592653589793 * tone_hz[k]);
+      tone_swing.push_back(tone_sens[k] * tone_pp[k] / 2.0 / tone_w[k]);
+    end
+    offset_time = -1.0;
+    latest_time = -1.0;
   endtask
 
   // held flat beyond the first and last points
@@ -146,31 +162,41 @@ module macro (
     return v;
   endfunction
 
-  // df/f of the supply at s, and its integral: the antiderivative of sin(w t + phase) is -cos(w t + phase) / w
-  function automatic real supply_fraction(input real s);
-    real x;
+  // the supply's offset to the count at s, in cycles: the tones' df/f integrated, as the antiderivative of
+  // sin(w t + phase) is -cos(w t + phase) / w, less the ck path's delay ck_path x v taken as a phase of the
+  // oscillator against the divider (the count reaches N that much later); df/f at s is left in fraction_at
+  function automatic real supply_offset(input real s);
+    real x, v, t, arg;
+    logic on;
     x = 0.0;
-    if (s < disturbance_from_us * 1.0e-6) return 0.0;
-    foreach (tone_hz[k]) x = x + tone_sens[k] * tone_pp[k] / 2.0 * $sin(2.0 * 3.141592653589793 * tone_hz[k] * since_start(s) + tone_phase[k]);
-    return x;
-  endfunction
-
-  function automatic real supply_fraction_integral(input real s);
-    real w, x;
-    x = 0.0;
+    v = 0.0;
+    fraction_at = 0.0;
+    t  = since_start(s);
+    on = s >= disturbance_from_us * 1.0e-6;
     foreach (tone_hz[k]) begin
-      w = 2.0 * 3.141592653589793 * tone_hz[k];
-      x = x - tone_sens[k] * tone_pp[k] / 2.0 * $cos(w * since_start(s) + tone_phase[k]) / w;
+      arg = tone_w[k] * t + tone_phase[k];
+      x   = x - tone_swing[k] * $cos(arg);
+      if (on) begin
+        v           = v + tone_pp[k] / 2.0 * $sin(arg);
+        fraction_at = fraction_at + tone_sens[k] * tone_pp[k] / 2.0 * $sin(arg);
+      end
     end
-    return x;
+    return band_now * (x - ck_path_ps_per_mv * 1.0e-9 * v);
   endfunction
 
-  // the ck path's delay, ck_path x v, taken as a phase of the oscillator against the divider: the count
-  // reaches N that much later
+  // the offsets at the last update and at the last time asked for are kept, as the next update and
+  // every prediction start from one of them
   function automatic real supply_cycles(input real s0, input real h);
+    real offset;
     if (tone_hz.size() == 0) return 0.0;
-    return band_hz() * (supply_fraction_integral(s0 + h) - supply_fraction_integral(s0))
-         - band_hz() * ck_path_ps_per_mv * 1.0e-9 * (supply_v(s0 + h) - supply_v(s0));
+    if (offset_time != s0) begin
+      offset_then = (latest_time == s0) ? latest_offset : supply_offset(s0);
+      offset_time = s0;
+    end
+    offset        = supply_offset(s0 + h);
+    latest_time   = s0 + h;
+    latest_offset = offset;
+    return offset - offset_then;
   endfunction
 
   // the reference reaches the PFDs late by sum pk (1 + sin), never early
@@ -284,7 +310,7 @@ module macro (
 
   // one pending fb edge: a waiting thread fires only if its time is still the predicted one
   task automatic predict_fb();
-    real remaining, h, f, step;
+    real remaining, h, f, step, gained;
     integer k_skip;
     fb_due = -1.0;
     f = vco_hz(vctrl);
@@ -300,14 +326,15 @@ module macro (
         if (f > 0.0) h = h - (cycles_in(h) - remaining) / f;
       end
     end else begin
-      // Newton on the count with the supply's rate; the ck path's term slows it to a linear rate of
-      // about 1e-3 a step, so it runs until the step is below 0.01 fs
+      // Newton on the count with the supply's rate; the ck path's term, left out of the rate, slows it to
+      // a linear rate below 2e-3 a step, so a step under 0.1 ps leaves less than 0.2 fs
       for (int k = 0; k < 12; k++) begin
-        f = vco_hz(vctrl_at(h)) + band_hz() * supply_fraction(t_last + h);
+        gained = cycles_in(h);
+        f = vco_hz(vctrl_at(h)) + band_now * fraction_at;
         if (f <= 0.0) break;
-        step = (cycles_in(h) - remaining) / f;
+        step = (gained - remaining) / f;
         h = h - step;
-        if (step < 1.0e-17 && step > -1.0e-17) break;
+        if (step < 1.0e-13 && step > -1.0e-13) break;
       end
     end
     if (h < 0.0) h = 0.0;
