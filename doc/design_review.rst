@@ -128,7 +128,7 @@ Review of the plan
        calibration. Planned fault cp2_idle_at_vdd.
      - benches/pfdcp_st_tb.sp and pfdcp_st_lin.sp (designer's decks, typ), selftest bench, model
      - CP2 hold built (Q0 +130 fC at typ, pfdcp_st_tb). The model's comparison of one- and two-point
-       calibration is not built. Pending: selftest_bench, macro_disturbance, cp2_idle_at_vdd.
+       calibration is not built. Pending: selftest_bench, cp2_idle_at_vdd.
    * - DR8
      - calp reaches CP2 through the mux beside the one-shot. With st_cal held for a reading, CP2 fires
        every 16 ns at 24 mV each, and the headroom is gone after 0.22 µs of a 262 µs count.
@@ -217,7 +217,8 @@ Second review of the plan
      - A 7.8125 MHz case in the model's accuracy check.
      - pll_ctrl self-test unit, model
      - The wait is built in pll_ctrl, 1 to 1023 pseudo-random reference cycles before each reading.
-       The model's 7.8125 MHz case is not built. Pending: selftest_sync_jitter.
+       The model's 7.8125 MHz case is built. At slow it gives no reading, as pll_ctrl loses lock
+       under the ripple. Pending: pll:spec:selftest_accuracy.
    * - 4
      - No bench shows the divider at 13 to 15 or at the clamp frequency, so a divider that counts
        wrong at 13 to 15, or drops counts near the clamp frequency, passes every row.
@@ -377,8 +378,8 @@ Review of the first transistor loop
      - pll_ctrl, logic bench, model
      - Built in pll_ctrl. The logic bench checks that st_arm never rises before lock is qualified
        again, and pll:spec:logic_bench is met (model). budget.py's linear estimate of the accuracy
-       cases gives 4.4 % at slow (model bench), but the real-number model's case with no injected
-       jitter is not built. Pending: macro_disturbance.
+       cases gives 4.4 % at slow (model bench). In the real-number model pll_ctrl loses lock under the
+       three ripple cases at slow, so they give no reading. Pending: pll:spec:selftest_accuracy.
    * - DR18
      - The Kvco reading divides the count difference by the ladder's 50 mV, but the filter's preset
        holds 41 to 44 mV (0.818 V and 0.859 V at typ). At typ, N = 13 (true Kvco 3.15 GHz/V) it reads

@@ -154,7 +154,7 @@ def reading(got, ratio, readings):
 
 
 def run_case(folder, work, ripple=(), refmod=(), noise=None, seed=1, ratio=RATIO, readings=READINGS,
-             length=LENGTH, image=None):
+             length=LENGTH, image=None, st_seed=None):
     """One disturbance: returns the bench's figures and the reading (st_error_pct, or no_reading)."""
     if not (ripple or refmod or noise):
         raise AccuracyError("no disturbance given")
@@ -172,6 +172,8 @@ def run_case(folder, work, ripple=(), refmod=(), noise=None, seed=1, ratio=RATIO
         raise AccuracyError("vvp is not on PATH")
     command = [vvp, "-n", str(image), f"+macro_params={params}", f"+ratio={ratio}", f"+readings={readings}",
                f"+length={length}", f"+truth_cycles={TRUTH_CYCLES}", f"+settle_cycles={SETTLE_CYCLES}"]
+    if st_seed is not None:
+        command.append(f"+st_seed={st_seed}")
     try:
         done = subprocess.run(command, cwd=work, capture_output=True, text=True, timeout=CASE_SECONDS)
     except subprocess.TimeoutExpired:
@@ -224,6 +226,7 @@ def main(argv):
                         help="reference phase modulation, s peak")
     parser.add_argument("--supply-noise", metavar="RMS@HZ", help="random supply noise, V rms, flat to a bandwidth")
     parser.add_argument("--seed", type=int, default=1, help="seed of the supply noise")
+    parser.add_argument("--st-seed", type=int, help="ST_SEED, the wait LFSR's seed (pll_ctrl's reset value if not given)")
     parser.add_argument("--cases", action="store_true", help="the specification's four cases")
     parser.add_argument("--ratio", type=int, default=RATIO)
     parser.add_argument("--readings", type=int, default=READINGS, help="ST_READINGS, rounds")
@@ -238,7 +241,7 @@ def main(argv):
             refmod = [tone(x, "refmod") for x in args.refmod]
             noise = tone(args.supply_noise, "supply noise") if args.supply_noise else None
             results = {"custom": run_case(args.folder, args.work, ripple, refmod, noise, args.seed, args.ratio,
-                                          args.readings, args.length)}
+                                          args.readings, args.length, st_seed=args.st_seed)}
     except AccuracyError as err:
         print(f"accuracy: {err}", file=sys.stderr)
         return 2

@@ -78,7 +78,7 @@ module accuracy_tb;
   endtask
 
   initial begin
-    integer nsel, length, readings, truth_cycles, settle_cycles, count_before;
+    integer nsel, length, readings, truth_cycles, settle_cycles, count_before, st_seed;
     real sum_before, square_before, truth_mean, truth_sigma, limit_us;
     logic reached, finished;
     logic [31:0] status, codes, errors, result, sum_1, sum_2, sum_n, squares_lo, squares_hi;
@@ -131,6 +131,7 @@ module accuracy_tb;
     // the self-test run, as software starts it
     write_register(ST_LENGTH, length);
     write_register(ST_READINGS, readings);
+    if ($value$plusargs("st_seed=%d", st_seed)) write_register(ST_SEED, st_seed);
     write_register(CMD, 32'd1);
     limit_us = 6.0 * readings * (length + 1250 + 1023 + 64) * 0.016 + 100.0;
     finished = 1'b0;

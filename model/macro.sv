@@ -692,7 +692,13 @@ module macro (
       end
     foreach (pairs[k])
       if ($value$plusargs({pairs[k], "=%s"}, text)) set_pairs(pairs[k], text);
-    if (noise_rms > 0.0) add_noise();
+    foreach (tone_hz[k]) $display("disturbance: supply tone %g V p-p at %g Hz", tone_pp[k], tone_hz[k]);
+    foreach (refmod_hz[k]) $display("disturbance: reference modulation %g s peak at %g Hz", refmod_pk[k], refmod_hz[k]);
+    if (noise_rms > 0.0) begin
+      $display("disturbance: supply noise %g V rms to %g Hz, %0d tones, seed %0d", noise_rms, noise_hz,
+               $rtoi(noise_tones), $rtoi(seed));
+      add_noise();
+    end
     if (tone_hz.size() != 0)
       for (int k = 13; k <= 16; k++)
         if (sens_points(k) == 0) $fatal(1, "macro: supply disturbance with no supply_sens_n%0d points", k);

@@ -132,8 +132,9 @@ coupled into the held vctrl node itself is not included, because no bench measur
 
 ## Self-test accuracy
 
-st_error_pct is an estimate from the linear loop, not a run of the real-number model, because
-model/macro.sv has no supply or reference-modulation input. For each ratio it draws 512 readings as
+st_error_pct is an estimate from the linear loop. The model bench prints it as budget_st_error_pct,
+beside the reading of the real-number model (pll_ctrl, section Self-test accuracy). For each ratio it
+draws 512 readings as
 pll_ctrl takes them. Each reading starts after the last reading's count of 16,384 reference cycles, 166
 cycles to settle and qualify lock again, and a random wait of 0 to 1023 cycles. A reading is the phase
 error of fb against ref at its start edge, plus three errors:

@@ -425,3 +425,19 @@ Each entry: what failed, its cause, its fix. Newest last.
 - Fix: the reset value is 5.35 ps, where one pass leaves 44 % of the untrimmed error at both slow
   (overshoot) and fast (short). It still needs an untrimmed error within about 45 ps for a trimmed one
   within 20 ps (open: trim_step_register).
+
+## Self-test accuracy: no reading under the specification's supply ripple (open)
+- What: run by the real-number model on the stored model bench parameters of the clean-clone run of
+  commit 6a9d032 (N = 16), the 40 mV p-p ripple cases give no reading at slow. Within 1024 reference
+  cycles of the ripple's start pll_ctrl loses lock, starts again from the preset and does not qualify
+  lock again (the model's own lock assertion fires twice). At typ the 1 and 7.8125 MHz cases lose lock
+  the same way, and at 10 MHz lock holds (41.4 ps rms) but the requalification before the first reading
+  times out and the run ends aborted. At fast only 1 MHz loses lock.
+- Cause: the supply moves fb against ref far beyond the lock detector's phase window of +-50 ps. The
+  linear loop gives 0.8-1.0 ns rms at 1 MHz, 120 ps at 10 MHz and 175 ps at 7.8125 MHz at slow, from the
+  regulator-and-ring sensitivity of 0.51-0.82 /V and the ck path's 1.18 ps/mV (design review DR12). Four
+  cycles outside the window lose lock, and every reading waits for 16 cycles inside it.
+- Fix: open (signoff/pending, pll:spec:selftest_accuracy). Within the supply_jitter limit, 40 ps p-p
+  at 10 MHz, the ripple would stay inside the window, so the regulator redesign of DR12 serves both.
+  budget.py's linear estimate of 4.4 % at slow did not show it, because it takes every reading as
+  taken.

@@ -211,12 +211,28 @@ st_cal. calp is placed at fb's rising edge, one VCO period later than in div, be
 and the arm window it falls in matter here. The preset pulls both nodes to its target with the
 follower's time constant. A divider beyond its limit gives no fb.
 
+Supply and reference disturbances act through the block figures that the model bench measures. The
+supply deviation v(t) is a sum of tones. Each tone moves the oscillator by s_N(f) x v, where s_N(f) is
+the regulator-and-ring sensitivity (df/f)/dV with vctrl held at the present ratio, taken log-log between
+its points and held flat beyond them. Its integral enters the cycle count exactly. The ck path delays
+fb by ck_path x v, which is taken as a phase of the oscillator against the divider, and DL1 moves by
+st_path x v. Random supply noise is drawn as noise_tones tones of random phase and equal power, one in
+each equal slice of its band, from the seed. Reference phase modulation delays the reference at the
+PFDs by the sum of pk (1 + sin 2 pi f t), so it is never early. pll_ctrl sees the unmodulated ref_clk,
+and the loop therefore sits pk later against its phase window. All disturbances start at
+disturbance_from_us, and before it the model is quiet. With no disturbance given the model runs exactly
+as before.
+
 The model flags four assertions, printed with `macro: assertion`, and the bench counts them: more than
 one CP2 pulse in a reading (or none when the gate saw a reference edge), vctrl outside the window after
 lock, no lock 20 us after the preset release, and the closed loop beyond the divider's limit.
 
 Parameters are read from the file named by `+macro_params=PATH` (lines `key = value`, `#` for
-comments; an unknown key or unread line stops the run), then from `+key=value` plusargs.
+comments; an unknown key or unread line stops the run), then from `+key=value` plusargs. The
+disturbances and the sensitivity points take two numbers, `key = value hz`, one line each and as many
+lines as wanted. As plusargs they are lists, `+ripple=0.04@1e6,0.02@10e6`, `+refmod=20e-12@10e6` and
+`+supply_noise=0.005@20e6`. A supply disturbance with no sensitivity points for one of the four ratios
+stops the run.
 
 | Key | Default | Meaning |
 |---|---|---|
@@ -238,10 +254,77 @@ comments; an unknown key or unread line stops the run), then from `+key=value` p
 | lock_limit_us | 20 | lock assertion |
 | icp_code0_ua .. icp_code7_ua | not given | measured CP1 current at N = 16 by code, in place of icp_mid_ua and icp_code_ratio |
 | ip2_code0_ma .. ip2_code7_ma | not given | measured CP2 current by code, in place of the base and step (ip2_scale still applies) |
+| ck_path_ps_per_mv, st_path_ps_per_mv | 0, 0 | fb's and DL1's delay per mV of supply |
+| supply_sens_n13 .. supply_sens_n16 | none | sensitivity points, (df/f)/dV at Hz, rising in frequency |
+| ripple | none | supply tone, V p-p at Hz, starting at zero phase |
+| refmod | none | reference phase modulation, s peak at Hz |
+| supply_noise | none | random supply noise, V rms flat up to Hz |
+| noise_tones, seed | 64, 1 | the noise's tones and its seed |
+| disturbance_from_us | 0 | start of every disturbance |
 
 The keys differ from those of the budget's parameter file (model/params_typical.json), whose per-code
-current tables map onto the last two rows and whose Kvco at each ratio, divided by N x fref, gives
-kvco_per_v.
+current tables map onto icp_codeK_ua and ip2_codeK_ma and whose Kvco at each ratio, divided by N x fref,
+gives kvco_per_v. The model bench writes macro.params beside params.json with the same figures under
+these keys, the supply figures included (ck_path_ps_per_mv, st_path_ps_per_mv and each ratio's
+supply_sens_points).
+
+### Self-test accuracy
+
+model/accuracy.py closes pll_ctrl around the model under a disturbance (model/accuracy_tb.sv, Icarus)
+and reads the jitter as software does. A case is run by hand on a model bench run's folder with one
+command, for example
+
+    python3 model/accuracy.py build/signoff/pll/spec/model/slow --ripple 0.04@1e6
+
+with `--ripple PP@HZ` (any number), `--refmod PK@HZ` (any number), `--supply-noise RMS@HZ`, `--seed`,
+`--ratio` (16), `--readings` (24), `--length` (2048) and `--work`. `--cases` runs the specification's
+four cases instead. A run whose macro.params has no supply keys takes them from params.json in the same
+folder. The bench applies no disturbance until pll_ctrl is ready (about 155 us at every corner), starts it
+at 250 us, lets the loop settle for 1024 reference cycles and clears LOL. The true jitter is the
+standard deviation of fb - ref at the PFD inputs over the next 8192 cycles. If lock is lost there, the
+case gives no reading. Otherwise the self-test runs with ST_LENGTH and ST_READINGS as given, and the
+reading is
+
+    kRES = Tref x READINGS / (N x (SUM_2 - SUM_1)),  reading = kRES x sigma(N)
+
+with sigma(N) from SUM_N and SQUARES_N. The error is |reading - truth| / truth in per cent. A run that
+does not end with all 6 x READINGS readings and no error flag gives no reading.
+
+The run is 24 rounds of 2048-cycle readings, 144 readings and about 0.4 million reference cycles, so that
+one case takes 3-5 minutes in Icarus (about 2,000 reference cycles a second quiet, half that with a
+supply tone). A count at 2048 cycles is eight full-length kRES, about 12 ps, and its quantisation adds
+less than 2 % to a reading of 15 ps or more. The sample standard deviation of 24 readings of a tone at
+random phases is itself uncertain by about 7 % (one sigma), against 1.6 % for the 512 readings of the
+reset value, so the model's figure carries more sampling error than the chip's reading. The held
+oscillator's count error is averaged over 2048 cycles, not 16384, which leaves more of a low-frequency
+tone in each count.
+
+| Figure | Meaning |
+|---|---|
+| st_error_pct | worst case's error, printed only when every case gave a reading |
+| st_error_pct_CASE, st_reading_ps_CASE, st_truth_ps_CASE | each case's error, reading and true jitter |
+| st_cases_unread | cases that gave no reading, each with a note line giving the reason |
+
+The model bench prints these for the four cases at N = 16 (ripple_1mhz, ripple_10mhz, ripple_7p8125mhz,
+refmod_10mhz), and budget.py's linear estimate beside them as budget_st_error_pct.
+
+The table gives the four cases on the stored model bench parameters of the clean-clone run of commit
+6a9d032 at each corner, run with `selftest_accuracy` of the model bench on each corner's folder (model
+figures on schematic block parameters, present RTL). Each entry is the reading against the true jitter in
+ps and the error in per cent. "Lock lost" means pll_ctrl lost lock within 1024 cycles of the ripple's
+start. pll_ctrl's Kvco reading picks icp 3, 2 and 0 at slow, typ and fast in the model, whose tuning is
+linear.
+
+| Case | slow | typ | fast |
+|---|---|---|---|
+| 40 mV p-p at 1 MHz | lock lost | lock lost | lock lost |
+| 40 mV p-p at 10 MHz | lock lost | 41.4 ps true, run aborted at its first requalification | 24.42 / 22.93, 6.5 % |
+| 40 mV p-p at 7.8125 MHz | lock lost | lock lost | 19.06 / 27.13, 29.8 % |
+| 20 ps peak reference at 10 MHz | 17.11 / 20.41, 16.1 % | 17.00 / 20.11, 15.5 % | 17.67 / 20.04, 11.8 % |
+
+The cases took 3.8, 4.1 and 11.1 minutes in all at slow, typ and fast, one at a time. The specification's
+row is judged at slow, where st_error_pct is not printed (signoff/pending). The supply sensitivity
+behind the lost lock is design review DR12.
 
 ## Verification
 
