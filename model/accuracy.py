@@ -4,7 +4,6 @@ that reading set against the model's true jitter at the PFD inputs."""
 import argparse
 import json
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -30,7 +29,7 @@ TRUTH_CYCLES = 8192      # closed-loop reference cycles over which the true jitt
 SETTLE_CYCLES = 1024     # after the disturbance starts
 DISTURBANCE_FROM_US = 250.0
 RATIO = 16
-CASE_SECONDS = 900
+CASE_SECONDS = 1800     # a guard against a hung simulator only; the run itself is limited by count
 
 SUPPLY_KEYS = ("ck_path_ps_per_mv", "st_path_ps_per_mv")
 

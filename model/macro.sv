@@ -150,15 +150,11 @@ module macro (
     return (s > disturbance_from_us * 1.0e-6) ? s - disturbance_from_us * 1.0e-6 : 0.0;
   endfunction
 
-  function automatic logic disturbed();
-    return tone_hz.size() != 0 || refmod_hz.size() != 0;
-  endfunction
-
   function automatic real supply_v(input real s);
     real v;
     v = 0.0;
     if (s < disturbance_from_us * 1.0e-6) return 0.0;
-    foreach (tone_hz[k]) v = v + tone_pp[k] / 2.0 * $sin(2.0 * 3.141592653589793 * tone_hz[k] * since_start(s) + tone_phase[k]);
+    foreach (tone_hz[k]) v = v + tone_pp[k] / 2.0 * $sin(tone_w[k] * since_start(s) + tone_phase[k]);
     return v;
   endfunction
 
@@ -205,7 +201,8 @@ module macro (
     d = 0.0;
     t = seconds();
     if (t < disturbance_from_us * 1.0e-6) return 0.0;
-    foreach (refmod_hz[k]) d = d + refmod_pk[k] * (1.0 + $sin(2.0 * 3.141592653589793 * refmod_hz[k] * since_start(t)));
+    foreach (refmod_hz[k])
+      d = d + refmod_pk[k] * (1.0 + $sin(2.0 * 3.141592653589793 * refmod_hz[k] * since_start(t)));
     return d * 1.0e9;
   endfunction
 
@@ -597,7 +594,7 @@ module macro (
                       "disturbance_from_us", "noise_tones", "seed"};
 
   // keys of two numbers, a line each in the file: supply tone (V p-p, Hz), reference modulation (s peak,
-  // Hz), random supply noise (V rms, Hz) and a sensitivity point of a ratio (Hz, per V)
+  // Hz), random supply noise (V rms, Hz) and a sensitivity point of a ratio (per V, Hz)
   task automatic set_pair(input string key, input real value, input real hz, output logic known);
     known = 1'b1;
     if (!(hz > 0.0)) $fatal(1, "macro: %s needs a frequency above zero", key);

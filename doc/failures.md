@@ -441,3 +441,7 @@ Each entry: what failed, its cause, its fix. Newest last.
   at 10 MHz, the ripple would stay inside the window, so the regulator redesign of DR12 serves both.
   budget.py's linear estimate of 4.4 % at slow did not show it, because it takes every reading as
   taken.
+- The readings that were taken read low: the 10 MHz reference case by 16.1 and 20.6 % at slow (ST_SEED
+  0x2A5 and 341) and the 7.8125 MHz case at fast by 29.8 and 24.9 %, more than the sampling of 24
+  readings explains. A reading samples the error 1.5 reference cycles after the loop is opened, without
+  the loop's last corrections; that cause is likely but not confirmed.

@@ -326,6 +326,12 @@ The cases took 3.8, 4.1 and 11.1 minutes in all at slow, typ and fast, one at a 
 row is judged at slow, where st_error_pct is not printed (signoff/pending). The supply sensitivity
 behind the lost lock is design review DR12.
 
+The readings that were taken are low by more than the sampling of 24 readings explains. Run again with
+ST_SEED 341 (`--st-seed 341`), the reference case at slow read 16.20 ps against 20.41 ps (20.6 %) and
+the 7.8125 MHz case at fast 20.39 ps against 27.13 ps (24.9 %). A reading samples the phase error at the
+reference edge 1.5 cycles after pfd_en falls, so the loop's last corrections are missing from it, which
+is a likely cause for jitter near and above the loop bandwidth. It is not confirmed.
+
 ## Verification
 
 `python3 benches/logic.py` compiles rtl/, the model and tests/logic/pll_ctrl_tb.sv with `iverilog
