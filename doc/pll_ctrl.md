@@ -220,8 +220,10 @@ st_path x v. Random supply noise is drawn as noise_tones tones of random phase a
 each equal slice of its band, from the seed. Reference phase modulation delays the reference at the
 PFDs by the sum of pk (1 + sin 2 pi f t), so it is never early. pll_ctrl sees the unmodulated ref_clk,
 and the loop therefore sits pk later against its phase window. All disturbances start at
-disturbance_from_us, and before it the model is quiet. With no disturbance given the model runs exactly
-as before.
+disturbance_from_us, and before it the model is quiet. With no disturbance given the model runs as it
+did without these inputs: the logic bench gives failures = 0 and the self-test case's figures are
+unchanged (`signoff sim signoff/pll.toml logic`, model figures). tests/test_macro_disturbance.py checks
+that the lines and plusargs are applied and that malformed ones stop the run.
 
 The model flags four assertions, printed with `macro: assertion`, and the bench counts them: more than
 one CP2 pulse in a reading (or none when the gate saw a reference edge), vctrl outside the window after
