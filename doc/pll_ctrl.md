@@ -279,7 +279,8 @@ command, for example
     python3 model/accuracy.py build/signoff/pll/spec/model/slow --ripple 0.04@1e6
 
 with `--ripple PP@HZ` (any number), `--refmod PK@HZ` (any number), `--supply-noise RMS@HZ`, `--seed`,
-`--ratio` (16), `--readings` (24), `--length` (2048) and `--work`. `--cases` runs the specification's
+`--ratio` (16), `--readings` (24), `--length` (2048), `--st-seed` (ST_SEED, the reset value if not
+given) and `--work`. `--cases` runs the specification's
 four cases instead. A run whose macro.params has no supply keys takes them from params.json in the same
 folder. The bench applies no disturbance until pll_ctrl is ready (about 155 us at every corner), starts it
 at 250 us, lets the loop settle for 1024 reference cycles and clears LOL. The true jitter is the
@@ -294,8 +295,8 @@ does not end with all 6 x READINGS readings and no error flag gives no reading.
 
 The run is 24 rounds of 2048-cycle readings, 144 readings and about 0.4 million reference cycles, so that
 one case takes 3-5 minutes in Icarus (about 2,000 reference cycles a second quiet, half that with a
-supply tone). A count at 2048 cycles is eight full-length kRES, about 12 ps, and its quantisation adds
-less than 2 % to a reading of 15 ps or more. The sample standard deviation of 24 readings of a tone at
+supply tone). A count at 2048 cycles is eight full-length kRES, about 12 ps, and its quantisation moves
+a 20 ps reading by up to about 5 %. The sample standard deviation of 24 readings of a tone at
 random phases is itself uncertain by about 7 % (one sigma), against 1.6 % for the 512 readings of the
 reset value, so the model's figure carries more sampling error than the chip's reading. The held
 oscillator's count error is averaged over 2048 cycles, not 16384, which leaves more of a low-frequency
