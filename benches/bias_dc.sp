@@ -1,8 +1,5 @@
-bias_dc -- bias: vmid, vmid_hi, vst and ib_* at VDD 1.14/1.20/1.26 V, power, en-low currents, vst supply rejection at 10 MHz
-.include header.spice
-.include cells.spice
-* Two copies of bias on one swept supply: xon with en high, xoff with en low. Each ib_* output feeds the
-* consumer's diode NMOS (W=2u L=1u) through a 0 V ammeter.
+bias_dc -- bias: vmid, vmid_hi, vst and ib_* over the supply range, power, en-low currents, vst supply rejection
+* xon enabled, xoff with en low, each ib_* output into its consumer's diode through a 0 V ammeter
 vvdd vdd 0 dc {vdd} ac 1
 vion vdd vdd_on 0
 vioff vdd vdd_off 0
@@ -18,53 +15,62 @@ vo_cp o_cp e_cp 0
 xe_cp e_cp e_cp 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xe_st o_st o_st 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xe_reg o_reg o_reg 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* the whole supply range at the corner's process and temperature, then small signal at its vdd
 .control
-dc vvdd 1.14 1.26 0.06
-meas dc vmid_1v14_v find v(vmid) at=1.14
-meas dc vmid_1v20_v find v(vmid) at=1.2
-meas dc vmid_1v26_v find v(vmid) at=1.26
-meas dc vmidhi_1v14_v find v(vmid_hi) at=1.14
-meas dc vmidhi_1v20_v find v(vmid_hi) at=1.2
-meas dc vmidhi_1v26_v find v(vmid_hi) at=1.26
-meas dc vst_1v14_v find v(vst) at=1.14
-meas dc vst_1v20_v find v(vst) at=1.2
-meas dc vst_1v26_v find v(vst) at=1.26
-meas dc icp_1v20_a find i(vm_cp) at=1.2
-meas dc ist_1v20_a find i(vm_st) at=1.2
-meas dc ireg_1v20_a find i(vm_reg) at=1.2
-meas dc icp_1v14_a find i(vm_cp) at=1.14
-meas dc icp_1v26_a find i(vm_cp) at=1.26
-meas dc ion_1v20_a find i(vion) at=1.2
-meas dc ioff_1v20_a find i(vioff) at=1.2
-meas dc icp_off_a find i(vo_cp) at=1.2
-meas dc vst_off_v find v(ost) at=1.2
-meas dc vmid_off_v find v(omid) at=1.2
-let ib_cp_ua = icp_1v20_a*1e6
-let ib_st_ua = ist_1v20_a*1e6
-let ib_reg_ua = ireg_1v20_a*1e6
-let ib_cp_span_pct = 100*(icp_1v26_a-icp_1v14_a)/icp_1v20_a
-let vmid_span_mv = 1000*(vmid_1v26_v-vmid_1v14_v)
-let vmidhi_minus_vmid_mv = 1000*(vmidhi_1v20_v-vmid_1v20_v)
-let p_bias_mw = 1.2*(ion_1v20_a-icp_1v20_a-ist_1v20_a-ireg_1v20_a)*1000
-let p_total_mw = 1.2*ion_1v20_a*1000
-let i_off_na = ioff_1v20_a*1e9
-let ib_cp_off_na = icp_off_a*1e9
+op
+let vnom = v(vdd)
+set vn = "$&vnom"
+dc vvdd 1.14 1.26 0.01
+meas dc vmid_v find v(vmid) at=$vn
+meas dc vmid_hi_v find v(vmid_hi) at=$vn
+meas dc vst_v find v(vst) at=$vn
+meas dc vmid_low_supply find v(vmid) at=1.14
+meas dc vmid_high_supply find v(vmid) at=1.26
+meas dc vst_low_supply find v(vst) at=1.14
+meas dc vst_high_supply find v(vst) at=1.26
+meas dc icp find i(vm_cp) at=$vn
+meas dc ist find i(vm_st) at=$vn
+meas dc ireg find i(vm_reg) at=$vn
+meas dc icp_low_supply find i(vm_cp) at=1.14
+meas dc icp_high_supply find i(vm_cp) at=1.26
+meas dc ion find i(vion) at=$vn
+meas dc ioff find i(vioff) at=$vn
+meas dc icp_off find i(vo_cp) at=$vn
+meas dc ost find v(ost) at=$vn
+meas dc omid find v(omid) at=$vn
+let ib_cp_ua = icp*1e6
+let ib_st_ua = ist*1e6
+let ib_reg_ua = ireg*1e6
+let ib_cp_span_pct = 100*(icp_high_supply-icp_low_supply)/icp
+let vmid_span_mv = 1000*(vmid_high_supply-vmid_low_supply)
+let vst_span_mv = 1000*(vst_high_supply-vst_low_supply)
+let ladder_step_mv = 1000*(vmid_hi_v-vmid_v)
+let p_bias_mw = $vn * (ion-icp-ist-ireg)*1000
+let p_total_mw = $vn * ion*1000
+let i_off_na = ioff*1e9
+let ib_cp_off_na = icp_off*1e9
+let vst_off_mv = ost*1000
+let vmid_off_mv = omid*1000
 echo "ib_cp_ua = $&ib_cp_ua"
 echo "ib_st_ua = $&ib_st_ua"
 echo "ib_reg_ua = $&ib_reg_ua"
 echo "ib_cp_span_pct = $&ib_cp_span_pct"
 echo "vmid_span_mv = $&vmid_span_mv"
-echo "vmidhi_minus_vmid_mv = $&vmidhi_minus_vmid_mv"
+echo "vst_span_mv = $&vst_span_mv"
+echo "ladder_step_mv = $&ladder_step_mv"
 echo "p_bias_mw = $&p_bias_mw"
 echo "p_total_mw = $&p_total_mw"
 echo "i_off_na = $&i_off_na"
 echo "ib_cp_off_na = $&ib_cp_off_na"
-* supply rejection, small signal, at 1.2 V
+echo "vst_off_mv = $&vst_off_mv"
+echo "vmid_off_mv = $&vmid_off_mv"
 
+* supply rejection
 ac dec 10 100k 100meg
-meas ac vst_psrr_10mhz_db find vdb(vst) at=10meg
-meas ac vmid_psrr_10mhz_db find vdb(vmid) at=10meg
 meas ac vst_psrr_1mhz_db find vdb(vst) at=1meg
+meas ac vst_psrr_10mhz_db find vdb(vst) at=10meg
 meas ac vst_psrr_100mhz_db find vdb(vst) at=100meg
+meas ac vmid_psrr_10mhz_db find vdb(vmid) at=10meg
 .endc
 .end

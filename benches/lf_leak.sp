@@ -1,9 +1,6 @@
-lf_leak -- lf: held vctrl drift over one 262 us count with the preset open, and the leakage into vc1 (run at slow: 125 C)
-.include header.spice
-.include cells.spice
-* Three filters held at 0.76, 0.88 and 0.99 V (bottom, vmid and top of the control window at slow) with
-* preset and preset_hi low; vmid and vmid_hi from the bias block. Three more copies have vc1 forced by a
-* source, which reads the leakage current.
+lf_leak -- lf: held vctrl drift over one 262 us count (2 to 263 us) with the preset open, and the leakage current out of vc1
+* three filters charged to vmid - 0.1 V, vmid and vmid + 0.1 V (beyond the window at every corner) through
+* switches that open at 1 us; three more copies with vc1 forced, through ammeters, read the current
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 xb en ib_cp ib_st ib_reg vmid vmid_hi vst vdd 0 bias
@@ -13,39 +10,59 @@ xlrg ib_reg ib_reg 0 0 sg13_lv_nmos w=4u l=2u
 vpre preset_b 0 {vdd}
 xdpre preset preset_b vdd 0 sg13g2_inv_1
 
+* targets
+elow low 0 vol='v(vmid)-0.1'
+emid mid 0 vol='v(vmid)'
+ehigh high 0 vol='v(vmid)+0.1'
+
+* held copies
+vload load 0 pwl(0 1 1u 1 1.01u 0)
+.model charge sw vt=0.5 vh=0.1 ron=100 roff=1e15
+sa1 low ca load 0 charge
+sb1 mid cb load 0 charge
+sc1 high cc load 0 charge
 xa ta ca vmid vmid_hi preset preset vdd 0 lf
 xh tb cb vmid vmid_hi preset preset vdd 0 lf
 xc tc cc vmid vmid_hi preset preset vdd 0 lf
-.ic v(ta)=0.76 v(ca)=0.76 v(tb)=0.88 v(cb)=0.88 v(tc)=0.99 v(cc)=0.99
+
+* forced copies
+vd low cd 0
+ve mid ce 0
+vf high cf 0
 xd td cd vmid vmid_hi preset preset vdd 0 lf
 xe te ce vmid vmid_hi preset preset vdd 0 lf
 xf tf cf vmid vmid_hi preset preset vdd 0 lf
-vd cd 0 0.76
-ve ce 0 0.88
-vf cf 0 0.99
-.option method=trap
-.tran 0.5u 262u
+
 .control
-op
-* current the block draws out of vc1 (positive discharges the filter)
-let ileak_076_na = -i(vd)*1e9
-let ileak_088_na = -i(ve)*1e9
-let ileak_099_na = -i(vf)*1e9
-echo "ileak_076_na = $&ileak_076_na"
-echo "ileak_088_na = $&ileak_088_na"
-echo "ileak_099_na = $&ileak_099_na"
-run
-meas tran va0 find v(ta) at=1u
-meas tran va1 find v(ta) at=262u
-meas tran vb0 find v(tb) at=1u
-meas tran vb1 find v(tb) at=262u
-meas tran vc0 find v(tc) at=1u
-meas tran vc1 find v(tc) at=262u
-let drift_076_mv = (va1-va0)*1000
-let drift_088_mv = (vb1-vb0)*1000
-let drift_099_mv = (vc1-vc0)*1000
-echo "drift_076_mv = $&drift_076_mv"
-echo "drift_088_mv = $&drift_088_mv"
-echo "drift_099_mv = $&drift_099_mv"
+tran 0.5u 263u
+* current the block draws out of vc1, positive discharges the filter
+meas tran i_low avg i(vd) from=200u to=263u
+meas tran i_mid avg i(ve) from=200u to=263u
+meas tran i_high avg i(vf) from=200u to=263u
+meas tran va0 find v(ta) at=2u
+meas tran va1 find v(ta) at=263u
+meas tran vb0 find v(tb) at=2u
+meas tran vb1 find v(tb) at=263u
+meas tran vc0 find v(tc) at=2u
+meas tran vc1 find v(tc) at=263u
+meas tran vmid_v find v(vmid) at=263u
+let ileak_low_na = i_low*1e9
+let ileak_mid_na = i_mid*1e9
+let ileak_high_na = i_high*1e9
+let drift_low_mv = (va1-va0)*1000
+let drift_mid_mv = (vb1-vb0)*1000
+let drift_high_mv = (vc1-vc0)*1000
+let drifts = vector(3)
+let drifts[0] = abs(drift_low_mv)
+let drifts[1] = abs(drift_mid_mv)
+let drifts[2] = abs(drift_high_mv)
+let drift_max_mv = vecmax(drifts)
+echo "ileak_low_na = $&ileak_low_na"
+echo "ileak_mid_na = $&ileak_mid_na"
+echo "ileak_high_na = $&ileak_high_na"
+echo "drift_low_mv = $&drift_low_mv"
+echo "drift_mid_mv = $&drift_mid_mv"
+echo "drift_high_mv = $&drift_high_mv"
+echo "drift_max_mv = $&drift_max_mv"
 .endc
 .end

@@ -1,8 +1,6 @@
 lf_preset -- lf: preset from 0 V to vmid and vmid_hi (settling, error, held step), release step, amplifier power, R, C1, C2
-.include header.spice
-.include cells.spice
-* vmid and vmid_hi come from the bias block, enabled and settled at the operating point. preset rises at
-* 100 ns with vc1 and vctrl at 0 V, preset_hi rises at 2 us and falls at 3.5 us, preset falls at 5 us.
+* vmid and vmid_hi from the bias block; preset rises at 100 ns with vc1 and vctrl at 0 V, preset_hi is high
+* from 2 to 3.5 us, preset falls at 5 us
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 xb en ib_cp ib_st ib_reg vmid vmid_hi vst vdd 0 bias
@@ -20,12 +18,12 @@ vil vdd vddl 0
 xl vctrl vc1 vmid vmid_hi preset preset_hi vddl 0 lf
 .ic v(vc1)=0 v(vctrl)=0
 
-* R, C1, C2: a second copy held open with vctrl and vc1 forced 10 mV apart (R from the dc current); both
-* sides driven with the same 1 V ac, so each source's ac current is jwC1 or jwC2 alone
+* R, C1, C2: a second copy held open, vctrl 10 mV above vc1 at vmid (R from the dc current), both sides
+* driven with the same 1 V ac so that each source's ac current is jwC1 or jwC2 alone
 xr vr2 vr1 vmid vmid_hi 0 0 vdd 0 lf
-vr2 vr2 0 dc 0.83 ac 1
-vr1 vr1 0 dc 0.82 ac 1
-.option method=trap
+emid rmid 0 vmid 0 1
+vr2 vr2 rmid dc 0.01 ac 1
+vr1 vr1 rmid dc 0 ac 1
 .tran 1n 6u
 .control
 op

@@ -1,107 +1,117 @@
-reg_tb -- regulator at typ: DC tracking vctrl 0.3..1.2 V, clamp level, dropout, quiescent power, 20 mV step, vdd rejection, enable, pulsed load
-* Stand-in load (bench only): 700 Ohm to vss plus a 1 GHz pulsed current of 1 mA peak (400 ps wide, 0.4 mA mean).
-* Step budget: step transient 300 ns at <= 20 ps (15 k steps); pulsed-load transient 200 ns at <= 5 ps (40 k steps);
-* enable transient 1.4 us at <= 100 ps (14 k steps).
-.include header.spice
-.include cells.spice
-
+reg_tb -- regulator at vmid: tracking error over vctrl, clamp, headroom, quiescent power, vctrl to vreg and vdd to vreg transfers, 20 mV step, pulsed load, enable
+* the load is a stand-in: 700 Ohm to vss and a 1 GHz current of 1 mA peak, 400 ps wide, in the pulsed-load
+* run. vctrl is vmid from the bias block plus the offset of vvctrl; the bias runs on its own supply.
 vsup vdd 0 dc {vdd} ac 0
-* stand-in for the bias block: 10 uA at typ; like bias it scales as 1/R of rppd at the other corners
-iib vdd ib_reg dc {10u*260/rsh_rppd}
+vsupb vddb 0 {vdd}
+vbias_en bias_en 0 {vdd}
+xb bias_en ib_cp ib_st ib_reg vmid vmid_hi vst vddb 0 bias
+xlcp ib_cp ib_cp 0 0 sg13_lv_nmos w=1u l=4u m=16
+xlst ib_st ib_st 0 0 sg13_lv_nmos w=0.3u l=0.3u m=2
+emid vm 0 vmid 0 1
 ven en 0 dc {vdd} pulse({vdd} 0 1 1n 1n 200n 2)
-vvctrl vctrl 0 dc 0.72 ac 0 pulse(0.70 0.72 50n 10p 10p 1 2)
+vvctrl vctrl vm dc 0 ac 0 pulse(-0.02 0 50n 10p 10p 1 2)
 xreg vctrl vreg en ib_reg vdd 0 reg
 vmeas vreg vl dc 0
 rload vl 0 700
 iload vl 0 dc 0 pulse(0 0 0 50p 50p 400p 1n)
 
-.option method=trap
 .control
-set filetype=ascii
-* ---- quiescent current at vctrl = vmid (0.72 V), load current not counted (bias 10 uA and the 250 uA bleed are) ----
+* quiescent at vmid, load current not counted
 op
-let vdd0 = v(vdd)
-set vddv = $&vdd0
+let vddv = v(vdd)
+set vdd = "$&vddv"
+let vmv = v(vmid)
+set vmid = "$&vmv"
 let iq = -i(vsup) - i(vmeas)
-let iq_ua = 1e6*iq
-let pq_mw = 1e3 * {vdd} * iq
-echo "reg_vreg_at_vmid_v = $&v(vreg)"
-echo "reg_quiescent_ua = $&iq_ua"
-echo "reg_quiescent_mw = $&pq_mw"
-* ---- DC tracking and clamp ----
-dc vvctrl 0.30 1.20 0.005
+let quiescent_ua = 1e6*iq
+let quiescent_mw = 1e3*vddv*iq
+let vreg_at_vmid_v = v(vreg)
+let error_at_vmid_mv = 1e3*(v(vreg)-v(vctrl))
+let headroom_v = vddv - v(vreg)
+echo "vmid_v = $vmid"
+echo "vreg_at_vmid_v = $&vreg_at_vmid_v"
+echo "error_at_vmid_mv = $&error_at_vmid_mv"
+echo "headroom_v = $&headroom_v"
+echo "quiescent_ua = $&quiescent_ua"
+echo "quiescent_mw = $&quiescent_mw"
+
+* tracking from 0.3 V below vmid to 0.5 V above it, and the clamp
+dc vvctrl -0.3 0.5 0.005
 let err = v(vreg) - v(vctrl)
-meas dc reg_err_030_v find err at=0.30
-meas dc reg_err_050_v find err at=0.50
-meas dc reg_err_072_v find err at=0.72
-meas dc reg_err_077_v find err at=0.77
-meas dc reg_err_080_v find err at=0.80
-meas dc reg_err_084_v find err at=0.84
-meas dc reg_errmax_v max err from=0.30 to=0.77
-meas dc reg_errmin_v min err from=0.30 to=0.77
-meas dc reg_vclamp_v find v(vreg) at=1.195
-meas dc reg_vreg_max_v max v(vreg) from=0.30 to=1.20
-wrdata reg_dc.txt v(vreg) err
-* ---- dropout: vdd 1.04 V, vctrl at vdd -> vreg should sit at the clamp ----
-alter vsup dc=1.04
-alter vvctrl dc=1.04
-op
-echo "reg_dropout_vreg_v = $&v(vreg)"
-alter vsup dc=$vddv
-alter vvctrl dc=0.72
-* ---- closed-loop AC vctrl -> vreg at vmid ----
+let vlow = $vmid - 0.1
+let vhigh = $vmid + 0.1
+let vhi5 = $vmid + 0.05
+meas dc err_minus_100mv find err when v(vctrl)=$&vlow
+meas dc err_plus_50mv find err when v(vctrl)=$&vhi5
+meas dc err_plus_100mv find err when v(vctrl)=$&vhigh
+meas dc clamp_vreg find v(vreg) when v(vctrl)=$vdd
+let error_minus_100mv_mv = 1e3*err_minus_100mv
+let error_plus_50mv_mv = 1e3*err_plus_50mv
+let error_plus_100mv_mv = 1e3*err_plus_100mv
+let clamp_v = clamp_vreg
+echo "error_minus_100mv_mv = $&error_minus_100mv_mv"
+echo "error_plus_50mv_mv = $&error_plus_50mv_mv"
+echo "error_plus_100mv_mv = $&error_plus_100mv_mv"
+echo "clamp_v = $&clamp_v"
+
+* vctrl to vreg, then vdd to vreg
 alter @vvctrl[acmag] = 1
-ac dec 40 100k 3g
+ac dec 20 100k 3g
 let hcl = db(v(vreg))
-meas ac reg_hcl_peak_db max hcl
-meas ac reg_f3db_hz when hcl=-3 fall=1
-wrdata reg_ac_cl.txt hcl
-* ---- vdd -> vreg at vmid ----
+meas ac peak_db max hcl
+meas ac f3db_hz when hcl=-3 fall=1
+let f3db_mhz = f3db_hz/1e6
+echo "f3db_mhz = $&f3db_mhz"
 alter @vvctrl[acmag] = 0
 alter @vsup[acmag] = 1
-ac dec 40 100k 3g
+ac dec 20 100k 3g
 let hps = db(v(vreg))
-meas ac reg_psr_1mhz_db find hps at=1e6
-meas ac reg_psr_10mhz_db find hps at=1e7
-meas ac reg_psr_100mhz_db find hps at=1e8
-meas ac reg_psr_max_db max hps
-wrdata reg_ac_psr.txt hps
+meas ac psr_1mhz_db find hps at=1e6
+meas ac psr_10mhz_db find hps at=1e7
+meas ac psr_100mhz_db find hps at=1e8
+meas ac psr_max_db max hps
 alter @vsup[acmag] = 0
-* ---- 20 mV step 0.70 -> 0.72 V, resistive load ----
-tran 20p 300n 0 20p
-meas tran reg_v0_step find v(vreg) at=49n
-meas tran reg_v1_step find v(vreg) at=299n
-let vlo = reg_v0_step + 0.1*(reg_v1_step - reg_v0_step)
-let vhi = reg_v0_step + 0.9*(reg_v1_step - reg_v0_step)
-meas tran reg_t10 when v(vreg)=vlo rise=1 from=50n
-meas tran reg_t90 when v(vreg)=vhi rise=1 from=50n
-meas tran reg_vpk_step max v(vreg) from=50n to=299n
-let tr_ns = (reg_t90 - reg_t10)*1e9
-let fpole_mhz = 350/tr_ns
-let ovs_pct = 100*(reg_vpk_step - reg_v1_step)/(reg_v1_step - reg_v0_step)
-echo "reg_rise_10_90_ns = $&tr_ns"
-echo "reg_step_pole_mhz = $&fpole_mhz"
-echo "reg_step_overshoot_pct = $&ovs_pct"
-wrdata reg_step.txt v(vreg)
-* ---- pulsed load at vmid: 1 GHz, 1 mA peak on top of 700 Ohm ----
+
+* 20 mV step into the resistive load
+tran 20p 250n 0 20p
+meas tran v0_step find v(vreg) at=49n
+meas tran v1_step find v(vreg) at=249n
+let vlo = v0_step + 0.1*(v1_step - v0_step)
+let vhi = v0_step + 0.9*(v1_step - v0_step)
+meas tran t10 when v(vreg)=vlo rise=1 from=50n
+meas tran t90 when v(vreg)=vhi rise=1 from=50n
+meas tran vpk_step max v(vreg) from=50n to=249n
+let rise_ns = (t90 - t10)*1e9
+let step_pole_mhz = 350/rise_ns
+let overshoot_pct = 100*(vpk_step - v1_step)/(v1_step - v0_step)
+echo "rise_ns = $&rise_ns"
+echo "step_pole_mhz = $&step_pole_mhz"
+echo "overshoot_pct = $&overshoot_pct"
+
+* pulsed load at vmid
 alter @iload[pulse] = [ 0 1m 0 50p 50p 400p 1n ]
-alter @vvctrl[pulse] = [ 0.72 0.72 0 10p 10p 1 2 ]
-tran 5p 200n 0 5p
-meas tran reg_pl_mean_v avg v(vreg) from=150n to=200n
-meas tran reg_pl_max_v max v(vreg) from=150n to=200n
-meas tran reg_pl_min_v min v(vreg) from=150n to=200n
-let rip_mv = 1e3*(reg_pl_max_v - reg_pl_min_v)
-let plerr_mv = 1e3*(reg_pl_mean_v - 0.72)
-echo "reg_pl_ripple_pp_mv = $&rip_mv"
-echo "reg_pl_mean_error_mv = $&plerr_mv"
+alter @vvctrl[pulse] = [ 0 0 0 10p 10p 1 2 ]
+tran 5p 100n 0 5p
+meas tran pl_mean avg v(vreg) from=70n to=100n
+meas tran pl_max max v(vreg) from=70n to=100n
+meas tran pl_min min v(vreg) from=70n to=100n
+meas tran pl_vm avg v(vm) from=70n to=100n
+let load_ripple_mv = 1e3*(pl_max - pl_min)
+let load_error_mv = 1e3*(pl_mean - pl_vm)
+echo "load_ripple_mv = $&load_ripple_mv"
+echo "load_error_mv = $&load_error_mv"
 alter @iload[pulse] = [ 0 0 0 50p 50p 400p 1n ]
-* ---- enable: en falls at 200 ns (vreg to vss), rises at 400 ns (vreg back to vctrl) ----
-alter @ven[pulse] = [ $vddv 0 200n 1n 1n 200n 1 ]
-tran 100p 1.4u 0 100p
-meas tran reg_off_vreg_v find v(vreg) at=390n
-meas tran reg_on_vreg_v find v(vreg) at=1.39u
-meas tran reg_t_on when v(vreg)=0.70 rise=1 from=400n
-let ton_ns = (reg_t_on - 400n)*1e9
-echo "reg_turn_on_ns = $&ton_ns"
+
+* en falls at 200 ns and rises at 400 ns
+alter @ven[pulse] = [ $vdd 0 200n 1n 1n 200n 1 ]
+tran 100p 1.2u 0 100p
+meas tran off_vreg find v(vreg) at=390n
+meas tran on_vreg find v(vreg) at=1.19u
+let v97 = 0.97*on_vreg
+meas tran t_on when v(vreg)=$&v97 rise=1 from=400n
+let off_mv = 1e3*off_vreg
+let turn_on_ns = (t_on - 400n)*1e9
+echo "off_mv = $&off_mv"
+echo "turn_on_ns = $&turn_on_ns"
 .endc
 .end

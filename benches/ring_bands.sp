@@ -1,64 +1,78 @@
-* ring_bands -- band table at vreg = 0.72 V: frequency of every band (MHz), Kvco/f (1/V), bare and wired speed of band 0
-* Kvco/f is (f(0.74) - f(0.70)) / 0.04 V / f(0.72) and, as the plan reads it, (f(0.77) - f(0.72)) / 0.05 V / f(0.72).
-* The bare speed is band 0 with the ring's three wire-load capacitors set to zero.
-* Step budget: maxstep 10 ps (>= 50 steps a cycle below 2 GHz), 45 ns a point, 4500 steps x 66 points.
-.include header.spice
-.include cells.spice
-.param vreg_mv=720 band=0
-.param vreg_v={vreg_mv/1000}
+ring_bands -- ring on a held vreg at vmid: Kvco/f of bands 0, 5, 10 and 15 as slope and as the plan's secant, and bare against wired speed of band 0
+* Kvco/f is (f(vmid + 20 mV) - f(vmid - 20 mV)) / 40 mV / f(vmid), and as the plan reads it over the
+* preset step, (f(vmid + 50 mV) - f(vmid)) / 50 mV / f(vmid). The bare ring has its three wire loads
+* at zero. Every band's frequency at vmid with the regulator is the model bench's.
+.param dv=0 band=0
 .param b0={floor(band)-2*floor(band/2)} b1={floor(band/2)-2*floor(band/4)}
 .param b2={floor(band/4)-2*floor(band/8)} b3={floor(band/8)}
-VREG vreg 0 {vreg_v}
-VDD vdd 0 {vdd}
-VB0 band0 0 {vdd*b0}
-VB1 band1 0 {vdd*b1}
-VB2 band2 0 {vdd*b2}
-VB3 band3 0 {vdd*b3}
-XR vreg band0 band1 band2 band3 ck vdd 0 ring
-CL ck 0 15f
-* half-vdd reference for the edge measurements
-VHALF vhalf 0 {vdd/2}
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+xb en ib_cp ib_st ib_reg vmid vmid_hi vst vdd 0 bias
+xlcp ib_cp ib_cp 0 0 sg13_lv_nmos w=1u l=4u m=16
+xlst ib_st ib_st 0 0 sg13_lv_nmos w=0.3u l=0.3u m=2
+xlrg ib_reg ib_reg 0 0 sg13_lv_nmos w=4u l=2u
+ereg vreg 0 vol='v(vmid)+dv'
+vb0 band0 0 {vdd*b0}
+vb1 band1 0 {vdd*b1}
+vb2 band2 0 {vdd*b2}
+vb3 band3 0 {vdd*b3}
+xr vreg band0 band1 band2 band3 ck vdd 0 ring
+cl ck 0 15f
+vhalf half 0 {vdd/2}
 .ic v(xr.p1)=0
-.option method=trap
+
 .control
-* values are kept in shell variables: a vector lives only in the plot of its own run
-* --- band 0, wired and bare ---
-alterparam vreg_mv=720
+* a vector lives only in its run's plot, so results are kept in shell variables
+alterparam dv=0
 alterparam band=0
 reset
-tran 2p 45n 0 10p
-meas tran wa when v(ck)=v(vhalf) rise=4
-meas tran wb when v(ck)=v(vhalf) rise=14
+tran 2p 40n 0 10p
+meas tran wa when v(ck)=v(half) rise=4
+meas tran wb when v(ck)=v(half) rise=14
 let f_wired = 10/(wb-wa)/1e6
 set fw = "$&f_wired"
 alter c.xr.cw1 0
 alter c.xr.cw2 0
 alter c.xr.cw3 0
-tran 2p 45n 0 10p
-meas tran ba when v(ck)=v(vhalf) rise=4
-meas tran bb when v(ck)=v(vhalf) rise=14
+tran 2p 40n 0 10p
+meas tran ba when v(ck)=v(half) rise=4
+meas tran bb when v(ck)=v(half) rise=14
 let f_bare = 10/(bb-ba)/1e6
-let wired_ratio = $fw/f_bare
+let wired_over_bare = $fw / f_bare
 echo "f_bare_b0_mhz = $&f_bare"
 echo "f_wired_b0_mhz = $fw"
-echo "wired_over_bare = $&wired_ratio"
-* --- every band at 0.70, 0.72, 0.74, 0.77 V ---
-foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  foreach v 700 720 740 770
-    alterparam vreg_mv=$v
+echo "wired_over_bare = $&wired_over_bare"
+alter c.xr.cw1 48f
+alter c.xr.cw2 48f
+alter c.xr.cw3 48f
+
+foreach b 0 5 10 15
+  foreach k 1 2 3 4
+    if $k = 1
+      alterparam dv=-0.02
+    end
+    if $k = 2
+      alterparam dv=0
+    end
+    if $k = 3
+      alterparam dv=0.02
+    end
+    if $k = 4
+      alterparam dv=0.05
+    end
     alterparam band=$b
     reset
-    tran 2p 45n 0 10p
-    meas tran ta when v(ck)=v(vhalf) rise=4
-    meas tran tb when v(ck)=v(vhalf) rise=14
-    let fv = 10/(tb-ta)/1e6
-    set f{$v} = "$&fv"
+    tran 2p 40n 0 10p
+    meas tran ta when v(ck)=v(half) rise=4
+    meas tran tb when v(ck)=v(half) rise=14
+    let fk = 10/(tb-ta)/1e6
+    set f{$k} = "$&fk"
   end
-  let kf = ($f740 - $f700)/0.04/$f720
-  let kf_hi = ($f770 - $f720)/0.05/$f720
-  echo "f_b{$b}_mhz = $f720"
+  let kf = ($f3 - $f1)/0.04/$f2
+  let kf_secant = ($f4 - $f2)/0.05/$f2
+  echo "f_b{$b}_mhz = $f2"
   echo "kvcof_b{$b}_per_v = $&kf"
-  echo "kvcof_hi_b{$b}_per_v = $&kf_hi"
+  echo "kvcof_secant_b{$b}_per_v = $&kf_secant"
 end
 .endc
 .end
