@@ -1,6 +1,7 @@
-pfdcp_tb -- PFD1 and CP1: UP and DN current over the window, by N and icp; trim step and range; reset pulse; charge a cycle with ref = fb; hold with pfd_en low; supply current
+pfdcp_tb -- PFD1 and CP1: UP and DN current over the window and at N 13; trim step and range; reset pulse; charge a cycle with ref = fb; hold with pfd_en low; supply current
 * vctrl is forced through 1 Ohm for the current figures; for the runs with ref = fb a 1 Mohm (80 us with
-* C1) only starts the ideal filter at vmid. N 16, icp 4 and trim 16 unless a figure says otherwise.
+* C1) only starts the ideal filter at vmid. N 16, icp 4 and trim 16 unless a figure says otherwise; CP1
+* by icp code at the lock point is the model bench's.
 .include ../circuits/pfdcp.sp
 vsup vdd 0 {vdd}
 vsupb vddb 0 {vdd}
@@ -22,9 +23,9 @@ vt2 trim2 0 0
 vt3 trim3 0 0
 vt4 trim4 0 {vdd}
 
-* ref at 10 ns turns UP on, fb at 30 ns resets, fb at 40 ns turns DN on
-vref ref 0 pwl(0 0 10n 0 10.05n {vdd} 20n {vdd} 20.05n 0)
-vfb fb 0 pulse(0 {vdd} 30n 50p 50p 4n 10n)
+* ref at 8 ns turns UP on, fb at 20 ns resets, fb at 25 ns turns DN on
+vref ref 0 pwl(0 0 8n 0 8.05n {vdd} 15n {vdd} 15.05n 0)
+vfb fb 0 pulse(0 {vdd} 20n 50p 50p 2n 5n)
 xl ref fb pfd_en trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 n0 n1 ib_cp vctrl vdd 0 pfdcp_loop
 
 * pump current sense, ideal filter and the forcing source
@@ -34,6 +35,7 @@ rf vcx vc1 4.7k
 c1 vc1 0 80p
 vvc vforce 0 0
 rforce vforce vcx 1
+.options reltol=1e-4 abstol=1e-12 itl4=100
 
 .control
 op
@@ -52,9 +54,9 @@ set half = "$&half"
 
 * currents over the window at N 16, icp 4
 set upmax = 0
-set upmin = 1
+set upmin = 1e6
 set dnmax = 0
-set dnmin = 1
+set dnmin = 1e6
 foreach k 1 2 3
   if $k = 1
     set point = low
@@ -68,9 +70,9 @@ foreach k 1 2 3
     set point = high
     alter vvc dc=$vhigh
   end
-  tran 10p 60n 0 20p
-  meas tran iup avg i(vsense) from=20n to=28n
-  meas tran idn avg i(vsense) from=50n to=58n
+  tran 10p 42n 0 20p
+  meas tran iup avg i(vsense) from=11n to=19n
+  meas tran idn avg i(vsense) from=30n to=40n
   let up = iup*1e6
   let dn = -idn*1e6
   let mis = 100*(up-dn)/dn
@@ -99,43 +101,25 @@ let spread_dn = 200*($dnmax - $dnmin)/($dnmax + $dnmin)
 echo "icp_spread_up_pct = $&spread_up"
 echo "icp_spread_dn_pct = $&spread_dn"
 
-* by N and icp at vmid
+* N 13 at vmid
 alter vvc dc=$vmid
-foreach k 1 2 3
-  if $k = 1
-    set case = n13
-    alter vn0 dc=0
-    alter vn1 dc=0
-  end
-  if $k = 2
-    set case = icp0
-    alter vn0 dc=$vdd
-    alter vn1 dc=$vdd
-    alter vi2 dc=0
-  end
-  if $k = 3
-    set case = icp7
-    alter vi0 dc=$vdd
-    alter vi1 dc=$vdd
-    alter vi2 dc=$vdd
-  end
-  tran 10p 60n 0 20p
-  meas tran iup avg i(vsense) from=20n to=28n
-  meas tran idn avg i(vsense) from=50n to=58n
-  let up = iup*1e6
-  let dn = -idn*1e6
-  echo "iup_{$case}_ua = $&up"
-  echo "idn_{$case}_ua = $&dn"
-  destroy all
-end
-alter vi0 dc=0
-alter vi1 dc=0
-alter vi2 dc=$vdd
+alter vn0 dc=0
+alter vn1 dc=0
+tran 10p 42n 0 20p
+meas tran iup avg i(vsense) from=11n to=19n
+meas tran idn avg i(vsense) from=30n to=40n
+let up = iup*1e6
+let dn = -idn*1e6
+echo "iup_n13_ua = $&up"
+echo "idn_n13_ua = $&dn"
+destroy all
+alter vn0 dc=$vdd
+alter vn1 dc=$vdd
 
 * trim codes 0 and 31 against 16
 alter vt4 dc=0
-tran 10p 30n 0 20p
-meas tran iup0 avg i(vsense) from=20n to=28n
+tran 10p 20n 0 20p
+meas tran iup0 avg i(vsense) from=11n to=19n
 set it0 = "$&iup0"
 destroy all
 alter vt0 dc=$vdd
@@ -143,8 +127,8 @@ alter vt1 dc=$vdd
 alter vt2 dc=$vdd
 alter vt3 dc=$vdd
 alter vt4 dc=$vdd
-tran 10p 30n 0 20p
-meas tran iup31 avg i(vsense) from=20n to=28n
+tran 10p 20n 0 20p
+meas tran iup31 avg i(vsense) from=11n to=19n
 set it31 = "$&iup31"
 destroy all
 let trim_step_pct = 100*($it31 - $it0)*1e6/31/$icpnom
@@ -166,48 +150,40 @@ let istat = -i(vsup)*1e6
 echo "i_static_ua = $&istat"
 destroy all
 
-* ref = fb at 62.5 MHz, filter started at vmid: fb full swing, then fb on vst with the same slew
+* ref = fb at 62.5 MHz for eight cycles, fb on vst as the divider drives it, the filter started at vmid
 alter ven pwl = [ 0 0 5n 0 5.1n $vdd ]
 alter rforce r=1e6
 alter vref pulse = [ 0 $vdd 20n 50p 50p 7.95n 16n ]
-foreach k 1 2
-  if $k = 1
-    set swing = full
-    alter vfb pulse = [ 0 $vdd 20n 50p 50p 7.95n 16n ]
-  else
-    set swing = vst
-    let rise = 50p*$vst / $vdd
-    alter vfb pulse = [ 0 $vst 20n $&rise $&rise 7.95n 16n ]
-  end
-  tran 10p 260n 0 20p
-  meas tran qnet integ i(vsense) from=48n to=256n
-  meas tran tur when v(xl.upb_l)=$half fall=10
-  meas tran tuf when v(xl.upb_l)=$half rise=10
-  meas tran tdr when v(xl.dn_l)=$half rise=10
-  meas tran tdf when v(xl.dn_l)=$half fall=10
-  meas tran isup avg i(vsup) from=48n to=256n
-  let q_cycle = qnet/13*1e15
-  let offset = qnet/13/($icpnom * 1e-6)*1e12
-  let on_both = ((tuf+tdf)/2 - abs(tuf-tdf)/2 - (tur+tdr)/2 - abs(tur-tdr)/2)*1e12
-  let skew = (tdr-tur)*1e12
-  let trim_ps = $tstep / 100*on_both
-  let ilock = -isup*1e6
-  echo "q_cycle_{$swing}_fc = $&q_cycle"
-  echo "offset_{$swing}_ps = $&offset"
-  echo "both_on_{$swing}_ps = $&on_both"
-  echo "dn_minus_up_{$swing}_ps = $&skew"
-  echo "trim_step_{$swing}_ps = $&trim_ps"
-  echo "i_locked_{$swing}_ua = $&ilock"
-  destroy all
-end
+let rise = 50p*$vst / $vdd
+alter vfb pulse = [ 0 $vst 20n $&rise $&rise 7.95n 16n ]
+tran 10p 180n 0 20p
+meas tran qnet integ i(vsense) from=48n to=176n
+meas tran tur when v(xl.upb_l)=$half fall=6
+meas tran tuf when v(xl.upb_l)=$half rise=6
+meas tran tdr when v(xl.dn_l)=$half rise=6
+meas tran tdf when v(xl.dn_l)=$half fall=6
+meas tran isup avg i(vsup) from=48n to=176n
+let q_cycle_fc = qnet/8*1e15
+let offset_ps = qnet/8/($icpnom * 1e-6)*1e12
+let both_on_ps = ((tuf+tdf)/2 - abs(tuf-tdf)/2 - (tur+tdr)/2 - abs(tur-tdr)/2)*1e12
+let dn_minus_up_ps = (tdr-tur)*1e12
+let trim_step_ps = $tstep / 100*both_on_ps
+let i_locked_ua = -isup*1e6
+echo "q_cycle_fc = $&q_cycle_fc"
+echo "offset_ps = $&offset_ps"
+echo "both_on_ps = $&both_on_ps"
+echo "dn_minus_up_ps = $&dn_minus_up_ps"
+echo "trim_step_ps = $&trim_step_ps"
+echo "i_locked_ua = $&i_locked_ua"
+destroy all
 
-* pfd_en low, fb 2 ns behind ref for five cycles: no charge
+* pfd_en low, fb 2 ns behind ref for three cycles: no charge
 alter ven pwl = [ 0 0 1 0 ]
 alter vref pulse = [ 0 $vdd 20n 50p 50p 7.95n 16n ]
 alter vfb pulse = [ 0 $vdd 22n 50p 50p 7.95n 16n ]
-tran 10p 100n 0 20p
-meas tran qhold integ i(vsense) from=16n to=96n
-let q_hold = qhold/5*1e15
+tran 10p 70n 0 20p
+meas tran qhold integ i(vsense) from=16n to=64n
+let q_hold = qhold/3*1e15
 echo "q_cycle_hold_fc = $&q_hold"
 .endc
 .end

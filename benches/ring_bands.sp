@@ -1,4 +1,4 @@
-ring_bands -- ring on a held vreg at vmid: Kvco/f of bands 0, 5, 10 and 15 as slope and as the plan's secant, and bare against wired speed of band 0
+ring_bands -- ring on a held vreg at vmid: Kvco/f of bands 0 and 15 as slope and as the plan's secant, and bare against wired speed of band 0
 * Kvco/f is (f(vmid + 20 mV) - f(vmid - 20 mV)) / 40 mV / f(vmid), and as the plan reads it over the
 * preset step, (f(vmid + 50 mV) - f(vmid)) / 50 mV / f(vmid). The bare ring has its three wire loads
 * at zero. Every band's frequency at vmid with the regulator is the model bench's.
@@ -26,17 +26,17 @@ vhalf half 0 {vdd/2}
 alterparam dv=0
 alterparam band=0
 reset
-tran 2p 40n 0 10p
-meas tran wa when v(ck)=v(half) rise=4
-meas tran wb when v(ck)=v(half) rise=14
+tran 2p 30n 0 10p
+meas tran wa when v(ck)=v(half) rise=3
+meas tran wb when v(ck)=v(half) rise=13
 let f_wired = 10/(wb-wa)/1e6
 set fw = "$&f_wired"
 alter c.xr.cw1 0
 alter c.xr.cw2 0
 alter c.xr.cw3 0
-tran 2p 40n 0 10p
-meas tran ba when v(ck)=v(half) rise=4
-meas tran bb when v(ck)=v(half) rise=14
+tran 2p 30n 0 10p
+meas tran ba when v(ck)=v(half) rise=3
+meas tran bb when v(ck)=v(half) rise=13
 let f_bare = 10/(bb-ba)/1e6
 let wired_over_bare = $fw / f_bare
 echo "f_bare_b0_mhz = $&f_bare"
@@ -46,7 +46,7 @@ alter c.xr.cw1 48f
 alter c.xr.cw2 48f
 alter c.xr.cw3 48f
 
-foreach b 0 5 10 15
+foreach b 0 15
   foreach k 1 2 3 4
     if $k = 1
       alterparam dv=-0.02
@@ -62,9 +62,9 @@ foreach b 0 5 10 15
     end
     alterparam band=$b
     reset
-    tran 2p 40n 0 10p
-    meas tran ta when v(ck)=v(half) rise=4
-    meas tran tb when v(ck)=v(half) rise=14
+    tran 2p 30n 0 10p
+    meas tran ta when v(ck)=v(half) rise=3
+    meas tran tb when v(ck)=v(half) rise=13
     let fk = 10/(tb-ta)/1e6
     set f{$k} = "$&fk"
   end

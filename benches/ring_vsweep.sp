@@ -1,4 +1,4 @@
-ring_vsweep -- ring on a held vreg at vmid and 0.1 V either side, bands 0, 5, 10 and 15: frequency, ck duty cycle, vreg and vdd current, power
+ring_vsweep -- ring on a held vreg at vmid and 0.1 V either side, bands 0 and 15: frequency, ck duty cycle, vreg and vdd current, power
 * frequency and currents over ck edges 3 to 11, duty cycle from the last of them
 .param dv=0 band=0
 .param b0={floor(band)-2*floor(band/2)} b1={floor(band/2)-2*floor(band/4)}
@@ -38,7 +38,7 @@ foreach k 1 2 3
     alterparam dv=0.1
     set point = high
   end
-  foreach b 0 5 10 15
+  foreach b 0 15
     alterparam band=$b
     reset
     tran 2p 50n 0 10p

@@ -87,7 +87,9 @@ that everything that failed is on signoff/pending.
     make test     # the tests: the measurement tests, the full sign-off run, then signoff/pending
 
 While designing, one bench at one corner: `signoff sim signoff/pll.toml loop --corner typ` (benches
-loop, model, vco, bias, selftest, logic). `make loop-full` runs the whole transistor deck's lock from
+loop, model, vco, bias, selftest and logic, and the block decks benches/*.sp, each a bench of its own
+name: bias_dc, bias_tran, lf_preset, lf_leak, obuf_tb, pfdcp_tb, pfdcp_st_tb, pfdcp_st_lin,
+pfdcp_st_range, pfdcp_st_psr, reg_tb, reg_ring, ring_bands, ring_shift and ring_vsweep). `make loop-full` runs the whole transistor deck's lock from
 the preset release at typ (over an hour), `make behavioural` the behavioural reference loop, `make
 tuning` the vco bench at typ and doc/tuning_typ.png. benches/pfdcp.py (the detector and pumps with 30
 mismatch samples) runs by hand for now, with a configuration that lists it, and signoff/crossings.toml
