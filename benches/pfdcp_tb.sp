@@ -70,9 +70,9 @@ foreach k 1 2 3
     set point = high
     alter vvc dc=$vhigh
   end
-  tran 10p 42n 0 20p
+  tran 10p 36n 0 50p
   meas tran iup avg i(vsense) from=11n to=19n
-  meas tran idn avg i(vsense) from=30n to=40n
+  meas tran idn avg i(vsense) from=27n to=35n
   let up = iup*1e6
   let dn = -idn*1e6
   let mis = 100*(up-dn)/dn
@@ -105,9 +105,9 @@ echo "icp_spread_dn_pct = $&spread_dn"
 alter vvc dc=$vmid
 alter vn0 dc=0
 alter vn1 dc=0
-tran 10p 42n 0 20p
+tran 10p 36n 0 50p
 meas tran iup avg i(vsense) from=11n to=19n
-meas tran idn avg i(vsense) from=30n to=40n
+meas tran idn avg i(vsense) from=27n to=35n
 let up = iup*1e6
 let dn = -idn*1e6
 echo "iup_n13_ua = $&up"
@@ -118,7 +118,7 @@ alter vn1 dc=$vdd
 
 * trim codes 0 and 31 against 16
 alter vt4 dc=0
-tran 10p 20n 0 20p
+tran 10p 20n 0 50p
 meas tran iup0 avg i(vsense) from=11n to=19n
 set it0 = "$&iup0"
 destroy all
@@ -127,7 +127,7 @@ alter vt1 dc=$vdd
 alter vt2 dc=$vdd
 alter vt3 dc=$vdd
 alter vt4 dc=$vdd
-tran 10p 20n 0 20p
+tran 10p 20n 0 50p
 meas tran iup31 avg i(vsense) from=11n to=19n
 set it31 = "$&iup31"
 destroy all
@@ -150,21 +150,21 @@ let istat = -i(vsup)*1e6
 echo "i_static_ua = $&istat"
 destroy all
 
-* ref = fb at 62.5 MHz for eight cycles, fb on vst as the divider drives it, the filter started at vmid
+* ref = fb at 62.5 MHz for five cycles, fb on vst as the divider drives it, the filter started at vmid
 alter ven pwl = [ 0 0 5n 0 5.1n $vdd ]
 alter rforce r=1e6
 alter vref pulse = [ 0 $vdd 20n 50p 50p 7.95n 16n ]
 let rise = 50p*$vst / $vdd
 alter vfb pulse = [ 0 $vst 20n $&rise $&rise 7.95n 16n ]
-tran 10p 180n 0 20p
-meas tran qnet integ i(vsense) from=48n to=176n
-meas tran tur when v(xl.upb_l)=$half fall=6
-meas tran tuf when v(xl.upb_l)=$half rise=6
-meas tran tdr when v(xl.dn_l)=$half rise=6
-meas tran tdf when v(xl.dn_l)=$half fall=6
-meas tran isup avg i(vsup) from=48n to=176n
-let q_cycle_fc = qnet/8*1e15
-let offset_ps = qnet/8/($icpnom * 1e-6)*1e12
+tran 10p 130n 0 20p
+meas tran qnet integ i(vsense) from=48n to=128n
+meas tran tur when v(xl.upb_l)=$half fall=4
+meas tran tuf when v(xl.upb_l)=$half rise=4
+meas tran tdr when v(xl.dn_l)=$half rise=4
+meas tran tdf when v(xl.dn_l)=$half fall=4
+meas tran isup avg i(vsup) from=48n to=128n
+let q_cycle_fc = qnet/5*1e15
+let offset_ps = qnet/5/($icpnom * 1e-6)*1e12
 let both_on_ps = ((tuf+tdf)/2 - abs(tuf-tdf)/2 - (tur+tdr)/2 - abs(tur-tdr)/2)*1e12
 let dn_minus_up_ps = (tdr-tur)*1e12
 let trim_step_ps = $tstep / 100*both_on_ps
@@ -177,13 +177,13 @@ echo "trim_step_ps = $&trim_step_ps"
 echo "i_locked_ua = $&i_locked_ua"
 destroy all
 
-* pfd_en low, fb 2 ns behind ref for three cycles: no charge
+* pfd_en low, fb 2 ns behind ref for two cycles: no charge
 alter ven pwl = [ 0 0 1 0 ]
 alter vref pulse = [ 0 $vdd 20n 50p 50p 7.95n 16n ]
 alter vfb pulse = [ 0 $vdd 22n 50p 50p 7.95n 16n ]
-tran 10p 70n 0 20p
-meas tran qhold integ i(vsense) from=16n to=64n
-let q_hold = qhold/3*1e15
+tran 10p 50n 0 50p
+meas tran qhold integ i(vsense) from=16n to=48n
+let q_hold = qhold/2*1e15
 echo "q_cycle_hold_fc = $&q_hold"
 .endc
 .end

@@ -1,16 +1,15 @@
-reg_ring -- regulator driving the ring at vmid, band 0: 20 mV step response, vreg error and ripple, ring current, frequency, vdd to vreg at 10 MHz and supply-to-frequency gain under 40 mV p-p at 10 MHz on vdd
-* vctrl steps from vmid - 20 mV to vmid at 150 ns, once the ring runs; the vdd ripple starts at 250 ns.
-* Frequency is read over 8-cycle windows every 5 ns, vdd to vreg from the 10 MHz terms of both.
-vsup vdd 0 dc {vdd} sin({vdd} 20m 10meg 250n 0 0)
+reg_ring -- regulator driving the ring at vmid, band 0: vreg error, drift and ripple, ring current, frequency, vdd to vreg at 10 MHz and supply-to-frequency gain under 40 mV p-p at 10 MHz on vdd
+* the regulator settles for 400 ns with the ring running (300-450 ns at slow), the vdd ripple starts at 450 ns
+* and is read over 500-600 ns: frequency over 8-cycle windows every 5 ns, vdd to vreg from the 10 MHz terms
+* of both. The regulator's step response is reg_tb's into a resistor and the model bench's with the ring.
+vsup vdd 0 dc {vdd} sin({vdd} 20m 10meg 450n 0 0)
 vsupb vddb 0 {vdd}
 vbias_en bias_en 0 {vdd}
 xb bias_en ib_cp ib_st ib_reg vmid vmid_hi vst vddb 0 bias
 xlcp ib_cp ib_cp 0 0 sg13_lv_nmos w=1u l=4u m=16
 xlst ib_st ib_st 0 0 sg13_lv_nmos w=0.3u l=0.3u m=2
-emid vm 0 vmid 0 1
 ven en 0 {vdd}
-vvctrl vctrl vm pwl(0 -0.02 150n -0.02 150.01n 0)
-xreg vctrl vreg en ib_reg vdd 0 reg
+xreg vmid vreg en ib_reg vdd 0 reg
 vmeas vreg vr 0
 xring vr 0 0 0 0 ck vdd 0 ring
 cl ck 0 15f
@@ -19,41 +18,31 @@ vhalf half 0 {vdd/2}
 .ic v(xring.p1)=0 v(xring.p2)=0.7
 
 .control
-tran 20p 550n 0 20p
-* the ring's own ripple rides on the edges, so 10-90 % is read on the first crossing
-meas tran v0 avg v(vreg) from=120n to=150n
-meas tran v1 avg v(vreg) from=220n to=250n
-let vlo = v0 + 0.1*(v1 - v0)
-let vhi = v0 + 0.9*(v1 - v0)
-meas tran t10 when v(vreg)=vlo rise=1 from=150n
-meas tran t90 when v(vreg)=vhi rise=1 from=150n
-meas tran vpk max v(vreg) from=150n to=220n
-let rise_ns = (t90 - t10)*1e9
-let step_pole_mhz = 350/rise_ns
-let overshoot_pct = 100*(vpk - v1)/(v1 - v0)
-echo "rise_ns = $&rise_ns"
-echo "step_pole_mhz = $&step_pole_mhz"
-echo "overshoot_pct = $&overshoot_pct"
-meas tran vreg_max max v(vreg) from=220n to=250n
-meas tran vreg_min min v(vreg) from=220n to=250n
-meas tran vctrl_mean avg v(vctrl) from=220n to=250n
-meas tran iring avg i(vmeas) from=220n to=250n
+tran 20p 600n 0 20p
+meas tran vreg_early avg v(vreg) from=350n to=400n
+meas tran vreg_mean avg v(vreg) from=400n to=450n
+meas tran vreg_max max v(vreg) from=400n to=450n
+meas tran vreg_min min v(vreg) from=400n to=450n
+meas tran vmid_mean avg v(vmid) from=400n to=450n
+meas tran iring avg i(vmeas) from=400n to=450n
 let ripple_mv = 1e3*(vreg_max - vreg_min)
-let error_mv = 1e3*(v1 - vctrl_mean)
+let error_mv = 1e3*(vreg_mean - vmid_mean)
+let drift_mv = 1e3*(vreg_mean - vreg_early)
 let ring_ua = 1e6*iring
 echo "ripple_mv = $&ripple_mv"
 echo "error_mv = $&error_mv"
+echo "drift_mv = $&drift_mv"
 echo "ring_ua = $&ring_ua"
-meas tran ta when v(ck)=v(half) rise=1 from=200n
-meas tran tb when v(ck)=v(half) rise=41 from=200n
+meas tran ta when v(ck)=v(half) rise=1 from=400n
+meas tran tb when v(ck)=v(half) rise=41 from=400n
 let f_mhz = 40/(tb - ta)/1e6
 echo "f_mhz = $&f_mhz"
 
 * frequency over 8-cycle windows while the ripple runs
 let fmax = 0
 let fmin = 1e12
-let t0 = 350e-9
-while t0 < 530e-9
+let t0 = 500e-9
+while t0 < 590e-9
   meas tran tw1 when v(ck)=v(half) rise=1 from=$&t0
   meas tran tw9 when v(ck)=v(half) rise=9 from=$&t0
   let fw = 8/(tw9 - tw1)
@@ -72,10 +61,10 @@ echo "df_pp_mhz = $&df_pp_mhz"
 echo "supply_mhz_per_v = $&supply_mhz_per_v"
 echo "supply_per_v = $&supply_per_v"
 
-* 10 MHz terms of vreg and vdd over two ripple periods on a uniform 20 ps grid
+* 10 MHz terms of vreg and vdd over one ripple period on a uniform 20 ps grid
 linearize v(vreg) v(vdd)
 let tt = time
-let win = (tt ge 350e-9) * (tt lt 550e-9)
+let win = (tt ge 500e-9) * (tt lt 600e-9)
 let wt = 2*pi*10e6*tt
 let nw = mean(win)
 let vr = v(vreg) - mean(win*v(vreg))/nw

@@ -1,6 +1,6 @@
 reg_tb -- regulator at vmid: tracking error over vctrl, clamp, headroom, quiescent power, vctrl to vreg and vdd to vreg transfers, 20 mV step, pulsed load, enable
-* the load is a stand-in: 700 Ohm to vss and a 1 GHz current of 1 mA peak, 400 ps wide, in the pulsed-load
-* run. vctrl is vmid from the bias block plus the offset of vvctrl; the bias runs on its own supply.
+* the load is a stand-in: 2 kOhm to vss, about the ring's 0.41 mA at vmid, and a 1 GHz current of 1 mA peak,
+* 400 ps wide, in the pulsed-load run. vctrl is vmid from the bias block plus the offset of vvctrl; the bias runs on its own supply.
 vsup vdd 0 dc {vdd} ac 0
 vsupb vddb 0 {vdd}
 vbias_en bias_en 0 {vdd}
@@ -12,7 +12,7 @@ ven en 0 dc {vdd} pulse({vdd} 0 1 1n 1n 200n 2)
 vvctrl vctrl vm dc 0 ac 0 pulse(-0.02 0 50n 10p 10p 1 2)
 xreg vctrl vreg en ib_reg vdd 0 reg
 vmeas vreg vl dc 0
-rload vl 0 700
+rload vl 0 2k
 iload vl 0 dc 0 pulse(0 0 0 50p 50p 400p 1n)
 
 .control
@@ -58,8 +58,10 @@ echo "clamp_v = $&clamp_v"
 alter @vvctrl[acmag] = 1
 ac dec 20 100k 3g
 let hcl = db(v(vreg))
-meas ac peak_db max hcl
-meas ac f3db_hz when hcl=-3 fall=1
+let hrel = hcl - hcl[0]
+meas ac dc_gain_db find hcl at=100k
+meas ac peak_db max hrel
+meas ac f3db_hz when hrel=-3 fall=1
 let f3db_mhz = f3db_hz/1e6
 echo "f3db_mhz = $&f3db_mhz"
 alter @vvctrl[acmag] = 0

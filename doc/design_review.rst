@@ -39,7 +39,7 @@ Review of the plan
      - The div bench checks that ck periods per fb period are exactly 13 to 16 at slow and fast, and
        that ratio steps 15 to 16 and 16 to 13 at swept phases give only old or new periods. The loop
        bench locks at every ratio.
-     - benches/div_tb.sp and div_step.sp (designer's decks, typ), loop bench
+     - The first divider's decks (div_tb, div_step; removed with that divider), loop bench
      - Divider built. At typ it makes no wrong count at N = 13 to 16 at 1 and 2 GHz and no mixed period
        in 16 ratio steps (div_tb, div_step). The loop bench's settling run locks at every ratio at typ.
        At fast its divider run (step 3, schematic) counts 12 at N = 15, so that ratio cannot lock.
@@ -79,8 +79,9 @@ Review of the plan
        every ratio's lock point. DR12 restates the budget in fractional terms.
      - Regulator-and-ring run at slow with 40 mV p-p at 10 MHz on vdd and vctrl at each ratio's lock
        point, deviation read from edge times. The model uses that product.
-     - benches/reg_ring.sp (designer's deck, typ), regulator-and-ring bench
-     - Not met. At typ the regulator and ring give 106 MHz/V at 10 MHz against 20 MHz/V (reg_ring).
+     - reg_ring deck bench, regulator-and-ring bench
+     - Not met. At typ the regulator and ring give 106 MHz/V at 10 MHz against 20 MHz/V (reg_ring's
+       first designer run, before the window moved; 241 MHz/V, 0.18 /V, at vmid in the reg_ring bench).
        At slow the model bench gives 0.51 to 0.53 /V against 0.035 /V at every ratio's lock point
        (DR12). Pending: pll:spec:supply_jitter.
    * - DR5
@@ -94,7 +95,7 @@ Review of the plan
      - Vco bench (f_max_mhz at the clamp), div bench at 1.25 × f_max at slow and fast, the whole loop
        at fast relocking within 20 µs after the divider reset is held for 2 µs, and the planned fault
        search_no_fb_slow.
-     - circuits/reg.sp, benches/div_fmax.sp (designer's deck), vco bench, logic bench
+     - circuits/reg.sp, the first divider's div_fmax deck (removed with it), vco bench, logic bench
      - Clamp built (vreg 0.943 V at vctrl 1.2 V at typ, from a DC sweep not kept as a bench). The vco
        bench prints f_max at 1979.4, 1798.0 and 1801.0 MHz at typ, slow and fast (schematic), so the
        divider must count to 1.25 × 1979 MHz. In the logic bench a window with no fb edge counts as too
@@ -126,8 +127,8 @@ Review of the plan
      - Selftest bench with single pulses of 0.2, 1, 2 and 3 × T0 into the real filter, charge fitted as
        Ip2·t + Q0, reporting Q0/(Ip2·T0) and dQ0/dVDD. The model compares one- and two-point
        calibration. Planned fault cp2_idle_at_vdd.
-     - benches/pfdcp_st_tb.sp and pfdcp_st_lin.sp (designer's decks, typ), selftest bench, model
-     - CP2 hold built (Q0 +130 fC at typ, pfdcp_st_tb). The model's comparison of one- and two-point
+     - pfdcp_st_tb and pfdcp_st_lin deck benches, selftest bench, model
+     - CP2 hold built (Q0 +130 fC at typ in pfdcp_st_tb's first designer run; +13.9 fC in the bench). The model's comparison of one- and two-point
        calibration is not built. Pending: selftest_bench, macro_disturbance, cp2_idle_at_vdd.
    * - DR8
      - calp reaches CP2 through the mux beside the one-shot. With st_cal held for a reading, CP2 fires
@@ -138,7 +139,7 @@ Review of the plan
      - Transistor pfdcp and lf with calp every 16 ns and st_cal driven as the logic drives it, with
        the charge delivered equal to one pulse within 2 %. A model assertion of one CP2 pulse per reading.
        Planned fault cal_gate_removed.
-     - benches/pfdcp_st_tb.sp (designer's deck, typ), selftest bench, model
+     - pfdcp_st_tb deck bench, selftest bench, model
      - Gate built (charge delivered over one pulse 1.00000 at typ, pfdcp_st_tb). The real-number model
        asserts one CP2 pulse per reading in every logic bench case. Pending: selftest_bench,
        cal_gate_removed.
@@ -152,7 +153,7 @@ Review of the plan
        the truth is taken at the PFD inputs.
      - pfdcp and div at slow with 40 mV at 1 and 10 MHz on the supply (PFD2 pulse-width modulation in
        ps p-p), and the model's st_error at 1 and 10 MHz and every ratio.
-     - benches/pfdcp_st_psr.sp and bias_tran.sp (designer's decks, typ), model
+     - pfdcp_st_psr and bias_tran deck benches, model
      - vst built but not met. At typ DL1 moves the reading 0.97 ps per mV of vst and 0.022 ps per mV of
        vdd (pfdcp_st_psr). Pending: vst_ripple_bench, pll:spec:selftest_accuracy.
    * - DR10
@@ -197,7 +198,7 @@ Second review of the plan
        the two-period pulse with the band frozen.
      - A search at one supply and temperature extreme and a run at the other with the band frozen,
        and a headroom budget for temperature travel plus the pulse.
-     - benches/bias_dc.sp (designer's deck, typ), band drift check
+     - bias_dc deck bench, band drift check
      - Bias built. Pending: band_drift_check, pll:spec:lock.
    * - 2
      - The chip trims until its self-test mean reads zero, so a delay difference between the st_zero
@@ -225,7 +226,7 @@ Second review of the plan
      - A div bench at every corner with all four ratios at the locked frequency and at 1.25 × f_max,
        ratio changes, and any wrong count failing.
      - Div bench
-     - benches/div_tb.sp, div_step.sp and div_fmax.sp (designer's decks, typ), div bench
+     - The first divider's decks (div_tb, div_step, div_fmax; removed with it), div bench
      - The div bench is built with the chain of DR13 on the branch div-chain-wip (no wrong count at typ,
        slow and fast). main's divider still counts 11, 11 and 12 at N = 13, 14 and 15 at fast (loop bench
        step 3), from charge sharing in its counter's first stage (Design failures). Pending: div_bench,
@@ -429,7 +430,7 @@ Review of the first transistor loop
      - A bias start-up bench at every corner (time from en until vst, ib_* and vmid are within 1 %),
        and the loop bench printing vctrl and vst at the release and failing if vctrl is more than
        10 mV from vmid.
-     - benches/bias_tran.sp (designer's deck, typ), loop bench
+     - bias bench, loop bench
      - Built. The loop bench starts the macro as pll_ctrl does, prints vctrl and vst at the release and
        fails if vctrl is more than 10 mV from vmid. The bias bench starts the bias from en with each
        output on its consumer's input stage: settled in 886, 1157 and 749 ns at typ, slow and fast,
@@ -441,7 +442,7 @@ Review of the first transistor loop
        run). The ±50 ps criterion never holds at typ, N = 16 or at fast, pll_ctrl's lock detector would
        never let the sequence reach the trim, and the trim (±10 % of Icp over a 495 ps reset pulse,
        about ±50 ps) cannot bring fast inside 20 ps. The detector and pump alone settle at −21, −37 and
-       −4 ps at typ, slow and fast (benches/pfdcp_tb.sp), so most of the offset comes from the loop
+       −4 ps at typ, slow and fast (pfdcp_tb's first designer runs), so most of the offset comes from the loop
        around them.
      - High, because lock is never declared and static_phase_error cannot be met at fast.
      - The untrimmed static phase error is held to 25 ps at every corner and ratio at the lock point,
