@@ -35,8 +35,8 @@ echo "headroom_v = $&headroom_v"
 echo "quiescent_ua = $&quiescent_ua"
 echo "quiescent_mw = $&quiescent_mw"
 
-* tracking from 0.3 V below vmid to 0.5 V above it, and the clamp
-dc vvctrl -0.3 0.5 0.005
+* tracking from 0.3 V below vmid to 0.6 V above it, and the clamp with vctrl at vdd
+dc vvctrl -0.3 0.6 0.005
 let err = v(vreg) - v(vctrl)
 let vlow = $vmid - 0.1
 let vhigh = $vmid + 0.1

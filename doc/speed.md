@@ -41,3 +41,17 @@ the selftest bench (10-12 minutes), the bias bench and the fault cal_gate_remove
 follows 5 us; the vco bench took 9-17 minutes a corner beside them. The clean-clone run of that commit
 had reached the loop bench's last ten-cycle runs and none of the faults after 53 minutes when it was
 stopped for a fault in the ten-cycle run's counting (Design failures).
+
+## Block decks
+
+The blocks' own decks run as benches of the sign-off run, one ngspice run a bench and corner, each in
+two or three minutes at most so that the fifteen of them add about 20 minutes of one core a corner to
+CI. Measured on 2026-12-21 with `signoff sim signoff/pll.toml BENCH --corner C`, schematic, two runs at a
+time beside the other work on the machine:
+
+SPEEDTABLE
+
+The self-test decks are the slowest: each holds six to eleven copies of pfdcp_st, which switch at every
+edge, so they were cut to 34-40 ns (one reading) and a 10 ps step ceiling. pfdcp_tb started at 5 minutes
+and was cut to one locked run of five cycles with fb on vst; ring_bands and ring_vsweep to bands 0 and
+15.
