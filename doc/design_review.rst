@@ -96,7 +96,8 @@ Review of the plan
        at fast relocking within 20 µs after the divider reset is held for 2 µs, and the planned fault
        search_no_fb_slow.
      - circuits/reg.sp, the first divider's div_fmax deck (removed with it), vco bench, logic bench
-     - Clamp built (vreg 0.943 V at vctrl 1.2 V at typ, from a DC sweep not kept as a bench). The vco
+     - Clamp built (vreg 0.939, 1.000 and 0.831 V with vctrl at vdd at typ, slow and fast, reg_tb
+       bench). The vco
        bench prints f_max at 1979.4, 1798.0 and 1801.0 MHz at typ, slow and fast (schematic), so the
        divider must count to 1.25 × 1979 MHz. In the logic bench a window with no fb edge counts as too
        fast, a fast-ring case checks it (band 0 at 1954 MHz against a divider limit of 1212 MHz), and
@@ -154,8 +155,10 @@ Review of the plan
      - pfdcp and div at slow with 40 mV at 1 and 10 MHz on the supply (PFD2 pulse-width modulation in
        ps p-p), and the model's st_error at 1 and 10 MHz and every ratio.
      - pfdcp_st_psr and bias_tran deck benches, model
-     - vst built but not met. At typ DL1 moves the reading 0.97 ps per mV of vst and 0.022 ps per mV of
-       vdd (pfdcp_st_psr). Pending: vst_ripple_bench, pll:spec:selftest_accuracy.
+     - vst built but not met. A zero-lag reading moves −0.19, −0.17 and −0.23 ps per mV of vdd with vst
+       held, and −1.10, −1.20 and −1.12 ps per mV of vst, at typ, slow and fast; CP2's current moves
+       0.04 to 0.12 % per mV of vdd besides (pfdcp_st_psr bench). Pending: vst_ripple_bench,
+       pll:spec:selftest_path_supply, pll:spec:selftest_accuracy.
    * - DR10
      - One whole transistor loop at 1 GHz and 50 steps a cycle, with lock, spur and step in one run,
        is several million steps at a few hundred a second on one thread and does not fit the
@@ -193,9 +196,9 @@ Second review of the plan
        searches again only after a ratio write or a reference return.
      - Medium, because lock can be lost in operation.
      - vmid, vmid_hi and the clamp are each a current from one reference times an rppd resistor, not a
-       fraction of VDD, so vmid moves 2.7 mV over 1.14 to 1.26 V at typ (bias_dc, before the window
-       moved). They still follow the process. The lock point leaves room for temperature travel and
-       the two-period pulse with the band frozen.
+       fraction of VDD, so vmid moves 4.8 mV over 1.14 to 1.26 V at typ and 3.1 mV at fast, but
+       27.5 mV at slow (bias_dc bench). They still follow the process. The lock point leaves room for
+       temperature travel and the two-period pulse with the band frozen.
      - A search at one supply and temperature extreme and a run at the other with the band frozen,
        and a headroom budget for temperature travel plus the pulse.
      - bias_dc deck bench, band drift check

@@ -36,40 +36,47 @@ Loops" (its Sections II to IV). Each change and its reason:
 | Ring device length | 2 x Lmin | Lmin, width for flicker | 2 x Lmin ran at 0.59 of the Lmin ring's speed near threshold |
 | Divider | 2/3 chain, last cell switched out | 2/3 prescaler and a Johnson swallow counter: N = 12 + S, S = 1..4 (to be replaced by the chain, signoff/pending, div_chain) | Exactly 13..16 with no cell switched in or out, 166 transistors instead of over 200 |
 
-## Block figures (first cut, typical corner)
+## Block benches
 
-Each figure names the run that made it: the block's own bench, run with `scripts/sim BENCH typ` on
-2026-12-20 on the circuits of the first commit (00c484a) unless marked "before the window moved"
-(the run was on the same block before the clamp and vmid resistors were changed).
+Each block has short decks of its own in benches/, and each deck is a bench of the sign-off run under its
+file's name (`signoff sim signoff/pll.toml BENCH --corner C`). A deck takes vmid, vst and its bias
+currents from the bias block at the corner, so every figure below is read at the corner's own operating
+point. The self-test decks drive ideal 62.5 MHz ref and fb edges into pfdcp_st with an ideal 80 pF on
+vc1, charged to vmid before the reading.
 
-| Block | Figure | Value | Run |
-|---|---|---|---|
-| ring | band 0 / band 15 at vreg 0.72 V | 842 / 434 MHz | benches/ring_bands.sp |
-| ring | bare / wired speed, band 0 | 1360 / 842 MHz (0.62) | benches/ring_bands.sp |
-| ring | power at 1008 MHz (band 0, vreg 0.755 V) | 0.48 mW | benches/ring_tb.sp |
-| ring | ck duty cycle, vreg 0.45-0.84 V | 46.7-52.4 % | benches/ring_vsweep.sp |
-| ring, reg | every band at vmid | 1290.6 (band 0) to 668.8 MHz (band 15); vreg 0.8114 V | loop bench step 2 at typ (ring on a held vreg, regulator DC output under the ring's current); the first loop bench's 60 ns reg-and-ring runs read 8 % low (failures, "Band frequencies read 8 % low") |
-| reg | closed-loop -3 dB, vctrl to vreg | 150 MHz | benches/reg_tb.sp, before the window moved |
-| reg | vdd to vreg at 10 MHz | -35.2 dB (-34.8 dB with the ring) | benches/reg_tb.sp, benches/reg_ring.sp, before the window moved |
-| reg | quiescent | 0.87 mW | benches/reg_tb.sp, before the window moved |
-| reg | vreg at vctrl = 1.2 V (clamp) | 0.943 V | a DC sweep of reg into 2.8 kOhm at typ (not kept as a bench) |
-| pfdcp | Icp at N = 16, icp 4; spread over 0.30-0.84 V | 25.3 uA; 2.4 % (first cut's law; 8.7-17.3 uA over codes 0-7 after re-centring, model bench) | benches/pfdcp_tb.sp |
-| pfdcp | trim step; range | 0.64 %; -9.7 % to +10.2 % | benches/pfdcp_tb.sp |
-| pfdcp | both pumps on at reset | 494 ps | benches/pfdcp_tb.sp |
-| pfdcp | Ip2 at ist 0 / 7 | 1.42 / 3.34 mA first cut; 0.538 / 1.433 mA after the change for DR14 | benches/pfdcp_st_range.sp; model bench |
-| pfdcp | DL1; Q0 | 415 ps; +130 fC | benches/pfdcp_st_tb.sp |
-| pfdcp | calp every 16 ns with st_cal held: charge delivered / one pulse | 1.00000 | benches/pfdcp_st_tb.sp |
-| div | wrong counts, N = 13..16 at 1 and 2 GHz | 0 | benches/div_tb.sp |
-| div | ratio steps 15->16, 16->13: mixed periods | 0 of 16 runs | benches/div_step.sp |
-| div | calp width, cal2 = 0 / 1, 1 GHz | 1000.0 / 2000.1 ps | benches/div_tb.sp |
-| div | power at 1 GHz | 85-93 uW | benches/div_tb.sp |
-| bias | ib_cp, ib_st, ib_reg | 10.00 uA each | benches/bias_dc.sp |
-| bias | vst at VDD 1.14 / 1.20 / 1.26 V | 0.934 / 0.935 / 0.936 V | benches/bias_dc.sp |
-| bias | vmid over VDD 1.14-1.26 V | 2.7 mV | benches/bias_dc.sp, before the window moved |
-| lf | R, C1, C2 | 4700 Ohm, 80.0 pF, 2.02 pF | benches/lf_preset.sp |
-| lf | preset, 0 to vmid within 5 mV | 250 ns (typ), 379 ns (slow), 152 ns (fast) | bias bench |
-| lf | held vctrl over 262 us at 125 C (slow), 0.76-0.99 V | 0.07 mV at most | benches/lf_leak.sp at slow |
-| obuf | duty cycle; edges into 200 fF; power at 1 GHz | 50.35 %; 82 / 79 ps; 0.58 mW | benches/obuf_tb.sp |
+| Bench | What it runs | Seconds a corner (typ / slow / fast) |
+|---|---|---|
+BENCHTABLE
+
+Figures of the schematic from these benches on the circuits of commit a4dc426 (2026-12-21), one run a
+bench and corner with at most two runs sharing the machine with other work. A row's limit is given
+beside its figure; rows not met stand in signoff/pending.
+
+FIGTABLE
+
+The block figures that these benches do not repeat come from the Python benches at every corner: the
+preset's settling, error and step (bias bench), CP1 by icp code, CP2 by ist code, every band at vmid with
+the regulator, the regulator's pole and noise at each lock point, the ck path to clk_out (model bench),
+the band table over the control window and f_max (vco bench), and Q0 over 0.2-3 T0 and one calp pulse
+with st_cal held through the real filter (selftest bench).
+
+Decks that were removed, and the bench and figure that now hold what they printed:
+
+| Deck | Removed because | Figures now held by |
+|---|---|---|
+| div_tb, div_step, div_fmax | They measured the first divider (prescaler and Johnson swallow counter), which the chain of design review DR13 replaces | the div bench on the new chain (benches/div.py; signoff/pending, div_bench): counts at each ratio at its locked frequency and at 2474 MHz, ratio steps, ck-to-fb delay and calp width |
+| ring_tb | Its one point (band 0, one vreg) is one point of ring_vsweep | ring_vsweep.f_b0_mid_mhz, duty_b0_mid_pct, ivreg_b0_mid_ua, ivdd_b0_mid_ua, power_b0_mid_mw |
+
+Parts of the kept decks were dropped because a signed-off bench prints them at every corner: bias_tran's start-up from en (bias.startup_ns
+and bias.startup_NAME_ns), ring_bands' band table at one vreg (model.bandB_mhz_at_vmid with the
+regulator), ring_vsweep's curves from 0.30 to 0.84 V (vco.bandB_bottom_mhz and bandB_top_mhz over the
+window), pfdcp_st_range's Ip2 at ist 0 and 7 at vmid (model.ip2_ma_istK), pfdcp_tb's CP1 by icp code
+(model.icp_up_ua_codeK and icp_dn_ua_codeK), and reg_ring's 20 mV step (reg_tb.rise_ns into a resistor,
+model.reg_pole_mhz_nN with the ring). pfdcp_tb's locked run with a full-swing fb stopped with a time step
+too small at the detector's flip-flop when ref and fb edges coincide exactly; the run with fb on vst, as
+the divider drives it, stands. Its charge a cycle is a few fC read from an integral over five cycles,
+and the static phase error with the filter is the pfdcp bench's (pfdcp.spe_ps, not yet in the sign-off
+run).
 
 ## Tuning range and band overlap
 
@@ -122,8 +129,8 @@ switch's far side and n-well within 0.5 mV of vc1, so the switch's junctions on 
 do not discharge the held filter. The amplifier is always on and draws 151 uW at typ. From 0 V the preset
 settles within 5 mV of vmid in 250 / 379 / 152 ns at typ / slow / fast, holds vctrl within 0.75 mV of
 vmid and vmid_hi, and holds the step vmid_hi - vmid within 0.61 % of the ladder's (49.9 / 52.9 / 45.5 mV;
-schematic, bias bench). A held vctrl moves 0.07 mV at most in 262 us at slow over 0.76-0.99 V (schematic,
-benches/lf_leak.sp at slow).
+schematic, bias bench). A held vctrl moves 0.054 mV at most in 262 us at slow at vmid and 0.1 V either
+side (schematic, lf_leak bench).
 
 The step follows the ladder over corners, so pll_ctrl's fixed step register (50 mV) reads Kvco up to
 10 % off at slow and fast (signoff/pending, preset_step_spread).

@@ -397,3 +397,14 @@ Each entry: what failed, its cause, its fix. Newest last.
   the CI run's failure is inferred from that margin: its report was not kept.
 - Fix: the bench's minutes raised to 45, model's and selftest's to 40 (their slowest corner took 9.3 and
   11 minutes beside the others).
+
+## Deck benches: the regulator's stand-in load and coincident detector edges
+- What: moved into the sign-off run at every corner, reg_tb found no -3 dB frequency at slow (the
+  vctrl-to-vreg gain was -3.9 dB at DC and vreg 34 mV below vmid), and pfdcp_tb's run with ref and a
+  full-swing fb on identical edges stopped with a time step too small at the detector's UP flip-flop.
+- Cause: reg_tb's 700 Ohm stand-in drew 1.2 mA at vmid, three times the ring's 0.41 mA, which takes the
+  regulator out of regulation at 1.14 V and 125 C. Ideal ref and fb edges at the same instant clock both
+  flip-flops and the reset together, which ngspice did not resolve.
+- Fix: reg_tb loads the regulator with 2 kOhm (the ring's current at vmid) and reads the -3 dB point
+  against its DC gain; pfdcp_tb keeps only the locked run with fb on vst, as the divider drives it,
+  and runs at the designer deck's reltol of 1e-4.
