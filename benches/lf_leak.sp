@@ -1,5 +1,5 @@
 lf_leak -- lf: held vctrl drift over one 262 us count (2 to 263 us) with the preset open, and the leakage current out of vc1
-* three filters charged to vmid - 0.1 V, vmid and vmid + 0.1 V (beyond the window at every corner) through
+* three filters charged to vmid - 0.1 V, vmid and vmid + 0.1 V (about the window's edges) through
 * switches that open at 1 us; three more copies with vc1 forced, through ammeters, read the current
 vdd vdd 0 {vdd}
 ven en 0 {vdd}

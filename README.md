@@ -63,6 +63,12 @@ The project's own rows (bias start-up 886 / 1157 / 749 ns against 2000, the pres
 its step within 0.61 %, CP2's Q0 0.4-2.3 % of a pulse, one pulse's charge with st_cal held) are met at
 every corner, and the fault cal_gate_removed is caught by cal_in_band.
 
+The blocks' own decks became benches of the sign-off run after that run. Each was run on its own at typ,
+slow and fast (`signoff sim`), not yet in a clean-clone sign-off run; their figures and rows are in the
+datasheet's "Block benches", and the rows they miss (CP1 over the window and its trim's reach, the
+self-test path's and the level shifter's supply sensitivity, the regulator's rejection) stand in
+signoff/pending.
+
 | Loop detail at typ | Value | Run |
 |---|---|---|
 | vmid, vst, vreg at vmid | 0.8188 V, 0.9346 V, 0.8148 V | loop bench step 1-2, typ |

@@ -44,15 +44,81 @@ currents from the bias block at the corner, so every figure below is read at the
 point. The self-test decks drive ideal 62.5 MHz ref and fb edges into pfdcp_st with an ideal 80 pF on
 vc1, charged to vmid before the reading.
 
-| Bench | What it runs | Seconds a corner (typ / slow / fast) |
+| Bench | What it runs | Rows |
 |---|---|---|
-BENCHTABLE
+| bias_dc | DC sweep of vdd over 1.14-1.26 V, one bias enabled and one with en low, each output on its consumer's diode; vdd to vst and vmid small signal | none |
+| bias_tran | 1.2 us: vst loaded by three flip-flops and six buffers clocked at 62.5 MHz; a second bias with 40 mV p-p at 10 MHz on its vdd | none |
+| lf_preset | 6 us: preset from 0 V to vmid, to vmid_hi and back, release; R from a 10 mV DC difference, C1 and C2 from AC currents | none |
+| lf_leak | 263 us: three filters held at vmid and 0.1 V either side with the preset open, three more with vc1 forced through ammeters | lf_held_drift |
+| pfdcp_tb | pfdcp_loop on an ideal filter: UP and DN at vmid and 0.1 V either side and at N = 13, trim codes 0 and 31, five cycles with ref = fb, two held cycles | cp1_window_up, cp1_window_dn, cp1_trim_down, cp1_trim_up, pfd_reset_delay |
+| pfdcp_st_tb | 40 ns, eight pfdcp_st copies: readings at fb lag 0, 100 and 500 ps, calp of 1 and 2 ns, st_zero, calp every cycle, self-test off | none |
+| pfdcp_st_lin | 34 ns, seven copies with one calp pulse of 0.1 to 2.5 ns | none |
+| pfdcp_st_range | 34 ns, eleven copies: calp pairs at ist 3 with vc1 at vmid and 0.1 V either side, at ist 7 with vc1 0.1 V above, readings with fb leading | none |
+| pfdcp_st_psr | 34 ns, eight copies: zero-lag readings with vdd +-20 mV and vst +-10 mV, calp references on each vdd | selftest_path_supply |
+| reg_tb | regulator into 2 kOhm: operating point, DC sweep of vctrl, two AC runs, 20 mV step, 1 GHz pulsed load, en off and on | reg_headroom, reg_supply_rejection, reg_power |
+| reg_ring | 600 ns, regulator and ring at vmid, band 0, with 40 mV p-p at 10 MHz on vdd throughout: means over 400-500 ns, the ripple's effect over 500-600 ns | none |
+| ring_bands | ten 30 ns runs of the ring on vreg = vmid + dv: band 0 wired and bare, bands 0 and 15 at four points | none |
+| ring_vsweep | six 50 ns runs: bands 0 and 15 at vmid and 0.1 V either side | ring_power |
+| ring_shift | three 20 ns runs of band 0 with vdd +-20 mV | ring_shift_supply |
+| obuf_tb | 30 ns at 1 GHz into 200 fF, en low from 20 to 26 ns | obuf_power |
 
 Figures of the schematic from these benches on the circuits of commit a4dc426 (2026-12-21), one run a
 bench and corner with at most two runs sharing the machine with other work. A row's limit is given
 beside its figure; rows not met stand in signoff/pending.
 
-FIGTABLE
+| Block | Figure | Bench | typ | slow | fast |
+|---|---|---|---|---|---|
+| bias | ib_cp, ib_st, ib_reg | bias_dc | 10.00 uA | 9.86 uA | 10.15 uA |
+| bias | vmid; vmid_hi - vmid | bias_dc | 0.8190 V; 50.0 mV | 0.8780 V; 53.3 mV | 0.7424 V; 45.5 mV |
+| bias | vst | bias_dc | 0.9346 V | 0.9587 V | 0.8691 V |
+| bias | vmid and vst over vdd 1.14-1.26 V | bias_dc | 4.8; 3.3 mV | 27.5; 14.7 mV | 3.1; 2.3 mV |
+| bias | vdd to vst at 10 MHz | bias_dc | -33.7 dB | -30.8 dB | -35.1 dB |
+| bias | supply current with en low | bias_dc | 23.4 nA | 282.8 nA | 4.5 nA |
+| bias | power, the three 10 uA outputs included | bias_dc | 0.192 mW | 0.177 mW | 0.210 mW |
+| bias | vst under the self-test path's load: dip; mean shift | bias_tran | 13.0; 4.1 mV | 13.2; 5.9 mV | 13.2; 3.0 mV |
+| bias | vst; vmid ripple under 40 mV p-p at 10 MHz on vdd | bias_tran | 0.84; 1.34 mV p-p | 1.42; 4.84 mV p-p | 0.71; 1.32 mV p-p |
+| lf | R, C1, C2 | lf_preset | 4700 Ohm, 81.3, 2.05 pF | 5261 Ohm, 88.9, 2.24 pF | 4201 Ohm, 73.1, 1.84 pF |
+| lf | preset from 0 V to vmid; vmid to vmid_hi, within 5 mV | lf_preset | 280; 80 ns | 387; 141 ns | 193; 53 ns |
+| lf | vctrl step at the preset's release | lf_preset | 0.13 mV | 0.15 mV | 0.17 mV |
+| lf | preset amplifier power | lf_preset | 151 uW | 116 uW | 196 uW |
+| lf | held vctrl over 262 us, worst of vmid and +-0.1 V (row 5 mV) | lf_leak | 0.0148 mV | 0.0535 mV | 0.0164 mV |
+| pfdcp | CP1 UP / DN at vmid, N = 16, icp 4 | pfdcp_tb | 13.56 / 12.85 uA | 12.49 / 12.26 uA | 14.53 / 13.84 uA |
+| pfdcp | CP1 UP / DN over vmid +-0.1 V (rows 10 %) | pfdcp_tb | 1.1 / 0.1 % | 27.3 / 0.9 % | 0.1 / 0.2 % |
+| pfdcp | CP1 UP / DN at N = 13 | pfdcp_tb | 11.20 / 10.64 uA | 10.45 / 10.17 uA | 11.95 / 11.43 uA |
+| pfdcp | trim step; reach below / above balance (rows 10 %) | pfdcp_tb | 0.62 %; 4.4 / 14.8 % | 0.59 %; 7.6 / 10.7 % | 0.61 %; 4.8 / 14.2 % |
+| pfdcp | both pumps on at reset (row 120 ps); DN minus UP | pfdcp_tb | 487; 44 ps | 694; 57 ps | 346; 41 ps |
+| pfdcp | charge a cycle with ref = fb, fb on vst | pfdcp_tb | -0.42 fC | -1.71 fC | 0.02 fC |
+| pfdcp | charge a cycle, pfd_en low | pfdcp_tb | -0.0001 fC | 0.0016 fC | -0.0002 fC |
+| pfdcp | CP1 supply current, static; ref = fb | pfdcp_tb | 58.8; 77.4 uA | 56.3; 73.5 uA | 62.6; 84.1 uA |
+| pfdcp | Ip2 at ist 3 from the lag slope; DL1 | pfdcp_st_tb | 0.926 mA; 434 ps | 0.812 mA; 530 ps | 1.055 mA; 393 ps |
+| pfdcp | Q0; st_zero reading less the zero-lag one | pfdcp_st_tb | 13.9 fC; 1.75 ps | -1.8 fC; 3.53 ps | 32.2 fC; 0.26 ps |
+| pfdcp | calp every cycle with st_cal held, against one pulse | pfdcp_st_tb | 1.00000 | 1.00000 | 1.00000 |
+| pfdcp | self-test power, off | pfdcp_st_tb | 5.0 uW | 5.3 uW | 4.4 uW |
+| pfdcp | CP2 linearity, 0.1-2.5 ns; 0.25-2.5 ns | pfdcp_st_lin | 1.68; 0.06 % | 2.37; 0.19 % | 0.43; 0.08 % |
+| pfdcp | 0.1 ns calp pulse's shortfall | pfdcp_st_lin | 65 ps | 93 ps | 17 ps |
+| pfdcp | Ip2 at ist 3 with vc1 at vmid - 0.1 / vmid / vmid + 0.1 V | pfdcp_st_range | 0.956 / 0.919 / 0.866 mA | 0.864 / 0.805 / 0.671 mA | 1.074 / 1.043 / 1.004 mA |
+| pfdcp | Ip2 at ist 7, vc1 at vmid + 0.1 V | pfdcp_st_range | 1.303 mA | 0.915 mA | 1.544 mA |
+| pfdcp | PFD2 reading error, fb leading by 100 / 200 ps | pfdcp_st_range | -1.0 / -7.0 ps | -1.6 / -7.1 ps | -2.1 / -9.1 ps |
+| pfdcp | reading moved by vdd (row 0.0125 ps/mV); by vst | pfdcp_st_psr | -0.191; -1.10 ps/mV | -0.165; -1.20 ps/mV | -0.229; -1.12 ps/mV |
+| reg | vreg - vctrl at vmid; headroom vdd - vreg (row 0.2 V) | reg_tb | -4.0 mV; 0.385 V | -16.9 mV; 0.279 V | -4.3 mV; 0.522 V |
+| reg | vreg - vctrl at vmid + 50 mV; clamp (vctrl at vdd) | reg_tb | -17.1 mV; 0.939 V | -30.6 mV; 1.000 V | -15.1 mV; 0.831 V |
+| reg | vctrl to vreg: DC gain; -3 dB | reg_tb | -1.63 dB; 66.1 MHz | -2.23 dB; 7.8 MHz | -0.98 dB; 164.1 MHz |
+| reg | vdd to vreg at 10 MHz (row -40 dB at slow) | reg_tb | -26.0 dB | -12.7 dB | -37.3 dB |
+| reg | 20 mV step: 10-90 %; overshoot | reg_tb | 4.4 ns; 4.4 % | 39.1 ns; 4.9 % | 1.8 ns; 16.6 % |
+| reg | ripple under a 1 GHz, 1 mA pulsed load | reg_tb | 6.04 mV p-p | 18.24 mV p-p | 5.68 mV p-p |
+| reg | quiescent (row 1.0 mW at typ) | reg_tb | 0.853 mW | 0.782 mW | 0.970 mW |
+| reg | turn-on from en to 97 % | reg_tb | 633 ns | 613 ns | 584 ns |
+| reg, ring | band 0 at vmid: vreg - vmid; ring current; frequency | reg_ring | -4.1 mV; 411 uA; 1312 MHz | -16.4 mV; 411 uA; 1259 MHz | -4.3 mV; 349 uA; 1206 MHz |
+| reg, ring | 40 mV p-p at 10 MHz on vdd: vdd to vreg; (df/f)/dV | reg_ring | -20.8 dB; 0.351 /V | -13.6 dB; 0.658 /V | -30.0 dB; 0.185 /V |
+| ring | band 0 / band 15 on vreg = vmid | ring_bands | 1336 / 690 MHz | 1329 / 653 MHz | 1233 / 675 MHz |
+| ring | Kvco/f band 0: slope; secant over 50 mV | ring_bands | 3.98; 4.08 /V | 3.19; 3.23 /V | 4.89; 5.09 /V |
+| ring | wired against bare speed, band 0 | ring_bands | 0.620 | 0.616 | 0.626 |
+| ring | ck duty cycle, bands 0 and 15, vmid +-0.1 V | ring_vsweep | 46.5-50.8 % | 46.3-55.1 % | 47.1-49.7 % |
+| ring | power, band 0 at vmid (row 1.2 mW at typ) | ring_vsweep | 0.660 mW | 0.629 mW | 0.644 mW |
+| ring | level shifter: delay; move per mV of vdd (row 0.1 ps/mV) | ring_shift | 226 ps; 0.36 ps/mV | 296 ps; 0.60 ps/mV | 180 ps; 0.22 ps/mV |
+| obuf | duty cycle out, 50.3-50.4 % in | obuf_tb | 50.35 % | 50.91 % | 50.20 % |
+| obuf | edges into 200 fF, 10-90 %; delay | obuf_tb | 82 / 79 ps; 227 ps | 115 / 114 ps; 318 ps | 59 / 58 ps; 165 ps |
+| obuf | power at 1 GHz (row 0.8 mW at typ) | obuf_tb | 0.577 mW | 0.515 mW | 0.645 mW |
 
 The block figures that these benches do not repeat come from the Python benches at every corner: the
 preset's settling, error and step (bias bench), CP1 by icp code, CP2 by ist code, every band at vmid with

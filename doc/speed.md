@@ -45,11 +45,26 @@ stopped for a fault in the ten-cycle run's counting (Design failures).
 ## Block decks
 
 The blocks' own decks run as benches of the sign-off run, one ngspice run a bench and corner, each in
-two or three minutes at most so that the fifteen of them add about 20 minutes of one core a corner to
-CI. Measured on 2026-12-21 with `signoff sim signoff/pll.toml BENCH --corner C`, schematic, two runs at a
+under three minutes, so that the fifteen of them add about 17 minutes of one core a corner to CI. Measured on 2026-12-21 with `signoff sim signoff/pll.toml BENCH --corner C`, schematic, two runs at a
 time beside the other work on the machine:
 
-SPEEDTABLE
+| Bench | typ | slow | fast |
+|---|---|---|---|
+| bias_dc | 2 s | 3 s | 4 s |
+| bias_tran | 61 s | 78 s | 74 s |
+| lf_preset | 15 s | 19 s | 20 s |
+| lf_leak | 5 s | 8 s | 7 s |
+| pfdcp_tb | 114 s | 109 s | 104 s |
+| pfdcp_st_tb | 138 s | 137 s | 129 s |
+| pfdcp_st_lin | 92 s | 106 s | 100 s |
+| pfdcp_st_range | 157 s | 159 s | 151 s |
+| pfdcp_st_psr | 95 s | 84 s | 81 s |
+| reg_tb | 82 s | 81 s | 69 s |
+| reg_ring | 90 s | 82 s | 96 s |
+| ring_bands | 68 s | 80 s | 63 s |
+| ring_vsweep | 68 s | 71 s | 58 s |
+| ring_shift | 23 s | 34 s | 29 s |
+| obuf_tb | 11 s | 18 s | 15 s |
 
 The self-test decks are the slowest: each holds six to eleven copies of pfdcp_st, which switch at every
 edge, so they were cut to 34-40 ns (one reading) and a 10 ps step ceiling. pfdcp_tb started at 5 minutes
