@@ -130,12 +130,12 @@ Decks that were removed, and the bench and figure that now hold what they printe
 
 | Deck | Removed because | Figures now held by |
 |---|---|---|
-| div_tb, div_step, div_fmax | They measured the first divider (prescaler and Johnson swallow counter), which the chain of design review DR13 replaces | the div bench on the new chain (benches/div.py; signoff/pending, div_bench): counts at each ratio at its locked frequency and at 2474 MHz, ratio steps, ck-to-fb delay and calp width |
+| div_tb, div_step, div_fmax | They measured the first divider (prescaler and Johnson swallow counter), which the chain of design review DR13 replaces | the div bench on the new chain, on the branch div-chain-wip and not yet signed off (signoff/pending, div_bench): div.wrong_counts_nN at each ratio's locked frequency and div.wrong_counts_top_nN at div.f_top_mhz (div_tb's and div_fmax's counts), div.step_wrong_periods (div_step), div.calp_ps_nN and calp_cal2_ps_nN, div.power_uw_nN |
 | ring_tb | Its one point (band 0, one vreg) is one point of ring_vsweep | ring_vsweep.f_b0_mid_mhz, duty_b0_mid_pct, ivreg_b0_mid_ua, ivdd_b0_mid_ua, power_b0_mid_mw |
 
-Parts of the kept decks were dropped because a signed-off bench prints them at every corner: bias_tran's start-up from en (bias.startup_ns
-and bias.startup_NAME_ns), ring_bands' band table at one vreg (model.bandB_mhz_at_vmid with the
-regulator), ring_vsweep's curves from 0.30 to 0.84 V (vco.bandB_bottom_mhz and bandB_top_mhz over the
+Parts of the kept decks were dropped because a signed-off bench prints them at every corner:
+bias_tran's start-up from en (bias.startup_ns and bias.startup_NAME_ns), ring_bands' band table at one vreg (model.bandB_mhz_at_vmid with the
+regulator) and its Kvco/f of bands 1 to 14 (model.kvco_f_per_v_nN at each ratio's lock band), ring_vsweep's curves from 0.30 to 0.84 V (vco.bandB_bottom_mhz and bandB_top_mhz over the
 window), pfdcp_st_range's Ip2 at ist 0 and 7 at vmid (model.ip2_ma_istK), pfdcp_tb's CP1 by icp code
 (model.icp_up_ua_codeK and icp_dn_ua_codeK), and reg_ring's 20 mV step (reg_tb.rise_ns into a resistor,
 model.reg_pole_mhz_nN with the ring). pfdcp_tb's locked run with a full-swing fb stopped with a time step
