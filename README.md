@@ -63,6 +63,12 @@ The project's own rows (bias start-up 886 / 1157 / 749 ns against 2000, the pres
 its step within 0.61 %, CP2's Q0 0.4-2.3 % of a pulse, one pulse's charge with st_cal held) are met at
 every corner, and the fault cal_gate_removed is caught by cal_in_band.
 
+The blocks' own decks became benches of the sign-off run after that run. Each was run on its own at typ,
+slow and fast (`signoff sim`), not yet in a clean-clone sign-off run; their figures and rows are in the
+datasheet's "Block benches", and the rows they miss (CP1 over the window and its trim's reach, the
+self-test path's and the level shifter's supply sensitivity, the regulator's rejection) stand in
+signoff/pending.
+
 | Loop detail at typ | Value | Run |
 |---|---|---|
 | vmid, vst, vreg at vmid | 0.8188 V, 0.9346 V, 0.8148 V | loop bench step 1-2, typ |
@@ -87,7 +93,9 @@ that everything that failed is on signoff/pending.
     make test     # the tests: the measurement tests, the full sign-off run, then signoff/pending
 
 While designing, one bench at one corner: `signoff sim signoff/pll.toml loop --corner typ` (benches
-loop, model, vco, bias, selftest, logic). `make loop-full` runs the whole transistor deck's lock from
+loop, model, vco, bias, selftest and logic, and the block decks benches/*.sp, each a bench of its own
+name: bias_dc, bias_tran, lf_preset, lf_leak, obuf_tb, pfdcp_tb, pfdcp_st_tb, pfdcp_st_lin,
+pfdcp_st_range, pfdcp_st_psr, reg_tb, reg_ring, ring_bands, ring_shift and ring_vsweep). `make loop-full` runs the whole transistor deck's lock from
 the preset release at typ (over an hour), `make behavioural` the behavioural reference loop, `make
 tuning` the vco bench at typ and doc/tuning_typ.png. benches/pfdcp.py (the detector and pumps with 30
 mismatch samples) runs by hand for now, with a configuration that lists it, and signoff/crossings.toml

@@ -398,6 +398,7 @@ Each entry: what failed, its cause, its fix. Newest last.
 - Fix: the bench's minutes raised to 45, model's and selftest's to 40 (their slowest corner took 9.3 and
   11 minutes beside the others).
 
+<<<<<<< HEAD
 ## pll_ctrl: icp codes two to three steps high, closed-loop bandwidth 4.68 MHz at typ
 - What: the model bench gave bandwidth_high 4.68 / 4.16 / 4.37 MHz at typ / slow / fast against 4, with
   a nominal crossover of 2.25-2.5 MHz at typ and fast against the 1.9 MHz aimed at.
@@ -445,3 +446,15 @@ Each entry: what failed, its cause, its fix. Newest last.
   0x2A5 and 341) and the 7.8125 MHz case at fast by 29.8 and 24.9 %, more than the sampling of 24
   readings explains. A reading samples the error 1.5 reference cycles after the loop is opened, without
   the loop's last corrections; that cause is likely but not confirmed.
+=======
+## Deck benches: the regulator's stand-in load and coincident detector edges
+- What: moved into the sign-off run at every corner, reg_tb found no -3 dB frequency at slow (the
+  vctrl-to-vreg gain was -3.9 dB at DC and vreg 34 mV below vmid), and pfdcp_tb's run with ref and a
+  full-swing fb on identical edges stopped with a time step too small at the detector's UP flip-flop.
+- Cause: reg_tb's 700 Ohm stand-in drew 1.2 mA at vmid, three times the ring's 0.41 mA, which takes the
+  regulator out of regulation at 1.14 V and 125 C. Ideal ref and fb edges at the same instant clock both
+  flip-flops and the reset together, which ngspice did not resolve.
+- Fix: reg_tb loads the regulator with 2 kOhm (the ring's current at vmid) and reads the -3 dB point
+  against its DC gain; pfdcp_tb keeps only the locked run with fb on vst, as the divider drives it,
+  and runs at the designer deck's reltol of 1e-4.
+>>>>>>> 00a076ef48ccfd697d00abb96abeb99fec833089
