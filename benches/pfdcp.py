@@ -29,16 +29,17 @@ ICP_CODE = 3             # pll_ctrl's code for Kvco 3.7 GHz/V, the middle of its
 IST_CODE = 3
 TRIM_MID = 16
 T_FIRST = 5e-9           # first reference edge
-SETTLE_CYCLES = 6        # at trim 16, from fb 20 ps behind ref
-TRIMMED_CYCLES = 7       # at the chosen code, from the phase that the register's step predicts
-MEAN_CYCLES = 3          # settled error: the mean over the last reference edges of the settling
+SETTLE_CYCLES = {16: 4, 13: 3}    # at trim 16; N = 13 starts where N = 16 settled
+TRIMMED_CYCLES = {16: 4, 13: 3}   # at the chosen code; N = 13 starts from N = 16's step a code
+MEAN_CYCLES = 2          # settled error: the mean over the last reference edges of the settling
 SETTLE_TOL = 5e-12       # largest spread of those edges' errors (numerical noise up to +-2 ps)
-LOOP_GAIN = 0.9          # fraction of a cycle's phase error that its charge corrects
-PHASE0 = 20e-12          # fb behind ref at the first edge
-MAXSTEP = 200e-12
+LOOP_GAIN = 0.9          # the charge against phase runs 7-20 % steeper than icp alone; 1.0 overshot
+PHASE0 = -60e-12         # fb's behavioural edge against ref at the first edge; its output stage adds 80 ps at typ
+CPH = 1e-15              # on 1 nF the phase node's own truncation error set a fifth of the time points
+MAXSTEP = 200e-12        # 500 ps steps end in a time-step collapse where fb's behavioural edge starts
 RELTOL = 1e-4            # 3e-4 moved the settled error by up to 10 ps; 3e-5 agrees with 1e-4 within 0.5 ps
 VST_TOL = 30e-3          # V; step 1 draws its own mismatch, a half-started bias is 0.5 V off
-STEP_BUDGET = 12000      # accepted time points, all runs of a sample
+STEP_BUDGET = 7000       # accepted time points, all runs of a sample
 
 sys.stdout.reconfigure(line_buffering=True)
 corner = spicerun.Corner("pfdcp")
@@ -58,14 +59,14 @@ def trim_step_fs():
     return int(m.group(1))
 
 
-def level(name, events):
-    """A full-swing control waveform from (time, 0 or 1) events, 50 ps edges, driven through a kit
-    inverter as pll_ctrl drives it."""
+def pwl(events):
+    """Source points for a full-swing control from (time, 0 or 1) events, 50 ps edges, inverted for the
+    kit inverter that drives it."""
     pts = [(0.0, events[0][1])]
     for t, v in events[1:]:
         pts.append((t, pts[-1][1]))
         pts.append((t + 50e-12, v))
-    return corner.drive(name, "pwl(" + " ".join(f"{t:.6e} {vdd * (1 - v):.4f}" for t, v in pts) + ")")
+    return " ".join(f"{t:.6e} {vdd * (1 - v):.4f}" for t, v in pts)
 
 
 def edge(k):
@@ -109,51 +110,84 @@ print(f"vctrl_lock_v = {vlock:.4f}")
 print(f"vst_v = {vst_v:.4f}")
 
 
+def fb_stage():
+    """fb through the divider's own output stage on vst, its gate ys driven like the divider's node y."""
+    return """xfbp fb ys vst vst sg13_lv_pmos w=2.0u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xfbn1 fb ys fbn1 vss sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xfbn2 fbn1 vst fbn2 vss sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xfbn3 fbn2 vst vss vss sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u"""
+
+
 # 2. one run: at each ratio, settling at trim 16 and the readings, then settling at the chosen code
 # The controls replay in every transient; each transient's stop time decides how much of them it sees.
-k = SETTLE_CYCLES
-t_open = edge(k) + 9e-9
-arm = [edge(k + j) + 12e-9 for j in range(4)]          # st_arm rises with ref low
-disarm = [edge(k + 1 + j) + 10e-9 for j in range(4)]   # after PFD2 or calp has fired in the ref-high half
 t0_cal = 1 / (RATIOS[0] * FREF)
-stops = {"cal": disarm[3] + 1.5e-9, "phase": disarm[1] + 1.5e-9, "settle": edge(TRIMMED_CYCLES) + 10e-9}
 step = trim_step_fs() * 1e-15
 
 
-# pfd_en's source (inverted by its kit inverter): opened for the readings, or held closed to the end
-pfd_en_open = f"0 {vdd} 3e-9 {vdd} 3.05e-9 0 {t_open:.6e} 0 {t_open + 50e-12:.6e} {vdd}"
-pfd_en_closed = f"0 {vdd} 3e-9 {vdd} 3.05e-9 0"
+class Readings:
+    """The self-test's schedule after k settling cycles at trim 16: the loop opens, then a normal, a
+    st_zero and the two calibration readings, one a reference cycle."""
+
+    def __init__(self, k):
+        self.k = k
+        self.t_open = edge(k) + 9e-9
+        self.arm = [edge(k + j) + 12e-9 for j in range(4)]          # st_arm rises with ref low
+        self.disarm = [edge(k + 1 + j) + 10e-9 for j in range(4)]   # after PFD2 or calp has fired
+        self.stop = {"cal": self.disarm[3] + 1.5e-9, "phase": self.disarm[1] + 1.5e-9}
+
+    def controls(self):
+        a, d, k = self.arm, self.disarm, self.k
+        return {
+            "pfd_en": [(0, 0), (3e-9, 1), (self.t_open, 0)],
+            "st_arm": [(0, 0)] + [e for on, off in zip(a, d) for e in ((on, 1), (off, 0))],
+            "st_zero": [(0, 0), (d[0] + 0.5e-9, 1), (d[1] + 0.5e-9, 0)],
+            "st_cal": [(0, 0), (d[1] + 0.5e-9, 1), (d[3] + 0.5e-9, 0)],
+            "calp": [(0, 0), (edge(k + 3) + 3e-9, 1), (edge(k + 3) + 3e-9 + t0_cal, 0),
+                     (edge(k + 4) + 3e-9, 1), (edge(k + 4) + 3e-9 + 2 * t0_cal, 0)],
+        }
+
+    def window(self, j):
+        return f"from={self.arm[j] - 0.3e-9:.6e} to={self.disarm[j] + 0.3e-9:.6e}"
+
+
+readings = {n: Readings(SETTLE_CYCLES[n]) for n in RATIOS}
+pfd_en_closed = pwl([(0, 0), (3e-9, 1)])
 
 
 def gain(n):
     icp = 7 / 6 * 1e-6 * (7 + ICP_CODE) * n / 16
-    return LOOP_GAIN * FREF * 1e-9 / icp
+    return LOOP_GAIN * FREF * CPH / icp
 
 
-def window(j):
-    return f"from={arm[j] - 0.3e-9:.6e} to={disarm[j] + 0.3e-9:.6e}"
+def tran(stop, raw):
+    return [f"tran {MAXSTEP} {stop:.6e} 0 {MAXSTEP}",
+            "let total = $steps + length(time)", 'set steps = "$&total"',
+            f"write {raw} v(ref) v(fb) v(vctrl) v(vc1) v(ph) v(vst)"]
 
 
 def script():
+    """fb's phase in cycles is v(th0) - v(ph); each transient starts with v(ph) at 0, so v(th0) carries
+    the phase from one transient to the next. Vectors stay in the plot of the transient that made them,
+    so the values that later transients need are kept as strings."""
     s = ["set filetype=binary", 'set steps = "0"']
     for i, n in enumerate(RATIOS):
+        r = readings[n]
         kind = "cal" if i == 0 else "phase"
         s += [f"alter vn0 dc={vdd if (n - 13) & 1 else 0}", f"alter vn1 dc={vdd if (n - 13) & 2 else 0}",
-              f"alter vkg dc={gain(n):.6e}", f"alter vth0 dc={FREF * (T_FIRST + PHASE0):.6f}",
-              f"alter vtopen dc={t_open * 1e9:.4f}", f"alter vpfd_en pwl = [ {pfd_en_open} ]"]
+              f"alter vkg dc={gain(n):.6e}", f"alter vtopen dc={r.t_open * 1e9:.4f}"]
+        s += [f"alter v{name} pwl = [ {pwl(ev)} ]" for name, ev in r.controls().items()]
         s += [f"alter vtrim{b} dc={vdd if (TRIM_MID >> b) & 1 else 0}" for b in range(5)]
-        s += [f"tran {MAXSTEP} {stops[kind]:.6e} 0 {MAXSTEP}",
-              "let total = $steps + length(time)", 'set steps = "$&total"',
-              f"write n{n}_trim16.raw v(ref) v(fb) v(vctrl) v(vc1) v(ph) v(vst)",
-              f"meas tran q_normal_n{n} integ i(vsst) {window(0)}",
-              f"meas tran q_zero_n{n} integ i(vsst) {window(1)}"]
+        s += [f"let th = {FREF * (T_FIRST + PHASE0):.6f}" if i == 0 else f"let th = $phi_n{RATIOS[0]}",
+              "alter vth0 dc=$&th", 'set th_s = "$&th"']
+        s += tran(r.stop[kind], f"n{n}_trim16.raw")
+        s += [f"meas tran q_normal_n{n} integ i(vsst) {r.window(0)}",
+              f"meas tran q_zero_n{n} integ i(vsst) {r.window(1)}"]
         if kind == "cal":
-            s += [f"meas tran q_cal1 integ i(vsst) {window(2)}",
-                  f"meas tran q_cal2 integ i(vsst) {window(3)}",
+            s += [f"meas tran q_cal1 integ i(vsst) {r.window(2)}",
+                  f"meas tran q_cal2 integ i(vsst) {r.window(3)}",
                   f"let ip2 = (q_cal2 - q_cal1) / {t0_cal:.6e}",
                   "echo ip2_a = $&ip2", 'set ip2s = "$&ip2"']
         else:
-            # vectors stay in the plot of the transient that made them
             s += ["let ip2 = $ip2s"]
         s += [f"let rd = (q_normal_n{n} - q_zero_n{n}) / ip2",
               f"let dl = floor(abs(rd) / {step:.6e} + 0.5)",
@@ -165,21 +199,30 @@ def script():
               f"echo code_n{n} = $&code",
               f"echo q_normal_n{n} = $&q_normal_n{n}",
               f"echo q_zero_n{n} = $&q_zero_n{n}",
-              f"meas tran pha{n} find v(ph) at={edge(k) + 5e-9:.6e}",
-              # start the trimmed run where the settled phase moves by the trim's nominal step
-              f"let th = {FREF * (T_FIRST + PHASE0):.6f} - pha{n} - (code - {TRIM_MID}) * {step * FREF:.6e}",
-              "alter vth0 dc=$&th"]
-        s += ["alter vtopen dc=1e6", f"alter vpfd_en pwl = [ {pfd_en_closed} ]"]
+              f'set code_n{n}_s = "$&code"',
+              f"meas tran ph_settled find v(ph) at={edge(r.k) + 5e-9:.6e}",
+              "let phi = ($th_s) - ph_settled", f'set phi_n{n} = "$&phi"']
+        # the trimmed run starts where the settled phase moves by one code's step times the codes:
+        # the register's step at the first ratio, the first ratio's measured step at the next
+        s += [f"let per_code = {step * FREF:.6e}"]
+        if i > 0:
+            m = RATIOS[0]
+            s += [f"let code_first = $code_n{m}_s", f"if code_first <> {TRIM_MID}",
+                  f"let per_code = (($phi_n{m}) - ($phit_n{m})) / (code_first - {TRIM_MID})", "end"]
+        s += [f"let th = ($phi_n{n}) - (code - {TRIM_MID}) * per_code", "alter vth0 dc=$&th",
+              'set th_s = "$&th"', "alter vtopen dc=1e6", f"alter vpfd_en pwl = [ {pfd_en_closed} ]"]
         for b in range(5):
             s += [f"let bit = (floor(code / {2 ** b}) - 2 * floor(code / {2 ** (b + 1)})) * {vdd}",
                   f"alter vtrim{b} dc=$&bit"]
-        s += [f"tran {MAXSTEP} {stops['settle']:.6e} 0 {MAXSTEP}",
-              "let total = $steps + length(time)", 'set steps = "$&total"',
-              f"write n{n}_trimmed.raw v(ref) v(fb) v(vctrl) v(vc1) v(ph) v(vst)"]
+        t_end = edge(TRIMMED_CYCLES[n]) + 10e-9
+        s += tran(t_end, f"n{n}_trimmed.raw")
+        s += [f"meas tran ph_end find v(ph) at={t_end - 1e-9:.6e}",
+              "let phi = ($th_s) - ph_end", f'set phit_n{n} = "$&phi"']
     s += ["echo steps = $steps"]
     return "\n".join(s)
 
 
+first = readings[RATIOS[0]].controls()
 deck = f"""* pfdcp 2: static phase error at N = {", ".join(map(str, RATIOS))}, trim 16 and the self-test's trim; icp {ICP_CODE}, ist {IST_CODE}
 .include header.spice
 .include cells.spice
@@ -191,12 +234,7 @@ xrf2 ref refb vdd vss sg13g2_inv_2
 {corner.drive("en", vdd)}
 {corner.drive("preset", 0)}
 {corner.drive("preset_hi", 0)}
-{level("pfd_en", [(0, 0), (3e-9, 1), (t_open, 0)])}
-{level("st_arm", [(0, 0)] + [e for a, d in zip(arm, disarm) for e in ((a, 1), (d, 0))])}
-{level("st_zero", [(0, 0), (disarm[0] + 0.5e-9, 1), (disarm[1] + 0.5e-9, 0)])}
-{level("st_cal", [(0, 0), (disarm[1] + 0.5e-9, 1), (disarm[3] + 0.5e-9, 0)])}
-{level("calp", [(0, 0), (edge(k + 3) + 3e-9, 1), (edge(k + 3) + 3e-9 + t0_cal, 0),
-                (edge(k + 4) + 3e-9, 1), (edge(k + 4) + 3e-9 + 2 * t0_cal, 0)])}
+{chr(10).join(corner.drive(name, f"pwl({pwl(ev)})") for name, ev in first.items())}
 * static codes as DC levels: they reach only switch gates
 vn0 n0 0 0
 vn1 n1 0 0
@@ -216,21 +254,17 @@ cw_vctrl vctrl vss 10f
 cw_vc1 vc1 vss 10f
 cw_vst vst vss 20f
 * fast loop: fb's phase (cycles) advances by {LOOP_GAIN} of the error that CP1's net charge a cycle stands
-* for (gain v(kg) per ratio); fb leaves through the divider's own output stage on vst, driven like its
-* internal node y; v(th0) is the phase of fb's first edge; the loop opens at v(topen) ns
+* for (gain v(kg) per ratio); v(th0) is the phase of fb's first edge; the loop opens at v(topen) ns
 vkg kg 0 0
 vth0 th0 0 0
 vtopen topen 0 0
 bph 0 ph i=v(kg)*i(vscp)*(time*1e9 < v(topen) ? 1 : 0)
-cph ph 0 1n
+cph ph 0 {CPH:.0e}
 * the limits only keep the operating point's first iterates finite
 bfbs ys0 0 v=min(max(v(vst), 0), 2)*0.5*(1 - tanh(50*sin(6.283185307179586*({FREF:.1f}*time + min(max(v(ph), -10), 10) - v(th0)))))
 rfbs ys0 ys 1k
 cfbs ys vss 20f
-xfbp fb ys vst vst sg13_lv_pmos w=2.0u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xfbn1 fb ys fbn1 vss sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xfbn2 fbn1 vst fbn2 vss sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xfbn3 fbn2 vst vss vss sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+{fb_stage()}
 .ic v(ph)=0 v(vctrl)={vlock:.5f} v(vc1)={vc1_lock:.5f}
 .option klu reltol={RELTOL}
 .control
@@ -251,11 +285,15 @@ def settled_error(raw, cycles):
     vst = float(np.median(w["v(vst)"]))
     if abs(vst - vst_v) > VST_TOL:
         fail(f"{raw}: vst {vst:.4f} V against {vst_v:.4f} V in step 1 (half-started bias)")
-    te, err = pllwave.phase_error(pllwave.rising_edges(t, w["v(ref)"], vdd / 2),
-                                  pllwave.rising_edges(t, w["v(fb)"], vst / 2))
-    last = err[te < edge(cycles) + 1e-9][-MEAN_CYCLES:]
-    if last.size < MEAN_CYCLES:
-        fail(f"{raw}: {last.size} settled edges, {MEAN_CYCLES} needed")
+    te = pllwave.rising_edges(t, w["v(ref)"], vdd / 2)
+    te = te[te < edge(cycles) + 1e-9]
+    try:
+        err = pllwave.nearest_error(te, pllwave.rising_edges(t, w["v(fb)"], vst / 2))
+    except ValueError as e:
+        fail(f"{raw}: {e}")
+    if te.size != cycles or np.any(np.abs(err) > TREF / 4):
+        fail(f"{raw}: {te.size} reference edges against {cycles}, or an fb edge a quarter period away")
+    last = err[-MEAN_CYCLES:]
     if np.ptp(last) > SETTLE_TOL:
         fail(f"{raw}: not settled (last errors {', '.join(f'{e * 1e12:.2f}' for e in last)} ps)")
     return float(np.mean(last)), float(np.interp(edge(cycles), t, w["v(vctrl)"]))
@@ -273,12 +311,12 @@ print(f"trim_step_register_ps = {step * 1e12:.3f}")
 print(f"ip2_ma = {ip2 * 1e3:.4f}")
 worst = 0.0
 for n in RATIOS:
-    spe0, vctrl = settled_error(f"n{n}_trim16.raw", k)
+    spe0, vctrl = settled_error(f"n{n}_trim16.raw", SETTLE_CYCLES[n])
     reading = (vals[f"q_normal_n{n}"] - vals[f"q_zero_n{n}"]) / ip2
     code = pllwave.trim_code(reading, step, TRIM_MID)
     if code != int(vals[f"code_n{n}"]):
         fail(f"N = {n}: the run loaded code {vals[f'code_n{n}']:.0f}, the reading {reading * 1e12:.2f} ps gives {code}")
-    spe, _ = settled_error(f"n{n}_trimmed.raw", TRIMMED_CYCLES)
+    spe, _ = settled_error(f"n{n}_trimmed.raw", TRIMMED_CYCLES[n])
     print(f"spe_untrimmed_ps_n{n} = {spe0 * 1e12:.2f}")
     print(f"selftest_reading_ps_n{n} = {reading * 1e12:.2f}")
     print(f"trim_code_n{n} = {code}")

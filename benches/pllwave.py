@@ -129,3 +129,13 @@ def trim_code(reading, step, start):
         raise ValueError("trim_code: reading must be finite and the step positive")
     delta = min(int(np.floor(abs(reading) / step + 0.5)), 31)
     return max(0, start - delta) if reading < 0 else min(31, start + delta)
+
+
+def nearest_error(t_ref, t_fb):
+    """For each ref edge, t_fb - t_ref to the nearest fb edge, which may lie on either side only."""
+    if t_fb.size == 0:
+        raise ValueError("nearest_error: no fb edges")
+    j = np.clip(np.searchsorted(t_fb, t_ref), 1, max(t_fb.size - 1, 1))
+    before = t_fb[j - 1] - t_ref
+    after = t_fb[np.minimum(j, t_fb.size - 1)] - t_ref
+    return np.where(np.abs(before) < np.abs(after), before, after)

@@ -117,3 +117,13 @@ def test_trim_code_steps_round_and_clamp():
         pllwave.trim_code(float("nan"), step, 16)
     with pytest.raises(ValueError):
         pllwave.trim_code(1e-12, 0.0, 16)
+
+
+def test_nearest_error_keeps_end_edges():
+    t_ref = 5e-9 + np.arange(4) / FREF
+    early = pllwave.nearest_error(t_ref, t_ref - 80e-12)
+    assert np.allclose(early, -80e-12)
+    late = pllwave.nearest_error(t_ref, t_ref + 60e-12)
+    assert np.allclose(late, 60e-12)
+    one = pllwave.nearest_error(t_ref[:1], np.array([t_ref[0] + 5e-12]))
+    assert np.allclose(one, 5e-12)
