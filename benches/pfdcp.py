@@ -9,6 +9,10 @@ loop first settles at trim 16; the self-test then takes a normal and a st_zero r
 CP2 charges into vc1 as pll_ctrl computes it from counts, with its trim step register's reset value. The
 loop then settles again at that code, and the error there is the figure. One ngspice run holds every step
 of a sample, so the trim is applied to the same mismatch.
+The loop corrects 0.9 of each cycle's error, so it settles in two or three reference cycles; the settled
+error is the mean of the last two edges, which must agree within SETTLE_TOL. N = 13 starts from the phase
+where N = 16 settled, and its trimmed run from the step a code that N = 16's trim showed (the register's
+step when N = 16 kept code 16). A sample is 20 reference cycles, about 5,000 time points.
 With --vctrl V the lock point is V instead of vmid (a designer's sweep of the control window).
 Prints name = value lines; exits non-zero when a simulation fails or the loop does not settle.
 """
