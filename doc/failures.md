@@ -397,3 +397,18 @@ Each entry: what failed, its cause, its fix. Newest last.
   the CI run's failure is inferred from that margin: its report was not kept.
 - Fix: the bench's minutes raised to 45, model's and selftest's to 40 (their slowest corner took 9.3 and
   11 minutes beside the others).
+
+## pfdcp bench: a sample took 8,900 time points
+- What: one mismatch sample of the pfdcp bench took 8,852 accepted time points (2,818-1,941 a
+  transient, 3 minutes alone on the machine, 4-6 beside other runs), too slow for 30 samples in CI.
+- Cause: 32 reference cycles a sample (six to seven settling cycles a transient where the loop had
+  settled after two), 225-330 points a cycle, and the behavioural phase node on 1 nF, whose own
+  truncation error set about a fifth of the points. A 500 ps or 1 ns step limit, tried to thin the
+  200 ps steps between edges, ended in "timestep too small" before fb's behavioural edge.
+- Fix: 20 cycles (settling 4 and 3 cycles at N = 16 and 13, N = 13 started where N = 16 settled and
+  its trimmed run from N = 16's measured step a code), the phase node on 1 fF, the 200 ps limit kept:
+  5,130-5,150 points at typ and 4,789 at slow, 2-2.5 minutes beside six to eight other runs. With no
+  mismatch at typ the figures agree with the 32-cycle bench within 2 ps (untrimmed -20.05 against
+  -19.71 ps at N = 16). The settled error is now read from the fb edge nearest each reference edge; the
+  earlier reading dropped a reference edge that had no fb edge after it, so the last settling edge was
+  never counted when fb led.
