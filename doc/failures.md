@@ -412,3 +412,30 @@ Each entry: what failed, its cause, its fix. Newest last.
   -19.71 ps at N = 16). The settled error is now read from the fb edge nearest each reference edge; the
   earlier reading dropped a reference edge that had no fb edge after it, so the last settling edge was
   never counted when fb led.
+
+## Self-test input stage: the fb inverter resized against the fb load it adds (open)
+- What: three changes of the fb input inverter were tried against the self-test's input offset (fb
+  seen 142 ps late at typ), each with the selftest bench's input-offset deck run alone at the corner
+  (schematic, fb from the divider's output stage, no mismatch). None was kept.
+
+| fb input inverter | Offset typ / slow / fast (ps) |
+|---|---|
+| 0.6 / 1.2 um on vst (present) | 142.3 / 142 / 158 |
+| kit inv_2 on vdd, ref through kit inv_1 on vdd (the detector's own buffers) | 98.6 / not run / not run |
+| 4 / 0.3 um on vdd | 37.0 / not run / not run |
+| 1.5 / 0.3 um on vst (the present gate area on fb) | 58.3 / 41.6 / 76.3 |
+| 4 / 0.5 um on vst | 24.6 / 0.5 / 44.6 |
+| 8 / 0.5 um on vst | 15.4 / -12.9 / 37.1 |
+
+- Cause: the offset falls as the NMOS grows, because fb's slow 0.93 V edge then pulls fbb down
+  near vst/2, but the NMOS gate loads fb. With 8 / 0.5 um the pfdcp bench (no mismatch) settled
+  untrimmed at -76.7 / -67.7 ps at typ (N = 16 / 13) against -20.1 / -10.9, and at -127.6 / -122.5 ps
+  at fast against -67.0 / -61.4: the slower fb edge reaches the detector's input buffer later. The
+  trim then took code 0 at both corners, which gave 0.6 / 6.6 ps at typ but 76.5 / 71.0 ps at fast,
+  out of the trim's range. The offset also moves 50 ps from slow to fast, with the NMOS threshold's
+  temperature shift.
+- Fix: open. The input inverter needs a small load of its own (smaller tri-states behind it, so a
+  small fast inverter serves) or a comparator against vst/2 whose falling ref response ends before
+  st_arm rises (pll_ctrl arms one clock-to-output after the falling ref edge). Any change on fb's
+  input moves the untrimmed error through the detector's fb buffer, so it is judged in the pfdcp and
+  loop benches together.
