@@ -414,7 +414,7 @@ Each entry: what failed, its cause, its fix. Newest last.
   never counted when fb led.
 
 ## Self-test input stage: the fb inverter resized against the fb load it adds (open)
-- What: three changes of the fb input inverter were tried against the self-test's input offset (fb
+- What: five changes of the fb input stage were tried against the self-test's input offset (fb
   seen 142 ps late at typ), each with the selftest bench's input-offset deck run alone at the corner
   (schematic, fb from the divider's output stage, no mismatch). None was kept.
 
