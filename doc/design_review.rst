@@ -208,7 +208,7 @@ Second review of the plan
        normal and st_zero readings, as the chip does, and reports the true error at that code.
      - pfdcp bench, 30 mismatch samples
      - pfdcp bench
-     - Pending: pfdcp_bench, pll:spec:static_phase_error.
+     - Pending: pll:spec:static_phase_error.
    * - 3
      - With readings spaced by a fixed P reference cycles, jitter at multiples of fref/P is sampled at
        one phase and reads as none (7.8125 MHz with a spacing of 17,408 cycles, for example).
