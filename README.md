@@ -55,7 +55,7 @@ signoff/pending, which `make test` prints. Unless marked, figures come from the 
 | random_jitter (<= 12 ps rms, slow) | not met: 35.7 ps (regulator 34.6 ps) | model bench |
 | selftest_accuracy (<= 20 %, slow) | 4.4 % (budget.py's linear estimate) | model bench |
 | selftest_resolution (<= 2 ps, slow) | 1.70 ps | model bench |
-| static_phase_error (<= 20 ps, 30 samples) | not met: 35.5-133.7 ps in the 30 typ samples, 26.0 ps at slow, 112.1 ps at fast (the self-test's input offset turns the trim the wrong way) | schematic: pfdcp bench |
+| static_phase_error (<= 20 ps, 30 samples) | not met: 35.5-133.7 ps in the 30 typ samples, 26.0 ps at slow, 112.1 ps at fast (the self-test's input offset turns the trim the wrong way) | schematic: pfdcp bench of commit e3872a6 through `signoff sim` (30 samples at typ, one run at slow and at fast), not the sign-off run |
 | logic_bench (0 failures) | 0 (ten cases; faults search_no_fb_slow, ref_monitor_stuck, trim_sign_flipped caught) | model: logic bench |
 | flow rows | not built | signoff/pending |
 
