@@ -411,7 +411,11 @@ Each entry: what failed, its cause, its fix. Newest last.
   mismatch at typ the figures agree with the 32-cycle bench within 2 ps (untrimmed -20.05 against
   -19.71 ps at N = 16). The settled error is now read from the fb edge nearest each reference edge; the
   earlier reading dropped a reference edge that had no fb edge after it, so the last settling edge was
-  never counted when fb led.
+  never counted when fb led. A breakpoint source before each fb edge lets a 1 ns limit run (4,716
+  points at typ, 8 % fewer) and is not in the bench.
+- Still open: the self-test's one-cycle reading moves with the time-step pattern alone, 93.7-100.4 ps
+  at typ, N = 16, with no mismatch over four versions of the bench (about two trim codes), where the
+  chip's reading averages 16,384 cycles. The trimmed figure carries that uncertainty.
 
 ## Self-test input stage: the fb inverter resized against the fb load it adds (open)
 - What: five changes of the fb input stage were tried against the self-test's input offset (fb
