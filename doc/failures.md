@@ -399,7 +399,7 @@ Each entry: what failed, its cause, its fix. Newest last.
   11 minutes beside the others).
 
 ## pfdcp bench: a sample took 8,900 time points
-- What: one mismatch sample of the pfdcp bench took 8,852 accepted time points (2,818-1,941 a
+- What: one mismatch sample of the pfdcp bench took 8,852 accepted time points (1,941-2,818 a
   transient, 3 minutes alone on the machine, 4-6 beside other runs), too slow for 30 samples in CI.
 - Cause: 32 reference cycles a sample (six to seven settling cycles a transient where the loop had
   settled after two), 225-330 points a cycle, and the behavioural phase node on 1 nF, whose own
@@ -407,9 +407,9 @@ Each entry: what failed, its cause, its fix. Newest last.
   200 ps steps between edges, ended in "timestep too small" before fb's behavioural edge.
 - Fix: 20 cycles (settling 4 and 3 cycles at N = 16 and 13, N = 13 started where N = 16 settled and
   its trimmed run from N = 16's measured step a code), the phase node on 1 fF, the 200 ps limit kept:
-  5,130-5,150 points at typ and 4,789 at slow, 2-2.5 minutes beside six to eight other runs. With no
-  mismatch at typ the figures agree with the 32-cycle bench within 2 ps (untrimmed -20.05 against
-  -19.71 ps at N = 16). The settled error is now read from the fb edge nearest each reference edge; the
+  5,107-5,223 points at typ over 30 mismatch samples, 4,789 at slow and 5,306 at fast, 104-136 s a
+  sample two at a time beside six to eight other runs. With no mismatch at typ the figures agree with
+  the 32-cycle bench within 2.1 ps (untrimmed -20.05 against -19.71 ps at N = 16). The settled error is now read from the fb edge nearest each reference edge; the
   earlier reading dropped a reference edge that had no fb edge after it, so the last settling edge was
   never counted when fb led. A breakpoint source before each fb edge lets a 1 ns limit run (4,716
   points at typ, 8 % fewer) and is not in the bench.
