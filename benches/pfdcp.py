@@ -115,11 +115,12 @@ print(f"vst_v = {vst_v:.4f}")
 
 
 def fb_stage():
-    """fb through the divider's own output stage on vst, its gate ys driven like the divider's node y."""
+    """fb through the divider's own output stage on vst, its input ys driven like the divider's node y;
+    the stage's netlist, and whether fb is ys inverted."""
     return """xfbp fb ys vst vst sg13_lv_pmos w=2.0u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xfbn1 fb ys fbn1 vss sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xfbn2 fbn1 vst fbn2 vss sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xfbn3 fbn2 vst vss vss sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u"""
+xfbn3 fbn2 vst vss vss sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u""", True
 
 
 # 2. one run: at each ratio, settling at trim 16 and the readings, then settling at the chosen code
@@ -227,6 +228,7 @@ def script():
 
 
 first = readings[RATIOS[0]].controls()
+fb_netlist, fb_inverts = fb_stage()
 deck = f"""* pfdcp 2: static phase error at N = {", ".join(map(str, RATIOS))}, trim 16 and the self-test's trim; icp {ICP_CODE}, ist {IST_CODE}
 .include header.spice
 .include cells.spice
@@ -265,10 +267,10 @@ vtopen topen 0 0
 bph 0 ph i=v(kg)*i(vscp)*(time*1e9 < v(topen) ? 1 : 0)
 cph ph 0 {CPH:.0e}
 * the limits only keep the operating point's first iterates finite
-bfbs ys0 0 v=min(max(v(vst), 0), 2)*0.5*(1 - tanh(50*sin(6.283185307179586*({FREF:.1f}*time + min(max(v(ph), -10), 10) - v(th0)))))
+bfbs ys0 0 v=min(max(v(vst), 0), 2)*0.5*(1 {"-" if fb_inverts else "+"} tanh(50*sin(6.283185307179586*({FREF:.1f}*time + min(max(v(ph), -10), 10) - v(th0)))))
 rfbs ys0 ys 1k
 cfbs ys vss 20f
-{fb_stage()}
+{fb_netlist}
 .ic v(ph)=0 v(vctrl)={vlock:.5f} v(vc1)={vc1_lock:.5f}
 .option klu reltol={RELTOL}
 .control
