@@ -398,7 +398,6 @@ Each entry: what failed, its cause, its fix. Newest last.
 - Fix: the bench's minutes raised to 45, model's and selftest's to 40 (their slowest corner took 9.3 and
   11 minutes beside the others).
 
-<<<<<<< HEAD
 ## pll_ctrl: icp codes two to three steps high, closed-loop bandwidth 4.68 MHz at typ
 - What: the model bench gave bandwidth_high 4.68 / 4.16 / 4.37 MHz at typ / slow / fast against 4, with
   a nominal crossover of 2.25-2.5 MHz at typ and fast against the 1.9 MHz aimed at.
@@ -446,7 +445,7 @@ Each entry: what failed, its cause, its fix. Newest last.
   0x2A5 and 341) and the 7.8125 MHz case at fast by 29.8 and 24.9 %, more than the sampling of 24
   readings explains. A reading samples the error 1.5 reference cycles after the loop is opened, without
   the loop's last corrections; that cause is likely but not confirmed.
-=======
+
 ## Deck benches: the regulator's stand-in load and coincident detector edges
 - What: moved into the sign-off run at every corner, reg_tb found no -3 dB frequency at slow (the
   vctrl-to-vreg gain was -3.9 dB at DC and vreg 34 mV below vmid), and pfdcp_tb's run with ref and a
@@ -457,4 +456,49 @@ Each entry: what failed, its cause, its fix. Newest last.
 - Fix: reg_tb loads the regulator with 2 kOhm (the ring's current at vmid) and reads the -3 dB point
   against its DC gain; pfdcp_tb keeps only the locked run with fb on vst, as the divider drives it,
   and runs at the designer deck's reltol of 1e-4.
->>>>>>> 00a076ef48ccfd697d00abb96abeb99fec833089
+
+## pfdcp bench: a sample took 8,900 time points
+- What: one mismatch sample of the pfdcp bench took 8,852 accepted time points (1,941-2,818 a
+  transient, 3 minutes alone on the machine, 4-6 beside other runs), too slow for 30 samples in CI.
+- Cause: 32 reference cycles a sample (six to seven settling cycles a transient where the loop had
+  settled after two), 225-330 points a cycle, and the behavioural phase node on 1 nF, whose own
+  truncation error set about a fifth of the points. A 500 ps or 1 ns step limit, tried to thin the
+  200 ps steps between edges, ended in "timestep too small" before fb's behavioural edge.
+- Fix: 20 cycles (settling 4 and 3 cycles at N = 16 and 13, N = 13 started where N = 16 settled and
+  its trimmed run from N = 16's measured step a code), the phase node on 1 fF, the 200 ps limit kept:
+  5,107-5,223 points at typ over 30 mismatch samples, 4,789 at slow and 5,306 at fast, 104-136 s a
+  sample two at a time beside six to eight other runs. With no mismatch at typ the figures agree with
+  the 32-cycle bench within 2.1 ps (untrimmed -20.05 against -19.71 ps at N = 16). The settled error is now read from the fb edge nearest each reference edge; the
+  earlier reading dropped a reference edge that had no fb edge after it, so the last settling edge was
+  never counted when fb led. A breakpoint source before each fb edge lets a 1 ns limit run (4,716
+  points at typ, 8 % fewer) and is not in the bench.
+- Still open: the self-test's one-cycle reading moves with the time-step pattern alone, 93.7-100.4 ps
+  at typ, N = 16, with no mismatch over four versions of the bench (about two trim codes), where the
+  chip's reading averages 16,384 cycles. The trimmed figure carries that uncertainty.
+
+## Self-test input stage: the fb inverter resized against the fb load it adds (open)
+- What: five changes of the fb input stage were tried against the self-test's input offset (fb
+  seen 142 ps late at typ), each with the selftest bench's input-offset deck run alone at the corner
+  (schematic, fb from the divider's output stage, no mismatch). None was kept.
+
+| fb input inverter | Offset typ / slow / fast (ps) |
+|---|---|
+| 0.6 / 1.2 um on vst (present) | 142.3 / 142 / 158 |
+| kit inv_2 on vdd, ref through kit inv_1 on vdd (the detector's own buffers) | 98.6 / not run / not run |
+| 4 / 0.3 um on vdd | 37.0 / not run / not run |
+| 1.5 / 0.3 um on vst (the present gate area on fb) | 58.3 / 41.6 / 76.3 |
+| 4 / 0.5 um on vst | 24.6 / 0.5 / 44.6 |
+| 8 / 0.5 um on vst | 15.4 / -12.9 / 37.1 |
+
+- Cause: the offset falls as the NMOS grows, because fb's slow 0.93 V edge then pulls fbb down
+  near vst/2, but the NMOS gate loads fb. With 8 / 0.5 um the pfdcp bench (no mismatch) settled
+  untrimmed at -76.7 / -67.7 ps at typ (N = 16 / 13) against -20.1 / -10.9, and at -127.6 / -122.5 ps
+  at fast against -67.0 / -61.4: the slower fb edge reaches the detector's input buffer later. The
+  trim then took code 0 at both corners, which gave 0.6 / 6.6 ps at typ but 76.5 / 71.0 ps at fast,
+  out of the trim's range. The offset also moves 50 ps from slow to fast, with the NMOS threshold's
+  temperature shift.
+- Fix: open. The input inverter needs a small load of its own (smaller tri-states behind it, so a
+  small fast inverter serves) or a comparator against vst/2 whose falling ref response ends before
+  st_arm rises (pll_ctrl arms one clock-to-output after the falling ref edge). Any change on fb's
+  input moves the untrimmed error through the detector's fb buffer, so it is judged in the pfdcp and
+  loop benches together.
