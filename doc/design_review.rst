@@ -128,15 +128,9 @@ Review of the plan
      - Selftest bench with single pulses of 0.2, 1, 2 and 3 × T0 into the real filter, charge fitted as
        Ip2·t + Q0, reporting Q0/(Ip2·T0) and dQ0/dVDD. The model compares one- and two-point
        calibration. Planned fault cp2_idle_at_vdd.
-<<<<<<< HEAD
-     - benches/pfdcp_st_tb.sp and pfdcp_st_lin.sp (designer's decks, typ), selftest bench, model
-     - CP2 hold built (Q0 +130 fC at typ, pfdcp_st_tb). The model's comparison of one- and two-point
-       calibration is not built. Pending: selftest_bench, cp2_idle_at_vdd.
-=======
      - pfdcp_st_tb and pfdcp_st_lin deck benches, selftest bench, model
-     - CP2 hold built (Q0 +130 fC at typ in pfdcp_st_tb's first designer run; +13.9 fC in the bench). The model's comparison of one- and two-point
-       calibration is not built. Pending: selftest_bench, macro_disturbance, cp2_idle_at_vdd.
->>>>>>> 00a076ef48ccfd697d00abb96abeb99fec833089
+     - CP2 hold built (Q0 +130 fC at typ in pfdcp_st_tb's first designer run; +13.9 fC in the bench).
+       The model's comparison of one- and two-point calibration is not built. Pending: cp2_idle_at_vdd.
    * - DR8
      - calp reaches CP2 through the mux beside the one-shot. With st_cal held for a reading, CP2 fires
        every 16 ns at 24 mV each, and the headroom is gone after 0.22 µs of a 262 µs count.
