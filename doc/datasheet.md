@@ -71,6 +71,59 @@ Each figure names the run that made it: the block's own bench, run with `scripts
 | lf | held vctrl over 262 us at 125 C (slow), 0.76-0.99 V | 0.07 mV at most | benches/lf_leak.sp at slow |
 | obuf | duty cycle; edges into 200 fF; power at 1 GHz | 50.35 %; 82 / 79 ps; 0.58 mW | benches/obuf_tb.sp |
 
+## Regulator
+
+The ring runs from vreg, which a PMOS pass device from vdd holds at vctrl. The error amplifier is an NMOS
+pair into a folded cascode: the pair's drains sit about 0.2 V below vdd, so the pair works at 1.14 V, and
+every current that reaches the pass gate g is set by a node that follows vdd, so g follows vdd and the
+pass device sees little of the supply. A PMOS pair in parallel takes over below about 0.65 V of vctrl,
+where the NMOS pair has no headroom. The loop's dominant pole is on vreg (340 pF of NMOS capacitance), and
+a lag network from g to vdd (1.2 kOhm and 15 pF) keeps a high DC gain and ties g to vdd above its zero. A
+1 mA bleed from vreg keeps the pass device's gm, and the loop's crossover, up when the ring draws little.
+With en low the bias is cut, g is pulled to vdd and vreg to vss.
+
+The top of the control window is a clamp inside the NMOS pair. The pair's vctrl side is a stack of two
+devices, the clamp device (gate vcln) on the vctrl device, and the lower of the two gates sets its
+current. In weak inversion the stack conducts as one device whose gate is the soft minimum of vctrl and
+vcln + nUT ln4, the clamp device being four times as wide. vcln is 10 uA through 358 squares of rppd
+(I x R, as vmid), cascoded against vdd and filtered by 8 pF. The knee is soft: at slow the clamp still
+takes about a sixth of the control at vmid. The PMOS pair has a second input device on vctop, 80 mV above
+vcln, so that it stays balanced above the clamp.
+
+| Port | Direction | Description |
+|---|---|---|
+| vctrl | in | control voltage from the loop filter |
+| vreg | out | ring supply, follows vctrl up to the clamp |
+| en | in | enable, high active (pll_ctrl's reg_en) |
+| ib_reg | in | 10 uA bias current from the bias block |
+| vdd, vss | supply | 1.2 V +-5 % |
+
+The figures below are from the schematic of commit 0828013. The model bench (`signoff sim signoff/pll.toml
+model --corner C`) runs the regulator at each ratio's lock point with the ring as its fitted load. The
+designer deck is the regulator with the bias block and the ring as a 0.5 mA + 2.3 mS load at vctrl 0.87 /
+0.80 / 0.74 V (slow / typ / fast), kept in no bench.
+
+| Figure | typ | slow | fast | Run |
+|---|---|---|---|---|
+| vdd to vreg at 10 MHz | -34.8 to -34.9 dB | -30.2 to -30.7 dB | -40.5 dB | model bench |
+| reg and ring (df/f)/dV at 10 MHz | 0.076-0.078 /V | 0.087-0.088 /V | 0.047-0.048 /V | model bench |
+| equivalent pole (phase at 2 MHz) | 76-77 MHz | 47-49 MHz | 100-101 MHz | model bench |
+| closed-loop -3 dB, vctrl to vreg | 43.8-43.9 MHz | 31.7-31.9 MHz | 53.7-53.8 MHz | model bench |
+| DC gain, vctrl to vreg, at the lock point | 0.93-0.94 | 0.83-0.85 | 0.95 | model bench |
+| output noise at 1.9 MHz | 6.9-7.1 nV/rtHz | 9.6-10.0 nV/rtHz | 5.6-5.7 nV/rtHz | model bench |
+| loop crossover; phase margin | 25 MHz; 47 deg | 18 MHz; 51 deg | 31 MHz; 44 deg | designer deck |
+| vreg with vctrl at the supply | 0.956 V | 0.983 V | 0.882 V | designer deck |
+| vreg - vctrl near vmid | -3 mV | -5 mV | -4 mV | designer deck |
+| en to vreg within 5 mV, bias settled | QTYP | 2.2 us | 1.9 us | designer deck |
+| supply current, ring excluded | QCUR | | | designer deck |
+
+The regulator and ring together still move 0.087 /V at 10 MHz at slow against the 0.035 /V that design
+review DR12 budgets, and the ck path to clk_out 1.14-1.18 ps/mV against 0.1 (signoff/pending,
+pll:spec:supply_jitter). The pass device's output conductance and the stray capacitance from g to ground
+leave about -23 dB of injection at 10 MHz before the loop, and the loop gains only 2 to 3 there, because
+the pass device's gate holds the crossover near 18 MHz at slow. The attempts are in the design failures
+reference ("Regulator: supply rejection at slow").
+
 ## Tuning range and band overlap
 
 The vco bench holds vctrl at five points across the control window (its bottom, halfway to vmid, vmid,
@@ -102,10 +155,7 @@ microseconds (0.09-0.17 %). The fastest ck is at typ, not at fast, because the c
 
 ![tuning curves at typ](tuning_typ.png)
 
-The regulator-and-ring supply run at slow (`benches/vco.py --supply`, a designer run, not in the
-sign-off) puts 40 mV p-p at 10 MHz on vdd with each ratio's band at its lock point: (df/f)/dV is
-0.51-0.53 /V and vdd to vreg -15.6 to -16.2 dB, against the 0.035 /V budget, and the ck path moves
-0.59-0.63 ps per mV against 0.1 (signoff/pending, pll:spec:supply_jitter).
+The regulator's supply rejection is given under Regulator.
 
 ## Start-up and preset
 
@@ -190,12 +240,16 @@ below are from the model bench at each corner (`signoff sim signoff/pll.toml mod
 | CP1 UP / DN at N = 16, code 0 and code 7 | 8.68 / 8.35, 17.34 / 16.58 uA | 8.34 / 8.11, 15.62 / 15.71 uA | 9.24 / 8.96, 18.60 / 17.84 uA |
 | CP2 at ist 0 and 7 | 0.538, 1.433 mA | 0.485, 1.224 mA | 0.609, 1.628 mA |
 
-The regulator sets most of what fails. At slow it lags 21 degrees at 2 MHz, which takes the phase
-margin to 41 degrees, and its output noise, about 61 nV/rtHz from its error amplifier's mirrors and bias
-by .noise, gives 34.6 ps of the random jitter, ten times the share that design review DR19 assumed. Its
-rejection at 10 MHz leaves reg and ring at 0.51-0.53 /V against 0.035 /V (DR12). The Kvco reading is a
-secant over vmid to vmid_hi, 10-20 % below the slope at the lock point, so the icp codes come out high
-and bw_max exceeds 4 MHz at every corner. model.st_error_pct is budget.py's linear estimate of the four
+In that run the regulator set most of what failed: at slow it lagged 21 degrees at 2 MHz, gave 34.6 ps
+of the random jitter and passed vdd to vreg at -16 dB at 10 MHz. The regulator of commit 0828013 (see
+Regulator) changes the rows it feeds. On it the model bench gives, at typ / slow / fast, a phase margin of
+63.3 / 61.9 / 62.9 deg, bw_max 4.02 / 4.33 / 3.99 MHz, bw_min 2.00 / 1.74 / 1.92 MHz, supply jitter
+93.5 / 114.4 / 58.6 ps, random jitter 8.66 / 9.58 / 8.32 ps (slow: R 4.8, regulator 5.9, ring 5.3, pump
+2.2 ps), st_error_pct 6.36 / 6.31 / 8.82 %, st_kres_ps 1.64 / 1.63 / 1.55 ps and held_error_ps_per_mv
+0.37 / 9.36 / 0.51 (schematic, model bench on commit 0828013). The icp codes are then 5 / 5 / 4 / 3
+(N = 13..16) at typ, 7 at every ratio at slow and 4 / 3 / 2 / 1 at fast. The Kvco reading is a secant over vmid to vmid_hi,
+10-20 % below the slope at the lock point, so the icp codes come out high and bw_max exceeds 4 MHz at typ
+and slow. model.st_error_pct is budget.py's linear estimate of the four
 cases (40 mV p-p at 1, 10 and 7.8125 MHz, 20 ps reference modulation at 10 MHz), because the real-number
 model has no supply or reference-modulation input yet. The reference and divider edge jitter (0.5 ps
 each), the self-test path's supply term (0.04 ps/mV) and the calibration error (2 %) are stated values,

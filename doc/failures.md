@@ -419,8 +419,8 @@ Each entry: what failed, its cause, its fix. Newest last.
   supply jitter 141.9 ps (reg and ring 0.120-0.123 /V, ck path 1.15-1.18 ps/mV).
 - Attempt 4 (commit 0828013): as attempt 3 with 340 pF, an 800 uA tail, the fold sources on their own
   diode and the clamp retrimmed. Model bench on the schematic, slow / typ / fast: supply jitter 114.4 /
-  93.5 / 58.6 ps, reg and ring 0.087 / 0.077 / about 0.05 /V at 10 MHz, vdd to vreg -30.5 / -34.9 dB
-  (slow / typ); phase margin 61.9 / 63.3 / 62.9 degrees; random jitter 9.58 / 8.66 / 8.32 ps.
+  93.5 / 58.6 ps, reg and ring 0.087 / 0.077 / 0.047 /V at 10 MHz, vdd to vreg -30.5 / -34.9 / -40.5 dB;
+  phase margin 61.9 / 63.3 / 62.9 degrees; random jitter 9.58 / 8.66 / 8.32 ps.
 - Why supply_jitter is still missed: the ck path alone moves 1.14-1.18 ps/mV at slow, 46-47 ps for 40 mV,
   and 0.70 ps/mV of it is the output buffer's. In the regulator, the pass device's gds (0.56 mS at
   1.5 mA) and the stray capacitance from g to ground (g follows vdd at 0.965 with the loop open) inject
