@@ -31,7 +31,7 @@ cenb enb vss 3f ; wire load, switching node
 
 * clamp reference, I x R like vmid
 xrcl1 vctop vcln vss rppd w=0.5u l=15u b=0 ; ~8 kOhm, vctop ~80 mV above vcln for xp1c
-xrcl2 vcln vss vss rppd w=0.5u l=179u b=0 ; 358 squares, ~90.7 kOhm: clamp 0.956 V at typ with vctrl at vdd
+xrcl2 vcln vss vss rppd w=0.5u l=174u b=0 ; 348 squares, ~88 kOhm: clamp ~0.935 V at typ with the ring running (vco bench), as the first cut
 * vcln reaches vreg through the stack, half as strongly as vctrl at vmid at slow, so it is filtered hard
 xccl vss vcln vss vss sg13_lv_nmos w=10u l=10u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u m=7 ; ~8 pF, pole ~0.2 MHz; more slows turn-on past 2 us
 cctop vctop vss 2f ; wire load

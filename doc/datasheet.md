@@ -85,7 +85,7 @@ With en low the bias is cut, g is pulled to vdd and vreg to vss.
 The top of the control window is a clamp inside the NMOS pair. The pair's vctrl side is a stack of two
 devices, the clamp device (gate vcln) on the vctrl device, and the lower of the two gates sets its
 current. In weak inversion the stack conducts as one device whose gate is the soft minimum of vctrl and
-vcln + nUT ln4, the clamp device being four times as wide. vcln is 10 uA through 358 squares of rppd
+vcln + nUT ln4, the clamp device being four times as wide. vcln is 10 uA through 348 squares of rppd
 (I x R, as vmid), cascoded against vdd and filtered by 8 pF. The knee is soft: at slow the clamp still
 takes about a sixth of the control at vmid. The PMOS pair has a second input device on vctop, 80 mV above
 vcln, so that it stays balanced above the clamp.

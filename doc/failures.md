@@ -410,7 +410,7 @@ Each entry: what failed, its cause, its fix. Newest last.
 - Attempt 1: the four PMOS mirror devices made four times wider, everything else kept. A designer deck
   of the regulator with the ring as a 0.5 mA + 2.3 mS load (slow, vctrl 0.87 V) gave an equivalent pole of
   22 MHz (4.5 before), 23 nV/rtHz at 1.9 MHz (60) and vdd to vreg -22.6 dB at 10 MHz. It missed because
-  vdd still reached g through xq4 and the pull mirror, 7 % of vdd on dm.
+  vdd still reached g through xq4 and the pull mirror (about 8 % of vdd on dm).
 - Attempt 2: the first cut's amplifier with 300 pF on vreg. vdd to vreg fell to -26 dB, but the
   equivalent pole fell to 1.6 MHz: the output pole sets the loop, and the loop's gm was unchanged.
 - Attempt 3 (commit 04953df): a folded cascode in place of the mirrors (the pair's drains 0.2 V below
@@ -418,9 +418,10 @@ Each entry: what failed, its cause, its fix. Newest last.
   400 um pass device at 0.4 um. Model bench at slow: phase margin 60.1 degrees, random jitter 10.09 ps,
   supply jitter 141.9 ps (reg and ring 0.120-0.123 /V, ck path 1.15-1.18 ps/mV).
 - Attempt 4 (commit 0828013): as attempt 3 with 340 pF, an 800 uA tail, the fold sources on their own
-  diode and the clamp retrimmed. Model bench on the schematic, slow / typ / fast: supply jitter 114.4 /
-  93.5 / 58.6 ps, reg and ring 0.087 / 0.077 / 0.047 /V at 10 MHz, vdd to vreg -30.5 / -34.9 / -40.5 dB;
-  phase margin 61.9 / 63.3 / 62.9 degrees; random jitter 9.58 / 8.66 / 8.32 ps.
+  diode and the clamp retrimmed. The model bench on the schematic gives, at slow / typ / fast, a supply
+  jitter of 114.4 / 93.5 / 58.6 ps with reg and ring at 0.087 / 0.077 / 0.047 /V at 10 MHz (vdd to vreg
+  -30.5 / -34.9 / -40.5 dB), a phase margin of 61.9 / 63.3 / 62.9 degrees and a random jitter of
+  9.58 / 8.66 / 8.32 ps.
 - Why supply_jitter is still missed: the ck path alone moves 1.14-1.18 ps/mV at slow, 46-47 ps for 40 mV,
   and 0.70 ps/mV of it is the output buffer's. In the regulator, the pass device's gds (0.56 mS at
   1.5 mA) and the stray capacitance from g to ground (g follows vdd at 0.965 with the loop open) inject
@@ -428,26 +429,27 @@ Each entry: what failed, its cause, its fix. Newest last.
   (about 4 pF behind rz) holds the crossover near 18 MHz at slow. The remaining 9 dB at slow needs several
   times the output admittance with the crossover kept above 20 MHz, so several times the pass device's
   gm, which its gate pole does not allow at 0.15 V of dropout.
-- Fix so far: attempt 4 is kept; phase_margin and random_jitter are met at every corner (signoff/pending,
-  pll:spec:supply_jitter).
+- Fix so far: attempt 4 is kept. phase_margin and random_jitter are met at every corner, supply_jitter is
+  not (signoff/pending, pll:spec:supply_jitter).
 
 ## Regulator: the loop rang with long-channel MOS decoupling
 - What: 150 pF of NMOS capacitors of 10 x 10 um on vreg gave a closed-loop peak of 5.8 at slow and a
   crossover near 180 MHz (designer deck of the regulator).
-- Cause: the 10 um channels put about 7 Ohm in series with the capacitance, a zero near 100 MHz, so the
-  output pole vanished above it.
-- Fix: 20 x 2 um devices, 0.3 Ohm in all; the peak fell to 1.04 (slow) and 1.24 (typ).
+- Cause: the 10 um channels put their resistance (several Ohm in all, by estimate) in series with the
+  capacitance, and its zero fell inside the loop's bandwidth.
+- Fix: 20 x 2 um devices, a twenty-fifth of the resistance for the same area. With them the loop's
+  phase margin is 51 / 47 / 44 degrees at slow / typ / fast (designer deck, commit 0828013).
 
 ## Regulator: turn-on slowed by the fold's current sources
 - What: with the fold sources on pb, vreg reached 5 mV of its final value 3.7 us after en at slow, against
-  1.4 us before (designer deck, bias settled first).
+  1.4 us with the first cut's amplifier (designer deck, bias settled first).
 - Cause: pb is a 10 uA diode, and the two sources put 6400 um2 of gate on it.
-- Fix: the sources have their own 80 uA diode (pf): 2.2 us. The clamp reference's filter was cut from 30
-  to 8 pF for the same reason.
+- Fix: the sources have their own 80 uA diode (pf), and the clamp reference's filter was cut from 30 to
+  8 pF for the same reason. vreg is then within 5 mV 2.2 us after en at slow.
 
 ## Regulator: clamp 45 mV lower with the folded cascode
 - What: with vctrl at the supply vreg reached 0.907 V at typ and 0.952 V at slow, against 0.952 and
-  1.028 V before, and at vmid it sat 18-25 mV below vctrl (designer deck of the regulator).
+  1.028 V before, and near vmid it sat 19-31 mV below vctrl (designer deck of the regulator).
 - Cause: the fold and its mirror balance at other currents than the old double mirror, and the stack
   under the clamp device passes less current than xn2 at the same gate voltage.
 - Fix: the vctrl side made 5 fingers against xn2's 4 (vreg 3-5 mV below vctrl at vmid) and the clamp
