@@ -453,4 +453,7 @@ Each entry: what failed, its cause, its fix. Newest last.
 - Cause: the fold and its mirror balance at other currents than the old double mirror, and the stack
   under the clamp device passes less current than xn2 at the same gate voltage.
 - Fix: the vctrl side made 5 fingers against xn2's 4 (vreg 3-5 mV below vctrl at vmid) and the clamp
-  resistor lengthened from 336 to 358 squares (0.956 V at typ). At slow the clamp is 0.983 V.
+  resistor lengthened. At 358 squares the vco bench (typ, commit 0828013) read the clamp at 0.9547 V with
+  the ring running and f_max at 2096.9 MHz, against 0.934 V and 1979.4 MHz before, which would raise the
+  divider's top count (DR5). At 348 squares the designer deck gives 0.936 V at typ, 0.974 V at slow and
+  0.862 V at fast.
