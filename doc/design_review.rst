@@ -81,8 +81,8 @@ Review of the plan
        point, deviation read from edge times. The model uses that product.
      - benches/reg_ring.sp (designer's deck, typ), regulator-and-ring bench
      - Not met. At typ the regulator and ring give 106 MHz/V at 10 MHz against 20 MHz/V (reg_ring).
-       At slow the model bench gives 0.087 /V against 0.035 /V at every ratio's lock point with the
-       regulator of commit 0828013 (DR12). Pending: pll:spec:supply_jitter.
+       At slow the model bench gives 0.087 to 0.089 /V against 0.035 /V at every ratio's lock point
+       with the regulator of commit 7748f74 (DR12). Pending: pll:spec:supply_jitter.
    * - DR5
      - At fast the ring reaches about 1.5 to 1.7 GHz inside the window, above the divider's 1.6 GHz.
        The divider drops counts, fb looks slow, CP1 pumps up and the loop stays at the rail. A search
@@ -288,11 +288,11 @@ Review of the first transistor loop
      - Regulator-and-ring run at slow at each ratio's lock point with 40 mV p-p at 10 MHz, the ck-path
        delay against vdd, and model.supply_jitter_pp_ps.
      - regulator-and-ring bench, model
-     - Not met. The regulator is redesigned (commit 0828013: a folded-cascode error amplifier and
-       340 pF of MOS decoupling). The model bench at slow gives vdd to vreg −30.2 to −30.7 dB and
-       (df/f)/dV of 0.087 /V at 10 MHz against 0.035 /V (0.51 to 0.53 /V before), the ck path to
-       clk_out 1.14 to 1.18 ps/mV against 0.1, and 114.4 ps p-p (93.5 at typ, 58.6 at fast; model on the
-       schematic blocks). The ck path alone gives 46 to 47 ps at slow, 0.70 ps/mV of it in the output
+     - Not met. The regulator is redesigned (commit 7748f74: a folded-cascode error amplifier and
+       340 pF of MOS decoupling). The model bench at slow gives vdd to vreg −30.2 to −30.8 dB and
+       (df/f)/dV of 0.087 to 0.089 /V at 10 MHz against 0.035 /V (0.51 to 0.53 /V before), the ck path
+       to clk_out 1.14 to 1.18 ps/mV against 0.1, and 114.6 ps p-p (89.2 at typ, 58.8 at fast; model on
+       the schematic blocks). The ck path alone gives 46 to 47 ps at slow, 0.70 ps/mV of it in the output
        buffer. Pending: pll:spec:supply_jitter, ck_supply_sensitivity.
    * - DR13
      - The divider is a 2/3 prescaler with a Johnson swallow counter, not the TSPC 2/3 prescaler
@@ -412,10 +412,10 @@ Review of the first transistor loop
      - budget.py's noise at the measured Kvco/f by source at slow, and model.rj_rms_ps.
      - model/budget.py
      - The model bench's noise runs (.noise at the regulator's and the pump's operating points, 24
-       charge kicks and .noise at 16 points of the ring's cycle) give 9.58 ps at slow with the regulator
-       of commit 0828013: R 4.8, regulator 5.9, ring 5.3 and pump 2.2 ps (35.7 ps with 34.6 from the
-       regulator before; model on the schematic blocks). random_jitter is met at every corner (8.66 ps at
-       typ, 8.32 ps at fast). The regulator is still above its 3.5 ps share and the sum above the 7 ps
+       charge kicks and .noise at 16 points of the ring's cycle) give 9.96 ps at slow with the regulator
+       of commit 7748f74: R 4.7, regulator 6.5, ring 5.5 and pump 2.1 ps (35.7 ps with 34.6 from the
+       regulator before; model on the schematic blocks). random_jitter is met at every corner (8.80 ps at
+       typ, 8.19 ps at fast). The regulator is still above its 3.5 ps share and the sum above the 7 ps
        target. Pending: dr19_noise_check.
    * - DR20
      - Four of the six lock runs of the first loop's sign-off run started from a half-started bias.

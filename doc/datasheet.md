@@ -98,27 +98,27 @@ vcln, so that it stays balanced above the clamp.
 | ib_reg | in | 10 uA bias current from the bias block |
 | vdd, vss | supply | 1.2 V +-5 % |
 
-The figures below are from the schematic of commit 0828013. The model bench (`signoff sim signoff/pll.toml
-model --corner C`) runs the regulator at each ratio's lock point with the ring as its fitted load. The
-designer deck is the regulator with the bias block and the ring as a 0.5 mA + 2.3 mS load at vctrl 0.87 /
-0.80 / 0.74 V (slow / typ / fast), kept in no bench.
+The figures below are from the schematic of commit 7748f74. The model bench (`signoff sim signoff/pll.toml
+model --corner C`) runs the regulator at each ratio's lock point with the ring as its fitted load, and the
+vco bench with the ring running. The designer deck is the regulator with the bias block and the ring as a
+0.5 mA + 2.3 mS load at vctrl 0.87 / 0.80 / 0.74 V (slow / typ / fast), kept in no bench.
 
 | Figure | typ | slow | fast | Run |
 |---|---|---|---|---|
-| vdd to vreg at 10 MHz | -34.8 to -34.9 dB | -30.2 to -30.7 dB | -40.5 dB | model bench |
-| reg and ring (df/f)/dV at 10 MHz | 0.076-0.078 /V | 0.087-0.088 /V | 0.047-0.048 /V | model bench |
-| equivalent pole (phase at 2 MHz) | 76-77 MHz | 47-49 MHz | 100-101 MHz | model bench |
-| closed-loop -3 dB, vctrl to vreg | 43.8-43.9 MHz | 31.7-31.9 MHz | 53.7-53.8 MHz | model bench |
-| DC gain, vctrl to vreg, at the lock point | 0.93-0.94 | 0.83-0.85 | 0.95 | model bench |
-| output noise at 1.9 MHz | 6.9-7.1 nV/rtHz | 9.6-10.0 nV/rtHz | 5.6-5.7 nV/rtHz | model bench |
-| loop crossover; phase margin | 25 MHz; 47 deg | 18 MHz; 51 deg | 31 MHz; 44 deg | designer deck |
-| vreg with vctrl at the supply | 0.956 V | 0.983 V | 0.882 V | designer deck |
-| vreg - vctrl near vmid | -3 mV | -5 mV | -4 mV | designer deck |
-| en to vreg within 5 mV, bias settled | QTYP | 2.2 us | 1.9 us | designer deck |
-| supply current, ring excluded | QCUR | | | designer deck |
+| vdd to vreg at 10 MHz | -35.3 dB | -30.2 to -30.8 dB | -40.5 to -40.6 dB | model bench |
+| reg and ring (df/f)/dV at 10 MHz | 0.070-0.072 /V | 0.087-0.089 /V | 0.047-0.048 /V | model bench |
+| equivalent pole (phase at 2 MHz) | 73-75 MHz | 47-48 MHz | 97-98 MHz | model bench |
+| closed-loop -3 dB, vctrl to vreg | 43.6 MHz | 31.6-31.7 MHz | 53.5-53.6 MHz | model bench |
+| DC gain, vctrl to vreg, at the lock point | 0.90-0.92 | 0.81-0.84 | 0.93-0.94 | model bench |
+| vreg - vctrl at the lock point | -5.4 to -6.1 mV | -5.7 to -7.7 mV | -4.4 to -4.8 mV | model bench |
+| output noise at 1.9 MHz | 7.4-7.7 nV/rtHz | 10.0-10.5 nV/rtHz | 5.9-6.1 nV/rtHz | model bench |
+| vreg with vctrl at the supply (clamp) | 0.9348 V | CLAMPSLOW | CLAMPFAST | vco bench |
+| window top (gain 0.5) | 0.9208 V | TOPSLOW | TOPFAST | vco bench |
+| loop crossover; phase margin | 24.7 MHz; 47 deg | 17.9 MHz; 51 deg | 30.5 MHz; 44 deg | designer deck |
+| en to vreg within 5 mV, bias settled | | 2.3 us | | designer deck |
 
-The regulator and ring together still move 0.087 /V at 10 MHz at slow against the 0.035 /V that design
-review DR12 budgets, and the ck path to clk_out 1.14-1.18 ps/mV against 0.1 (signoff/pending,
+The regulator and ring together still move 0.087-0.089 /V at 10 MHz at slow against the 0.035 /V that
+design review DR12 budgets, and the ck path to clk_out 1.14-1.18 ps/mV against 0.1 (signoff/pending,
 pll:spec:supply_jitter). The pass device's output conductance and the stray capacitance from g to ground
 leave about -23 dB of injection at 10 MHz before the loop, and the loop gains only 2 to 3 there, because
 the pass device's gate holds the crossover near 18 MHz at slow. The attempts are in the design failures
@@ -241,15 +241,15 @@ below are from the model bench at each corner (`signoff sim signoff/pll.toml mod
 | CP2 at ist 0 and 7 | 0.538, 1.433 mA | 0.485, 1.224 mA | 0.609, 1.628 mA |
 
 In that run the regulator set most of what failed: at slow it lagged 21 degrees at 2 MHz, gave 34.6 ps
-of the random jitter and passed vdd to vreg at -16 dB at 10 MHz. The regulator of commit 0828013 (see
+of the random jitter and passed vdd to vreg at -16 dB at 10 MHz. The regulator of commit 7748f74 (see
 Regulator) changes the rows it feeds. On it the model bench gives, at typ / slow / fast, a phase margin of
-63.3 / 61.9 / 62.9 deg, bw_max 4.02 / 4.33 / 3.99 MHz, bw_min 2.00 / 1.74 / 1.92 MHz, supply jitter
-93.5 / 114.4 / 58.6 ps, random jitter 8.66 / 9.58 / 8.32 ps (slow: R 4.8, regulator 5.9, ring 5.3, pump
-2.2 ps), st_error_pct 6.36 / 6.31 / 8.82 %, st_kres_ps 1.64 / 1.63 / 1.55 ps and held_error_ps_per_mv
-0.37 / 9.36 / 0.51 (schematic, model bench on commit 0828013). The icp codes are then 5 / 5 / 4 / 3
-(N = 13..16) at typ, 7 at every ratio at slow and 4 / 3 / 2 / 1 at fast. The Kvco reading is a secant over vmid to vmid_hi,
-10-20 % below the slope at the lock point, so the icp codes come out high and bw_max exceeds 4 MHz at typ
-and slow. model.st_error_pct is budget.py's linear estimate of the four
+63.1 / 62.2 / 62.8 deg, bw_max 4.12 / 4.20 / 4.03 MHz, bw_min 2.02 / 1.67 / 2.08 MHz, supply jitter
+89.2 / 114.6 / 58.8 ps, random jitter 8.80 / 9.96 / 8.19 ps (slow: R 4.7, regulator 6.5, ring 5.5, pump
+2.1 ps), st_error_pct 6.69 / 6.34 / 8.74 %, st_kres_ps 1.65 / 1.66 / 1.58 ps and held_error_ps_per_mv
+0.77 / 9.99 / 0.53 (schematic, model bench on commit 7748f74). The icp codes are then 6 / 5 / 4 / 4
+(N = 13..16) at typ, 7 at every ratio at slow and 4 / 3 / 3 / 2 at fast. The Kvco reading is a secant
+over vmid to vmid_hi, 10-20 % below the slope at the lock point, so the icp codes come out high and bw_max
+exceeds 4 MHz at every corner. model.st_error_pct is budget.py's linear estimate of the four
 cases (40 mV p-p at 1, 10 and 7.8125 MHz, 20 ps reference modulation at 10 MHz), because the real-number
 model has no supply or reference-modulation input yet. The reference and divider edge jitter (0.5 ps
 each), the self-test path's supply term (0.04 ps/mV) and the calibration error (2 %) are stated values,

@@ -429,8 +429,11 @@ Each entry: what failed, its cause, its fix. Newest last.
   (about 4 pF behind rz) holds the crossover near 18 MHz at slow. The remaining 9 dB at slow needs several
   times the output admittance with the crossover kept above 20 MHz, so several times the pass device's
   gm, which its gate pole does not allow at 0.15 V of dropout.
-- Fix so far: attempt 4 is kept. phase_margin and random_jitter are met at every corner, supply_jitter is
-  not (signoff/pending, pll:spec:supply_jitter).
+- Fix so far: attempt 4 is kept with its clamp retrimmed (commit 7748f74, "Regulator: clamp 45 mV lower
+  with the folded cascode"). The model bench on it gives a supply jitter of 114.6 / 89.2 / 58.8 ps at
+  slow / typ / fast, reg and ring at 0.087-0.089 /V at slow, a phase margin of 62.2 / 63.1 / 62.8 degrees
+  and a random jitter of 9.96 / 8.80 / 8.19 ps. phase_margin and random_jitter are met at every corner,
+  supply_jitter is not (signoff/pending, pll:spec:supply_jitter).
 
 ## Regulator: the loop rang with long-channel MOS decoupling
 - What: 150 pF of NMOS capacitors of 10 x 10 um on vreg gave a closed-loop peak of 5.8 at slow and a
