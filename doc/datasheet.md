@@ -112,8 +112,8 @@ vco bench with the ring running. The designer deck is the regulator with the bia
 | DC gain, vctrl to vreg, at the lock point | 0.90-0.92 | 0.81-0.84 | 0.93-0.94 | model bench |
 | vreg - vctrl at the lock point | -5.4 to -6.1 mV | -5.7 to -7.7 mV | -4.4 to -4.8 mV | model bench |
 | output noise at 1.9 MHz | 7.4-7.7 nV/rtHz | 10.0-10.5 nV/rtHz | 5.9-6.1 nV/rtHz | model bench |
-| vreg with vctrl at the supply (clamp) | 0.9348 V | CLAMPSLOW | CLAMPFAST | vco bench |
-| window top (gain 0.5) | 0.9208 V | TOPSLOW | TOPFAST | vco bench |
+| vreg with vctrl at the supply (clamp) | 0.9348 V | 0.9727 V | 0.8611 V | vco bench |
+| window top (gain 0.5) | 0.9208 V | 0.9627 V | 0.8464 V | vco bench |
 | loop crossover; phase margin | 24.7 MHz; 47 deg | 17.9 MHz; 51 deg | 30.5 MHz; 44 deg | designer deck |
 | en to vreg within 5 mV, bias settled | | 2.3 us | | designer deck |
 
@@ -143,15 +143,18 @@ union touches 812.5-1000 MHz.
 
 | Corner | vmid | Window | f_low | f_high | Least overlap | f_max (band 0, vctrl = vdd) |
 |---|---|---|---|---|---|---|
-| typ | 0.819 V | 0.732-0.906 V | 469.0 MHz | 1624.8 MHz | 51.1 % | 1979.4 MHz |
-| slow | 0.878 V | 0.767-0.989 V | 428.4 MHz | 1554.1 MHz | 50.1 % | 1798.0 MHz |
-| fast | 0.742 V | 0.668-0.816 V | 446.0 MHz | 1534.0 MHz | 56.4 % | 1801.0 MHz |
+| typ | 0.819 V | 0.717-0.921 V | 424.6 MHz | 1701.4 MHz | 64.5 % | 1981.5 MHz |
+| slow | 0.878 V | 0.793-0.963 V | 480.7 MHz | 1526.3 MHz | 37.5 % | 1739.0 MHz |
+| fast | 0.742 V | 0.638-0.846 V | 364.3 MHz | 1702.6 MHz | 83.2 % | 2011.7 MHz |
 
-Schematic, vco bench (`signoff sim signoff/pll.toml vco` at each corner, 2026-12-20). Each band's
+Schematic, vco bench (`signoff sim signoff/pll.toml vco` at each corner, on the regulator of commit
+7748f74). Each band's
 frequency is known to about +-0.2 %: the regulator lags the band-to-band load change within a sweep (vreg
 moves up to 0.9 mV at slow), and the bottom plates of capacitors just switched out settle over
-microseconds (0.09-0.17 %). The fastest ck is at typ, not at fast, because the clamp at fast is lower
-(vreg 0.831 V against 0.934 V), so the divider must count to 1.25 x 1979 MHz = 2.47 GHz (DR5).
+microseconds (0.09-0.17 %). The fastest ck is at fast, where the clamp holds vreg at 0.861 V (0.935 V at
+typ), so the divider must count to 1.25 x 2011.7 MHz = 2.51 GHz (DR5). The first cut's regulator put the
+clamp at 0.831 V at fast and f_max at 1979.4 MHz (typ), 2.47 GHz for the divider. The tuning plot below is
+from that first regulator (vco bench, 2026-12-20).
 
 ![tuning curves at typ](tuning_typ.png)
 
