@@ -95,9 +95,9 @@ Review of the plan
        at fast relocking within 20 µs after the divider reset is held for 2 µs, and the planned fault
        search_no_fb_slow.
      - circuits/reg.sp, benches/div_fmax.sp (designer's deck), vco bench, logic bench
-     - Clamp built (vreg 0.943 V at vctrl 1.2 V at typ, from a DC sweep not kept as a bench). The vco
-       bench prints f_max at 1979.4, 1798.0 and 1801.0 MHz at typ, slow and fast (schematic), so the
-       divider must count to 1.25 × 1979 MHz. In the logic bench a window with no fb edge counts as too
+     - Clamp built. With the regulator of commit 7748f74 the vco bench reads the clamp at 0.935, 0.973
+       and 0.861 V and f_max at 1981.5, 1739.0 and 2011.7 MHz at typ, slow and fast (schematic), so the
+       divider must count to 1.25 × 2011.7 MHz (1.25 × 1979.4 MHz with the first regulator). In the logic bench a window with no fb edge counts as too
        fast, a fast-ring case checks it (band 0 at 1954 MHz against a divider limit of 1212 MHz), and
        the fault search_no_fb_slow is caught (model). Pending: div_bench, loop_fast_divider_reset,
        reg_clamp.
