@@ -7,7 +7,7 @@ xoffn nb1 enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u 
 xoffp pb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; only fights a 10 uA diode node
 xoffpf pf en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; only fights an 80 uA diode node
 xoffg g en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; pulls g to vdd in ~1 ns against the gate and cz
-xoffr vreg enb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; discharges xcdec (340 pF) in ~0.3 us
+xoffr vreg enb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; discharges xcdec (340 pF) in ~0.5 us
 
 * bias from ib_reg (10 uA)
 xnb nb1 nb1 vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; unit: 10 uA, L=2u for matching
@@ -33,7 +33,7 @@ cenb enb vss 3f ; wire load, switching node
 xrcl1 vctop vcln vss rppd w=0.5u l=15u b=0 ; ~8 kOhm, vctop ~80 mV above vcln for xp1c
 xrcl2 vcln vss vss rppd w=0.5u l=174u b=0 ; 348 squares, ~88 kOhm: clamp ~0.935 V at typ with the ring running (vco bench), as the first cut
 * vcln reaches vreg through the stack, half as strongly as vctrl at vmid at slow, so it is filtered hard
-xccl vss vcln vss vss sg13_lv_nmos w=10u l=10u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u m=7 ; ~8 pF, pole ~0.2 MHz; more slows turn-on past 2 us
+xccl vss vcln vss vss sg13_lv_nmos w=10u l=10u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u m=7 ; ~8 pF, pole ~0.2 MHz; its RC sets the turn-on, 2.3 us at slow
 cctop vctop vss 2f ; wire load
 ccl vcln vss 3f ; wire load
 
@@ -46,7 +46,7 @@ ctp tp vss 3f ; wire load
 
 * NMOS pair with the clamp stack
 * xn1c (gate vcln) on xn1 (gate vctrl) passes the lower of its two gates; above the clamp xn1c is the input
-xn1 x vctrl tn vss sg13_lv_nmos w=20u l=0.5u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u m=5 ; 5 against xn2's 4: offsets the stack's loss, vreg within 5 mV of vctrl at vmid
+xn1 x vctrl tn vss sg13_lv_nmos w=20u l=0.5u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u m=5 ; 5 against xn2's 4 offsets the stack's loss: vreg 4-8 mV below vctrl at the lock point
 xn1c fb vcln x vss sg13_lv_nmos w=20u l=0.5u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u m=16 ; 4 x xn2, lifts the clamp ~nUT ln4 over vcln
 xn2 fa vreg tn vss sg13_lv_nmos w=20u l=0.5u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u m=4 ; 400 uA, 100 uA a finger
 cx x vss 2f ; wire load
@@ -60,7 +60,7 @@ xca dm vcas fa fa sg13_lv_pmos w=20u l=0.5u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40
 xcb g vcas fb fb sg13_lv_pmos w=20u l=0.5u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u m=8 ; 400 uA pushing g, matched to xca
 xmm1 dm dm vss vss sg13_lv_nmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u m=8 ; mirror diode, L=2u against the Vds step to g
 xmm2 g dm vss vss sg13_lv_nmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u m=8 ; pulls g
-xpcas vcas vcas vdd vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; ~0.7 V below vdd, fa and fb 0.18-0.24 V below it
+xpcas vcas vcas vdd vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; narrow, so vcas sits low enough to leave fa and fb ~0.2 V below vdd
 xncas vcas nb1 vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 10 uA
 * vcas must follow vdd at 10 MHz, or fa and fb do not and the fold moves g
 xccas vdd vcas vdd vdd sg13_lv_pmos w=10u l=10u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u m=2 ; ~2 pF to vdd
@@ -69,7 +69,7 @@ cfb fb vss 3f ; wire load
 cdm dm vss 3f ; wire load
 
 * pass device and loop network
-xpass vreg g vdd vdd sg13_lv_pmos w=10u l=0.4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u m=40 ; 1.5-2 mA at 0.15 V dropout; L=0.4u for gm/gds
+xpass vreg g vdd vdd sg13_lv_pmos w=10u l=0.4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u m=40 ; 1.5-2 mA with 0.18 V across it at the window top at slow; L=0.4u for gm/gds
 * lag network: rz sets the gain at g above the zero, the fold's output resistance the DC gain
 xrz g gz vss rppd w=2u l=9u b=0 ; ~1.2 kOhm: crossover 18 / 25 / 31 MHz at slow / typ / fast, gate pole above it
 xcz gz vdd cap_cmim w=100u l=100u ; ~15 pF, zero near 9 MHz
