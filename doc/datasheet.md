@@ -120,7 +120,7 @@ vco bench with the ring running. The designer deck is the regulator with the bia
 The regulator and ring together still move 0.087-0.089 /V at 10 MHz at slow against the 0.035 /V that
 design review DR12 budgets, and the ck path to clk_out 1.14-1.18 ps/mV against 0.1 (signoff/pending,
 pll:spec:supply_jitter). The pass device's output conductance and the stray capacitance from g to ground
-leave about -23 dB of injection at 10 MHz before the loop, and the loop gains only 2 to 3 there, because
+leave about -23 dB of injection at 10 MHz before the loop (designer deck on commit 04953df, 250 pF), and the loop gains only 2 to 3 there, because
 the pass device's gate holds the crossover near 18 MHz at slow. The attempts are in the design failures
 reference ("Regulator: supply rejection at slow").
 

@@ -425,7 +425,7 @@ Each entry: what failed, its cause, its fix. Newest last.
 - Why supply_jitter is still missed: the ck path alone moves 1.14-1.18 ps/mV at slow, 46-47 ps for 40 mV,
   and 0.70 ps/mV of it is the output buffer's. In the regulator, the pass device's gds (0.56 mS at
   1.5 mA) and the stray capacitance from g to ground (g follows vdd at 0.965 with the loop open) inject
-  about -23 dB at 10 MHz into 340 pF, and the loop gains only 2 to 3 there, because the pass device's gate
+  about -23 dB at 10 MHz into 250 pF (designer deck on commit 04953df), and the loop gains only 2 to 3 there, because the pass device's gate
   (about 4 pF behind rz) holds the crossover near 18 MHz at slow. The remaining 9 dB at slow needs several
   times the output admittance with the crossover kept above 20 MHz, so several times the pass device's
   gm, which its gate pole does not allow at 0.15 V of dropout.
