@@ -86,7 +86,7 @@ The top of the control window is a clamp inside the NMOS pair. The pair's vctrl 
 devices, the clamp device (gate vcln) on the vctrl device, and the lower of the two gates sets its
 current. In weak inversion the stack conducts as one device whose gate is the soft minimum of vctrl and
 vcln + nUT ln4, the clamp device being four times as wide. vcln is 10 uA through 348 squares of rppd
-(I x R, as vmid), cascoded against vdd and filtered by 8 pF. The knee is soft: at slow the clamp still
+(I x R, as vmid), filtered by 8 pF. The knee is soft: at slow the clamp still
 takes about a sixth of the control at vmid. The PMOS pair has a second input device on vctop, 80 mV above
 vcln, so that it stays balanced above the clamp.
 
@@ -120,9 +120,9 @@ vco bench with the ring running. The designer deck is the regulator with the bia
 The regulator and ring together still move 0.087-0.089 /V at 10 MHz at slow against the 0.035 /V that
 design review DR12 budgets, and the ck path to clk_out 1.14-1.18 ps/mV against 0.1 (signoff/pending,
 pll:spec:supply_jitter). The pass device's output conductance and the stray capacitance from g to ground
-leave about -23 dB of injection at 10 MHz before the loop (designer deck on commit 04953df, 250 pF), and the loop gains only 2 to 3 there, because
-the pass device's gate holds the crossover near 18 MHz at slow. The attempts are in the design failures
-reference ("Regulator: supply rejection at slow").
+leave about -23 dB of injection at 10 MHz before the loop (designer deck on commit 04953df, 250 pF), and
+the loop gains only 2 to 3 there, because the pass device's gate holds the crossover near 18 MHz at slow.
+The attempts are in the design failures reference ("Regulator: supply rejection at slow").
 
 ## Tuning range and band overlap
 
