@@ -124,6 +124,11 @@ leave about -23 dB of injection at 10 MHz before the loop (designer deck on comm
 the loop gains only 2 to 3 there, because the pass device's gate holds the crossover near 18 MHz at slow.
 The attempts are in the design failures reference ("Regulator: supply rejection at slow").
 
+The whole loop at typ on these circuits (`signoff sim signoff/pll.toml loop --corner typ`, schematic) locks
+in 1.57-1.67 us at N = 13..16 and settles at -23.2 to -26.6 ps of phase error. The ten-cycle runs at
+N = 16 and 13 count right and correct with the right sign, the loop draws 5.11 mW at N = 16, the spur is
+-53.4 dBc and the step run agrees with budget.py within 18.6 %.
+
 ## Tuning range and band overlap
 
 The vco bench holds vctrl at five points across the control window (its bottom, halfway to vmid, vmid,
