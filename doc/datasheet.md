@@ -144,6 +144,64 @@ the divider drives it, stands. Its charge a cycle is a few fC read from an integ
 and the static phase error with the filter is the pfdcp bench's (pfdcp.spe_ps, not yet in the sign-off
 run).
 
+## Regulator
+
+The ring runs from vreg, which a PMOS pass device from vdd holds at vctrl. The error amplifier is an NMOS
+pair into a folded cascode: the pair's drains sit about 0.2 V below vdd, so the pair works at 1.14 V, and
+every current that reaches the pass gate g is set by a node that follows vdd, so g follows vdd and the
+pass device sees little of the supply. A PMOS pair in parallel takes over below about 0.65 V of vctrl,
+where the NMOS pair has no headroom. The loop's dominant pole is on vreg (340 pF of NMOS capacitance), and
+a lag network from g to vdd (1.2 kOhm and 15 pF) keeps a high DC gain and ties g to vdd above its zero. A
+1 mA bleed from vreg keeps the pass device's gm, and the loop's crossover, up when the ring draws little.
+With en low the bias is cut, g is pulled to vdd and vreg to vss.
+
+The top of the control window is a clamp inside the NMOS pair. The pair's vctrl side is a stack of two
+devices, the clamp device (gate vcln) on the vctrl device, and the lower of the two gates sets its
+current. In weak inversion the stack conducts as one device whose gate is the soft minimum of vctrl and
+vcln + nUT ln4, the clamp device being four times as wide. vcln is 10 uA through 348 squares of rppd
+(I x R, as vmid), filtered by 8 pF. The knee is soft: at slow the clamp still
+takes about a sixth of the control at vmid. The PMOS pair has a second input device on vctop, 80 mV above
+vcln, so that it stays balanced above the clamp.
+
+| Port | Direction | Description |
+|---|---|---|
+| vctrl | in | control voltage from the loop filter |
+| vreg | out | ring supply, follows vctrl up to the clamp |
+| en | in | enable, high active (pll_ctrl's reg_en) |
+| ib_reg | in | 10 uA bias current from the bias block |
+| vdd, vss | supply | 1.2 V +-5 % |
+
+The figures below are from the schematic of commit 7748f74. The model bench (`signoff sim signoff/pll.toml
+model --corner C`) runs the regulator at each ratio's lock point with the ring as its fitted load, and the
+vco bench with the ring running. The designer deck is the regulator with the bias block and the ring as a
+0.5 mA + 2.3 mS load at vctrl 0.87 / 0.80 / 0.74 V (slow / typ / fast), kept in no bench.
+
+| Figure | typ | slow | fast | Run |
+|---|---|---|---|---|
+| vdd to vreg at 10 MHz | -35.3 dB | -30.2 to -30.8 dB | -40.5 to -40.6 dB | model bench |
+| reg and ring (df/f)/dV at 10 MHz | 0.070-0.072 /V | 0.087-0.089 /V | 0.047-0.048 /V | model bench |
+| equivalent pole (phase at 2 MHz) | 73-75 MHz | 47-48 MHz | 97-98 MHz | model bench |
+| closed-loop -3 dB, vctrl to vreg | 43.6 MHz | 31.6-31.7 MHz | 53.5-53.6 MHz | model bench |
+| DC gain, vctrl to vreg, at the lock point | 0.90-0.92 | 0.81-0.84 | 0.93-0.94 | model bench |
+| vreg - vctrl at the lock point | -5.4 to -6.1 mV | -5.7 to -7.7 mV | -4.4 to -4.8 mV | model bench |
+| output noise at 1.9 MHz | 7.4-7.7 nV/rtHz | 10.0-10.5 nV/rtHz | 5.9-6.1 nV/rtHz | model bench |
+| vreg with vctrl at the supply (clamp) | 0.9348 V | 0.9727 V | 0.8611 V | vco bench |
+| window top (gain 0.5) | 0.9208 V | 0.9627 V | 0.8464 V | vco bench |
+| loop crossover; phase margin | 24.7 MHz; 47 deg | 17.9 MHz; 51 deg | 30.5 MHz; 44 deg | designer deck |
+| en to vreg within 5 mV, bias settled | | 2.3 us | | designer deck |
+
+The regulator and ring together still move 0.087-0.089 /V at 10 MHz at slow against the 0.035 /V that
+design review DR12 budgets, and the ck path to clk_out 1.14-1.18 ps/mV against 0.1 (signoff/pending,
+pll:spec:supply_jitter). The pass device's output conductance and the stray capacitance from g to ground
+leave about -23 dB of injection at 10 MHz before the loop (designer deck on commit 04953df, 250 pF), and
+the loop gains only 2 to 3 there, because the pass device's gate holds the crossover near 18 MHz at slow.
+The attempts are in the design failures reference ("Regulator: supply rejection at slow").
+
+The whole loop at typ on these circuits (`signoff sim signoff/pll.toml loop --corner typ`, schematic) locks
+in 1.57-1.67 us at N = 13..16 and settles at -23.2 to -26.6 ps of phase error. The ten-cycle runs at
+N = 16 and 13 count right and correct with the right sign, the loop draws 5.11 mW at N = 16, the spur is
+-53.4 dBc and the step run agrees with budget.py within 18.6 %.
+
 ## Tuning range and band overlap
 
 The vco bench holds vctrl at five points across the control window (its bottom, halfway to vmid, vmid,
@@ -163,22 +221,22 @@ union touches 812.5-1000 MHz.
 
 | Corner | vmid | Window | f_low | f_high | Least overlap | f_max (band 0, vctrl = vdd) |
 |---|---|---|---|---|---|---|
-| typ | 0.819 V | 0.732-0.906 V | 469.0 MHz | 1624.8 MHz | 51.1 % | 1979.4 MHz |
-| slow | 0.878 V | 0.767-0.989 V | 428.4 MHz | 1554.1 MHz | 50.1 % | 1798.0 MHz |
-| fast | 0.742 V | 0.668-0.816 V | 446.0 MHz | 1534.0 MHz | 56.4 % | 1801.0 MHz |
+| typ | 0.819 V | 0.717-0.921 V | 424.6 MHz | 1701.4 MHz | 64.5 % | 1981.5 MHz |
+| slow | 0.878 V | 0.793-0.963 V | 480.7 MHz | 1526.3 MHz | 37.5 % | 1739.0 MHz |
+| fast | 0.742 V | 0.638-0.846 V | 364.3 MHz | 1702.6 MHz | 83.2 % | 2011.7 MHz |
 
-Schematic, vco bench (`signoff sim signoff/pll.toml vco` at each corner, 2026-12-20). Each band's
+Schematic, vco bench (`signoff sim signoff/pll.toml vco` at each corner, on the regulator of commit
+7748f74). Each band's
 frequency is known to about +-0.2 %: the regulator lags the band-to-band load change within a sweep (vreg
 moves up to 0.9 mV at slow), and the bottom plates of capacitors just switched out settle over
-microseconds (0.09-0.17 %). The fastest ck is at typ, not at fast, because the clamp at fast is lower
-(vreg 0.831 V against 0.934 V), so the divider must count to 1.25 x 1979 MHz = 2.47 GHz (DR5).
+microseconds (0.09-0.17 %). The fastest ck is at fast, where the clamp holds vreg at 0.861 V (0.935 V at
+typ), so the divider must count to 1.25 x 2011.7 MHz = 2.51 GHz (DR5). The first cut's regulator put the
+clamp at 0.831 V at fast and f_max at 1979.4 MHz (typ), 2.47 GHz for the divider. The tuning plot below is
+from that first regulator (vco bench, 2026-12-20).
 
 ![tuning curves at typ](tuning_typ.png)
 
-The regulator-and-ring supply run at slow (`benches/vco.py --supply`, a designer run, not in the
-sign-off) puts 40 mV p-p at 10 MHz on vdd with each ratio's band at its lock point: (df/f)/dV is
-0.51-0.53 /V and vdd to vreg -15.6 to -16.2 dB, against the 0.035 /V budget, and the ck path moves
-0.59-0.63 ps per mV against 0.1 (signoff/pending, pll:spec:supply_jitter).
+The regulator's supply rejection is given under Regulator.
 
 ## Start-up and preset
 
@@ -263,12 +321,16 @@ below are from the model bench at each corner (`signoff sim signoff/pll.toml mod
 | CP1 UP / DN at N = 16, code 0 and code 7 | 8.68 / 8.35, 17.34 / 16.58 uA | 8.34 / 8.11, 15.62 / 15.71 uA | 9.24 / 8.96, 18.60 / 17.84 uA |
 | CP2 at ist 0 and 7 | 0.538, 1.433 mA | 0.485, 1.224 mA | 0.609, 1.628 mA |
 
-The regulator sets most of what fails. At slow it lags 21 degrees at 2 MHz, which takes the phase
-margin to 41 degrees, and its output noise, about 61 nV/rtHz from its error amplifier's mirrors and bias
-by .noise, gives 34.6 ps of the random jitter, ten times the share that design review DR19 assumed. Its
-rejection at 10 MHz leaves reg and ring at 0.51-0.53 /V against 0.035 /V (DR12). The Kvco reading is a
-secant over vmid to vmid_hi, 10-20 % below the slope at the lock point, so the icp codes come out high
-and bw_max exceeds 4 MHz at every corner. model.st_error_pct is budget.py's linear estimate of the four
+In that run the regulator set most of what failed: at slow it lagged 21 degrees at 2 MHz, gave 34.6 ps
+of the random jitter and passed vdd to vreg at -16 dB at 10 MHz. The regulator of commit 7748f74 (see
+Regulator) changes the rows it feeds. On it the model bench gives, at typ / slow / fast, a phase margin of
+63.1 / 62.2 / 62.8 deg, bw_max 4.12 / 4.20 / 4.03 MHz, bw_min 2.02 / 1.67 / 2.08 MHz, supply jitter
+89.2 / 114.6 / 58.8 ps, random jitter 8.80 / 9.96 / 8.19 ps (slow: R 4.7, regulator 6.5, ring 5.5, pump
+2.1 ps), st_error_pct 6.69 / 6.34 / 8.74 %, st_kres_ps 1.65 / 1.66 / 1.58 ps and held_error_ps_per_mv
+0.77 / 9.99 / 0.53 (schematic, model bench on commit 7748f74). The icp codes are then 6 / 5 / 4 / 4
+(N = 13..16) at typ, 7 at every ratio at slow and 4 / 3 / 3 / 2 at fast. The Kvco reading is a secant
+over vmid to vmid_hi, 10-20 % below the slope at the lock point, so the icp codes come out high and bw_max
+exceeds 4 MHz at every corner. model.st_error_pct is budget.py's linear estimate of the four
 cases (40 mV p-p at 1, 10 and 7.8125 MHz, 20 ps reference modulation at 10 MHz), because the real-number
 model has no supply or reference-modulation input yet. The reference and divider edge jitter (0.5 ps
 each), the self-test path's supply term (0.04 ps/mV) and the calibration error (2 %) are stated values,
