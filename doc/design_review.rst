@@ -57,10 +57,10 @@ Review of the plan
      - model/budget.py
      - CP1 legs and icp code built. budget.py is built with its tests, and it reports the case above,
        kept as a parameter file in tests/cases, as failing (model, crossover 4.58 MHz and 52.4° with a
-       60 MHz regulator pole). The model bench feeds it the blocks measured at each corner: the
-       crossover stays at or above 1.62 MHz, but the −3 dB frequency reaches 4.68 MHz and the phase
-       margin falls to 41.0° at slow (model on the schematic blocks). Pending: pll:spec:phase_margin,
-       pll:spec:bandwidth_high.
+       60 MHz regulator pole). The model bench feeds it the blocks measured at each corner: in the
+       clean-clone sign-off run of commit 2dcf0a3 (new regulator, new Kvco edges) the crossover is at
+       least 1.67 MHz, the −3 dB frequency at most 3.76 MHz and the phase margin at least 62.3° over
+       the three corners and four ratios (model on the schematic blocks). Met.
    * - DR3
      - kRES = 16·82 pF/(1.4 GHz/V·2 mA·262.144 µs) = 1.79 ps, not 1.6 ps. At Kvco 1.0 GHz/V, or with
        C 10 % high and Ip2 10 % low at slow, it exceeds 2 ps.
@@ -278,9 +278,10 @@ Review of the first transistor loop
        25 % below the lock point's slope (bw_max 4.68, 4.16 and 4.37 MHz, model bench of run 6a9d032).
        pll_ctrl's edges now lie at the geometric means of CP1's codes, 10 % low for the secant: with
        the same run's block figures budget.py gives codes 5, 4, 4, 3 at typ, 7, 7, 6, 5 at slow and
-       3, 2, 2, 1 at fast, crossover at least 1.62 MHz and bw_max 3.77, 3.79 and 3.44 MHz (model; the
-       next sign-off run measures it). Slow's N = 13 and 14 remain at the top code. Pending:
-       icp_recentre, pll:spec:phase_margin.
+       3, 2, 2, 1 at fast. With the new regulator the clean-clone sign-off run of commit 2dcf0a3 gives
+       codes 4, 3, 2, 2 at typ, 7, 7, 6, 5 at slow and 2, 1, 1, 0 at fast, crossover at least 1.67 MHz
+       and bw_max 3.23, 3.76 and 3.12 MHz (model bench). Slow's N = 13 and 14 sit at the top code and
+       fast's N = 16 at the bottom. Pending: icp_recentre.
    * - DR12
      - The first cut's regulator-and-ring deck, re-run at the new window (vctrl 0.80 to 0.82 V, the
        searched band, 40 mV p-p at 10 MHz on vdd), gives vdd to vreg −26.8 dB and 175 MHz/V at

@@ -35,47 +35,42 @@ transistor deck would take over 30 minutes a corner: a settling run with the rin
 phase-domain element fitted at that corner, and ten reference cycles of the whole transistor deck
 started in lock (the datasheet, "Whole loop"). Rows not met and parts not built stand in
 signoff/pending, which `make test` prints. Unless marked, figures come from the clean-clone sign-off run
-(`bash .ci/run`) of commit 6a9d032 on 2026-12-21 (SIGNOFF OPEN, exit 0, 66 minutes).
+(`bash .ci/run`) of commit 2dcf0a3 on 2026-12-21.
 
 | Row (the specification's limit) | Value | Source and run |
 |---|---|---|
-| lock_typical (<= 20 us at typ) | 3.137 us (N = 16, the worst; 2.99 / 1.54 / 1.52 us at N = 15 / 14 / 13) | schematic: loop bench settling run at typ, confirmed by the ten-cycle run |
-| lock (<= 20 us, every corner) | not met at fast (untrimmed static error -111.6 ps; the divider miscounts at N = 13..15); slow locks: 3.313 us | schematic: loop bench; signoff/pending |
-| power (<= 12 mW at typ, self-test off) | 2.626 mW | schematic: ten-cycle run of the whole deck at typ, N = 16, clk_out into 200 fF |
-| spur (<= -32 dBc; stretch -35) | -59.9 / -47.3 / -51.5 dBc at typ / slow / fast | schematic: clk_out edge times in the ten-cycle run |
-| step_agreement (<= 20 %) | not met: 18.5 % / 25.3 % at typ, 15.6 % / 21.2 % at slow, 20.4 % at fast (N = 16 / 13) | schematic loop against budget.py on blocks measured in the same run |
-| range_low, range_high (812.5-1000 MHz) | f_low 469.0 / 428.4 / 446.0 MHz, f_high 1624.8 / 1554.1 / 1534.0 MHz (typ / slow / fast) | schematic: vco bench |
-| band_overlap (>= 5 %) | 51.1 / 50.1 / 56.4 % | schematic: vco bench |
-| tdc_resolution (<= 2 ps) | 1.66 / 1.85 / 1.38 ps (worst ratio; ist 3-4 / 7 / 1) | schematic: selftest bench |
-| cal_in_band (>= 0 mV) | 61.7 / 89.8 / 45.1 mV | schematic: selftest bench |
-| phase_margin (>= 55 deg) | not met: 60.1 / 41.0 / 62.1 deg | model on the schematic blocks: model bench |
-| bandwidth_low (>= 1.5 MHz) | 2.09 / 1.62 / 2.27 MHz | model bench |
-| bandwidth_high (<= 4 MHz) | 3.77 / 3.79 / 3.44 MHz (budget.py on the model bench's block figures of run 6a9d032 with the new Kvco edges; to be confirmed by the next sign-off run) | model |
-| supply_jitter (<= 40 ps p-p, slow) | not met: 401 ps | model bench (regulator, design review DR12) |
-| random_jitter (<= 12 ps rms, slow) | not met: 35.7 ps (regulator 34.6 ps) | model bench |
-| selftest_accuracy (<= 20 %, slow) | 4.4 % (budget.py's linear estimate) | model bench |
-| selftest_resolution (<= 2 ps, slow) | 1.70 ps | model bench |
-| static_phase_error (<= 20 ps, 30 samples) | not met: 35.5-133.7 ps in the 30 typ samples, 26.0 ps at slow, 112.1 ps at fast (the self-test's input offset turns the trim the wrong way) | schematic: pfdcp bench of commit e3872a6 through `signoff sim` (30 samples at typ, one run at slow and at fast), not the sign-off run |
-| logic_bench (0 failures) | 0 (ten cases; faults search_no_fb_slow, ref_monitor_stuck, trim_sign_flipped caught) | model: logic bench |
+| lock_typical (<= 20 us at typ) | 3.83 us (N = 15, the worst; 1.78 / 1.76 / 1.49 us at N = 16 / 14 / 13) | schematic: loop bench settling run at typ, confirmed by the ten-cycle run |
+| lock (<= 20 us, every corner) | not met at slow (N = 15 and 13 settle at +39 ps and dither past +50 ps; N = 16 and 14 lock in 3.79 and 2.10 us) and at fast (untrimmed static error -107 ps; the divider miscounts at N = 13..15) | schematic: loop bench; signoff/pending |
+| power (<= 12 mW at typ, self-test off) | 5.11 mW | schematic: ten-cycle run of the whole deck at typ, N = 16, clk_out into 200 fF |
+| spur (<= -32 dBc; stretch -35) | -53.4 / -51.2 dBc at typ / slow; not measured at fast (the ten-cycle run found no operating point there) | schematic: clk_out edge times in the ten-cycle run |
+| step_agreement (<= 20 %) | 19.55 % at typ (met); 20.14 % at slow, N = 13 (not met); not measured at fast | schematic loop against budget.py on blocks measured in the same run |
+| range_low, range_high (812.5-1000 MHz) | f_low 424.6 / 480.7 / 364.3 MHz, f_high 1701.4 / 1526.3 / 1702.6 MHz (typ / slow / fast) | schematic: vco bench |
+| band_overlap (>= 5 %) | 64.5 / 37.5 / 83.2 % | schematic: vco bench |
+| tdc_resolution (<= 2 ps) | 1.65 / 1.85 / 1.59 ps (worst ratio) | schematic: selftest bench |
+| cal_in_band (>= 0 mV) | 77.1 / 57.5 / 71.4 mV | schematic: selftest bench |
+| phase_margin (>= 55 deg) | 64.1 / 63.0 / 62.3 deg | model on the schematic blocks: model bench |
+| bandwidth_low (>= 1.5 MHz) | 1.68 / 1.67 / 1.69 MHz | model bench |
+| bandwidth_high (<= 4 MHz) | 3.23 / 3.76 / 3.12 MHz | model bench |
+| supply_jitter (<= 40 ps p-p, slow) | not met: 112.9 ps (87.0 at typ, 57.1 at fast) | model bench (regulator and ck path, design review DR12) |
+| random_jitter (<= 12 ps rms, slow) | 9.93 ps (R 4.7, regulator 6.5, ring 5.5, pump 2.0 ps) | model bench |
+| selftest_accuracy (<= 20 %, slow) | not met: at slow and typ one of the four cases gives no reading (lock lost under 40 mV at 1 MHz); the others read 11.5-17.1 % at slow | real-number model (pll_ctrl around model/macro.sv) on the model bench's block figures |
+| selftest_resolution (<= 2 ps, slow) | 1.66 ps | model bench |
+| static_phase_error (<= 20 ps, 30 samples) | not met: 34.8-131.6 ps in the 30 typ samples (the self-test's input offset turns the trim the wrong way) | schematic: pfdcp bench |
+| logic_bench (0 failures) | 0 (faults search_no_fb_slow, ref_monitor_stuck, trim_sign_flipped caught) | model: logic bench |
 | flow rows | not built | signoff/pending |
 
 The project's own rows (bias start-up 886 / 1157 / 749 ns against 2000, the preset within 0.75 mV and
-its step within 0.61 %, CP2's Q0 0.4-2.3 % of a pulse, one pulse's charge with st_cal held) are met at
-every corner, and the fault cal_gate_removed is caught by cal_in_band.
-
-The blocks' own decks became benches of the sign-off run after that run. Each was run on its own at typ,
-slow and fast (`signoff sim`), not yet in a clean-clone sign-off run; their figures and rows are in the
-datasheet's "Block benches", and the rows they miss (CP1 over the window and its trim's reach, the
-self-test path's and the level shifter's supply sensitivity, the regulator's rejection) stand in
-signoff/pending.
+its step within 0.61 %, CP2's Q0 -2.3 to 1.0 % of a pulse, one pulse's charge with st_cal held) are met
+at every corner; of the block benches' rows, CP1 over the slow window, the trim's reach below balance,
+the self-test path's and the level shifter's supply sensitivity, the regulator's rejection at slow and
+its power split stand in signoff/pending (the datasheet, "Block benches"). The faults cal_gate_removed
+(cal_in_band) and cp1_fixed_legs_short (bandwidth_low) are entries of the sign-off run.
 
 | Loop detail at typ | Value | Run |
 |---|---|---|
-| vmid, vst, vreg at vmid | 0.8188 V, 0.9346 V, 0.8148 V | loop bench step 1-2, typ |
-| Band, N = 16 / 15 / 14 / 13 | 5 / 6 / 7 / 9 | loop bench, search from counts as pll_ctrl makes it |
-| Kvco read from counts, N = 16 / 13; icp code | 3.02 / 2.46 GHz/V; codes 5 / 6 / 6 / 7 | as above |
-| Settled phase error at the PFD inputs (untrimmed) | -23 to -25 ps at typ, -31 to +38 ps at slow, -111.6 ps at fast (N = 16) | settling run at each corner |
-| Whole deck started in lock, N = 16 / 13 | N = 16: N in every period; +100 ps; vc1 +90 uV (corrects); N = 13: N in every period; +100 ps; vc1 +114 uV (corrects) | ten-cycle run at typ |
+| Settled phase error at the PFD inputs (untrimmed) | -22.5 to -23.5 ps at typ, -24.7 to +39.4 ps at slow, -107.0 ps at fast (N = 16) | settling run at each corner |
+| Whole deck started in lock, N = 16 / 13 | N in every period, correction of the right sign at both ratios, at typ and slow | ten-cycle runs |
+| icp code, N = 13..16 | 4 / 3 / 2 / 2 at typ, 7 / 7 / 6 / 5 at slow, 2 / 1 / 1 / 0 at fast | model bench, Kvco from counts as pll_ctrl reads it |
 
 ![lock transient at typ](doc/lock_typ.png)
 
@@ -93,13 +88,13 @@ that everything that failed is on signoff/pending.
     make test     # the tests: the measurement tests, the full sign-off run, then signoff/pending
 
 While designing, one bench at one corner: `signoff sim signoff/pll.toml loop --corner typ` (benches
-loop, model, vco, bias, selftest and logic, and the block decks benches/*.sp, each a bench of its own
+loop, model, vco, bias, selftest, pfdcp and logic, and the block decks benches/*.sp, each a bench of its own
 name: bias_dc, bias_tran, lf_preset, lf_leak, obuf_tb, pfdcp_tb, pfdcp_st_tb, pfdcp_st_lin,
-pfdcp_st_range, pfdcp_st_psr, reg_tb, reg_ring, ring_bands, ring_shift and ring_vsweep). `make loop-full` runs the whole transistor deck's lock from
+pfdcp_st_range, pfdcp_st_psr, reg_tb, reg_ring, ring_bands, ring_shift and ring_vsweep; the sign-off run runs those of
+them that feed a row). `make loop-full` runs the whole transistor deck's lock from
 the preset release at typ (over an hour), `make behavioural` the behavioural reference loop, `make
-tuning` the vco bench at typ and doc/tuning_typ.png. benches/pfdcp.py (the detector and pumps with 30
-mismatch samples) runs by hand for now, with a configuration that lists it, and signoff/crossings.toml
-runs the benches at the corners where the ranges cross.
+tuning` the vco bench at typ and doc/tuning_typ.png. signoff/crossings.toml runs the benches at the corners
+where the ranges cross.
 
 ## Documents
 

@@ -297,44 +297,34 @@ and the three planted faults (search_no_fb_slow, ref_monitor_stuck, trim_sign_fl
 in the budget reference.
 
 The model bench measures every block at the corner with short transistor decks, writes budget.py's
-parameter file (params.json) into its own run folder and runs budget.py on it. Band and icp code are
-chosen from counts with the search windows, step register and Kvco edges read from rtl/. The figures
-below are from the model bench at each corner (`signoff sim signoff/pll.toml model --corner C`, schematic,
-2026-12-20, circuits of commit 21e83e5 except the self-test input stage, which was under change).
+parameter file (params.json) and the real-number model's (macro.params) into its own run folder, runs
+budget.py on the first and pll_ctrl around model/macro.sv on the second. Band and icp code are chosen
+from counts with the search windows, step register and Kvco edges read from rtl/. The figures below are
+from the model bench in the clean-clone sign-off run of commit 2dcf0a3 (schematic), with the regulator
+of the Regulator section and the Kvco edges of the pll_ctrl reference.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| model.pm_min_deg (limit 55) | 60.1 | 41.0 | 62.1 |
-| model.bw_min_mhz, crossover (limit 1.5) | 2.09 | 1.62 | 2.27 |
-| model.bw_max_mhz, closed-loop -3 dB (limit 4) | 4.68 | 4.16 | 4.37 |
-| model.supply_jitter_pp_ps (limit 40, slow) | 155 | 401 | 87 |
-| model.rj_rms_ps (limit 12, slow): R / regulator / ring / pump | 14.3 (4.7 / 12.7 / 4.2 / 1.9) | 35.7 (5.2 / 34.6 / 6.5 / 2.2) | 12.3 (4.8 / 10.5 / 3.7 / 1.7) |
-| model.st_kres_ps (limit 2, slow), ist code | 1.59, 3 | 1.70, 7 | 1.64, 0 |
-| model.st_error_pct (limit 20, slow), budget.py's linear estimate | 4.9 | 4.4 | 5.9 |
-| model.held_error_ps_per_mv (stretch 2.5) | 2.5 | 22.9 | 2.3 |
-| icp code at N = 13 / 14 / 15 / 16 | 7 / 6 / 6 / 5 | 7 at every ratio | 5 / 4 / 4 / 3 |
-| Kvco at the lock point, N = 13..16; as read from counts | 2.89-3.38; 2.46-3.04 GHz/V | 2.26-2.76; 2.04-2.50 GHz/V | 3.74-4.64; 3.02-3.69 GHz/V |
-| Reg and ring (df/f)/dV at 10 MHz; ck to clk_out | 0.145-0.157 /V; 0.79-0.82 ps/mV | 0.512-0.529 /V; 1.14-1.18 ps/mV | 0.079-0.083 /V; 0.52-0.55 ps/mV |
-| Regulator: equivalent pole; output noise at 1.9 MHz | 33-36 MHz; 18-21 nV/rtHz | 4.8-5.3 MHz; 60-64 nV/rtHz | 76 MHz; 13-14 nV/rtHz |
-| Ring L(1 MHz); flicker corner | -98.2 dBc/Hz; 2.65 MHz | -97.2 dBc/Hz; 2.49 MHz | -98.0 dBc/Hz; 1.91 MHz |
-| R / C1 / C2 | 4.700 kOhm / 80.06 / 2.016 pF | 5.261 kOhm / 88.09 / 2.216 pF | 4.201 kOhm / 72.05 / 1.816 pF |
-| CP1 UP / DN at N = 16, code 0 and code 7 | 8.68 / 8.35, 17.34 / 16.58 uA | 8.34 / 8.11, 15.62 / 15.71 uA | 9.24 / 8.96, 18.60 / 17.84 uA |
-| CP2 at ist 0 and 7 | 0.538, 1.433 mA | 0.485, 1.224 mA | 0.609, 1.628 mA |
+| model.pm_min_deg (limit 55) | 64.1 | 63.0 | 62.3 |
+| model.bw_min_mhz, crossover (limit 1.5) | 1.68 | 1.67 | 1.69 |
+| model.bw_max_mhz, closed-loop -3 dB (limit 4) | 3.23 | 3.76 | 3.12 |
+| model.supply_jitter_pp_ps (limit 40, slow) | 87.0 | 112.9 | 57.1 |
+| model.rj_rms_ps (limit 12, slow): R / regulator / ring / pump | 9.93 (5.3 / 6.5 / 5.0 / 1.9) | 9.93 (4.7 / 6.5 / 5.5 / 2.0) | 9.28 (5.6 / 5.7 / 4.4 / 1.7) |
+| model.st_kres_ps (limit 2, slow) | 1.65 | 1.66 | 1.58 |
+| model.st_error_pct (limit 20, slow), real-number model, four cases | one case unread; 14.2 / 13.4 / 22.9 % | one case unread; 11.5 / 17.1 / 15.3 % | 34.4 (5.6 / 16.6 / 34.4 / 14.2 %) |
+| budget.py's linear estimate of the same (budget_st_error_pct) | 21.5 | 18.8 | 34.5 |
+| model.held_error_ps_per_mv (stretch 2.5) | 0.77 | 9.99 | 0.53 |
+| icp code at N = 13 / 14 / 15 / 16 | 4 / 3 / 2 / 2 | 7 / 7 / 6 / 5 | 2 / 1 / 1 / 0 |
+| ist code at N = 13 / 14 / 15 / 16 | 2 / 2 / 3 / 2 | 7 at every ratio | 0 at every ratio |
+| Kvco at the lock point, N = 13..16; as read from counts | 3.07-3.86; 2.79-3.43 GHz/V | 2.23-2.71; 2.02-2.50 GHz/V | 3.85-4.77; 3.35-4.12 GHz/V |
 
-In that run the regulator set most of what failed: at slow it lagged 21 degrees at 2 MHz, gave 34.6 ps
-of the random jitter and passed vdd to vreg at -16 dB at 10 MHz. The regulator of commit 7748f74 (see
-Regulator) changes the rows it feeds. On it the model bench gives, at typ / slow / fast, a phase margin of
-63.1 / 62.2 / 62.8 deg, bw_max 4.12 / 4.20 / 4.03 MHz, bw_min 2.02 / 1.67 / 2.08 MHz, supply jitter
-89.2 / 114.6 / 58.8 ps, random jitter 8.80 / 9.96 / 8.19 ps (slow: R 4.7, regulator 6.5, ring 5.5, pump
-2.1 ps), st_error_pct 6.69 / 6.34 / 8.74 %, st_kres_ps 1.65 / 1.66 / 1.58 ps and held_error_ps_per_mv
-0.77 / 9.99 / 0.53 (schematic, model bench on commit 7748f74). The icp codes are then 6 / 5 / 4 / 4
-(N = 13..16) at typ, 7 at every ratio at slow and 4 / 3 / 3 / 2 at fast. The Kvco reading is a secant
-over vmid to vmid_hi, 10-20 % below the slope at the lock point, so the icp codes come out high and bw_max
-exceeds 4 MHz at every corner. model.st_error_pct is budget.py's linear estimate of the four
-cases (40 mV p-p at 1, 10 and 7.8125 MHz, 20 ps reference modulation at 10 MHz), because the real-number
-model has no supply or reference-modulation input yet. The reference and divider edge jitter (0.5 ps
-each), the self-test path's supply term (0.04 ps/mV) and the calibration error (2 %) are stated values,
-not measured by the bench.
+The four self-test cases are 40 mV p-p supply ripple at 1, 10 and 7.8125 MHz and 20 ps reference
+modulation at 10 MHz, in that order; at typ and slow the 1 MHz case gives no reading, because pll_ctrl
+loses lock under it (pll:spec:selftest_accuracy). The reference and divider edge jitter (0.5 ps each) and
+the calibration error (2 %) are stated values, and the self-test path's supply term (0.23 ps/mV) is the
+pfdcp_st_psr bench's worst corner, none measured by the model bench itself. The block figures of the
+first regulator (commit 6a9d032: phase margin 41.0 deg, random jitter 35.7 ps and supply jitter 401 ps
+at slow) are kept in the design failures.
 
 ## Whole loop
 
@@ -378,28 +368,34 @@ allows in that case, both in the loop bench (`signoff sim signoff/pll.toml loop 
    code (at N = 16, scaled by N/16 as its legs are), Kvco at the settled vctrl and the regulator's pole
    there. step_error_pct is the largest difference, in per cent of the step.
 
-Loop bench results (schematic; the clean-clone sign-off run of commit 6a9d032, 2026-12-21):
+Loop bench results (schematic; the clean-clone sign-off run of commit 2dcf0a3, 2026-12-21, with the
+regulator of the Regulator section and main's divider, a 2/3 prescaler with a Johnson swallow counter):
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
 | vmid, vmid_hi held by the preset | 0.8188, 0.8687 V | 0.8776, 0.9305 V | 0.7422, 0.7877 V |
-| Bands at N = 16 / 15 / 14 / 13 | 5 / 6 / 7 / 9 | 3 / 4 / 6 / 7 | 3 / 5 / 6 / 8 |
-| Kvco read from counts at N = 16 / 13; icp codes at N = 16 / 15 / 14 / 13 | 3016 / 2458 MHz/V; 5 / 6 / 6 / 7 | 2484 / 2041 MHz/V; 7 at every ratio | 3698 / 3015 MHz/V; 3 / 4 / 4 / 5 |
+| Bands at N = 16 / 15 / 14 / 13 | 4 / 6 / 7 / 9 | 4 / 5 / 6 / 8 | 3 / 5 / 6 / 8 |
+| Kvco read from counts at N = 16 / 13; icp codes at N = 16 / 15 / 14 / 13 | 3411 / 2794 MHz/V; 2 / 3 / 3 / 4 | 2486 / 2039 MHz/V; 5 / 6 / 7 / 7 | 4125 / 3349 MHz/V; 0 / 1 / 1 / 2 |
 | Divider count at each ratio | right | right | 8 of 8 periods wrong at N = 13 / 14 / 15; right at 16 |
-| Settling run: lock_us at N = 16 / 15 / 14 / 13 | 3.137 / 2.993 / 1.537 / 1.521 us | 3.313 / 2.385 / 2.465 / 2.417 us | not locked (N = 16; the others cannot count) |
-| Settled phase error, untrimmed | -23.1 / -23.3 / -24.7 / -23.5 ps | +37.1 / -31.5 / +37.7 / -31.5 ps | -111.6 ps (N = 16) |
-| Settling run steps, speed | 33,682-36,105; 27-29 steps/s | | |
-| Ten-cycle run, N = 16: counts, offset, vc1 move | N in every period; +100 ps; vc1 +90 uV (corrects) | N in every period; +100 ps; vc1 +131 uV (corrects) | N in every period; -100 ps; vc1 -49 uV (corrects) |
-| Ten-cycle run, N = 13 | N in every period; +100 ps; vc1 +114 uV (corrects) | N in every period; +100 ps; vc1 +192 uV (corrects) | not run |
-| power_mw (N = 16) | 2.626 mW | 2.343 mW | 2.874 mW |
-| spur_dbc from clk_out (worst of N = 16 and 13) | -59.9 dBc | -47.3 dBc | -51.5 dBc |
-| step_error_pct, N = 16 / 13 | 18.5 % / 25.3 % | 15.6 % / 21.2 % | 20.4 % |
-| loop.lock_us | 3.137 us | 3.313 us | 1000.000 us |
+| Settling run: lock_us at N = 16 / 15 / 14 / 13 | 1.777 / 3.825 / 1.761 / 1.489 us | 3.793 / not locked / 2.097 / not locked | not locked (N = 16; the others cannot count) |
+| Settled phase error, untrimmed | -23.0 / -22.5 / -23.5 / -22.8 ps | +38.1 / +39.3 / -24.7 / +39.4 ps | -107.0 ps (N = 16) |
+| Settling run steps, speed | 35,476-42,569; 18-21 steps/s | 33,677-33,843; 21-22 steps/s | 36,122; 23 steps/s |
+| Ten-cycle run, N = 16: counts, offset, vc1 move | N in every period; -100 ps; vc1 -71.7 uV (corrects) | N in every period; -100 ps; vc1 -157 uV (corrects) | no operating point at any of 8 held values; the bench stops |
+| Ten-cycle run, N = 13 | N in every period; -100 ps; vc1 -50.4 uV (corrects) | N in every period; -100 ps; vc1 -116 uV (corrects) | not run |
+| power_mw (N = 16) | 5.107 mW | 4.707 mW | not run |
+| spur_dbc from clk_out (worst of N = 16 and 13) | -53.4 dBc | -51.2 dBc | not run |
+| step_error_pct, N = 16 / 13 | 19.55 % / 18.19 % | 16.92 % / 20.14 % | not run |
+| loop.lock_us | 3.825 us | 1000.000 us | 1000.000 us |
 
-The typ settling runs at N = 15 and 16 hold the phase error near -66 ps for up to 1.6 us before it
-jumps to -23 ps, which is why the run follows 5 us (Design failures, "a second settling point"). At fast
-the untrimmed static phase error is -111.6 ps (design review DR21) and the divider miscounts at N = 13..15;
-both stand in signoff/pending, and the divider's fix is on the branch div-chain-wip.
+The settling runs can hold the phase error near a second point about 40 ps from the first for over a
+microsecond before they leave it (typ, N = 15 locks at 3.8 us), which is why the run follows 5 us (Design
+failures, "a second settling point"). At slow, N = 15 and 13 settle at +39 ps and the pump's dither
+there carries edges past +50 ps, so they never hold the window for 1 us. At fast the untrimmed static
+phase error is -107.0 ps (design review DR21), the divider miscounts at N = 13..15, and the ten-cycle
+deck finds no operating point. All stand in signoff/pending. The DR13 divider chain with a ratioed fb
+input inverter in PFD1 is on the branch div-chain-loop-wip: it counts right at fast and settles there at
+-40 to -43 ps, but with 13-16 ps rms of dither it does not hold the window either, and it does not lock
+at typ.
 
 Earlier records of the whole transistor deck's lock from the preset release (the first loop bench, now
 `make loop-full`): a designer run of the typ deck at N = 13 (circuits of commit 00c484a) had the phase

@@ -565,3 +565,13 @@ Each entry: what failed, its cause, its fix. Newest last.
   the ring running and f_max at 2096.9 MHz, against 0.934 V and 1979.4 MHz before, which would raise the
   divider's top count (DR5). At 348 squares the designer deck gives 0.936 V at typ, 0.974 V at slow and
   0.862 V at fast.
+
+## Ten-cycle run at fast: no operating point with the new regulator (open)
+- What: in the clean-clone sign-off run of commit 2dcf0a3 the loop bench stopped at fast: the whole
+  transistor deck, held at the settling run's vctrl and vc1, found no operating point at N = 16 at any
+  of its 8 held values, so spur, power and the step run were not measured there. The run of commit
+  6a9d032 (first regulator) found one.
+- Cause: not found. The regulator is the block that changed between the two runs, but loop bench runs on
+  the branch div-chain-loop-wip (DR13 chain, first regulator) met the same stop at fast, so it is not
+  shown to be the cause.
+- Fix: open (pll:spec:spur, pll:spec:lock).
