@@ -63,8 +63,9 @@ The project's own rows (bias start-up 886 / 1157 / 749 ns against 2000, the pres
 its step within 0.61 %, CP2's Q0 -2.3 to 1.0 % of a pulse, one pulse's charge with st_cal held) are met
 at every corner; of the block benches' rows, CP1 over the slow window, the trim's reach below balance,
 the self-test path's and the level shifter's supply sensitivity, the regulator's rejection at slow and
-its power split stand in signoff/pending (the datasheet, "Block benches"). The faults cal_gate_removed
-(cal_in_band) and cp1_fixed_legs_short (bandwidth_low) are entries of the sign-off run.
+its power split stand in signoff/pending (the datasheet, "Block benches"). The fault cal_gate_removed is
+caught by cal_in_band; cp1_fixed_legs_short (bandwidth_low) is caught in a fault check but is not an
+entry of the sign-off run, which it would lengthen by about 30 minutes (signoff/pending).
 
 | Loop detail at typ | Value | Run |
 |---|---|---|
