@@ -42,6 +42,15 @@ follows 5 us; the vco bench took 9-17 minutes a corner beside them. The clean-cl
 had reached the loop bench's last ten-cycle runs and none of the faults after 53 minutes when it was
 stopped for a fault in the ten-cycle run's counting (Design failures).
 
+The clean-clone run of commit 6a9d032 took 66 minutes (SIGNOFF OPEN). That of commit 2dcf0a3, with the
+pfdcp bench's 30 samples at typ (about 2 minutes each), the deck benches that feed rows, the real-number
+model's self-test cases in the model bench and the fault cp1_fixed_legs_short, spent 75 minutes in its
+rows (the loop bench alone about 77 minutes from the start, its settling runs at 18-22 steps/s beside the
+other benches) and had run about 100 minutes in all when its last fault, cp1_fixed_legs_short, was still
+running the model bench at its third corner. That fault was then taken out of the sign-off run (it runs
+the model bench at every corner, one after another, about 30 minutes), so the run is expected near 80
+minutes, against CI's limit of 120 and the aim of 30.
+
 ## Block decks
 
 The blocks' own decks run as benches of the sign-off run, one ngspice run a bench and corner, each in
