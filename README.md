@@ -35,7 +35,9 @@ transistor deck would take over 30 minutes a corner: a settling run with the rin
 phase-domain element fitted at that corner, and ten reference cycles of the whole transistor deck
 started in lock (the datasheet, "Whole loop"). Rows not met and parts not built stand in
 signoff/pending, which `make test` prints. Unless marked, figures come from the clean-clone sign-off run
-(`bash .ci/run`) of commit 2dcf0a3 on 2026-12-21.
+(`bash .ci/run`) of commit 2dcf0a3 on 2026-12-21. That run ended SIGNOFF FAIL after 100 minutes, because
+two rows that failed in it (spur, not measured at fast, and reg_power) were not yet on signoff/pending;
+they are now, and every other failing row was.
 
 | Row (the specification's limit) | Value | Source and run |
 |---|---|---|
