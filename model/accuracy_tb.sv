@@ -2,9 +2,7 @@
 
 module accuracy_tb;
 
-  localparam logic [7:0] CTRL = 8'h00, CMD = 8'h04, STATUS = 8'h08, TIMING = 8'h0C, ST_LENGTH = 8'h14,
-                         ST_READINGS = 8'h18, ST_SEED = 8'h1C, POWER = 8'h24, CODES = 8'h40, ERRORS = 8'h44,
-                         ST_RESULT = 8'h4C, SUM_1 = 8'h54, SUM_2 = 8'h58, SUM_N = 8'h5C, SQUARES_N = 8'h78;
+  import pll_ctrl_pkg::*;
 
   // pclk at 10 MHz: the APB side only carries the run's set-up and results, and a slow pclk halves the
   // simulation's events
@@ -154,7 +152,7 @@ module accuracy_tb;
     read_register(SUM_2, sum_2);
     read_register(SUM_N, sum_n);
     read_register(SQUARES_N, squares_lo);
-    read_register(SQUARES_N + 4, squares_hi);
+    read_register(SQUARES_N + HIGH_WORD, squares_hi);
     $display("sum_1 = %0d", sum_1);
     $display("sum_2 = %0d", sum_2);
     $display("sum_n = %0d", sum_n);

@@ -50,10 +50,6 @@ module apb_regs
   output logic [15:0] regulator_wait
 );
 
-  localparam logic [7:0] CTRL = 8'h00, CMD = 8'h04, STATUS = 8'h08, TIMING = 8'h0C, STEP = 8'h10,
-                         ST_LENGTH = 8'h14, ST_READINGS = 8'h18, ST_SEED = 8'h1C, TRIM = 8'h20,
-                         POWER = 8'h24;
-
   logic        access, ref_side, local_map;
   logic        started, finished, failed;
   logic [6:0]  timer;
@@ -74,7 +70,7 @@ module apb_regs
   assign access   = psel && penable;
   assign local_map = (paddr <= POWER) && (paddr[1:0] == 2'b00);
   assign ref_side  = pwrite ? (local_map && paddr != STATUS && paddr != POWER)
-                            : (paddr >= 8'h40 && paddr <= 8'h7C && paddr[1:0] == 2'b00);
+                            : (paddr >= CODES && paddr <= SQUARES_N + HIGH_WORD && paddr[1:0] == 2'b00);
 
   // status seen in pclk: lock and ready drop with ref_ok, whatever the frozen ref domain holds
   assign lock  = lock_sync && ref_ok;

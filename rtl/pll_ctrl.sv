@@ -161,23 +161,23 @@ module pll_ctrl
 
   always_comb begin
     case (request_addr)
-      8'h40:   read_value = {4'd0, state_code, 3'd0, trim, 5'd0, ist, 1'b0, icp, band};
-      8'h44:   read_value = {27'd0, test_errors[1], test_errors[0], sequencer_errors};
-      8'h48:   read_value = {count_step, count_mid};
-      8'h4C:   read_value = {accepted, 8'd0, trim_delta};
-      8'h50:   read_value = {7'd0, sum[0]};
-      8'h54:   read_value = {7'd0, sum[1]};
-      8'h58:   read_value = {7'd0, sum[2]};
-      8'h5C:   read_value = {7'd0, sum[3]};
-      8'h60:   read_value = square_sum[0][31:0];
-      8'h64:   read_value = {24'd0, square_sum[0][39:32]};
-      8'h68:   read_value = square_sum[1][31:0];
-      8'h6C:   read_value = {24'd0, square_sum[1][39:32]};
-      8'h70:   read_value = square_sum[2][31:0];
-      8'h74:   read_value = {24'd0, square_sum[2][39:32]};
-      8'h78:   read_value = square_sum[3][31:0];
-      8'h7C:   read_value = {24'd0, square_sum[3][39:32]};
-      default: read_value = '0;
+      CODES:                  read_value = {4'd0, state_code, 3'd0, trim, 5'd0, ist, 1'b0, icp, band};
+      ERRORS:                 read_value = {27'd0, test_errors[1], test_errors[0], sequencer_errors};
+      KVCO:                   read_value = {count_step, count_mid};
+      ST_RESULT:              read_value = {accepted, 8'd0, trim_delta};
+      SUM_Z:                  read_value = {7'd0, sum[0]};
+      SUM_1:                  read_value = {7'd0, sum[1]};
+      SUM_2:                  read_value = {7'd0, sum[2]};
+      SUM_N:                  read_value = {7'd0, sum[3]};
+      SQUARES_Z:              read_value = square_sum[0][31:0];
+      SQUARES_Z + HIGH_WORD:  read_value = {24'd0, square_sum[0][39:32]};
+      SQUARES_1:              read_value = square_sum[1][31:0];
+      SQUARES_1 + HIGH_WORD:  read_value = {24'd0, square_sum[1][39:32]};
+      SQUARES_2:              read_value = square_sum[2][31:0];
+      SQUARES_2 + HIGH_WORD:  read_value = {24'd0, square_sum[2][39:32]};
+      SQUARES_N:              read_value = square_sum[3][31:0];
+      SQUARES_N + HIGH_WORD:  read_value = {24'd0, square_sum[3][39:32]};
+      default:                read_value = '0;
     endcase
   end
 

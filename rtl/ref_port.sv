@@ -1,6 +1,7 @@
 `timescale 1ns/1fs
 
-module ref_port (
+module ref_port
+  import pll_ctrl_pkg::*; (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        request,
@@ -14,8 +15,6 @@ module ref_port (
   output logic        st_start,
   output logic        trim_load
 );
-
-  localparam logic [7:0] CMD = 8'h04, TRIM = 8'h20;
 
   logic request_sync, fresh;
 

@@ -2,10 +2,8 @@
 
 module pll_ctrl_tb;
 
-  localparam logic [7:0] CTRL = 8'h00, CMD = 8'h04, STATUS = 8'h08, TIMING = 8'h0C, ST_LENGTH = 8'h14,
-                         ST_READINGS = 8'h18, POWER = 8'h24, CODES = 8'h40, ERRORS = 8'h44,
-                         ST_RESULT = 8'h4C, SUM_Z = 8'h50, SUM_1 = 8'h54, SUM_2 = 8'h58, SUM_N = 8'h5C,
-                         SQUARES_Z = 8'h60, SQUARES_N = 8'h78;
+  import pll_ctrl_pkg::*;
+
   localparam int TRANSFER_LIMIT = 80;
 
   logic        pclk = 1'b0, presetn = 1'b1, psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
@@ -301,11 +299,11 @@ module pll_ctrl_tb;
     kres_full_ps = kres_ps * LENGTH / 16384.0;
     mean_ps      = kres_ps * (real'(sum_n) - real'(sum_z)) / READINGS;
     read_register(SQUARES_N, squares_lo);
-    read_register(SQUARES_N + 4, squares_hi);
+    read_register(SQUARES_N + HIGH_WORD, squares_hi);
     sigma_n = ({squares_hi[7:0], squares_lo} * 1.0 / READINGS) - (real'(sum_n) / READINGS) ** 2;
     sigma_n = (sigma_n > 0.0) ? $sqrt(sigma_n) : 0.0;
     read_register(SQUARES_Z, squares_lo);
-    read_register(SQUARES_Z + 4, squares_hi);
+    read_register(SQUARES_Z + HIGH_WORD, squares_hi);
     sigma_z = ({squares_hi[7:0], squares_lo} * 1.0 / READINGS) - (real'(sum_z) / READINGS) ** 2;
     sigma_z = (sigma_z > 0.0) ? $sqrt(sigma_z) : 0.0;
     if (kres_full_ps < 1.3 || kres_full_ps > 1.8)
