@@ -75,18 +75,21 @@ def rtl_settings(root):
 
 
 def self_test_settings(root):
-    """self_test's CP2 law and kRES window as its RTL holds them: the start code, the current in units as
-    IST_BASE + IST_STEP x ist, and kRES's lower bound, aim and upper bound in seconds."""
+    """self_test's CP2 law, kRES window and trim step as its RTL holds them: the start code, the current in
+    units as IST_BASE + IST_STEP x ist, kRES's lower bound, aim and upper bound in seconds, and the reset
+    value of TRIM_STEP_FS (the step that the trim code divides by) in seconds."""
     pkg = open(os.path.join(root, "rtl", "pll_ctrl_pkg.sv")).read()
     unit = open(os.path.join(root, "rtl", "self_test.sv")).read()
     start = re.search(r"\bIST_START_RESET\s*=\s*\d+'d(\d+)", pkg)
+    trim_step = re.search(r"\bTRIM_STEP_FS_RESET\s*=\s*\d+'d(\d+)", pkg)
     found = {k: re.search(rf"parameter int {k}\s*=\s*(\d+)", unit) for k in
              ("IST_BASE", "IST_STEP", "KRES_MIN_FS", "KRES_AIM_FS", "KRES_MAX_FS")}
-    if start is None or not all(found.values()):
-        raise ValueError("self_test's CP2 law not found in rtl/pll_ctrl_pkg.sv and rtl/self_test.sv")
+    if start is None or trim_step is None or not all(found.values()):
+        raise ValueError("self_test's CP2 law or trim step not found in rtl/pll_ctrl_pkg.sv and rtl/self_test.sv")
     got = {k: int(m.group(1)) for k, m in found.items()}
     return dict(start=int(start.group(1)), base=got["IST_BASE"], step=got["IST_STEP"],
-                kres=tuple(got[k] * 1e-15 for k in ("KRES_MIN_FS", "KRES_AIM_FS", "KRES_MAX_FS")))
+                kres=tuple(got[k] * 1e-15 for k in ("KRES_MIN_FS", "KRES_AIM_FS", "KRES_MAX_FS")),
+                trim_step=int(trim_step.group(1)) * 1e-15)
 
 
 def search_band(f_mid, target, window=SEARCH_WINDOW):

@@ -17,12 +17,12 @@ With --vctrl V the lock point is V instead of vmid (a designer's sweep of the co
 Prints name = value lines; exits non-zero when a simulation fails or the loop does not settle.
 """
 import os
-import re
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import model  # noqa: E402
 import pllwave  # noqa: E402
 import spicerun  # noqa: E402
 
@@ -52,15 +52,6 @@ vdd = corner.vdd
 
 def fail(msg):
     sys.exit(f"pfdcp: {msg}")
-
-
-def trim_step_fs():
-    """pll_ctrl's reset value of TRIM_STEP_FS, the trim step that the chip divides by."""
-    text = open(os.path.join(corner.root, "rtl", "pll_ctrl_pkg.sv")).read()
-    m = re.search(r"TRIM_STEP_FS_RESET\s*=\s*16'd(\d+)", text)
-    if not m:
-        fail("rtl/pll_ctrl_pkg.sv: TRIM_STEP_FS_RESET not found")
-    return int(m.group(1))
 
 
 def pwl(events):
@@ -126,7 +117,10 @@ xfbn3 fbn2 vst vss vss sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps
 # 2. one run: at each ratio, settling at trim 16 and the readings, then settling at the chosen code
 # The controls replay in every transient; each transient's stop time decides how much of them it sees.
 t0_cal = 1 / (RATIOS[0] * FREF)
-step = trim_step_fs() * 1e-15
+try:
+    step = model.self_test_settings(corner.root)["trim_step"]
+except ValueError as e:
+    fail(str(e))
 
 
 class Readings:

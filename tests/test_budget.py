@@ -539,7 +539,8 @@ def test_rtl_settings_read_and_garbled(tmp_path):
 
 def test_self_test_settings_read_and_missing(tmp_path):
     (tmp_path / "rtl").mkdir()
-    (tmp_path / "rtl" / "pll_ctrl_pkg.sv").write_text("localparam logic [2:0]  IST_START_RESET    = 3'd3;\n")
+    start = "localparam logic [2:0]  IST_START_RESET    = 3'd3;\n"
+    (tmp_path / "rtl" / "pll_ctrl_pkg.sv").write_text("localparam logic [15:0] TRIM_STEP_FS_RESET = 16'd5350;\n" + start)
     (tmp_path / "rtl" / "self_test.sv").write_text(
         "  parameter int IST_BASE      = 17,\n  parameter int IST_STEP      = 4,\n"
         "  parameter int KRES_MIN_FS   = 1300,\n  parameter int KRES_AIM_FS   = 1550,\n"
@@ -547,6 +548,10 @@ def test_self_test_settings_read_and_missing(tmp_path):
     got = bench.self_test_settings(tmp_path)
     assert got["start"] == 3 and got["base"] == 17 and got["step"] == 4
     assert close(got["kres"][0], 1.30e-12) and close(got["kres"][2], 1.80e-12)
+    assert close(got["trim_step"], 5.35e-12)
+    (tmp_path / "rtl" / "pll_ctrl_pkg.sv").write_text(start)
+    with pytest.raises(ValueError):
+        bench.self_test_settings(tmp_path)
     (tmp_path / "rtl" / "self_test.sv").write_text("  parameter int IST_BASE      = 17,\n")
     with pytest.raises(ValueError):
         bench.self_test_settings(tmp_path)
