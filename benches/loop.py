@@ -110,32 +110,7 @@ def poly(c, x):
 
 
 # ---- 1. preset voltages held by the filter, quiet rail, corner as simulated -------------------------
-deck_vmid = f"""* loop 1: vmid and vmid_hi as the filter's preset holds them; vst; temperature and supply seen
-.include header.spice
-.include cells.spice
-vvdd vdd 0 {vdd}
-vvss vss 0 0
-{corner.drive("en", vdd)}
-{corner.drive("preset", vdd)}
-{corner.drive("preset_hi", f"pwl(0 {vdd} 1.5u {vdd} 1.501u 0)")}
-xbias en ib_cp ib_st ib_reg vmid vmid_hi vst vdd vss bias
-xlf vctrl vc1 vmid vmid_hi preset preset_hi vdd vss lf
-xrcp ib_cp ib_cp vss vss sg13_lv_nmos w=1u l=4u m=16
-xrst ib_st ib_st vss vss sg13_lv_nmos w=0.3u l=0.3u m=2
-xrrg ib_reg ib_reg vss vss sg13_lv_nmos w=4u l=2u
-btemp tsim 0 v=temper
-.tran 1n 3u
-.meas tran vpre_mid avg v(vctrl) from=1.3u to=1.45u
-.meas tran vpre_hi avg v(vctrl) from=2.8u to=2.95u
-.meas tran vst_v avg v(vst) from=1.3u to=1.45u
-.meas tran sim_temp_c avg v(tsim) from=1u to=1.1u
-.meas tran sim_vdd_v avg v(vdd) from=1u to=1.1u
-.end
-"""
-_, v1 = corner.ngspice("vmid", deck_vmid)
-for k in ("vpre_mid", "vpre_hi", "vst_v"):
-    if k not in v1:
-        fail(f"step 1 did not measure {k}")
+v1 = blocks.Bench(corner).preset()
 corner.seen(v1)
 vmid, vmid_hi, vst_v = v1["vpre_mid"], v1["vpre_hi"], v1["vst_v"]
 print(f"vmid_v = {vmid:.4f}")

@@ -215,14 +215,14 @@ def phase_noise(phases_h, h, phases_s, s_white, s_flicker_1k, nodes, f0):
 # simulation
 
 class Bench:
-    def __init__(self):
+    def __init__(self, corner=None):
         from spicerun import Corner
-        self.corner = Corner("model")
+        self.corner = corner or Corner("model")
         self.vdd = self.corner.vdd
         self.steps = {}
 
     def fail(self, msg):
-        sys.exit(f"model: {msg}")
+        sys.exit(f"{self.corner.bench}: {msg}")
 
     def run(self, name, text, kind):
         # A batch run repeats a deck's dot analyses after its control block, so every control block ends in quit.
@@ -260,7 +260,7 @@ vvss vss 0 0
     # preset levels as the filter holds them, vst, and the corner as simulated
     def preset(self):
         c = self.corner
-        deck = self.head("vmid and vmid_hi as the filter's preset holds them, vst, temperature and supply") + f"""
+        deck = self.head("vmid on vctrl and vc1 and vmid_hi as the filter's preset holds them, vst, temperature and supply") + f"""
 {c.drive("en", self.vdd)}
 {c.drive("preset", self.vdd)}
 {c.drive("preset_hi", f"pwl(0 {self.vdd} 1.5u {self.vdd} 1.501u 0)")}
@@ -270,6 +270,7 @@ xlf vctrl vc1 vmid vmid_hi preset preset_hi vdd vss lf
 btemp tsim 0 v=temper
 .tran 1n 3u 0 1n
 .meas tran vpre_mid avg v(vctrl) from=1.3u to=1.45u
+.meas tran vc1_mid avg v(vc1) from=1.3u to=1.45u
 .meas tran vpre_hi avg v(vctrl) from=2.8u to=2.95u
 .meas tran vst_v avg v(vst) from=1.3u to=1.45u
 .meas tran sim_temp_c avg v(tsim) from=1u to=1.1u
@@ -277,7 +278,7 @@ btemp tsim 0 v=temper
 .end
 """
         _, v = self.run("preset", deck, "preset")
-        for k in ("vpre_mid", "vpre_hi", "vst_v", "sim_temp_c", "sim_vdd_v"):
+        for k in ("vpre_mid", "vc1_mid", "vpre_hi", "vst_v", "sim_temp_c", "sim_vdd_v"):
             if k not in v:
                 self.fail(f"the preset deck did not measure {k}")
         return v
