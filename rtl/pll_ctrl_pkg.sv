@@ -14,7 +14,7 @@ package pll_ctrl_pkg;
   localparam logic [7:0] TRIM        = 8'h20;
   localparam logic [7:0] POWER       = 8'h24;
 
-  // register offsets, ref side; each sum of squares is a low word, then its high word 4 bytes on
+  // register offsets, ref side
   localparam logic [7:0] CODES       = 8'h40;
   localparam logic [7:0] ERRORS      = 8'h44;
   localparam logic [7:0] KVCO        = 8'h48;
@@ -27,6 +27,8 @@ package pll_ctrl_pkg;
   localparam logic [7:0] SQUARES_1   = 8'h68;
   localparam logic [7:0] SQUARES_2   = 8'h70;
   localparam logic [7:0] SQUARES_N   = 8'h78;
+
+  // each sum of squares is two words, the high one 4 bytes above the low one
   localparam logic [7:0] HIGH_WORD   = 8'h04;
 
   // configuration reset values, shared by the pclk registers and their ref-domain copy
