@@ -262,25 +262,86 @@ The step follows the ladder over corners, so pll_ctrl's fixed step register (50 
 ## Crossings
 
 The locked corners pair slow devices with slow passives, a low supply and heat, and fast with fast, a
-high supply and cold. The ranges also allow the crossings, kept in signoff/crossings.toml (no rows, run
-outside CI with `signoff sim signoff/crossings.toml BENCH --corner C`): slow_cold (ss, 1.14 V, -40 C,
-wcs), fast_hot_low (ff, 1.14 V, 125 C, bcs), slow_fast_passives (ss, 1.14 V, 125 C, bcs) and
-fast_slow_passives (ff, 1.26 V, -40 C, wcs). Run so far (schematic, 2026-12-20):
+high supply and cold. The ranges also allow four crossings, kept in signoff/crossings.toml with no rows
+and run once outside CI (`signoff sim signoff/crossings.toml BENCH --corner C`).
 
-| Bench | slow_cold | fast_hot_low |
-|---|---|---|
-| vco: vmid; window | 0.875 V; 0.822-0.928 V | 0.761 V; 0.621-0.902 V |
-| vco: f_low, f_high; least overlap | 407.0, 1196.4 MHz; 29.5 % | 569.7, 2255.2 MHz; 69.5 % |
-| vco: f_max (band 0, vctrl at vdd) | 1509.5 MHz | 2626.4 MHz |
-| bias: start-up; vst | 987 ns; 1.026 V | 686 ns; 0.786 V |
-| bias: preset error; step against the ladder | 0.63 mV; 0.29 % | 0.19 mV; 0.09 % |
+| Crossing | Devices | vdd | Temperature | res, cap, hbt |
+|---|---|---|---|---|
+| slow_cold | ss | 1.14 V | -40 C | wcs |
+| fast_hot_low | ff | 1.14 V | 125 C | bcs |
+| slow_fast_passives | ss | 1.14 V | 125 C | bcs |
+| fast_slow_passives | ff | 1.26 V | -40 C | wcs |
 
-The vco figures are from the vco bench through signoff/crossings.toml on commit e97d7e4's circuits; the
-bias figures from benches/bias.py run with its corner's header at the two crossings. Both range rows and
-the overlap would hold there. At fast_hot_low the ring reaches 2626 MHz with vctrl at the supply, above
-the 2474 MHz to which the divider has been counted (1.25 x the typ clamp frequency), and the window's
-slow_cold width is 0.106 V against 0.17-0.22 V at the locked corners. The passives-against-transistors
-pairs and the div, pfdcp and selftest benches at the crossings are not run yet.
+The figures below are from the schematic on the circuits of commit 9ab75c7, each bench run once at each
+crossing through signoff/crossings.toml on 2026-12-21. Where a row of the sign-off run judges a figure at
+the locked corners, its limit is given beside the figure; the power rows are stated at typ and are not
+judged here.
+
+| Block | Figure | Bench | slow_cold | fast_hot_low | slow_fast_passives | fast_slow_passives |
+|---|---|---|---|---|---|---|
+| bias | start-up from en (row 2000 ns) | bias | 987 ns | 686 ns | 856 ns | 1074 ns |
+| bias | preset from 0 V within 5 mV of vmid (row 1000 ns); error (row 3 mV) | bias | 597 ns; 0.63 mV | 199 ns; 0.19 mV | 282 ns; 1.59 mV | 222 ns; 0.12 mV |
+| bias | held step against the ladder's (row 2 %) | bias | 0.29 % | 0.09 % | 1.79 % | 0.06 % |
+| bias | ib_cp, ib_st, ib_reg | bias_dc | 9.88 uA | 10.13 uA | 13.14 uA | 7.81 uA |
+| bias | vmid; vmid_hi - vmid | bias_dc | 0.8750 V; 53.3 mV | 0.7611 V; 46.4 mV | 0.9065 V; 55.3 mV | 0.6977 V; 42.5 mV |
+| bias | vst | bias_dc | 1.0299 V | 0.7919 V | 1.0031 V | 0.8266 V |
+| bias | vmid and vst over vdd 1.14-1.26 V | bias_dc | 10.5; 6.3 mV | 4.0; 3.0 mV | 67.0; 35.8 mV | 2.8; 2.1 mV |
+| bias | vdd to vst; to vmid, at 10 MHz | bias_dc | -32.6; -21.0 dB | -31.0; -27.1 dB | -25.9; -10.0 dB | -35.5; -32.9 dB |
+| bias | supply current with en low | bias_dc | 0.14 nA | 1451 nA | 290 nA | 4.5 nA |
+| bias | power, the three 10 uA outputs included | bias_dc | 0.168 mW | 0.190 mW | 0.226 mW | 0.164 mW |
+| bias | vst under the self-test path's load: dip; mean shift | bias_tran | 12.6; 3.4 mV | 13.4; 5.6 mV | 15.5; 5.5 mV | 10.3; 3.1 mV |
+| bias | vst; vmid ripple under 40 mV p-p at 10 MHz on vdd | bias_tran | 1.12; 3.64 mV p-p | 1.16; 1.83 mV p-p | 2.51; 12.66 mV p-p | 0.68; 0.92 mV p-p |
+| lf | R, C1, C2 | lf_preset | 5203 Ohm, 89.3, 2.25 pF | 4316 Ohm, 73.1, 1.84 pF | 4316 Ohm, 72.4, 1.82 pF | 5118 Ohm, 89.5, 2.25 pF |
+| lf | preset from 0 V to vmid; vmid to vmid_hi, within 5 mV | lf_preset | 614; 114 ns | 225; 76 ns | 288; 132 ns | 273; 65 ns |
+| lf | vctrl step at the preset's release | lf_preset | 0.13 mV | 0.17 mV | 0.18 mV | 0.13 mV |
+| lf | preset amplifier power | lf_preset | 117 uW | 152 uW | 136 uW | 164 uW |
+| lf | held vctrl over 262 us, worst of vmid and +-0.1 V (row 5 mV) | lf_leak | 0.0046 mV | 0.1146 mV | 0.1460 mV | 0.0202 mV |
+| reg | vreg - vctrl at vmid; headroom vdd - vreg (row 0.2 V) | reg_tb | -12.5 mV; 0.278 V | -1.5 mV; 0.380 V | -12.8 mV; 0.246 V | -4.8 mV; 0.567 V |
+| reg | vreg - vctrl at vmid + 50 mV; clamp (vctrl at vdd) | reg_tb | -25.2 mV; 0.952 V | -13.6 mV; 0.886 V | -30.5 mV; 0.986 V | -10.6 mV; 0.817 V |
+| reg | vctrl to vreg: DC gain; -3 dB | reg_tb | -1.25 dB; 55.0 MHz | -1.56 dB; 30.9 MHz | -2.74 dB; 34.9 MHz | -0.60 dB; 48.3 MHz |
+| reg | vdd to vreg at 1 MHz; at 10 MHz (row -40 dB at slow) | reg_tb | -39.4; -34.2 dB | -43.5; -32.7 dB | -18.9; -27.0 dB | -47.2; -38.7 dB |
+| reg | 20 mV step: 10-90 %; overshoot | reg_tb | 5.0 ns; 31.0 % | 8.4 ns; 31.9 % | 7.9 ns; 28.7 % | 5.5 ns; 29.3 % |
+| reg | ripple under a 1 GHz, 1 mA pulsed load | reg_tb | 0.80 mV p-p | 0.75 mV p-p | 0.74 mV p-p | 0.77 mV p-p |
+| reg | quiescent | reg_tb | 3.06 mW | 3.33 mW | 4.11 mW | 2.91 mW |
+| reg | vreg with en low; turn-on from en to 97 % | reg_tb | 0.2 mV; 698 ns | 22.2 mV; 153 ns | 92.5 mV; 708 ns | 0.0 mV; 681 ns |
+| ring | band 0 / band 15 on vreg = vmid | ring_bands | 1117 / 545 MHz | 1736 / 956 MHz | 1454 / 793 MHz | 973 / 480 MHz |
+| ring | Kvco/f band 0: slope; secant over 50 mV | ring_bands | 4.61; 4.76 /V | 3.15; 3.19 /V | 2.96; 2.98 /V | 5.66; 5.97 /V |
+| ring | wired against bare speed, band 0 | ring_bands | 0.617 | 0.623 | not measured | 0.626 |
+| ring | ck duty cycle, bands 0 and 15, vmid +-0.1 V | ring_vsweep | 44.8-54.1 % | 46.5-48.5 % | 46.7-58.0 % | 47.5-50.5 % |
+| ring | power, band 0 at vmid | ring_vsweep | 0.540 mW | 0.758 mW | 0.701 mW | 0.507 mW |
+| obuf | duty cycle out, 50.2-50.5 % in | obuf_tb | 50.77 % | 50.42 % | 50.91 % | 50.20 % |
+| obuf | edges into 200 fF, 10-90 %; delay, rise / fall | obuf_tb | 101 / 100 ps; 305 / 308 ps | 78 / 82 ps; 209 / 212 ps | 115 / 114 ps; 318 / 323 ps | 59 / 58 ps; 165 / 165 ps |
+| obuf | power at 1 GHz | obuf_tb | 0.517 mW | 0.531 mW | 0.515 mW | 0.645 mW |
+| bias, reg, ring | vmid; control window | vco | 0.875 V; 0.802-0.948 V | 0.761 V; 0.662-0.861 V | 0.907 V; 0.837-0.976 V | 0.698 V; 0.591-0.805 V |
+| bias, reg, ring | f_low (row 812.5 MHz); f_high (row 1000 MHz) | vco | 354.3; 1315.6 MHz | 683.0; 2097.7 MHz | 628.6; 1582.6 MHz | 227.5; 1430.9 MHz |
+| bias, reg, ring | least overlap of adjacent bands (row 5 %) | vco | 51.8 % | 47.4 % | 26.8 % | 97.6 % |
+| bias, reg, ring | clamp with the ring running; f_max, band 0 with vctrl at vdd | vco | 0.951 V; 1526.8 MHz | 0.885 V; 2431.8 MHz | 0.986 V; 1798.6 MHz | 0.816 V; 1701.8 MHz |
+
+Against the limits of the rows that judge these benches at the locked corners, every figure holds at the
+four crossings: bias_startup, preset_settle, preset_error, preset_step, lf_held_drift, reg_headroom,
+range_low, range_high and band_overlap. The preset's step comes nearest its limit, 1.79 % against 2 % at slow_fast_passives.
+reg_supply_rejection is judged at slow alone and is not met there (-29.4 dB at 10 MHz, reg_tb on the same
+circuits); at slow_fast_passives the regulator rejects less again, -27.0 dB at 10 MHz and -18.9 dB at
+1 MHz against -27.0 dB at slow.
+
+Two blocks do less at slow_fast_passives than at the locked corners, and both stand in signoff/pending.
+The bias block's 13.1 uA into the fast rppd sets vmid_hi at 0.96 V on the 1.14 V supply, where the
+ladder's cascode keeps 26 mV across it and its mirror unit 0.15 V (a designer deck of the bias alone at
+its operating point, kept in no bench), so vmid follows the supply: it moves 67.0 mV over 1.14-1.26 V
+against 4.8 / 27.5 / 3.1 mV at typ / slow / fast (bias_dc, Block benches) and 12.7 mV p-p under the
+40 mV ripple (bias_tran). The ring_bands bench stops there, because the level shifter does not follow the
+bare ring. Band 0 without its wire loads runs at 2363 MHz and ck stays between 0.58 and 1.16 V, never
+crossing vdd/2 (a designer deck of the bench's bare run alone, kept in no bench). With its wire loads the
+ring is read up to 1889.7 MHz (ring_vsweep, band 0 at vmid + 0.1 V, duty cycle 58.0 %), and the vco bench
+reaches f_max at 1798.6 MHz.
+
+At fast_hot_low the ring reaches 2431.8 MHz with vctrl at the supply, so the divider has to count to
+3.04 GHz there (1.25 x f_max, DR5) against 2.51 GHz at fast. Kvco/f of band 0 at vmid is 5.7 /V at
+fast_slow_passives against 4.9 /V at fast (ring_bands, Block benches), and the loop's bandwidth and margin there are not known.
+
+The pfdcp, div and selftest benches have not been run at the crossings, because their circuits are still
+changing, and neither have the pfdcp_tb and pfdcp_st decks, reg_ring, ring_shift, or the loop and model
+benches (signoff/pending, crossing_pfdcp_div_selftest).
 
 ## Logic and model
 
