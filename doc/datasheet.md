@@ -325,15 +325,15 @@ circuits); at slow_fast_passives the regulator rejects less again, -27.0 dB at 1
 1 MHz against -27.0 dB at slow.
 
 Two blocks do less at slow_fast_passives than at the locked corners, and both stand in signoff/pending.
-The bias block's 13.1 uA into the fast rppd sets vmid_hi at 0.96 V on the 1.14 V supply, where the
-ladder's cascode keeps 26 mV across it and its mirror unit 0.15 V (a designer deck of the bias alone at
-its operating point, kept in no bench), so vmid follows the supply: it moves 67.0 mV over 1.14-1.26 V
-against 4.8 / 27.5 / 3.1 mV at typ / slow / fast (bias_dc, Block benches) and 12.7 mV p-p under the
-40 mV ripple (bias_tran). The ring_bands bench stops there, because the level shifter does not follow the
-bare ring. Band 0 without its wire loads runs at 2363 MHz and ck stays between 0.58 and 1.16 V, never
-crossing vdd/2 (a designer deck of the bench's bare run alone, kept in no bench). With its wire loads the
-ring is read up to 1889.7 MHz (ring_vsweep, band 0 at vmid + 0.1 V, duty cycle 58.0 %), and the vco bench
-reaches f_max at 1798.6 MHz.
+With the fast rppd the bias block's reference current rises to 13.1 uA, and vmid_hi (Vgs1 scaled by the
+ladder's ratio to R1) to 0.96 V on the 1.14 V supply, where the ladder's cascode keeps 26 mV across it
+and its mirror unit 0.15 V (a designer deck of the bias alone at its operating point, kept in no bench),
+so vmid follows the supply: it moves 67.0 mV over 1.14-1.26 V against 4.8 / 27.5 / 3.1 mV at typ / slow /
+fast (bias_dc, Block benches) and 12.7 mV p-p under the 40 mV ripple (bias_tran). The ring_bands bench
+stops there, because the level shifter does not follow the bare ring. Band 0 without its wire loads runs
+at 2363 MHz and ck stays between 0.58 and 1.16 V, never crossing vdd/2 (a designer deck of the bench's
+bare run alone, kept in no bench). With its wire loads the ring is read up to 1889.7 MHz (ring_vsweep,
+band 0 at vmid + 0.1 V, duty cycle 58.0 %), and the vco bench reaches f_max at 1798.6 MHz.
 
 At fast_hot_low the ring reaches 2431.8 MHz with vctrl at the supply, so the divider has to count to
 3.04 GHz there (1.25 x f_max, DR5) against 2.51 GHz at fast. Kvco/f of band 0 at vmid is 5.7 /V at

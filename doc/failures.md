@@ -575,3 +575,26 @@ Each entry: what failed, its cause, its fix. Newest last.
   the branch div-chain-loop-wip (DR13 chain, first regulator) met the same stop at fast, so it is not
   shown to be the cause.
 - Fix: open (pll:spec:spur, pll:spec:lock).
+
+## Bias at slow devices with fast passives: vmid follows the supply (open)
+- What: at slow_fast_passives (ss, 1.14 V, 125 C, bcs) vmid moves 67.0 mV over vdd 1.14-1.26 V and
+  vdd reaches it at -10.0 dB at 10 MHz (bias_dc), against 27.5 mV at slow; under 40 mV p-p at 10 MHz
+  vmid carries 12.7 mV p-p (bias_tran). Schematic, circuits of commit 9ab75c7.
+- Cause: vmid_hi is Vgs1 scaled by the ladder's ratio to R1. With the fast rppd the reference current
+  rises to 13.1 uA, the slow mn1's Vgs1 rises with it, and vmid_hi reaches 0.96 V on 1.14 V. The ladder's cascode is left 26-32 mV of Vsd and its mirror unit
+  0.15-0.20 V over the supply range (a designer deck at the operating point), so the source is out of
+  saturation and its current follows vdd.
+- Fix: open (signoff/pending, crossing_bias_vmid_slow_fast_passives).
+
+## Ring at slow devices with fast passives: the level shifter loses the bare ring (open)
+- What: ring_bands fails at slow_fast_passives (ss, 1.14 V, 125 C, bcs). In its bare run (band 0, the
+  three 48 fF wire loads removed) the ring runs at 2363 MHz and ck stays between 0.58 and 1.16 V, so it
+  never crosses vdd/2 and f_bare_b0_mhz is not measured. The bare run passes at slow (about
+  2160 MHz, datasheet, Block benches), at slow_cold (1809 MHz) and at fast_hot_low (2785 MHz).
+  Schematic, circuits of commit 9ab75c7.
+- Cause: the shifter's pair and mirror (71 uA tail at typ, 2 um pair) are slowest on ss devices at
+  125 C and 1.14 V, while the fast passives and the high vmid (0.906 V) make the bare ring its fastest;
+  ob swings only 0.12-0.91 V and the slicer's output 0.04-0.86 V, and ck's driver no longer pulls ck
+  below vdd/2. With its wire loads the ring is read up to 1889.7 MHz there (ring_vsweep) and f_max is 1798.6 MHz
+  (vco bench), so the operating range is not affected.
+- Fix: open (signoff/pending, crossing_ring_bands_slow_fast_passives).
