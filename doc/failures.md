@@ -381,6 +381,32 @@ Each entry: what failed, its cause, its fix. Newest last.
   3.14 us and hold to the end (designer runs of the typ decks). The pump itself is open
   (signoff/pending, dr21_static_offset).
 
+## Detector and pump: vfol's offset and the UP tail's headroom (open, mended on a branch)
+- What: with vctrl held at vmid by a source (a designer sweep of fb against ref, N = 16, icp 3, trim 16,
+  CP1's current into vctrl integrated a cycle, schematic), the net charge crosses zero at -20.7 / +84.9 /
+  -65.5 ps (typ / slow / fast), as the pfdcp bench's untrimmed error (-19.9 / +89.2 / -66.6 ps). The
+  charge is smooth and single-valued in phase from -150 to +150 ps at typ, and the same from cycle to
+  cycle, so the pump alone, on a held vctrl, shows no second balance point.
+- Cause: three terms. (1) The one-stage follower leaves vfol 12 mV below vctrl at slow and 6.5 mV above
+  at fast (0.2 mV at typ), because its mirror's two sides sit at different Vds. At slow the UP cascode
+  has 0.08 V across it and works in triode, so the UP tail's drain follows whichever of vctrl and vfol
+  the switches choose, and its ~55 fF takes the difference as charge, about 4.7 ps per mV. (2) PFD1's fb
+  input inverter trips late in fb's vst swing, so UP starts 30-80 ps before DN at zero phase error.
+  (3) At equal gate windows the switches deliver about 8 % less UP than DN charge at every corner.
+  A shorter reset pulse (two inverters for the kit delay cell) and narrower switches (0.7 um) moved the
+  zero by less than 20 ps and were not kept.
+- Fix, on the branch pfdcp-cp1-wip (not merged; the loop bench has not run on it): a two-stage follower
+  (vfol within 2 mV of vctrl at the three corners), the UP tail without its cascode, both switch pairs
+  driven through an inverter and an equal-delay pass gate, PFD1's fb input inverter ratioed 3 / 0.3 um,
+  and UP at 156 units. The held-vctrl zero is then -0.4 / +22.3 / -21.0 ps at N = 16 and -1.8 / +20.9 /
+  -21.6 ps at N = 13 (icp 3), +0.8 / +24.9 / -19.1 ps at icp 7. The pfdcp bench on the branch
+  (`--samples 0`) reads an untrimmed error of +13.7 / +43.9 / -12.5 ps at N = 16 and +11.8 / +41.0 /
+  -14.2 ps at N = 13, where vctrl carries the filter's ripple, so slow is still above the 25 ps of
+  design review DR21. The pfdcp_tb bench on the branch gives cp1_window_up 0.99 / 7.40 / 0.60 % (met at
+  slow, 27.3 % before) and cp1_trim_down 1.76 / 2.90 / 1.18 % (the DC trim range now sits about the
+  deliberate 7.5 % offset). The trimmed error is not better, because the self-test still reads fb
+  130-162 ps late (selftest_input_offset) and takes code 31.
+
 ## Ten-cycle run: the divider's first division counted
 - What: the sign-off run of commit 61273c6 printed one wrong count at slow in the ten-cycle runs at
   N = 16 and 13 (5 ck periods), so the settling run's lock was not confirmed there.
