@@ -66,8 +66,10 @@ its step within 0.61 %, CP2's Q0 -2.3 to 1.0 % of a pulse, one pulse's charge wi
 at every corner; of the block benches' rows, CP1 over the slow window, the trim's reach below balance,
 the self-test path's and the level shifter's supply sensitivity, the regulator's rejection at slow and
 its power split stand in signoff/pending (the datasheet, "Block benches"). The fault cal_gate_removed is
-caught by cal_in_band; cp1_fixed_legs_short (bandwidth_low) is caught in a fault check but is not an
-entry of the sign-off run, which it would lengthen by about 30 minutes (signoff/pending).
+caught by cal_in_band, and reg_clamp_filter_small (the regulator's clamp reference under-filtered) by
+random_jitter at slow: 13.21 ps against 12 (model bench with the patch, schematic, 2026-12-21).
+cp1_fixed_legs_short (bandwidth_low) is caught in a fault check but is not an entry of the sign-off run,
+which it would lengthen by about 30 minutes (signoff/pending).
 
 | Loop detail at typ | Value | Run |
 |---|---|---|

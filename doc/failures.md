@@ -407,6 +407,38 @@ Each entry: what failed, its cause, its fix. Newest last.
   deliberate 7.5 % offset). The trimmed error is not better, because the self-test still reads fb
   130-162 ps late (selftest_input_offset) and takes code 31.
 
+## Loop with the mended pump and the DR13 chain: lock at every ratio at typ, not yet at slow and fast (open, on a branch)
+- What: the branch integ-wip joins the pump of "vfol's offset and the UP tail's headroom" (UP raised to 162
+  units, untrimmed +8.9 / +28.2 / -12.0 ps at typ / slow / fast in the pfdcp bench), the self-test's
+  input inverters ratioed 1.5 / 0.3 um, and the DR13 chain with div_fbout (branch div-chain-loop-wip). A
+  whole sign-off run on it (`signoff run`, not the clean-clone CI run, schematic) gave: the settling run
+  locks at every ratio at typ in 1.07-1.31 us (settled -26.3 to -26.9 ps), at slow at N = 16 and 15
+  (1.51, 1.44 us) and at fast at N = 16 (1.11 us); slow N = 14 and 13 and fast N = 15 to 13 settle at
+  -1 to -36 ps but move 18-25 ps rms from cycle to cycle. The divider counts right at every corner
+  (div bench). static_phase_error spans 2.0-55.5 ps over the 30 samples (34.8-131.6 ps on main).
+- Regressions that keep it off main: the model bench reads bandwidth_high 4.084 MHz at slow (UP now sits
+  11 % above DN, which raises the mean of the two that the model takes for Icp); at fast its CP1 deck
+  read 0.07 uA of UP at code 1, because the detector's flip-flops came out of the operating point with
+  DN set and the UP pulse was lost, which gave phase_margin 54.8 deg and bandwidth_low 0.93 MHz (the deck
+  now holds pfd_en low over the operating point, on the branch); the selftest bench found no ist code for
+  kRES at slow at any ratio (kres_ps 1000), cause not found.
+- The cycle-to-cycle motion is the settling run's own: at fast, N = 15, fb's edge follows the
+  phase-domain element's source crossing by 215-274 ps (19.5 ps rms) where the phase it integrates moves
+  a few ps a cycle, because ngspice reaches the source's sharp edge with 200 ps steps and finds it late
+  (see "Settling run: fb's edge placed late by the time step").
+
+## Settling run: fb's edge placed late by the time step (open)
+- What: in the settling run at fast, N = 15, on the branch integ-wip, fb's edge follows the crossing of
+  the phase-domain element's source by 215-274 ps (19.5 ps rms over the last 0.5 us), so the phase error
+  at the detector jumps by up to 58 ps between cycles while the integrated phase moves 7.5 ps.
+- Cause: the source is a smooth function of time and phase and sets no breakpoint, so ngspice steps up to
+  it at the 200 ps limit and finds its 100 ps edge late, by a different amount each cycle.
+- Tried, on a copy of that run's deck cut to 1.5 us: a softer copy of the source on its own 50 fF node to
+  slow the steps before the edge changed neither the steps (10,792 against 10,748) nor the scatter
+  (13.3 ps rms after 0.8 us); a 100 ps step limit brought the scatter to 4.0 ps rms (mean delay 235 ps
+  against 274) for 61 % more steps (17,421). Not yet in the bench: the settling run's step limit and
+  budget, or an edge placed from the phase directly, are next (signoff/pending, pll:spec:lock).
+
 ## Ten-cycle run: the divider's first division counted
 - What: the sign-off run of commit 61273c6 printed one wrong count at slow in the ten-cycle runs at
   N = 16 and 13 (5 ck periods), so the settling run's lock was not confirmed there.
