@@ -51,6 +51,10 @@ running the model bench at its third corner. That fault was then taken out of th
 the model bench at every corner, one after another, about 30 minutes), so the run is expected near 80
 minutes, against CI's limit of 120 and the aim of 30.
 
+The clean-clone run of commit 9c10f0e (`bash .ci/run` beside the shared folder, HOME empty) took 87
+minutes (SIGNOFF OPEN): 77 minutes in its rows and 10 in its five faults, of which the new
+reg_clamp_filter_small runs the model bench at slow alone.
+
 ## Block decks
 
 The blocks' own decks run as benches of the sign-off run, one ngspice run a bench and corner, each in
