@@ -307,8 +307,8 @@ def phase_element(n, theta0, t_on):
     vlo, vhi = vreg_pts[0], vreg_pts[-1]
     return f"""* phase-domain ring and divider: ck frequency of band {b} against vreg (fitted over {vlo:.3f}-{vhi:.3f} V),
 * fb phase in cycles less fref x time; the divider's delay as a fixed phase (it moves 0.2 ps over the
-* window). fb leaves through the divider's own output stage on vst (2 um pull-up, three-high pull-down),
-* driven like its internal node y; the source's edge is filtered (20 ps) so that the time step follows it.
+* window). fb leaves through the divider's own output stage (div_fbout) on vst, driven like
+* its internal node y; the source's edge is filtered (20 ps) so that the time step follows it.
 bfck fck 0 v=max(0.05, {poly(f["f"], "v(xr)")} + {f["slope"]:.6e}*(v(vreg) - v(xr)))
 bxr xr 0 v=min(max(v(vreg), {vlo:.4f}), {vhi:.4f})
 bring vreg vss i=({poly(f["i"], "v(xr)")})*1e-3*min(1, max(0, v(vreg)/{vlo:.4f}))
@@ -317,10 +317,7 @@ cph ph 0 1n
 bfbs ys0 0 v={vst_v:.4f}*0.5*(1 - tanh(50*sin(6.283185307179586*({FREF:.1f}*time + v(ph) - {theta0:.6f}))))
 rfbs ys0 ys 1k
 cfbs ys vss 20f
-xfbp fb ys vst vst sg13_lv_pmos w=2.0u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xfbn1 fb ys fbn1 vss sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xfbn2 fbn1 vst fbn2 vss sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xfbn3 fbn2 vst vss vss sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u"""
+xfbo ys vst vst vss fb vst vss div_fbout"""
 
 
 SETTLE_BLOCKS = """xbias bias_en ib_cp ib_st ib_reg vmid vmid_hi vst vdd vss bias

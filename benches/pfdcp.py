@@ -83,10 +83,7 @@ print(f"vst_v = {vst_v:.4f}")
 def fb_stage():
     """fb through the divider's own output stage on vst, its input ys driven like the divider's node y;
     the stage's netlist, and whether fb is ys inverted."""
-    return """xfbp fb ys vst vst sg13_lv_pmos w=2.0u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xfbn1 fb ys fbn1 vss sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xfbn2 fbn1 vst fbn2 vss sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xfbn3 fbn2 vst vss vss sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u""", True
+    return """xfbo ys vst vst vss fb vst vss div_fbout""", True
 
 
 # 2. one run: at each ratio, settling at trim 16 and the readings, then settling at the chosen code

@@ -202,14 +202,11 @@ xlf vctrl vc1 vmid vmid_hi preset preset_hi vdd vss lf
 vrefs refs vss pulse(0 {vdd} {OFFSET_FIRST + FB_DELAY - 25e-12:.5e} 50p 50p {OFFSET_PERIOD / 2 - 50e-12:.5e} {OFFSET_PERIOD:.5e})
 xrf1 refb refs vdd vss sg13g2_inv_1
 xrf2 ref refb vdd vss sg13g2_inv_2
-* fb: the divider's output stage (2 um pull-up, three-high pull-down) on vst, its gate driven like its node y
+* fb: the divider's output stage (div_fbout) on vst, its input driven like its node y
 vys ys0 vss pwl({" ".join(ys)})
 rys ys0 ys 1k
 cys ys vss 20f
-xfbp fb ys vst vst sg13_lv_pmos w=2.0u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xfbn1 fb ys fbn1 vss sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xfbn2 fbn1 vst fbn2 vss sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xfbn3 fbn2 vst vss vss sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xfbo ys vst vst vss fb vst vss div_fbout
 cfb fb vss 15f
 {corner.drive("calp", 0)}
 {corner.drive("pfd_en", 0)}

@@ -56,6 +56,15 @@ CY y vn 2f ; wire load
 CXB xb vn 2f ; wire load
 .ends div_s23g
 
+* ---- fb's output stage on vst: the loop bench's phase-domain element drives the same cell from its y
+.subckt div_fbout y ck xb rst fb vp vn
+XP3 fb y vp vp sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; fb rising edge into 15 fF at 0.95 V: 2u, alone (no series device) for a steep, low-jitter edge
+XN3A fb ck t3 vn sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; three-high stack for the falling edge (timing not critical)
+XN3B t3 y t4 vn sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; three-high stack
+XN3C t4 xb vn vn sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; blocks the pull-down unless D = 1: no dip on fb
+XNR fb rst vn vn sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; rst holds fb low while Y is high (ck stopped low); small, only static
+.ends div_fbout
+
 * ---- fb's stages 2 and 3 on vst: glitch-free, plus rst: X low (D = 1) and fb pulled low.
 .subckt div_s23gr x ck qb rst vp vn
 XP2 y ck vp vp sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u ; precharge Y in half a period at 0.95 V
@@ -63,12 +72,8 @@ XN2A y x t2 vn sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.
 XN2B t2 ck vn vn sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; clocked foot: ck's edge is fb's timing edge
 XPI xb x vp vp sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u ; /X for the pull-down gate
 XNI xb x vn vn sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; /X for the pull-down gate
-XP3 qb y vp vp sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; fb rising edge into 15 fF at 0.95 V: 2u, alone (no series device) for a steep, low-jitter edge
 XNRX x rst vn vn sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; rst forces D = 1 (fb = 0) at the next ck edge
-XN3A qb ck t3 vn sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; three-high stack for the falling edge (timing not critical)
-XN3B t3 y t4 vn sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; three-high stack
-XN3C t4 xb vn vn sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; blocks the pull-down unless D = 1: no dip on fb
-XNR qb rst vn vn sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; rst holds fb low while Y is high (ck stopped low); small, only static
+XO y ck xb rst qb vp vn div_fbout
 CY y vn 2f ; wire load
 CXB xb vn 2f ; wire load
 .ends div_s23gr
