@@ -324,11 +324,12 @@ echo "lf_y22i = $&y22i"
         except KeyError as err:
             self.fail(f"the filter deck did not print {err}")
 
-    def pump_deck(self, title, code, body):
-        """pfdcp's loop part (PFD1 and CP1) at N = 16 on the corner's bias; the self-test part is idle here."""
+    def pump_deck(self, title, code, body, pfd_en=None):
+        """pfdcp's loop part (PFD1 and CP1) at N = 16 on the corner's bias; the self-test part is idle here.
+        pfd_en: a source for pfd_en's inverter input in place of a static high."""
         c = self.corner
         return self.head(title) + f"""{c.drive("bias_en", self.vdd)}
-{c.drive("pfd_en", self.vdd)}
+{c.drive("pfd_en", self.vdd if pfd_en is None else pfd_en)}
 {c.bits("n", 3, 2)}
 {c.bits("trim", TRIM_MID, 5)}
 {c.bits("icp", code, 3)}
@@ -339,7 +340,9 @@ xrrg ib_reg ib_reg vss vss sg13_lv_nmos w=4u l=2u
 {body}
 """
 
-    # CP1: UP then DN alone into a held vctrl at N = 16, then both on for the reset pulse
+    # CP1: UP then DN alone into a held vctrl at N = 16, then both on for the reset pulse. pfd_en is held
+    # low over the operating point and raised at 2 ns: enabled from the start, the flip-flops could leave
+    # the operating point with DN set, and the first UP pulse was then lost.
     def icp(self, code, vhold):
         body = f"""vhold vctrl vss {vhold:.4f}
 vrefs refs vss pwl(0 0 5n 0 5.05n {self.vdd} 40n {self.vdd} 40.05n 0 50n 0 50.05n {self.vdd})
@@ -361,8 +364,9 @@ write pump.raw all
 .endc
 .end
 """
+        enable = f"pwl(0 {self.vdd} 2n {self.vdd} 2.05n 0)"
         d, v = self.run(f"icp{code}", self.pump_deck(f"CP1 range code {code} at N = 16: UP and DN into vctrl held at "
-                                                     f"{vhold:.4f} V", code, body), "icp")
+                                                     f"{vhold:.4f} V", code, body, pfd_en=enable), "icp")
         for k in ("iup_a", "idn_a", "t_reset"):
             if k not in v:
                 self.fail(f"the CP1 deck of code {code} did not measure {k}")

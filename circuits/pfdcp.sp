@@ -1,119 +1,104 @@
-* pfdcp -- PFD1 + CP1 (the loop's detector and pump) and the self-test part, one drawn block.
-*
-* pfdcp_loop
-*   PFD1: tri-state detector from two kit flip-flops (sg13g2_dfrbp_1, D high). UP.DN resets both
-*   through an AOI and a kit delay cell (>= 120 ps), so both pumps are on briefly every cycle: no dead zone.
-*   pfd_en low holds the flip-flops reset: no pump current reaches vctrl, vctrl holds.
-*   CP1: current steering. Each tail always conducts; its switch pair sends the current either to
-*   vctrl or to vfol, a node held at vctrl by a unity-gain follower, so switching does not kick vctrl.
-*   Current chain (all ratios by unit devices with m=, so they hold over corners):
-*     ib_cp 10 uA -> MN0 (16 units)
-*     -> N legs 13 + n0 + 2*n1 units (NMOS)         I_A = 10 uA * N/16      into MPA (8 units)
-*     -> range legs 7 + icp units (PMOS)             I_B = I_A * (7+icp)/8   into the DN reference (15 units)
-*     -> DN tail 14 units (cascoded NMOS)            Idn = 7/6 uA * (7+icp) * N/16
-*     -> stage C 7 units into MPC (80 units), UP = (152 + trim) units:
-*                                                    Iup = Idn * (152 + trim)/160
-*   icp 0..7 gives 8.2..16.3 uA at N = 16, so Icp x Kvco stays at 11 uA x 3.7 GHz/V for Kvco 5.0..2.5 GHz/V.
-*   UP sits 5 % above DN at trim 16: the switches deliver less UP than DN charge a cycle at the lock
-*   point, and the offset balances it at typ. One trim step is Icp/160 = 0.625 %, the range -10 % .. +9.4 %.
-*   Both tails are cascoded, so the UP array's ~80 fF of drain stays off the switching node, where the
-*   follower's offset and vctrl's ripple would turn it into charge.
-* pfdcp (top): pfdcp_loop plus pfdcp_st (the self-test part, below in this file).
-*
-* Unit devices
-*   NMOS "A" unit  W=1u L=4u   0.625 uA (mirror of ib_cp; long for matching of the N ratio)
-*   PMOS "P" unit  W=0.5u L=5u 1.25 uA at N=16; strong inversion, Vsg 0.85 V puts vbpa at the Vgs of
-*                               MN0, so the N legs copy ib_cp at the diode's own Vds (no CLM error)
-*   NMOS "D" unit  W=2u L=1u   0.6..1.2 uA (DN reference and tail; weak to moderate inversion, low Vdsat)
-*   NMOS "K" unit  W=0.5u L=0.5u cascode of a D unit (small drain on the switching node)
-*   PMOS "U" unit  W=0.5u L=4u 0.05..0.1 uA (UP tail and trim; 160 units = Idn)
+* pfdcp -- PFD1 and CP1 (the loop's detector and pump) and the self-test part
 
 .subckt pfdcp_loop ref fb pfd_en trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 n0 n1 ib_cp vctrl vdd vss
 
-*---------------------------------------------------------------- PFD1
-* input buffers: two kit inverters each, so the flip-flops see the rising edges of ref and fb
+* input buffers
 XBR1 refb1 ref vdd vss sg13g2_inv_1    ; minimum kit inverter: drives one inverter
 XBR2 refb refb1 vdd vss sg13g2_inv_1   ; minimum kit inverter: drives one flip-flop clock
-* fb swings only to vst = 0.95 V: a kit inverter on vdd still switches (its PMOS then has Vsg 0.25 V, off)
-XBF1 fbb1 fb vdd vss sg13g2_inv_2      ; twice XBR1: with 0.95 V of gate drive it then falls as fast as XBR1 (fb - ref 22 -> -3 ps)
+* fb swings only to vst, so its first inverter is the stronger one
+XBF1 fbb1 fb vdd vss sg13g2_inv_2      ; twice XBR1: falls as fast as XBR1 with 0.95 V of gate drive
 XBF2 fbb fbb1 vdd vss sg13g2_inv_1     ; same cell as XBR2
-* detector flip-flops, D tied high
-XFU up upq_n refb vdd rstb vdd vss sg13g2_dfrbp_1   ; kit flip-flop: UP (Q)
-XFD dn dnb fbb vdd rstb vdd vss sg13g2_dfrbp_1      ; kit flip-flop: DN (Q) and DNB (Q_N)
-* reset: RESET_B = delayed NOT(UP.DN + NOT pfd_en); one AOI stage, then the kit delay cell
-XEN en_n pfd_en vdd vss sg13g2_inv_1             ; minimum kit inverter: static pfd_en, inverted
-XRN rsta up dn en_n vdd vss sg13g2_a21oi_1       ; kit AOI: both pumps on, or pfd_en low, pulls rsta low
-XRD rstb rsta vdd vss sg13g2_dlygate4sd1_1       ; kit delay cell: 150 ps in the reset path, no dead zone
-* switch drive, both pumps from Q. UP's off-switch takes Q and its on-switch one inverter later; DN's
-* off-switch takes Q inverted and its on-switch one more inverter later. Q_N is not used: its edges
-* against Q made the DN window wider than the UP window.
-XUI upb_l up vdd vss sg13g2_inv_1     ; minimum kit inverter: drives one PMOS switch gate
-XDI0 dnq_b dn vdd vss sg13g2_inv_1    ; minimum kit inverter: DN off-switch gate and the dummy
-XDI dn_l dnq_b vdd vss sg13g2_inv_1   ; minimum kit inverter: drives one NMOS switch gate
-* wire load (undrawn block): local switching nodes
-CW1 refb1 vss 3f   ; wire load
-CW2 refb vss 3f    ; wire load
-CW3 fbb1 vss 3f    ; wire load
-CW4 fbb vss 3f     ; wire load
-CW5 up vss 4f      ; wire load (to a switch, an inverter and the AOI)
-CW6 upq_n vss 2f   ; wire load (unused Q_N)
-CW7 dn vss 4f      ; wire load (to the AOI)
-CW8 dnq_b vss 4f   ; wire load (to a switch, a dummy and an inverter)
-CW8B dnb vss 2f    ; wire load (unused Q_N)
-CW9 upb_l vss 3f   ; wire load
-CW10 dn_l vss 3f   ; wire load
-CW11 rsta vss 2f   ; wire load
-CW16 rstb vss 4f   ; wire load (to both flip-flops)
-CW17 en_n vss 2f   ; wire load
 
-*---------------------------------------------------------------- CP1 current chain
-* ib_cp input: diode-connected NMOS, 16 A units for 10 uA (0.625 uA a unit, moderate inversion)
-XMN0 ib_cp ib_cp vss vss sg13_lv_nmos w=1u l=4u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6 m=16 ; 16 units: 10 uA in
-* N legs: 13 fixed units + n0 (1 unit) + n1 (2 units) -> I_A = 10 uA * N/16
-XMA13 vbpa ib_cp vss vss sg13_lv_nmos w=1u l=4u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6 m=13 ; 13 units: N = 13 part
-XMA1 na1 ib_cp vss vss sg13_lv_nmos w=1u l=4u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6 m=1     ; 1 unit: n0
-XMA2 na2 ib_cp vss vss sg13_lv_nmos w=1u l=4u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6 m=2     ; 2 units: n1
-XSA1 vbpa n0 na1 vss sg13_lv_nmos w=1u l=0.13u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6       ; drain switch: mV drop at 0.6 uA
-XSA2 vbpa n1 na2 vss sg13_lv_nmos w=1u l=0.13u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6       ; drain switch: mV drop at 1.25 uA
-XMPA vbpa vbpa vdd vdd sg13_lv_pmos w=0.5u l=5u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=8      ; 8 P units take I_A
-* range legs: 7 fixed units + icp0 (1) + icp1 (2) + icp2 (4) -> I_B = I_A * (7+icp)/8, into vbn
-XMB4 vbn vbpa vdd vdd sg13_lv_pmos w=0.5u l=5u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=7      ; 7 units: the fixed part
-XMB1 nb1 vbpa vdd vdd sg13_lv_pmos w=0.5u l=5u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=1      ; 1 unit: icp0
-XMB2 nb2 vbpa vdd vdd sg13_lv_pmos w=0.5u l=5u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=2      ; 2 units: icp1
-XMB3 nb3 vbpa vdd vdd sg13_lv_pmos w=0.5u l=5u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=4      ; 4 units: icp2
-XSB1 vbn icp0 nb1 vss sg13_lv_nmos w=1u l=0.13u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6       ; NMOS drain switch: vbn ~0.35 V, gate at vdd
-XSB2 vbn icp1 nb2 vss sg13_lv_nmos w=1u l=0.13u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6       ; NMOS drain switch
-XSB3 vbn icp2 nb3 vss sg13_lv_nmos w=1u l=0.13u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6       ; NMOS drain switch
-* cascode gate: a long diode fed from 3 P units, set so the D units sit at Vds ~ 0.15 V (saturated)
-XMPK vcas vbpa vdd vdd sg13_lv_pmos w=0.5u l=5u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=3      ; 3 units: 3.75 uA into the cascode bias
-XMNK vcas vcas vss vss sg13_lv_nmos w=1u l=4u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6 m=1      ; W/L 1/4 at 3.75 uA: vcas ~0.49 V = cascode Vgs + 0.15 V
-* DN reference (low-voltage cascode mirror input): 15 D units carry I_B
-XMNR nr vbn vss vss sg13_lv_nmos w=2u l=1u ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6 m=15       ; 15 D units: I_B
-XMNRC vbn vcas nr vss sg13_lv_nmos w=0.5u l=0.5u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=15 ; 15 K units: cascode, sets nr = DN tail Vds
-* DN tail: 14 D units = 14/15 x I_B
-XMND nd vbn vss vss sg13_lv_nmos w=2u l=1u ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6 m=14       ; 14 D units: Idn
-XMNDC x_dn vcas nd vss sg13_lv_nmos w=0.5u l=0.5u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=14 ; 14 K units: small drain on the switching node
-* stage C: 7 D units (7/15 x I_B) into the UP diode
-XMNC nc vbn vss vss sg13_lv_nmos w=2u l=1u ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6 m=7         ; 7 D units
-XMNCC vbpc vcas nc vss sg13_lv_nmos w=0.5u l=0.5u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=7  ; 7 K units: same Vds as the DN tail
-XMPC vbpc vbpc vdd vdd sg13_lv_pmos w=0.5u l=4u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=80   ; 80 U units take 7/15 x I_B
-* UP cascode gate: 1 D unit into a narrow PMOS diode, vcasp = vdd - Vsg(casc) - ~0.12 V
-XMNE ncp vbn vss vss sg13_lv_nmos w=2u l=1u ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6 m=1         ; 1 D unit: I_B/15
-XMPE vcasp vcasp vdd vdd sg13_lv_pmos w=0.5u l=6u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=1   ; dense diode: Vsg of the cascode plus the tail's headroom
-XMNEC vcasp vcas ncp vss sg13_lv_nmos w=0.5u l=0.5u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=1 ; K unit: matches the tail's Vds
-* UP tail: 144 U units fixed + trim legs 1, 2, 4, 8, 16 units (trim = 16: 160 units = Idn), into the cascode
-XMPU x_upt vbpc vdd vdd sg13_lv_pmos w=0.5u l=4u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=152  ; 152 U units: with trim 16, UP 5 % above DN, which balances the switches' charge at the lock point
-XMPT0 x_upt gt0 vdd vdd sg13_lv_pmos w=0.5u l=4u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=1    ; 1 U unit: trim0, Icp/160
-XMPT1 x_upt gt1 vdd vdd sg13_lv_pmos w=0.5u l=4u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=2    ; 2 U units: trim1
-XMPT2 x_upt gt2 vdd vdd sg13_lv_pmos w=0.5u l=4u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=4    ; 4 U units: trim2
-XMPT3 x_upt gt3 vdd vdd sg13_lv_pmos w=0.5u l=4u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=8    ; 8 U units: trim3
-XMPT4 x_upt gt4 vdd vdd sg13_lv_pmos w=0.5u l=4u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=16   ; 16 U units: trim4
-XMPUC x_up vcasp x_upt vdd sg13_lv_pmos w=4u l=0.5u ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6 m=1 ; cascode: the array's 80 fF stays off the switching node
-CW18 x_upt vss 3f   ; wire load
-CW19 vcasp vss 2f   ; wire load
-* trim legs are switched at the gate (static code): NMOS passes vbpc when the bit is 1, PMOS pulls the gate to vdd when 0
-XNT0 vbpc trim0 gt0 vss sg13_lv_nmos w=0.5u l=0.13u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6   ; small pass: static, no current
-XPT0 gt0 trim0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6    ; small pull-up: static
+* detector flip-flops
+XFU up upq_n refb vdd rstb vdd vss sg13g2_dfrbp_1   ; kit flip-flop: UP
+XFD dn dnb fbb vdd rstb vdd vss sg13g2_dfrbp_1      ; kit flip-flop: DN
+
+* reset
+XEN en_n pfd_en vdd vss sg13g2_inv_1             ; minimum kit inverter: static pfd_en
+XRN rsta up dn en_n vdd vss sg13g2_a21oi_1       ; kit aoi: both pumps on, or pfd_en low
+XRD rstb rsta vdd vss sg13g2_dlygate4sd1_1       ; kit delay cell: keeps both pumps on >= 120 ps
+
+* switch drive
+* UP's switches follow upx, which rises an rc delay after UP but falls with it. The shorter UP window
+* balances fb's late edge at vst swing and the switches' net UP charge. A current offset would do it
+* in proportion to the reset pulse, which doubles from fast to slow.
+XUR up up_r vss rhigh w=0.5u l=2.95u             ; ~9k, set in the pfdcp bench: rhigh's falling tc offsets the gates' slowing when hot
+XUC up_r vss cap_cmim w=1.8u l=1.8u              ; 5 fF
+XUN upx_b up_r up vdd vss sg13g2_nand2_1         ; minimum kit nand: falls when up_r passes mid-swing
+XUX upx upx_b vdd vss sg13g2_inv_1               ; minimum kit inverter
+* Each pair's gates come from one signal through an inverter and a pass gate of the same delay, so
+* the on and off gates of a pair cross at mid-swing.
+XUI upb_l upx vdd vss sg13g2_inv_1               ; minimum kit inverter: UP on-gate
+XUPN upx vdd upd vss sg13_lv_nmos w=0.3u l=0.13u ad=1.02e-13 as=1.02e-13 pd=1.28e-6 ps=1.28e-6   ; pass gate: delay of the kit inverter
+XUPP upx vss upd vdd sg13_lv_pmos w=0.45u l=0.13u ad=1.53e-13 as=1.53e-13 pd=1.58e-6 ps=1.58e-6  ; pass gate: 1.5x n
+XDI dnq_b dn vdd vss sg13g2_inv_1                ; minimum kit inverter: DN off-gate
+XDPN dn vdd dn_l vss sg13_lv_nmos w=0.3u l=0.13u ad=1.02e-13 as=1.02e-13 pd=1.28e-6 ps=1.28e-6   ; pass gate: delay of the kit inverter
+XDPP dn vss dn_l vdd sg13_lv_pmos w=0.45u l=0.13u ad=1.53e-13 as=1.53e-13 pd=1.58e-6 ps=1.58e-6  ; pass gate: 1.5x n
+
+* wire load
+CW1 refb1 vss 3f
+CW2 refb vss 3f
+CW3 fbb1 vss 3f
+CW4 fbb vss 3f
+CW5 up vss 4f
+CW6 upq_n vss 2f
+CW7 dn vss 4f
+CW8 dnq_b vss 3f
+CW8B dnb vss 2f
+CW9 upb_l vss 3f
+CW9B upd vss 3f
+CW9C upx_b vss 2f
+CW9D upx vss 3f
+CW10 dn_l vss 3f
+CW11 rsta vss 2f
+CW16 rstb vss 4f
+CW17 en_n vss 2f
+
+* ib_cp and the ratio legs
+XMN0 ib_cp ib_cp vss vss sg13_lv_nmos w=1u l=4u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6 m=16  ; 16 units: 10 uA in
+XMA13 vbpa ib_cp vss vss sg13_lv_nmos w=1u l=4u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6 m=13 ; N = 13 part
+XMA1 na1 ib_cp vss vss sg13_lv_nmos w=1u l=4u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6 m=1    ; n0
+XMA2 na2 ib_cp vss vss sg13_lv_nmos w=1u l=4u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6 m=2    ; n1
+XSA1 vbpa n0 na1 vss sg13_lv_nmos w=1u l=0.13u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6      ; drain switch: mV drop
+XSA2 vbpa n1 na2 vss sg13_lv_nmos w=1u l=0.13u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6      ; drain switch: mV drop
+XMPA vbpa vbpa vdd vdd sg13_lv_pmos w=0.5u l=5u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=8   ; 8 p units: vbpa near the diode's vgs, no clm error
+
+* range legs
+XMB4 vbn vbpa vdd vdd sg13_lv_pmos w=0.5u l=5u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=7   ; fixed part: icp + 7
+XMB1 nb1 vbpa vdd vdd sg13_lv_pmos w=0.5u l=5u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=1   ; icp0
+XMB2 nb2 vbpa vdd vdd sg13_lv_pmos w=0.5u l=5u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=2   ; icp1
+XMB3 nb3 vbpa vdd vdd sg13_lv_pmos w=0.5u l=5u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=4   ; icp2
+XSB1 vbn icp0 nb1 vss sg13_lv_nmos w=1u l=0.13u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6     ; drain switch, vbn ~0.35 V
+XSB2 vbn icp1 nb2 vss sg13_lv_nmos w=1u l=0.13u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6     ; drain switch
+XSB3 vbn icp2 nb3 vss sg13_lv_nmos w=1u l=0.13u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6     ; drain switch
+
+* cascode bias
+XMPK vcas vbpa vdd vdd sg13_lv_pmos w=0.5u l=5u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=3   ; 3.75 uA into the cascode bias
+XMNK vcas vcas vss vss sg13_lv_nmos w=1u l=4u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6        ; vcas = cascode vgs + 0.15 V
+
+* DN reference and tail
+XMNR nr vbn vss vss sg13_lv_nmos w=2u l=1u ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6 m=15          ; 15 d units: I_B
+XMNRC vbn vcas nr vss sg13_lv_nmos w=0.5u l=0.5u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=15    ; cascode: sets the tail's vds
+XMND nd vbn vss vss sg13_lv_nmos w=2u l=1u ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6 m=14          ; 14 d units: Idn
+XMNDC x_dn vcas nd vss sg13_lv_nmos w=0.5u l=0.5u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=14   ; cascode: small drain on the switching node
+
+* UP reference
+XMNC nc vbn vss vss sg13_lv_nmos w=2u l=1u ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6 m=7           ; 7 d units
+XMNCC vbpc vcas nc vss sg13_lv_nmos w=0.5u l=0.5u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=7    ; same vds as the DN tail
+XMPC vbpc vbpc vdd vdd sg13_lv_pmos w=0.5u l=4u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=68     ; 68 u units: 136 of them carry Idn, so the trim reaches 10 % either way
+
+* UP tail
+* No cascode: at slow the window's top leaves the tail about 0.16 V.
+XMPU x_up vbpc vdd vdd sg13_lv_pmos w=0.5u l=4u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=120   ; with trim 16, 136 units: UP = DN
+XMPT0 x_up gt0 vdd vdd sg13_lv_pmos w=0.5u l=4u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=1     ; trim0
+XMPT1 x_up gt1 vdd vdd sg13_lv_pmos w=0.5u l=4u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=2     ; trim1
+XMPT2 x_up gt2 vdd vdd sg13_lv_pmos w=0.5u l=4u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=4     ; trim2
+XMPT3 x_up gt3 vdd vdd sg13_lv_pmos w=0.5u l=4u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=8     ; trim3
+XMPT4 x_up gt4 vdd vdd sg13_lv_pmos w=0.5u l=4u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=16    ; trim4
+
+* trim gates, static
+XNT0 vbpc trim0 gt0 vss sg13_lv_nmos w=0.5u l=0.13u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6   ; small pass
+XPT0 gt0 trim0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6    ; small pull-up
 XNT1 vbpc trim1 gt1 vss sg13_lv_nmos w=0.5u l=0.13u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6   ; small pass
 XPT1 gt1 trim1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6    ; small pull-up
 XNT2 vbpc trim2 gt2 vss sg13_lv_nmos w=0.5u l=0.13u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6   ; small pass
@@ -123,30 +108,35 @@ XPT3 gt3 trim3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=1.7e-13 as=1.7e-13 pd=1.68
 XNT4 vbpc trim4 gt4 vss sg13_lv_nmos w=0.5u l=0.13u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6   ; small pass
 XPT4 gt4 trim4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6    ; small pull-up
 
-*---------------------------------------------------------------- CP1 steering switches
-XSU1 vctrl upb_l x_up vdd sg13_lv_pmos w=2u l=0.13u ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6   ; UP on: to vctrl; 2 um: low drop at 35 uA, fast steering node, ~3 fF of gate
-XSU2 vfol up x_up vdd sg13_lv_pmos w=2u l=0.13u ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6     ; UP off: to vfol; same size, same x_up either way
-XSD1 vctrl dn_l x_dn vss sg13_lv_nmos w=2u l=0.13u ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6    ; DN on: to vctrl
-XSD2 vfol dnq_b x_dn vss sg13_lv_nmos w=2u l=0.13u ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6    ; DN off: to vfol
-XSU1D vctrl up vctrl vdd sg13_lv_pmos w=1u l=0.13u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6     ; half-size dummy, opposite gate: cancels XSU1's channel charge on vctrl
-XSD1D vctrl dnq_b vctrl vss sg13_lv_nmos w=1u l=0.13u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6  ; half-size dummy, opposite gate: cancels XSD1's channel charge on vctrl
-CW12 x_up vss 3f    ; wire load
-CW13 x_dn vss 3f    ; wire load
-CW14 vctrl vss 15f  ; wire load (leaves the block)
+* steering switches
+XSU1 vctrl upb_l x_up vdd sg13_lv_pmos w=2u l=0.13u ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6    ; UP on: low drop at 35 uA
+XSU2 vfol upd x_up vdd sg13_lv_pmos w=2u l=0.13u ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6      ; UP off: same size
+XSD1 vctrl dn_l x_dn vss sg13_lv_nmos w=2u l=0.13u ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6     ; DN on
+XSD2 vfol dnq_b x_dn vss sg13_lv_nmos w=2u l=0.13u ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6     ; DN off: same size
+XSU1D vctrl upd vctrl vdd sg13_lv_pmos w=1u l=0.13u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6    ; half-size dummy: cancels XSU1's channel charge
+XSD1D vctrl dnq_b vctrl vss sg13_lv_nmos w=1u l=0.13u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6  ; half-size dummy: cancels XSD1's channel charge
+CW12 x_up vss 3f
+CW13 x_dn vss 3f
+CW14 vctrl vss 15f
 
-*---------------------------------------------------------------- vfol: unity-gain follower of vctrl
-* 5-transistor OTA, NMOS pair in weak inversion so it follows down to ~0.35 V; output vfol fed back
-XMO1 no1 vctrl not vss sg13_lv_nmos w=8u l=1u ad=2.72e-12 as=2.72e-12 pd=16.68e-6 ps=16.68e-6   ; wide pair: low Vgs, input range to ~0.35 V
-XMO2 vfol vfol not vss sg13_lv_nmos w=8u l=1u ad=2.72e-12 as=2.72e-12 pd=16.68e-6 ps=16.68e-6   ; matched to XMO1
-XMOP1 no1 no1 vdd vdd sg13_lv_pmos w=8u l=1u ad=2.72e-12 as=2.72e-12 pd=16.68e-6 ps=16.68e-6     ; mirror load at 5 uA: wide, Vsg ~0.47 V puts no1 near vfol at vmid (small systematic offset)
-XMOP2 vfol no1 vdd vdd sg13_lv_pmos w=8u l=1u ad=2.72e-12 as=2.72e-12 pd=16.68e-6 ps=16.68e-6    ; mirror load, matched to XMOP1
-XMOT not ib_cp vss vss sg13_lv_nmos w=1u l=4u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6 m=16 ; 16 A units: 10 uA tail, gm to hold vfol within mV
-* vfol reservoir: holds vfol during long pump pulses (acquisition); the OTA only restores the mean
-XCF vfol vss cap_cmim w=18u l=18u   ; 0.5 pF: 25 uA x 2 ns moves vfol 0.1 V at most
-CW15 vfol vss 5f   ; wire load
+* vfol follower
+* Two stages, so vfol stays within a few mV of vctrl at every corner: the UP tail's drain swings
+* between the two and turns their difference into charge.
+XMO1 no1 vfol not vss sg13_lv_nmos w=8u l=1u ad=2.72e-12 as=2.72e-12 pd=16.68e-6 ps=16.68e-6      ; wide pair: follows down to ~0.35 V
+XMO2 no2 vctrl not vss sg13_lv_nmos w=8u l=1u ad=2.72e-12 as=2.72e-12 pd=16.68e-6 ps=16.68e-6     ; matched to XMO1
+XMOP1 no1 no1 vdd vdd sg13_lv_pmos w=8u l=1u ad=2.72e-12 as=2.72e-12 pd=16.68e-6 ps=16.68e-6 m=2   ; mirror load, wide: low vsg leaves the pair its vds at slow
+XMOP2 no2 no1 vdd vdd sg13_lv_pmos w=8u l=1u ad=2.72e-12 as=2.72e-12 pd=16.68e-6 ps=16.68e-6 m=2   ; matched to XMOP1
+XMOT not ib_cp vss vss sg13_lv_nmos w=1u l=4u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6 m=16     ; 10 uA tail: slews 20 mV/ns into the miller cap
+XMOS vfol no2 vdd vdd sg13_lv_pmos w=8u l=1u ad=2.72e-12 as=2.72e-12 pd=16.68e-6 ps=16.68e-6 m=8   ; 8 mirror units at 20 uA: no2 sits at no1, no systematic offset
+XMOK vfol ib_cp vss vss sg13_lv_nmos w=1u l=4u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6 m=32    ; 20 uA sink: second pole near 300 MHz
+XRZ no2 ncz vss rppd w=0.5u l=9.5u ; 5k, about 1/gm of XMOS: no right-half-plane zero
+XCC ncz vfol cap_cmim w=18u l=18u   ; 0.5 pF miller: about 45 MHz of unity gain
+XCF vfol vss cap_cmim w=13u l=13u   ; 0.25 pF: holds vfol through the switches' edges
+CW15 vfol vss 5f
+CW20 no2 vss 3f
 .ends pfdcp_loop
 
-*---------------------------------------------------------------- top of the block
+* top of the block
 .subckt pfdcp ref fb calp pfd_en st_arm st_cal st_zero trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2
 + ist0 ist1 ist2 n0 n1 ib_cp ib_st vst vctrl vc1 vdd vss
 xloop ref fb pfd_en trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 n0 n1 ib_cp vctrl vdd vss pfdcp_loop
