@@ -120,16 +120,16 @@ CW13 x_dn vss 3f
 CW14 vctrl vss 15f
 
 * vfol follower
-* Two stages, so vfol stays within a few mV of vctrl at every corner: the UP tail's drain swings
+* Two stages, so vfol stays within 0.5 mV of vctrl at every corner. The UP tail's drain swings
 * between the two and turns their difference into charge.
 XMO1 no1 vfol not vss sg13_lv_nmos w=8u l=1u ad=2.72e-12 as=2.72e-12 pd=16.68e-6 ps=16.68e-6      ; wide pair: follows down to ~0.35 V
 XMO2 no2 vctrl not vss sg13_lv_nmos w=8u l=1u ad=2.72e-12 as=2.72e-12 pd=16.68e-6 ps=16.68e-6     ; matched to XMO1
 XMOP1 no1 no1 vdd vdd sg13_lv_pmos w=8u l=1u ad=2.72e-12 as=2.72e-12 pd=16.68e-6 ps=16.68e-6 m=2   ; mirror load, wide: low vsg leaves the pair its vds at slow
 XMOP2 no2 no1 vdd vdd sg13_lv_pmos w=8u l=1u ad=2.72e-12 as=2.72e-12 pd=16.68e-6 ps=16.68e-6 m=2   ; matched to XMOP1
 XMOT not ib_cp vss vss sg13_lv_nmos w=1u l=4u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6 m=16     ; 10 uA tail: slews 20 mV/ns into the miller cap
-XMOS vfol no2 vdd vdd sg13_lv_pmos w=8u l=1u ad=2.72e-12 as=2.72e-12 pd=16.68e-6 ps=16.68e-6 m=8   ; 8 mirror units at 20 uA: no2 sits at no1, no systematic offset
-XMOK vfol ib_cp vss vss sg13_lv_nmos w=1u l=4u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6 m=32    ; 20 uA sink: second pole near 300 MHz
-XRZ no2 ncz vss rppd w=0.5u l=9.5u ; 5k, about 1/gm of XMOS: no right-half-plane zero
+XMOS vfol no2 vdd vdd sg13_lv_pmos w=8u l=1u ad=2.72e-12 as=2.72e-12 pd=16.68e-6 ps=16.68e-6 m=8   ; 8 mirror units at 20 uA, the mirror's density: no2 sits at no1, no systematic offset
+XMOK vfol ib_cp vss vss sg13_lv_nmos w=1u l=4u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6 m=32    ; 20 uA sink: gm of XMOS against the 0.25 pF load
+XRZ no2 ncz vss rppd w=0.5u l=9.5u ; 5k, above 1/gm of XMOS: the miller zero moves to the left half-plane
 XCC ncz vfol cap_cmim w=18u l=18u   ; 0.5 pF miller: about 45 MHz of unity gain
 XCF vfol vss cap_cmim w=13u l=13u   ; 0.25 pF: holds vfol through the switches' edges
 CW15 vfol vss 5f
