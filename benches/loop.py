@@ -33,6 +33,12 @@ T_SETTLE = 5.0e-6        # simulated after the release
 SETTLE_MAXSTEP = 200e-12
 SETTLE_RETRY_MAXSTEP = 150e-12
 SETTLE_BUDGET = 90000    # accepted steps a settling run
+EDGE_LEAD = 60e-12       # phase-locked time point ahead of the source's crossing
+EDGE_RAMP = 20e-12       # and a second one after it
+LOCK_TOL = 50e-12
+LOCK_HOLD = 1e-6
+STOP_TOL = 48e-12        # the run's own lock monitor, inside the judgement's window
+STOP_HOLD = 1.05e-6
 
 T_OPEN = 40e-9           # whole deck with the PFD held reset before the first reference edge
 CYCLES = 10
@@ -308,7 +314,7 @@ def phase_element(n, theta0, t_on):
     return f"""* phase-domain ring and divider: ck frequency of band {b} against vreg (fitted over {vlo:.3f}-{vhi:.3f} V),
 * fb phase in cycles less fref x time; the divider's delay as a fixed phase (it moves 0.2 ps over the
 * window). fb leaves through the divider's own output stage (div_fbout) on vst, driven like
-* its internal node y; the source's edge is filtered (20 ps) so that the time step follows it.
+* its internal node y.
 bfck fck 0 v=max(0.05, {poly(f["f"], "v(xr)")} + {f["slope"]:.6e}*(v(vreg) - v(xr)))
 bxr xr 0 v=min(max(v(vreg), {vlo:.4f}), {vhi:.4f})
 bring vreg vss i=({poly(f["i"], "v(xr)")})*1e-3*min(1, max(0, v(vreg)/{vlo:.4f}))
@@ -317,7 +323,23 @@ cph ph 0 1n
 bfbs ys0 0 v={vst_v:.4f}*0.5*(1 - tanh(50*sin(6.283185307179586*({FREF:.1f}*time + v(ph) - {theta0:.6f}))))
 rfbs ys0 ys 1k
 cfbs ys vss 20f
-xfbo ys vst vst vss fb vst vss div_fbout"""
+xfbo ys vst vst vss fb vst vss div_fbout
+{edge_points(n, theta0, t_on)}"""
+
+
+def edge_points(n, theta0, t_on):
+    """Breakpoints that move with the phase. The source sets none, so ngspice stepped over its edge on a
+    grid fixed to ref and placed fb late by a different amount each cycle. An XSPICE square oscillator at
+    half the frequency, its phase offset in the first ns, ramps EDGE_LEAD before every crossing, and the
+    ramp's two ends are breakpoints."""
+    offset = ((EDGE_LEAD * FREF - theta0) % 1) / 2
+    rate = offset / (1e-9 + EDGE_RAMP / 2) * 1e-8
+    return f"""bedge fedge 0 v=({FREF:.1f} + (v(fck)*1e9/{n} - {FREF:.1f})*(time > {t_on:.4e} ? 1 : 0))*0.5e-8 + v(edge0)
+vedge0 edge0 0 pwl(0 {rate:.8e} 1n {rate:.8e} {1e-9 + EDGE_RAMP:.4e} 0)
+aedge fedge edge edgeosc
+.model edgeosc square(cntl_array=[0 100] freq_array=[0 1e10] out_low=0 out_high=1 duty_cycle=0.5
++ rise_time={EDGE_RAMP:.3e} fall_time={EDGE_RAMP:.3e})
+redge edge 0 1meg"""
 
 
 SETTLE_BLOCKS = """xbias bias_en ib_cp ib_st ib_reg vmid vmid_hi vst vdd vss bias
@@ -332,9 +354,44 @@ cw_vc1 vc1 vss 10f
 cw_vst vst vss 20f"""
 
 
-def settle_deck(n, maxstep=SETTLE_MAXSTEP):
+def lock_monitor(tran, t_end):
+    """The run stops itself once locked: 8 ns after each reference edge the last ref and fb edges are
+    compared, and the run ends when STOP_HOLD has passed since the last edge outside STOP_TOL. Every
+    measurement must find its edge, or ngspice prints an error and the run fails."""
+    return f"""let tbad = {T_REL:.4e}
+let locked = 0
+stop when time > {T_REL + 8e-9:.6e}
+{tran}
+let tnow = time[length(time)-1]
+while tnow < {t_end:.6e} - 1e-12
+  meas tran tr when v(ref)={vdd / 2} rise=LAST
+  let vth = v(vst)[length(time)-1]/2
+  meas tran tf when v(fb)=$&vth rise=LAST
+  if abs(tf - tr) > {STOP_TOL:.4e}
+    let tbad = tr
+  end
+  if tr - tbad >= {STOP_HOLD:.4e}
+    let locked = 1
+    break
+  end
+  let tnext = tr + 24e-9
+  delete all
+  stop when time > $&tnext
+  resume
+  let tnow = time[length(time)-1]
+end
+echo "stop_locked = $&locked"
+echo "stop_last_out = $&tbad"
+"""
+
+
+def settle_theta0(n):
     # fb rises where theta crosses an integer; before the release it runs at fref, PHASE0 behind ref
-    theta0 = FREF * (5e-9 + PHASE0 - divres[n][1])
+    return FREF * (5e-9 + PHASE0 - divres[n][1])
+
+
+def settle_deck(n, maxstep=SETTLE_MAXSTEP):
+    theta0 = settle_theta0(n)
     return f"""* loop 4: settling at N = {n}, band {choice[n]}, icp {code[n]}: transistor pfdcp, lf, bias, reg; ring and divider as one phase-domain element
 .include header.spice
 .include cells.spice
@@ -348,7 +405,7 @@ vvss vss 0 0
 .option klu rshunt=1e12
 .control
 set filetype=binary
-tran {maxstep} {T_REL + T_SETTLE} 0 {maxstep}
+{lock_monitor(f"tran {maxstep} {T_REL + T_SETTLE} 0 {maxstep}", T_REL + T_SETTLE)}
 let npts = length(time)
 echo "steps = $&npts"
 write settle.raw v(ref) v(fb) v(vctrl) v(vc1) v(vreg) v(vst) v(ph)
@@ -383,12 +440,25 @@ def settle_run(n):
     if t_fb.size < 20:
         fail(f"settling N = {n}: fewer than 20 fb edges")
     te, err = pllwave.phase_error(t_ref, t_fb)
-    lk = pllwave.lock_time(te, err, T_REL, hold=1e-6)
+    lk = pllwave.lock_time(te, err, T_REL, tol=LOCK_TOL, hold=LOCK_HOLD)
+    # a run that stopped itself stands only where the edges show the same lock
+    stopped = vals.get("stop_locked") == 1
+    agrees = True
+    if stopped:
+        agrees = lk is not None and T_REL + lk <= vals["stop_last_out"] + 1e-12
+        if not agrees:
+            print(f"settling N = {n}: the run stopped at {t[-1] * 1e6:.3f} us on its monitor (last edge out at "
+                  f"{(vals['stop_last_out'] - T_REL) * 1e6:.3f} us), but its edges show "
+                  + ("no 1 us hold" if lk is None else f"an edge out at {lk * 1e6:.3f} us"), file=sys.stderr)
+            lk = None
     last = te > te[-1] - 1e-6
     spe = float(np.mean(err[last]))
     settle = pllwave.lock_time(te, err - spe, T_REL, tol=10e-12, hold=1e-6)
     i_rel = np.searchsorted(t, T_REL)
     end = t > t[-1] - 0.5e-6
+    # fb's edge from the phase's integer crossing, over the run's last 0.5 us
+    t_dly, dly = pllwave.edge_delay(t, FREF * t + w["v(ph)"] - settle_theta0(n), t_fb)
+    dly = dly[t_dly > t[-1] - 0.5e-6]
     try:
         st = pllwave.read_raw(os.path.join(d, "state.raw"))
         state = {k: float(st[f"v(xreg.{k})"][-1]) for k in REG_NODES}
@@ -396,6 +466,7 @@ def settle_run(n):
         fail(f"settling N = {n}: no regulator state ({e})")
     state["vreg"] = float(w["v(vreg)"][-1])
     return dict(n=n, d=d, lock=lk, settle=settle, spe=spe, steps=vals.get("steps"), wall=wall, end=t[-1], state=state,
+                stopped=stopped, agrees=agrees, fb_delay=(float(np.mean(dly)), float(np.std(dly))),
                 fb_rise=pllwave.rise_time(t[t > T_REL], w["v(fb)"][t > T_REL], vst),
                 vctrl_rel=float(w["v(vctrl)"][i_rel]), vst_rel=float(w["v(vst)"][i_rel]),
                 vctrl=float(np.mean(w["v(vctrl)"][end])), vc1=float(np.mean(w["v(vc1)"][end])),
@@ -614,6 +685,8 @@ def main():
             fail(f"settling N = {n} printed no step count")
         print(f"settle_steps_n{n} = {int(r['steps'])}")
         print(f"settle_end_us_n{n} = {r['end'] * 1e6:.3f}")
+        print(f"settle_stopped_locked_n{n} = {int(r['stopped'])}")
+        print(f"settle_stop_agrees_n{n} = {int(r['agrees'])}")
         print(f"settle_steps_per_s_n{n} = {r['steps'] / r['wall']:.0f}")
         if r["steps"] > SETTLE_BUDGET:
             fail(f"settling N = {n} took {int(r['steps'])} steps, over its budget of {SETTLE_BUDGET}")
@@ -622,6 +695,8 @@ def main():
         lock_worst = max(lock_worst, lk)
         print(f"phase_error_settled_ps_n{n} = {r['spe'] * 1e12:.2f}")
         print(f"settle_fb_rise_ps_n{n} = {r['fb_rise'] * 1e12:.1f}")
+        print(f"settle_fb_delay_ps_n{n} = {r['fb_delay'][0] * 1e12:.1f}")
+        print(f"settle_fb_delay_rms_ps_n{n} = {r['fb_delay'][1] * 1e12:.2f}")
         print(f"settle_us_n{n} = {1000.0 if r['settle'] is None else r['settle'] * 1e6:.3f}")
         print(f"vctrl_locked_v_n{n} = {r['vctrl']:.5f}")
         print(f"vc1_locked_v_n{n} = {r['vc1']:.5f}")

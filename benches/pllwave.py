@@ -139,3 +139,15 @@ def nearest_error(t_ref, t_fb):
     before = t_fb[j - 1] - t_ref
     after = t_fb[np.minimum(j, t_fb.size - 1)] - t_ref
     return np.where(np.abs(before) < np.abs(after), before, after)
+
+
+def edge_delay(t, theta, t_edges):
+    """For each edge, its delay from the last time before it at which theta (cycles) crossed an integer
+    upwards; theta is interpolated linearly between steps. Edges before the first crossing are dropped.
+    Returns (edge times, delays)."""
+    k = np.floor(theta)
+    i = np.nonzero(np.diff(k) > 0)[0]
+    t_cross = t[i] + (k[i + 1] - theta[i]) / (theta[i + 1] - theta[i]) * (t[i + 1] - t[i])
+    j = np.searchsorted(t_cross, t_edges) - 1
+    keep = j >= 0
+    return t_edges[keep], t_edges[keep] - t_cross[j[keep]]

@@ -127,3 +127,15 @@ def test_nearest_error_keeps_end_edges():
     assert np.allclose(late, 60e-12)
     one = pllwave.nearest_error(t_ref[:1], np.array([t_ref[0] + 5e-12]))
     assert np.allclose(one, 5e-12)
+
+
+
+def test_edge_delay_from_integer_crossings():
+    rng = np.random.default_rng(1)
+    t = np.sort(np.concatenate([[0, 100e-9], rng.uniform(0, 100e-9, 700)]))
+    theta = (FREF + 2e5) * t + 0.3
+    t_cross = (np.arange(1, 7) - 0.3) / (FREF + 2e5)
+    t_edges = np.concatenate([[0.5e-9], t_cross + 230e-12 + 5e-12 * np.arange(6)])
+    te, d = pllwave.edge_delay(t, theta, t_edges)
+    assert te.size == 6
+    assert np.allclose(d, 230e-12 + 5e-12 * np.arange(6), atol=1e-15)
