@@ -49,6 +49,7 @@ STEP = 500e-12           # every reference edge after STEP_AT delayed by this: w
 STEP_AT = 0.5e-6         # after the start from the settled state
 STEP_SPAN = 1.5e-6       # followed after the step
 NUDGES = (0.0, 1e-5, -1e-5, 3e-5, -3e-5, 7e-5, -7e-5, 1.2e-4)
+SHUNTS = (None, 1e10)    # ohm to ground at every node
 
 sys.stdout.reconfigure(line_buffering=True)
 corner = spicerun.Corner("loop")
@@ -580,7 +581,7 @@ def step_run(n, model_job):
 # The regulator's nodes start from the settling run's end: from its own operating point (the ring at its
 # balanced point, drawing through every stage) it takes over 150 ns to recover, and the deck ran 2.5 %
 # slow for the ten cycles.
-def cycle_deck(n, t_stop, ref_td=None, t_en=None, nudge=0.0):
+def cycle_deck(n, t_stop, ref_td=None, t_en=None, nudge=0.0, shunt=None):
     b = choice[n]
     s = settled[n]
     en = 0 if t_en is None else f"pwl(0 {vdd} {t_en:.6e} {vdd} {t_en + 1e-9:.6e} 0)"
@@ -598,7 +599,7 @@ cload clk_out vss 200f
 ikick vss xpll.xring.p1 pulse(0 100u 1n 10p 10p 200p 1)
 .ic v(xpll.vctrl)={s['vctrl'] + nudge:.5f} v(xpll.vc1)={s['vc1'] + nudge:.5f}
 .ic {" ".join(f"v(xpll.{'' if k == 'vreg' else 'xreg.'}{k})={v:.5f}" for k, v in s['state'].items())}
-.option klu
+.option klu{"" if shunt is None else f" rshunt={shunt:.0e}"}
 .control
 set filetype=binary
 tran {CYCLE_MAXSTEP} {t_stop:.6e} 0 {CYCLE_MAXSTEP}
@@ -615,12 +616,18 @@ def cycle_run(n):
     # The whole deck's operating point with vctrl and vc1 held fails for some held values at typ (gmin and
     # source stepping both give up) and passes 10 uV away, so the held value is nudged by up to 0.12 mV
     # (0.4 MHz of ck) in a fixed order until it passes.
+    # At fast every nudge failed on its own; a 10 GOhm shunt at every node (100 pA at 1 V, 0.2 uV on the
+    # filter over the run) lets the operating point pass there, so each nudge is tried without it, then with it.
     for nudge in NUDGES:
-        d, va = corner.ngspice(f"cycle_open_n{n}", cycle_deck(n, T_OPEN + 25e-9, nudge=nudge), must_pass=False)
+        for shunt in SHUNTS:
+            d, va = corner.ngspice(f"cycle_open_n{n}", cycle_deck(n, T_OPEN + 25e-9, nudge=nudge, shunt=shunt),
+                                   must_pass=False)
+            if va is not None:
+                break
         if va is not None:
             break
     else:
-        fail(f"ten-cycle N = {n}: no operating point at any of {len(NUDGES)} held values")
+        fail(f"ten-cycle N = {n}: no operating point at any of {len(NUDGES)} held values, with or without a shunt")
     w = pllwave.read_raw(os.path.join(d, "cycle.raw"))
     vst = float(np.median(w["v(xpll.vst)"]))
     t_fb = pllwave.rising_edges(w["time"], w["v(xpll.fb)"], vst / 2)
@@ -635,7 +642,7 @@ def cycle_run(n):
     ref_td = t_ref1 - ref_delay
     t_en = t_first - 3e-9
     t_stop = t_ref1 + CYCLES / FREF + 2e-9
-    d, vb = corner.ngspice(f"cycle_n{n}", cycle_deck(n, t_stop, ref_td, t_en, nudge))
+    d, vb = corner.ngspice(f"cycle_n{n}", cycle_deck(n, t_stop, ref_td, t_en, nudge, shunt))
     wall = time.monotonic() - t0
     w = pllwave.read_raw(os.path.join(d, "cycle.raw"))
     t = w["time"]
@@ -660,7 +667,7 @@ def cycle_run(n):
     out = t_out[(t_out > t_ref[0]) & (t_out < t_ref[0] + (CYCLES - 1) / FREF)]
     if "steps" not in va or "steps" not in vb:
         fail(f"ten-cycle N = {n}: a run printed no step count")
-    return dict(n=n, nudge=nudge, period=period, offset=offset, err=err, counts=counts, dvc1=dvc1, dvctrl=dvctrl,
+    return dict(n=n, nudge=nudge, shunt=shunt, period=period, offset=offset, err=err, counts=counts, dvc1=dvc1, dvctrl=dvctrl,
                 power=power, spur=pllwave.spur_dbc(out, FREF), steps=va["steps"] + vb["steps"], wall=wall)
 
 
@@ -724,6 +731,7 @@ def main():
         print(f"cycle_freq_error_pct_n{n} = {ferr:.3f}")
         print(f"cycle_offset_ps_n{n} = {c['offset'] * 1e12:.0f}")
         print(f"cycle_vctrl_nudge_uv_n{n} = {c['nudge'] * 1e6:.0f}")
+        print(f"cycle_shunt_gohm_n{n} = {0 if c['shunt'] is None else c['shunt'] / 1e9:g}")
         print(f"cycle_phase_error_first_ps_n{n} = {c['err'][0] * 1e12:.1f}")
         print(f"cycle_phase_error_last_ps_n{n} = {c['err'][-1] * 1e12:.1f}")
         print(f"cycle_wrong_counts_n{n} = {int(np.sum(c['counts'] != n))}")

@@ -368,20 +368,17 @@ Each entry: what failed, its cause, its fix. Newest last.
 - Fix: the window ends exactly on a whole period (the last point interpolated) and the mean is removed
   first; a test with 190 ps steps over 31.3 periods guards it.
 
-## Detector and pump: a second settling point 40 ps below the first (open)
+## Detector and pump: a second settling point 40 ps below the first (explained: the settling run's time step)
 - What: with CP1 re-centred and the step register at 50 mV, the settling run at typ held the phase error
   near -66 ps with +-25 ps from cycle to cycle for 0.5-1.6 us before it jumped to -23 ps (N = 15 jumped
   only at 3.0 us), and at N = 16 one cycle reached -51 ps at 3.24 us. With 3.5 us after the release no
-  whole 1 us hold fitted, and lock_us read 1000 at N = 15 and 16. The run before the register change
-  showed the same plateau, left earlier.
-- Cause: not found. The pump's charge against phase has a second balance point near -66 ps, where the
-  loop dithers; the jump is a sudden change of the net charge (about 30 nA in the mean), as if a slow
-  node in the new pump (UP cascode, both pumps from Q, dummy switches) settled.
-- Fix so far: the settling run follows 5 us after the release, where N = 15 and 16 lock at 2.99 and
-  3.14 us and hold to the end (designer runs of the typ decks). The pump itself is open
-  (signoff/pending, dr21_static_offset).
+  whole 1 us hold fitted, and lock_us read 1000 at N = 15 and 16.
+- Cause: the settling run's time step, not the pump (see "Settling run: fb's edge placed late by the
+  time step"). On a typ N = 16 deck started in lock, the error settled at -4 ps with a 20 ps step limit,
+  -13 ps at 50 or 100 ps, and stuck at -64 ps with 200 ps steps.
+- Fix: the settling run's breakpoints that move with the phase.
 
-## Detector and pump: vfol's offset and the UP tail's headroom (open, mended on a branch)
+## Detector and pump: vfol's offset and the UP tail's headroom (mended)
 - What: with vctrl held at vmid by a source (a designer sweep of fb against ref, N = 16, icp 3, trim 16,
   CP1's current into vctrl integrated a cycle, schematic), the net charge crosses zero at -20.7 / +84.9 /
   -65.5 ps (typ / slow / fast), as the pfdcp bench's untrimmed error (-19.9 / +89.2 / -66.6 ps). The
@@ -392,20 +389,48 @@ Each entry: what failed, its cause, its fix. Newest last.
   has 0.08 V across it and works in triode, so the UP tail's drain follows whichever of vctrl and vfol
   the switches choose, and its ~55 fF takes the difference as charge, about 4.7 ps per mV. (2) PFD1's fb
   input inverter trips late in fb's vst swing, so UP starts 30-80 ps before DN at zero phase error.
-  (3) At equal gate windows the switches deliver about 8 % less UP than DN charge at every corner.
+  (3) At equal gate windows the switches delivered about 8 % less UP than DN charge at every corner.
   A shorter reset pulse (two inverters for the kit delay cell) and narrower switches (0.7 um) moved the
-  zero by less than 20 ps and were not kept.
-- Fix, on the branch pfdcp-cp1-wip (not merged; the loop bench has not run on it): a two-stage follower
-  (vfol within 2 mV of vctrl at the three corners), the UP tail without its cascode, both switch pairs
-  driven through an inverter and an equal-delay pass gate, PFD1's fb input inverter ratioed 3 / 0.3 um,
-  and UP at 156 units. The held-vctrl zero is then -0.4 / +22.3 / -21.0 ps at N = 16 and -1.8 / +20.9 /
-  -21.6 ps at N = 13 (icp 3), +0.8 / +24.9 / -19.1 ps at icp 7. The pfdcp bench on the branch
-  (`--samples 0`) reads an untrimmed error of +13.7 / +43.9 / -12.5 ps at N = 16 and +11.8 / +41.0 /
-  -14.2 ps at N = 13, where vctrl carries the filter's ripple, so slow is still above the 25 ps of
-  design review DR21. The pfdcp_tb bench on the branch gives cp1_window_up 0.99 / 7.40 / 0.60 % (met at
-  slow, 27.3 % before) and cp1_trim_down 1.76 / 2.90 / 1.18 % (the DC trim range now sits about the
-  deliberate 7.5 % offset). The trimmed error is not better, because the self-test still reads fb
-  130-162 ps late (selftest_input_offset) and takes code 31.
+  zero by less than 20 ps and were not kept. A first mend on a branch that was lost before it reached
+  main is not counted here.
+- Fix (commit 3342bd2): a two-stage follower (vfol - vctrl -0.25 / -0.48 / -0.13 mV at vmid), the UP
+  tail without its cascode, each switch pair driven from one signal through a kit inverter and a pass
+  gate of the same delay, UP equal to DN at trim 16 (136 units) with the trim legs sized for 10 % either
+  way, and UP's window started an rc delay late (rhigh, 5 fF, a kit nand) in place of a current offset.
+  The pfdcp bench (`--samples 0`, schematic) reads an untrimmed error of +7.6 / +21.6 / -19.1 ps at
+  N = 16 and +10.8 / +21.9 / -16.8 ps at N = 13, within the 25 ps of design review DR21 at every
+  corner; pfdcp_tb gives cp1_window_up 0.89 / 7.20 / 0.63 % and cp1_trim_down 11.3 / 11.9 / 10.9 %,
+  both met (27.3 % and 4.4-7.6 % before). The delay also stands in for term (2), so the input-edge
+  repair of design review DR22 and DR30 must shorten it again.
+
+## Detector and pump: a pass gate faster than the inverter it pairs with
+- What: with the pass gate of each switch pair the same size as the kit inverter beside it, the two
+  gates of a pair crossed 20-40 ps apart; UP's tail drain stored about 1 fC a cycle and dumped it into
+  vctrl, and the untrimmed error was -196 ps at typ (UP at 156 units).
+- Cause: a pass gate of kit-inverter size switches faster than the inverter.
+- Fix: a pass gate of n 0.3 um and p 0.45 um, with skews under 15 ps (pfdcp bench, schematic).
+
+## Detector and pump: UP's charge offset changed sign with the new switch drive
+- What: with the new drive UP delivered more charge than DN at equal currents, not 8 % less: at UP = DN
+  the error was a flat -130 ps at every corner. A current offset moves it by 3.7 / 5.4 / 2.7 ps a unit
+  (typ / slow / fast), because its charge scales with the reset pulse, so no UP size met 25 ps at every
+  corner (120 units: -41 / -2 / -64 ps).
+- Fix: a fixed delay on UP's rising edge in place of the current offset. An rppd of 20 kOhm with 10 fF
+  moved the error about 300 ps and slow did not settle; 8 and 5.4 kOhm left corner spreads of 74 and
+  59 ps, because the gate part of the delay doubles from fast to slow. rhigh, whose resistance falls
+  when hot, with 5 fF brought the spread to 41 ps.
+
+## Detector and pump: the trim's reach short at fast
+- What: with UP = DN at 144 units and one trim unit of 1/144, cp1_trim_down was 9.98 % at fast.
+- Cause: UP sits about 1.3 % above DN there.
+- Fix: 136 units carry Idn, so one trim step is 0.74 % (pfdcp_tb, 10.9 % at fast).
+
+## Detector and pump: the two-stage follower too slow, then ringing
+- What: the first two-stage follower (2.5 uA tail, 0.5 pF Miller capacitor, 0.5 pF load) slewed at
+  1.4 mV/ns after a 5 ns dead time; with its tail at 10 uA and its output stage at 20 uA it overshot, and
+  vfol sat 1.5 mV low at slow, which moved the slow error from 22.8 to 28.0 ps.
+- Fix: a 5 kOhm zero resistor in series with the Miller capacitor, a 0.25 pF load and a mirror twice as
+  wide (22.0 to 21.6 ps at slow).
 
 ## Loop with the mended pump and the DR13 chain: lock at every ratio at typ, not yet at slow and fast (open, on a branch)
 - What: the branch integ-wip joins the pump of "vfol's offset and the UP tail's headroom" (UP raised to 162
@@ -427,17 +452,30 @@ Each entry: what failed, its cause, its fix. Newest last.
   a few ps a cycle, because ngspice reaches the source's sharp edge with 200 ps steps and finds it late
   (see "Settling run: fb's edge placed late by the time step").
 
-## Settling run: fb's edge placed late by the time step (open)
-- What: in the settling run at fast, N = 15, on the branch integ-wip, fb's edge follows the crossing of
-  the phase-domain element's source by 215-274 ps (19.5 ps rms over the last 0.5 us), so the phase error
-  at the detector jumps by up to 58 ps between cycles while the integrated phase moves 7.5 ps.
+## Settling run: fb's edge placed late by the time step (mended)
+- What: in a settling run at fast, N = 15 (circuits of a branch that did not reach main), fb's edge
+  followed the crossing of the phase-domain element's source by 215-274 ps (19.5 ps rms over the last
+  0.5 us), so the phase error at the detector jumped by up to 58 ps between cycles while the integrated
+  phase moved 7.5 ps. On main's typ deck at N = 16 the delay scattered 12.4 ps rms (41 ps p-p) and the
+  error sat at -65.6 +- 15.4 ps, with no lock in 2.6 us.
 - Cause: the source is a smooth function of time and phase and sets no breakpoint, so ngspice steps up to
-  it at the 200 ps limit and finds its 100 ps edge late, by a different amount each cycle.
-- Tried, on a copy of that run's deck cut to 1.5 us: a softer copy of the source on its own 50 fF node to
-  slow the steps before the edge changed neither the steps (10,792 against 10,748) nor the scatter
-  (13.3 ps rms after 0.8 us); a 100 ps step limit brought the scatter to 4.0 ps rms (mean delay 235 ps
-  against 274) for 61 % more steps (17,421). Not yet in the bench: the settling run's step limit and
-  budget, or an edge placed from the phase directly, are next (signoff/pending, pll:spec:lock).
+  it at the 200 ps limit and finds its 100 ps edge late, by a different amount each cycle. The pump's
+  charge after each edge is then integrated over 30-100 ps steps, with trap ringing on vctrl of about
+  +-300 uV from step to step, which also moves the settled error: on a typ N = 16 deck started in lock it
+  settled at -4 ps with a 20 ps step limit, -13 ps at 50 or 100 ps and -64 ps at 200 ps.
+- Tried (copies of the bench's decks, `ngspice -b`): a softer copy of the source on its own node changed
+  nothing; a 100 ps limit gave 0.71 ps rms for 63 % more steps but settled 9 ps off the 20 ps reference;
+  fixed breakpoints ahead of each reference edge gave 0.18 ps rms for 10 % more steps but stuck at -64 ps.
+- Fix (commit 211c6af): an XSPICE square oscillator at half of fb's frequency, driven by the same fitted
+  frequency as the phase, ramps 60 ps before each crossing, and the ramp's two ends are breakpoints. fb's
+  delay from the phase then scatters 0.03-0.06 ps rms, and the settled error agrees with the 20 ps
+  reference within about 1 ps, for about 85 % more steps a microsecond; why the oscillator's presence also
+  removes the ringing is not shown. The run stops itself once its own monitor has seen 1.05 us inside
+  +-48 ps, and the bench accepts that stop only where the edges show the same hold, so a settling run at
+  typ takes 31,000-35,000 steps (2.4-2.7 us), about what the old 5.1 us run took (loop bench at typ,
+  `signoff sim`, commit 211c6af). Because the run stops at lock, settle_us (1 us within +-10 ps of the
+  settled error) is not reached and prints 1000, and the settled error is the mean of a stretch that is
+  still creeping by a few ps.
 
 ## Ten-cycle run: the divider's first division counted
 - What: the sign-off run of commit 61273c6 printed one wrong count at slow in the ten-cycle runs at
