@@ -49,7 +49,7 @@ STEP = 500e-12           # every reference edge after STEP_AT delayed by this: w
 STEP_AT = 0.5e-6         # after the start from the settled state
 STEP_SPAN = 1.5e-6       # followed after the step
 NUDGES = (0.0, 1e-5, -1e-5, 3e-5, -3e-5, 7e-5, -7e-5, 1.2e-4)
-SHUNTS = (None, 1e10)    # ohm to ground at every node
+SHUNTS = (1e10, None)    # ohm to ground at every node, then none
 
 sys.stdout.reconfigure(line_buffering=True)
 corner = spicerun.Corner("loop")
@@ -616,8 +616,9 @@ def cycle_run(n):
     # The whole deck's operating point with vctrl and vc1 held fails for some held values at typ (gmin and
     # source stepping both give up) and passes 10 uV away, so the held value is nudged by up to 0.12 mV
     # (0.4 MHz of ck) in a fixed order until it passes.
-    # At fast every nudge failed on its own; a 10 GOhm shunt at every node (100 pA at 1 V, 0.2 uV on the
-    # filter over the run) lets the operating point pass there, so each nudge is tried without it, then with it.
+    # With the divider chain no corner found the operating point without a shunt (at slow the transient
+    # operating point took 15 minutes to fail), so each nudge is tried first with 10 GOhm at every node
+    # (100 pA at 1 V, 0.2 uV on the filter over the run), then without it.
     for nudge in NUDGES:
         for shunt in SHUNTS:
             d, va = corner.ngspice(f"cycle_open_n{n}", cycle_deck(n, T_OPEN + 25e-9, nudge=nudge, shunt=shunt),

@@ -13,7 +13,7 @@ Loops" (its Sections II to IV). Each change and its reason:
 
 | # | Original (Hsu & Su) | Here | Reason |
 |---|---|---|---|
-| 1 | 1.25 GHz VCO from a 78.125 MHz reference, one ratio | 812.5-1000 MHz from 62.5 MHz, N = 13..16, ratio loaded at the end of a division cycle. Built: a TSPC 2/3 prescaler with a Johnson swallow counter (N = 12 + S, S = 1..4); the range-extended chain of 2/3 cells that the specification's block list names is not built yet (signoff/pending, div_chain) | The PHY's four rates; plain 2/3 chains cannot divide by 13-15, and a ratio written mid-cycle must not give a mixed period (design review DR1) |
+| 1 | 1.25 GHz VCO from a 78.125 MHz reference, one ratio | 812.5-1000 MHz from 62.5 MHz, N = 13..16, ratio loaded at the end of a division cycle. Built as the specification's block list asks: a TSPC 2/3 prescaler and three 2/3 cells, the fourth cell held for N = 13..15 | The PHY's four rates; plain 2/3 chains cannot divide by 13-15, and a ratio written mid-cycle must not give a mixed period (design review DR1) |
 | 2 | Self-test fails below 1.85 V (Section IV) | Self-test made to work at 1.14 V: DL1, PFD2, their buffers and fb's last retiming flop on a quiet rail vst; CP2 a mirrored source with one switch, its idle node held near vc1 | The specification asks for the self-test at 1.14 V; the measuring path must not see supply noise that the truth does not (DR9), and a single switch with its idle node at VDD dumps a fixed charge (DR7) |
 | 3 | VCO on the raw supply; supply noise moves the held control voltage during the count (Section II) | Supply-regulated three-stage ring (PMOS-pass regulator, 16 capacitor bands), the regulator inside the self-test's gain | Supply rejection for the jitter rows, and less supply error in the held control voltage, which the specification asks to measure and report (held_supply_error) |
 | 4 | Calibration against a no-pulse count N0 (eqs. 9-10); pulse width kept by DL2 | Two-point calibration: one- and two-VCO-period pulses, both retimed by ck in the divider; kRES = T0/(mean N_2 - mean N_1) | CP2's fixed switching charge appears in both readings and cancels (DR7); retiming by ck keeps the width without DL2 |
@@ -34,7 +34,6 @@ Loops" (its Sections II to IV). Each change and its reason:
 | Kvco/f at the lock point | 1.6 /V | about 3.4 /V at typ, 2.8 /V at slow, 4.6 /V at fast (model bench) | Measured; CP1 re-centred to (7/6 uA)(7 + icp) N/16, 8.2-16.3 uA at N = 16 (design review DR11) |
 | DL1 | about 200 ps | 415 ps | Gates on the 0.95 V rail; the extra length gives 100 ps of range for fb leading ref |
 | Ring device length | 2 x Lmin | Lmin, width for flicker | 2 x Lmin ran at 0.59 of the Lmin ring's speed near threshold |
-| Divider | 2/3 chain, last cell switched out | 2/3 prescaler and a Johnson swallow counter: N = 12 + S, S = 1..4 (to be replaced by the chain, signoff/pending, div_chain) | Exactly 13..16 with no cell switched in or out, 166 transistors instead of over 200 |
 
 ## Block benches
 
@@ -130,7 +129,7 @@ Decks that were removed, and the bench and figure that now hold what they printe
 
 | Deck | Removed because | Figures now held by |
 |---|---|---|
-| div_tb, div_step, div_fmax | They measured the first divider (prescaler and Johnson swallow counter), which the chain of design review DR13 replaces | the div bench on the new chain, on the branch div-chain-wip and not yet signed off (signoff/pending, div_bench): div.wrong_counts_nN at each ratio's locked frequency and div.wrong_counts_top_nN at div.f_top_mhz (div_tb's and div_fmax's counts), div.step_wrong_periods (div_step), div.calp_ps_nN and calp_cal2_ps_nN, div.power_uw_nN |
+| div_tb, div_step, div_fmax | They measured the first divider (prescaler and Johnson swallow counter), which the chain of design review DR13 replaces | the div bench (section Divider): div.wrong_counts at each ratio's locked frequency and div.wrong_counts_top at div.f_top_mhz (div_tb's and div_fmax's counts), div.step_wrong_periods (div_step), div.calp_error_ps and calp_cal2_error_ps, div.power_uw |
 | ring_tb | Its one point (band 0, one vreg) is one point of ring_vsweep | ring_vsweep.f_b0_mid_mhz, duty_b0_mid_pct, ivreg_b0_mid_ua, ivdd_b0_mid_ua, power_b0_mid_mw |
 
 Parts of the kept decks were dropped because a signed-off bench prints them at every corner:
@@ -237,6 +236,55 @@ from that first regulator (vco bench, 2026-12-20).
 ![tuning curves at typ](tuning_typ.png)
 
 The regulator's supply rejection is given under Regulator.
+
+## Divider
+
+The divider is the chain of the specification's block list: a TSPC 2/3 prescaler on ck followed by three
+2/3 cells, range-extended (design review DR1, DR13). With all four cells running it divides by 16 + p,
+and with the fourth cell held (its a4 kept high) by 8 + p, so N = 13, 14 and 15 are p = 5, 6 and 7 on
+three cells and N = 16 is p = 0 on four. The ratio input n = N - 13 is decoded inside the block
+(p0 = /c0, p1 = c0 xor c1, p2 = /(c0 c1), the fourth cell held unless c0 c1), where c0 and c1 are n0 and
+n1 after two latches that load two ck periods after the cells take their swallow decisions, so a ratio
+written at any time gives only whole old or whole new periods. Every cell is TSPC with its clocked PMOS
+next to the first stage's output node, which removes the charge sharing that made the first divider
+miscount at fast (Design failures). The end of a division cycle makes m1, one ck period wide; fb is
+m1 + d1 + d2, three ck periods high, retimed on ck by a flip-flop on vst whose output stage (div_fbout)
+drives fb at vst swing; calp is one ck period wide (two with cal2), retimed by ck on vdd and glitch-free.
+rst holds the third cell and fb low. The block holds 210 transistors.
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| wrong counts at N x 62.5 MHz, N = 13..16 (row 0) | 0 | 0 | 0 |
+| wrong counts at the top frequency (row 0); top frequency | 0; 2476.9 MHz | 0; 2173.8 MHz | 0; 2514.6 MHz |
+| wrong periods in the ratio steps (row 0) | 0 | 0 | 0 |
+| calp width against T; with cal2 against 2T (rows 10 ps) | 1.23; 4.36 ps | 3.98; 4.90 ps | 5.46; 2.70 ps |
+| ck to fb, N = 16 / 13 | 215.0 / 214.6 ps | 269.4 / 269.0 ps | 184.1 / 183.8 ps |
+| fb rise, 10-90 % | 252.9 ps | 299.5 ps | 233.9 ps |
+| power at N = 16, 1 GHz, vdd and vst | 95.7 uW | 85.8 uW | 106.7 uW |
+
+Schematic, div bench (`signoff sim signoff/pll.toml div --corner C`, circuits of commit aafca46, eight divisions a run). The top frequency is 1.25 x the corner's f_max (band 0 with vctrl at the supply, vco bench) at
+typ and fast, and at slow too, where ck from the kit inverters that stand in for the level shifter swings
+only 0.03-0.99 V at 2.52 GHz and the prescaler stops. The ratio steps write 16, 13, 15, 14, 16 and back at
+times not aligned to a division. fb's 10-90 % rise of 234-300 ps is well over the 80 ps that the
+input-edge repair of design review DR22 and DR30 asks; that repair changes div_fbout. Cells 3 and 4 are
+frozen, not reset, while rst is high, so the first division after its release may use the ratio held
+before it; every later one is right.
+
+## Detector and pump
+
+PFD1 is a tri-state detector of two kit flip-flops whose reset passes a kit delay cell, so both pumps are
+on for 212-460 ps at every reset. CP1 steers each tail between vctrl and vfol, a node held at vctrl by a
+two-stage follower (within 0.5 mV at every corner), so a switch's edge does not kick vctrl. Each switch
+pair is driven from one signal through a kit inverter and a pass gate of the same delay, so the pair's
+gates cross at mid-swing. The UP tail carries no cascode, because at slow the window's top leaves it
+about 0.16 V. UP equals DN at trim 16, and the 5-bit trim reaches about 11 % either way in steps of
+0.74 %. UP's switches follow UP through an rc delay on its rising edge (a kit nand and rhigh with 5 fF),
+which shortens UP's window by a fixed time: it balances fb's late edge at vst swing in PFD1's input
+inverter and the switches' net charge, and a current offset could not do it at every corner because its
+charge scales with the reset pulse, which doubles from fast to slow (Design failures). The untrimmed
+static phase error with no mismatch is +7.6 / +21.6 / -19.1 ps at N = 16 and +10.8 / +21.9 / -16.8 ps at
+N = 13 at typ / slow / fast (pfdcp bench with no mismatch, `--samples 0`, circuits of commit 2195cda). When the input-edge repair gives ref and fb the same edge,
+this delay must be shortened again.
 
 ## Start-up and preset
 
@@ -404,14 +452,23 @@ allows in that case, both in the loop bench (`signoff sim signoff/pll.toml loop 
    phase-domain element: it integrates the ck frequency of the searched band as a cubic in vreg (fitted to
    the six ring points; residual under 0.01 %), emits fb through the divider's own output stage on vst,
    and loads vreg with the band's fitted ring current. No 1 GHz node is left, so the reference and fb
-   edges set the time step (200 ps at most). The macro starts as pll_ctrl starts it: bias and regulator
-   on, the preset held at vmid (the bench fails if vctrl is more than 10 mV from vmid at the release),
-   then the preset released and the PFD enabled with fb 2 ns behind ref, and the run follows 5 us after
-   the release. lock_us is the time from the release to the last reference edge whose phase error at the
-   PFD inputs lies outside +-50 ps, with at least 1 us inside after it; the settled phase error (the mean
-   over the last 1 us) and the settling (to within 10 ps of it) are printed apart.
+   edges set the time step (200 ps at most). An XSPICE square oscillator, driven by the same fitted
+   frequency, ramps 60 ps before each of fb's edges, so that the ramp's ends are breakpoints that move
+   with the phase: fb's edge then follows the phase within 0.1 ps, where a grid of 200 ps steps placed it
+   late by up to 40 ps and shifted the settled error by tens of ps (Design failures). The macro starts
+   as pll_ctrl starts it: bias and regulator on, the preset held at vmid (the bench fails if vctrl is
+   more than 10 mV from vmid at the release), then the preset released and the PFD enabled with fb 2 ns
+   behind ref. The run stops itself once its own monitor (the last ref and fb edges compared every
+   reference cycle) has seen 1.05 us inside +-48 ps, and follows 5 us after the release at most. lock_us
+   is the time from the release to the last reference edge whose phase error at the PFD inputs lies
+   outside +-50 ps, with at least 1 us inside after it, judged from the waveform's edges; a run that
+   stopped itself stands only where those edges show the same hold. The settled phase error (the mean
+   over the last 1 us) is printed apart; the settling to within 10 ps of it is printed as 1000 where the
+   run stopped before such a hold.
 3. Ten reference cycles of the whole transistor deck (circuits/pll.sp, every block) at N = 16 and 13,
-   started from the settling run's end state (vctrl, vc1, band and codes) at 200 steps a ck cycle. An
+   started from the settling run's end state (vctrl, vc1, band and codes) at 200 steps a ck cycle. Its
+   operating point is found with vctrl and vc1 held, nudged by up to 0.12 mV where it fails, and each
+   nudge is tried again with a 10 GOhm shunt at every node (100 pA at 1 V) where it still fails. An
    open run with the PFD held reset finds where fb's edges fall; the same deck then runs with the PFD
    enabled and the reference's first edge 100 ps from an fb edge, the sign chosen so that the whole
    deck's own frequency error carries the phase error away from zero. The bench prints the ck periods in

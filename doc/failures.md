@@ -662,15 +662,17 @@ Each entry: what failed, its cause, its fix. Newest last.
   divider's top count (DR5). At 348 squares the designer deck gives 0.936 V at typ, 0.974 V at slow and
   0.862 V at fast.
 
-## Ten-cycle run at fast: no operating point with the new regulator (open)
+## Ten-cycle run: no operating point without a shunt (mended)
 - What: in the clean-clone sign-off run of commit 2dcf0a3 the loop bench stopped at fast: the whole
   transistor deck, held at the settling run's vctrl and vc1, found no operating point at N = 16 at any
-  of its 8 held values, so spur, power and the step run were not measured there. The run of commit
-  6a9d032 (first regulator) found one.
-- Cause: not found. The regulator is the block that changed between the two runs, but loop bench runs on
-  the branch div-chain-loop-wip (DR13 chain, first regulator) met the same stop at fast, so it is not
-  shown to be the cause.
-- Fix: open (pll:spec:spur, pll:spec:lock).
+  of its 8 held values, so spur, power and the step run were not measured there. With the divider chain
+  (clean-clone run of commit 188f235) no corner found it without help: gmin stepping, source stepping and
+  the transient operating point all failed at typ, slow and fast at N = 16 and 13, and at slow the
+  transient operating point took 15 minutes to give up.
+- Cause: not found. The run of commit 6a9d032 (first regulator, first divider) found one at fast.
+- Fix: 10 GOhm from every node to ground (rshunt, 100 pA at 1 V, 0.2 uV on the filter over the run),
+  with which gmin stepping completes at every corner; each held value is now tried with it first and
+  then without it, and the bench prints the shunt it used.
 
 ## Bias at slow devices with fast passives: vmid follows the supply (open)
 - What: at slow_fast_passives (ss, 1.14 V, 125 C, bcs) vmid moves 67.0 mV over vdd 1.14-1.26 V and
