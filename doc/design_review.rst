@@ -40,10 +40,10 @@ Review of the plan
        that ratio steps 15 to 16 and 16 to 13 at swept phases give only old or new periods. The loop
        bench locks at every ratio.
      - The first divider's decks (div_tb, div_step; removed with that divider), loop bench
-     - Divider built. At typ it makes no wrong count at N = 13 to 16 at 1 and 2 GHz and no mixed period
-       in 16 ratio steps (div_tb, div_step). The loop bench's settling run locks at every ratio at typ.
-       At fast its divider run (step 3, schematic) counts 12 at N = 15, so that ratio cannot lock.
-       Pending: div_bench, pll:spec:lock.
+     - Divider built as the range-extended chain of DR13. The div bench counts every ratio right at its
+       locked frequency and at 1.25 × f_max, and gives no mixed period in unaligned ratio steps, at typ,
+       slow and fast (schematic). The loop bench's settling run locks at every ratio at every corner
+       (clean-clone sign-off run of commit f8a942a, schematic).
    * - DR2
      - With Kvco 1.0 to 2.0 GHz/V, Icp·R ±10 % and N = 13 to 16 the loop gain spans ×3.0 against a
        window of ×2.67. At Kvco 2.0 GHz/V, Icp·R 0.198 V and N = 13 the crossover is 4.60 MHz at 52.8°,
@@ -99,8 +99,9 @@ Review of the plan
        and 0.861 V and f_max at 1981.5, 1739.0 and 2011.7 MHz at typ, slow and fast (schematic), so the
        divider must count to 1.25 × 2011.7 MHz (1.25 × 1979.4 MHz with the first regulator). In the logic bench a window with no fb edge counts as too
        fast, a fast-ring case checks it (band 0 at 1954 MHz against a divider limit of 1212 MHz), and
-       the fault search_no_fb_slow is caught (model). Pending: div_bench, loop_fast_divider_reset,
-       reg_clamp.
+       the fault search_no_fb_slow is caught (model). The div bench counts every ratio right at
+       2476.9, 2173.8 and 2514.6 MHz (1.25 × f_max at typ, slow and fast, schematic). Pending:
+       loop_fast_divider_reset, reg_clamp.
    * - DR6
      - A stopped reference freezes the ref-clocked logic with lock still 1. DN stays on and vctrl falls
        at 0.49 V/µs, an APB access waiting on the ref domain hangs, and a reading is corrupted.
@@ -200,7 +201,7 @@ Second review of the plan
      - A search at one supply and temperature extreme and a run at the other with the band frozen,
        and a headroom budget for temperature travel plus the pulse.
      - bias_dc deck bench, band drift check
-     - Bias built. Pending: band_drift_check, pll:spec:lock.
+     - Bias built. Pending: band_drift_check.
    * - 2
      - The chip trims until its self-test mean reads zero, so a delay difference between the st_zero
        path and the real fb path becomes a residual error. A bench that searches the trim codes for
@@ -229,10 +230,9 @@ Second review of the plan
        ratio changes, and any wrong count failing.
      - Div bench
      - The first divider's decks (div_tb, div_step, div_fmax; removed with it), div bench
-     - The div bench is built with the chain of DR13 on the branch div-chain-wip (no wrong count at typ,
-       slow and fast). main's divider still counts 11, 11 and 12 at N = 13, 14 and 15 at fast (loop bench
-       step 3), from charge sharing in its counter's first stage (Design failures). Pending: div_bench,
-       div_chain.
+     - The div bench runs at every corner with the chain of DR13: every ratio at N × 62.5 MHz and at
+       1.25 × f_max, and two sequences of unaligned ratio writes, with no wrong count or period at typ,
+       slow and fast (schematic). Its rows div_counts, div_top_counts and div_ratio_steps guard it.
    * - 5
      - The Kvco reading needs the filter preset to vmid_hi, but the filter had only a vmid port.
      - High, because without the reading there is no icp code.
@@ -311,11 +311,10 @@ Review of the first transistor loop
      - Div bench at every corner with every ratio at its locked frequency and at 1.25 × f_max and
        ratio steps, any wrong count failing.
      - circuits/div.sp, div bench
-     - Built on the branch div-chain-wip, not merged: a TSPC 2/3 prescaler and a TSPC cell, two cells
-       of kit flip-flops, the fourth held for 13 to 15, the ratio taken on cell 3's modulus edge (337
-       transistors). Its div bench counts every ratio right at its locked frequency and at 2474 MHz and
-       gives no wrong period in the ratio steps at typ, slow and fast (schematic). The loop bench has not
-       run with it. main keeps the prescaler with a Johnson counter. Pending: div_chain, div_bench.
+     - Built: a TSPC 2/3 prescaler and three TSPC 2/3 cells, the fourth held for 13 to 15, the ratio
+       decoded inside the block and loaded two ck periods after the cells' swallow decisions (210
+       transistors, 96 uW at typ at 1 GHz). The div bench's rows are met at every corner (schematic), and
+       the loop bench runs with it, counting N in every period of its ten-cycle runs.
    * - DR14
      - CP2 at 1.42 to 3.34 mA with Kvco/f 3.7 /V gives kRES 0.4 to 0.95 ps. The one-period pulse moves
        the VCO 6 to 15 % and the two-period pulse 13 to 30 % (up to 80 mV of vctrl), so kRES is taken
@@ -344,12 +343,13 @@ Review of the first transistor loop
      - CI's minutes printed, each run's steps printed against its budget, and the settling run's lock
        point and count checked against the ten-cycle run.
      - loop bench, make loop-full
-     - Built. The loop bench runs the settling run at N = 13 to 16 (5 µs after the release), then ten
-       reference cycles of the whole deck at N = 16 and 13 from its end state, with the phase step
-       beside them. In the clean-clone sign-off run of commit 6a9d032 the settling run locks in 1.52 to
-       3.14 µs at typ and 2.39 to 3.31 µs at slow, and at no ratio at fast (schematic); the ten-cycle runs count N in every fb period where they run and correct with the right sign, and loop.lock_us is 3.137 / 3.313 / 1000.000 us at typ / slow / fast.
-       The whole deck's lock from the release has not been run on the present circuits. Pending:
-       pll:spec:lock, loop_full_record.
+     - Built. The loop bench runs the settling run at N = 13 to 16 (until its lock has held 1 µs, 5 µs
+       after the release at most), then ten reference cycles of the whole deck at N = 16 and 13 from its
+       end state, with the phase step beside them. In the clean-clone sign-off run of commit f8a942a the
+       settling run locks at every ratio at every corner (1.06 to 1.31 µs at typ, 1.35 to 1.70 µs at slow and 0.90 to 0.96 µs at fast, schematic), and the
+       ten-cycle runs count N in every fb period and correct with the right sign, so loop.lock_us is
+       1.313, 1.697 and 0.961 µs at typ, slow and fast. The whole deck's lock from the release has not been run on
+       the present circuits. Pending: loop_full_record.
    * - DR16
      - A settling run with a behavioural ring and a separate behavioural divider still has a 1 GHz ck
        node. At 50 steps a cycle a 3.3 µs lock is 165,000 steps on 332 transistors at 45 to 80
@@ -367,8 +367,10 @@ Review of the first transistor loop
        solved under that ring current. fb leaves the element through a copy of the divider's own output
        stage. The spur is met at every corner (-64.5, -50.0 and -56.3 dBc at typ, slow and fast, sign-off
        run of commit b6eb56d). The phase step runs alone from the settling run's end state beside the
-       ten-cycle runs, against budget.py's loop fed with blocks measured in the same run. Pending:
-       pll:spec:step_agreement.
+       ten-cycle runs, against budget.py's loop fed with blocks measured in the same run. fb's edge is
+       placed by breakpoints that move with the phase, which removed the 200 ps step's scatter of fb's
+       edge (12-20 ps rms) and its shift of the settled error (Design failures). step_error_pct is
+       9.69, 6.61 and 10.96 % at typ, slow and fast (clean-clone sign-off run of commit f8a942a).
    * - DR17
      - A reading opens the loop without telling the lock logic. At slow, N = 16, CP2 puts DL1 + e
        (about 415 ps) at 0.9 mA into 82 pF. The control voltage rises 4.6 mV, the VCO runs 1.7 % fast,
@@ -460,10 +462,14 @@ Review of the first transistor loop
      - pfdcp bench at every corner (untrimmed error at each ratio's lock point, trim range), and the
        loop bench printing the settled phase error and its settling apart from lock_us.
      - circuits/pfdcp.sp, pfdcp bench, loop bench
-     - Not fixed. CP1's UP tail cascoded, both pumps driven from Q, dummy switches and UP 5 % above DN
-       bring the settling run to -23 to -25 ps at typ and -31 to +38 ps at slow, but -111.6 ps at fast
-       (loop bench, sign-off run of commit 6a9d032, schematic). The pfdcp bench (no mismatch, at vmid)
-       gives -19.9 / -9.5 ps at typ, +89 / +94 ps at slow and -67 / -62 ps at fast at N = 16 / 13, and
-       the trim's range is not twice the worst at slow or fast. The new pump also has a second settling
-       point near -66 ps at typ (Design failures). Pending: dr21_static_offset,
-       pll:spec:static_phase_error, pfdcp_bench, trim_step_register, pfd_no_reset_delay.
+     - Fixed in part. CP1's follower has two stages, its UP tail no cascode, each switch pair is driven
+       through an inverter and a pass gate of the same delay, and UP's window starts an rc delay late
+       (datasheet, Detector and pump). With no mismatch the pfdcp bench reads an untrimmed error of
+       +7.6 / +21.6 / -19.1 ps at typ / slow / fast at N = 16 and +10.8 / +21.9 / -16.8 ps at N = 13
+       (circuits of commit 2195cda), and the settling runs settle at -6.8 to -7.3, -2.2 to -5.0 and
+       -17.3 to -20.6 ps, so lock is declared at every corner and ratio (clean-clone sign-off run of
+       commit f8a942a, schematic). The second settling point near -66 ps was the settling run's time
+       step, not the pump (Design failures). Still open: mismatch spreads the untrimmed error over
+       -58.1 to +52.6 ps at N = 16 in the 30 typ samples (sigma 24 ps), the trim's range in ps is not shown against twice the worst,
+       and the trim itself goes the wrong way while the self-test reads fb late (DR22). Pending:
+       dr21_static_offset, pll:spec:static_phase_error, trim_step_register, pfd_no_reset_delay.

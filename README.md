@@ -20,7 +20,7 @@ real-number model of the macro.
                                                        │            │
                                  vctrl ─► reg (PMOS pass, clamp) ─► vreg ─► ring (3 stages, 16 bands)
                                                                     │ level shift
- fb, calp ◄── div: 2/3 prescaler + Johnson swallow counter, 13..16 ◄┤ ck
+ fb, calp ◄── div: TSPC 2/3 ─► 2/3 ─► 2/3 ─► 2/3 (range-extended) ◄─┤ ck
                                                                     └─► obuf ─► clk_out
  bias: one reference current from rppd, vmid, vmid_hi (resistor ladder), quiet rail vst; start-up
 ```
@@ -35,46 +35,42 @@ transistor deck would take over 30 minutes a corner: a settling run with the rin
 phase-domain element fitted at that corner, and ten reference cycles of the whole transistor deck
 started in lock (the datasheet, "Whole loop"). Rows not met and parts not built stand in
 signoff/pending, which `make test` prints. Unless marked, figures come from the clean-clone sign-off run
-(`bash .ci/run`) of commit 2dcf0a3 on 2026-12-21. That run ended SIGNOFF FAIL after 100 minutes, because
-two rows that failed in it (spur, not measured at fast, and reg_power) were not yet on signoff/pending;
-they are now, and every other failing row was.
+(`bash .ci/run`) of commit f8a942a on 2026-12-21, which ended @@VERDICT@@ in @@MINUTES@@ minutes.
 
 | Row (the specification's limit) | Value | Source and run |
 |---|---|---|
-| lock_typical (<= 20 us at typ) | 3.83 us (N = 15, the worst; 1.78 / 1.76 / 1.49 us at N = 16 / 14 / 13) | schematic: loop bench settling run at typ, confirmed by the ten-cycle run |
-| lock (<= 20 us, every corner) | not met at slow (N = 15 and 13 settle at +39 ps and dither past +50 ps; N = 16 and 14 lock in 3.79 and 2.10 us) and at fast (untrimmed static error -107 ps; the divider miscounts at N = 13..15) | schematic: loop bench; signoff/pending |
-| power (<= 12 mW at typ, self-test off) | 5.11 mW | schematic: ten-cycle run of the whole deck at typ, N = 16, clk_out into 200 fF |
-| spur (<= -32 dBc; stretch -35) | -53.4 / -51.2 dBc at typ / slow; not measured at fast (the ten-cycle run found no operating point there) | schematic: clk_out edge times in the ten-cycle run |
-| step_agreement (<= 20 %) | 19.55 % at typ (met); 20.14 % at slow, N = 13 (not met); not measured at fast | schematic loop against budget.py on blocks measured in the same run |
+| lock_typical (<= 20 us at typ) | 1.31 us (N = 16, the worst; 1.06 / 1.28 / 1.19 us at N = 15 / 14 / 13) | schematic: loop bench settling run at typ, confirmed by the ten-cycle run |
+| lock (<= 20 us, every corner) | 1.31 / 1.70 / 0.96 us at typ / slow / fast (worst ratio); every ratio locks at every corner | schematic: loop bench settling runs, confirmed by the ten-cycle runs |
+| power (<= 12 mW at typ, self-test off) | 5.15 mW | schematic: ten-cycle run of the whole deck at typ, N = 16, clk_out into 200 fF |
+| spur (<= -32 dBc; stretch -35) | -47.3 / -46.3 / -49.3 dBc at typ / slow / fast (worse of N = 16 and 13) | schematic: clk_out edge times in the ten-cycle runs |
+| step_agreement (<= 20 %) | 9.69 / 6.61 / 10.96 % at typ / slow / fast (worse of N = 16 and 13) | schematic loop against budget.py on blocks measured in the same run |
 | range_low, range_high (812.5-1000 MHz) | f_low 424.6 / 480.7 / 364.3 MHz, f_high 1701.4 / 1526.3 / 1702.6 MHz (typ / slow / fast) | schematic: vco bench |
 | band_overlap (>= 5 %) | 64.5 / 37.5 / 83.2 % | schematic: vco bench |
 | tdc_resolution (<= 2 ps) | 1.65 / 1.85 / 1.59 ps (worst ratio) | schematic: selftest bench |
 | cal_in_band (>= 0 mV) | 77.1 / 57.5 / 71.4 mV | schematic: selftest bench |
-| phase_margin (>= 55 deg) | 64.1 / 63.0 / 62.3 deg | model on the schematic blocks: model bench |
-| bandwidth_low (>= 1.5 MHz) | 1.68 / 1.67 / 1.69 MHz | model bench |
-| bandwidth_high (<= 4 MHz) | 3.23 / 3.76 / 3.12 MHz | model bench |
-| supply_jitter (<= 40 ps p-p, slow) | not met: 112.9 ps (87.0 at typ, 57.1 at fast) | model bench (regulator and ck path, design review DR12) |
-| random_jitter (<= 12 ps rms, slow) | 9.93 ps (R 4.7, regulator 6.5, ring 5.5, pump 2.0 ps) | model bench |
-| selftest_accuracy (<= 20 %, slow) | not met: at slow and typ one of the four cases gives no reading (lock lost under 40 mV at 1 MHz); the others read 11.5-17.1 % at slow | real-number model (pll_ctrl around model/macro.sv) on the model bench's block figures |
+| phase_margin (>= 55 deg) | 64.1 / 62.9 / 62.3 deg | model on the schematic blocks: model bench |
+| bandwidth_low (>= 1.5 MHz) | 1.67 / 1.69 / 1.68 MHz | model bench |
+| bandwidth_high (<= 4 MHz) | 3.20 / 3.81 / 3.10 MHz | model bench |
+| supply_jitter (<= 40 ps p-p, slow) | not met: 113.0 ps (87.0 at typ, 57.1 at fast) | model bench (regulator and ck path, design review DR12) |
+| random_jitter (<= 12 ps rms, slow) | 9.88 ps | model bench |
+| selftest_accuracy (<= 20 %, slow) | not met: at slow and typ one of the four cases gives no reading (lock lost under 40 mV at 1 MHz); the others read 4.3-17.2 % at slow | real-number model (pll_ctrl around model/macro.sv) on the model bench's block figures |
 | selftest_resolution (<= 2 ps, slow) | 1.66 ps | model bench |
-| static_phase_error (<= 20 ps, 30 samples) | not met: 34.8-131.6 ps in the 30 typ samples (the self-test's input offset turns the trim the wrong way) | schematic: pfdcp bench |
+| static_phase_error (<= 20 ps, 30 samples) | not met: 3.7-79.3 ps in 28 of the 30 typ samples, 7 of them within 20 ps; 2 samples give no figure, where the bench's N = 13 loop does not settle within its tolerance. The self-test reads fb late, so the trim goes to code 31 in every sample | schematic: pfdcp bench |
 | logic_bench (0 failures) | 0 (faults search_no_fb_slow, ref_monitor_stuck, trim_sign_flipped caught) | model: logic bench |
 | flow rows | not built | signoff/pending |
 
-The project's own rows (bias start-up 886 / 1157 / 749 ns against 2000, the preset within 0.75 mV and
-its step within 0.61 %, CP2's Q0 -2.3 to 1.0 % of a pulse, one pulse's charge with st_cal held) are met
-at every corner; of the block benches' rows, CP1 over the slow window, the trim's reach below balance,
-the self-test path's and the level shifter's supply sensitivity, the regulator's rejection at slow and
-its power split stand in signoff/pending (the datasheet, "Block benches"). The fault cal_gate_removed is
-caught by cal_in_band, and reg_clamp_filter_small (the regulator's clamp reference under-filtered) by
-random_jitter at slow: 13.21 ps against 12 (model bench with the patch, schematic, 2026-12-21).
-cp1_fixed_legs_short (bandwidth_low) is caught in a fault check but is not an entry of the sign-off run,
-which it would lengthen by about 30 minutes (signoff/pending).
+The project's own rows are met at every corner: bias start-up 886 / 1157 / 749 ns against 2000, the
+preset within 0.75 mV and its step within 0.61 %, CP2's Q0 -2.3 to 1.0 % of a pulse, one pulse's
+charge with st_cal held, CP1's current over the window (UP 0.9 / 7.2 / 0.6 % against 10 %) and its
+trim's reach (10.8-12.1 % either way), the divider's counts at every ratio and at 1.25 x f_max, its
+ratio steps and calp's width. Of the block benches' rows, the self-test path's and the level shifter's
+supply sensitivity and the regulator's rejection at slow and its power split stand in signoff/pending
+(the datasheet, "Block benches"). @@FAULTS@@
 
-| Loop detail at typ | Value | Run |
+| Loop detail | Value | Run |
 |---|---|---|
-| Settled phase error at the PFD inputs (untrimmed) | -22.5 to -23.5 ps at typ, -24.7 to +39.4 ps at slow, -107.0 ps at fast (N = 16) | settling run at each corner |
-| Whole deck started in lock, N = 16 / 13 | N in every period, correction of the right sign at both ratios, at typ and slow | ten-cycle runs |
+| Settled phase error at the PFD inputs (untrimmed) | -6.8 to -7.3 ps at typ, -2.2 to -5.0 ps at slow, -17.3 to -20.6 ps at fast | settling run at each corner and ratio |
+| Whole deck started in lock, N = 16 / 13 | N in every period and a correction of the right sign at both ratios at every corner | ten-cycle runs |
 | icp code, N = 13..16 | 4 / 3 / 2 / 2 at typ, 7 / 7 / 6 / 5 at slow, 2 / 1 / 1 / 0 at fast | model bench, Kvco from counts as pll_ctrl reads it |
 
 ![lock transient at typ](doc/lock_typ.png)
@@ -89,11 +85,11 @@ the logic, Python 3 with NumPy, SciPy, Matplotlib and pytest, GNU make, and `sig
 command of this machine. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that everything that failed is on signoff/pending.
 
-    make          # the main job: the loop bench at typ (settling, step and ten-cycle runs, about 50 minutes) and doc/lock_typ.png
+    make          # the main job: the loop bench at typ (settling, step and ten-cycle runs, 35 to 55 minutes) and doc/lock_typ.png
     make test     # the tests: the measurement tests, the full sign-off run, then signoff/pending
 
 While designing, one bench at one corner: `signoff sim signoff/pll.toml loop --corner typ` (benches
-loop, model, vco, bias, selftest, pfdcp and logic, and the block decks benches/*.sp, each a bench of its own
+loop, model, vco, bias, selftest, pfdcp, div and logic, and the block decks benches/*.sp, each a bench of its own
 name: bias_dc, bias_tran, lf_preset, lf_leak, obuf_tb, pfdcp_tb, pfdcp_st_tb, pfdcp_st_lin,
 pfdcp_st_range, pfdcp_st_psr, reg_tb, reg_ring, ring_bands, ring_shift and ring_vsweep; the sign-off run runs those of
 them that feed a row). `make loop-full` runs the whole transistor deck's lock from

@@ -62,7 +62,9 @@ vc1, charged to vmid before the reading.
 | obuf_tb | 30 ns at 1 GHz into 200 fF, en low from 20 to 26 ns | obuf_power |
 
 Figures of the schematic from these benches on the circuits of commit a4dc426 (2026-12-21), one run a
-bench and corner with at most two runs sharing the machine with other work. A row's limit is given
+bench and corner with at most two runs sharing the machine with other work, except the pfdcp_tb rows,
+which come from the clean-clone sign-off run of commit f8a942a on the mended CP1 (section Detector and
+pump). A row's limit is given
 beside its figure; rows not met stand in signoff/pending.
 
 | Block | Figure | Bench | typ | slow | fast |
@@ -81,14 +83,14 @@ beside its figure; rows not met stand in signoff/pending.
 | lf | vctrl step at the preset's release | lf_preset | 0.13 mV | 0.15 mV | 0.17 mV |
 | lf | preset amplifier power | lf_preset | 151 uW | 116 uW | 196 uW |
 | lf | held vctrl over 262 us, worst of vmid and +-0.1 V (row 5 mV) | lf_leak | 0.0148 mV | 0.0535 mV | 0.0164 mV |
-| pfdcp | CP1 UP / DN at vmid, N = 16, icp 4 | pfdcp_tb | 13.56 / 12.85 uA | 12.49 / 12.26 uA | 14.53 / 13.84 uA |
-| pfdcp | CP1 UP / DN over vmid +-0.1 V (rows 10 %) | pfdcp_tb | 1.1 / 0.1 % | 27.3 / 0.9 % | 0.1 / 0.2 % |
-| pfdcp | CP1 UP / DN at N = 13 | pfdcp_tb | 11.20 / 10.64 uA | 10.45 / 10.17 uA | 11.95 / 11.43 uA |
-| pfdcp | trim step; reach below / above balance (rows 10 %) | pfdcp_tb | 0.62 %; 4.4 / 14.8 % | 0.59 %; 7.6 / 10.7 % | 0.61 %; 4.8 / 14.2 % |
-| pfdcp | both pumps on at reset (row 120 ps); DN minus UP | pfdcp_tb | 487; 44 ps | 694; 57 ps | 346; 41 ps |
-| pfdcp | charge a cycle with ref = fb, fb on vst | pfdcp_tb | -0.42 fC | -1.71 fC | 0.02 fC |
-| pfdcp | charge a cycle, pfd_en low | pfdcp_tb | -0.0001 fC | 0.0016 fC | -0.0002 fC |
-| pfdcp | CP1 supply current, static; ref = fb | pfdcp_tb | 58.8; 77.4 uA | 56.3; 73.5 uA | 62.6; 84.1 uA |
+| pfdcp | CP1 UP / DN at vmid, N = 16, icp 4 | pfdcp_tb | 13.19 / 13.12 uA | 12.49 / 12.51 uA | 14.27 / 14.13 uA |
+| pfdcp | CP1 UP / DN over vmid +-0.1 V (rows 10 %) | pfdcp_tb | 0.9 / 0.1 % | 7.2 / 0.2 % | 0.6 / 0.3 % |
+| pfdcp | CP1 UP / DN at N = 13 | pfdcp_tb | 10.93 / 10.88 uA | 10.38 / 10.38 uA | 11.79 / 11.70 uA |
+| pfdcp | trim step; reach below / above balance (rows 10 %) | pfdcp_tb | 0.74 %; 11.3 / 11.6 % | 0.73 %; 11.9 / 10.8 % | 0.74 %; 10.9 / 12.1 % |
+| pfdcp | both pumps' switches on at reset (row 120 ps); DN's on-edge less UP's | pfdcp_tb | 301; -237 ps | 460; -310 ps | 212; -175 ps |
+| pfdcp | charge a cycle with ref = fb, fb on vst | pfdcp_tb | -1.27 fC | -0.98 fC | -0.78 fC |
+| pfdcp | charge a cycle, pfd_en low | pfdcp_tb | -0.0021 fC | 0.0016 fC | -0.0001 fC |
+| pfdcp | CP1 supply current, static; ref = fb | pfdcp_tb | 80.8; 98.9 uA | 77.7; 96.8 uA | 84.8; 108.4 uA |
 | pfdcp | Ip2 at ist 3 from the lag slope; DL1 | pfdcp_st_tb | 0.926 mA; 434 ps | 0.812 mA; 530 ps | 1.055 mA; 393 ps |
 | pfdcp | Q0; st_zero reading less the zero-lag one | pfdcp_st_tb | 13.9 fC; 1.75 ps | -1.8 fC; 3.53 ps | 32.2 fC; 0.26 ps |
 | pfdcp | calp every cycle with st_cal held, against one pulse | pfdcp_st_tb | 1.00000 | 1.00000 | 1.00000 |
@@ -437,7 +439,7 @@ at slow) are kept in the design failures.
 
 ## Whole loop
 
-The whole transistor deck (536 transistors) runs 30-50 steps a second, so its lock from the preset
+The whole transistor deck (586 transistors) runs 30-50 steps a second, so its lock from the preset
 release takes over an hour a corner. Its lock is therefore shown in the two runs that the specification
 allows in that case, both in the loop bench (`signoff sim signoff/pll.toml loop --corner C`):
 
@@ -486,34 +488,35 @@ allows in that case, both in the loop bench (`signoff sim signoff/pll.toml loop 
    code (at N = 16, scaled by N/16 as its legs are), Kvco at the settled vctrl and the regulator's pole
    there. step_error_pct is the largest difference, in per cent of the step.
 
-Loop bench results (schematic; the clean-clone sign-off run of commit 2dcf0a3, 2026-12-21, with the
-regulator of the Regulator section and main's divider, a 2/3 prescaler with a Johnson swallow counter):
+Loop bench results (schematic; the clean-clone sign-off run of commit f8a942a, 2026-12-21, with the
+regulator of the Regulator section, the mended CP1 and the divider chain):
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
 | vmid, vmid_hi held by the preset | 0.8188, 0.8687 V | 0.8776, 0.9305 V | 0.7422, 0.7877 V |
 | Bands at N = 16 / 15 / 14 / 13 | 4 / 6 / 7 / 9 | 4 / 5 / 6 / 8 | 3 / 5 / 6 / 8 |
 | Kvco read from counts at N = 16 / 13; icp codes at N = 16 / 15 / 14 / 13 | 3411 / 2794 MHz/V; 2 / 3 / 3 / 4 | 2486 / 2039 MHz/V; 5 / 6 / 7 / 7 | 4125 / 3349 MHz/V; 0 / 1 / 1 / 2 |
-| Divider count at each ratio | right | right | 8 of 8 periods wrong at N = 13 / 14 / 15; right at 16 |
-| Settling run: lock_us at N = 16 / 15 / 14 / 13 | 1.777 / 3.825 / 1.761 / 1.489 us | 3.793 / not locked / 2.097 / not locked | not locked (N = 16; the others cannot count) |
-| Settled phase error, untrimmed | -23.0 / -22.5 / -23.5 / -22.8 ps | +38.1 / +39.3 / -24.7 / +39.4 ps | -107.0 ps (N = 16) |
-| Settling run steps, speed | 35,476-42,569; 18-21 steps/s | 33,677-33,843; 21-22 steps/s | 36,122; 23 steps/s |
-| Ten-cycle run, N = 16: counts, offset, vc1 move | N in every period; -100 ps; vc1 -71.7 uV (corrects) | N in every period; -100 ps; vc1 -157 uV (corrects) | no operating point at any of 8 held values; the bench stops |
-| Ten-cycle run, N = 13 | N in every period; -100 ps; vc1 -50.4 uV (corrects) | N in every period; -100 ps; vc1 -116 uV (corrects) | not run |
-| power_mw (N = 16) | 5.107 mW | 4.707 mW | not run |
-| spur_dbc from clk_out (worst of N = 16 and 13) | -53.4 dBc | -51.2 dBc | not run |
-| step_error_pct, N = 16 / 13 | 19.55 % / 18.19 % | 16.92 % / 20.14 % | not run |
-| loop.lock_us | 3.825 us | 1000.000 us | 1000.000 us |
+| Divider: wrong counts at N = 16 / 15 / 14 / 13; ck to fb | 0 / 0 / 0 / 0; 218.8 ps | 0 / 0 / 0 / 0; 274.6 ps | 0 / 0 / 0 / 0; 186.6 ps |
+| Settling run: lock_us at N = 16 / 15 / 14 / 13 | 1.313 / 1.057 / 1.281 / 1.185 us | 1.345 / 1.537 / 1.697 / 1.457 us | 0.961 / 0.897 / 0.961 / 0.945 us |
+| Settled phase error, untrimmed | -7.2 / -6.8 / -7.3 / -7.0 ps | -2.2 / -3.4 / -5.0 / -4.1 ps | -17.4 / -20.6 / -17.3 / -19.6 ps |
+| fb's delay from the phase: scatter (rms) | 0.08 / 0.05 / 0.05 / 0.06 ps | 0.04 / 0.04 / 0.07 / 0.03 ps | 0.06 / 0.07 / 0.06 / 0.07 ps |
+| Settling run: end, steps, speed | 2.221-2.477 us; 28421-32440 steps; 28-29 steps/s | 2.525-2.861 us; 30882-35704 steps; 28-29 steps/s | 2.061-2.141 us; 27406-29064 steps; 28-28 steps/s |
+| Ten-cycle run, N = 16: wrong counts, offset, vc1 move, correction | 0; -100 ps; vc1 -92.5 uV; right 1 | 0; -100 ps; vc1 -130.4 uV; right 1 | 0; -100 ps; vc1 -70.1 uV; right 1 |
+| Ten-cycle run, N = 13: wrong counts, offset, vc1 move, correction | 0; -100 ps; vc1 -72.7 uV; right 1 | 0; 100 ps; vc1 +32.1 uV; right 1 | 0; -100 ps; vc1 -54.5 uV; right 1 |
+| Ten-cycle runs: steps | 51517 / 52103 | 51916 / 52536 | 51506 / 52102 |
+| power_mw (N = 16) | 5.148 mW | 4.747 mW | 5.653 mW |
+| spur_dbc from clk_out, N = 16 / 13; from the settling run's ripple | -47.3 / -47.4 dBc; -59.4 / -61.3 dBc | -46.3 / -47.1 dBc; -54.5 / -56.6 dBc | -49.3 / -49.8 dBc; -64.6 / -66.0 dBc |
+| step_error_pct, N = 16 / 13 | 9.37 / 9.69 % | 6.03 / 6.61 % | 10.36 / 10.96 % |
+| loop.lock_us | 1.313 us | 1.697 us | 0.961 us |
 
-The settling runs can hold the phase error near a second point about 40 ps from the first for over a
-microsecond before they leave it (typ, N = 15 locks at 3.8 us), which is why the run follows 5 us (Design
-failures, "a second settling point"). At slow, N = 15 and 13 settle at +39 ps and the pump's dither
-there carries edges past +50 ps, so they never hold the window for 1 us. At fast the untrimmed static
-phase error is -107.0 ps (design review DR21), the divider miscounts at N = 13..15, and the ten-cycle
-deck finds no operating point. All stand in signoff/pending. The DR13 divider chain with a ratioed fb
-input inverter in PFD1 is on the branch div-chain-loop-wip: it counts right at fast and settles there at
--40 to -43 ps, but with 13-16 ps rms of dither it does not hold the window either, and it does not lock
-at typ.
+Every ratio locks at every corner, and the ten-cycle runs of the whole deck count N in every period and
+correct with the right sign at N = 16 and 13, so loop.lock_us stands at every corner. The settling runs
+stop about 1.05 us after their last edge outside +-48 ps, so settle_us (1 us within 10 ps of the settled
+error) prints 1000, and the settled error is the mean of a stretch that may still creep by a few ps.
+The ten-cycle decks found their operating points with the 10 GOhm shunt and no nudge. The spur from
+clk_out's edges is 10-15 dB above the settling run's estimate from vctrl's ripple; the cause is not
+shown, and the phase-domain element leaves out the ring's own edges and its supply current's effect on
+the regulator.
 
 Earlier records of the whole transistor deck's lock from the preset release (the first loop bench, now
 `make loop-full`): a designer run of the typ deck at N = 13 (circuits of commit 00c484a) had the phase

@@ -55,6 +55,36 @@ The clean-clone run of commit 9c10f0e (`bash .ci/run` beside the shared folder, 
 minutes (SIGNOFF OPEN): 77 minutes in its rows and 10 in its five faults, of which the new
 reg_clamp_filter_small runs the model bench at slow alone.
 
+## The settling run stopped at lock, and the divider chain
+
+From commit 211c6af the settling run places fb's edge on breakpoints that move with the phase, which
+costs about 85 % more steps a microsecond than the 200 ps grid, and stops once its lock has held, so a
+run at typ takes 2.2-2.9 us after the release and 27,000-36,000 steps, about what the 5.1 us runs took
+before. The divider chain (210 transistors against 166) and the mended CP1 bring the whole deck to 586
+transistors; its ten-cycle runs take 51,500-52,500 steps. The div bench is new: twelve runs, two at a
+time, about 11 minutes a corner alone.
+
+The clean-clone sign-off run of commit f8a942a (`bash .ci/run` beside the shared folder, HOME empty,
+8 cores) took @@CI2MIN@@ minutes, @@CI2SPEC@@ of them in its rows, the rest in the unit tests and the five
+faults. Bench by bench, the wall minutes of each corner with all benches sharing the machine (load about
+17):
+
+| Bench | typ | slow | fast |
+|---|---|---|---|
+| loop (preparation, four settling runs, two ten-cycle runs and two step runs) | 56 | 57 | 55 |
+| model | 15 | 15 | 15 |
+| div | 20 | 19 | 18 |
+| vco | 7 | 7 | 7 |
+| selftest | 6 | 7 | 7 |
+| bias | 5 | 5 | 5 |
+| pfdcp, 30 samples at typ | 25 (all samples) | | |
+
+In the run of commit 188f235 the div bench was stopped at its 15 minutes at every corner, and the
+ten-cycle decks' first operating points without a shunt failed at every corner, at slow after 15 minutes
+of transient operating point; the bench's limit is now 40 minutes and the shunt is tried first. The
+whole run is still about twice the 45 minutes that the project allows itself; the input-edge issue
+takes the run budget up (design review DR27, DR33).
+
 ## Block decks
 
 The blocks' own decks run as benches of the sign-off run, one ngspice run a bench and corner, each in
