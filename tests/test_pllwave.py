@@ -129,7 +129,6 @@ def test_nearest_error_keeps_end_edges():
     assert np.allclose(one, 5e-12)
 
 
-
 def test_edge_delay_from_integer_crossings():
     rng = np.random.default_rng(1)
     t = np.sort(np.concatenate([[0, 100e-9], rng.uniform(0, 100e-9, 700)]))

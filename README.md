@@ -35,7 +35,7 @@ transistor deck would take over 30 minutes a corner: a settling run with the rin
 phase-domain element fitted at that corner, and ten reference cycles of the whole transistor deck
 started in lock (the datasheet, "Whole loop"). Rows not met and parts not built stand in
 signoff/pending, which `make test` prints. Unless marked, figures come from the clean-clone sign-off run
-(`bash .ci/run`) of commit f8a942a on 2026-12-21, which ended @@VERDICT@@ in @@MINUTES@@ minutes.
+(`bash .ci/run`) of commit f8a942a on 2026-12-21, which ended SIGNOFF OPEN (every failing row on signoff/pending) in 66 minutes.
 
 | Row (the specification's limit) | Value | Source and run |
 |---|---|---|
@@ -65,7 +65,11 @@ charge with st_cal held, CP1's current over the window (UP 0.9 / 7.2 / 0.6 % aga
 trim's reach (10.8-12.1 % either way), the divider's counts at every ratio and at 1.25 x f_max, its
 ratio steps and calp's width. Of the block benches' rows, the self-test path's and the level shifter's
 supply sensitivity and the regulator's rejection at slow and its power split stand in signoff/pending
-(the datasheet, "Block benches"). @@FAULTS@@
+(the datasheet, "Block benches"). All five faults of the run are caught: cal_gate_removed by
+cal_in_band (-65 to -171 mV), reg_clamp_filter_small (the regulator's clamp reference under-filtered)
+by random_jitter at slow (13.12 ps against 12), and search_no_fb_slow, ref_monitor_stuck and
+trim_sign_flipped by the logic bench. cp1_fixed_legs_short (bandwidth_low) is caught in a fault check
+but is not an entry of the sign-off run, which it would lengthen by about 30 minutes (signoff/pending).
 
 | Loop detail | Value | Run |
 |---|---|---|

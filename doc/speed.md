@@ -65,8 +65,8 @@ transistors; its ten-cycle runs take 51,500-52,500 steps. The div bench is new: 
 time, about 11 minutes a corner alone.
 
 The clean-clone sign-off run of commit f8a942a (`bash .ci/run` beside the shared folder, HOME empty,
-8 cores) took @@CI2MIN@@ minutes, @@CI2SPEC@@ of them in its rows, the rest in the unit tests and the five
-faults. Bench by bench, the wall minutes of each corner with all benches sharing the machine (load about
+8 cores) took 66 minutes (SIGNOFF OPEN): 59 of them in its rows and 7 in its five faults, after half a minute
+of unit tests. Bench by bench, the wall minutes of each corner with all benches sharing the machine (load about
 17):
 
 | Bench | typ | slow | fast |
