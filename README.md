@@ -68,8 +68,9 @@ supply sensitivity and the regulator's rejection at slow and its power split sta
 (the datasheet, "Block benches"). All five faults of the run are caught: cal_gate_removed by
 cal_in_band (-65 to -171 mV), reg_clamp_filter_small (the regulator's clamp reference under-filtered)
 by random_jitter at slow (13.12 ps against 12), and search_no_fb_slow, ref_monitor_stuck and
-trim_sign_flipped by the logic bench. cp1_fixed_legs_short (bandwidth_low) is caught in a fault check
-but is not an entry of the sign-off run, which it would lengthen by about 30 minutes (signoff/pending).
+trim_sign_flipped by the logic bench. cp1_fixed_legs_short is caught by bandwidth_low at typ and slow in a check
+of its own (1.155 and 1.357 MHz against 1.5, model bench with the patch, schematic), but is not an entry
+of the sign-off run, which it would lengthen by about 30 minutes (signoff/pending).
 
 | Loop detail | Value | Run |
 |---|---|---|
