@@ -4,8 +4,9 @@ Design review
 The plan of the macro was reviewed by working concrete cases through it: headroom, range, stability and
 start-up at the worst corner, the logic's sequences and the CPU time of the longest run. Faults DR1 to
 DR10 were found in the plan before any circuit existed, cases 1 to 5 in a second review of the plan, and
-DR11 to DR21 in the first transistor loop, its sign-off run and the plan as revised after it. The plan
-carries every fix, and no limit of the specification was eased.
+DR11 to DR21 in the first transistor loop, its sign-off run and the plan as revised after it, and
+DR22 to DR34 in the loop in two runs. The plan carries every fix, and no limit of the specification was
+eased.
 
 Figures measured on the first transistor loop come from its sign-off run unless another run is named,
 and the other figures in a failing case are arithmetic on the plan's values. Every circuit run simulated
@@ -473,3 +474,154 @@ Review of the first transistor loop
        -58.1 to +52.6 ps at N = 16 in the 30 typ samples (sigma 24 ps), the trim's range in ps is not shown against twice the worst,
        and the trim itself goes the wrong way while the self-test reads fb late (DR22). Pending:
        dr21_static_offset, pll:spec:static_phase_error, trim_step_register, pfd_no_reset_delay.
+
+Review of the loop in two runs
+------------------------------
+
+DR22 to DR34 come from a third review of the landed loop in two runs, its sign-off run, the model's own
+accuracy command and the revised plan. Their figures are those of the review, from the run of commit
+2dcf0a3 unless another run is named. The input-edge issue takes DR22, DR23, DR27, DR30, DR32 and DR33,
+and the logic-and-model issue takes DR24 to DR26, DR28, DR29 and DR31.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 10 18 16 11 13
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that guards it
+     - Where
+     - Status
+   * - DR22
+     - The self-test reads fb 142 to 158 ps later than PFD1 does, because fb arrives as a slow edge at
+       vst swing and each detector squares it with an inverter of its own. The trim zeroes the
+       self-test's mean, so it moves the loop that far off.
+     - High, because static_phase_error cannot be met.
+     - ref and fb squared once, by two identical buffers at pfdcp's inputs, after ref has passed a copy
+       of fb's output stage (DR30); fb's driver gives edges of 80 ps or less.
+     - Selftest bench: the zero-lag reading against PFD1's balance point within 5 ps at every corner;
+       pfdcp bench: static_phase_error over 30 samples.
+     - circuits/pfdcp.sp, circuits/div.sp, selftest and pfdcp benches
+     - Open. The trim still goes to code 31 in every typ sample (3.7 to 79.3 ps, clean-clone sign-off
+       run of commit f8a942a). Pending: pll:spec:static_phase_error, selftest_input_offset.
+   * - DR23
+     - The ±50 ps lock window is kept inverters and flip-flops clocked by ref_clk in the synthesised
+       logic, so the flow's clock tree would move it by 130 to 200 ps and lock would never qualify; fb
+       is not a port of the top netlist, and the logic's load on fb is in no deck.
+     - High, because the macro could not lock with its own logic.
+     - The window built in pfdcp from PFD1's buffered ref and fb, out as per-cycle flags; fb to the
+       logic through a buffer of its own (fb_out); both brought out of circuits/pll.sp and loaded in
+       the loop deck.
+     - pfdcp bench: the window's edges at 50 ± 10 ps about PFD1's balance point at every corner.
+     - circuits/pfdcp.sp, circuits/div.sp, circuits/pll.sp, rtl/
+     - Open. Pending: phase_window_cells.
+   * - DR24
+     - Loss of lock is taken from the ±50 ps window, and 40 mV p-p of supply ripple at 1 MHz moves fb
+       against ref by about 156 ps p-p at slow even at the regulator's target, so lock is lost and never
+       requalified under one of the self-test's own accuracy cases.
+     - High, because clk_out drops in ordinary operation under ripple.
+     - Loss of lock from a coarse window (DR32), the exact fb count and the reference monitor; lock from
+       the frequency check and a fixed settling time (DR29); obuf_en follows ready.
+     - Model cases at slow with 40 mV p-p at 1 and 10 MHz; logic bench: phase modulation at 1 MHz never
+       drops lock.
+     - rtl/, model/
+     - Open. The model gives no reading under 40 mV at 1 MHz at slow and typ (clean-clone sign-off run
+       of commit f8a942a). Pending: pll:spec:selftest_accuracy.
+   * - DR25
+     - The self-test writes its trim before checking it; a trim that puts the loop outside the window
+       leaves the sequencer failing its closings with the bad code kept, ready low and clk_out gated.
+     - High, because a part can be left dead by its own self-test.
+     - The previous code is kept and restored unless the loop, settled on the new one, shows ph_early
+       and ph_late counts in balance over at least 1,024 cycles; the self-test flags the failure.
+     - Logic bench: a trim that puts the loop off centre ends with the previous code, ready high and
+       the flag set.
+     - rtl/
+     - Open.
+   * - DR26
+     - The model moves fb by the ck-to-clk_out supply sensitivity, a path fb never takes (most of it is
+       the output buffer's), so the self-test's truth and the lock decisions see an inflated fb.
+     - Medium, because the accuracy row is judged on the wrong truth.
+     - ck-to-fb measured on its own; the model moves fb by it and clk_out by ck-to-clk_out.
+     - Model bench prints both sensitivities at every corner.
+     - benches/model.py, model/macro.sv
+     - Open.
+   * - DR27
+     - CI took 61 to 87 minutes against the 30-minute aim, with extraction and the logic's flow still to
+       come; a run past CI's 120-minute limit lands nothing, and a later machine may have 2 cores.
+     - High, because a slow CI run can keep any change from landing.
+     - .ci/run within 45 minutes on 8 cores, aim 30, its CPU minutes printed; runs and samples spread
+       over the cores; long sweeps as recorded make targets.
+     - .ci/run prints its minutes; the speed record names each run's commit.
+     - .ci/run, benches, doc/speed.md
+     - Open. The settling runs stop once locked; the clean-clone sign-off run of commit f8a942a took
+       66 minutes (82 to 87 before). CPU minutes are not printed yet.
+   * - DR28
+     - The accuracy cases use 24 readings of a 2048-cycle count where the chip makes 512 of 16,384, so a
+       count is worth about 13 ps at slow and σ from 24 readings carries about ±14 % error on its own.
+     - High, because selftest_accuracy is judged on readings the chip does not make.
+     - The row's figure from full-length readings, their count, length and kRES printed; a faster
+       formulation of the same macro where Icarus is too slow.
+     - Model bench: st_error_pct from full-length readings at slow.
+     - model/, benches/model.py
+     - Open. Pending: pll:spec:selftest_accuracy.
+   * - DR29
+     - The first lock still needs 16 cycles inside ±50 ps and the trim is judged by the share of cycles
+       inside: an untrimmed part beyond the window never locks, so it is never trimmed, and under 1 MHz
+       ripple no threshold separates a centred loop from one 60 ps off.
+     - High, because a share of parts would never be trimmed.
+     - First lock and every requalification from the frequency check and a fixed settling time; the
+       trim judged by the balance of ph_early and ph_late counts over at least 1,024 cycles.
+     - Model cases with the ripple on from power-up and across a ratio write; a sample 60 ps off locks
+       and is trimmed.
+     - rtl/, model/
+     - Open.
+   * - DR30
+     - Identical buffers on unequal inputs (ref at vdd swing with a fast edge, fb at vst swing with a
+       250 ps edge) delay them differently, so every detector behind them would share the offset and
+       DR22's check would pass by construction.
+     - High, because the trimmed error would stay about 22 ps off at the pins.
+     - ref first passes through a copy of fb's output stage (same cell on vst, fb's load); the zero at
+       pfdcp's pins is checked against the buffered zero.
+     - pfdcp bench: the pins' zero against the buffered zero within 5 ps at every corner.
+     - circuits/pfdcp.sp, pfdcp bench
+     - Open. The rc delay on UP's window in the mended CP1 stands in for fb's late edge and must be set
+       again with this repair (datasheet, Detector and pump).
+   * - DR31
+     - A self-test run keeps ready and clk_out up while each reading holds the VCO up to 9.4 % off
+       frequency, so the PHY is clocked off frequency for about 0.8 s.
+     - High, because the clock's user is not told.
+     - ready, and with it obuf_en, low from the first reading until lock is requalified after the last.
+     - Logic bench: obuf_en low through a self-test run and high after it.
+     - rtl/
+     - Open.
+   * - DR32
+     - The count check sees a slip only after fb has walked 7.5 to 8.5 ns, so a steady 0.1 % frequency
+       error never drops lock while clk_out drifts with ready high.
+     - Medium, because a frozen band at the clamp would go unflagged.
+     - A coarse flag pair in pfdcp at ±1 ns; loss of lock after four consecutive cycles outside it,
+       beside the exact count and the reference monitor.
+     - Logic bench: a 0.1 % frequency error drops lock within 2 µs, ±290 ps at 1 MHz never does.
+     - circuits/pfdcp.sp, rtl/
+     - Open.
+   * - DR33
+     - The revised budget ran only N = 13 and 16 in CI, but ratios fail on their own (slow locked at 16
+       and 14, not 15 and 13), so a regression at one ratio would land.
+     - Medium, because a ratio could break unseen.
+     - Every ratio's settling run in CI, the time taken back by stopping a settling run once its lock
+       has held 1 µs; only the 200-step ten-cycle runs stay at N = 16 and 13.
+     - .ci/run's minutes with all four ratios in it.
+     - benches/loop.py
+     - Built. Every ratio's settling run is in the sign-off run, and each stops once its own monitor
+       has seen 1.05 µs inside ±48 ps, checked against the edges; every ratio locks at every corner in
+       the clean-clone sign-off run of commit f8a942a (66 minutes). Open with DR27: the 45 minutes.
+   * - DR34
+     - The ck path from the ring to clk_out moves 1.14 to 1.18 ps per mV of vdd at slow, so 40 mV p-p
+       alone gives 46 to 47 ps p-p on clk_out with a perfect regulator, against 40.
+     - High, because supply_jitter cannot be met by the regulator alone.
+     - The shifter's output stage and obuf on a quiet rail of their own, the shifter's tail from the bias
+       block; taken up once the whole specification stands.
+     - Model bench: the ck path's sensitivity at slow, 0.1 ps/mV or less; supply_jitter.
+     - circuits/ring.sp, circuits/obuf.sp
+     - Open. Pending: pll:spec:supply_jitter, ck_supply_sensitivity, pll:spec:ring_shift_supply.
