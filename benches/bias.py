@@ -120,13 +120,7 @@ def main():
     sys.stdout.reconfigure(line_buffering=True)
     corner = Corner("bias")
     vdd = corner.vdd
-    stdcells = ""
-    if not re.search(r"^\s*\.subckt\s+sg13g2_inv_1\s", corner.cells, re.M | re.I):
-        kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell",
-                           "spice", "sg13g2_stdcell.spice")
-        if not os.path.isfile(kit):
-            sys.exit(f"bias: the kit's standard cells are not at {kit}")
-        stdcells = f".include {kit}\n"
+    stdcells = corner.kit_cells()
 
     en = f"pwl(0 {vdd} {T_EN:.4e} {vdd} {T_EN + 20e-9:.4e} 0)"
     preset = f"pwl(0 {vdd} {T_PRESET:.4e} {vdd} {T_PRESET + 20e-9:.4e} 0)"

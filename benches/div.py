@@ -44,12 +44,7 @@ def fail(msg):
     sys.exit(f"div: {msg}")
 
 
-if not re.search(r"^\s*\.subckt\s+sg13g2_inv_1\s", corner.cells, re.M | re.I):
-    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice",
-                       "sg13g2_stdcell.spice")
-    if not os.path.isfile(kit):
-        fail(f"the kit's standard cells are not at {kit}")
-    corner.cells += f"\n.include {kit}\n"
+corner.cells += "\n" + corner.kit_cells()
 if corner.name not in F_TOP:
     fail(f"no top frequency for corner {corner.name}")
 f_top = F_TOP[corner.name]

@@ -5,6 +5,7 @@ in this run to the corner's real reg, ring and divider. Ten-cycle run: the whole
 lock from the settling run's end state. Prints name = value lines; exits non-zero when a simulation fails.
 Importing it runs the preparation (steps 1 to 3: preset voltages, band search, Kvco reading, divider).
 """
+import itertools
 import os
 import sys
 import time
@@ -619,12 +620,9 @@ def cycle_run(n):
     # With the divider chain no corner found the operating point without a shunt (at slow the transient
     # operating point took 15 minutes to fail), so each nudge is tried first with 10 GOhm at every node
     # (100 pA at 1 V, 0.2 uV on the filter over the run), then without it.
-    for nudge in NUDGES:
-        for shunt in SHUNTS:
-            d, va = corner.ngspice(f"cycle_open_n{n}", cycle_deck(n, T_OPEN + 25e-9, nudge=nudge, shunt=shunt),
-                                   must_pass=False)
-            if va is not None:
-                break
+    for nudge, shunt in itertools.product(NUDGES, SHUNTS):
+        d, va = corner.ngspice(f"cycle_open_n{n}", cycle_deck(n, T_OPEN + 25e-9, nudge=nudge, shunt=shunt),
+                               must_pass=False)
         if va is not None:
             break
     else:

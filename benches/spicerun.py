@@ -51,6 +51,16 @@ class Corner:
             vals[m.group(1).lower()] = float(m.group(2))
         return d, vals
 
+    def kit_cells(self):
+        """An .include of the kit's standard cells where no listed block brought them, else nothing."""
+        if re.search(r"^\s*\.subckt\s+sg13g2_inv_1\s", self.cells, re.M | re.I):
+            return ""
+        kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell",
+                           "spice", "sg13g2_stdcell.spice")
+        if not os.path.isfile(kit):
+            sys.exit(f"{self.bench}: the kit's standard cells are not at {kit}")
+        return f".include {kit}\n"
+
     def drive(self, node, level):
         """A control input through a kit inverter, as pll_ctrl drives it (an ideal source on a latch
         input stalls the time step). level: a number in volts or a source specification."""

@@ -219,13 +219,7 @@ def main():
     vdd = corner.vdd
     # the kit inverters that drive the band code come with pfdcp's netlist only, so the kit's cells are
     # included here when no listed block brought them
-    stdcells = ""
-    if not re.search(r"^\s*\.subckt\s+sg13g2_inv_1\s", corner.cells, re.M | re.I):
-        kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell",
-                           "spice", "sg13g2_stdcell.spice")
-        if not os.path.isfile(kit):
-            sys.exit(f"vco: the kit's standard cells are not at {kit}")
-        stdcells = f".include {kit}\n"
+    stdcells = corner.kit_cells()
     steps = []
     runs = []
 
