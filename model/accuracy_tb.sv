@@ -12,7 +12,8 @@ module accuracy_tb;
   logic [7:0]  paddr = '0;
   logic [31:0] pwdata = '0, prdata;
   logic        pready, pslverr;
-  logic        ref_clk = 1'b0, fb;
+  logic        ref_clk = 1'b0;
+  logic        fb_out, ph_early, ph_late, slip_early, slip_late;
   logic        bias_en, reg_en, preset, preset_hi, pfd_en, st_arm, st_cal, st_zero, cal2, div_rst, obuf_en;
   logic [3:0]  band;
   logic [1:0]  n;
@@ -22,13 +23,14 @@ module accuracy_tb;
 
   pll_ctrl #(.PCLK_MHZ(PCLK_MHZ)) dut (
     .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
-    .ref_clk, .fb, .bias_en, .reg_en, .preset, .preset_hi, .pfd_en, .st_arm, .st_cal, .st_zero, .cal2,
-    .div_rst, .obuf_en, .band, .n, .trim, .icp, .ist, .lock, .lol, .ready, .ref_ok
+    .ref_clk, .fb_out, .ph_early, .ph_late, .slip_early, .slip_late, .bias_en, .reg_en, .preset, .preset_hi,
+    .pfd_en, .st_arm, .st_cal, .st_zero, .cal2, .div_rst, .obuf_en, .band, .n, .trim, .icp, .ist, .lock, .lol,
+    .ready, .ref_ok
   );
 
   macro macro (
     .ref_clk, .bias_en, .reg_en, .preset, .preset_hi, .pfd_en, .st_arm, .st_cal, .st_zero, .cal2,
-    .div_rst, .band, .n, .trim, .icp, .ist, .fb
+    .div_rst, .band, .n, .trim, .icp, .ist, .fb_out, .ph_early, .ph_late, .slip_early, .slip_late
   );
 
   always #(500.0 / PCLK_MHZ) pclk = !pclk;

@@ -17,7 +17,11 @@ module macro (
   input  logic [4:0] trim,
   input  logic [2:0] icp,
   input  logic [2:0] ist,
-  output logic       fb
+  output logic       fb_out,
+  output logic       ph_early,
+  output logic       ph_late,
+  output logic       slip_early,
+  output logic       slip_late
 );
 
   // parameters, typical values; a file named by +macro_params= and then +KEY=VALUE plusargs override them
@@ -45,6 +49,9 @@ module macro (
   real ip2_step_ma       = 0.142857;
   real ip2_scale         = 1.0;
   real lock_limit_us     = 20.0;
+  real lock_window_ps    = 50.0;
+  real slip_window_ps    = 1000.0;
+  real flag_delay_ps     = 1200.0;
 
   // supply and reference disturbances, off by default
   real ck_path_ps_per_mv   = 0.0;
@@ -82,7 +89,7 @@ module macro (
   // state: filter nodes in volts, VCO phase in cycles since the last fb edge
   real vctrl, vc1, phase, t_last;
   real i_vctrl, i_vc1;
-  logic up, down, pfd2_a, pfd2_b, pfd2_e, pfd2_f, fd, calp, cp2_on;
+  logic fb, up, down, pfd2_a, pfd2_b, pfd2_e, pfd2_f, fd, calp, cp2_on;
   real fb_due, reset_due;
 
   // figures for the testbench
@@ -90,6 +97,8 @@ module macro (
   real    error_sum_ps, error_square_sum_ps;
   integer violations, cp2_pulses, locked_cycles, error_count;
   logic   release_armed, truth_lock, armed_ref_edge, beyond_divider;
+
+  assign fb_out = fb;
 
   function automatic real seconds();
     return $realtime * 1.0e-9;
@@ -452,6 +461,22 @@ module macro (
       end
     join_none
     check_window();
+    fork
+      begin
+        #(flag_delay_ps * 1.0e-3) window_flags();
+      end
+    join_none
+  endtask
+
+  // lock windows from this cycle's phase error, fb late positive; an fb edge still to come is later
+  // than the flags' delay, so outside both windows
+  task automatic window_flags();
+    logic arrived;
+    arrived    = t_fb > t_ref - ref_period / 2.0;
+    ph_early   = arrived && error_ps < -lock_window_ps;
+    ph_late    = !arrived || error_ps > lock_window_ps;
+    slip_early = arrived && error_ps < -slip_window_ps;
+    slip_late  = !arrived || error_ps > slip_window_ps;
   endtask
 
   task automatic ref_fall();
@@ -560,6 +585,9 @@ module macro (
     else if (key == "ip2_step_ma")           ip2_step_ma = value;
     else if (key == "ip2_scale")             ip2_scale = value;
     else if (key == "lock_limit_us")         lock_limit_us = value;
+    else if (key == "lock_window_ps")        lock_window_ps = value;
+    else if (key == "slip_window_ps")        slip_window_ps = value;
+    else if (key == "flag_delay_ps")         flag_delay_ps = value;
     else if (key == "ck_path_ps_per_mv")     ck_path_ps_per_mv = value;
     else if (key == "st_path_ps_per_mv")     st_path_ps_per_mv = value;
     else if (key == "disturbance_from_us")   disturbance_from_us = value;
@@ -586,12 +614,12 @@ module macro (
   string keys [$] = '{"r_kohm", "c1_pf", "c2_pf", "icp_mid_ua", "icp_code_ratio", "pump_mismatch_pct",
                       "reset_ps", "leak_na", "band0_mhz", "band_step_pct", "kvco_per_v", "vmid",
                       "preset_step_mv", "vclamp", "vfloor", "window_low", "preset_tau_ns", "div_fmax_mhz",
-                      "dl1_ps", "zero_offset_ps", "ip2_base_ma", "ip2_step_ma", "ip2_scale",
-                      "lock_limit_us", "icp_code0_ua", "icp_code1_ua", "icp_code2_ua", "icp_code3_ua",
-                      "icp_code4_ua", "icp_code5_ua", "icp_code6_ua", "icp_code7_ua", "ip2_code0_ma",
-                      "ip2_code1_ma", "ip2_code2_ma", "ip2_code3_ma", "ip2_code4_ma", "ip2_code5_ma",
-                      "ip2_code6_ma", "ip2_code7_ma", "ck_path_ps_per_mv", "st_path_ps_per_mv",
-                      "disturbance_from_us", "noise_tones", "seed"};
+                      "dl1_ps", "zero_offset_ps", "ip2_base_ma", "ip2_step_ma", "ip2_scale", "lock_limit_us",
+                      "lock_window_ps", "slip_window_ps", "flag_delay_ps", "icp_code0_ua", "icp_code1_ua",
+                      "icp_code2_ua", "icp_code3_ua", "icp_code4_ua", "icp_code5_ua", "icp_code6_ua",
+                      "icp_code7_ua", "ip2_code0_ma", "ip2_code1_ma", "ip2_code2_ma", "ip2_code3_ma",
+                      "ip2_code4_ma", "ip2_code5_ma", "ip2_code6_ma", "ip2_code7_ma", "ck_path_ps_per_mv",
+                      "st_path_ps_per_mv", "disturbance_from_us", "noise_tones", "seed"};
 
   // keys of two numbers, a line each in the file: supply tone (V p-p, Hz), reference modulation (s peak,
   // Hz), random supply noise (V rms, Hz) and a sensitivity point of a ratio (per V, Hz)
@@ -696,6 +724,8 @@ module macro (
                $rtoi(noise_tones), $rtoi(seed));
       add_noise();
     end
+    if (!(flag_delay_ps > slip_window_ps))
+      $fatal(1, "macro: flag_delay_ps must exceed slip_window_ps, as the flags are set once the windows close");
     if (tone_hz.size() != 0)
       for (int k = 13; k <= 16; k++)
         if (sens_points(k) == 0) $fatal(1, "macro: supply disturbance with no supply_sens_n%0d points", k);
@@ -705,6 +735,7 @@ module macro (
     phase = 0.0;
     t_last = 0.0;
     {up, down, pfd2_a, pfd2_b, pfd2_e, pfd2_f, fd, calp, cp2_on, fb} = '0;
+    {ph_early, ph_late, slip_early, slip_late} = 4'b0101;
     i_vctrl = 0.0;
     i_vc1 = 0.0;
     fb_due = -1.0;

@@ -22,6 +22,8 @@ module apb_regs
   input  logic        done_ref,
   input  logic        error_ref,
   input  logic        lol_toggle_ref,
+  input  logic        slip_early_ref,
+  input  logic        slip_late_ref,
   output logic        lock,
   output logic        lol,
   output logic        ready,
@@ -57,15 +59,18 @@ module apb_regs
   logic [31:0] local_rdata;
   logic        ack_sync;
   logic        lock_sync, ready_sync, busy_sync, done_sync, error_sync, lol_sync, lol_last;
+  logic        slip_early_sync, slip_late_sync;
   logic        ref_ok_last;
 
-  sync_bit u_ack   (.clk(pclk), .rst_n, .d(acknowledge),    .q(ack_sync));
-  sync_bit u_lock  (.clk(pclk), .rst_n, .d(lock_ref),       .q(lock_sync));
-  sync_bit u_ready (.clk(pclk), .rst_n, .d(ready_ref),      .q(ready_sync));
-  sync_bit u_busy  (.clk(pclk), .rst_n, .d(busy_ref),       .q(busy_sync));
-  sync_bit u_done  (.clk(pclk), .rst_n, .d(done_ref),       .q(done_sync));
-  sync_bit u_error (.clk(pclk), .rst_n, .d(error_ref),      .q(error_sync));
-  sync_bit u_lol   (.clk(pclk), .rst_n, .d(lol_toggle_ref), .q(lol_sync));
+  sync_bit u_ack        (.clk(pclk), .rst_n, .d(acknowledge),    .q(ack_sync));
+  sync_bit u_lock       (.clk(pclk), .rst_n, .d(lock_ref),       .q(lock_sync));
+  sync_bit u_ready      (.clk(pclk), .rst_n, .d(ready_ref),      .q(ready_sync));
+  sync_bit u_busy       (.clk(pclk), .rst_n, .d(busy_ref),       .q(busy_sync));
+  sync_bit u_done       (.clk(pclk), .rst_n, .d(done_ref),       .q(done_sync));
+  sync_bit u_error      (.clk(pclk), .rst_n, .d(error_ref),      .q(error_sync));
+  sync_bit u_lol        (.clk(pclk), .rst_n, .d(lol_toggle_ref), .q(lol_sync));
+  sync_bit u_slip_early (.clk(pclk), .rst_n, .d(slip_early_ref), .q(slip_early_sync));
+  sync_bit u_slip_late  (.clk(pclk), .rst_n, .d(slip_late_ref),  .q(slip_late_sync));
 
   assign access   = psel && penable;
   assign local_map = (paddr <= POWER) && (paddr[1:0] == 2'b00);
@@ -80,7 +85,8 @@ module apb_regs
     local_rdata = '0;
     case (paddr)
       CTRL:        local_rdata = {28'd0, trim_apply, nsel, enable};
-      STATUS:      local_rdata = {25'd0, error_sync, done_sync, busy_sync, ref_ok, ready, lol, lock};
+      STATUS:      local_rdata = {23'd0, slip_late_sync, slip_early_sync, error_sync, done_sync, busy_sync,
+                                  ref_ok, ready, lol, lock};
       TIMING:      local_rdata = {12'd0, kvco_log2, search_log2, preset_wait};
       STEP:        local_rdata = {8'd0, trim_step_fs, step_mv};
       ST_LENGTH:   local_rdata = {16'd0, st_length};

@@ -7,23 +7,20 @@ module lock_detector #(
 ) (
   input  logic        clk,
   input  logic        rst_n,
-  input  logic        late_ok,
   input  logic        early,
+  input  logic        late,
   input  logic [14:0] fb_count,
   output logic        qualified,
   output logic        lost
 );
 
-  logic        late_sync, early_sync, in_window;
+  logic        in_window;
   logic [5:0]  window_cycles;
   logic [14:0] window_start;
   logic        freq_ok, freq_miss;
   logic [4:0]  run_in, run_out;
 
-  sync_bit u_late  (.clk, .rst_n, .d(late_ok), .q(late_sync));
-  sync_bit u_early (.clk, .rst_n, .d(early),   .q(early_sync));
-
-  assign in_window = late_sync && !early_sync;
+  assign in_window = !early && !late;
 
   // frequency window: FREQ_WINDOW fb edges in as many ref cycles, one either way for sampling
   always_ff @(posedge clk or negedge rst_n)

@@ -2,8 +2,7 @@
 
 module pll_ctrl
   import pll_ctrl_pkg::*; #(
-  parameter int  PCLK_MHZ        = 100,
-  parameter real WINDOW_NS       = 0.05
+  parameter int PCLK_MHZ = 100
 ) (
   input  logic        pclk,
   input  logic        presetn,
@@ -17,7 +16,11 @@ module pll_ctrl
   output logic        pslverr,
 
   input  logic        ref_clk,
-  input  logic        fb,
+  input  logic        fb_out,
+  input  logic        ph_early,
+  input  logic        ph_late,
+  input  logic        slip_early,
+  input  logic        slip_late,
 
   output logic        bias_en,
   output logic        reg_en,
@@ -72,7 +75,7 @@ module pll_ctrl
   logic [31:0] ref_rdata, read_value;
 
   logic [14:0] fb_gray, fb_count;
-  logic        late_ok, early, qualified, lost;
+  logic        early_ref, late_ref, slip_early_ref, slip_late_ref, qualified, lost;
   logic        lock_ref, ready_ref, lol_toggle;
   logic [3:0]  state_code;
   logic [2:0]  sequencer_errors;
@@ -87,11 +90,11 @@ module pll_ctrl
   assign ref_n = ~ref_clk;
 
   // resets: pclk; ref codes (power-on only); ref port (reference present); ref run (also powered)
-  reset_sync u_pclk_rst  (.clk(pclk),  .arst_n(presetn),           .rst_n(pclk_rst_n));
-  reset_sync u_codes_rst (.clk(ref_n), .arst_n(presetn),           .rst_n(codes_rst_n));
-  reset_sync u_port_rst  (.clk(ref_n), .arst_n(presetn && ref_ok), .rst_n(port_rst_n));
-  reset_sync u_run_rst   (.clk(ref_n), .arst_n(presetn && run_ok), .rst_n(run_rst_n));
-  reset_sync u_fb_rst    (.clk(fb),    .arst_n(presetn),           .rst_n(fb_rst_n));
+  reset_sync u_pclk_rst  (.clk(pclk),   .arst_n(presetn),           .rst_n(pclk_rst_n));
+  reset_sync u_codes_rst (.clk(ref_n),  .arst_n(presetn),           .rst_n(codes_rst_n));
+  reset_sync u_port_rst  (.clk(ref_n),  .arst_n(presetn && ref_ok), .rst_n(port_rst_n));
+  reset_sync u_run_rst   (.clk(ref_n),  .arst_n(presetn && run_ok), .rst_n(run_rst_n));
+  reset_sync u_fb_rst    (.clk(fb_out), .arst_n(presetn),           .rst_n(fb_rst_n));
 
   always_ff @(posedge pclk or negedge pclk_rst_n)
     if (!pclk_rst_n) run_ok <= 1'b0;
@@ -115,6 +118,7 @@ module pll_ctrl
     .pclk, .rst_n(pclk_rst_n), .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
     .ref_ok, .lock_ref, .ready_ref, .busy_ref(test_busy), .done_ref(test_done),
     .error_ref(|{sequencer_errors, test_errors}), .lol_toggle_ref(lol_toggle),
+    .slip_early_ref, .slip_late_ref,
     .lock, .lol, .ready,
     .request, .request_write, .request_addr, .acknowledge, .ref_rdata,
     .enable, .nsel(nsel_p), .trim_apply(trim_apply_p), .preset_wait(preset_wait_p),
@@ -181,15 +185,25 @@ module pll_ctrl
     endcase
   end
 
-  fb_counter u_fb_counter (.fb, .rst_n(fb_rst_n), .gray(fb_gray));
+  fb_counter u_fb_counter (.fb(fb_out), .rst_n(fb_rst_n), .gray(fb_gray));
   fb_sampler u_fb_sampler (.clk(ref_n), .rst_n(codes_rst_n), .gray(fb_gray), .count(fb_count));
 
-  phase_window #(.WINDOW_NS(WINDOW_NS)) u_window (
-    .ref_clk, .fb, .rst_n(run_rst_n), .late_ok, .early
-  );
+  // window flags, set by pfdcp just after ref rises and held for the cycle, read as fb late in reset
+  always_ff @(posedge ref_n or negedge run_rst_n)
+    if (!run_rst_n) begin
+      early_ref      <= 1'b0;
+      late_ref       <= 1'b1;
+      slip_early_ref <= 1'b0;
+      slip_late_ref  <= 1'b1;
+    end else begin
+      early_ref      <= ph_early;
+      late_ref       <= ph_late;
+      slip_early_ref <= slip_early;
+      slip_late_ref  <= slip_late;
+    end
 
   lock_detector u_lock (
-    .clk(ref_n), .rst_n(run_rst_n), .late_ok, .early, .fb_count, .qualified, .lost
+    .clk(ref_n), .rst_n(run_rst_n), .early(early_ref), .late(late_ref), .fb_count, .qualified, .lost
   );
 
   sequencer u_sequencer (

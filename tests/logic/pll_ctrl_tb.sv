@@ -10,7 +10,8 @@ module pll_ctrl_tb;
   logic [7:0]  paddr = '0;
   logic [31:0] pwdata = '0, prdata;
   logic        pready, pslverr;
-  logic        ref_clk = 1'b0, ref_running = 1'b1, fb;
+  logic        ref_clk = 1'b0, ref_running = 1'b1;
+  logic        fb_out, ph_early, ph_late, slip_early, slip_late;
   logic        bias_en, reg_en, preset, preset_hi, pfd_en, st_arm, st_cal, st_zero, cal2, div_rst, obuf_en;
   logic [3:0]  band;
   logic [1:0]  n;
@@ -26,13 +27,14 @@ module pll_ctrl_tb;
 
   pll_ctrl dut (
     .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
-    .ref_clk, .fb, .bias_en, .reg_en, .preset, .preset_hi, .pfd_en, .st_arm, .st_cal, .st_zero, .cal2,
-    .div_rst, .obuf_en, .band, .n, .trim, .icp, .ist, .lock, .lol, .ready, .ref_ok
+    .ref_clk, .fb_out, .ph_early, .ph_late, .slip_early, .slip_late, .bias_en, .reg_en, .preset, .preset_hi,
+    .pfd_en, .st_arm, .st_cal, .st_zero, .cal2, .div_rst, .obuf_en, .band, .n, .trim, .icp, .ist, .lock, .lol,
+    .ready, .ref_ok
   );
 
   macro macro (
     .ref_clk, .bias_en, .reg_en, .preset, .preset_hi, .pfd_en, .st_arm, .st_cal, .st_zero, .cal2,
-    .div_rst, .band, .n, .trim, .icp, .ist, .fb
+    .div_rst, .band, .n, .trim, .icp, .ist, .fb_out, .ph_early, .ph_late, .slip_early, .slip_late
   );
 
   always #5 pclk = !pclk;
@@ -190,6 +192,7 @@ module pll_ctrl_tb;
     read_register(ERRORS, errors);
     if (!status[0] || !status[2]) fail($sformatf("%s: lock %b ready %b", label, status[0], status[2]));
     if (status[6] || errors[4:0] != 0) fail($sformatf("%s: error flags %b", label, errors[4:0]));
+    if (status[8:7] != 2'b00) fail($sformatf("%s: slip flags %b in lock", label, status[8:7]));
     if (!band_allowed(ratio, codes[3:0]))
       fail($sformatf("%s: band %0d, the model's is %0d", label, codes[3:0], expected_band(ratio)));
     expected  = expected_icp(ratio);
