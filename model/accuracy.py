@@ -125,7 +125,7 @@ def reading(got, ratio, readings):
         if key not in got:
             raise AccuracyError(f"the bench printed no {key}")
     if got["locked_through_truth"] != 1:
-        return {"no_reading": "pll_ctrl lost lock under the disturbance (its phase window is 50 ps)",
+        return {"no_reading": "pll_ctrl lost lock under the disturbance (lock is judged on the +-50 ps window)",
                 "model_violations": got["model_violations"]}
     missing = [k for k in NEEDED if k not in got]
     if missing:

@@ -468,8 +468,8 @@ module macro (
     join_none
   endtask
 
-  // lock windows from this cycle's phase error, fb late positive; an fb edge still to come is later
-  // than the flags' delay, so outside both windows
+  // pfdcp's lock windows on this cycle's phase error, fb late positive, where an fb edge still to come
+  // lies beyond both because the flags are set once the coarse window has closed
   task automatic window_flags();
     logic arrived;
     arrived    = t_fb > t_ref - ref_period / 2.0;
