@@ -712,3 +712,14 @@ Each entry: what failed, its cause, its fix. Newest last.
   below vdd/2. With its wire loads the ring is read up to 1889.7 MHz there (ring_vsweep) and f_max is 1798.6 MHz
   (vco bench), so the operating range is not affected.
 - Fix: open (signoff/pending, crossing_ring_bands_slow_fast_passives).
+
+## Phase window: synthesis folded it away (mended)
+- What: Yosys turned the two kept inverters of the logic's phase window into a wire and merged its two
+  sampling flip-flops into one, so the early flag equalled the not-late flag and in-window was always 0
+  in the netlist. Synthesis then removed lock qualification and everything behind it, the self-test's arm
+  logic among it (1297 flip-flops against 1344 with the window taken from the macro). The logic bench's
+  synthesis case passed, because it checks only that Yosys exits cleanly. RTL of commit c0d88c2.
+- Cause: the window existed only as a delay in simulation, which is design review DR23 seen one stage
+  before the flow.
+- Fix: the window is built in pfdcp and reaches pll_ctrl as the flags ph_early and ph_late, each retimed
+  by one flip-flop on ref's falling edge; nothing in the window is timed by the logic.

@@ -17,7 +17,9 @@ matches the macro's port of the same name.
 | psel, penable, pwrite, paddr[7:0], pwdata[31:0] | in | | pclk | APB3 request |
 | prdata[31:0], pready, pslverr | out | | pclk | APB3 response |
 | ref_clk | in | 1 | | 62.5 MHz reference |
-| fb | in | 1 | | divided oscillator from div |
+| fb_out | in | 1 | | divided oscillator, div's second fb buffer |
+| ph_early, ph_late | in | 1 | ref | pfdcp's fine window flags (fb more than 50 ps early or late), static per reference cycle |
+| slip_early, slip_late | in | 1 | ref | pfdcp's coarse window flags (1 ns), static per reference cycle |
 | bias_en, reg_en, div_rst | out | 1 | pclk | power sequence (flops) |
 | preset, preset_hi, pfd_en | out | 1 | ref | filter preset to vmid or vmid_hi, PFD1 enable |
 | st_arm, st_cal, st_zero, cal2 | out | 1 | ref | self-test controls of pfdcp and div |
@@ -37,7 +39,7 @@ before the rising edges that the detectors use.
 | ref codes | ref_clk falling | band, icp, ist, trim, configuration copy, self-test sums | presetn only |
 | ref port | ref_clk falling | handshake responder | presetn or ref_ok low |
 | ref run | ref_clk falling | sequencer, lock detector, self-test sequence | presetn, ref_ok low or power not up |
-| fb | fb rising | 15-bit Gray counter | presetn |
+| fb | fb_out rising | 15-bit Gray counter | presetn |
 
 Every reset is asserted at once and released on the second edge of its own clock. The codes and the
 sums survive a lost reference, so the oscillator keeps its band while ref_clk is absent and results
@@ -94,12 +96,10 @@ Lock needs both windows.
 
 - Frequency window. fb is counted in consecutive windows of 64 reference cycles; a window passes with
   63 to 65 edges.
-- Phase window. Two flip-flops sense it from ref and fb. One is clocked by ref delayed by the window
-  and samples fb, so it reads high unless fb is late by more than the window. The other is clocked by
-  ref and samples fb delayed by the window, so it reads high only when fb is early by more than the
-  window. Both are synchronised into the ref domain. The window is two inverter delays on each side,
-  about 50 ps at typ, and it follows the cells over corners. The inverters carry the keep attribute and
-  must stay beside the two flip-flops in the layout.
+- Phase window. pfdcp samples the window from the same squared ref and fb as PFD1 and gives ph_early
+  and ph_late, settled shortly after ref's rising edge and held for the cycle. Each is retimed by one
+  flip-flop on ref's falling edge. No window timing is left to the logic, so the clock tree cannot
+  move it (design review DR23).
 
 Lock is qualified by a passing frequency window and 16 consecutive cycles inside the phase window. Lock
 is lost by a failing frequency window (a missing fb counts there) or by 4 consecutive cycles outside the
@@ -149,7 +149,7 @@ ref domain. An unmapped address ends in PSLVERR.
 |---|---|---|---|
 | 0x00 | CTRL | RW | [0] EN (1), [2:1] NSEL (3, N = 16), [3] TRIM_APPLY (1) |
 | 0x04 | CMD | W | [0] ST_START |
-| 0x08 | STATUS | RO, W1C | [0] LOCK, [1] LOL (write 1 to clear), [2] READY, [3] REF_OK, [4] ST_BUSY, [5] ST_DONE, [6] ERROR |
+| 0x08 | STATUS | RO, W1C | [0] LOCK, [1] LOL (write 1 to clear), [2] READY, [3] REF_OK, [4] ST_BUSY, [5] ST_DONE, [6] ERROR, [7] SLIP_EARLY, [8] SLIP_LATE (live, last retimed cycle) |
 | 0x0C | TIMING | RW | [11:0] PRESET_WAIT (64), [15:12] SEARCH_LOG2 (8), [19:16] KVCO_LOG2 (10) |
 | 0x10 | STEP | RW | [7:0] PRESET_STEP_MV (50), [23:8] TRIM_STEP_FS (5350) |
 | 0x14 | ST_LENGTH | RW | [15:0] reading length in reference cycles (16384) |
@@ -174,11 +174,11 @@ are read while ST_BUSY is low.
 | pclk | ref | configuration, address, write flag | held stable in pclk while a toggle request is pending; the ref side copies them on the synchronised toggle (two flops), so no data bit is synchronised |
 | ref | pclk | read data | captured in ref on the request and held until the next one; read in pclk after the acknowledge toggle is synchronised (two flops) |
 | pclk | ref | ref_ok, power up | asynchronous reset assertion, released by two ref flops |
-| ref | pclk | lock, ready, ST_BUSY, ST_DONE, ERROR | single bits, two flops each |
+| ref | pclk | lock, ready, ST_BUSY, ST_DONE, ERROR, SLIP_EARLY, SLIP_LATE | single bits, two flops each |
 | ref | pclk | loss-of-lock event | toggle, two flops, edge detected into the sticky LOL |
 | ref | pclk | ref/16 | two flops, edge detected by the monitor |
 | fb | ref | fb count | 15-bit Gray counter, each bit through two flops; a sample is the old or the new count |
-| ref, fb | ref | phase window samples | two flops each after the sampling flip-flops |
+| pfdcp | ref | ph_early, ph_late, slip_early, slip_late | one flop each on ref's falling edge, half a period after the flags settle |
 
 Every ref-domain transfer waits for the acknowledge at most 64 pclk cycles and then ends with PSLVERR
 and zero read data. With ref_ok low it ends at once with PSLVERR. A write that ends in PSLVERR has
@@ -219,7 +219,9 @@ fb by ck_path x v, which is taken as a phase of the oscillator against the divid
 st_path x v. Random supply noise is drawn as noise_tones tones of random phase and equal power, one in
 each equal slice of its band, from the seed. Reference phase modulation delays the reference at the
 PFDs by the sum of pk (1 + sin 2 pi f t), so it is never early. pll_ctrl sees the unmodulated ref_clk,
-and the loop therefore sits pk later against its phase window. All disturbances start at
+and the loop therefore sits pk later against ref_clk. The window flags are set 1.2 ns after ref's
+rising edge at the PFDs from that cycle's fb error (±50 ps and ±1 ns) and held until the next edge; an fb
+edge not yet arrived counts as late. All disturbances start at
 disturbance_from_us, and before it the model is quiet. With no disturbance given the model runs as it
 did without these inputs: the logic bench gives failures = 0 and the self-test case's figures are
 unchanged (`signoff sim signoff/pll.toml logic`, model figures). tests/test_macro_disturbance.py checks
