@@ -1,17 +1,24 @@
 # `make` runs the main job: the loop bench at the typical corner (its settling and ten-cycle runs) and the
-# lock-transient plot. `make test` runs the tests: the measurement tests, the full sign-off run, then
-# signoff/pending.
+# lock-transient plot in build/; `make plots` copies that plot over doc/lock_typ.png. `make test` runs the
+# tests: the measurement tests, the full sign-off run, then signoff/pending.
 PYTHON ?= /usr/bin/python3
 LOOP_TYP := build/signoff/pll.sim.loop/spec/loop/typ
 
-.PHONY: all loop plot test unit signoff behavioural loop-full tuning clean
+.PHONY: all loop plot plots test unit signoff behavioural loop-full tuning clean
 all: loop plot
 
+# signoff sim prints nothing until the bench ends, so the bench's progress log is followed meanwhile
 loop:
-	signoff sim signoff/pll.toml loop --corner typ
+	@rm -f $(LOOP_TYP)/progress.log
+	@signoff sim signoff/pll.toml loop --corner typ & sim=$$!; \
+	tail -n +1 -F --pid=$$sim $(LOOP_TYP)/progress.log 2>/dev/null; \
+	wait $$sim
 
 plot:
-	$(PYTHON) scripts/plot_lock.py $(LOOP_TYP) 16 doc/lock_typ.png
+	$(PYTHON) scripts/plot_lock.py $(LOOP_TYP) 16 build/lock_typ.png
+
+plots: plot
+	cp build/lock_typ.png doc/lock_typ.png
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -9,7 +9,7 @@ import itertools
 import os
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 
 import numpy as np
 
@@ -45,10 +45,12 @@ T_OPEN = 40e-9           # whole deck with the PFD held reset before the first r
 CYCLES = 10
 OFFSET = 100e-12         # deliberate phase offset at the first reference edge
 CYCLE_MAXSTEP = 5e-12    # 200 steps a cycle at 1 GHz: the spur is judged on this run
+OPEN_MAXSTEP = 10e-12    # open run: fb's edges 2-5 ps late against 5 ps by 30 ns
+OPEN_TOL = 10e-12        # the ten-cycle run's first phase error against OFFSET
 CYCLE_BUDGET = 60000      # accepted steps, open and ten-cycle runs together
 STEP = 500e-12           # every reference edge after STEP_AT delayed by this: well above the pump's +-25 ps dither
 STEP_AT = 0.5e-6         # after the start from the settled state
-STEP_SPAN = 1.5e-6       # followed after the step
+STEP_SPAN = 1.0e-6       # followed after the step: the undershoot and its recovery
 NUDGES = (0.0, 1e-5, -1e-5, 3e-5, -3e-5, 7e-5, -7e-5, 1.2e-4)
 SHUNTS = (1e10, None)    # ohm to ground at every node, then none
 
@@ -203,6 +205,7 @@ for b in range(16):
     resid = np.max(np.abs(np.polyval(fc, vreg_pts) * 1e9 / pts[b, :, 0] - 1)) * 100
     ring[b] = dict(f=fc, i=ic, slope=np.polyfit(vreg_pts, pts[b, :, 0] / 1e9, 1)[0], resid=resid)
 
+corner.note(f"ring curves measured: {len(jobs)} runs")
 with ThreadPoolExecutor(max_workers=4) as ex:
     dc = dict(zip(range(16), ex.map(regdc, range(16))))
 
@@ -296,6 +299,8 @@ with ThreadPoolExecutor(max_workers=4) as ex:
     divres = dict(zip(RATIOS, ex.map(div_run, RATIOS)))
 # a ratio whose real divider miscounts cannot lock: it is printed as not locked and not settled
 counting = tuple(n for n in RATIOS if np.all(divres[n][0] == n))
+corner.note(f"preparation done: bands {', '.join(f'{choice[n]} at N = {n}' for n in RATIOS)}; settling at N = "
+            + ", ".join(map(str, counting)))
 for n in RATIOS:
     counts, dly, rise = divres[n]
     bad = int(np.sum(counts != n))
@@ -377,6 +382,7 @@ while tnow < {t_end:.6e} - 1e-12
     break
   end
   let tnext = tr + 24e-9
+  echo "$&tnow {t_end:.6e}" > position
   delete all
   stop when time > $&tnext
   resume
@@ -468,6 +474,7 @@ def settle_run(n):
         fail(f"settling N = {n}: no regulator state ({e})")
     state["vreg"] = float(w["v(vreg)"][-1])
     return dict(n=n, d=d, lock=lk, settle=settle, spe=spe, steps=vals.get("steps"), wall=wall, end=t[-1], state=state,
+                ref_delay=t_ref[0] - 5e-9,
                 stopped=stopped, agrees=agrees, fb_delay=(float(np.mean(dly)), float(np.std(dly))),
                 fb_rise=pllwave.rise_time(t[t > T_REL], w["v(fb)"][t > T_REL], vst),
                 vctrl_rel=float(w["v(vctrl)"][i_rel]), vst_rel=float(w["v(vst)"][i_rel]),
@@ -552,7 +559,7 @@ def model_loops(ratios):
     return loops
 
 
-def step_run(n, model_job):
+def step_run(n):
     d, vals = corner.ngspice(f"step_n{n}", step_deck(n))
     if "steps" not in vals:
         fail(f"step N = {n} printed no step count")
@@ -567,22 +574,25 @@ def step_run(n, model_job):
         fail(f"step N = {n}: too few reference edges around the step")
     base = float(np.mean(err[before]))
     drift = float(np.ptp(err[before]))
-    response = (err[after] - base) / -STEP
-    lp = model_job.result()[n]
-    model = step_model(lp, te[after] - STEP_AT)
-    np.savetxt(os.path.join(d, "step.csv"), np.column_stack([te[after] - STEP_AT, response, model]),
+    return dict(d=d, steps=vals["steps"], base=base, drift=drift, t=te[after] - STEP_AT,
+                response=(err[after] - base) / -STEP)
+
+
+def step_against_model(r, lp):
+    model = step_model(lp, r["t"])
+    np.savetxt(os.path.join(r["d"], "step.csv"), np.column_stack([r["t"], r["response"], model]),
                delimiter=",", header="t_s,transistor,model", comments="")
-    return dict(steps=vals["steps"], base=base, drift=drift, lp=lp, response=response, model=model,
-                error=float(np.max(np.abs(response - model)) * 100))
+    return dict(r, lp=lp, model=model, error=float(np.max(np.abs(r["response"] - model)) * 100))
 
 
 # ---- 5. ten reference cycles of the whole transistor deck, started in lock --------------------------
-# Run A holds the PFD reset and finds where fb's edges fall; run B is the same deck, so its fb edges fall
-# at the same times, with the reference's first edge OFFSET after an fb edge and the PFD enabled before it.
+# Run A holds the PFD reset and finds where fb's edges fall; run B is the same deck at the finer step, so its
+# fb edges fall within OPEN_TOL of those times, with the reference's first edge OFFSET after an fb edge and
+# the PFD enabled before it.
 # The regulator's nodes start from the settling run's end: from its own operating point (the ring at its
 # balanced point, drawing through every stage) it takes over 150 ns to recover, and the deck ran 2.5 %
 # slow for the ten cycles.
-def cycle_deck(n, t_stop, ref_td=None, t_en=None, nudge=0.0, shunt=None):
+def cycle_deck(n, t_stop, ref_td=None, t_en=None, nudge=0.0, shunt=None, maxstep=CYCLE_MAXSTEP):
     b = choice[n]
     s = settled[n]
     en = 0 if t_en is None else f"pwl(0 {vdd} {t_en:.6e} {vdd} {t_en + 1e-9:.6e} 0)"
@@ -603,7 +613,7 @@ ikick vss xpll.xring.p1 pulse(0 100u 1n 10p 10p 200p 1)
 .option klu{"" if shunt is None else f" rshunt={shunt:.0e}"}
 .control
 set filetype=binary
-tran {CYCLE_MAXSTEP} {t_stop:.6e} 0 {CYCLE_MAXSTEP}
+tran {maxstep} {t_stop:.6e} 0 {maxstep}
 let npts = length(time)
 echo "steps = $&npts"
 write cycle.raw v(ref) v(xpll.fb) v(xpll.ck) v(clk_out) v(xpll.vctrl) v(xpll.vc1) v(xpll.vst) i(vvdd)
@@ -621,8 +631,8 @@ def cycle_run(n):
     # operating point took 15 minutes to fail), so each nudge is tried first with 10 GOhm at every node
     # (100 pA at 1 V, 0.2 uV on the filter over the run), then without it.
     for nudge, shunt in itertools.product(NUDGES, SHUNTS):
-        d, va = corner.ngspice(f"cycle_open_n{n}", cycle_deck(n, T_OPEN + 25e-9, nudge=nudge, shunt=shunt),
-                               must_pass=False)
+        d, va = corner.ngspice(f"cycle_open_n{n}", cycle_deck(n, T_OPEN + 25e-9, nudge=nudge, shunt=shunt,
+                                                              maxstep=OPEN_MAXSTEP), must_pass=False)
         if va is not None:
             break
     else:
@@ -638,7 +648,7 @@ def cycle_run(n):
     fast = period < 1 / FREF
     offset = -OFFSET if fast else OFFSET   # the offset grows with the frequency error, never crosses zero
     t_ref1 = t_first - offset
-    ref_td = t_ref1 - ref_delay
+    ref_td = t_ref1 - settled[n]["ref_delay"]
     t_en = t_first - 3e-9
     t_stop = t_ref1 + CYCLES / FREF + 2e-9
     d, vb = corner.ngspice(f"cycle_n{n}", cycle_deck(n, t_stop, ref_td, t_en, nudge, shunt))
@@ -671,9 +681,27 @@ def cycle_run(n):
 
 
 def main():
-    global settled, ref_delay
-    with ThreadPoolExecutor(max_workers=len(RATIOS)) as ex:
-        settled = dict(zip(counting, ex.map(settle_run, counting)))
+    global settled
+    # each ten-cycle ratio's open, ten-cycle and step runs start once its own settling run has ended
+    settled = {}
+    ratios = tuple(n for n in CYCLE_RATIOS if n in counting)
+    with ThreadPoolExecutor(max_workers=len(RATIOS)) as ex, \
+            ThreadPoolExecutor(max_workers=2 * len(CYCLE_RATIOS) + 1) as follow:
+        settle_jobs = {ex.submit(settle_run, n): n for n in counting}
+        cycle_jobs, step_jobs = {}, {}
+        model_job = None
+        for job in as_completed(settle_jobs):
+            n = settle_jobs[job]
+            settled[n] = job.result()
+            corner.note(f"settling N = {n} ended at {settled[n]['end'] * 1e6:.3f} us")
+            if n in ratios:
+                cycle_jobs[n] = follow.submit(cycle_run, n)
+                step_jobs[n] = follow.submit(step_run, n)
+            if ratios and model_job is None and all(m in settled for m in ratios):
+                model_job = follow.submit(model_loops, ratios)
+        cycles = {n: cycle_jobs[n].result() for n in ratios}
+        loops = model_job.result() if ratios else {}
+        steps = {n: step_against_model(step_jobs[n].result(), loops[n]) for n in ratios}
 
     lock_worst = 0.0
     for n in RATIOS:
@@ -712,16 +740,7 @@ def main():
     print(f"settle_step_budget = {SETTLE_BUDGET}")
     print(f"release_us = {T_REL * 1e6:g}")
 
-    w0 = pllwave.read_raw(os.path.join(settled[min(settled)]["d"], "settle.raw"))
-    ref_delay = pllwave.rising_edges(w0["time"], w0["v(ref)"], vdd / 2)[0] - 5e-9
-    print(f"ref_buffer_delay_ps = {ref_delay * 1e12:.1f}")
-    ratios = tuple(n for n in CYCLE_RATIOS if n in settled)
-    with ThreadPoolExecutor(max_workers=2 * len(CYCLE_RATIOS) + 1) as ex:
-        model_job = ex.submit(model_loops, ratios)
-        cycle_jobs = {n: ex.submit(cycle_run, n) for n in ratios}
-        step_jobs = {n: ex.submit(step_run, n, model_job) for n in ratios}
-        cycles = {n: j.result() for n, j in cycle_jobs.items()}
-        steps = {n: j.result() for n, j in step_jobs.items()}
+    print(f"ref_buffer_delay_ps = {settled[min(settled)]['ref_delay'] * 1e12:.1f}")
 
     confirmed = len(ratios) == len(CYCLE_RATIOS)
     for n in ratios:
@@ -732,6 +751,9 @@ def main():
         print(f"cycle_vctrl_nudge_uv_n{n} = {c['nudge'] * 1e6:.0f}")
         print(f"cycle_shunt_gohm_n{n} = {0 if c['shunt'] is None else c['shunt'] / 1e9:g}")
         print(f"cycle_phase_error_first_ps_n{n} = {c['err'][0] * 1e12:.1f}")
+        if abs(c["err"][0] - c["offset"]) > OPEN_TOL:
+            fail(f"ten-cycle N = {n} started {c['err'][0] * 1e12:.1f} ps from fb, more than "
+                 f"{OPEN_TOL * 1e12:.0f} ps from the offset: the open run misplaced fb's edge")
         print(f"cycle_phase_error_last_ps_n{n} = {c['err'][-1] * 1e12:.1f}")
         print(f"cycle_wrong_counts_n{n} = {int(np.sum(c['counts'] != n))}")
         print(f"cycle_dvc1_uv_n{n} = {c['dvc1'] * 1e6:.1f}")

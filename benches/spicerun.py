@@ -3,10 +3,54 @@ import os
 import re
 import subprocess
 import sys
+import threading
+import time
 
 KIT_OSDI = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\n" + "".join(
     f"osdi {os.path.join(KIT_OSDI, m)}\n" for m in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"))
+
+
+# SPICE_JOBS caps the ngspice runs that one bench process has going at once (unset: as many as its pools ask)
+_jobs = int(os.environ.get("SPICE_JOBS", "0") or 0)
+_slots = threading.BoundedSemaphore(_jobs) if _jobs > 0 else None
+_record = threading.Lock()
+_active = {}
+
+
+def _log(folder, line):
+    with _record, open(os.path.join(folder, "progress.log"), "a") as fh:
+        fh.write(f"{time.strftime('%H:%M:%S')} {line}\n")
+
+
+def _position(d):
+    """Simulated time a deck has reached, from the position file that its control loop rewrites."""
+    try:
+        now, stop = open(os.path.join(d, "position")).read().split()[:2]
+        return f" at {float(now) * 1e6:.3f} of {float(stop) * 1e6:.3f} us"
+    except (OSError, ValueError):
+        return ""
+
+
+def _heartbeat():
+    while True:
+        time.sleep(60)
+        with _record:
+            runs = list(_active.items())
+        for folder in {f for f, _, _ in (v for _, v in runs)}:
+            busy = [f"{name}{_position(d)} ({(time.monotonic() - t0) / 60:.1f} min)"
+                    for name, (f, d, t0) in runs if f == folder]
+            _log(folder, "running " + ", ".join(busy))
+
+
+threading.Thread(target=_heartbeat, daemon=True).start()
+
+
+def _steps(vals, log):
+    if vals and "steps" in vals:
+        return int(vals["steps"])
+    m = re.findall(r"(?:No\. of Data Rows|Transient timepoints)\s*[:=]\s*(\d+)", log)
+    return int(m[-1]) if m else 0
 
 
 class Corner:
@@ -38,18 +82,48 @@ class Corner:
         for f, body in files.items():
             with open(os.path.join(d, f), "w") as fh:
                 fh.write(body)
-        r = subprocess.run(["ngspice", "-b", "deck.sp", "-o", "run.log"], cwd=d,
-                           stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+        returncode, wall, cpu = self._spawn(name, d)
         log = open(os.path.join(d, "run.log"), errors="replace").read()
-        if r.returncode != 0 or re.search(r"^\s*(Error|error):", log, re.M) or "simulation(s) aborted" in log:
+        failed = returncode != 0 or re.search(r"^\s*(Error|error):", log, re.M) or "simulation(s) aborted" in log
+        vals = {}
+        for m in re.finditer(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)", log, re.M):
+            vals[m.group(1).lower()] = float(m.group(2))
+        steps = _steps(vals, log)
+        with _record, open(os.path.join(self.run, "runs.csv"), "a") as fh:
+            fh.write(f"{name},{wall:.1f},{cpu:.1f},{steps},{int(bool(failed))}\n")
+        if failed or wall > 20:
+            _log(self.run, f"{name} {'failed' if failed else 'done'}: {steps} steps, {wall / 60:.1f} min, "
+                           f"{cpu / 60:.1f} CPU min")
+        if failed:
             if not must_pass:
                 return d, None
             sys.stderr.write(log[-1500:])
             sys.exit(f"{self.bench}: ngspice failed in {d}")
-        vals = {}
-        for m in re.finditer(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)", log, re.M):
-            vals[m.group(1).lower()] = float(m.group(2))
         return d, vals
+
+    def _spawn(self, name, d):
+        """One ngspice run, within SPICE_JOBS; returns its exit code, wall seconds and CPU seconds (user and
+        system, from the kernel's record of that child alone)."""
+        if _slots:
+            _slots.acquire()
+        try:
+            t0 = time.monotonic()
+            with _record:
+                _active[name] = (self.run, d, t0)
+            proc = subprocess.Popen(["ngspice", "-b", "deck.sp", "-o", "run.log"], cwd=d,
+                                    stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+            _, status, usage = os.wait4(proc.pid, 0)
+            proc.returncode = os.waitstatus_to_exitcode(status)
+            return proc.returncode, time.monotonic() - t0, usage.ru_utime + usage.ru_stime
+        finally:
+            with _record:
+                _active.pop(name, None)
+            if _slots:
+                _slots.release()
+
+    def note(self, line):
+        """A line in the corner's progress.log, beside those of its runs."""
+        _log(self.run, line)
 
     def kit_cells(self):
         """An .include of the kit's standard cells where no listed block brought them, else nothing."""
