@@ -81,7 +81,8 @@ of the sign-off run, which it would lengthen by about 30 minutes (signoff/pendin
 ![lock transient at typ](doc/lock_typ.png)
 
 doc/lock_typ.png (vctrl, vc1 and the phase error at the PFD inputs in the typ settling run at N = 16)
-is made by scripts/plot_lock.py from the loop bench's own run; `make` remakes it.
+is made by scripts/plot_lock.py from the loop bench's own run. `make` draws it as build/lock_typ.png, and
+`make plots` copies that over the committed one.
 
 ## Set-up and use
 
@@ -90,8 +91,16 @@ the logic, Python 3 with NumPy, SciPy, Matplotlib and pytest, GNU make, and `sig
 command of this machine. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that everything that failed is on signoff/pending.
 
-    make          # the main job: the loop bench at typ (settling, step and ten-cycle runs, 35 to 55 minutes) and doc/lock_typ.png
+    make          # the main job: the loop bench at typ (settling, step and ten-cycle runs) and build/lock_typ.png
+    make plots    # build/lock_typ.png copied to doc/lock_typ.png
     make test     # the tests: the measurement tests, the full sign-off run, then signoff/pending
+
+The loop bench at typ took 42 CPU minutes, 22 minutes with two runs at a time (commit f116a8a, machine load 6-8). `signoff sim` prints
+nothing until a bench ends, so `make` shows the bench's progress log meanwhile: each run of over 20 s as it
+ends, and every minute the runs under way, the settling runs with the time they have reached. Every command
+bench writes progress.log and runs.csv (each ngspice run's wall and CPU seconds and steps) in its corner's
+folder; SPICE_JOBS=N caps the ngspice runs that one bench has going at once. `bash .ci/run` ends with its
+wall and CPU minutes.
 
 While designing, one bench at one corner: `signoff sim signoff/pll.toml loop --corner typ` (benches
 loop, model, vco, bias, selftest, pfdcp, div and logic, and the block decks benches/*.sp, each a bench of its own
