@@ -95,12 +95,12 @@ that everything that failed is on signoff/pending.
     make plots    # build/lock_typ.png copied to doc/lock_typ.png
     make test     # the tests: the measurement tests, the full sign-off run, then signoff/pending
 
-The loop bench at typ took 42 CPU minutes, 22 minutes with two runs at a time (commit f116a8a, machine load 3.5 to 8). `signoff sim` prints
-nothing until a bench ends, so `make` shows the bench's progress log meanwhile: each run of over 20 s as it
-ends, and every minute the runs under way, the settling runs with the time they have reached. Every command
-bench writes progress.log and runs.csv (each ngspice run's wall and CPU seconds and steps) in its corner's
-folder; SPICE_JOBS=N caps the ngspice runs that one bench has going at once. `bash .ci/run` ends with its
-wall and CPU minutes.
+The loop bench at typ took 42 CPU minutes, 22 minutes with two runs at a time (commit f116a8a, machine
+load 3.5 to 8). `signoff sim` prints nothing until a bench ends, so `make` shows the bench's progress log
+meanwhile: each run of over 20 s as it ends, and every minute the runs under way, the settling runs with
+the time they have reached. Every command bench writes progress.log and runs.csv (each ngspice run's wall
+and CPU seconds and steps) in its corner's folder; SPICE_JOBS=N caps the ngspice runs that one bench has
+going at once. `bash .ci/run` ends with its wall and CPU minutes.
 
 While designing, one bench at one corner: `signoff sim signoff/pll.toml loop --corner typ` (benches
 loop, model, vco, bias, selftest, pfdcp, div and logic, and the block decks benches/*.sp, each a bench of its own
