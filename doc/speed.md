@@ -113,3 +113,61 @@ The self-test decks are the slowest: each holds six to eleven copies of pfdcp_st
 edge, so they were cut to 34-40 ns (one reading) and a 10 ps step ceiling. pfdcp_tb started at 5 minutes
 and was cut to one locked run of five cycles with fb on vst; ring_bands and ring_vsweep to bands 0 and
 15.
+
+## CPU time and the 45-minute budget
+
+From commit f116a8a every command bench writes runs.csv in its corner's folder, with each ngspice run's
+wall and CPU seconds (user and system, from the kernel's record of that one run) and its steps, and
+`bash .ci/run` ends with the whole run's wall and CPU minutes (bash's record of its waited-for children,
+which includes signoff, the benches and every ngspice run under them). The two agree within 1 %: the
+bias bench's runs sum to 82.2 s against 83.1 s from the shell, the div bench's two-at-a-time runs to
+787 s against 789 s.
+
+The loop bench now starts each ratio's open, ten-cycle and step runs as soon as that ratio's settling
+run ends, runs the open run at 10 ps (it only finds fb's phase before the reference is placed) and
+follows the step for 1 us. The 10 ps open run places fb 3.3-5.4 ps later than the 5 ps run at every
+corner and both ratios, so the ten-cycle run starts 104-105 ps from fb against the intended 100, and the
+bench fails if that start is more than 10 ps off. A 20 ps open run placed fb 23 ps late and was not
+kept. In the six step runs of commit f8a942a the largest difference between transistors and model came
+34-50 ns after the step and the model was within 2.4 % of its final value by 1 us.
+
+Loop bench at each corner, commit f116a8a, two ngspice runs at a time (SPICE_JOBS=2), machine load 3.5
+to 8 on 8 cores. CPU minutes a run, steps in brackets:
+
+| Run | typ | slow | fast |
+|---|---|---|---|
+| ring on a held vreg, 96 runs | 2.58 (290,208) | 2.51 | 2.86 |
+| regulator DC, 16 runs | 0.13 | 0.13 | 0.15 |
+| div_n16 to div_n13, each | 0.84-0.90 (about 14,800) | 0.85-0.95 | 0.91-0.94 |
+| settling run, N = 16 / 15 / 14 / 13 | 4.39 / 3.83 / 4.24 / 4.03 (28,421-32,440) | 4.42 / 4.52 / 4.80 / 4.75 | 3.95 / 3.75 / 3.95 / 4.07 |
+| open run at 10 ps, N = 16 / 13 | 1.03 / 1.12 (6,520) | 1.11 / 1.02 | 1.16 / 1.17 |
+| ten-cycle run, N = 16 / 13 | 5.86 / 5.96 (38,499 / 39,084) | 6.22 / 6.62 | 5.88 / 6.10 |
+| step run (1 us), N = 16 / 13 | 2.45 / 2.55 (about 19,500) | 2.40 / 2.46 | 2.73 / 2.68 |
+| whole bench | 41.9 CPU, 22.0 wall | 44.8 CPU, 25.2 wall | 42.4 CPU, 22.2 wall |
+
+The same speeds give 45.5 / 48.3 / 46.0 CPU minutes for the bench before the change. With a core for
+every run, the loop's critical path (preparation, then the slowest ratio's settling, open and ten-cycle
+runs) is 12.9 / 14.0 / 13.0 minutes at typ / slow / fast, against 14.0 / 15.1 / 13.9 before.
+
+Estimated CPU minutes of the whole CI run after the change (the loop measured at three corners; the
+others measured at typ alone and scaled to the other corners by commit f8a942a's run minutes a corner):
+
+| Part | CPU minutes |
+|---|---|
+| loop, three corners | 129.1 |
+| div | 37.5 |
+| pfdcp, 30 samples at typ (41.8 s each) | 20.9 |
+| model | 19.4 |
+| selftest, vco, bias | 10.2, 10.0, 4.1 |
+| block decks, 17 runs | 6.7 |
+| faults (three in the logic, cal_gate_removed at three corners, reg_clamp_filter_small) | 17.4 |
+| logic bench and measurement tests | 0.8 |
+| whole run | about 256 (about 267 before) |
+
+On 8 cores the run cannot take less than 32 minutes (256 / 8) and is estimated at 35-40 with the loop's
+chain at its end. In the clean-clone run of commit f8a942a the same settling run took 19.0 minutes
+against 4.41 alone: its own 17-20 runs on 8 cores account for a factor of 2.2-2.5 and the rest came from
+other work on the machine. A 2-core machine would need at least 128 minutes, past CI's 120-minute
+limit: the CPU left is in runs whose settings the rows depend on, so on such a machine a part of the run
+(a fault's corners, or the div bench's ratios) would have to move to a recorded make target. This is a
+known risk (design review DR27).
