@@ -1,7 +1,7 @@
 """Bench `div`: the feedback divider's counts, ratio steps, calp width, reset and power at one corner.
 
-ck comes from a pulse source through two kit inverters, as the ring's level shifter drives it, and fb goes
-into its real loads (wire, PFD1's input inverter on vdd, the self-test's on vst). Every ratio is run at its
+ck comes from a pulse source through two kit inverters, as the ring's level shifter drives it; fb goes into its
+real loads (wire and pfdcp's input stage) and fb_out into a flip-flop clock of the logic and its route. Every ratio is run at its
 locked frequency N x fref and at the top frequency; ratio writes not aligned to a division must give only
 whole old or whole new fb periods. Prints name = value lines; exits non-zero when a simulation fails or a
 figure cannot be measured.
@@ -69,7 +69,7 @@ def n_source(bit, writes):
     return "pwl(" + " ".join(points) + ")"
 
 
-def deck(title, f_ck, stop, step, writes, cal2=0, rst=None, probes="v(ck) v(fb) v(calp)"):
+def deck(title, f_ck, stop, step, writes, cal2=0, rst=None, probes="v(ck) v(fb) v(fb_out) v(calp)"):
     tck = 1 / f_ck
     rst = rst or f"pwl(0 0 {T_RST} 0 {T_RST + 50e-12} {vdd})"
     return f"""* div: {title}
@@ -90,10 +90,13 @@ xd0 n0 n0_b vdd vss sg13g2_inv_1
 v1 n1_b vss {n_source(1, writes)}
 xd1 n1 n1_b vdd vss sg13g2_inv_1
 {corner.drive("cal2", vdd if cal2 else 0)}
-xdiv ck n0 n1 rst fb calp cal2 vst vdd vss div
+xdiv ck n0 n1 rst fb fb_out calp cal2 vst vdd vss div
 cwfb fb vss 13f
-xfbl1 fbl1 fb vaux vss sg13g2_inv_2
-xfbl2 fbl2 fb vstl vss sg13g2_inv_1
+* fb: pfdcp_in's gates; fb_out: a flip-flop clock of the logic and its route
+xfbl1 vstl fb vstl vstl sg13_lv_pmos w=0.84u l=0.13u
+xfbl2 vss fb vss vss sg13_lv_nmos w=6u l=0.13u
+xfol folq folqn fb_out vss vdd vdd vss sg13g2_dfrbp_1
+cwfo fb_out vss 20f
 ccalp calp vss 15f
 bpow pw 0 v={vdd}*(-i(vvdd)) + {vst_v:.4f}*(-i(vvst))
 .tran {step:.3e} {stop:.4e} 0 {step:.3e}
@@ -253,14 +256,29 @@ with ThreadPoolExecutor(max_workers=WORKERS) as ex:
     jobs["rst"] = ex.submit(reset_run)
     res = {k: j.result() for k, j in jobs.items()}
 
+def edge_time(t, v, swing):
+    """Median 20-80 % time of the rising edges of v from 0 to swing (falling edges: swing - v)."""
+    lo = pllwave.rising_edges(t, v, 0.2 * swing)
+    hi = pllwave.rising_edges(t, v, 0.8 * swing)
+    if lo.size == 0 or hi.size == 0:
+        fail("no whole edge on fb or fb_out")
+    j = np.searchsorted(hi, lo)
+    ok = j < hi.size
+    return float(np.median(hi[j[ok]] - lo[ok]))
+
+
 wrong = wrong_top = 0
 rise = []
+edge = []
+edge_out = []
 for n in RATIOS:
     w, c, delay = res[f"n{n}"]
     bad = int(np.sum(c != n))
     wrong += bad
     print(f"ck_to_fb_ps_n{n} = {delay * 1e12:.1f}")
     rise.append(pllwave.rise_time(w["time"], w["v(fb)"], vst_v))
+    edge.append(max(edge_time(w["time"], w["v(fb)"], vst_v), edge_time(w["time"], vst_v - w["v(fb)"], vst_v)))
+    edge_out.append(edge_time(w["time"], w["v(fb_out)"], vdd))
     if bad:
         print(f"counts_n{n} = {' '.join(str(int(x)) for x in c)}", file=sys.stderr)
     _, c_top, _ = res[f"top{n}"]
@@ -275,6 +293,8 @@ print(f"step_wrong_periods = {sum(res[f'step{i}'] for i in range(len(STEP_SEQUEN
 print(f"calp_error_ps = {calp_error(res['n16'][0], 1) * 1e12:.2f}")
 print(f"calp_cal2_error_ps = {calp_error(res['cal2'], 2) * 1e12:.2f}")
 print(f"fb_rise_ps = {max(rise) * 1e12:.1f}")
+print(f"fb_edge_ps = {max(edge) * 1e12:.1f}")
+print(f"fb_out_edge_ps = {max(edge_out) * 1e12:.1f}")
 print(f"power_uw = {power_uw(res['n16'][0], 16, 16 * FREF):.1f}")
 high, bad_rst, first = res["rst"]
 print(f"rst_fb_high_v = {high:.3f}")

@@ -262,14 +262,16 @@ xck2 ck ckb vdd vss sg13g2_inv_2
 {corner.drive("rst", f"pwl(0 0 5n 0 5.05n {vdd})")}
 {ncode(n)}
 {corner.drive("cal2", 0)}
-xdiv ck n0 n1 rst fb calp cal2 vst vdd vss div
+xdiv ck n0 n1 rst fb fb_out calp cal2 vst vdd vss div
 xobuf ck en clk_out vdd vss obuf
 {corner.drive("en", vdd)}
 cload clk_out vss 200f
 cwck ck vss 10f
 cwfb fb vss 13f
-xfbl1 fbl1 fb vdd vss sg13g2_inv_2
-xfbl2 fbl2 fb vst vss sg13g2_inv_1
+xfbl1 vst fb vst vst sg13_lv_pmos w=0.84u l=0.13u
+xfbl2 vss fb vss vss sg13_lv_nmos w=6u l=0.13u
+xfol folq folqn fb_out vss vdd vdd vss sg13g2_dfrbp_1
+cw_fbo fb_out vss 20f
 .tran 10p {5e-9 + 8 * n * tck:.4e} 0 10p
 .control
 run
@@ -325,7 +327,7 @@ cph ph 0 1n
 bfbs ys0 0 v={vst_v:.4f}*0.5*(1 - tanh(50*sin(6.283185307179586*({FREF:.1f}*time + v(ph) - {theta0:.6f}))))
 rfbs ys0 ys 1k
 cfbs ys vss 20f
-xfbo ys vst vst vss fb vst vss div_fbout
+xfbo ys vst vst vss fb fb_out vst vss vdd div_fbout
 {edge_points(n, theta0, t_on)}"""
 
 
@@ -353,7 +355,8 @@ cw_fb fb vss 10f
 cw_calp calp vss 10f
 cw_vctrl vctrl vss 10f
 cw_vc1 vc1 vss 10f
-cw_vst vst vss 20f"""
+cw_vst vst vss 20f
+cw_fbo fb_out vss 22f"""
 
 
 def lock_monitor(tran, t_end):
@@ -593,10 +596,12 @@ vvdd vdd 0 {vdd}
 vvss vss 0 0
 {ref_source(ref_td)}
 {controls(n, 0, en, whole=True)}
-xpll ref clk_out bias_en reg_en preset preset_hi pfd_en st_arm st_cal st_zero cal2
+xpll ref clk_out fb_out bias_en reg_en preset preset_hi pfd_en st_arm st_cal st_zero cal2
 + band0 band1 band2 band3 n0 n1 trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 ist0 ist1 ist2
 + div_rst obuf_en vdd vss pll
 cload clk_out vss 200f
+xfol folq folqn fb_out vss vdd vdd vss sg13g2_dfrbp_1
+cw_fbo fb_out vss 20f
 ikick vss xpll.xring.p1 pulse(0 100u 1n 10p 10p 200p 1)
 .ic v(xpll.vctrl)={s['vctrl'] + nudge:.5f} v(xpll.vc1)={s['vc1'] + nudge:.5f}
 .ic {" ".join(f"v(xpll.{'' if k == 'vreg' else 'xreg.'}{k})={v:.5f}" for k, v in s['state'].items())}

@@ -12,7 +12,8 @@ of a sample, so the trim is applied to the same mismatch.
 The loop corrects 0.9 of each cycle's error, so it settles in two or three reference cycles; the settled
 error is the mean of the last two edges, which must agree within SETTLE_TOL. N = 13 starts from the phase
 where N = 16 settled, and its trimmed run from the step a code that N = 16's trim showed (the register's
-step when N = 16 kept code 16). A sample is 20 reference cycles, about 5,000 time points.
+step when N = 16 kept code 16). A sample is 21 reference cycles, about 6,500-7,100 time points.
+The pins' zero against the shared nets' (refb, fbb) is read on the settled edges at trim 16.
 With --vctrl V the lock point is V instead of vmid (a designer's sweep of the control window).
 Prints name = value lines; exits non-zero when a simulation fails or the loop does not settle.
 """
@@ -33,17 +34,17 @@ ICP_CODE = 3             # pll_ctrl's code for Kvco 3.7 GHz/V, the middle of its
 IST_CODE = 3
 TRIM_MID = 16
 T_FIRST = 5e-9           # first reference edge
-SETTLE_CYCLES = {16: 4, 13: 3}    # at trim 16; N = 13 starts where N = 16 settled
+SETTLE_CYCLES = {16: 4, 13: 4}    # at trim 16; N = 13 starts where N = 16 settled, and its third edge can still move 5 ps
 TRIMMED_CYCLES = {16: 4, 13: 3}   # at the chosen code; N = 13 starts from N = 16's step a code
 MEAN_CYCLES = 2          # settled error: the mean over the last reference edges of the settling
 SETTLE_TOL = 5e-12       # largest spread of those edges' errors (numerical noise up to +-2 ps)
 LOOP_GAIN = 0.9          # the charge against phase runs 7-20 % steeper than icp alone; 1.0 overshot
-PHASE0 = -60e-12         # fb's behavioural edge against ref at the first edge; its output stage adds 80 ps at typ
+PHASE0 = -250e-12        # fb's behavioural edge against ref at the first edge; its output stage adds 265 ps at typ
 CPH = 1e-15              # on 1 nF the phase node's own truncation error set a fifth of the time points
 MAXSTEP = 200e-12        # 500 ps and 1 ns limits ended in a time-step collapse just before fb's behavioural edge
 RELTOL = 1e-4            # 3e-4 moved the settled error by up to 10 ps; 3e-5 agrees with 1e-4 within 0.5 ps
 VST_TOL = 30e-3          # V; step 1 draws its own mismatch, a half-started bias is 0.5 V off
-STEP_BUDGET = 7000       # accepted time points, all runs of a sample
+STEP_BUDGET = 7500       # accepted time points, all runs of a sample
 
 sys.stdout.reconfigure(line_buffering=True)
 corner = spicerun.Corner("pfdcp")
@@ -83,7 +84,8 @@ print(f"vst_v = {vst_v:.4f}")
 def fb_stage():
     """fb through the divider's own output stage on vst, its input ys driven like the divider's node y;
     the stage's netlist, and whether fb is ys inverted."""
-    return """xfbo ys vst vst vss fb vst vss div_fbout""", True
+    return """xfbo ys vst vst vss fb fb_out vst vss vdd div_fbout
+cw_fbo fb_out vss 22f""", True
 
 
 # 2. one run: at each ratio, settling at trim 16 and the readings, then settling at the chosen code
@@ -133,7 +135,7 @@ def gain(n):
 def tran(stop, raw):
     return [f"tran {MAXSTEP} {stop:.6e} 0 {MAXSTEP}",
             "let total = $steps + length(time)", 'set steps = "$&total"',
-            f"write {raw} v(ref) v(fb) v(vctrl) v(vc1) v(ph) v(vst)"]
+            f"write {raw} v(ref) v(fb) v(vctrl) v(vc1) v(ph) v(vst) v(xpfdcp.refb) v(xpfdcp.fbb)"]
 
 
 def script():
@@ -248,7 +250,8 @@ d, vals = corner.ngspice("loop", deck)
 
 
 def settled_error(raw, cycles):
-    """Mean of t_fb - t_ref over the last settling edges, and vctrl at the last of them."""
+    """Mean of t_fb - t_ref over the last settling edges, vctrl at the last of them, and the same mean on
+    the shared nets refb and fbb less the pins' (fb's path from its pin longer: positive)."""
     try:
         w = pllwave.read_raw(os.path.join(d, raw))
     except (OSError, ValueError) as e:
@@ -268,7 +271,15 @@ def settled_error(raw, cycles):
     last = err[-MEAN_CYCLES:]
     if np.ptp(last) > SETTLE_TOL:
         fail(f"{raw}: not settled (last errors {', '.join(f'{e * 1e12:.2f}' for e in last)} ps)")
-    return float(np.mean(last)), float(np.interp(edge(cycles), t, w["v(vctrl)"]))
+    tb = pllwave.rising_edges(t, w["v(xpfdcp.refb)"], vdd / 2)
+    tb = tb[tb > te[-MEAN_CYCLES]]
+    try:
+        errb = pllwave.nearest_error(tb[:MEAN_CYCLES], pllwave.rising_edges(t, w["v(xpfdcp.fbb)"], vdd / 2))
+    except ValueError as e:
+        fail(f"{raw}: shared nets: {e}")
+    if errb.size != MEAN_CYCLES:
+        fail(f"{raw}: {errb.size} edges on refb after the settled reference edges, {MEAN_CYCLES} expected")
+    return float(np.mean(last)), float(np.interp(edge(cycles), t, w["v(vctrl)"])), float(np.mean(errb - last))
 
 
 for key in ["ip2_a", "steps", "q_cal1", "q_cal2"] + [f"{q}_n{n}" for n in RATIOS for q in ("code", "q_normal", "q_zero")]:
@@ -282,14 +293,17 @@ if not ip2 > 0:
 print(f"trim_step_register_ps = {step * 1e12:.3f}")
 print(f"ip2_ma = {ip2 * 1e3:.4f}")
 worst = 0.0
+pin_offset = []
 for n in RATIOS:
-    spe0, vctrl = settled_error(f"n{n}_trim16.raw", SETTLE_CYCLES[n])
+    spe0, vctrl, offset = settled_error(f"n{n}_trim16.raw", SETTLE_CYCLES[n])
+    pin_offset.append(offset)
     reading = (vals[f"q_normal_n{n}"] - vals[f"q_zero_n{n}"]) / ip2
     code = pllwave.trim_code(reading, step, TRIM_MID)
     if code != int(vals[f"code_n{n}"]):
         fail(f"N = {n}: the run loaded code {vals[f'code_n{n}']:.0f}, the reading {reading * 1e12:.2f} ps gives {code}")
-    spe, _ = settled_error(f"n{n}_trimmed.raw", TRIMMED_CYCLES[n])
+    spe, _, _ = settled_error(f"n{n}_trimmed.raw", TRIMMED_CYCLES[n])
     print(f"spe_untrimmed_ps_n{n} = {spe0 * 1e12:.2f}")
+    print(f"pin_offset_ps_n{n} = {offset * 1e12:.2f}")
     print(f"selftest_reading_ps_n{n} = {reading * 1e12:.2f}")
     print(f"trim_code_n{n} = {code}")
     print(f"spe_trimmed_ps_n{n} = {spe * 1e12:.2f}")
@@ -297,3 +311,4 @@ for n in RATIOS:
     worst = max(worst, abs(spe))
 print(f"steps = {vals['steps']:.0f}")
 print(f"spe_ps = {worst * 1e12:.2f}")
+print(f"pin_offset_ps = {max(pin_offset, key=abs) * 1e12:.2f}")

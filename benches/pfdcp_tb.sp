@@ -26,7 +26,8 @@ vt4 trim4 0 {vdd}
 * ref at 8 ns turns UP on, fb at 20 ns resets, fb at 25 ns turns DN on
 vref ref 0 pwl(0 0 8n 0 8.05n {vdd} 15n {vdd} 15.05n 0)
 vfb fb 0 pulse(0 {vdd} 20n 50p 50p 2n 5n)
-xl ref fb pfd_en trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 n0 n1 ib_cp vctrl vdd 0 pfdcp_loop
+xin ref fb refb fbb vst vdd 0 pfdcp_in
+xl refb fbb pfd_en trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 n0 n1 ib_cp vctrl vdd 0 pfdcp_loop
 
 * pump current sense, ideal filter and the forcing source
 vsense vctrl vcx 0

@@ -9,7 +9,8 @@ the settled vctrl gives the ring's frequency after the pulse, and kRES = T0/(mea
 counts over 16384 reference cycles, which is 1/(16384 (f_2 - f_1)). The ist code is chosen from kRES at the
 start code as self_test.sv chooses it, and kRES is then measured again at that code. CP2's fixed charge Q0
 comes from calp widths of 0.2 to 3 T0 (design review DR7), the one-pulse check from calp every cycle against
-calp once (DR8), and the input offset from the loop's ref and fb edges through the zero and measuring paths.
+calp once (DR8), and the input offset: the self-test's zero-lag reading against PFD1's balance point, where
+PFD1's two flip-flop clocks (the shared nets refb and fbb) rise together, with the loop's ref and fb edges.
 Prints name = value lines; exits non-zero when a simulation fails.
 """
 import os
@@ -50,7 +51,7 @@ OFFSET_ARM = 0.5e-9      # st_arm rises, 8 ns before the first edge, as for a re
 OFFSET_FIRST = 8.5e-9    # fb's output stage switched at OFFSET_FIRST + k OFFSET_PERIOD
 OFFSET_EDGES = 4         # zero, measure, zero, measure
 OFFSET_STEP = 10e-12
-FB_DELAY = 0.10e-9       # from the switching of fb's output stage to fb at vst/2, so that ref and fb arrive together
+FB_DELAY = 0.205e-9      # from the switching of fb's output stage to fb at vst/2, so that ref and fb arrive together
 
 STEP_BUDGET = 260000     # time points over every run of a corner: 217,172 at slow, and 20 %
 
@@ -182,8 +183,10 @@ echo "steps = 0"
 def offset_run():
     """ref through kit inverters on vdd; fb through a copy of the divider's output stage on vst, as the loop
     bench's settling run makes it. st_zero is high at the first and third edge and low at the second and
-    fourth. The offset is the time from fb to fo in a measuring edge less the time from ref to fo in a zero
-    edge: what the trim takes for phase error."""
+    fourth. The offset is the time from fbb to fo in a measuring edge less the time from refb to fo in a zero
+    edge: what the self-test reads at zero lag where PFD1's clocks rise together, which the trim takes for
+    phase error. Beside it, pfdcp_in's own offset in the same edges: fb's delay from its pin to fbb less
+    ref's to refb (the pfdcp bench's pin_offset_ps)."""
     ys = [f"0 {vst_v:.4f}"]
     zs = [f"0 {vdd}"]
     for k in range(OFFSET_EDGES):
@@ -191,7 +194,7 @@ def offset_run():
         ys += [f"{e - 10e-12:.5e} {vst_v:.4f}", f"{e + 10e-12:.5e} 0", f"{e + 2.99e-9:.5e} 0",
                f"{e + 3.01e-9:.5e} {vst_v:.4f}"]
         if k % 2 == 0:
-            zs += [f"{e - 2.5e-9:.5e} {vdd}", f"{e - 2.45e-9:.5e} 0", f"{e + 5.0e-9:.5e} 0", f"{e + 5.05e-9:.5e} {vdd}"]
+            zs += [f"{e - 2.5e-9:.5e} {vdd}", f"{e - 2.45e-9:.5e} 0", f"{e + 5.6e-9:.5e} 0", f"{e + 5.65e-9:.5e} {vdd}"]
     t_stop = OFFSET_FIRST + OFFSET_EDGES * OFFSET_PERIOD - 2e-9
     text = head("self-test input offset with the loop's ref and fb edges") + f"""{corner.drive("en", vdd)}
 xbias en ib_cp ib_st ib_reg vmid vmid_hi vst vdd vss bias
@@ -206,8 +209,9 @@ xrf2 ref refb vdd vss sg13g2_inv_2
 vys ys0 vss pwl({" ".join(ys)})
 rys ys0 ys 1k
 cys ys vss 20f
-xfbo ys vst vst vss fb vst vss div_fbout
-cfb fb vss 15f
+xfbo ys vst vst vss fb fb_out vst vss vdd div_fbout
+xfol folq folqn fb_out vss vdd vdd vss sg13g2_dfrbp_1
+cw_fbo fb_out vss 20f
 {corner.drive("calp", 0)}
 {corner.drive("pfd_en", 0)}
 {corner.drive("st_arm", f"pwl(0 {vdd} {OFFSET_ARM:.5e} {vdd} {OFFSET_ARM + 50e-12:.5e} 0)")}
@@ -231,7 +235,7 @@ set filetype=binary
 tran 1p {t_stop:.5e} 0 {OFFSET_STEP}
 let npts = length(time)
 echo "steps = $&npts"
-write offset.raw v(ref) v(fb) v(vst) v(xpfdcp.xst.fo)
+write offset.raw v(ref) v(fb) v(vst) v(xpfdcp.refb) v(xpfdcp.fbb) v(xpfdcp.xst.fo)
 .endc
 .end
 """
@@ -245,14 +249,24 @@ write offset.raw v(ref) v(fb) v(vst) v(xpfdcp.xst.fo)
     vst = float(np.median(w["v(vst)"]))
     t_ref = pllwave.rising_edges(t, w["v(ref)"], vdd / 2)
     t_fb = pllwave.rising_edges(t, w["v(fb)"], vst / 2)
-    t_fo = pllwave.rising_edges(t, w["v(xpfdcp.xst.fo)"], vst / 2)
-    if t_ref.size != OFFSET_EDGES or t_fb.size != OFFSET_EDGES or t_fo.size != OFFSET_EDGES:
-        fail(f"input-offset run: {t_ref.size} ref, {t_fb.size} fb and {t_fo.size} fo edges, "
+    t_refb = pllwave.rising_edges(t, w["v(xpfdcp.refb)"], vdd / 2)
+    t_fbb = pllwave.rising_edges(t, w["v(xpfdcp.fbb)"], vdd / 2)
+    # fo is the select's inverted output: its falling edge carries the timing, the first within 1 ns of
+    # refb and fbb (st_zero's own switching can move it later in the cycle)
+    if t_refb.size != t_fbb.size:
+        fail(f"input-offset run: {t_refb.size} refb and {t_fbb.size} fbb edges")
+    first = np.minimum(t_refb, t_fbb)
+    falls = pllwave.rising_edges(t, -w["v(xpfdcp.xst.fo)"], -vst / 2)
+    t_fo = np.array([f for f in falls if np.any((f > first) & (f < first + 1e-9))])
+    sizes = [x.size for x in (t_ref, t_fb, t_refb, t_fbb, t_fo)]
+    if any(k != OFFSET_EDGES for k in sizes):
+        fail(f"input-offset run: {', '.join(map(str, sizes))} ref, fb, refb, fbb and fo edges, "
              f"{OFFSET_EDGES} of each expected")
-    zero = t_fo[0::2] - t_ref[0::2]
-    measure = t_fo[1::2] - t_fb[1::2]
-    return dict(offset=float(np.mean(measure) - np.mean(zero)), skew=float(np.max(np.abs(t_fb - t_ref))),
-                settle=float(np.ptp(zero) + np.ptp(measure)),
+    zero = t_fo[0::2] - t_refb[0::2]
+    measure = t_fo[1::2] - t_fbb[1::2]
+    pins = np.mean((t_fbb - t_fb) - (t_refb - t_ref))
+    return dict(offset=float(np.mean(measure) - np.mean(zero)), pins=float(pins),
+                skew=float(np.max(np.abs(t_fb - t_ref))), settle=float(np.ptp(zero) + np.ptp(measure)),
                 fb_rise=pllwave.rise_time(t, w["v(fb)"], vst), ref_rise=pllwave.rise_time(t, w["v(ref)"], vdd))
 
 
@@ -386,12 +400,13 @@ xlf vctrl vc1 vmid vmid_hi preset preset_hi vdd vss lf
 {corner.drive("preset", 0)}
 {corner.drive("preset_hi", 0)}
 vq vc1p vc1 0
+* ref and fb as pfdcp_in leaves them on its shared nets: kit inverters on vdd
 vrefs refs vss pulse(0 {vdd} {T_REF0 - 25e-12:.5e} 50p 50p 7.95n {1 / FREF:.5e})
 xrf1 refb refs vdd vss sg13g2_inv_1
 xrf2 ref refb vdd vss sg13g2_inv_2
 vfbs fbs vss pulse(0 {vdd} {T_REF0 - 60e-12:.5e} 50p 50p 2.95n {1 / FREF:.5e})
-xfb1 fbb fbs vst vss sg13g2_inv_1
-xfb2 fb fbb vst vss sg13g2_inv_1
+xfb1 fbb fbs vdd vss sg13g2_inv_1
+xfb2 fb fbb vdd vss sg13g2_inv_2
 vcalp calp_b vss {calp}
 xdcalp calp calp_b vdd vss sg13g2_inv_2
 {corner.drive("st_arm", f"pwl(0 {vdd} {t_arm:.5e} {vdd} {t_arm + 50e-12:.5e} 0 {t_off:.5e} 0 {t_off + 50e-12:.5e} {vdd})")}
@@ -571,6 +586,7 @@ print(f"one_pulse_ratio = {base['one']['q'] / single['q']:.4f}")
 print(f"one_pulse_single_fc = {1e15 * single['q']:.2f}")
 
 print(f"input_offset_ps = {1e12 * off['offset']:.2f}")
+print(f"input_stage_pin_offset_ps = {1e12 * off['pins']:.2f}")
 print(f"input_offset_fb_rise_ps = {1e12 * off['fb_rise']:.1f}")
 print(f"input_offset_ref_rise_ps = {1e12 * off['ref_rise']:.1f}")
 print(f"input_offset_skew_ps = {1e12 * off['skew']:.1f}")

@@ -37,24 +37,38 @@ CY y vn 2f
 CXB xb vn 2f
 .ends div_s23g
 
-* fb output stage on vst, shared with the loop's phase-domain divider
-.subckt div_fbout y ck xb rst fb vp vn
-XP3 fb y vp vp sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; fb rising edge into 15 fF at 0.95 V: 2u, alone (no series device) for a steep, low-jitter edge
-XN3A fb ck t3 vn sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; three-high stack for the falling edge (timing not critical)
+* fb output stage: retimed node q on vst, fb buffered on vst for the detector, fb_out on vdd for the logic
+.subckt div_fbout y ck xb rst fb fb_out vp vn vdd
+XP3 q y vp vp sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; alone, no series device: steep, low-jitter edge on q
+XN3A q ck t3 vn sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; three-high stack for the falling edge (timing not critical)
 XN3B t3 y t4 vn sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; three-high stack
-XN3C t4 xb vn vn sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; blocks the pull-down unless D = 1: no dip on fb
-XNR fb rst vn vn sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; rst holds fb low while Y is high (ck stopped low); small, only static
+XN3C t4 xb vn vn sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; blocks the pull-down unless D = 1: no dip on q
+XNR q rst vn vn sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; rst holds q low while Y is high (ck stopped low); small, only static
+* fb buffer
+XFN1 qn q vn vn sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; sets fb's edge: XFP2's gate falls in ~50 ps
+XFP1 qn q vp vp sg13_lv_pmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; 2x n for equal edges
+XFN2 fb qn vn vn sg13_lv_nmos w=4.0u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; fb edges under 80 ps into its route and pfdcp_in
+XFP2 fb qn vp vp sg13_lv_pmos w=8.0u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; 2x n for equal edges
+* fb_out buffer on vdd, for the logic's kit cells
+XON1 qo q vn vn sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; small: light load on q
+XOP1 qo q vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u ; weak p: falls against a 0.25-0.39 V vsg
+XON2 fb_out qo vn vn sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives a flip-flop clock and 20 fF of route
+XOP2 fb_out qo vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 2x n for equal edges
+CQ q vn 2f
+CQN qn vn 2f
+CQO qo vn 2f
+CFB fb vn 5f
 .ends div_fbout
 
 * fb stages 2 and 3 on vst, glitch-free, with reset
-.subckt div_s23gr x ck qb rst vp vn
+.subckt div_s23gr x ck fb fb_out rst vp vn vdd
 XP2 y ck vp vp sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u ; precharges y in half a period at 0.95 V
 XN2A y x t2 vn sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; pulls the 2u gate of fb's pull-up fast at 0.95 V
 XN2B t2 ck vn vn sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; ck edge is fb's timing edge
 XPI xb x vp vp sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u ; /x for the pull-down gate
 XNI xb x vn vn sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; /x, local load only
 XNRX x rst vn vn sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; reset forces fb = 0 at the next ck edge
-XO y ck xb rst qb vp vn div_fbout
+XO y ck xb rst fb fb_out vp vn vdd div_fbout
 CY y vn 2f
 CXB xb vn 2f
 .ends div_s23gr
@@ -118,7 +132,7 @@ CXB xb vn 2f
 CB b vn 3f
 .ends div_pre
 
-.subckt div ck n0 n1 rst fb calp cal2 vst vdd vss
+.subckt div ck n0 n1 rst fb fb_out calp cal2 vst vdd vss
 
 * prescaler and second cell
 X1 ck a1 ab1 mcb1 vdd vss div_pre
@@ -238,7 +252,7 @@ XFB3 fb1 d2b vst vst sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u
 XFB4 xfb m1b fb4 vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd=2.16u ps=2.16u ; three-high, inputs settle a period early
 XFB5 fb4 d1b fb5 vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd=2.16u ps=2.16u ; three-high pull-down
 XFB6 fb5 d2b vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd=2.16u ps=2.16u ; three-high pull-down
-XFB xfb ck fb rst vst vss div_s23gr
+XFB xfb ck fb fb_out rst vst vss vdd div_s23gr
 
 * wire loads
 CXA3 xa3 vss 2f
@@ -271,6 +285,5 @@ CD1B d1b vss 3f
 CD2 d2 vss 3f
 CD2B d2b vss 3f
 CCAL2B cal2b vss 3f
-CFB fb vss 15f
 CCALP calp vss 15f
 .ends div

@@ -1,13 +1,6 @@
 * pfdcp -- PFD1 and CP1 (the loop's detector and pump) and the self-test part
 
-.subckt pfdcp_loop ref fb pfd_en trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 n0 n1 ib_cp vctrl vdd vss
-
-* input buffers
-XBR1 refb1 ref vdd vss sg13g2_inv_1    ; minimum kit inverter: drives one inverter
-XBR2 refb refb1 vdd vss sg13g2_inv_1   ; minimum kit inverter: drives one flip-flop clock
-* fb swings only to vst, so its first inverter is the stronger one
-XBF1 fbb1 fb vdd vss sg13g2_inv_2      ; twice XBR1: falls as fast as XBR1 with 0.95 V of gate drive
-XBF2 fbb fbb1 vdd vss sg13g2_inv_1     ; same cell as XBR2
+.subckt pfdcp_loop refb fbb pfd_en trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 n0 n1 ib_cp vctrl vdd vss
 
 * detector flip-flops
 XFU up upq_n refb vdd rstb vdd vss sg13g2_dfrbp_1   ; kit flip-flop: UP
@@ -19,12 +12,8 @@ XRN rsta up dn en_n vdd vss sg13g2_a21oi_1       ; kit aoi: both pumps on, or pf
 XRD rstb rsta vdd vss sg13g2_dlygate4sd1_1       ; kit delay cell: keeps both pumps on >= 120 ps
 
 * switch drive
-* UP's switches follow upx, which rises an rc delay after UP but falls with it. The shorter UP window
-* balances fb's late edge at vst swing and the switches' net UP charge. A current offset would do it
-* in proportion to the reset pulse, which doubles from fast to slow.
-XUR up up_r vss rhigh w=0.5u l=2.95u             ; ~9k, set in the pfdcp bench: rhigh's falling tc offsets the gates' slowing when hot
-XUC up_r vss cap_cmim w=1.8u l=1.8u              ; 5 fF
-XUN upx_b up_r up vdd vss sg13g2_nand2_1         ; minimum kit nand: falls when up_r passes mid-swing
+* UP's window starts with UP: ref and fb reach PFD1 squared alike, and no delay is left to balance.
+XUN upx_b up up vdd vss sg13g2_nand2_1           ; minimum kit nand as a buffer
 XUX upx upx_b vdd vss sg13g2_inv_1               ; minimum kit inverter
 * Each pair's gates come from one signal through an inverter and a pass gate of the same delay, so
 * the on and off gates of a pair cross at mid-swing.
@@ -36,10 +25,6 @@ XDPN dn vdd dn_l vss sg13_lv_nmos w=0.3u l=0.13u ad=1.02e-13 as=1.02e-13 pd=1.28
 XDPP dn vss dn_l vdd sg13_lv_pmos w=0.45u l=0.13u ad=1.53e-13 as=1.53e-13 pd=1.58e-6 ps=1.58e-6  ; pass gate: 1.5x n
 
 * wire load
-CW1 refb1 vss 3f
-CW2 refb vss 3f
-CW3 fbb1 vss 3f
-CW4 fbb vss 3f
 CW5 up vss 4f
 CW6 upq_n vss 2f
 CW7 dn vss 4f
@@ -136,11 +121,71 @@ CW15 vfol vss 5f
 CW20 no2 vss 3f
 .ends pfdcp_loop
 
+* div_fbout of circuits/div.sp, device for device (tests/test_fbout_copy.py)
+.subckt pfdcp_fbout y ck xb rst fb fb_out vp vn vdd
+XP3 q y vp vp sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; alone, no series device: steep, low-jitter edge on q
+XN3A q ck t3 vn sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; three-high stack for the falling edge (timing not critical)
+XN3B t3 y t4 vn sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; three-high stack
+XN3C t4 xb vn vn sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; blocks the pull-down unless D = 1: no dip on q
+XNR q rst vn vn sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; rst holds q low while Y is high (ck stopped low); small, only static
+* fb buffer
+XFN1 qn q vn vn sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; sets fb's edge: XFP2's gate falls in ~50 ps
+XFP1 qn q vp vp sg13_lv_pmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; 2x n for equal edges
+XFN2 fb qn vn vn sg13_lv_nmos w=4.0u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; fb edges under 80 ps into its route and pfdcp_in
+XFP2 fb qn vp vp sg13_lv_pmos w=8.0u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; 2x n for equal edges
+* fb_out buffer on vdd, for the logic's kit cells
+XON1 qo q vn vn sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; small: light load on q
+XOP1 qo q vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u ; weak p: falls against a 0.25-0.39 V vsg
+XON2 fb_out qo vn vn sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives a flip-flop clock and 20 fF of route
+XOP2 fb_out qo vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 2x n for equal edges
+CQ q vn 2f
+CQN qn vn 2f
+CQO qo vn 2f
+CFB fb vn 5f
+.ends pfdcp_fbout
+
+* input stage
+* ref passes a copy of fb's output stage in div, so both reach the shared buffers with the same swing
+* and edge. The copy's delay would put the pins' zero that far from the buffered zero, so fb passes an
+* equal copy as well. ref's node yr is precharged to vdd and its stack is narrower: ref's full swing
+* would otherwise reach the foot's threshold 21-29 ps before fb at vst swing does (typ to fast).
+.subckt pfdcp_in ref fb refb fbb vst vdd vss
+XRP yr ref vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u ; as div_s23gr's precharge, to vdd
+XRA yr vst tr vss sg13_lv_nmos w=1.25u l=0.13u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u ; gate at vst: sets yr's fall, not ref's level
+XRB tr ref vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; wide foot, on at its threshold
+XRO yr vdd vst vss refd refd_o vst vss vdd pfdcp_fbout
+XFP yf fb vst vst sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u ; as div_s23gr's precharge
+XFA yf vst tf vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; as div_s23gr's XN2A, x held high
+XFB tf fb vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; as XRB
+XFO yf vdd vst vss fbd fbd_o vst vss vdd pfdcp_fbout
+CRY yr vss 2f
+CFY yf vss 2f
+CRD refd vss 10f ; fb's route in pll.sp
+CFD fbd vss 10f ; fb's route in pll.sp
+CRO refd_o vss 22f ; the logic's clock pin and route on fb_out
+CFO fbd_o vss 22f ; the logic's clock pin and route on fb_out
+
+* shared buffers
+* On vdd, so the kit flip-flops behind them take full-swing clocks. Their delay is common to both nets.
+XSR1 rs refd vdd vss sg13g2_inv_1
+XSR2 refb rs vdd vss sg13g2_inv_2
+XSF1 fs fbd vdd vss sg13g2_inv_1
+XSF2 fbb fs vdd vss sg13g2_inv_2
+CRS rs vss 2f
+CFS fs vss 2f
+CRB refb vss 5f
+CFBB fbb vss 5f
+.ends pfdcp_in
+
 * top of the block
+* refb and fbb each carry one flip-flop clock of PFD1 and two select inputs of pfdcp_st
 .subckt pfdcp ref fb calp pfd_en st_arm st_cal st_zero trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2
 + ist0 ist1 ist2 n0 n1 ib_cp ib_st vst vctrl vc1 vdd vss
-xloop ref fb pfd_en trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 n0 n1 ib_cp vctrl vdd vss pfdcp_loop
-xst ref fb calp st_arm st_cal st_zero ist0 ist1 ist2 ib_st vst vc1 vdd vss pfdcp_st
+xin ref fb refb fbb vst vdd vss pfdcp_in
+xloop refb fbb pfd_en trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 n0 n1 ib_cp vctrl vdd vss pfdcp_loop
+xst refb fbb calp st_arm st_cal st_zero ist0 ist1 ist2 ib_st vst vc1 vdd vss pfdcp_st
+
+* lock windows (pfdcp_win) on refb and fbb
 .ends pfdcp
 
 *******************************************************************************
@@ -148,10 +193,10 @@ xst ref fb calp st_arm st_cal st_zero ist0 ist1 ist2 ib_st vst vc1 vdd vss pfdcp
 * DL1, the one-shot PFD2, the calp mux, the one-pulse arm gate and the single-switch pump CP2.
 * Part of the pfdcp cell (this file); pfdcp instantiates it as xst; helpers are pfdcp_st_*.
 *
-* Timing path, on the quiet rail vst (0.95 V): ref and fb input inverters; a matched select of four
-* equal tri-state inverters (st_zero puts ref on the fb side; the ref side carries a permanently off
-* twin so both input inverters see the same load); DL1, six inverters on the fb side only; PFD2 as
-* static set-reset latches, cleared only by st_arm low:
+* Timing path, on the quiet rail vst (0.95 V): refb and fbb, squared once in pfdcp_in for PFD1 and this
+* part alike; a matched select of four equal tri-state inverters (st_zero puts ref on the fb side; the
+* ref side carries a permanently off twin so both nets see the same load); DL1, seven inverters on the
+* fb side against one on the ref side; PFD2 as static set-reset latches, cleared only by st_arm low:
 *   A  set by ref rising while st_arm is high              (pulse start; st_arm rises with ref low)
 *   E  set by fd low while st_arm is high                  (B may now take an fd rising edge)
 *   B  set by fd rising once E is set, or by st_cal         (pulse end; no PFD2 pulse in calibration)
@@ -162,7 +207,7 @@ xst ref fb calp st_arm st_cal st_zero ist0 ist1 ist2 ib_st vst vc1 vdd vss pfdcp
 * reaches CP2 per arming (DR8).
 * After the latches the gates run on vdd: a 0.95 V input turns a vdd PMOS off (Vsg 0.25 V < |Vth|
 * ~0.5 V) and its NMOS on, so no level shifter is needed; the 1.2 V gates are about twice as fast.
-* vdd inputs (st_*, ist*, calp, ref, fb) may drive vst gates: a high above vst only turns PMOS off.
+* vdd inputs (st_*, ist*, calp, refb, fbb) may drive vst gates: a high above vst only turns PMOS off.
 *
 * CP2: ib_st (10 uA) -> NMOS diode (2 B units, always on)
 *      -> NMOS legs 22 + 6*ist0 + 12*ist1 + 24*ist2 B units, switched to the PMOS diode by st_arm
@@ -182,37 +227,32 @@ xst ref fb calp st_arm st_cal st_zero ist0 ist1 ist2 ib_st vst vc1 vdd vss pfdcp
 *                         Ip2 falls ~7 % from vc1 0.6 to 0.8 V: pfdcp_st_range)
 * Diffusion: ng=1, ad=as=W*0.34u, pd=ps=2*(W+0.34u), per finger with m=.
 
-.subckt pfdcp_st ref fb calp st_arm st_cal st_zero ist0 ist1 ist2 ib_st vst vc1 vdd vss
-
-*---------------------------------------------------------------- input buffers (vst)
-* equal inverters for ref and fb, each loaded by two tri-state inverters (one live, one off twin)
-XNIR rb ref vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; ref input, same as fb's
-XPIR rb ref vst vst sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u ; 2x N for equal edges
-XNIF fbb fb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; fb input, same as ref's
-XPIF fbb fb vst vst sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u ; 2x N for equal edges
-* fbb also carries a gate equal to the one latch F puts on rb, so both buffers see the same load
-XNDM vss fbb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; dummy of F's set gate on rb
-C_rb  rb  vss 3f ; wire load
-C_fbb fbb vss 3f ; wire load
+.subckt pfdcp_st refb fbb calp st_arm st_cal st_zero ist0 ist1 ist2 ib_st vst vc1 vdd vss
 
 *---------------------------------------------------------------- st_zero select (vst)
+* refb and fbb come squared from pfdcp_in; each carries two tri-state inverters (one live, one off twin)
 * zb, z: st_zero re-made at vst swing so the enable gates of the live and tied-on inverters match
 XIZ1 zb st_zero vst vss sg13g2_inv_1 ; minimum: static select
 XIZ2 z  zb      vst vss sg13g2_inv_1 ; minimum: static select
 C_zb zb vss 2f ; wire load
 C_z  z  vss 2f ; wire load
-* fb side: fo = st_zero ? ref : fb
-XTA fo fbb zb z  vst vss pfdcp_st_tsi ; fb in, on when st_zero low
-XTB fo rb  z  zb vst vss pfdcp_st_tsi ; ref in, on when st_zero high
-* ref side: ro = ref always, through the same kind of stage, with the same off twin on its output
-XTC ro rb  vst vss vst vss pfdcp_st_tsi ; ref in, tied on
-XTD ro fbb vss vst vst vss pfdcp_st_tsi ; fb in, tied off: load twin of XTB
+* fb side: fo = not (st_zero ? ref : fb)
+XTA fo fbb  zb z  vst vss pfdcp_st_tsi ; fb in, on when st_zero low
+XTB fo refb z  zb vst vss pfdcp_st_tsi ; ref in, on when st_zero high
+* ref side: ro = not ref always, through the same kind of stage, with the same off twin on its output
+XTC ro refb vst vss vst vss pfdcp_st_tsi ; ref in, tied on
+XTD ro fbb  vss vst vst vss pfdcp_st_tsi ; fb in, tied off: load twin of XTB
 C_fo fo vss 3f ; wire load
 C_ro ro vss 3f ; wire load
+* ra: ref again, through a DL1 stage; ro also sets latch F, so fo carries a gate equal to F's set gate
+XNRA ra ro vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; same as a DL1 stage
+XPRA ra ro vst vst sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 2x N: equal edges
+XNDM vss fo vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; dummy of F's set gate on ro
+C_ra ra vss 2f ; wire load
 
 *---------------------------------------------------------------- DL1 (vst), fb side only
-* six small inverters, ~90 ps each at 0.95 V (~0.55 ns fo to fd). Less the ref side's latch-output
-* inverter and the gates after PFD2, a reading at zero phase error equals ~0.45 ns of Ip2 (the
+* seven small inverters, ~90 ps each at 0.95 V; the ref side's stage ra leaves six of them in a reading
+* at zero lag. Less the gates after PFD2, a reading at zero phase error equals ~0.45 ns of Ip2 (the
 * effective DL1, pfdcp_st_tb). A pulse shorter than ~0.2 ns at the latches does not pass the gates
 * (0.95 V latch edges): the reading is within 2.5 ps for fb leading ref by 0.1 ns and 13 ps short
 * at 0.2 ns (pfdcp_st_range).
@@ -226,22 +266,25 @@ XND4 d4 d3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u p
 XPD4 d4 d3 vst vst sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 2x N: equal edges
 XND5 d5 d4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; DL1 stage, small: ~90 ps
 XPD5 d5 d4 vst vst sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 2x N: equal edges
-XND6 fd d5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; DL1 stage, small: ~90 ps
-XPD6 fd d5 vst vst sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 2x N: equal edges
+XND6 d6 d5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; DL1 stage, small: ~90 ps
+XPD6 d6 d5 vst vst sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 2x N: equal edges
+XND7 fd d6 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; DL1 stage, small: ~90 ps
+XPD7 fd d6 vst vst sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 2x N: equal edges
 C_d1 d1 vss 2f ; wire load
 C_d2 d2 vss 2f ; wire load
 C_d3 d3 vss 2f ; wire load
 C_d4 d4 vss 2f ; wire load
 C_d5 d5 vss 2f ; wire load
+C_d6 d6 vss 2f ; wire load
 C_fd fd vss 3f ; wire load
 
 *---------------------------------------------------------------- PFD2 one-shot and arm latch (vst)
 * A: ref rising while armed. E: fd low while armed. B: fd rising once E is set. F: ref low once A is set.
-XLA xa qa ro  st_arm st_arm vst vss pfdcp_st_latch ; start of the PFD2 pulse
-XLE xe qe d5  st_arm st_arm vst vss pfdcp_st_latch ; fd has been low since arming: B may now take an fd rising edge
+XLA xa qa ra  st_arm st_arm vst vss pfdcp_st_latch ; start of the PFD2 pulse
+XLE xe qe d6  st_arm st_arm vst vss pfdcp_st_latch ; fd has been low since arming: B may now take an fd rising edge
 * B is also set outright while st_cal is high, so PFD2 gives no pulse in calibration
 XLB xb qb fd  qe     st_arm st_cal vst vss pfdcp_st_latchc ; end of the PFD2 pulse
-XLF xf qf rb  qa     st_arm vst vss pfdcp_st_latch ; closes the arm gate at the next falling ref edge
+XLF xf qf ro  qa     st_arm vst vss pfdcp_st_latch ; closes the arm gate at the next falling ref edge
 
 *---------------------------------------------------------------- mux and arm gate (vdd)
 * The gates after the latches run on vdd: 0.95 V gates turn their PMOS off (Vsg 0.25 V < |Vth|) and
