@@ -250,9 +250,11 @@ n1 after two latches that load two ck periods after the cells take their swallow
 written at any time gives only whole old or whole new periods. Every cell is TSPC with its clocked PMOS
 next to the first stage's output node, which removes the charge sharing that made the first divider
 miscount at fast (Design failures). The end of a division cycle makes m1, one ck period wide; fb is
-m1 + d1 + d2, three ck periods high, retimed on ck by a flip-flop on vst whose output stage (div_fbout)
-drives fb at vst swing; calp is one ck period wide (two with cal2), retimed by ck on vdd and glitch-free.
-rst holds the third cell and fb low. The block holds 210 transistors.
+m1 + d1 + d2, three ck periods high, retimed on ck by a flip-flop on vst. Its output stage (div_fbout)
+ends in a buffer on vst that drives fb into its route with edges under 80 ps, and a second buffer on
+the same node drives fb_out at vdd swing for pll_ctrl's counters, so the logic's load never sits on the
+detector's net (design review DR22, DR23). calp is one ck period wide (two with cal2), retimed by ck on
+vdd and glitch-free. rst holds the third cell and fb low.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
@@ -264,29 +266,42 @@ rst holds the third cell and fb low. The block holds 210 transistors.
 | fb rise, 10-90 % | 252.9 ps | 299.5 ps | 233.9 ps |
 | power at N = 16, 1 GHz, vdd and vst | 95.7 uW | 85.8 uW | 106.7 uW |
 
-Schematic, div bench (`signoff sim signoff/pll.toml div --corner C`, circuits of commit aafca46, eight divisions a run). The top frequency is 1.25 x the corner's f_max (band 0 with vctrl at the supply, vco bench) at
+Schematic, div bench (`signoff sim signoff/pll.toml div --corner C`, circuits of commit aafca46, eight divisions a run), before fb's buffers were added. With the buffers (div bench at typ, circuits of commit 05fdbef) every row still holds, fb's edge is 54.8 ps and fb_out's 76.1 ps (20-80 %, row div_fb_edge, 80 ps), ck to fb is 316 ps and the block draws 102.8 uW; the slow and fast figures of the new stage come from the sign-off run. The top frequency is 1.25 x the corner's f_max (band 0 with vctrl at the supply, vco bench) at
 typ and fast, and at slow too, where ck from the kit inverters that stand in for the level shifter swings
 only 0.03-0.99 V at 2.52 GHz and the prescaler stops. The ratio steps write 16, 13, 15, 14, 16 and back at
-times not aligned to a division. fb's 10-90 % rise of 234-300 ps is well over the 80 ps that the
-input-edge repair of design review DR22 and DR30 asks; that repair changes div_fbout. Cells 3 and 4 are
+times not aligned to a division. Cells 3 and 4 are
 frozen, not reset, while rst is high, so the first division after its release may use the ratio held
 before it; every later one is right.
 
 ## Detector and pump
 
+ref and fb are squared once, in pfdcp's input stage, and every detector takes the same two nets
+(design review DR22, DR30). Each pin first passes an exact copy of the divider's fb output stage
+(pfdcp_fbout, kept equal to div_fbout by a unit test), so ref arrives at the shared buffers with fb's
+swing and edge, and the copies' own delay is common to both. ref's copy has its input node precharged to
+vdd and a narrower stack, because ref's full swing would otherwise trip it 21-29 ps before fb at vst
+swing. Two kit inverter pairs on vdd then make refb and fbb, which clock PFD1's flip-flops and feed the
+self-test's select and the lock windows; each net carries the same gates. The zero at the pins and the
+zero of refb and fbb agree within 0.33 / 1.40 / 0.52 ps at typ / slow / fast (row pfdcp_pin_offset, 5 ps),
+and the self-test's zero-lag reading sits within 0.09 / 0.34 / 0.08 ps of PFD1's balance point (row
+selftest_input_offset, 5 ps).
+
 PFD1 is a tri-state detector of two kit flip-flops whose reset passes a kit delay cell, so both pumps are
-on for 212-460 ps at every reset. CP1 steers each tail between vctrl and vfol, a node held at vctrl by a
+on for 279-558 ps at every reset. CP1 steers each tail between vctrl and vfol, a node held at vctrl by a
 two-stage follower (within 0.5 mV at every corner), so a switch's edge does not kick vctrl. Each switch
 pair is driven from one signal through a kit inverter and a pass gate of the same delay, so the pair's
 gates cross at mid-swing. The UP tail carries no cascode, because at slow the window's top leaves it
 about 0.16 V. UP equals DN at trim 16, and the 5-bit trim reaches about 11 % either way in steps of
-0.74 %. UP's switches follow UP through an rc delay on its rising edge (a kit nand and rhigh with 5 fF),
-which shortens UP's window by a fixed time: it balances fb's late edge at vst swing in PFD1's input
-inverter and the switches' net charge, and a current offset could not do it at every corner because its
-charge scales with the reset pulse, which doubles from fast to slow (Design failures). The untrimmed
-static phase error with no mismatch is +7.6 / +21.6 / -19.1 ps at N = 16 and +10.8 / +21.9 / -16.8 ps at
-N = 13 at typ / slow / fast (pfdcp bench with no mismatch, `--samples 0`, circuits of commit 2195cda). When the input-edge repair gives ref and fb the same edge,
-this delay must be shortened again.
+0.74 %. The rc delay that used to shorten UP's window stood in for fb's late edge and went with it. The
+untrimmed static phase error with no mismatch is -6.0 / +7.7 / -4.5 ps at N = 16 and -5.9 / +7.7 / -1.5
+ps at N = 13 at typ / slow / fast, and -2.8 / -1.7 / -3.8 ps and +2.0 / -0.3 / -2.4 ps at the trim code
+taken from the self-test (pfdcp bench with no mismatch, `--samples 0`, schematic, circuits of commit
+05fdbef).
+
+Over the 30 mismatch samples at typ the trim codes now spread from 4 to 27, and 25 samples end within
+20 ps (static_phase_error, pending). Two terms of mismatch stay out of the trim's sight: the input
+stage's own pin offset (sigma 8.3 ps over the samples) and the self-test part's own offset between its
+reading and the buffered lag (sigma about 15 ps), because the self-test reads the buffered nets.
 
 ## Start-up and preset
 

@@ -723,3 +723,42 @@ Each entry: what failed, its cause, its fix. Newest last.
   before the flow.
 - Fix: the window is built in pfdcp and reaches pll_ctrl as the flags ph_early and ph_late, each retimed
   by one flip-flop on ref's falling edge; nothing in the window is timed by the logic.
+
+## Input stage: a copy of fb's stage on ref alone (mended)
+- What: with ref alone passing a copy of fb's output stage, the zero at pfdcp's pins sat +282 / +361 /
+  +286 ps (typ / slow / fast) from the zero of the shared nets. A designer deck, circuits of the input-edge
+  work before commit 05fdbef.
+- Cause: the copy's own delay was on ref's path only.
+- Fix: fb passes an equal copy as well, so the copies' delay is common to both nets.
+
+## Input stage: ref's full swing trips the copy early (mended)
+- What: with equal copies, fb reached the shared buffers 21-51 ps after ref at zero lag at the pins.
+- Cause: ref's vdd swing turns the copy's input stack on harder and sooner than fb's vst swing.
+- Fix: ref's input node precharged to vdd and its stack narrowed, the top gate at vst; the pins' zero is
+  then within 1.4 ps of the buffered zero at every corner (pfdcp bench, `--samples 0`, commit 05fdbef).
+
+## Pump: the UP window's delay after the input repair (mended)
+- What: with equal input edges the untrimmed error at no mismatch was +59 / +70 ps at typ / slow with the
+  landed rc delay on UP's window; a shorter rhigh (0.96 um) gave +10.9 / +26.1 / +10.3 ps at typ / slow /
+  fast, over 25 ps at slow (pfdcp bench, `--samples 0`).
+- Cause: the delay stood in for fb's late edge at vst swing, which the input stage removed.
+- Fix: the delay was removed, which leaves -6.0 / +7.7 / -4.5 ps at N = 16. Four extra UP units with the
+  short delay centred it within 3 ps but cut the trim's downward reach to about 8.8 % and were not kept.
+
+## pfdcp bench: N = 13 did not settle in three cycles (mended)
+- What: at typ the last two errors at N = 13 were -0.17 and -5.26 ps, 5.09 ps apart against the bench's
+  5 ps tolerance.
+- Cause: three cycles were too few for the new input stage's delay in the behavioural loop.
+- Fix: four cycles at N = 13 and a budget of 7,500 time points a sample.
+
+## Self-test offset run: fo glitched at slow (mended)
+- What: the selftest bench's zero-lag run gave six fo edges instead of four at slow.
+- Cause: st_zero switched 0.1 ns after refb fell, while the select's inputs were still moving.
+- Fix: st_zero falls 0.6 ns later, and fo's edge is taken within 1 ns of refb and fbb.
+
+## pfdcp could not use the divider's cell (mended)
+- What: the pfdcp bench stopped at once when the input stage instantiated div_fbout.
+- Cause: signoff takes each listed cell from its own file, and a cell may not use a subcircuit of another
+  file.
+- Fix: pfdcp.sp holds pfdcp_fbout, a device-for-device copy of div_fbout, and tests/test_fbout_copy.py
+  keeps the two equal.
