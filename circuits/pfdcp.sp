@@ -370,3 +370,114 @@ XPK x  q vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u p
 C_x x vss 2f ; wire load
 C_q q vss 2f ; wire load
 .ends
+
+* lock windows
+.subckt pfdcp_win refb fbb ph_early ph_late slip_early slip_late vdd vss
+
+* taps, one matched side each for ref and fb
+XSR refb ref_short ref_long ref_coarse vdd vss pfdcp_win_side
+XSF fbb fb_short fb_long fb_coarse vdd vss pfdcp_win_side
+
+* races
+XRE early_q fb_long ref_short race_n vdd vss pfdcp_win_race      ; fb + long before ref + short: early
+XRL late_q ref_long fb_short race_n vdd vss pfdcp_win_race       ; ref + long before fb + short: late
+XRSE slip_early_q fb_coarse ref_short race_n vdd vss pfdcp_win_race
+XRSL slip_late_q ref_coarse fb_short race_n vdd vss pfdcp_win_race
+* each long tap carries a dummy of the race input it lacks, so all four fine taps see two
+XDRL vss ref_long vss vss sg13_lv_nmos w=1u l=0.13u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6  ; as the race's set gate
+XDFL vss fb_long vss vss sg13_lv_nmos w=1u l=0.13u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6   ; as the race's set gate
+
+* capture and race reset
+* The races are read about 1 ns after the coarse taps and cleared about 1 ns later, so every flag is
+* static from about 2.5 ns after ref rises until the same point of the next cycle.
+XCD1 cd1 ref_coarse vdd vss sg13g2_dlygate4sd3_1    ; kit delay cell
+XCD2 cd2 cd1 vdd vss sg13g2_dlygate4sd3_1           ; kit delay cell
+XCD3 capture cd2 vdd vss sg13g2_dlygate4sd3_1       ; kit delay cell: drives four clocks
+XDFC fb_coarse_load fb_coarse vdd vss sg13g2_dlygate4sd3_1   ; load twin of XCD1
+XQE ph_early ph_early_n capture early_q vdd vdd vss sg13g2_dfrbp_1              ; kit flip-flop
+XQL ph_late ph_late_n capture late_q vdd vdd vss sg13g2_dfrbp_1                 ; kit flip-flop
+XQSE slip_early slip_early_n capture slip_early_q vdd vdd vss sg13g2_dfrbp_1    ; kit flip-flop
+XQSL slip_late slip_late_n capture slip_late_q vdd vdd vss sg13g2_dfrbp_1       ; kit flip-flop
+XRD1 rd1 capture vdd vss sg13g2_dlygate4sd3_1       ; kit delay cell: hold after the capture
+XRD2 rd2 rd1 vdd vss sg13g2_dlygate4sd3_1           ; kit delay cell
+XRN race_n rd2 vdd vss sg13g2_inv_2                 ; drives 16 gates of the races
+
+* wire load
+CW1 ref_short vss 3f
+CW2 ref_long vss 3f
+CW3 fb_short vss 3f
+CW4 fb_long vss 3f
+CW5 ref_coarse vss 3f
+CW6 fb_coarse vss 3f
+CW7 capture vss 4f
+CW8 race_n vss 6f
+CW9 cd1 vss 2f
+CW10 cd2 vss 2f
+CW11 rd1 vss 2f
+CW12 rd2 vss 2f
+.ends pfdcp_win
+
+* One side of the windows: a short tap, a long tap 50 ps later and a coarse tap about 1 ns later.
+* The long tap's extra delay is an rppd-cmim delay less a gate delay, because the short branch carries
+* the larger capacitor. The rc part moves about 20 % either way with the corner and the gate part about
+* 50 %, so their difference moves by a few ps.
+.subckt pfdcp_win_side in short long coarse vdd vss
+XI mid in vdd vss sg13g2_inv_1                      ; minimum kit inverter: the only load on refb or fbb
+* short branch
+XS1 s_m mid vdd vss sg13g2_inv_1                    ; minimum kit inverter
+XSC s_m vss cap_cmim w=2.45u l=2.45u                ; 9 fF: its gate delay is taken off the long branch
+XS2 s_k s_m vdd vss sg13g2_inv_1                    ; minimum kit inverter
+XS3 short s_k vdd vss sg13g2_inv_1                  ; same stage as XL3
+* long branch
+XL1 l_m mid vdd vss sg13g2_inv_1                    ; same stage as XS1
+XLR l_m l_r vss rppd w=0.5u l=14u                   ; ~7.3k: with XLC, set in the window bench
+XLC l_r vss cap_cmim w=1.41u l=1.41u                ; 3 fF
+XL2 l_k l_r vdd vss sg13g2_inv_1                    ; same stage as XS2
+XL3 long l_k vdd vss sg13g2_inv_1                   ; same stage as XS3
+* coarse branch
+XC1 c_m mid vdd vss sg13g2_inv_1                    ; same stage as XS1
+XC2 c_1 c_m vdd vss sg13g2_dlygate4sd3_1            ; kit delay cell, ~360 ps at typ
+XC3 c_2 c_1 vdd vss sg13g2_dlygate4sd3_1            ; kit delay cell
+XC4 c_3 c_2 vdd vss sg13g2_dlygate4sd3_1            ; kit delay cell
+XC5 coarse c_3 vdd vss sg13g2_dlygate4sd1_1         ; kit delay cell, ~130 ps: the window near 1 ns
+CW1 mid vss 3f
+CW2 s_m vss 2f
+CW3 s_k vss 2f
+CW4 l_m vss 2f
+CW5 l_r vss 2f
+CW6 l_k vss 2f
+CW7 c_m vss 2f
+CW8 c_1 vss 2f
+CW9 c_2 vss 2f
+CW10 c_3 vss 2f
+.ends pfdcp_win_side
+
+* Race of two rising edges: x_a falls if a rises while x_b is still high, and the other way round; the
+* cross gates make the first edge win, and weak keepers hold the result until race_n clears it. q is
+* high when a came first.
+.subckt pfdcp_win_race q a b race_n vdd vss
+XNA x_a a n_a1 vss sg13_lv_nmos w=1u l=0.13u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6        ; set, edge next to x: fast
+XNAX n_a1 x_b n_a2 vss sg13_lv_nmos w=1u l=0.13u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6    ; cross gate: off once b has won
+XNAR n_a2 race_n vss vss sg13_lv_nmos w=1u l=0.13u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6  ; no set while cleared
+XPA x_a race_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6  ; clear, fights only the keeper
+XNB x_b b n_b1 vss sg13_lv_nmos w=1u l=0.13u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6        ; as XNA
+XNBX n_b1 x_a n_b2 vss sg13_lv_nmos w=1u l=0.13u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6    ; as XNAX
+XNBR n_b2 race_n vss vss sg13_lv_nmos w=1u l=0.13u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6  ; as XNAR
+XPB x_b race_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6  ; as XPA
+* outputs and keepers
+XNQA q x_a vss vss sg13_lv_nmos w=0.5u l=0.13u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6      ; drives one flip-flop input
+XPQA q x_a vdd vdd sg13_lv_pmos w=1u l=0.13u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6        ; 2x n: equal edges
+XNQB q_b x_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6    ; as XNQA
+XPQB q_b x_b vdd vdd sg13_lv_pmos w=1u l=0.13u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6      ; as XPQA
+XNKA x_a q vss vss sg13_lv_nmos w=0.15u l=0.5u ad=5.1e-14 as=5.1e-14 pd=0.98e-6 ps=0.98e-6      ; weak keeper
+XPKA x_a q vdd vdd sg13_lv_pmos w=0.15u l=0.5u ad=5.1e-14 as=5.1e-14 pd=0.98e-6 ps=0.98e-6      ; weak keeper
+XNKB x_b q_b vss vss sg13_lv_nmos w=0.15u l=0.5u ad=5.1e-14 as=5.1e-14 pd=0.98e-6 ps=0.98e-6    ; weak keeper
+XPKB x_b q_b vdd vdd sg13_lv_pmos w=0.15u l=0.5u ad=5.1e-14 as=5.1e-14 pd=0.98e-6 ps=0.98e-6    ; weak keeper
+* q_b carries a twin of the flip-flop's data input on q
+XDQN vss q_b vss vss sg13_lv_nmos w=0.42u l=0.13u ad=1.43e-13 as=1.43e-13 pd=1.52e-6 ps=1.52e-6  ; as the kit flip-flop's d gate
+XDQP vdd q_b vdd vdd sg13_lv_pmos w=0.42u l=0.13u ad=1.43e-13 as=1.43e-13 pd=1.52e-6 ps=1.52e-6  ; as the kit flip-flop's d gate
+CW1 x_a vss 2f
+CW2 x_b vss 2f
+CW3 q vss 2f
+CW4 q_b vss 2f
+.ends pfdcp_win_race

@@ -1,0 +1,236 @@
+"""Bench `window`: the edges of the lock windows in pfdcp_win, against the buffered zero.
+
+refb and fbb are driven through kit inverters from vdd-swing sources, and each carries PFD1's flip-flop
+clock input besides the windows, as in pfdcp. The zero is the buffered zero (refb and fbb rising together
+at mid-swing) until the integrated input stage exists; PFD1's balance point at pfdcp's pins then takes
+its place (ZERO and dut below). Each flag is retimed on ref's falling edge by a kit flip-flop, as pll_ctrl
+retimes it, and read from that flip-flop; the flag itself is also read just before that edge, and the
+two must agree, so every flag is static by then.
+Every reference cycle of a run takes its own fb - ref delay. Each flag's edge is found by bisection on
+that delay, one probe a flag a run: the fine pair in one deck and the coarse pair in another, run side by
+side. The first run of each deck also checks both ends of the search (the flag low at the inner end,
+high at the outer one). An edge is the mean of the measured refb-to-fbb delays of the last probes on
+either side of it.
+Prints name = value lines; exits non-zero when a run fails, a figure is missing or the flags disagree.
+"""
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spicerun  # noqa: E402
+
+FREF = 62.5e6
+TREF = 1 / FREF
+T_FIRST = 9e-9           # first rising refb; refb starts high, so the races start cleared
+FB_HIGH = 3e-9           # fb is three ck periods high
+EDGE = 50e-12            # the sources' edges, before the kit inverters
+READ_FLAG = 7.5e-9       # after ref rises: the flag just before pll_ctrl retimes it
+READ_RETIMED = 12e-9     # after ref rises: the retimed flag
+WINDOW = 50e-12
+ZERO = "buffered"        # "pins" once pfdcp holds the windows and its input stage
+
+# name, flag, sign of the delay (fb lagging is positive), search interval in magnitude, resolution
+SEARCHES = {
+    "fine": [("early", "ph_early", -1, 0.0, 150e-12, 1e-12),
+             ("late", "ph_late", 1, 0.0, 150e-12, 1e-12)],
+    "coarse": [("slip_early", "slip_early", -1, 300e-12, 2.5e-9, 4e-12),
+               ("slip_late", "slip_late", 1, 300e-12, 2.5e-9, 4e-12)],
+}
+FLAGS = ("ph_early", "ph_late", "slip_early", "slip_late")
+MAX_RUNS = 12
+STEP = 5e-12
+MAXSTEP = 50e-12
+RELTOL = 1e-4           # 1e-3 moved the fine edges by 4-6 ps; 1e-4 agrees with a 20 ps step limit within 0.1 ps
+
+sys.stdout.reconfigure(line_buffering=True)
+corner = spicerun.Corner("window")
+vdd = corner.vdd
+
+
+def fail(msg):
+    sys.exit(f"window: {msg}")
+
+
+def edge(k):
+    """Rising refb of cycle k, k = 0 the first."""
+    return T_FIRST + k * TREF
+
+
+def sources(delays):
+    """Source points for ref and fb; each source drives a kit inverter, so it is low while its net is high."""
+    ref = [(0.0, 0.0), (1e-9, 0.0), (1e-9 + EDGE, 1.0)]
+    fb = [(0.0, 1.0)]
+    for k, d in enumerate(delays):
+        t = edge(k)
+        ref += [(t - EDGE / 2, 1.0), (t + EDGE / 2, 0.0), (t + TREF / 2 - EDGE / 2, 0.0), (t + TREF / 2 + EDGE / 2, 1.0)]
+        tf = t + d
+        fb += [(tf - EDGE / 2, 1.0), (tf + EDGE / 2, 0.0), (tf + FB_HIGH - EDGE / 2, 0.0), (tf + FB_HIGH + EDGE / 2, 1.0)]
+
+    def text(points):
+        return " ".join(f"{t:.6e} {v * vdd:.4f}" for t, v in points)
+    return text(ref), text(fb)
+
+
+def dut(ref_src, fb_src):
+    """The block under test from the sources to the four flags."""
+    return f"""vrefs refs vss pwl({ref_src})
+vfbs fbs vss pwl({fb_src})
+xrb refb refs vdd vss sg13g2_inv_1
+xfb fbb fbs vdd vss sg13g2_inv_1
+* PFD1's flip-flop clock inputs
+xpr refb_pfd refb vdd vss sg13g2_inv_1
+xpf fbb_pfd fbb vdd vss sg13g2_inv_1
+xwin refb fbb ph_early ph_late slip_early slip_late vdd vss pfdcp_win"""
+
+
+def window_cells():
+    """pfdcp_win and its helpers from circuits/pfdcp.sp, with the kit cells that they and the bench use and
+    the netlist lacks. pfdcp does not instantiate pfdcp_win yet, so signoff's netlist leaves it out."""
+    if re.search(r"^\s*\.subckt\s+pfdcp_win\s", corner.cells, re.M | re.I):
+        return ""
+    own = re.findall(r"^\.subckt\s+pfdcp_win.*?^\.ends\b.*?$", open(os.path.join(corner.root, "circuits", "pfdcp.sp")).read(),
+                     re.M | re.S | re.I)
+    if len(own) < 3:
+        fail("circuits/pfdcp.sp holds no pfdcp_win, pfdcp_win_side and pfdcp_win_race")
+    have = {m.lower() for m in re.findall(r"^\s*\.subckt\s+(\S+)", corner.cells, re.M | re.I)}
+    need = {m.lower() for m in re.findall(r"\b(sg13g2_\w+)", "\n".join(own))} | {"sg13g2_inv_1", "sg13g2_dfrbp_1"}
+    kit_path = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell",
+                            "spice", "sg13g2_stdcell.spice")
+    kit = open(kit_path).read()
+    for name in sorted(need - have):
+        m = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b.*?$", kit, re.M | re.S | re.I)
+        if not m:
+            fail(f"the kit's standard cells hold no {name}")
+        own.append(m.group(0))
+    return "\n".join(own)
+
+
+def deck(name, delays, rising):
+    ref_src, fb_src = sources(delays)
+    stop = edge(len(delays)) + 1e-9
+    meas = []
+    for k in range(len(delays)):
+        meas += [f"meas tran tref_{k} when v(refb)={vdd / 2} rise={k + 1}",
+                 f"meas tran tfb_{k} when v(fbb)={vdd / 2} rise={k + 1}"]
+        meas += [f"meas tran {f}_{k} find v({f}) at={edge(k) + READ_FLAG:.6e}" for f in FLAGS]
+        meas += [f"meas tran r_{f}_{k} find v(r_{f}) at={edge(k) + READ_RETIMED:.6e}" for f in FLAGS]
+    meas += [f"meas tran rise_{f} when v({f})={vdd / 2} rise=1" for f in rising]
+    retime = "\n".join(f"xr_{f} r_{f} r_{f}_n rck {f} vdd vdd vss sg13g2_dfrbp_1" for f in FLAGS)
+    return f"""* window {name}: lock-window flags with fb - ref set a reference cycle
+.include header.spice
+.include cells.spice
+.include window.spice
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+{dut(ref_src, fb_src)}
+* pll_ctrl's retiming flip-flops on ref's falling edge
+xrc1 rck_b refs vdd vss sg13g2_inv_1
+xrc2 rck rck_b vdd vss sg13g2_inv_1
+{retime}
+btemp tsim 0 v=temper
+.option reltol={RELTOL}
+.control
+tran {STEP:.0e} {stop:.6e} 0 {MAXSTEP:.0e}
+meas tran sim_temp_c avg v(tsim) from=1n to=2n
+meas tran sim_vdd_v avg v(vdd) from=1n to=2n
+{chr(10).join(meas)}
+.endc
+.end
+"""
+
+
+class Search:
+    def __init__(self, name, flag, sign, lo, hi, res):
+        self.name, self.flag, self.sign, self.res = name, flag, sign, res
+        self.lo, self.hi = lo, hi
+        self.lo_seen = self.hi_seen = None  # measured delays at the bracket's ends
+
+    def done(self):
+        return self.hi - self.lo <= self.res
+
+    def mid(self):
+        return 0.5 * (self.lo + self.hi)
+
+    def take(self, x, high, measured):
+        if high:
+            self.hi, self.hi_seen = x, measured
+        else:
+            self.lo, self.lo_seen = x, measured
+
+    def edge(self):
+        return 0.5 * (self.lo_seen + self.hi_seen)
+
+
+def run(group, searches, n):
+    """One run of a deck: its probes, then each probe's reading taken into its search. Returns an error or
+    None, the cycles run, and in the first run the deck's values and the longest time from ref's edge to a
+    rising flag of the group."""
+    probes = []
+    if n == 0:
+        for s in searches:
+            probes += [(s, s.lo, False), (s, s.hi, True)]
+    probes += [(s, s.mid(), None) for s in searches if not s.done()]
+    delays = [s.sign * x for s, x, _ in probes]
+    d, vals = corner.ngspice(f"{group}_{n}", deck(f"{group} {n}", delays, [s.flag for s in searches] if n == 0 else []),
+                             extra={"window.spice": cells}, must_pass=False)
+    if vals is None:
+        return f"ngspice failed in {d}", 0, None, None
+    for k, (s, x, expect) in enumerate(probes):
+        keys = [f"tref_{k}", f"tfb_{k}"] + [f"{p}{f}_{k}" for f in FLAGS for p in ("", "r_")]
+        missing = [key for key in keys if key not in vals]
+        if missing:
+            return f"{d}: no {', '.join(missing)}", 0, None, None
+        level = {f: vals[f"{f}_{k}"] > vdd / 2 for f in FLAGS}
+        retimed = {f: vals[f"r_{f}_{k}"] > vdd / 2 for f in FLAGS}
+        if level != retimed:
+            return f"{d}: cycle {k}: the flags before ref's falling edge {level} are not the retimed ones {retimed}", 0, None, None
+        if level["ph_early"] and level["ph_late"] or level["slip_early"] and not level["ph_early"] \
+                or level["slip_late"] and not level["ph_late"]:
+            return f"{d}: cycle {k}: flags {level} disagree", 0, None, None
+        measured = s.sign * (vals[f"tfb_{k}"] - vals[f"tref_{k}"])
+        if expect is not None and level[s.flag] != expect:
+            return f"{d}: {s.flag} is {int(level[s.flag])} at {measured * 1e12:.1f} ps, an end of its search", 0, None, None
+        s.take(x, level[s.flag], measured)
+    if n > 0:
+        return None, len(probes), None, None
+    settle = 0.0
+    for s in searches:
+        t = vals.get(f"rise_{s.flag}")
+        if t is None:
+            return f"{d}: {s.flag} never rose", 0, None, None
+        settle = max(settle, t - max(edge(k) for k in range(len(probes)) if edge(k) < t))
+    return None, len(probes), vals, settle
+
+
+cells = window_cells()
+searches = {g: [Search(*s) for s in v] for g, v in SEARCHES.items()}
+cycles, settle, first = 0, 0.0, None
+with ThreadPoolExecutor(max_workers=2) as pool:
+    for n in range(MAX_RUNS):
+        active = [g for g in searches if n == 0 or not all(s.done() for s in searches[g])]
+        if not active:
+            break
+        for err, c, vals, t in pool.map(lambda g: run(g, searches[g], n), active):
+            if err:
+                fail(err)
+            cycles += c
+            if vals is not None:
+                first = first or vals
+                settle = max(settle, t)
+for g in searches:
+    for s in searches[g]:
+        if not s.done():
+            fail(f"{s.name}: not within {s.res * 1e12:.0f} ps after {MAX_RUNS} runs")
+
+corner.seen(first)
+s = {x.name: x for g in searches.values() for x in g}
+early, late = s["early"].edge(), s["late"].edge()
+print(f"early_edge_ps = {early * 1e12:.2f}")
+print(f"late_edge_ps = {late * 1e12:.2f}")
+print(f"fine_edge_error_{ZERO}_ps = {max(abs(early - WINDOW), abs(late - WINDOW)) * 1e12:.2f}")
+print(f"slip_early_edge_ns = {s['slip_early'].edge() * 1e9:.4f}")
+print(f"slip_late_edge_ns = {s['slip_late'].edge() * 1e9:.4f}")
+print(f"settle_ns = {settle * 1e9:.3f}")
+print(f"cycles = {cycles}")
