@@ -29,12 +29,20 @@ EDGE = 50e-12            # the sources' edges, before the kit inverters
 READ_FLAG = 7.5e-9       # after ref rises: the flag just before pll_ctrl retimes it
 READ_RETIMED = 12e-9     # after ref rises: the retimed flag
 WINDOW = 50e-12
-ZERO = "buffered"        # "pins" once pfdcp holds the windows and its input stage
+# "pins" once pfdcp holds the windows: the bench's cell then lists pfdcp, div and bias, and the row's
+# figure is fine_edge_error_pins_ps
+ZERO = "buffered"
+BALANCE = (-30e-12, -10e-12, 10e-12, 30e-12)   # fb - ref around PFD1's balance point, pins only
+TRIM_MID = 16
+ICP_CODE = 3
+IST_CODE = 3
+N = 16
 
-# name, flag, sign of the delay (fb lagging is positive), search interval in magnitude, resolution
+# name, flag, sign of the delay (fb lagging is positive), search interval from the zero in the
+# flag's direction, resolution
 SEARCHES = {
-    "fine": [("early", "ph_early", -1, 0.0, 150e-12, 1e-12),
-             ("late", "ph_late", 1, 0.0, 150e-12, 1e-12)],
+    "fine": [("early", "ph_early", -1, -100e-12, 150e-12, 1e-12),
+             ("late", "ph_late", 1, -100e-12, 150e-12, 1e-12)],
     "coarse": [("slip_early", "slip_early", -1, 300e-12, 2.5e-9, 4e-12),
                ("slip_late", "slip_late", 1, 300e-12, 2.5e-9, 4e-12)],
 }
@@ -42,7 +50,7 @@ FLAGS = ("ph_early", "ph_late", "slip_early", "slip_late")
 MAX_RUNS = 12
 STEP = 5e-12
 MAXSTEP = 50e-12
-RELTOL = 1e-4           # 1e-3 moved the fine edges by 4-6 ps; 1e-4 agrees with a 20 ps step limit within 0.1 ps
+RELTOL = 1e-4           # 1e-3 moved the fine edges by up to 5.4 ps; 1e-4 agrees with a 20 ps step limit within 0.1 ps
 
 sys.stdout.reconfigure(line_buffering=True)
 corner = spicerun.Corner("window")
@@ -74,15 +82,46 @@ def sources(delays):
 
 
 def dut(ref_src, fb_src):
-    """The block under test from the sources to the four flags."""
-    return f"""vrefs refs vss pwl({ref_src})
+    """The block under test from the sources to the four flags, and the nets and levels at which the
+    zero is defined. With the pins, pfdcp's ports are those of the plan, the four flags after vc1."""
+    if ZERO == "buffered":
+        return f"""vrefs refs vss pwl({ref_src})
 vfbs fbs vss pwl({fb_src})
 xrb refb refs vdd vss sg13g2_inv_1
 xfb fbb fbs vdd vss sg13g2_inv_1
 * PFD1's flip-flop clock inputs
 xpr refb_pfd refb vdd vss sg13g2_inv_1
 xpf fbb_pfd fbb vdd vss sg13g2_inv_1
-xwin refb fbb ph_early ph_late slip_early slip_late vdd vss pfdcp_win"""
+xwin refb fbb ph_early ph_late slip_early slip_late vdd vss pfdcp_win""", ("refb", "half"), ("fbb", "half")
+    # ref as the pll deck drives it, fb through the divider's output stage on vst; CP1 into vctrl held at
+    # vmid by a source whose current is the pump's
+    n_bits = N - 13
+    return f"""vrefs refs vss pwl({ref_src})
+vfbs fbs vss pwl({fb_src})
+xrf0 refs_b refs vdd vss sg13g2_inv_1
+xrf1 refs_bb refs_b vdd vss sg13g2_inv_1
+xrf2 ref refs_bb vdd vss sg13g2_inv_2
+bys ys0 vss v=v(vst)*v(fbs)/{vdd}
+rys ys0 ys 1k
+cys ys vss 20f
+xfbo ys vst vst vss fb vst vss div_fbout
+{corner.drive("en", vdd)}
+{corner.drive("pfd_en", vdd)}
+{chr(10).join(corner.drive(name, 0) for name in ("st_arm", "st_cal", "st_zero", "calp"))}
+{corner.bits("trim", TRIM_MID, 5)}
+{corner.bits("icp", ICP_CODE, 3)}
+{corner.bits("ist", IST_CODE, 3)}
+{corner.drive("n0", vdd if n_bits & 1 else 0)}
+{corner.drive("n1", vdd if n_bits & 2 else 0)}
+xbias en ib_cp ib_st ib_reg vmid vmid_hi vst vdd vss bias
+xrrg ib_reg ib_reg vss vss sg13_lv_nmos w=4u l=2u
+xpfdcp ref fb calp pfd_en st_arm st_cal st_zero trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2
++ ist0 ist1 ist2 n0 n1 ib_cp ib_st vst vcp vcs ph_early ph_late slip_early slip_late vdd vss pfdcp
+vscp vcp vctrl 0
+evctrl vctrl vss vmid vss 1
+evc1 vcs vss vmid_hi vss 1
+cw_fb fb vss 10f
+bhalf fb_half vss v=v(vst)/2""", ("ref", "half"), ("fb", "fb_half")
 
 
 def window_cells():
@@ -107,13 +146,19 @@ def window_cells():
     return "\n".join(own)
 
 
-def deck(name, delays, rising):
+def deck(name, delays, rising, charge=False):
     ref_src, fb_src = sources(delays)
+    netlist, (ref_net, ref_level), (fb_net, fb_level) = dut(ref_src, fb_src)
+
+    def when(net, level, k):
+        return f"v({net})={vdd / 2}" if level == "half" else f"v({net})=v({level})"
     stop = edge(len(delays)) + 1e-9
     meas = []
     for k in range(len(delays)):
-        meas += [f"meas tran tref_{k} when v(refb)={vdd / 2} rise={k + 1}",
-                 f"meas tran tfb_{k} when v(fbb)={vdd / 2} rise={k + 1}"]
+        meas += [f"meas tran tref_{k} when {when(ref_net, ref_level, k)} rise={k + 1}",
+                 f"meas tran tfb_{k} when {when(fb_net, fb_level, k)} rise={k + 1}"]
+        if charge:
+            meas += [f"meas tran q_{k} integ i(vscp) from={edge(k) - 2e-9:.6e} to={edge(k) + 14e-9:.6e}"]
         meas += [f"meas tran {f}_{k} find v({f}) at={edge(k) + READ_FLAG:.6e}" for f in FLAGS]
         meas += [f"meas tran r_{f}_{k} find v(r_{f}) at={edge(k) + READ_RETIMED:.6e}" for f in FLAGS]
     meas += [f"meas tran rise_{f} when v({f})={vdd / 2} rise=1" for f in rising]
@@ -124,7 +169,7 @@ def deck(name, delays, rising):
 .include window.spice
 vvdd vdd 0 {vdd}
 vvss vss 0 0
-{dut(ref_src, fb_src)}
+{netlist}
 * pll_ctrl's retiming flip-flops on ref's falling edge
 xrc1 rck_b refs vdd vss sg13g2_inv_1
 xrc2 rck rck_b vdd vss sg13g2_inv_1
@@ -172,7 +217,7 @@ def run(group, searches, n):
         for s in searches:
             probes += [(s, s.lo, False), (s, s.hi, True)]
     probes += [(s, s.mid(), None) for s in searches if not s.done()]
-    delays = [s.sign * x for s, x, _ in probes]
+    delays = [center + s.sign * x for s, x, _ in probes]
     d, vals = corner.ngspice(f"{group}_{n}", deck(f"{group} {n}", delays, [s.flag for s in searches] if n == 0 else []),
                              extra={"window.spice": cells}, must_pass=False)
     if vals is None:
@@ -189,7 +234,7 @@ def run(group, searches, n):
         if level["ph_early"] and level["ph_late"] or level["slip_early"] and not level["ph_early"] \
                 or level["slip_late"] and not level["ph_late"]:
             return f"{d}: cycle {k}: flags {level} disagree", 0, None, None
-        measured = s.sign * (vals[f"tfb_{k}"] - vals[f"tref_{k}"])
+        measured = s.sign * (vals[f"tfb_{k}"] - vals[f"tref_{k}"] - zero)
         if expect is not None and level[s.flag] != expect:
             return f"{d}: {s.flag} is {int(level[s.flag])} at {measured * 1e12:.1f} ps, an end of its search", 0, None, None
         s.take(x, level[s.flag], measured)
@@ -204,7 +249,30 @@ def run(group, searches, n):
     return None, len(probes), vals, settle
 
 
+def balance():
+    """PFD1's balance point: fb - ref at which CP1's net charge a cycle is zero, from a line through the
+    charges at BALANCE; and the source delay that puts fb there."""
+    d, vals = corner.ngspice("balance", deck("balance", BALANCE, [], charge=True), extra={"window.spice": cells})
+    try:
+        seen = [vals[f"tfb_{k}"] - vals[f"tref_{k}"] for k in range(len(BALANCE))]
+        charge = [vals[f"q_{k}"] for k in range(len(BALANCE))]
+    except KeyError as e:
+        fail(f"{d}: no {e}")
+    mean_x, mean_q = sum(seen) / len(seen), sum(charge) / len(charge)
+    slope = sum((x - mean_x) * (q - mean_q) for x, q in zip(seen, charge)) / sum((x - mean_x) ** 2 for x in seen)
+    if not slope > 0:
+        fail(f"{d}: CP1's charge does not grow with fb's lag ({slope:.3e} C/s)")
+    at = mean_x - mean_q / slope
+    if not min(seen) <= at <= max(seen):
+        fail(f"{d}: the balance point {at * 1e12:.1f} ps lies outside the delays tried")
+    offset = sum(b - x for b, x in zip(BALANCE, seen)) / len(seen)
+    print(f"balance_point_ps = {at * 1e12:.2f}")
+    print(f"cp1_gain_fc_per_ps = {slope * 1e3:.4f}")
+    return at, at + offset
+
+
 cells = window_cells()
+zero, center = balance() if ZERO == "pins" else (0.0, 0.0)
 searches = {g: [Search(*s) for s in v] for g, v in SEARCHES.items()}
 cycles, settle, first = 0, 0.0, None
 with ThreadPoolExecutor(max_workers=2) as pool:
