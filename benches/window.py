@@ -32,7 +32,9 @@ WINDOW = 50e-12
 # "pins" once pfdcp holds the windows: the bench's cell then lists pfdcp, div and bias, and the row's
 # figure is fine_edge_error_pins_ps
 ZERO = "buffered"
-BALANCE = (-30e-12, -10e-12, 10e-12, 30e-12)   # fb - ref around PFD1's balance point, pins only
+BALANCE = tuple(k * 15e-12 for k in range(-5, 5))   # fb - ref across PFD1's balance point, pins only
+CHARGE_C = 1e-13          # F: 1e-17 C is 0.1 mV
+BALANCE_LEAD = 3         # cycles before the charges count: the operating point leaves CP1's follower off its level
 TRIM_MID = 16
 ICP_CODE = 3
 IST_CODE = 3
@@ -121,7 +123,12 @@ vscp vcp vctrl 0
 evctrl vctrl vss vmid vss 1
 evc1 vcs vss vmid_hi vss 1
 cw_fb fb vss 10f
-bhalf fb_half vss v=v(vst)/2""", ("ref", "half"), ("fb", "fb_half")
+bhalf fb_half vss v=v(vst)/2
+* CP1's charge, integrated by the simulator from the first edge: the measure's own sum over the saved
+* points moved a cycle's charge by 1e-16 C
+bq vss charge i=i(vscp)*(time > 2e-9 ? 1 : 0)
+cq charge vss {CHARGE_C:.0e}
+rq charge vss 1e9""", ("ref", "half"), ("fb", "fb_half")
 
 
 def window_cells():
@@ -158,7 +165,10 @@ def deck(name, delays, rising, charge=False):
         meas += [f"meas tran tref_{k} when {when(ref_net, ref_level, k)} rise={k + 1}",
                  f"meas tran tfb_{k} when {when(fb_net, fb_level, k)} rise={k + 1}"]
         if charge:
-            meas += [f"meas tran q_{k} integ i(vscp) from={edge(k) - 2e-9:.6e} to={edge(k) + 14e-9:.6e}"]
+            meas += [f"meas tran qa_{k} find v(charge) at={edge(k) - 2e-9:.6e}",
+                     f"meas tran qb_{k} find v(charge) at={edge(k) + 14e-9:.6e}",
+                     f"let q_{k} = (qb_{k} - qa_{k}) * {CHARGE_C:.0e}",
+                     f"echo q_{k} = $&q_{k}"]
         meas += [f"meas tran {f}_{k} find v({f}) at={edge(k) + READ_FLAG:.6e}" for f in FLAGS]
         meas += [f"meas tran r_{f}_{k} find v(r_{f}) at={edge(k) + READ_RETIMED:.6e}" for f in FLAGS]
     meas += [f"meas tran rise_{f} when v({f})={vdd / 2} rise=1" for f in rising]
@@ -250,21 +260,23 @@ def run(group, searches, n):
 
 
 def balance():
-    """PFD1's balance point: fb - ref at which CP1's net charge a cycle is zero, from a line through the
-    charges at BALANCE; and the source delay that puts fb there."""
-    d, vals = corner.ngspice("balance", deck("balance", BALANCE, [], charge=True), extra={"window.spice": cells})
+    """PFD1's balance point: fb - ref at which CP1's net charge a cycle is zero, between the two delays of
+    BALANCE whose charges straddle it; and the source delay that puts fb there."""
+    delays = [BALANCE[0]] * BALANCE_LEAD + list(BALANCE)
+    d, vals = corner.ngspice("balance", deck("balance", delays, [], charge=True), extra={"window.spice": cells})
+    counted = range(BALANCE_LEAD, len(delays))
     try:
-        seen = [vals[f"tfb_{k}"] - vals[f"tref_{k}"] for k in range(len(BALANCE))]
-        charge = [vals[f"q_{k}"] for k in range(len(BALANCE))]
+        seen = [vals[f"tfb_{k}"] - vals[f"tref_{k}"] for k in counted]
+        charge = [vals[f"q_{k}"] for k in counted]
     except KeyError as e:
         fail(f"{d}: no {e}")
-    mean_x, mean_q = sum(seen) / len(seen), sum(charge) / len(charge)
-    slope = sum((x - mean_x) * (q - mean_q) for x, q in zip(seen, charge)) / sum((x - mean_x) ** 2 for x in seen)
-    if not slope > 0:
-        fail(f"{d}: CP1's charge does not grow with fb's lag ({slope:.3e} C/s)")
-    at = mean_x - mean_q / slope
-    if not min(seen) <= at <= max(seen):
-        fail(f"{d}: the balance point {at * 1e12:.1f} ps lies outside the delays tried")
+    crossings = [k for k in range(len(seen) - 1) if charge[k] < 0 <= charge[k + 1]]
+    if len(crossings) != 1 or any(charge[k] < 0 for k in range(crossings[0] + 1, len(seen))) \
+            or any(charge[k] >= 0 for k in range(crossings[0] + 1)):
+        fail(f"{d}: CP1's charge a cycle does not cross zero once, from below, over the delays tried")
+    k = crossings[0]
+    slope = (charge[k + 1] - charge[k]) / (seen[k + 1] - seen[k])
+    at = seen[k] - charge[k] / slope
     offset = sum(b - x for b, x in zip(BALANCE, seen)) / len(seen)
     print(f"balance_point_ps = {at * 1e12:.2f}")
     print(f"cp1_gain_fc_per_ps = {slope * 1e3:.4f}")
