@@ -9,8 +9,9 @@ two must agree, so every flag is static by then.
 Every reference cycle of a run takes its own fb - ref delay. Each flag's edge is found by bisection on
 that delay, one probe a flag a run: the fine pair in one deck and the coarse pair in another, run side by
 side. The first run of each deck also checks both ends of the search (the flag low at the inner end,
-high at the outer one). An edge is the mean of the measured refb-to-fbb delays of the last probes on
-either side of it.
+high at the outer one). An edge is the mean of the measured fb - ref delays (on the nets where the zero is
+defined, less the zero) of the last probes on either side of it. With the pins, PFD1's balance point
+comes first from CP1's net charge a cycle into vctrl held at vmid, at trim 16 and N = 16.
 Prints name = value lines; exits non-zero when a run fails, a figure is missing or the flags disagree.
 """
 import os
@@ -33,7 +34,7 @@ WINDOW = 50e-12
 # figure is fine_edge_error_pins_ps
 ZERO = "buffered"
 BALANCE = tuple(k * 15e-12 for k in range(-5, 5))   # fb - ref across PFD1's balance point, pins only
-CHARGE_C = 1e-13          # F: 1e-17 C is 0.1 mV
+CHARGE_C = 1e-13         # F: 1e-17 C is 0.1 mV
 BALANCE_LEAD = 3         # cycles before the charges count: the operating point leaves CP1's follower off its level
 TRIM_MID = 16
 ICP_CODE = 3
@@ -95,7 +96,7 @@ xfb fbb fbs vdd vss sg13g2_inv_1
 xpr refb_pfd refb vdd vss sg13g2_inv_1
 xpf fbb_pfd fbb vdd vss sg13g2_inv_1
 xwin refb fbb ph_early ph_late slip_early slip_late vdd vss pfdcp_win""", ("refb", "half"), ("fbb", "half")
-    # ref as the pll deck drives it, fb through the divider's output stage on vst; CP1 into vctrl held at
+    # ref through kit inverters, fb through the divider's output stage on vst; CP1 into vctrl held at
     # vmid by a source whose current is the pump's
     n_bits = N - 13
     return f"""vrefs refs vss pwl({ref_src})
@@ -124,7 +125,7 @@ evctrl vctrl vss vmid vss 1
 evc1 vcs vss vmid_hi vss 1
 cw_fb fb vss 10f
 bhalf fb_half vss v=v(vst)/2
-* CP1's charge, integrated by the simulator from the first edge: the measure's own sum over the saved
+* CP1's charge, integrated by the simulator from 2 ns on: the measure's own sum over the saved
 * points moved a cycle's charge by 1e-16 C
 bq vss charge i=i(vscp)*(time > 2e-9 ? 1 : 0)
 cq charge vss {CHARGE_C:.0e}
