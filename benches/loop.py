@@ -351,10 +351,22 @@ aedge fedge edge edgeosc
 redge edge 0 1meg"""
 
 
+# pfdcp's parts but its lock windows: they give the loop nothing back and load refb and fbb with one kit
+# inverter each, kept here, and would nearly double the deck. Where that deck finds no operating point,
+# the whole pfdcp is tried; the operating point is ill-conditioned (gmin and source stepping and the
+# transient op fail or pass with the order of the same netlist's lines at typ).
+PFDCP_PARTS = """xin ref fb refb fbb vst vdd vss pfdcp_in
+xloop refb fbb pfd_en trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 n0 n1 ib_cp vctrl vdd vss pfdcp_loop
+xst refb fbb calp st_arm st_cal st_zero ist0 ist1 ist2 ib_st vst vc1 vdd vss pfdcp_st
+xwr refw refb vdd vss sg13g2_inv_1
+xwf fbw fbb vdd vss sg13g2_inv_1"""
+PFDCP_WHOLE = """xpfdcp ref fb calp pfd_en st_arm st_cal st_zero trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2
++ ist0 ist1 ist2 n0 n1 ib_cp ib_st vst vctrl vc1 ph_early ph_late slip_early slip_late vdd vss pfdcp"""
+SETTLE_DECKS = (False, True)   # whole pfdcp: no, then yes
+
 SETTLE_BLOCKS = """xbias bias_en ib_cp ib_st ib_reg vmid vmid_hi vst vdd vss bias
 xlf vctrl vc1 vmid vmid_hi preset preset_hi vdd vss lf
-xpfdcp ref fb calp pfd_en st_arm st_cal st_zero trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2
-+ ist0 ist1 ist2 n0 n1 ib_cp ib_st vst vctrl vc1 vdd vss pfdcp
+{pfdcp}
 xreg vctrl vreg reg_en ib_reg vdd vss reg
 cw_fb fb vss 10f
 cw_calp calp vss 10f
@@ -401,7 +413,11 @@ def settle_theta0(n):
     return FREF * (5e-9 + PHASE0 - divres[n][1])
 
 
-def settle_deck(n, maxstep=SETTLE_MAXSTEP):
+def settle_blocks(whole):
+    return SETTLE_BLOCKS.format(pfdcp=PFDCP_WHOLE if whole else PFDCP_PARTS)
+
+
+def settle_deck(n, maxstep=SETTLE_MAXSTEP, whole=False):
     theta0 = settle_theta0(n)
     return f"""* loop 4: settling at N = {n}, band {choice[n]}, icp {code[n]}: transistor pfdcp, lf, bias, reg; ring and divider as one phase-domain element
 .include header.spice
@@ -410,7 +426,7 @@ vvdd vdd 0 {vdd}
 vvss vss 0 0
 {ref_source(5e-9)}
 {controls(n, PRESET_RELEASE, PFD_ENABLE, whole=False)}
-{SETTLE_BLOCKS}
+{settle_blocks(whole)}
 {phase_element(n, theta0, T_REL)}
 .ic v(ph)=0
 .option klu rshunt=1e12
@@ -431,8 +447,8 @@ def settle_run(n):
     # then repeated once with a smaller step limit, and if that stops too, the span it reached is used
     # and printed: lock_us stands only where a whole 1 us hold lies inside it.
     t0 = time.monotonic()
-    for maxstep in (SETTLE_MAXSTEP, SETTLE_RETRY_MAXSTEP):
-        d, vals = corner.ngspice(f"settle_n{n}", settle_deck(n, maxstep), must_pass=False)
+    for maxstep, whole in itertools.product((SETTLE_MAXSTEP, SETTLE_RETRY_MAXSTEP), SETTLE_DECKS):
+        d, vals = corner.ngspice(f"settle_n{n}", settle_deck(n, maxstep, whole), must_pass=False)
         if vals is not None:
             break
     wall = time.monotonic() - t0
@@ -456,7 +472,9 @@ def settle_run(n):
     stopped = vals.get("stop_locked") == 1
     agrees = True
     if stopped:
-        agrees = lk is not None and T_REL + lk <= vals["stop_last_out"] + 1e-12
+        # stop_last_out is echoed to six digits (10 ps at a few us), and another reference cycle's edge
+        # lies 16 ns away, so 1 ns tells the same edge from a later one
+        agrees = lk is not None and T_REL + lk <= vals["stop_last_out"] + 1e-9
         if not agrees:
             print(f"settling N = {n}: the run stopped at {t[-1] * 1e6:.3f} us on its monitor (last edge out at "
                   f"{(vals['stop_last_out'] - T_REL) * 1e6:.3f} us), but its edges show "
@@ -476,7 +494,7 @@ def settle_run(n):
     except (OSError, ValueError, KeyError) as e:
         fail(f"settling N = {n}: no regulator state ({e})")
     state["vreg"] = float(w["v(vreg)"][-1])
-    return dict(n=n, d=d, lock=lk, settle=settle, spe=spe, steps=vals.get("steps"), wall=wall, end=t[-1], state=state,
+    return dict(n=n, d=d, whole=whole, lock=lk, settle=settle, spe=spe, steps=vals.get("steps"), wall=wall, end=t[-1], state=state,
                 ref_delay=t_ref[0] - 5e-9,
                 stopped=stopped, agrees=agrees, fb_delay=(float(np.mean(dly)), float(np.std(dly))),
                 fb_rise=pllwave.rise_time(t[t > T_REL], w["v(fb)"][t > T_REL], vst),
@@ -499,7 +517,7 @@ def step_ref_source(t_first, t_stop):
     return f"vrefs refs vss pwl(0 0\n{body})\nxrf1 refb refs vdd vss sg13g2_inv_1\nxrf2 ref refb vdd vss sg13g2_inv_2"
 
 
-def step_deck(n):
+def step_deck(n, whole=False):
     s = settled[n]
     theta0 = FREF * (5e-9 + s["spe"] - divres[n][1])
     ic = " ".join(f"v({'' if k == 'vreg' else 'xreg.'}{k})={v:.5f}" for k, v in s["state"].items())
@@ -510,7 +528,7 @@ vvdd vdd 0 {vdd}
 vvss vss 0 0
 {step_ref_source(5e-9, STEP_AT + STEP_SPAN)}
 {controls(n, 0, vdd, whole=False)}
-{SETTLE_BLOCKS}
+{settle_blocks(whole)}
 {phase_element(n, theta0, 0)}
 .ic v(ph)=0 v(vctrl)={s["vctrl"]:.5f} v(vc1)={s["vc1"]:.5f}
 .ic {ic}
@@ -563,7 +581,12 @@ def model_loops(ratios):
 
 
 def step_run(n):
-    d, vals = corner.ngspice(f"step_n{n}", step_deck(n))
+    for whole in SETTLE_DECKS:
+        d, vals = corner.ngspice(f"step_n{n}", step_deck(n, whole), must_pass=False)
+        if vals is not None:
+            break
+    else:
+        fail(f"step N = {n}: no operating point with or without pfdcp's lock windows")
     if "steps" not in vals:
         fail(f"step N = {n} printed no step count")
     w = pllwave.read_raw(os.path.join(d, "step.raw"))
@@ -606,12 +629,17 @@ vvdd vdd 0 {vdd}
 vvss vss 0 0
 {ref_source(ref_td)}
 {controls(n, 0, en, whole=True)}
-xpll ref clk_out fb_out bias_en reg_en preset preset_hi pfd_en st_arm st_cal st_zero cal2
+xpll ref clk_out fb_out ph_early ph_late slip_early slip_late bias_en reg_en preset preset_hi pfd_en st_arm st_cal st_zero cal2
 + band0 band1 band2 band3 n0 n1 trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 ist0 ist1 ist2
 + div_rst obuf_en vdd vss pll
 cload clk_out vss 200f
 xfol folq folqn fb_out vss vdd vdd vss sg13g2_dfrbp_1
 cw_fbo fb_out vss 20f
+* the window flags: a flip-flop's D pin and 20 fF of route each
+cw_phe ph_early vss 22f
+cw_phl ph_late vss 22f
+cw_sle slip_early vss 22f
+cw_sll slip_late vss 22f
 ikick vss xpll.xring.p1 pulse(0 100u 1n 10p 10p 200p 1)
 .ic v(xpll.vctrl)={s['vctrl'] + nudge:.5f} v(xpll.vc1)={s['vc1'] + nudge:.5f}
 .ic {" ".join(f"v(xpll.{'' if k == 'vreg' else 'xreg.'}{k})={v:.5f}" for k, v in s['state'].items())}
@@ -723,6 +751,7 @@ def main():
         if r["steps"] is None:
             fail(f"settling N = {n} printed no step count")
         print(f"settle_steps_n{n} = {int(r['steps'])}")
+        print(f"settle_whole_pfdcp_n{n} = {int(r['whole'])}")
         print(f"settle_end_us_n{n} = {r['end'] * 1e6:.3f}")
         print(f"settle_stopped_locked_n{n} = {int(r['stopped'])}")
         print(f"settle_stop_agrees_n{n} = {int(r['agrees'])}")

@@ -44,7 +44,7 @@ CPH = 1e-15              # on 1 nF the phase node's own truncation error set a f
 MAXSTEP = 200e-12        # 500 ps and 1 ns limits ended in a time-step collapse just before fb's behavioural edge
 RELTOL = 1e-4            # 3e-4 moved the settled error by up to 10 ps; 3e-5 agrees with 1e-4 within 0.5 ps
 VST_TOL = 30e-3          # V; step 1 draws its own mismatch, a half-started bias is 0.5 V off
-STEP_BUDGET = 7500       # accepted time points, all runs of a sample
+STEP_BUDGET = 11000      # accepted time points, all runs of a sample: 9,105 at slow with the lock windows' edges
 
 sys.stdout.reconfigure(line_buffering=True)
 corner = spicerun.Corner("pfdcp")
@@ -218,7 +218,11 @@ vn1 n1 0 0
 xbias en ib_cp ib_st ib_reg vmid vmid_hi vst vdd vss bias
 xrrg ib_reg ib_reg vss vss sg13_lv_nmos w=4u l=2u
 xpfdcp ref fb calp pfd_en st_arm st_cal st_zero trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2
-+ ist0 ist1 ist2 n0 n1 ib_cp ib_st vst vcp vcs vdd vss pfdcp
++ ist0 ist1 ist2 n0 n1 ib_cp ib_st vst vcp vcs ph_early ph_late slip_early slip_late vdd vss pfdcp
+cw_phe ph_early vss 22f
+cw_phl ph_late vss 22f
+cw_sle slip_early vss 22f
+cw_sll slip_late vss 22f
 vscp vcp vctrl 0
 vsst vcs vc1 0
 xlf vctrl vc1 vmid vmid_hi preset preset_hi vdd vss lf

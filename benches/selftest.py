@@ -222,7 +222,11 @@ cw_fbo fb_out vss 20f
 {corner.bits("icp", 3, 3)}
 {corner.bits("ist", IST_START, 3)}
 xpfdcp ref fb calp pfd_en st_arm st_cal st_zero trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2
-+ ist0 ist1 ist2 n0 n1 ib_cp ib_st vst vctrl vc1 vdd vss pfdcp
++ ist0 ist1 ist2 n0 n1 ib_cp ib_st vst vctrl vc1 ph_early ph_late slip_early slip_late vdd vss pfdcp
+cw_phe ph_early vss 22f
+cw_phl ph_late vss 22f
+cw_sle slip_early vss 22f
+cw_sll slip_late vss 22f
 cw_fb fb vss 10f
 cw_calp calp vss 10f
 cw_vctrl vctrl vss 10f

@@ -86,7 +86,8 @@ class Corner:
         log = open(os.path.join(d, "run.log"), errors="replace").read()
         failed = returncode != 0 or re.search(r"^\s*(Error|error):", log, re.M) or "simulation(s) aborted" in log
         vals = {}
-        for m in re.finditer(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)", log, re.M):
+        for m in re.finditer(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?![\w.])",
+                             log, re.M):
             vals[m.group(1).lower()] = float(m.group(2))
         steps = _steps(vals, log)
         with _record, open(os.path.join(self.run, "runs.csv"), "a") as fh:

@@ -504,8 +504,12 @@ and the logic-and-model issue takes DR24 to DR26, DR28, DR29 and DR31.
      - Selftest bench: the zero-lag reading against PFD1's balance point within 5 ps at every corner;
        pfdcp bench: static_phase_error over 30 samples.
      - circuits/pfdcp.sp, circuits/div.sp, selftest and pfdcp benches
-     - Open. The trim still goes to code 31 in every typ sample (3.7 to 79.3 ps, clean-clone sign-off
-       run of commit f8a942a). Pending: pll:spec:static_phase_error, selftest_input_offset.
+     - Built; the row's part open. pfdcp_in squares ref and fb once for PFD1, the self-test and the
+       windows; the zero-lag reading sits within 0.09 / 0.34 / 0.08 ps of PFD1's balance point at typ /
+       slow / fast (row selftest_input_offset, selftest bench), fb's edge is 54.8 ps at typ (row
+       div_fb_edge). The trim codes now spread 4 to 27 over the 30 typ samples and 25 of the 28 that give
+       a figure end within 20 ps; the input stage's own mismatch and the self-test part's are not seen by
+       the trim (pfdcp bench, commit 05fdbef). Pending: pll:spec:static_phase_error.
    * - DR23
      - The ±50 ps lock window is kept inverters and flip-flops clocked by ref_clk in the synthesised
        logic, so the flow's clock tree would move it by 130 to 200 ps and lock would never qualify; fb
@@ -514,9 +518,12 @@ and the logic-and-model issue takes DR24 to DR26, DR28, DR29 and DR31.
      - The window built in pfdcp from PFD1's buffered ref and fb, out as per-cycle flags; fb to the
        logic through a buffer of its own (fb_out); both brought out of circuits/pll.sp and loaded in
        the loop deck.
-     - pfdcp bench: the window's edges at 50 ± 10 ps about PFD1's balance point at every corner.
+     - window bench: the window's edges at 50 ± 10 ps about PFD1's balance point at every corner.
      - circuits/pfdcp.sp, circuits/div.sp, circuits/pll.sp, rtl/
-     - Open. Pending: phase_window_cells.
+     - Built. pfdcp_win gives ph_early, ph_late, slip_early and slip_late from refb and fbb; pll_ctrl
+       retimes them on ref's falling edge and phase_window.sv is gone; div gives fb_out; pll.sp brings
+       all five out and the ten-cycle deck loads them. The window's edges against PFD1's balance point
+       are in the window bench (row window_fine_edges).
    * - DR24
      - Loss of lock is taken from the ±50 ps window, and 40 mV p-p of supply ripple at 1 MHz moves fb
        against ref by about 156 ps p-p at slow even at the regulator's target, so lock is lost and never
@@ -555,8 +562,10 @@ and the logic-and-model issue takes DR24 to DR26, DR28, DR29 and DR31.
        over the cores; long sweeps as recorded make targets.
      - .ci/run prints its minutes; the speed record names each run's commit.
      - .ci/run, benches, doc/speed.md
-     - Open. The settling runs stop once locked; the clean-clone sign-off run of commit f8a942a took
-       66 minutes (82 to 87 before). CPU minutes are not printed yet.
+     - Built, the 45 minutes to be shown by the clean-clone run (doc/speed.md, "CPU time and the
+       45-minute budget"). .ci/run prints its wall and CPU minutes; each ratio's ten-cycle and step runs
+       follow its own settling run, the open run is at 10 ps and the step run follows 1 µs; the whole
+       run is estimated at about 256 CPU minutes before the input stage and the windows were added.
    * - DR28
      - The accuracy cases use 24 readings of a 2048-cycle count where the chip makes 512 of 16,384, so a
        count is worth about 13 ps at slow and σ from 24 readings carries about ±14 % error on its own.
@@ -586,8 +595,9 @@ and the logic-and-model issue takes DR24 to DR26, DR28, DR29 and DR31.
        pfdcp's pins is checked against the buffered zero.
      - pfdcp bench: the pins' zero against the buffered zero within 5 ps at every corner.
      - circuits/pfdcp.sp, pfdcp bench
-     - Open. The rc delay on UP's window in the mended CP1 stands in for fb's late edge and must be set
-       again with this repair (datasheet, Detector and pump).
+     - Built. ref and fb each pass an equal copy of fb's output stage; the pins' zero is within 0.33 /
+       1.40 / 0.52 ps of the buffered zero at typ / slow / fast (row pfdcp_pin_offset, pfdcp bench,
+       commit 05fdbef). The rc delay on UP's window went with fb's late edge.
    * - DR31
      - A self-test run keeps ready and clk_out up while each reading holds the VCO up to 9.4 % off
        frequency, so the PHY is clocked off frequency for about 0.8 s.
@@ -604,7 +614,8 @@ and the logic-and-model issue takes DR24 to DR26, DR28, DR29 and DR31.
        beside the exact count and the reference monitor.
      - Logic bench: a 0.1 % frequency error drops lock within 2 µs, ±290 ps at 1 MHz never does.
      - circuits/pfdcp.sp, rtl/
-     - Open.
+     - The coarse pair is built (slip_early, slip_late, about 0.78-1.54 ns over the corners, window
+       bench) and readable in STATUS; loss of lock from it is the logic-and-model issue's. Open.
    * - DR33
      - The revised budget ran only N = 13 and 16 in CI, but ratios fail on their own (slow locked at 16
        and 14, not 15 and 13), so a regression at one ratio would land.

@@ -11,18 +11,19 @@ real-number model of the macro.
 ## Block diagram
 
 ```
- ref 62.5 MHz ─┬──────────────────────────────────────────────────┐
-               │  pfdcp                                            │ pll_ctrl (rtl/)
-               ├─► PFD1 ─► CP1 (N legs, range, trim) ──┐ vctrl      │  sequencer, band and Kvco search
- fb ──────────►│                                       ▼            │  lock and loss of lock, ref monitor
-               └─► DL1 ─► PFD2 one-shot ─┐   lf: R─C1, C2, preset   │  self-test unit, pump-balance trim
- calp ──────────► mux ─► arm gate ───────► CP2 (range) ──► vc1      │  APB3 registers
-                                                       │            │
+ ref 62.5 MHz ─┐  pfdcp                                                  pll_ctrl (rtl/)
+               ├─► copy of fb's stage ─► refb ─┬─► PFD1 ─► CP1 (N legs, range, trim) ──┐ vctrl
+ fb ──────────►├─► copy of fb's stage ─► fbb ──┤                                       ▼
+               │                               ├─► DL1 ─► PFD2 one-shot ─┐   lf: R─C1, C2, preset
+               │                               └─► windows ─► ph_early, ph_late, slip_early, slip_late ──► pll_ctrl
+ calp ──────────► mux ─► arm gate ──────────────────────────────────────► CP2 (range) ──► vc1
+                                                                         │
                                  vctrl ─► reg (PMOS pass, clamp) ─► vreg ─► ring (3 stages, 16 bands)
-                                                                    │ level shift
- fb, calp ◄── div: TSPC 2/3 ─► 2/3 ─► 2/3 ─► 2/3 (range-extended) ◄─┤ ck
-                                                                    └─► obuf ─► clk_out
+                                                                         │ level shift
+ fb, fb_out, calp ◄── div: TSPC 2/3 ─► 2/3 ─► 2/3 ─► 2/3 (range-extended) ◄─┤ ck
+                                                                         └─► obuf ─► clk_out
  bias: one reference current from rppd, vmid, vmid_hi (resistor ladder), quiet rail vst; start-up
+ pll_ctrl: sequencer, band and Kvco search, lock and loss of lock, ref monitor, self-test, trim, APB3
 ```
 
 One block a file in circuits/ (pfdcp, lf, reg, ring, div, bias, obuf); circuits/pll.sp is the top.

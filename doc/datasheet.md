@@ -303,6 +303,35 @@ Over the 30 mismatch samples at typ the trim codes now spread from 4 to 27, and 
 stage's own pin offset (sigma 8.3 ps over the samples) and the self-test part's own offset between its
 reading and the buffered lag (sigma about 15 ps), because the self-test reads the buffered nets.
 
+### Lock windows
+
+pfdcp_win takes refb and fbb, each through one kit inverter (its only load on them), and taps each side
+three times: a short tap, a long tap about 50 ps later (an rppd-cmim delay less a gate delay, whose
+difference moves only a few ps with the corner) and a coarse tap about 1 ns later (kit delay cells).
+Four symmetric race latches decide whether fb's long tap beats ref's short one (early) or ref's long tap
+beats fb's short one (late), and the same against the coarse taps (slip_early, slip_late). Kit
+flip-flops capture the races about 2 ns after ref rises, and the races are cleared about 1 ns later, so
+the four flags are static from about 2-4 ns after ref's rising edge until the same point of the next
+cycle, and pll_ctrl retimes them on ref's falling edge. ref's two fine taps carry 1.1 fF more than fb's,
+which centres the fine window about 4.5 ps late, in the middle of PFD1's untrimmed balance point over the
+corners. The block holds 356 transistors.
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| PFD1's balance point at the pins, trim 16, no mismatch | -2.15 ps | +12.63 ps | -2.37 ps |
+| fbb behind refb at that point | -1.87 ps | +10.11 ps | -1.15 ps |
+| ph_early's edge, fb early of the balance point by | 43.33 ps | 51.14 ps | 43.94 ps |
+| ph_late's edge, fb late of the balance point by | 57.12 ps | 44.27 ps | 52.12 ps |
+| worse edge against 50 ps (row window_fine_edges, 10 ps) | 7.12 ps | 5.73 ps | 6.06 ps |
+| slip_early's and slip_late's edges | 1.070 / 1.074 ns | 1.543 / 1.528 ns | 0.782 / 0.784 ns |
+| flags settled after ref's rising edge | 2.68 ns | 3.84 ns | 1.95 ns |
+
+Schematic, window bench (`signoff sim signoff/pll.toml window --corner C`): the balance point from CP1's
+net charge a cycle into a held vctrl with the whole pfdcp's pins driven (ref through kit inverters, fb
+through the divider's output stage), then each edge by bisection to 1 ps (4 ps for the coarse pair) on
+pfdcp_win alone from the lag at that point, each flag retimed by a kit flip-flop on ref's falling edge
+as pll_ctrl does. The slip edges are from the run before the 1.1 fF skew (they move by it at most).
+
 ## Start-up and preset
 
 The bias block is settled 886 / 1157 / 749 ns after en at typ / slow / fast, and 987 / 686 ns at
@@ -454,7 +483,7 @@ at slow) are kept in the design failures.
 
 ## Whole loop
 
-The whole transistor deck (586 transistors) runs 30-50 steps a second, so its lock from the preset
+The whole transistor deck (1,000 transistors, 356 of them the lock windows) runs 25-50 steps a second, so its lock from the preset
 release takes over an hour a corner. Its lock is therefore shown in the two runs that the specification
 allows in that case, both in the loop bench (`signoff sim signoff/pll.toml loop --corner C`):
 
@@ -465,7 +494,9 @@ allows in that case, both in the loop bench (`signoff sim signoff/pll.toml loop 
    preset step register, 50 mV; the icp code from pll_ctrl's Kvco edges), with the windows, register and
    edges read from rtl/; the real divider at each ratio's frequency, for its count, its ck-to-fb delay and
    its fb edge into the detector's input load.
-2. Settling run at N = 13..16. pfdcp, lf, bias and reg are transistors. The ring and divider are one
+2. Settling run at N = 13..16. pfdcp, lf, bias and reg are transistors. pfdcp's lock windows are left
+   out: they give the loop nothing back, their only load on refb and fbb (one kit inverter each) stays in
+   the deck, and their 356 transistors would nearly double it. The ring and divider are one
    phase-domain element: it integrates the ck frequency of the searched band as a cubic in vreg (fitted to
    the six ring points; residual under 0.01 %), emits fb through the divider's own output stage on vst,
    and loads vreg with the band's fitted ring current. No 1 GHz node is left, so the reference and fb
@@ -482,11 +513,12 @@ allows in that case, both in the loop bench (`signoff sim signoff/pll.toml loop 
    stopped itself stands only where those edges show the same hold. The settled phase error (the mean
    over the last 1 us) is printed apart; the settling to within 10 ps of it is printed as 1000 where the
    run stopped before such a hold.
-3. Ten reference cycles of the whole transistor deck (circuits/pll.sp, every block) at N = 16 and 13,
+3. Ten reference cycles of the whole transistor deck (circuits/pll.sp, every block, the lock windows
+   included, fb_out into a kit flip-flop's clock pin and 20 fF, each window flag into 22 fF) at N = 16 and 13,
    started from the settling run's end state (vctrl, vc1, band and codes) at 200 steps a ck cycle. Its
    operating point is found with vctrl and vc1 held, nudged by up to 0.12 mV where it fails, and each
    nudge is tried again with a 10 GOhm shunt at every node (100 pA at 1 V) where it still fails. An
-   open run with the PFD held reset finds where fb's edges fall; the same deck then runs with the PFD
+   open run with the PFD held reset (at 10 ps steps) finds where fb's edges fall; the same deck then runs with the PFD
    enabled and the reference's first edge 100 ps from an fb edge, the sign chosen so that the whole
    deck's own frequency error carries the phase error away from zero. The bench prints the ck periods in
    every fb period (each must equal N) and vc1's move against the sign of the deliberate offset (it must

@@ -762,3 +762,43 @@ Each entry: what failed, its cause, its fix. Newest last.
   file.
 - Fix: pfdcp.sp holds pfdcp_fbout, a device-for-device copy of div_fbout, and tests/test_fbout_copy.py
   keeps the two equal.
+
+## Lock windows: the first delay branches missed 50 ps (mended)
+- What: the fine window's edges came out at 67.65 ps at typ with rppd 9 kOhm and 3 fF on the long branch
+  and 8 fF on the short one (window bench, refb and fbb driven alone).
+- Cause: the first sweep of the branches left out the wire and race-input loads.
+- Fix: the branches re-swept with their real loads at three corners; 7.3 kOhm with 9 fF gives 47.8-50.1 ps
+  at every corner against the buffered zero.
+
+## Window bench: coarse integration moved the edges (mended)
+- What: at reltol 1e-3 with a 100 ps step limit the fine edges moved by up to 5.4 ps; step limits of
+  5-10 ps at 1e-3 stopped with "timestep too small" near the retiming flip-flops.
+- Cause: the races were decided on coarsely integrated edges.
+- Fix: reltol 1e-4, which agrees with a 20 ps step limit within 0.1 ps.
+
+## Window bench: CP1's charge a cycle from the saved points (mended)
+- What: summing CP1's current over the saved points gave a charge against delay that was not monotonic
+  (about 1e-16 C, 10 ps of phase); a capacitor integrating it with no DC path made the operating point
+  singular, and a 1 GOhm leak let the operating-point current charge it to -1.9 kV.
+- Cause: the sum's own truncation, then the integrator's DC path.
+- Fix: the simulator integrates the current, gated on from 2 ns, and three lead-in cycles come before
+  the counted ones.
+
+## Window bench on the whole block: no operating point, then 15 minutes a corner (mended)
+- What: with the windows in pfdcp the bench's balance run found no operating point at typ (gmin and
+  source stepping and the transient op all failed), and with one found, the edge search on the whole
+  block (pfdcp, div's output stage and bias) had not finished in 15 minutes at typ and fast. Circuits of
+  the merge of the input-edge and window work.
+- Cause: the op needs a shunt as the loop's decks do; each search run holds the whole block, about 25
+  steps a second, and the bisection takes ten runs in each of two lanes.
+- Fix: 10 GOhm at every node (0.1 nA at 1 V against CP1's fC a cycle), and the edges are searched on the
+  windows alone from the lag that the input stage makes at PFD1's balance point, which the whole block
+  still gives.
+
+## Settling run: the monitor's stop read as a disagreement at slow (mended)
+- What: at slow, N = 16 and 15 gave no lock (1000 us) although both settled at -9 to -10 ps; the bench said
+  the run had stopped on its monitor with its last edge out at 1.457 us and its edges showed the same edge.
+- Cause: the monitor's time of that edge is echoed to six digits (1.55708E-06 against 1.5570832e-06 s
+  from the waveform), and the check allowed 1 ps.
+- Fix: the check allows 1 ns, far below the 16 ns to the next reference edge, so it still tells the same
+  edge from a later one.
