@@ -323,14 +323,14 @@ corners. The block holds 356 transistors.
 | ph_early's edge, fb early of the balance point by | 43.33 ps | 51.14 ps | 43.94 ps |
 | ph_late's edge, fb late of the balance point by | 57.12 ps | 44.27 ps | 52.12 ps |
 | worse edge against 50 ps (row window_fine_edges, 10 ps) | 7.12 ps | 5.73 ps | 6.06 ps |
-| slip_early's and slip_late's edges | 1.070 / 1.074 ns | 1.543 / 1.528 ns | 0.782 / 0.784 ns |
+| slip_early's and slip_late's edges | 1.066 / 1.074 ns | 1.543 / 1.528 ns | 0.780 / 0.785 ns |
 | flags settled after ref's rising edge | 2.68 ns | 3.84 ns | 1.95 ns |
 
 Schematic, window bench (`signoff sim signoff/pll.toml window --corner C`): the balance point from CP1's
 net charge a cycle into a held vctrl with the whole pfdcp's pins driven (ref through kit inverters, fb
 through the divider's output stage), then each edge by bisection to 1 ps (4 ps for the coarse pair) on
 pfdcp_win alone from the lag at that point, each flag retimed by a kit flip-flop on ref's falling edge
-as pll_ctrl does. The slip edges are from the run before the 1.1 fF skew (they move by it at most).
+as pll_ctrl does (circuits of commit daed59e).
 
 ## Start-up and preset
 
