@@ -353,13 +353,12 @@ redge edge 0 1meg"""
 
 # pfdcp's parts but its lock windows: they give the loop nothing back and load refb and fbb with one kit
 # inverter each, kept here, and would nearly double the deck. Where that deck finds no operating point,
-# the whole pfdcp is tried; the operating point is ill-conditioned (gmin and source stepping and the
-# transient op fail or pass with the order of the same netlist's lines at typ).
-PFDCP_PARTS = """xin ref fb refb fbb vst vdd vss pfdcp_in
-xloop refb fbb pfd_en trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 n0 n1 ib_cp vctrl vdd vss pfdcp_loop
-xst refb fbb calp st_arm st_cal st_zero ist0 ist1 ist2 ib_st vst vc1 vdd vss pfdcp_st
-xwr refw refb vdd vss sg13g2_inv_1
-xwf fbw fbb vdd vss sg13g2_inv_1"""
+# the whole pfdcp is tried.
+PFDCP_PARTS = """xin ref fb pfd_refb pfd_fbb vst vdd vss pfdcp_in
+xloop pfd_refb pfd_fbb pfd_en trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 n0 n1 ib_cp vctrl vdd vss pfdcp_loop
+xst pfd_refb pfd_fbb calp st_arm st_cal st_zero ist0 ist1 ist2 ib_st vst vc1 vdd vss pfdcp_st
+xwr pfd_refw pfd_refb vdd vss sg13g2_inv_1
+xwf pfd_fbw pfd_fbb vdd vss sg13g2_inv_1"""
 PFDCP_WHOLE = """xpfdcp ref fb calp pfd_en st_arm st_cal st_zero trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2
 + ist0 ist1 ist2 n0 n1 ib_cp ib_st vst vctrl vc1 ph_early ph_late slip_early slip_late vdd vss pfdcp"""
 SETTLE_DECKS = (False, True)   # whole pfdcp: no, then yes

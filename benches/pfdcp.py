@@ -44,7 +44,7 @@ CPH = 1e-15              # on 1 nF the phase node's own truncation error set a f
 MAXSTEP = 200e-12        # 500 ps and 1 ns limits ended in a time-step collapse just before fb's behavioural edge
 RELTOL = 1e-4            # 3e-4 moved the settled error by up to 10 ps; 3e-5 agrees with 1e-4 within 0.5 ps
 VST_TOL = 30e-3          # V; step 1 draws its own mismatch, a half-started bias is 0.5 V off
-STEP_BUDGET = 11000      # accepted time points, all runs of a sample: 9,105 at slow with the lock windows' edges
+STEP_BUDGET = 14000      # accepted time points, all runs of a sample: 9,105-10,602 with the lock windows (slow, fast)
 
 sys.stdout.reconfigure(line_buffering=True)
 corner = spicerun.Corner("pfdcp")

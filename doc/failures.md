@@ -802,3 +802,12 @@ Each entry: what failed, its cause, its fix. Newest last.
   from the waveform), and the check allowed 1 ps.
 - Fix: the check allows 1 ns, far below the 16 ns to the next reference edge, so it still tells the same
   edge from a later one.
+
+## Settling run without the windows: two drivers on refb (mended)
+- What: with pfdcp's parts placed in the settling deck without the lock windows, no ratio found an
+  operating point at typ (gmin and source stepping and the transient op all failed, also with a full
+  nodeset from the whole pfdcp's operating point); the deck with the whole pfdcp passed.
+- Cause: the deck's reference source names the node between its two kit inverters refb, the name of
+  the input stage's output, so two drivers were joined.
+- Fix: the parts' nets are named pfd_refb and pfd_fbb in the deck; the whole pfdcp stays as the deck's
+  second try where the first finds no operating point.
