@@ -171,3 +171,24 @@ other work on the machine. A 2-core machine would need at least 128 minutes, pas
 limit: the CPU left is in runs whose settings the rows depend on, so on such a machine a part of the run
 (a fault's corners, or the div bench's ratios) would have to move to a recorded make target. This is a
 known risk (design review DR27).
+
+## The input stage and the lock windows
+
+The input stage (pfdcp_in, 40 transistors), fb's buffers in div and the lock windows (pfdcp_win, 356
+transistors) bring the whole deck to 1,000 transistors. The settling and step decks leave the windows
+out (their only load on refb and fbb, one kit inverter each, stays in), but the fast edges of the new
+stage cost them about 35 % more steps. Loop bench at typ, commit c40c8a7, alone but for one other
+bench (load 4-5 on 8 cores), CPU minutes a run with steps in brackets:
+
+| Run | commit f116a8a | commit c40c8a7 |
+|---|---|---|
+| settling run, N = 16 / 15 / 14 / 13 | 4.39 / 3.83 / 4.24 / 4.03 (28,421-32,440) | 6.79 / 5.76 / 6.59 / 6.22 (38,220-43,921) |
+| open run, N = 16 / 13 | 1.03 / 1.12 (6,520) | 1.86 / 1.90 (6,520) |
+| ten-cycle run, N = 16 / 13 | 5.86 / 5.96 | 11.75 / 11.46 (38,521 / 39,106) |
+| step run, N = 16 / 13 | 2.45 / 2.55 | 3.78 / 3.69 (about 25,300) |
+| whole bench | 41.9 | 66.7 |
+
+The ten-cycle runs double, because every one of the windows' devices is evaluated at every 5 ps step.
+The windows' capture flip-flops (136 transistors) and delay cells (104) are where the block can be made
+smaller; the row they serve (window_fine_edges) is judged on the window bench alone, which takes about
+8 minutes a corner with the machine shared.
