@@ -135,7 +135,7 @@ def gain(n):
 def tran(stop, raw):
     return [f"tran {MAXSTEP} {stop:.6e} 0 {MAXSTEP}",
             "let total = $steps + length(time)", 'set steps = "$&total"',
-            f"write {raw} v(ref) v(fb) v(vctrl) v(vc1) v(ph) v(vst) v(xpfdcp.refb) v(xpfdcp.fbb)"]
+            f"write {raw} v(ref) v(fb) v(vctrl) v(vc1) v(ph) v(vst) v(pfd_refb) v(pfd_fbb)"]
 
 
 def script():
@@ -217,12 +217,13 @@ vn1 n1 0 0
 {chr(10).join(f"vist{b} ist{b} 0 {vdd if (IST_CODE >> b) & 1 else 0}" for b in range(3))}
 xbias en ib_cp ib_st ib_reg vmid vmid_hi vst vdd vss bias
 xrrg ib_reg ib_reg vss vss sg13_lv_nmos w=4u l=2u
-xpfdcp ref fb calp pfd_en st_arm st_cal st_zero trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2
-+ ist0 ist1 ist2 n0 n1 ib_cp ib_st vst vcp vcs ph_early ph_late slip_early slip_late vdd vss pfdcp
-cw_phe ph_early vss 22f
-cw_phl ph_late vss 22f
-cw_sle slip_early vss 22f
-cw_sll slip_late vss 22f
+* pfdcp's parts but its lock windows, which give the detector nothing back and load refb and fbb with one
+* kit inverter each, kept here; with them a sample took 3.75 CPU minutes against about 1
+xin ref fb pfd_refb pfd_fbb vst vdd vss pfdcp_in
+xloop pfd_refb pfd_fbb pfd_en trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 n0 n1 ib_cp vcp vdd vss pfdcp_loop
+xst pfd_refb pfd_fbb calp st_arm st_cal st_zero ist0 ist1 ist2 ib_st vst vcs vdd vss pfdcp_st
+xwr pfd_refw pfd_refb vdd vss sg13g2_inv_1
+xwf pfd_fbw pfd_fbb vdd vss sg13g2_inv_1
 vscp vcp vctrl 0
 vsst vcs vc1 0
 xlf vctrl vc1 vmid vmid_hi preset preset_hi vdd vss lf
@@ -275,10 +276,10 @@ def settled_error(raw, cycles):
     last = err[-MEAN_CYCLES:]
     if np.ptp(last) > SETTLE_TOL:
         fail(f"{raw}: not settled (last errors {', '.join(f'{e * 1e12:.2f}' for e in last)} ps)")
-    tb = pllwave.rising_edges(t, w["v(xpfdcp.refb)"], vdd / 2)
+    tb = pllwave.rising_edges(t, w["v(pfd_refb)"], vdd / 2)
     tb = tb[tb > te[-MEAN_CYCLES]]
     try:
-        errb = pllwave.nearest_error(tb[:MEAN_CYCLES], pllwave.rising_edges(t, w["v(xpfdcp.fbb)"], vdd / 2))
+        errb = pllwave.nearest_error(tb[:MEAN_CYCLES], pllwave.rising_edges(t, w["v(pfd_fbb)"], vdd / 2))
     except ValueError as e:
         fail(f"{raw}: shared nets: {e}")
     if errb.size != MEAN_CYCLES:
