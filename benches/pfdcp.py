@@ -35,7 +35,7 @@ IST_CODE = 3
 TRIM_MID = 16
 T_FIRST = 5e-9           # first reference edge
 SETTLE_CYCLES = {16: 4, 13: 4}    # at trim 16; N = 13 starts where N = 16 settled, and its third edge can still move 5 ps
-TRIMMED_CYCLES = {16: 4, 13: 3}   # at the chosen code; N = 13 starts from N = 16's step a code
+TRIMMED_CYCLES = {16: 4, 13: 4}   # at the chosen code; N = 13 starts from N = 16's step a code, and 3 left 5 of 30 samples unsettled
 MEAN_CYCLES = 2          # settled error: the mean over the last reference edges of the settling
 SETTLE_TOL = 5e-12       # largest spread of those edges' errors (numerical noise up to +-2 ps)
 LOOP_GAIN = 0.9          # the charge against phase runs 7-20 % steeper than icp alone; 1.0 overshot

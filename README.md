@@ -37,14 +37,16 @@ phase-domain element fitted at that corner, and ten reference cycles of the whol
 started in lock (the datasheet, "Whole loop"). Rows not met and parts not built stand in
 signoff/pending, which `make test` prints. Unless marked, figures come from the clean-clone sign-off run
 (`bash .ci/run`) of commit f8a942a on 2026-12-21, which ended SIGNOFF OPEN (every failing row on signoff/pending) in 66 minutes.
+The loop's rows and static_phase_error come from the clean-clone run of commit c40c8a7 on 2026-12-22, with
+the input stage, fb's buffers and the lock windows (CI_RESULT).
 
 | Row (the specification's limit) | Value | Source and run |
 |---|---|---|
-| lock_typical (<= 20 us at typ) | 1.31 us (N = 16, the worst; 1.06 / 1.28 / 1.19 us at N = 15 / 14 / 13) | schematic: loop bench settling run at typ, confirmed by the ten-cycle run |
-| lock (<= 20 us, every corner) | 1.31 / 1.70 / 0.96 us at typ / slow / fast (worst ratio); every ratio locks at every corner | schematic: loop bench settling runs, confirmed by the ten-cycle runs |
-| power (<= 12 mW at typ, self-test off) | 5.15 mW | schematic: ten-cycle run of the whole deck at typ, N = 16, clk_out into 200 fF |
-| spur (<= -32 dBc; stretch -35) | -47.3 / -46.3 / -49.3 dBc at typ / slow / fast (worse of N = 16 and 13) | schematic: clk_out edge times in the ten-cycle runs |
-| step_agreement (<= 20 %) | 9.69 / 6.61 / 10.96 % at typ / slow / fast (worse of N = 16 and 13) | schematic loop against budget.py on blocks measured in the same run |
+| lock_typical (<= 20 us at typ) | 1.38 us (N = 16, the worst; 1.12 / 1.35 / 1.25 us at N = 15 / 14 / 13) | schematic: loop bench settling run at typ, confirmed by the ten-cycle run (commit c40c8a7) |
+| lock (<= 20 us, every corner) | 1.38 / 1.83 / 0.93 us at typ / slow / fast (worst ratio); every ratio locks at every corner | schematic: loop bench settling runs, confirmed by the ten-cycle runs (commit c40c8a7) |
+| power (<= 12 mW at typ, self-test off) | 5.24 mW | schematic: ten-cycle run of the whole deck at typ, N = 16, clk_out into 200 fF (commit c40c8a7) |
+| spur (<= -32 dBc; stretch -35) | -46.7 / -45.7 / -47.3 dBc at typ / slow / fast (worse of N = 16 and 13) | schematic: clk_out edge times in the ten-cycle runs (commit c40c8a7) |
+| step_agreement (<= 20 %) | 9.54 / 7.32 / 10.96 % at typ / slow / fast (worse of N = 16 and 13) | schematic loop against budget.py on blocks measured in the same run (commit c40c8a7) |
 | range_low, range_high (812.5-1000 MHz) | f_low 424.6 / 480.7 / 364.3 MHz, f_high 1701.4 / 1526.3 / 1702.6 MHz (typ / slow / fast) | schematic: vco bench |
 | band_overlap (>= 5 %) | 64.5 / 37.5 / 83.2 % | schematic: vco bench |
 | tdc_resolution (<= 2 ps) | 1.65 / 1.85 / 1.59 ps (worst ratio) | schematic: selftest bench |
@@ -56,7 +58,9 @@ signoff/pending, which `make test` prints. Unless marked, figures come from the 
 | random_jitter (<= 12 ps rms, slow) | 9.88 ps | model bench |
 | selftest_accuracy (<= 20 %, slow) | not met: at slow and typ one of the four cases gives no reading (lock lost under 40 mV at 1 MHz); the others read 4.3-17.2 % at slow | real-number model (pll_ctrl around model/macro.sv) on the model bench's block figures |
 | selftest_resolution (<= 2 ps, slow) | 1.66 ps | model bench |
-| static_phase_error (<= 20 ps, 30 samples) | not met: 3.7-79.3 ps in 28 of the 30 typ samples, 7 of them within 20 ps; 2 samples give no figure, where the bench's N = 13 loop does not settle within its tolerance. The self-test reads fb late, so the trim goes to code 31 in every sample | schematic: pfdcp bench |
+| static_phase_error (<= 20 ps, 30 samples) | not met: 2.1-31.2 ps in the 25 typ samples that give a figure, 22 of them within 20 ps; 5 give none, where the bench's N = 13 loop did not settle within its tolerance at the trimmed code. The trim codes spread 3-27 | schematic: pfdcp bench (commit c40c8a7) |
+| window_fine_edges (project, 50 +- 10 ps) | 7.12 / 5.73 / 6.06 ps from 50 at typ / slow / fast | schematic: window bench (commit daed59e) |
+| selftest_input_offset, pfdcp_pin_offset (project, 5 ps) | -0.09 / 0.34 / 0.08 ps; 0.33 / -1.40 / 0.52 ps | schematic: selftest and pfdcp benches (commit 05fdbef) |
 | logic_bench (0 failures) | 0 (faults search_no_fb_slow, ref_monitor_stuck, trim_sign_flipped caught) | model: logic bench |
 | flow rows | not built | signoff/pending |
 
@@ -75,7 +79,7 @@ of the sign-off run, which it would lengthen by about 30 minutes (signoff/pendin
 
 | Loop detail | Value | Run |
 |---|---|---|
-| Settled phase error at the PFD inputs (untrimmed) | -6.8 to -7.3 ps at typ, -2.2 to -5.0 ps at slow, -17.3 to -20.6 ps at fast | settling run at each corner and ratio |
+| Settled phase error at the PFD inputs (untrimmed) | -19.3 to -19.9 ps at typ, -11.3 to -12.1 ps at slow, -2.0 to -10.0 ps at fast | settling run at each corner and ratio (commit c40c8a7) |
 | Whole deck started in lock, N = 16 / 13 | N in every period and a correction of the right sign at both ratios at every corner | ten-cycle runs |
 | icp code, N = 13..16 | 4 / 3 / 2 / 2 at typ, 7 / 7 / 6 / 5 at slow, 2 / 1 / 1 / 0 at fast | model bench, Kvco from counts as pll_ctrl reads it |
 

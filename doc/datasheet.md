@@ -298,8 +298,9 @@ ps at N = 13 at typ / slow / fast, and -2.8 / -1.7 / -3.8 ps and +2.0 / -0.3 / -
 taken from the self-test (pfdcp bench with no mismatch, `--samples 0`, schematic, circuits of commit
 05fdbef).
 
-Over the 30 mismatch samples at typ the trim codes now spread from 4 to 27, and 25 samples end within
-20 ps (static_phase_error, pending). Two terms of mismatch stay out of the trim's sight: the input
+Over the 30 mismatch samples at typ the trim codes now spread from 3 to 27, and 22 of the 25 samples
+that give a figure end within 20 ps, the worst at 31.2 ps (static_phase_error, pending; pfdcp bench in the
+clean-clone sign-off run of commit c40c8a7). Two terms of mismatch stay out of the trim's sight: the input
 stage's own pin offset (sigma 8.3 ps over the samples) and the self-test part's own offset between its
 reading and the buffered lag (sigma about 15 ps), because the self-test reads the buffered nets.
 
