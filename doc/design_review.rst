@@ -562,10 +562,10 @@ and the logic-and-model issue takes DR24 to DR26, DR28, DR29 and DR31.
        over the cores; long sweeps as recorded make targets.
      - .ci/run prints its minutes; the speed record names each run's commit.
      - .ci/run, benches, doc/speed.md
-     - Built, the 45 minutes to be shown by the clean-clone run (doc/speed.md, "CPU time and the
-       45-minute budget"). .ci/run prints its wall and CPU minutes; each ratio's ten-cycle and step runs
-       follow its own settling run, the open run is at 10 ps and the step run follows 1 µs; the whole
-       run is estimated at about 256 CPU minutes before the input stage and the windows were added.
+     - Open. .ci/run prints its wall and CPU minutes; each ratio's ten-cycle and step runs follow its
+       own settling run, the open run is at 10 ps and the step run follows 1 µs. The clean-clone run of
+       commit c40c8a7, with the input stage and the lock windows, took 70.5 wall minutes and 497.9 CPU
+       minutes (Simulation speed, "The input stage and the lock windows"). Pending: ci_minutes.
    * - DR28
      - The accuracy cases use 24 readings of a 2048-cycle count where the chip makes 512 of 16,384, so a
        count is worth about 13 ps at slow and σ from 24 readings carries about ±14 % error on its own.

@@ -38,7 +38,8 @@ started in lock (the datasheet, "Whole loop"). Rows not met and parts not built 
 signoff/pending, which `make test` prints. Unless marked, figures come from the clean-clone sign-off run
 (`bash .ci/run`) of commit f8a942a on 2026-12-21, which ended SIGNOFF OPEN (every failing row on signoff/pending) in 66 minutes.
 The loop's rows and static_phase_error come from the clean-clone run of commit c40c8a7 on 2026-12-22, with
-the input stage, fb's buffers and the lock windows (CI_RESULT).
+the input stage, fb's buffers and the lock windows: SIGNOFF OPEN, faults 5 of 5, 70.5 wall minutes and 497.9 CPU
+minutes on 8 cores, over the 45 minutes the project allows (signoff/pending, ci_minutes).
 
 | Row (the specification's limit) | Value | Source and run |
 |---|---|---|
@@ -59,8 +60,8 @@ the input stage, fb's buffers and the lock windows (CI_RESULT).
 | selftest_accuracy (<= 20 %, slow) | not met: at slow and typ one of the four cases gives no reading (lock lost under 40 mV at 1 MHz); the others read 4.3-17.2 % at slow | real-number model (pll_ctrl around model/macro.sv) on the model bench's block figures |
 | selftest_resolution (<= 2 ps, slow) | 1.66 ps | model bench |
 | static_phase_error (<= 20 ps, 30 samples) | not met: 2.1-31.2 ps in the 25 typ samples that give a figure, 22 of them within 20 ps; 5 give none, where the bench's N = 13 loop did not settle within its tolerance at the trimmed code. The trim codes spread 3-27 | schematic: pfdcp bench (commit c40c8a7) |
-| window_fine_edges (project, 50 +- 10 ps) | 7.12 / 5.73 / 6.06 ps from 50 at typ / slow / fast | schematic: window bench (commit daed59e) |
-| selftest_input_offset, pfdcp_pin_offset (project, 5 ps) | -0.09 / 0.34 / 0.08 ps; 0.33 / -1.40 / 0.52 ps | schematic: selftest and pfdcp benches (commit 05fdbef) |
+| window_fine_edges (project, 50 +- 10 ps) | 7.12 / 5.73 / 6.06 ps from 50 at typ / slow / fast | schematic: window bench (commit c40c8a7) |
+| selftest_input_offset, pfdcp_pin_offset (project, 5 ps) | -0.10 / 0.26 / 0.10 ps; 0.40 / -1.82 / 0.65 ps | schematic: selftest and pfdcp benches (commit c40c8a7) |
 | logic_bench (0 failures) | 0 (faults search_no_fb_slow, ref_monitor_stuck, trim_sign_flipped caught) | model: logic bench |
 | flow rows | not built | signoff/pending |
 

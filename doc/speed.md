@@ -192,3 +192,11 @@ The ten-cycle runs double, because every one of the windows' devices is evaluate
 The windows' capture flip-flops (136 transistors) and delay cells (104) are where the block can be made
 smaller; the row they serve (window_fine_edges) is judged on the window bench alone, which takes about
 8 minutes a corner with the machine shared.
+
+The clean-clone sign-off run of commit c40c8a7 (`bash .ci/run` beside the shared folder, HOME empty,
+8 cores, nothing else running) took 70.5 wall minutes and 497.9 CPU minutes, SIGNOFF OPEN with five of
+five faults caught. Its pfdcp bench still held the whole pfdcp, 3.75 CPU minutes a sample (about 112 for
+the 30 samples); from commit 6ed8d09 the bench leaves the windows out as the settling deck does, about
+1 CPU minute a sample at typ (pfdcp bench, `--samples 0`, the machine shared), which should take about
+80 CPU minutes off the next whole run. That run is still over the 45 minutes, and on 2 cores it would
+need over 240 minutes, past CI's 120 (signoff/pending, ci_minutes).
