@@ -352,7 +352,7 @@ Each entry: what failed, its cause, its fix. Newest last.
   (+104 / +168 ps at typ). The mend that followed is in "vfol's offset and the UP tail's headroom"; fb's
   slow edge at vst swing is left to the input-edge repair of design review DR22 and DR30.
 
-## Self-test input stage: fb seen 142-158 ps late (open)
+## Self-test input stage: fb seen 142-158 ps late (mended)
 - What: pfdcp_st's vst input inverters see fb 142 / 142 / 158 ps later than ref (typ / slow / fast) with
   fb from a copy of the divider's output stage (selftest bench), 65 / 59 / 81 ps with fb from kit
   inverters; its own designer deck never showed it because it feeds a full-swing fb.
@@ -364,8 +364,10 @@ Each entry: what failed, its cause, its fix. Newest last.
   PMOS-pair comparators against vst/2 on vdd brought it to +1.6 / -5.1 / +5.9 ps, but at fast the ref
   comparator was still switching 0.3 ns after the falling ref edge when st_arm rose, so the arm gate
   closed at arming and no calibration charge reached vc1; they were reverted. A faster falling response
-  of the ref comparator, or arming later after the falling edge, remain. Open (signoff/pending,
-  selftest_input_offset).
+  of the ref comparator, or arming later after the falling edge, remained.
+- Fix: the input stage squares ref and fb once for PFD1 and the self-test alike, after equal copies of
+  fb's output stage (Detector and pump in the datasheet); the zero-lag reading is within 0.26 ps of
+  PFD1's balance point at every corner (row selftest_input_offset, clean-clone run of commit c40c8a7).
 
 ## CP2 at slow: ist code at the top of its range (open)
 - What: the first calibration picks ist 7 at every ratio at slow, where code 7 gives 1.21 mA against
@@ -588,7 +590,7 @@ Each entry: what failed, its cause, its fix. Newest last.
   at typ, N = 16, with no mismatch over four versions of the bench (about two trim codes), where the
   chip's reading averages 16,384 cycles. The trimmed figure carries that uncertainty.
 
-## Self-test input stage: the fb inverter resized against the fb load it adds (open)
+## Self-test input stage: the fb inverter resized against the fb load it adds (superseded)
 - What: five changes of the fb input stage were tried against the self-test's input offset (fb
   seen 142 ps late at typ), each with the selftest bench's input-offset deck run alone at the corner
   (schematic, fb from the divider's output stage, no mismatch). None was kept.
