@@ -351,14 +351,9 @@ aedge fedge edge edgeosc
 redge edge 0 1meg"""
 
 
-# pfdcp's parts but its lock windows: they give the loop nothing back and load refb and fbb with one kit
-# inverter each, kept here, and would nearly double the deck. Where that deck finds no operating point,
-# the whole pfdcp is tried.
-PFDCP_PARTS = """xin ref fb pfd_refb pfd_fbb vst vdd vss pfdcp_in
-xloop pfd_refb pfd_fbb pfd_en trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 n0 n1 ib_cp vctrl vdd vss pfdcp_loop
-xst pfd_refb pfd_fbb calp st_arm st_cal st_zero ist0 ist1 ist2 ib_st vst vc1 vdd vss pfdcp_st
-xwr pfd_refw pfd_refb vdd vss sg13g2_inv_1
-xwf pfd_fbw pfd_fbb vdd vss sg13g2_inv_1"""
+# the windows would nearly double the settling deck; where the parts find no operating point, the whole
+# pfdcp is tried
+PFDCP_PARTS = spicerun.pfdcp_without_windows()
 PFDCP_WHOLE = """xpfdcp ref fb calp pfd_en st_arm st_cal st_zero trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2
 + ist0 ist1 ist2 n0 n1 ib_cp ib_st vst vctrl vc1 ph_early ph_late slip_early slip_late vdd vss pfdcp"""
 SETTLE_DECKS = (False, True)   # whole pfdcp: no, then yes
@@ -617,6 +612,20 @@ def step_against_model(r, lp):
 # The regulator's nodes start from the settling run's end: from its own operating point (the ring at its
 # balanced point, drawing through every stage) it takes over 150 ns to recover, and the deck ran 2.5 %
 # slow for the ten cycles.
+# the whole macro with clk_out, fb_out and the window flags loaded as the PHY and pll_ctrl load them
+PLL_LOADED = """xpll ref clk_out fb_out ph_early ph_late slip_early slip_late bias_en reg_en preset preset_hi pfd_en st_arm st_cal st_zero cal2
++ band0 band1 band2 band3 n0 n1 trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 ist0 ist1 ist2
++ div_rst obuf_en vdd vss pll
+cload clk_out vss 200f
+xfol folq folqn fb_out vss vdd vdd vss sg13g2_dfrbp_1
+cw_fbo fb_out vss 20f
+* the window flags: a flip-flop's D pin and 20 fF of route each
+cw_phe ph_early vss 22f
+cw_phl ph_late vss 22f
+cw_sle slip_early vss 22f
+cw_sll slip_late vss 22f"""
+
+
 def cycle_deck(n, t_stop, ref_td=None, t_en=None, nudge=0.0, shunt=None, maxstep=CYCLE_MAXSTEP):
     b = choice[n]
     s = settled[n]
@@ -628,17 +637,7 @@ vvdd vdd 0 {vdd}
 vvss vss 0 0
 {ref_source(ref_td)}
 {controls(n, 0, en, whole=True)}
-xpll ref clk_out fb_out ph_early ph_late slip_early slip_late bias_en reg_en preset preset_hi pfd_en st_arm st_cal st_zero cal2
-+ band0 band1 band2 band3 n0 n1 trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 ist0 ist1 ist2
-+ div_rst obuf_en vdd vss pll
-cload clk_out vss 200f
-xfol folq folqn fb_out vss vdd vdd vss sg13g2_dfrbp_1
-cw_fbo fb_out vss 20f
-* the window flags: a flip-flop's D pin and 20 fF of route each
-cw_phe ph_early vss 22f
-cw_phl ph_late vss 22f
-cw_sle slip_early vss 22f
-cw_sll slip_late vss 22f
+{PLL_LOADED}
 ikick vss xpll.xring.p1 pulse(0 100u 1n 10p 10p 200p 1)
 .ic v(xpll.vctrl)={s['vctrl'] + nudge:.5f} v(xpll.vc1)={s['vc1'] + nudge:.5f}
 .ic {" ".join(f"v(xpll.{'' if k == 'vreg' else 'xreg.'}{k})={v:.5f}" for k, v in s['state'].items())}

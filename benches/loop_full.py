@@ -33,17 +33,7 @@ vvdd vdd 0 {vdd}
 vvss vss 0 0
 {loop.ref_source(5e-9)}
 {loop.controls(n, loop.PRESET_RELEASE, loop.PFD_ENABLE, whole=True)}
-xpll ref clk_out fb_out ph_early ph_late slip_early slip_late bias_en reg_en preset preset_hi pfd_en st_arm st_cal st_zero cal2
-+ band0 band1 band2 band3 n0 n1 trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 ist0 ist1 ist2
-+ div_rst obuf_en vdd vss pll
-cload clk_out vss 200f
-xfol folq folqn fb_out vss vdd vdd vss sg13g2_dfrbp_1
-cw_fbo fb_out vss 20f
-* the window flags: a flip-flop's D pin and 20 fF of route each
-cw_phe ph_early vss 22f
-cw_phl ph_late vss 22f
-cw_sle slip_early vss 22f
-cw_sll slip_late vss 22f
+{loop.PLL_LOADED}
 ikick vss xpll.xring.p1 pulse(0 100u 1n 10p 10p 200p 1)
 .option klu rshunt=1e12
 .control

@@ -217,13 +217,8 @@ vn1 n1 0 0
 {chr(10).join(f"vist{b} ist{b} 0 {vdd if (IST_CODE >> b) & 1 else 0}" for b in range(3))}
 xbias en ib_cp ib_st ib_reg vmid vmid_hi vst vdd vss bias
 xrrg ib_reg ib_reg vss vss sg13_lv_nmos w=4u l=2u
-* pfdcp's parts but its lock windows, which give the detector nothing back and load refb and fbb with one
-* kit inverter each, kept here; with them a sample took 3.75 CPU minutes against about 1
-xin ref fb pfd_refb pfd_fbb vst vdd vss pfdcp_in
-xloop pfd_refb pfd_fbb pfd_en trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 n0 n1 ib_cp vcp vdd vss pfdcp_loop
-xst pfd_refb pfd_fbb calp st_arm st_cal st_zero ist0 ist1 ist2 ib_st vst vcs vdd vss pfdcp_st
-xwr pfd_refw pfd_refb vdd vss sg13g2_inv_1
-xwf pfd_fbw pfd_fbb vdd vss sg13g2_inv_1
+* without the lock windows: with them a sample took 3.75 CPU minutes against about 1
+{spicerun.pfdcp_without_windows("vcp", "vcs")}
 vscp vcp vctrl 0
 vsst vcs vc1 0
 xlf vctrl vc1 vmid vmid_hi preset preset_hi vdd vss lf
