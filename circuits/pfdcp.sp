@@ -167,10 +167,10 @@ CFO fbd_o vss 22f ; the logic's clock pin and route on fb_out
 
 * shared buffers
 * On vdd, so the kit flip-flops behind them take full-swing clocks. Their delay is common to both nets.
-XSR1 rs refd vdd vss sg13g2_inv_1
-XSR2 refb rs vdd vss sg13g2_inv_2
-XSF1 fs fbd vdd vss sg13g2_inv_1
-XSF2 fbb fs vdd vss sg13g2_inv_2
+XSR1 rs refd vdd vss sg13g2_inv_1      ; minimum kit inverter: light load on the copy
+XSR2 refb rs vdd vss sg13g2_inv_2      ; twice XSR1: a flip-flop clock, two selects and a window input
+XSF1 fs fbd vdd vss sg13g2_inv_1       ; same cell as XSR1
+XSF2 fbb fs vdd vss sg13g2_inv_2       ; same cell as XSR2
 CRS rs vss 2f
 CFS fs vss 2f
 CRB refb vss 5f
