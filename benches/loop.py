@@ -50,7 +50,7 @@ OPEN_TOL = 10e-12        # the ten-cycle run's first phase error against OFFSET
 CYCLE_BUDGET = 60000      # accepted steps, open and ten-cycle runs together
 STEP = 500e-12           # every reference edge after STEP_AT delayed by this: well above the pump's +-25 ps dither
 STEP_AT = 0.5e-6         # after the start from the settled state
-STEP_SPAN = 1.0e-6       # followed after the step: the undershoot and its recovery
+STEP_SPAN = 0.5e-6       # followed after the step: the largest difference from the model comes 34-50 ns after it
 NUDGES = (0.0, 1e-5, -1e-5, 3e-5, -3e-5, 7e-5, -7e-5, 1.2e-4)
 SHUNTS = (1e10, None)    # ohm to ground at every node, then none
 
@@ -68,21 +68,25 @@ def fail(msg):
     sys.exit(f"loop: {msg}")
 
 
-def ncode(n):
-    return corner.bits("n", n - 13, 2)
+def ncode(n, held=False):
+    return corner.bits("n", n - 13, 2, held)
 
 
 def controls(n, preset, pfd_en, whole):
     """The macro's control inputs as pll_ctrl drives them; `whole` adds those of the blocks that the
-    settling run leaves out (divider, output buffer, ring bands)."""
-    lines = [corner.drive("bias_en", vdd), corner.drive("reg_en", vdd), corner.drive("preset", preset),
-             corner.drive("preset_hi", 0), corner.drive("pfd_en", pfd_en), corner.drive("st_arm", 0),
-             corner.drive("st_cal", 0), corner.drive("st_zero", 0)]
+    settling run leaves out (divider, output buffer, ring bands). A line that switches during the run
+    (preset, pfd_en: source specifications) comes through a kit inverter; the static ones through the
+    inverter's on-resistance, which holds them as well and costs no transistors."""
+    def line(node, level):
+        return corner.hold(node, level) if isinstance(level, (int, float)) else corner.drive(node, level)
+
+    lines = [line("bias_en", vdd), line("reg_en", vdd), line("preset", preset), line("preset_hi", 0),
+             line("pfd_en", pfd_en), line("st_arm", 0), line("st_cal", 0), line("st_zero", 0)]
     if whole:
-        lines += [corner.drive("cal2", 0), corner.drive("div_rst", 0), corner.drive("obuf_en", vdd),
-                  corner.bits("band", choice[n], 4)]
-    lines += [ncode(n), corner.bits("trim", TRIM_CODE, 5), corner.bits("icp", code[n], 3),
-              corner.bits("ist", IST_CODE, 3)]
+        lines += [line("cal2", 0), line("div_rst", 0), line("obuf_en", vdd),
+                  corner.bits("band", choice[n], 4, held=True)]
+    lines += [ncode(n, held=True), corner.bits("trim", TRIM_CODE, 5, held=True),
+              corner.bits("icp", code[n], 3, held=True), corner.bits("ist", IST_CODE, 3, held=True)]
     return "\n".join(lines)
 
 
@@ -138,7 +142,7 @@ def ring_deck(band, vr):
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 vreg vreg vss {vr:.5f}
-{corner.bits("band", band, 4)}
+{corner.bits("band", band, 4, held=True)}
 xring vreg band0 band1 band2 band3 ck vdd vss ring
 cck ck vss 25f
 ikick vss xring.p1 pulse(0 100u 1n 10p 10p 200p 1)
@@ -263,11 +267,11 @@ vcks cks vss pulse(0 {vdd} 1n 30p 30p {tck / 2 - 30e-12:.4e} {tck:.6e})
 xck1 ckb cks vdd vss sg13g2_inv_1
 xck2 ck ckb vdd vss sg13g2_inv_2
 {corner.drive("rst", f"pwl(0 0 5n 0 5.05n {vdd})")}
-{ncode(n)}
-{corner.drive("cal2", 0)}
+{ncode(n, held=True)}
+{corner.hold("cal2", 0)}
 xdiv ck n0 n1 rst fb fb_out calp cal2 vst vdd vss div
 xobuf ck en clk_out vdd vss obuf
-{corner.drive("en", vdd)}
+{corner.hold("en", vdd)}
 cload clk_out vss 200f
 cwck ck vss 10f
 cwfb fb vss 13f
@@ -275,7 +279,7 @@ xfbl1 vst fb vst vst sg13_lv_pmos w=0.84u l=0.13u
 xfbl2 vss fb vss vss sg13_lv_nmos w=6u l=0.13u
 xfol folq folqn fb_out vss vdd vdd vss sg13g2_dfrbp_1
 cw_fbo fb_out vss 20f
-.tran 10p {5e-9 + 8 * n * tck:.4e} 0 10p
+.tran 10p {5e-9 + 6 * n * tck:.4e} 0 10p
 .control
 run
 set filetype=binary
@@ -351,9 +355,9 @@ aedge fedge edge edgeosc
 redge edge 0 1meg"""
 
 
-# the windows would nearly double the settling deck; where the parts find no operating point, the whole
-# pfdcp is tried
-PFDCP_PARTS = spicerun.pfdcp_without_windows()
+# the self-test part and the windows would more than double the settling deck; where the parts find no
+# operating point, the whole pfdcp is tried
+PFDCP_PARTS = spicerun.pfdcp_loop_parts()
 PFDCP_WHOLE = """xpfdcp ref fb calp pfd_en st_arm st_cal st_zero trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2
 + ist0 ist1 ist2 n0 n1 ib_cp ib_st vst vctrl vc1 ph_early ph_late slip_early slip_late vdd vss pfdcp"""
 SETTLE_DECKS = (False, True)   # whole pfdcp: no, then yes

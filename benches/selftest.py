@@ -275,7 +275,7 @@ write offset.raw v(ref) v(fb) v(vst) v(xpfdcp.refb) v(xpfdcp.fbb) v(xpfdcp.xst.f
 
 
 t_wall = time.monotonic()
-pool = ThreadPoolExecutor(max_workers=2)
+pool = ThreadPoolExecutor(max_workers=4)
 offset_job = pool.submit(offset_run)
 search_pts = vmid + np.array(SEARCH_OFFSETS)
 search = np.array(list(pool.map(ring_run, [(b, vr, f"b{b}_s{i}") for b in range(16)

@@ -63,6 +63,35 @@ xwr pfd_refw pfd_refb vdd vss sg13g2_inv_1
 xwf pfd_fbw pfd_fbb vdd vss sg13g2_inv_1"""
 
 
+def pfdcp_loop_parts(vctrl="vctrl"):
+    """pfdcp's input stage and loop part (PFD1, CP1) on nets of their own (pfd_refb, pfd_fbb). The self-test
+    part and the lock windows are idle while the loop runs and give it nothing back, so each stands in by its
+    load: the self-test's st_zero select with its two output stages, CP2's diode and the gates of its legs on
+    ib_st, and the windows' kit inverter on each net."""
+    return f"""xin ref fb pfd_refb pfd_fbb vst vdd vss pfdcp_in
+xloop pfd_refb pfd_fbb pfd_en trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 n0 n1 ib_cp {vctrl} vdd vss pfdcp_loop
+xsz1 st_zb st_zero vst vss sg13g2_inv_1
+xsz2 st_z st_zb vst vss sg13g2_inv_1
+xsta st_fo pfd_fbb st_zb st_z vst vss pfdcp_st_tsi
+xstb st_fo pfd_refb st_z st_zb vst vss pfdcp_st_tsi
+xstc st_ro pfd_refb vst vss vst vss pfdcp_st_tsi
+xstd st_ro pfd_fbb vss vst vst vss pfdcp_st_tsi
+xstnf st_d1 st_fo vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xstpf st_d1 st_fo vst vst sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xstmf vss st_fo vss vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xstnr st_ra st_ro vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xstpr st_ra st_ro vst vst sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xstmr vss st_ro vss vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+cst_fo st_fo vss 3f
+cst_ro st_ro vss 3f
+cst_d1 st_d1 vss 2f
+cst_ra st_ra vss 2f
+xstd2 ib_st ib_st vss vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u m=2
+xstlg vss ib_st vss vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u m=64
+xwr pfd_refw pfd_refb vdd vss sg13g2_inv_1
+xwf pfd_fbw pfd_fbb vdd vss sg13g2_inv_1"""
+
+
 class Corner:
     """The corner that signoff set: its folder, supply, temperature, header and the blocks' netlist."""
 
@@ -152,9 +181,16 @@ class Corner:
         src = f"{self.vdd - level}" if isinstance(level, (int, float)) else level
         return f"v{node} {node}_b vss {src}\nxd{node} {node} {node}_b vdd vss sg13g2_inv_1"
 
-    def bits(self, name, code, width):
-        """Static control bits name0..name{width-1}, each through a kit inverter."""
-        return "\n".join(self.drive(f"{name}{i}", self.vdd if (code >> i) & 1 else 0) for i in range(width))
+    def hold(self, node, level):
+        """A control input that stays at one level for the whole run, through 1.5 kOhm: a kit inv_1's
+        output holds it through 1.0 kOhm low and 1.7 kOhm high at typ, and nothing switches on it."""
+        return f"v{node} {node}_s vss {level}\nr{node} {node}_s {node} 1.5k"
+
+    def bits(self, name, code, width, held=False):
+        """Static control bits name0..name{width-1}, each through a kit inverter, or with held through the
+        resistor of hold()."""
+        put = self.hold if held else self.drive
+        return "\n".join(put(f"{name}{i}", self.vdd if (code >> i) & 1 else 0) for i in range(width))
 
     def seen(self, vals):
         """Prints the temperature and supply that the simulator reported (kind models checks neither)."""
