@@ -74,19 +74,20 @@ def ncode(n, held=False):
 
 def controls(n, preset, pfd_en, whole):
     """The macro's control inputs as pll_ctrl drives them; `whole` adds those of the blocks that the
-    settling run leaves out (divider, output buffer, ring bands). A line that switches during the run
-    (preset, pfd_en: source specifications) comes through a kit inverter; the static ones through the
-    inverter's on-resistance, which holds them as well and costs no transistors."""
+    settling run leaves out (divider, output buffer, ring bands). Every line comes through a kit inverter,
+    but in the settling and step decks those that stay at one level are held through the inverter's
+    on-resistance, which costs no transistors. The whole deck keeps the inverters: with the resistors its
+    operating point failed at slow (gmin and source stepping and the transient operating point)."""
     def line(node, level):
-        return corner.hold(node, level) if isinstance(level, (int, float)) else corner.drive(node, level)
+        static = isinstance(level, (int, float)) and not whole
+        return corner.hold(node, level) if static else corner.drive(node, level)
 
     lines = [line("bias_en", vdd), line("reg_en", vdd), line("preset", preset), line("preset_hi", 0),
              line("pfd_en", pfd_en), line("st_arm", 0), line("st_cal", 0), line("st_zero", 0)]
     if whole:
-        lines += [line("cal2", 0), line("div_rst", 0), line("obuf_en", vdd),
-                  corner.bits("band", choice[n], 4, held=True)]
-    lines += [ncode(n, held=True), corner.bits("trim", TRIM_CODE, 5, held=True),
-              corner.bits("icp", code[n], 3, held=True), corner.bits("ist", IST_CODE, 3, held=True)]
+        lines += [line("cal2", 0), line("div_rst", 0), line("obuf_en", vdd), corner.bits("band", choice[n], 4)]
+    lines += [ncode(n, not whole), corner.bits("trim", TRIM_CODE, 5, not whole),
+              corner.bits("icp", code[n], 3, not whole), corner.bits("ist", IST_CODE, 3, not whole)]
     return "\n".join(lines)
 
 

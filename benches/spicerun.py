@@ -12,6 +12,10 @@ SPICEINIT = "set num_threads=1\nset ng_nomodcheck\n" + "".join(
 
 
 # SPICE_JOBS caps the ngspice runs that one bench process has going at once (unset: as many as its pools ask)
+# The loop bench's chain of runs (preparation, settling, then the ten-cycle run) is the longest of the
+# sign-off run, so the other benches' runs yield the cores to it.
+NICE = {"loop": 0}
+NICE_OTHERS = 10
 _jobs = int(os.environ.get("SPICE_JOBS", "0") or 0)
 _slots = threading.BoundedSemaphore(_jobs) if _jobs > 0 else None
 _record = threading.Lock()
@@ -150,7 +154,8 @@ class Corner:
             t0 = time.monotonic()
             with _record:
                 _active[name] = (self.run, d, t0)
-            proc = subprocess.Popen(["ngspice", "-b", "deck.sp", "-o", "run.log"], cwd=d,
+            nice = NICE.get(self.bench, NICE_OTHERS)
+            proc = subprocess.Popen(["nice", "-n", str(nice), "ngspice", "-b", "deck.sp", "-o", "run.log"], cwd=d,
                                     stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
             _, status, usage = os.wait4(proc.pid, 0)
             proc.returncode = os.waitstatus_to_exitcode(status)

@@ -495,9 +495,13 @@ allows in that case, both in the loop bench (`signoff sim signoff/pll.toml loop 
    preset step register, 50 mV; the icp code from pll_ctrl's Kvco edges), with the windows, register and
    edges read from rtl/; the real divider at each ratio's frequency, for its count, its ck-to-fb delay and
    its fb edge into the detector's input load.
-2. Settling run at N = 13..16. pfdcp, lf, bias and reg are transistors. pfdcp's lock windows are left
-   out: they give the loop nothing back, their only load on refb and fbb (one kit inverter each) stays in
-   the deck, and their 356 transistors would nearly double it. The ring and divider are one
+2. Settling run at N = 13..16. pfdcp, lf, bias and reg are transistors. pfdcp's self-test part and lock
+   windows are idle while the loop runs and give it nothing back, so each is stood in by its load: the
+   self-test's st_zero select (its four tri-state inverters with their next gates) on refb and fbb, CP2's
+   diode and the gates of its legs on ib_st, and one kit inverter for the windows on each net. With them
+   the deck would hold more than twice the transistors. Control lines that stay at one level are held
+   through 1.5 kOhm, about a kit inv_1's on-resistance (1.0 kOhm low, 1.7 kOhm high at typ); preset and
+   pfd_en, which switch, come through kit inverters. The ring and divider are one
    phase-domain element: it integrates the ck frequency of the searched band as a cubic in vreg (fitted to
    the six ring points; residual under 0.01 %), emits fb through the divider's own output stage on vst,
    and loads vreg with the band's fitted ring current. No 1 GHz node is left, so the reference and fb
@@ -516,8 +520,8 @@ allows in that case, both in the loop bench (`signoff sim signoff/pll.toml loop 
    run stopped before such a hold.
 3. Ten reference cycles of the whole transistor deck (circuits/pll.sp, every block, the lock windows
    included, fb_out into a kit flip-flop's clock pin and 20 fF, each window flag into 22 fF) at N = 16 and 13,
-   started from the settling run's end state (vctrl, vc1, band and codes) at 200 steps a ck cycle. Its
-   operating point is found with vctrl and vc1 held, nudged by up to 0.12 mV where it fails, and each
+   started from the settling run's end state (vctrl, vc1, band and codes) at 200 steps a ck cycle, every
+   control line through a kit inverter. Its operating point is found with vctrl and vc1 held, nudged by up to 0.12 mV where it fails, and each
    nudge is tried again with a 10 GOhm shunt at every node (100 pA at 1 V) where it still fails. An
    open run with the PFD held reset (at 10 ps steps) finds where fb's edges fall; the same deck then runs with the PFD
    enabled and the reference's first edge 100 ps from an fb edge, the sign chosen so that the whole
@@ -530,11 +534,13 @@ allows in that case, both in the loop bench (`signoff sim signoff/pll.toml loop 
 4. Reference phase step at N = 16 and 13, beside the ten-cycle runs. The settling deck starts again from
    the settling run's end state (vctrl, vc1, the regulator's nodes, fb at the settled error), and every
    reference edge from 0.5 us on is delayed by 500 ps. The phase error at the PFD inputs, less its mean
-   over the 0.2 us before the step and divided by the step, is compared over the following 1.5 us with
+   over the 0.2 us before the step and divided by the step, is compared over the following 0.5 us with
    budget.py's closed loop (1 minus its step response, from the inverse FFT of H) fed with blocks
    measured in the same run by the model bench's decks: the filter's R, C1 and C2, CP1 at the ratio's
    code (at N = 16, scaled by N/16 as its legs are), Kvco at the settled vctrl and the regulator's pole
-   there. step_error_pct is the largest difference, in per cent of the step.
+   there. step_error_pct is the largest difference, in per cent of the step. In the six step runs of
+   commit c40c8a7 it came 34-50 ns after the step, and from 0.5 us to 1 us the difference stayed under
+   4 % against the 6.5-11 % of its largest, so the step is followed 0.5 us.
 
 Loop bench results (schematic; the clean-clone sign-off run of commit f8a942a, 2026-12-21, with the
 regulator of the Regulator section, the mended CP1 and the divider chain):

@@ -813,3 +813,17 @@ Each entry: what failed, its cause, its fix. Newest last.
   the input stage's output, so two drivers were joined.
 - Fix: the parts' nets are named pfd_refb and pfd_fbb in the deck; the whole pfdcp stays as the deck's
   second try where the first finds no operating point.
+
+## Whole deck with its static control lines on resistors: no operating point at slow (mended)
+- What: with every static control line held through 1.5 kOhm from a source instead of a kit inverter,
+  the ten-cycle run at slow, N = 16, found no operating point (gmin and source stepping and the transient
+  op failed, the open run before it with the same held vctrl had passed); the same deck with the
+  inverters put back passed. Loop bench at slow, `signoff sim`, circuits of commit b414a41.
+- Cause: not found; the whole deck's operating point was already known to be fragile.
+- Fix: the whole deck keeps a kit inverter on every control line; only the settling and step decks, which
+  found their operating points at every corner, hold the static lines on resistors.
+
+## Ratio-step runs of the div bench at 20 ps: time step too small (not kept)
+- What: the div bench's two ratio-step runs at a 20 ps step limit (50 steps a ck cycle) stopped at
+  129 ns with the time step too small, and their retries at 14 ps took longer than the 10 ps runs.
+- Fix: the runs stay at 10 ps.
