@@ -8,11 +8,13 @@ vdd-swing sources, each net carrying PFD1's flip-flop clock input besides the wi
 lag at the balance point is their zero. The search on the whole block took 15 minutes a corner alone,
 and the input stage only shifts the two nets by a constant. Each flag is retimed on ref's falling edge
 by a kit flip-flop, as pll_ctrl retimes it, and read from that flip-flop; the flag itself is also read
-just before that edge, and the two must agree, so every flag is static by then.
+just before that edge, and the two must agree, so every flag is static by then. settle_ns is the latest
+a flag rises after ref's rising edge, and clear_ns the earliest a flag is cleared after ref's falling edge.
 Every reference cycle of a run takes its own fb - ref delay. Each flag's edge is found by bisection on
 that delay, one probe a flag a run: the fine pair in one deck and the coarse pair in another, run side by
 side. The first run of each deck also checks both ends of the search (the flag low at the inner end,
-high at the outer one). An edge is the mean of the measured fb - ref delays (on the nets where the zero is
+high at the outer one), and the coarse deck's first run checks each slip flag with fb 6 ns out. An edge
+is the mean of the measured fb - ref delays (on the nets where the zero is
 defined, less the zero) of the last probes on either side of it. With the pins, PFD1's balance point
 comes first from CP1's net charge a cycle into vctrl held at vmid, at trim 16 and N = 16.
 Prints name = value lines; exits non-zero when a run fails, a figure is missing or the flags disagree.
@@ -27,7 +29,8 @@ import spicerun  # noqa: E402
 
 FREF = 62.5e6
 TREF = 1 / FREF
-T_FIRST = 9e-9           # first rising refb; refb starts high, so the races start cleared
+T_FIRST = 7e-9           # first rising refb; refb falls at 1 ns, and the races are cleared and armed again
+                         # within 3 ns of that
 FB_HIGH = 3e-9           # fb is three ck periods high
 EDGE = 50e-12            # the sources' edges, before the kit inverters
 READ_FLAG = 7.5e-9       # after ref rises: the flag just before pll_ctrl retimes it
@@ -36,7 +39,7 @@ WINDOW = 50e-12
 # the zero: "pins" is PFD1's balance point at pfdcp's pins, as the row asks; "buffered" is refb and fbb
 # rising together, for a designer's look at the window by itself
 ZERO = "pins"
-BALANCE = tuple(-300e-12 + k * 30e-12 for k in range(9))   # source fb - ref, pins only: fb's path from the
+BALANCE = tuple(-240e-12 + k * 30e-12 for k in range(5))   # source fb - ref, pins only: fb's path from the
                         # source (the divider's output stage and its buffer) is about 175 ps longer than ref's
 CHARGE_C = 1e-13         # F: 1e-17 C is 0.1 mV
 BALANCE_LEAD = 3         # cycles before the charges count: the operating point leaves CP1's follower off its level
@@ -46,14 +49,16 @@ IST_CODE = 3
 N = 16
 
 # name, flag, sign of the delay (fb lagging is positive), search interval from the zero in the
-# flag's direction, resolution
+# flag's direction, resolution. The fine interval spans the row's 40-60 ps with room either side and
+# halves to 1 ps in six runs; an edge outside an interval stops the bench at its first run.
 SEARCHES = {
-    "fine": [("early", "ph_early", -1, -100e-12, 150e-12, 1e-12),
-             ("late", "ph_late", 1, -100e-12, 150e-12, 1e-12)],
-    "coarse": [("slip_early", "slip_early", -1, 300e-12, 2.5e-9, 4e-12),
-               ("slip_late", "slip_late", 1, 300e-12, 2.5e-9, 4e-12)],
+    "fine": [("early", "ph_early", -1, 20e-12, 83e-12, 1e-12),
+             ("late", "ph_late", 1, 20e-12, 83e-12, 1e-12)],
+    "coarse": [("slip_early", "slip_early", -1, 400e-12, 2.4e-9, 4e-12),
+               ("slip_late", "slip_late", 1, 400e-12, 2.4e-9, 4e-12)],
 }
 FLAGS = ("ph_early", "ph_late", "slip_early", "slip_late")
+FAR = 6e-9               # fb far outside the windows, as when unlocked: each coarse flag must be high there
 MAX_RUNS = 12
 STEP = 5e-12
 MAXSTEP = 50e-12
@@ -182,7 +187,9 @@ def deck(name, delays, rising, charge=False, rshunt=None):
                      f"echo q_{k} = $&q_{k}"]
         meas += [f"meas tran {f}_{k} find v({f}) at={edge(k) + READ_FLAG:.6e}" for f in FLAGS]
         meas += [f"meas tran r_{f}_{k} find v(r_{f}) at={edge(k) + READ_RETIMED:.6e}" for f in FLAGS]
-    meas += [f"meas tran rise_{f} when v({f})={vdd / 2} rise=1" for f in rising]
+    for f in rising:
+        meas += [f"meas tran rise_{f} when v({f})={vdd / 2} rise=1",
+                 f"meas tran fall_{f} when v({f})={vdd / 2} fall=1 td={T_FIRST:.6e}"]
     retime = "\n".join(f"xr_{f} r_{f} r_{f}_n rck {f} vdd vdd vss sg13g2_dfrbp_1" for f in FLAGS)
     return f"""* window {name}: lock-window flags with fb - ref set a reference cycle
 .include header.spice
@@ -231,13 +238,15 @@ class Search:
 
 def run(group, searches, n):
     """One run of a deck: its probes, then each probe's reading taken into its search. Returns an error or
-    None, the cycles run, and in the first run the deck's values and the longest time from ref's edge to a
-    rising flag of the group."""
+    None, the cycles run, and in the first run the deck's values, the longest time from ref's rising edge
+    to a rising flag of the group, and the shortest from ref's falling edge to a flag's clear."""
     probes = []
     if n == 0:
         for s in searches:
             probes += [(s, s.lo, False), (s, s.hi, True)]
     probes += [(s, s.mid(), None) for s in searches if not s.done()]
+    if n == 0 and group == "coarse":
+        probes += [(s, FAR, "far") for s in searches]
     delays = [center + s.sign * x for s, x, _ in probes]
     d, vals = corner.ngspice(f"{group}_{n}", deck(f"{group} {n}", delays, [s.flag for s in searches] if n == 0 else []),
                              extra={"window.spice": cells}, must_pass=False)
@@ -256,18 +265,27 @@ def run(group, searches, n):
                 or level["slip_late"] and not level["ph_late"]:
             return f"{d}: cycle {k}: flags {level} disagree", 0, None, None
         measured = s.sign * (vals[f"tfb_{k}"] - vals[f"tref_{k}"] - zero)
+        if expect == "far":
+            if not level[s.flag]:
+                return f"{d}: {s.flag} is 0 with fb {measured * 1e9:.2f} ns outside", 0, None, None
+            continue
         if expect is not None and level[s.flag] != expect:
             return f"{d}: {s.flag} is {int(level[s.flag])} at {measured * 1e12:.1f} ps, an end of its search", 0, None, None
         s.take(x, level[s.flag], measured)
     if n > 0:
         return None, len(probes), None, None
-    settle = 0.0
+    # a flag belongs to the cycle whose read comes next, so one set by an early fb settles before ref's edge
+    settle, clear = -TREF, TREF
     for s in searches:
-        t = vals.get(f"rise_{s.flag}")
-        if t is None:
-            return f"{d}: {s.flag} never rose", 0, None, None
-        settle = max(settle, t - max(edge(k) for k in range(len(probes)) if edge(k) < t))
-    return None, len(probes), vals, settle
+        t_rise, t_fall = vals.get(f"rise_{s.flag}"), vals.get(f"fall_{s.flag}")
+        if t_rise is None or t_fall is None:
+            return f"{d}: {s.flag} never rose and fell", 0, None, None
+        owner = [edge(k) for k in range(len(probes)) if edge(k) + READ_FLAG > t_rise]
+        if not owner:
+            return f"{d}: {s.flag} rose after the last read", 0, None, None
+        settle = max(settle, t_rise - owner[0])
+        clear = min(clear, t_fall - max(edge(k) + TREF / 2 for k in range(len(probes)) if edge(k) + TREF / 2 < t_fall))
+    return None, len(probes), vals, (settle, clear)
 
 
 def balance():
@@ -307,7 +325,7 @@ cells = window_cells()
 zero = balance() if ZERO == "pins" else 0.0
 center = zero
 searches = {g: [Search(*s) for s in v] for g, v in SEARCHES.items()}
-cycles, settle, first = 0, 0.0, None
+cycles, settle, clear, first = 0, -TREF, TREF, None
 with ThreadPoolExecutor(max_workers=2) as pool:
     for n in range(MAX_RUNS):
         active = [g for g in searches if n == 0 or not all(s.done() for s in searches[g])]
@@ -319,7 +337,7 @@ with ThreadPoolExecutor(max_workers=2) as pool:
             cycles += c
             if vals is not None:
                 first = first or vals
-                settle = max(settle, t)
+                settle, clear = max(settle, t[0]), min(clear, t[1])
 for g in searches:
     for s in searches[g]:
         if not s.done():
@@ -334,4 +352,5 @@ print(f"fine_edge_error_{ZERO}_ps = {max(abs(early - WINDOW), abs(late - WINDOW)
 print(f"slip_early_edge_ns = {s['slip_early'].edge() * 1e9:.4f}")
 print(f"slip_late_edge_ns = {s['slip_late'].edge() * 1e9:.4f}")
 print(f"settle_ns = {settle * 1e9:.3f}")
+print(f"clear_ns = {clear * 1e9:.3f}")
 print(f"cycles = {cycles}")

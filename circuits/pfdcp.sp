@@ -414,35 +414,27 @@ C_q q vss 2f ; wire load
 .ends
 
 * lock windows
+* Each race holds its result from its decision until a clear pulse that starts at ref's coarse tap
+* falling, about 1 ns after ref's falling edge, so every flag is static around that edge, where
+* pll_ctrl retimes it. The races are armed again about 0.5 ns later, well before ref's next edge.
 .subckt pfdcp_win refb fbb ph_early ph_late slip_early slip_late vdd vss
 
 * taps, one matched side each for ref and fb
-XSR refb ref_short ref_long ref_coarse vdd vss pfdcp_win_side
-XSF fbb fb_short fb_long fb_coarse vdd vss pfdcp_win_side
+XSR refb ref_short ref_long ref_coarse ref_coarse_b ref_later vdd vss pfdcp_win_side
+XSF fbb fb_short fb_long fb_coarse fb_coarse_b fb_later vdd vss pfdcp_win_side
 
 * races
-XRE early_q fb_long ref_short race_n vdd vss pfdcp_win_race      ; fb + long before ref + short: early
-XRL late_q ref_long fb_short race_n vdd vss pfdcp_win_race       ; ref + long before fb + short: late
-XRSE slip_early_q fb_coarse ref_short race_n vdd vss pfdcp_win_race
-XRSL slip_late_q ref_coarse fb_short race_n vdd vss pfdcp_win_race
+XRE ph_early fb_long ref_short race_n vdd vss pfdcp_win_race      ; fb + long before ref + short: early
+XRL ph_late ref_long fb_short race_n vdd vss pfdcp_win_race       ; ref + long before fb + short: late
+XRSE slip_early fb_coarse ref_short race_n vdd vss pfdcp_win_race
+XRSL slip_late ref_coarse fb_short race_n vdd vss pfdcp_win_race
 * each long tap carries a dummy of the race input it lacks, so all four fine taps see two
 XDRL vss ref_long vss vss sg13_lv_nmos w=1u l=0.13u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6  ; as the race's set gate
 XDFL vss fb_long vss vss sg13_lv_nmos w=1u l=0.13u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6   ; as the race's set gate
 
-* capture and race reset
-* The races are read about 1 ns after the coarse taps and cleared about 1 ns later, so every flag is
-* static from about 2.5 ns after ref rises until the same point of the next cycle.
-XCD1 cd1 ref_coarse vdd vss sg13g2_dlygate4sd3_1    ; kit delay cell
-XCD2 cd2 cd1 vdd vss sg13g2_dlygate4sd3_1           ; kit delay cell
-XCD3 capture cd2 vdd vss sg13g2_dlygate4sd3_1       ; kit delay cell: drives four clocks
-XDFC fb_coarse_load fb_coarse vdd vss sg13g2_dlygate4sd3_1   ; load twin of XCD1
-XQE ph_early ph_early_n capture early_q vdd vdd vss sg13g2_dfrbp_1              ; kit flip-flop
-XQL ph_late ph_late_n capture late_q vdd vdd vss sg13g2_dfrbp_1                 ; kit flip-flop
-XQSE slip_early slip_early_n capture slip_early_q vdd vdd vss sg13g2_dfrbp_1    ; kit flip-flop
-XQSL slip_late slip_late_n capture slip_late_q vdd vdd vss sg13g2_dfrbp_1       ; kit flip-flop
-XRD1 rd1 capture vdd vss sg13g2_dlygate4sd3_1       ; kit delay cell: hold after the capture
-XRD2 rd2 rd1 vdd vss sg13g2_dlygate4sd3_1           ; kit delay cell
-XRN race_n rd2 vdd vss sg13g2_inv_2                 ; drives 16 gates of the races
+* race clear
+XCL race_n ref_coarse_b ref_later vdd vss sg13g2_nand2_1     ; low while ref's coarse tap is low and its later tap still high
+XCLF fb_clear fb_coarse_b fb_later vdd vss sg13g2_nand2_1    ; load twin of XCL
 
 * wire load
 * ref's two fine taps carry 1.1 fF more than fb's: the window's centre moves about 4.5 ps late, to the
@@ -453,19 +445,15 @@ CW3 fb_short vss 3f
 CW4 fb_long vss 3f
 CW5 ref_coarse vss 3f
 CW6 fb_coarse vss 3f
-CW7 capture vss 4f
-CW8 race_n vss 6f
-CW9 cd1 vss 2f
-CW10 cd2 vss 2f
-CW11 rd1 vss 2f
-CW12 rd2 vss 2f
+CW7 race_n vss 6f
 .ends pfdcp_win
 
-* One side of the windows: a short tap, a long tap 50 ps later and a coarse tap about 1 ns later.
+* One side of the windows: a short tap, a long tap 50 ps later, a coarse tap about 1 ns later and a
+* later tap about 0.5 ns after the coarse one, with the coarse tap's inverse.
 * The long tap's extra delay is an rppd-cmim delay less a gate delay, because the short branch carries
 * the larger capacitor. The rc part moves about 20 % either way with the corner and the gate part about
 * 50 %, so their difference moves by a few ps.
-.subckt pfdcp_win_side in short long coarse vdd vss
+.subckt pfdcp_win_side in short long coarse coarse_b later vdd vss
 XI mid in vdd vss sg13g2_inv_1                      ; minimum kit inverter: the only load on refb or fbb
 * short branch
 XS1 s_m mid vdd vss sg13g2_inv_1                    ; minimum kit inverter
@@ -480,10 +468,14 @@ XL2 l_k l_r vdd vss sg13g2_inv_1                    ; same stage as XS2
 XL3 long l_k vdd vss sg13g2_inv_1                   ; same stage as XS3
 * coarse branch
 XC1 c_m mid vdd vss sg13g2_inv_1                    ; same stage as XS1
-XC2 c_1 c_m vdd vss sg13g2_dlygate4sd3_1            ; kit delay cell, ~360 ps at typ
-XC3 c_2 c_1 vdd vss sg13g2_dlygate4sd3_1            ; kit delay cell
-XC4 c_3 c_2 vdd vss sg13g2_dlygate4sd3_1            ; kit delay cell
-XC5 coarse c_3 vdd vss sg13g2_dlygate4sd1_1         ; kit delay cell, ~130 ps: the window near 1 ns
+XCR c_m c_r vss rppd w=0.5u l=33u                   ; ~17k: with XCC about 1 ns to the coarse tap
+XCC c_r vss cap_cmim w=5.77u l=5.77u                ; 50 fF
+XC2 coarse_b c_r vdd vss sg13g2_inv_1               ; minimum kit inverter
+XC3 coarse coarse_b vdd vss sg13g2_inv_1            ; minimum kit inverter
+* later tap
+XDR coarse_b d_r vss rppd w=0.5u l=24u              ; ~12.5k: with XDC the clear pulse's width
+XDC d_r vss cap_cmim w=5u l=5u                      ; 37 fF
+XD1 later d_r vdd vss sg13g2_inv_1                  ; minimum kit inverter
 CW1 mid vss 3f
 CW2 s_m vss 2f
 CW3 s_k vss 2f
@@ -491,9 +483,8 @@ CW4 l_m vss 2f
 CW5 l_r vss 2f
 CW6 l_k vss 2f
 CW7 c_m vss 2f
-CW8 c_1 vss 2f
-CW9 c_2 vss 2f
-CW10 c_3 vss 2f
+CW8 coarse_b vss 2f
+CW9 later vss 2f
 .ends pfdcp_win_side
 
 * Race of two rising edges: x_a falls if a rises while x_b is still high, and the other way round; the
