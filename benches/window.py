@@ -14,9 +14,9 @@ Every reference cycle of a run takes its own fb - ref delay. Each flag's edge is
 that delay, one probe a flag a run: the fine pair in one deck and the coarse pair in another, run side by
 side. The first run of each deck also checks both ends of the search (the flag low at the inner end,
 high at the outer one), and the coarse deck's first run checks each slip flag with fb 6 ns out. An edge
-is the mean of the measured fb - ref delays (on the nets where the zero is
-defined, less the zero) of the last probes on either side of it. With the pins, PFD1's balance point
-comes first from CP1's net charge a cycle into vctrl held at vmid, at trim 16 and N = 16.
+is the mean of the measured fb - ref delays (on the nets where the zero is defined, less the zero) of the
+last probes on either side of it. With the pins, PFD1's balance point comes first from CP1's net charge
+a cycle into vctrl held at vmid, at trim 16 and N = 16.
 Prints name = value lines; exits non-zero when a run fails, a figure is missing or the flags disagree.
 """
 import os

@@ -437,10 +437,10 @@ XCL race_n ref_coarse_b ref_later vdd vss sg13g2_nand2_1     ; low while ref's c
 XCLF fb_clear fb_coarse_b fb_later vdd vss sg13g2_nand2_1    ; load twin of XCL
 
 * wire load
-* ref's two fine taps carry 1.1 fF more than fb's: the window's centre moves about 4.5 ps late, to the
-* middle of PFD1's untrimmed balance point over the corners (-1.4 / +10.2 / -0.4 ps at refb and fbb)
-CW1 ref_short vss 4.1f
-CW2 ref_long vss 4.1f
+* ref's two fine taps carry 0.75 fF more than fb's: the window's centre moves about 3 ps late, to the
+* middle of PFD1's untrimmed balance point over the corners (-2.5 / +8.1 / -1.7 ps at refb and fbb)
+CW1 ref_short vss 3.75f
+CW2 ref_long vss 3.75f
 CW3 fb_short vss 3f
 CW4 fb_long vss 3f
 CW5 ref_coarse vss 3f
