@@ -414,9 +414,9 @@ C_q q vss 2f ; wire load
 .ends
 
 * lock windows
-* Each race holds its result from its decision until a clear pulse that starts at ref's coarse tap
-* falling, about 1 ns after ref's falling edge, so every flag is static around that edge, where
-* pll_ctrl retimes it. The races are armed again about 0.5 ns later, well before ref's next edge.
+* Each race holds its result from its decision until a clear pulse that starts as ref's coarse tap
+* falls, 1.1-2.0 ns after ref's falling edge over the corners, so every flag is static around that edge,
+* where pll_ctrl retimes it. The races are armed again about 0.4 ns later, over 5 ns before ref rises.
 .subckt pfdcp_win refb fbb ph_early ph_late slip_early slip_late vdd vss
 
 * taps, one matched side each for ref and fb
@@ -448,8 +448,8 @@ CW6 fb_coarse vss 3f
 CW7 race_n vss 6f
 .ends pfdcp_win
 
-* One side of the windows: a short tap, a long tap 50 ps later, a coarse tap about 1 ns later and a
-* later tap about 0.5 ns after the coarse one, with the coarse tap's inverse.
+* One side of the windows: a short tap, a long tap 50 ps later, a coarse tap about 1 ns later, its
+* inverse, and a later tap about 0.4 ns after the coarse one.
 * The long tap's extra delay is an rppd-cmim delay less a gate delay, because the short branch carries
 * the larger capacitor. The rc part moves about 20 % either way with the corner and the gate part about
 * 50 %, so their difference moves by a few ps.
