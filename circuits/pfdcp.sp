@@ -426,11 +426,17 @@ XSF fbb fb_short fb_long fb_coarse fb_coarse_b fb_later vdd vss pfdcp_win_side
 * races
 XRE ph_early fb_long ref_short race_n vdd vss pfdcp_win_race      ; fb + long before ref + short: early
 XRL ph_late ref_long fb_short race_n vdd vss pfdcp_win_race       ; ref + long before fb + short: late
-XRSE slip_early fb_coarse ref_short race_n vdd vss pfdcp_win_race
-XRSL slip_late ref_coarse fb_short race_n vdd vss pfdcp_win_race
+XRSE slip_early_q fb_coarse ref_short race_n vdd vss pfdcp_win_race
+XRSL slip_late_q ref_coarse fb_short race_n vdd vss pfdcp_win_race
 * each long tap carries a dummy of the race input it lacks, so all four fine taps see two
 XDRL vss ref_long vss vss sg13_lv_nmos w=1u l=0.13u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6  ; as the race's set gate
 XDFL vss fb_long vss vss sg13_lv_nmos w=1u l=0.13u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6   ; as the race's set gate
+
+* slip flags
+* A slip flag is passed only beside its fine flag. fb's coarse tap stays high about 1 ns after its fine
+* taps fall, so a fb pulse that ends just before the races are armed would set slip_early alone.
+XGE slip_early slip_early_q ph_early vdd vss sg13g2_and2_1   ; kit and
+XGL slip_late slip_late_q ph_late vdd vss sg13g2_and2_1      ; kit and: same load on both fine flags
 
 * race clear
 XCL race_n ref_coarse_b ref_later vdd vss sg13g2_nand2_1     ; low while ref's coarse tap is low and its later tap still high
