@@ -444,7 +444,7 @@ XCLF fb_clear fb_coarse_b fb_later vdd vss sg13g2_nand2_1    ; load twin of XCL
 
 * wire load
 * ref's two fine taps carry 0.75 fF more than fb's: the window's centre moves about 3 ps late, to the
-* middle of PFD1's untrimmed balance point over the corners (-2.5 / +8.1 / -1.7 ps at refb and fbb)
+* middle of PFD1's untrimmed balance point over the corners (-0.9 / +7.9 / -0.5 ps at refb and fbb)
 CW1 ref_short vss 3.75f
 CW2 ref_long vss 3.75f
 CW3 fb_short vss 3f
@@ -506,7 +506,7 @@ XNBX n_b1 x_a n_b2 vss sg13_lv_nmos w=1u l=0.13u ad=3.4e-13 as=3.4e-13 pd=2.68e-
 XNBR n_b2 race_n vss vss sg13_lv_nmos w=1u l=0.13u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6  ; as XNAR
 XPB x_b race_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6  ; as XPA
 * outputs and keepers
-XNQA q x_a vss vss sg13_lv_nmos w=0.5u l=0.13u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6      ; drives one flip-flop input
+XNQA q x_a vss vss sg13_lv_nmos w=0.5u l=0.13u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6      ; drives a flip-flop or gate input
 XPQA q x_a vdd vdd sg13_lv_pmos w=1u l=0.13u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6        ; 2x n: equal edges
 XNQB q_b x_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6    ; as XNQA
 XPQB q_b x_b vdd vdd sg13_lv_pmos w=1u l=0.13u ad=3.4e-13 as=3.4e-13 pd=2.68e-6 ps=2.68e-6      ; as XPQA
