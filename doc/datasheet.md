@@ -307,31 +307,44 @@ reading and the buffered lag (sigma about 15 ps), because the self-test reads th
 ### Lock windows
 
 pfdcp_win takes refb and fbb, each through one kit inverter (its only load on them), and taps each side
-three times: a short tap, a long tap about 50 ps later (an rppd-cmim delay less a gate delay, whose
-difference moves only a few ps with the corner) and a coarse tap about 1 ns later (kit delay cells).
-Four symmetric race latches decide whether fb's long tap beats ref's short one (early) or ref's long tap
-beats fb's short one (late), and the same against the coarse taps (slip_early, slip_late). Kit
-flip-flops capture the races about 2 ns after ref rises, and the races are cleared about 1 ns later, so
-the four flags are static from about 2-4 ns after ref's rising edge until the same point of the next
-cycle, and pll_ctrl retimes them on ref's falling edge. ref's two fine taps carry 1.1 fF more than fb's,
-which centres the fine window about 4.5 ps late, in the middle of PFD1's untrimmed balance point over the
-corners. The block holds 356 transistors.
+four times: a short tap, a long tap about 50 ps later (an rppd-cmim delay less a gate delay, whose
+difference moves only a few ps with the corner), a coarse tap about 1 ns later and a later tap about
+0.4 ns after the coarse one (both rppd-cmim delays between kit inverters). Four symmetric race latches
+decide whether fb's long tap beats ref's short one (ph_early) or ref's long tap beats fb's short one
+(ph_late), and the same against the coarse taps. Each race holds its result and is itself the flag; a
+slip flag passes a kit and gate only beside its fine flag, because fb's coarse tap stays high about 1 ns
+after its fine taps fall, and a fb pulse that ends just before the races are armed would otherwise set
+slip_early alone. One kit nand clears every race while ref's coarse tap is low and its later tap still
+high, a pulse 1.1-2.0 ns after ref's falling edge, and the races are armed again well before ref's next
+rising edge. So each flag is settled 1.2-2.1 ns after ref's rising edge and held until 1.3-2.5 ns after
+its falling edge, where pll_ctrl retimes it; that time, less the retiming flip-flop's clock latency from
+ref, is the flop's hold margin. ref's two fine taps carry 0.75 fF more than fb's, which moves the fine
+window about 3 ps late, to the middle of PFD1's untrimmed balance point over the corners. The block
+holds 138 transistors, 14 rppd and cmim devices (356 transistors with kit flip-flops and delay cells
+before commit f2341d4; the whole macro went from 1,000 to 782 transistors).
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| PFD1's balance point at the pins, trim 16, no mismatch | -2.15 ps | +12.63 ps | -2.37 ps |
-| fbb behind refb at that point | -1.87 ps | +10.11 ps | -1.15 ps |
-| ph_early's edge, fb early of the balance point by | 43.33 ps | 51.14 ps | 43.94 ps |
-| ph_late's edge, fb late of the balance point by | 57.12 ps | 44.27 ps | 52.12 ps |
-| worse edge against 50 ps (row window_fine_edges, 10 ps) | 7.12 ps | 5.73 ps | 6.06 ps |
-| slip_early's and slip_late's edges | 1.066 / 1.074 ns | 1.543 / 1.528 ns | 0.780 / 0.785 ns |
-| flags settled after ref's rising edge | 2.68 ns | 3.84 ns | 1.95 ns |
+| PFD1's balance point at the pins, trim 16, no mismatch | -1.02 ps | +10.58 ps | -1.89 ps |
+| fbb behind refb at that point | -0.85 ps | +7.87 ps | -0.54 ps |
+| ph_early's edge, fb early of the balance point by | 45.43 ps | 51.24 ps | 45.49 ps |
+| ph_late's edge, fb late of the balance point by | 54.09 ps | 44.31 ps | 51.17 ps |
+| worse edge against 50 ps (row window_fine_edges, 10 ps) | 4.57 ps | 5.69 ps | 4.51 ps |
+| slip_early's and slip_late's edges | 1.113 / 1.116 ns | 1.477 / 1.464 ns | 0.836 / 0.840 ns |
+| flags settled after ref's rising edge | 1.57 ns | 2.12 ns | 1.17 ns |
+| flags first cleared after ref's falling edge | 1.83 ns | 2.49 ns | 1.35 ns |
 
-Schematic, window bench (`signoff sim signoff/pll.toml window --corner C`): the balance point from CP1's
-net charge a cycle into a held vctrl with the whole pfdcp's pins driven (ref through kit inverters, fb
-through the divider's output stage), then each edge by bisection to 1 ps (4 ps for the coarse pair) on
-pfdcp_win alone from the lag at that point, each flag retimed by a kit flip-flop on ref's falling edge
-as pll_ctrl does (circuits of commit daed59e).
+Schematic, window bench (`signoff sim signoff/pll.toml window --corner C`, circuits of commit 8cf48d3):
+the balance point from CP1's net charge a cycle into a held vctrl with the whole pfdcp's pins driven (ref
+through kit inverters, fb through the divider's output stage) at five delays, then each edge by bisection
+to 1 ps (4 ps for the coarse pair) on pfdcp_win alone from the lag at that point, each flag retimed by a
+kit flip-flop on ref's falling edge as pll_ctrl does. The coarse lane's first run also holds fb 6 ns
+outside the window on either side. A designer sweep of fb - ref from -7.5 to +7.5 ns in 0.5 ns steps
+(fb high 3 ns) at each corner gave consistent flags in every cycle, each read before ref's falling edge
+equal to its retimed value. The balance point moved by up to 2 ps between runs whose circuits differed
+only away from PFD1, so the row carries about that much numerical noise in CP1's charge. With fb high
+7 ns (longer than the divider makes it), a fb still high when the races are armed reads as early in the
+next cycle, so lags above about 3 ns read early; pll_ctrl's in_window is unaffected.
 
 ## Start-up and preset
 

@@ -827,3 +827,11 @@ Each entry: what failed, its cause, its fix. Newest last.
 - What: the div bench's two ratio-step runs at a 20 ps step limit (50 steps a ck cycle) stopped at
   129 ns with the time step too small, and their retries at 14 ps took longer than the 10 ps runs.
 - Fix: the runs stay at 10 ps.
+
+## Lock windows held in their races: slip_early without ph_early (mended)
+- What: the first design that held each race's result until a clear after ref's falling edge gave
+  ph_late, slip_early and slip_late high with ph_early low at fb lags of 6.5-7.5 ns, in a designer phase
+  sweep at typ, slow and fast (the design with kit flip-flops was consistent at typ).
+- Cause: fb's coarse tap stays high about 1 ns after its fine taps fall, so a fb pulse ending just before
+  the races are armed was counted by the slip race and not by the fine one.
+- Fix: each slip flag passes a kit and gate with its fine flag (12 transistors).

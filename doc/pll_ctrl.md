@@ -97,7 +97,7 @@ Lock needs both windows.
 - Frequency window. fb is counted in consecutive windows of 64 reference cycles; a window passes with
   63 to 65 edges.
 - Phase window. pfdcp samples the window from the same squared ref and fb as PFD1 and gives ph_early
-  and ph_late, settled shortly after ref's rising edge and held for the cycle. Each is retimed by one
+  and ph_late, settled shortly after ref's rising edge and held past its falling edge. Each is retimed by one
   flip-flop on ref's falling edge. No window timing is left to the logic, so the clock tree cannot
   move it (design review DR23).
 
@@ -178,7 +178,7 @@ are read while ST_BUSY is low.
 | ref | pclk | loss-of-lock event | toggle, two flops, edge detected into the sticky LOL |
 | ref | pclk | ref/16 | two flops, edge detected by the monitor |
 | fb | ref | fb count | 15-bit Gray counter, each bit through two flops; a sample is the old or the new count |
-| pfdcp | ref | ph_early, ph_late, slip_early, slip_late | one flop each on ref's falling edge, half a period after the flags settle |
+| pfdcp | ref | ph_early, ph_late, slip_early, slip_late | one flop each on ref's falling edge; the flags settle 1.2-2.1 ns after ref rises and hold until 1.3-2.5 ns after it falls |
 
 Every ref-domain transfer waits for the acknowledge at most 64 pclk cycles and then ends with PSLVERR
 and zero read data. With ref_ok low it ends at once with PSLVERR. A write that ends in PSLVERR has
