@@ -24,7 +24,7 @@ RATIOS = (16, 15, 14, 13)
 # first: at slow the prescaler stops there, with ck from the kit inverters swinging only 0.03-0.99 V.
 F_TOP = {"typ": 1.25 * 1981.5e6, "slow": 1.25 * 1739.0e6, "fast": 1.25 * 2011.7e6}
 T_RST = 5e-9             # rst released
-DIVISIONS = 6            # fb periods counted a run
+DIVISIONS = 4            # fb periods counted a run; out of reset every division repeats the same states
 STEP_LOCKED = 10e-12
 STEP_TOP = 5e-12
 STEP_COUNT = 10e-12      # ratio-step runs

@@ -835,3 +835,11 @@ Each entry: what failed, its cause, its fix. Newest last.
 - Cause: fb's coarse tap stays high about 1 ns after its fine taps fall, so a fb pulse ending just before
   the races are armed was counted by the slip race and not by the fine one.
 - Fix: each slip flag passes a kit and gate with its fine flag (12 transistors).
+
+## Settling deck's stand-in for the self-test part without CP2's switch (mended)
+- What: with pfdcp's self-test part stood in by its loads on refb, fbb and ib_st only, the settled phase
+  error at slow moved from -11.3..-12.1 ps to -13.1..-16.1 ps; typ and fast moved by under 1 ps (loop
+  bench, `signoff sim` at each corner, circuits of commit b414a41).
+- Cause: CP2's switch has its drain on vc1, the filter's C1 node, and its junction leaks into it about
+  3 nA at 125 C, which CP1 returns as a static phase offset; the stand-in had left it out.
+- Fix: the stand-in holds CP2's switch, off, on vc1 with its wire.
