@@ -356,9 +356,9 @@ aedge fedge edge edgeosc
 redge edge 0 1meg"""
 
 
-# the self-test part and the windows would more than double the settling deck; where the parts find no
-# operating point, the whole pfdcp is tried
-PFDCP_PARTS = spicerun.pfdcp_loop_parts()
+# the windows give the loop nothing back, and their only load on refb and fbb stays in; where the parts
+# find no operating point, the whole pfdcp is tried
+PFDCP_PARTS = spicerun.pfdcp_without_windows()
 PFDCP_WHOLE = """xpfdcp ref fb calp pfd_en st_arm st_cal st_zero trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2
 + ist0 ist1 ist2 n0 n1 ib_cp ib_st vst vctrl vc1 ph_early ph_late slip_early slip_late vdd vss pfdcp"""
 SETTLE_DECKS = (False, True)   # whole pfdcp: no, then yes

@@ -67,38 +67,6 @@ xwr pfd_refw pfd_refb vdd vss sg13g2_inv_1
 xwf pfd_fbw pfd_fbb vdd vss sg13g2_inv_1"""
 
 
-def pfdcp_loop_parts(vctrl="vctrl", vc1="vc1"):
-    """pfdcp's input stage and loop part (PFD1, CP1) on nets of their own (pfd_refb, pfd_fbb). The self-test
-    part and the lock windows are idle while the loop runs, so each stands in by what it still does to the
-    loop: the self-test's st_zero select with its two output stages on refb and fbb, CP2's diode and the
-    gates of its legs on ib_st, CP2's switch off on vc1 (its drain junction leaks into the filter's C1,
-    about 3 nA at slow) with its wire, and the windows' kit inverter on each net."""
-    return f"""xin ref fb pfd_refb pfd_fbb vst vdd vss pfdcp_in
-xloop pfd_refb pfd_fbb pfd_en trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 n0 n1 ib_cp {vctrl} vdd vss pfdcp_loop
-xsz1 st_zb st_zero vst vss sg13g2_inv_1
-xsz2 st_z st_zb vst vss sg13g2_inv_1
-xsta st_fo pfd_fbb st_zb st_z vst vss pfdcp_st_tsi
-xstb st_fo pfd_refb st_z st_zb vst vss pfdcp_st_tsi
-xstc st_ro pfd_refb vst vss vst vss pfdcp_st_tsi
-xstd st_ro pfd_fbb vss vst vst vss pfdcp_st_tsi
-xstnf st_d1 st_fo vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xstpf st_d1 st_fo vst vst sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xstmf vss st_fo vss vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xstnr st_ra st_ro vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xstpr st_ra st_ro vst vst sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xstmr vss st_ro vss vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
-cst_fo st_fo vss 3f
-cst_ro st_ro vss 3f
-cst_d1 st_d1 vss 2f
-cst_ra st_ra vss 2f
-xstd2 ib_st ib_st vss vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u m=2
-xstlg vss ib_st vss vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u m=64
-xstsw vss vdd {vc1} vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u m=25
-cst_vc1 {vc1} vss 15f
-xwr pfd_refw pfd_refb vdd vss sg13g2_inv_1
-xwf pfd_fbw pfd_fbb vdd vss sg13g2_inv_1"""
-
-
 class Corner:
     """The corner that signoff set: its folder, supply, temperature, header and the blocks' netlist."""
 

@@ -508,15 +508,14 @@ allows in that case, both in the loop bench (`signoff sim signoff/pll.toml loop 
    preset step register, 50 mV; the icp code from pll_ctrl's Kvco edges), with the windows, register and
    edges read from rtl/; the real divider at each ratio's frequency, for its count, its ck-to-fb delay and
    its fb edge into the detector's input load.
-2. Settling run at N = 13..16. pfdcp, lf, bias and reg are transistors. pfdcp's self-test part and lock
-   windows are idle while the loop runs, so each is stood in by what it still does to the loop: the
-   self-test's st_zero select (its four tri-state inverters with their next gates) on refb and fbb, CP2's
-   diode and the gates of its legs on ib_st, CP2's switch, off, on vc1 with its wire (its drain junction
-   leaks about 3 nA into the filter's C1 at slow, which CP1 must return, a few ps of static phase error),
-   and one kit inverter for the windows on each net. With them the deck would hold more than twice the
-   transistors. Control lines that stay at one level are held
-   through 1.5 kOhm, about a kit inv_1's on-resistance (1.0 kOhm low, 1.7 kOhm high at typ); preset and
-   pfd_en, which switch, come through kit inverters. The ring and divider are one
+2. Settling run at N = 13..16. pfdcp, lf, bias and reg are transistors. pfdcp's lock windows are left
+   out: they run on vdd and give the loop nothing back, and their only load on refb and fbb (one kit
+   inverter each) stays in the deck. The self-test part stays whole although it is idle: a stand-in for
+   its loads alone moved the settled error at slow by 4.4 ps (Design failures), most likely because its
+   select and DL1 switch on vst at every fb edge, the rail of the input stage. Control
+   lines that stay at one level are held through 1.5 kOhm, about a kit inv_1's on-resistance (1.0 kOhm
+   low, 1.7 kOhm high at typ); preset and pfd_en, which switch, come through kit inverters (at slow,
+   N = 16, the settled error moved 0.1 ps between the two). The ring and divider are one
    phase-domain element: it integrates the ck frequency of the searched band as a cubic in vreg (fitted to
    the six ring points; residual under 0.01 %), emits fb through the divider's own output stage on vst,
    and loads vreg with the band's fitted ring current. No 1 GHz node is left, so the reference and fb

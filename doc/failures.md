@@ -836,10 +836,14 @@ Each entry: what failed, its cause, its fix. Newest last.
   the races are armed was counted by the slip race and not by the fine one.
 - Fix: each slip flag passes a kit and gate with its fine flag (12 transistors).
 
-## Settling deck's stand-in for the self-test part without CP2's switch (mended)
-- What: with pfdcp's self-test part stood in by its loads on refb, fbb and ib_st only, the settled phase
-  error at slow moved from -11.3..-12.1 ps to -13.1..-16.1 ps; typ and fast moved by under 1 ps (loop
-  bench, `signoff sim` at each corner, circuits of commit b414a41).
-- Cause: CP2's switch has its drain on vc1, the filter's C1 node, and its junction leaks into it about
-  3 nA at 125 C, which CP1 returns as a static phase offset; the stand-in had left it out.
-- Fix: the stand-in holds CP2's switch, off, on vc1 with its wire.
+## Settling deck with the self-test part stood in by its loads (not kept)
+- What: with pfdcp's idle self-test part stood in by its loads on refb, fbb and ib_st, the settled phase
+  error at slow moved from -11.3..-12.1 ps to -13.1..-16.1 ps, and to -15.8..-17.7 ps once CP2's switch
+  (its drain junction leaks 2.75 nA into the filter's C1 at slow) was added on vc1; typ and fast moved by
+  under 1 ps (loop bench, `signoff sim` at each corner, commits b414a41 and 380820e). On the same deck at
+  slow, N = 16, the whole self-test part gave -11.36 ps against -15.79 ps with the stand-in, and kit
+  inverters on the static control lines -15.68 ps.
+- Cause: not isolated. The self-test part is not silent while the loop runs: its select and DL1 switch
+  on vst at every fb edge, and the input stage that makes refb and fbb runs on the same rail.
+- Fix: the settling and step decks hold the whole self-test part again; only the lock windows, on vdd,
+  are stood in by their one-inverter load.
