@@ -664,9 +664,9 @@ def cycle_run(n):
     # source stepping both give up) and passes 10 uV away, so the held value is nudged by up to 0.12 mV
     # (0.4 MHz of ck) in a fixed order until it passes.
     # With the divider chain no corner found the operating point without a shunt (at slow the transient
-    # operating point took 15 minutes to fail), so each nudge is tried first with 10 GOhm at every node
-    # (100 pA at 1 V, 0.2 uV on the filter over the run), then without it.
-    for nudge, shunt in itertools.product(NUDGES, SHUNTS):
+    # operating point took 6-15 minutes to fail), so every nudge is tried with 10 GOhm at every node
+    # (100 pA at 1 V, 0.2 uV on the filter over the run) before any is tried without it.
+    for shunt, nudge in itertools.product(SHUNTS, NUDGES):
         d, va = corner.ngspice(f"cycle_open_n{n}", cycle_deck(n, T_OPEN + 25e-9, nudge=nudge, shunt=shunt,
                                                               maxstep=OPEN_MAXSTEP), must_pass=False)
         if va is not None:

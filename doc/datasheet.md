@@ -535,9 +535,9 @@ allows in that case, both in the loop bench (`signoff sim signoff/pll.toml loop 
 3. Ten reference cycles of the whole transistor deck (circuits/pll.sp, every block, the lock windows
    included, fb_out into a kit flip-flop's clock pin and 20 fF, each window flag into 22 fF) at N = 16 and 13,
    started from the settling run's end state (vctrl, vc1, band and codes) at 200 steps a ck cycle, every
-   control line through a kit inverter. Its operating point is found with vctrl and vc1 held, nudged by up to 0.12 mV where it fails, and each
-   nudge is tried again with a 10 GOhm shunt at every node (100 pA at 1 V) where it still fails. An
-   open run with the PFD held reset (at 10 ps steps) finds where fb's edges fall; the same deck then runs with the PFD
+   control line through a kit inverter. Its operating point is found with vctrl and vc1 held and a
+   10 GOhm shunt at every node (100 pA at 1 V), the held values nudged by up to 0.12 mV where it fails,
+   and only then without the shunt, whose failures take minutes. An open run with the PFD held reset (at 10 ps steps) finds where fb's edges fall; the same deck then runs with the PFD
    enabled and the reference's first edge 100 ps from an fb edge, the sign chosen so that the whole
    deck's own frequency error carries the phase error away from zero. The bench prints the ck periods in
    every fb period (each must equal N) and vc1's move against the sign of the deliberate offset (it must
