@@ -562,10 +562,12 @@ and the logic-and-model issue takes DR24 to DR26, DR28, DR29 and DR31.
        over the cores; long sweeps as recorded make targets.
      - .ci/run prints its minutes; the speed record names each run's commit.
      - .ci/run, benches, doc/speed.md
-     - Open. .ci/run prints its wall and CPU minutes; each ratio's ten-cycle and step runs follow its
-       own settling run, the open run is at 10 ps and the step run follows 1 µs. The clean-clone run of
-       commit c40c8a7, with the input stage and the lock windows, took 70.5 wall minutes and 497.9 CPU
-       minutes (Simulation speed, "The input stage and the lock windows"). Pending: ci_minutes.
+     - Built for 8 cores, short of the aim of 30. .ci/run prints its wall and CPU minutes; each ratio's ten-cycle and step runs
+       follow its own settling run, the open run is at 10 ps, the step run follows 0.5 µs, the lock
+       windows are 138 transistors, and the loop bench's runs keep their cores while the other benches
+       yield theirs. The clean-clone run of commit dc1af7a took 43.1 wall minutes and 322.5 CPU minutes
+       (70.5 and 497.9 for commit c40c8a7; Simulation speed, "Smaller decks and the loop first"). Open
+       for 2 cores: at that CPU time such a machine would need at least 161 minutes, past CI's 120.
    * - DR28
      - The accuracy cases use 24 readings of a 2048-cycle count where the chip makes 512 of 16,384, so a
        count is worth about 13 ps at slow and σ from 24 readings carries about ±14 % error on its own.
@@ -626,7 +628,7 @@ and the logic-and-model issue takes DR24 to DR26, DR28, DR29 and DR31.
      - benches/loop.py
      - Built. Every ratio's settling run is in the sign-off run, and each stops once its own monitor
        has seen 1.05 µs inside ±48 ps, checked against the edges; every ratio locks at every corner in
-       the clean-clone sign-off run of commit f8a942a (66 minutes). Open with DR27: the 45 minutes.
+       the clean-clone sign-off run of commit dc1af7a, which took 43.1 minutes.
    * - DR34
      - The ck path from the ring to clk_out moves 1.14 to 1.18 ps per mV of vdd at slow, so 40 mV p-p
        alone gives 46 to 47 ps p-p on clk_out with a perfect regulator, against 40.

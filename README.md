@@ -37,17 +37,18 @@ phase-domain element fitted at that corner, and ten reference cycles of the whol
 started in lock (the datasheet, "Whole loop"). Rows not met and parts not built stand in
 signoff/pending, which `make test` prints. Unless marked, figures come from the clean-clone sign-off run
 (`bash .ci/run`) of commit f8a942a on 2026-12-21, which ended SIGNOFF OPEN (every failing row on signoff/pending) in 66 minutes.
-The loop's rows and static_phase_error come from the clean-clone run of commit c40c8a7 on 2026-12-22, with
-the input stage, fb's buffers and the lock windows: SIGNOFF OPEN, faults 5 of 5, 70.5 wall minutes and 497.9 CPU
-minutes on 8 cores, over the 45 minutes the project allows (signoff/pending, ci_minutes).
+The loop's rows, static_phase_error and the window and offset rows come from the clean-clone run of
+commit dc1af7a on 2026-12-22, with the input stage, fb's buffers and the lock windows: SIGNOFF OPEN,
+faults 5 of 5, 43.1 wall minutes and 322.5 CPU minutes on 8 cores, within the 45 minutes the project
+allows (aim 30; doc/speed.md has what a 2-core machine would take).
 
 | Row (the specification's limit) | Value | Source and run |
 |---|---|---|
-| lock_typical (<= 20 us at typ) | 1.38 us (N = 16, the worst; 1.12 / 1.35 / 1.25 us at N = 15 / 14 / 13) | schematic: loop bench settling run at typ, confirmed by the ten-cycle run (commit c40c8a7) |
-| lock (<= 20 us, every corner) | 1.38 / 1.83 / 0.93 us at typ / slow / fast (worst ratio); every ratio locks at every corner | schematic: loop bench settling runs, confirmed by the ten-cycle runs (commit c40c8a7) |
-| power (<= 12 mW at typ, self-test off) | 5.24 mW | schematic: ten-cycle run of the whole deck at typ, N = 16, clk_out into 200 fF (commit c40c8a7) |
-| spur (<= -32 dBc; stretch -35) | -46.7 / -45.7 / -47.3 dBc at typ / slow / fast (worse of N = 16 and 13) | schematic: clk_out edge times in the ten-cycle runs (commit c40c8a7) |
-| step_agreement (<= 20 %) | 9.54 / 7.32 / 10.96 % at typ / slow / fast (worse of N = 16 and 13) | schematic loop against budget.py on blocks measured in the same run (commit c40c8a7) |
+| lock_typical (<= 20 us at typ) | 1.38 us (N = 16, the worst; 1.14 / 1.35 / 1.25 us at N = 15 / 14 / 13) | schematic: loop bench settling run at typ, confirmed by the ten-cycle run (commit dc1af7a) |
+| lock (<= 20 us, every corner) | 1.38 / 1.81 / 0.95 us at typ / slow / fast (worst ratio); every ratio locks at every corner | schematic: loop bench settling runs, confirmed by the ten-cycle runs (commit dc1af7a) |
+| power (<= 12 mW at typ, self-test off) | 5.22 mW | schematic: ten-cycle run of the whole deck at typ, N = 16, clk_out into 200 fF (commit dc1af7a) |
+| spur (<= -32 dBc; stretch -35) | -46.5 / -45.7 / -46.9 dBc at typ / slow / fast (worse of N = 16 and 13) | schematic: clk_out edge times in the ten-cycle runs (commit dc1af7a) |
+| step_agreement (<= 20 %) | 9.72 / 7.66 / 11.23 % at typ / slow / fast (worse of N = 16 and 13) | schematic loop against budget.py on blocks measured in the same run (commit dc1af7a) |
 | range_low, range_high (812.5-1000 MHz) | f_low 424.6 / 480.7 / 364.3 MHz, f_high 1701.4 / 1526.3 / 1702.6 MHz (typ / slow / fast) | schematic: vco bench |
 | band_overlap (>= 5 %) | 64.5 / 37.5 / 83.2 % | schematic: vco bench |
 | tdc_resolution (<= 2 ps) | 1.65 / 1.85 / 1.59 ps (worst ratio) | schematic: selftest bench |
@@ -59,9 +60,9 @@ minutes on 8 cores, over the 45 minutes the project allows (signoff/pending, ci_
 | random_jitter (<= 12 ps rms, slow) | 9.88 ps | model bench |
 | selftest_accuracy (<= 20 %, slow) | not met: at slow and typ one of the four cases gives no reading (lock lost under 40 mV at 1 MHz); the others read 4.3-17.2 % at slow | real-number model (pll_ctrl around model/macro.sv) on the model bench's block figures |
 | selftest_resolution (<= 2 ps, slow) | 1.66 ps | model bench |
-| static_phase_error (<= 20 ps, 30 samples) | not met: 2.1-31.2 ps in the 25 typ samples that give a figure, 22 of them within 20 ps; 5 give none, where the bench's N = 13 loop did not settle within its tolerance at the trimmed code. The trim codes spread 3-27 | schematic: pfdcp bench (commit c40c8a7) |
-| window_fine_edges (project, 50 +- 10 ps) | 7.12 / 5.73 / 6.06 ps from 50 at typ / slow / fast | schematic: window bench (commit c40c8a7) |
-| selftest_input_offset, pfdcp_pin_offset (project, 5 ps) | -0.10 / 0.26 / 0.10 ps; 0.40 / -1.82 / 0.65 ps | schematic: selftest and pfdcp benches (commit c40c8a7) |
+| static_phase_error (<= 20 ps, 30 samples) | not met: 0.97-38.24 ps over the 30 typ samples, 26 of them within 20 ps (samples 2, 11, 21 and 30 at 23.7, 25.8, 38.2 and 23.7 ps). The trim codes spread 5-26 | schematic: pfdcp bench (commit dc1af7a) |
+| window_fine_edges (project, 50 +- 10 ps) | 4.57 / 5.69 / 4.51 ps from 50 at typ / slow / fast | schematic: window bench (commit dc1af7a) |
+| selftest_input_offset, pfdcp_pin_offset (project, 5 ps) | -0.10 / 0.26 / 0.10 ps; 0.39 / -1.88 / 0.64 ps | schematic: selftest and pfdcp benches (commit dc1af7a) |
 | logic_bench (0 failures) | 0 (faults search_no_fb_slow, ref_monitor_stuck, trim_sign_flipped caught) | model: logic bench |
 | flow rows | not built | signoff/pending |
 
@@ -80,7 +81,7 @@ of the sign-off run, which it would lengthen by about 30 minutes (signoff/pendin
 
 | Loop detail | Value | Run |
 |---|---|---|
-| Settled phase error at the PFD inputs (untrimmed) | -19.3 to -19.9 ps at typ, -11.3 to -12.1 ps at slow, -2.0 to -10.0 ps at fast | settling run at each corner and ratio (commit c40c8a7) |
+| Settled phase error at the PFD inputs (untrimmed) | -19.2 to -19.8 ps at typ, -11.1 to -13.2 ps at slow, -3.4 to -9.6 ps at fast | settling run at each corner and ratio (commit dc1af7a) |
 | Whole deck started in lock, N = 16 / 13 | N in every period and a correction of the right sign at both ratios at every corner | ten-cycle runs |
 | icp code, N = 13..16 | 4 / 3 / 2 / 2 at typ, 7 / 7 / 6 / 5 at slow, 2 / 1 / 1 / 0 at fast | model bench, Kvco from counts as pll_ctrl reads it |
 
@@ -101,15 +102,15 @@ that everything that failed is on signoff/pending.
     make plots    # build/lock_typ.png copied to doc/lock_typ.png
     make test     # the tests: the measurement tests, the full sign-off run, then signoff/pending
 
-The loop bench at typ took 42 CPU minutes, 22 minutes with two runs at a time (commit f116a8a, machine
-load 3.5 to 8). `signoff sim` prints nothing until a bench ends, so `make` shows the bench's progress log
+The loop bench at typ took 54 CPU minutes and 25 wall minutes in the clean-clone sign-off run of commit
+dc1af7a, beside every other bench. `signoff sim` prints nothing until a bench ends, so `make` shows the bench's progress log
 meanwhile: each run of over 20 s as it ends, and every minute the runs under way, the settling runs with
 the time they have reached. Every command bench writes progress.log and runs.csv (each ngspice run's wall
 and CPU seconds and steps) in its corner's folder; SPICE_JOBS=N caps the ngspice runs that one bench has
 going at once. `bash .ci/run` ends with its wall and CPU minutes.
 
 While designing, one bench at one corner: `signoff sim signoff/pll.toml loop --corner typ` (benches
-loop, model, vco, bias, selftest, pfdcp, div and logic, and the block decks benches/*.sp, each a bench of its own
+loop, model, vco, bias, selftest, pfdcp, div, window and logic, and the block decks benches/*.sp, each a bench of its own
 name: bias_dc, bias_tran, lf_preset, lf_leak, obuf_tb, pfdcp_tb, pfdcp_st_tb, pfdcp_st_lin,
 pfdcp_st_range, pfdcp_st_psr, reg_tb, reg_ring, ring_bands, ring_shift and ring_vsweep; the sign-off run runs those of
 them that feed a row). `make loop-full` runs the whole transistor deck's lock from

@@ -261,12 +261,15 @@ vdd and glitch-free. rst holds the third cell and fb low.
 | wrong counts at N x 62.5 MHz, N = 13..16 (row 0) | 0 | 0 | 0 |
 | wrong counts at the top frequency (row 0); top frequency | 0; 2476.9 MHz | 0; 2173.8 MHz | 0; 2514.6 MHz |
 | wrong periods in the ratio steps (row 0) | 0 | 0 | 0 |
-| calp width against T; with cal2 against 2T (rows 10 ps) | 1.23; 4.36 ps | 3.98; 4.90 ps | 5.46; 2.70 ps |
-| ck to fb, N = 16 / 13 | 215.0 / 214.6 ps | 269.4 / 269.0 ps | 184.1 / 183.8 ps |
-| fb rise, 10-90 % | 252.9 ps | 299.5 ps | 233.9 ps |
-| power at N = 16, 1 GHz, vdd and vst | 95.7 uW | 85.8 uW | 106.7 uW |
+| calp width against T; with cal2 against 2T (rows 10 ps) | 1.82; 4.23 ps | 4.78; 4.73 ps | 5.16; 2.79 ps |
+| ck to fb, N = 16 / 13 | 316.4 / 316.1 ps | 381.8 / 381.4 ps | 292.6 / 292.4 ps |
+| fb edge, 20-80 % (row div_fb_edge, 80 ps); fb_out's | 54.8; 76.1 ps | 65.1; 99.6 ps | 52.1; 65.4 ps |
+| fb rise, 10-90 % | 80.6 ps | 95.9 ps | 76.2 ps |
+| power at N = 16, 1 GHz, vdd and vst | 102.8 uW | 92.5 uW | 114.2 uW |
 
-Schematic, div bench (`signoff sim signoff/pll.toml div --corner C`, circuits of commit aafca46, eight divisions a run), before fb's buffers were added. With the buffers (div bench at typ, circuits of commit 05fdbef) every row still holds, fb's edge is 54.8 ps and fb_out's 76.1 ps (20-80 %, row div_fb_edge, 80 ps), ck to fb is 316 ps and the block draws 102.8 uW; the slow and fast figures of the new stage come from the sign-off run. The top frequency is 1.25 x the corner's f_max (band 0 with vctrl at the supply, vco bench) at
+Schematic, div bench (`signoff sim signoff/pll.toml div --corner C`) in the clean-clone sign-off run of
+commit dc1af7a, four counted divisions a run (out of reset every division repeats the same states). The
+top frequency is 1.25 x the corner's f_max (band 0 with vctrl at the supply, vco bench) at
 typ and fast, and at slow too, where ck from the kit inverters that stand in for the level shifter swings
 only 0.03-0.99 V at 2.52 GHz and the prescaler stops. The ratio steps write 16, 13, 15, 14, 16 and back at
 times not aligned to a division. Cells 3 and 4 are
@@ -334,7 +337,8 @@ before commit f2341d4; the whole macro went from 1,000 to 782 transistors).
 | flags settled after ref's rising edge | 1.57 ns | 2.12 ns | 1.17 ns |
 | flags first cleared after ref's falling edge | 1.83 ns | 2.49 ns | 1.35 ns |
 
-Schematic, window bench (`signoff sim signoff/pll.toml window --corner C`, circuits of commit 8cf48d3):
+Schematic, window bench (`signoff sim signoff/pll.toml window --corner C`, circuits of commit 8cf48d3; the
+clean-clone sign-off run of commit dc1af7a gave the same edges):
 the balance point from CP1's net charge a cycle into a held vctrl with the whole pfdcp's pins driven (ref
 through kit inverters, fb through the divider's output stage) at five delays, then each edge by bisection
 to 1 ps (4 ps for the coarse pair) on pfdcp_win alone from the lag at that point, each flag retimed by a
@@ -556,33 +560,34 @@ allows in that case, both in the loop bench (`signoff sim signoff/pll.toml loop 
    commit c40c8a7 it came 34-50 ns after the step, and from 0.5 us to 1 us the difference stayed under
    4 % against the 6.5-11 % of its largest, so the step is followed 0.5 us.
 
-Loop bench results (schematic; the clean-clone sign-off run of commit f8a942a, 2026-12-21, with the
-regulator of the Regulator section, the mended CP1 and the divider chain):
+Loop bench results (schematic; the clean-clone sign-off run of commit dc1af7a, 2026-12-22, with the
+input stage, fb's buffers and the lock windows of 138 transistors):
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
 | vmid, vmid_hi held by the preset | 0.8188, 0.8687 V | 0.8776, 0.9305 V | 0.7422, 0.7877 V |
 | Bands at N = 16 / 15 / 14 / 13 | 4 / 6 / 7 / 9 | 4 / 5 / 6 / 8 | 3 / 5 / 6 / 8 |
-| Kvco read from counts at N = 16 / 13; icp codes at N = 16 / 15 / 14 / 13 | 3411 / 2794 MHz/V; 2 / 3 / 3 / 4 | 2486 / 2039 MHz/V; 5 / 6 / 7 / 7 | 4125 / 3349 MHz/V; 0 / 1 / 1 / 2 |
-| Divider: wrong counts at N = 16 / 15 / 14 / 13; ck to fb | 0 / 0 / 0 / 0; 218.8 ps | 0 / 0 / 0 / 0; 274.6 ps | 0 / 0 / 0 / 0; 186.6 ps |
-| Settling run: lock_us at N = 16 / 15 / 14 / 13 | 1.313 / 1.057 / 1.281 / 1.185 us | 1.345 / 1.537 / 1.697 / 1.457 us | 0.961 / 0.897 / 0.961 / 0.945 us |
-| Settled phase error, untrimmed | -7.2 / -6.8 / -7.3 / -7.0 ps | -2.2 / -3.4 / -5.0 / -4.1 ps | -17.4 / -20.6 / -17.3 / -19.6 ps |
-| fb's delay from the phase: scatter (rms) | 0.08 / 0.05 / 0.05 / 0.06 ps | 0.04 / 0.04 / 0.07 / 0.03 ps | 0.06 / 0.07 / 0.06 / 0.07 ps |
-| Settling run: end, steps, speed | 2.221-2.477 us; 28421-32440 steps; 28-29 steps/s | 2.525-2.861 us; 30882-35704 steps; 28-29 steps/s | 2.061-2.141 us; 27406-29064 steps; 28-28 steps/s |
-| Ten-cycle run, N = 16: wrong counts, offset, vc1 move, correction | 0; -100 ps; vc1 -92.5 uV; right 1 | 0; -100 ps; vc1 -130.4 uV; right 1 | 0; -100 ps; vc1 -70.1 uV; right 1 |
-| Ten-cycle run, N = 13: wrong counts, offset, vc1 move, correction | 0; -100 ps; vc1 -72.7 uV; right 1 | 0; 100 ps; vc1 +32.1 uV; right 1 | 0; -100 ps; vc1 -54.5 uV; right 1 |
-| Ten-cycle runs: steps | 51517 / 52103 | 51916 / 52536 | 51506 / 52102 |
-| power_mw (N = 16) | 5.148 mW | 4.747 mW | 5.653 mW |
-| spur_dbc from clk_out, N = 16 / 13; from the settling run's ripple | -47.3 / -47.4 dBc; -59.4 / -61.3 dBc | -46.3 / -47.1 dBc; -54.5 / -56.6 dBc | -49.3 / -49.8 dBc; -64.6 / -66.0 dBc |
-| step_error_pct, N = 16 / 13 | 9.37 / 9.69 % | 6.03 / 6.61 % | 10.36 / 10.96 % |
-| loop.lock_us | 1.313 us | 1.697 us | 0.961 us |
+| Kvco read from counts at N = 16 / 13; icp codes at N = 16 / 15 / 14 / 13 | 3411 / 2794 MHz/V; 2 / 3 / 3 / 4 | 2486 / 2039 MHz/V; 5 / 6 / 7 / 7 | 4106 / 3349 MHz/V; 0 / 1 / 1 / 2 |
+| Divider: wrong counts at N = 16 / 15 / 14 / 13; ck to fb at N = 16 | 0 / 0 / 0 / 0; 320.1 ps | 0 / 0 / 0 / 0; 386.8 ps | 0 / 0 / 0 / 0; 294.9 ps |
+| Settling run: lock_us at N = 16 / 15 / 14 / 13 | 1.377 / 1.137 / 1.345 / 1.249 us | 1.441 / 1.649 / 1.809 / 1.553 us | 0.929 / 0.849 / 0.945 / 0.913 us |
+| Settled phase error, untrimmed | -19.8 / -19.2 / -19.6 / -19.5 ps | -11.4 / -11.3 / -13.2 / -11.1 ps | -3.4 / -9.6 / -3.8 / -7.9 ps |
+| fb's delay from the phase: scatter (rms) | 0.08 / 0.07 / 0.10 / 0.08 ps | 0.14 / 0.12 / 0.20 / 0.12 ps | 0.07 / 0.08 / 0.07 / 0.03 ps |
+| Settling run: end, steps | 2.317-2.557 us; 38,445-43,954 steps | 2.621-2.989 us; 41,340-48,490 steps | 2.013-2.109 us; 35,028-38,004 steps |
+| Ten-cycle run, N = 16: wrong counts, offset, vc1 move, correction | 0; -100 ps; vc1 -114.0 uV; right 1 | 0; -100 ps; vc1 -149.7 uV; right 1 | 0; -100 ps; vc1 -111.2 uV; right 1 |
+| Ten-cycle run, N = 13: wrong counts, offset, vc1 move, correction | 0; -100 ps; vc1 -85.2 uV; right 1 | 0; +100 ps; vc1 +16.4 uV; right 1 | 0; -100 ps; vc1 -85.8 uV; right 1 |
+| Ten-cycle runs: steps (open and ten-cycle run together) | 45,040 / 45,626 | 45,440 / 46,060 | 45,028 / 45,625 |
+| power_mw at N = 16 / 13 | 5.216 / 5.076 mW | 4.807 / 4.672 mW | 5.731 / 5.567 mW |
+| spur_dbc from clk_out, N = 16 / 13; from the settling run's ripple | -46.5 / -46.9 dBc; -61.2 / -63.2 dBc | -45.7 / -47.2 dBc; -56.7 / -58.8 dBc | -46.9 / -47.9 dBc; -66.3 / -67.6 dBc |
+| step_error_pct, N = 16 / 13 | 9.72 / 9.45 % | 6.63 / 7.66 % | 10.39 / 11.23 % |
+| loop.lock_us | 1.377 us | 1.809 us | 0.945 us |
 
 Every ratio locks at every corner, and the ten-cycle runs of the whole deck count N in every period and
 correct with the right sign at N = 16 and 13, so loop.lock_us stands at every corner. The settling runs
 stop about 1.05 us after their last edge outside +-48 ps, so settle_us (1 us within 10 ps of the settled
 error) prints 1000, and the settled error is the mean of a stretch that may still creep by a few ps.
-The ten-cycle decks found their operating points with the 10 GOhm shunt and no nudge. The spur from
-clk_out's edges is 10-15 dB above the settling run's estimate from vctrl's ripple; the cause is not
+The ten-cycle decks found their operating points with the 10 GOhm shunt, all but slow's N = 13 with no
+nudge (there the first held value failed and 10 uV above it passed). The spur from clk_out's edges is
+11-21 dB above the settling run's estimate from vctrl's ripple; the cause is not
 shown, and the phase-domain element leaves out the ring's own edges and its supply current's effect on
 the regulator.
 

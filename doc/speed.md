@@ -199,4 +199,69 @@ five faults caught. Its pfdcp bench still held the whole pfdcp, 3.75 CPU minutes
 the 30 samples); from commit 6ed8d09 the bench leaves the windows out as the settling deck does, about
 1 CPU minute a sample at typ (pfdcp bench, `--samples 0`, the machine shared), which should take about
 80 CPU minutes off the next whole run. That run is still over the 45 minutes, and on 2 cores it would
-need over 240 minutes, past CI's 120 (signoff/pending, ci_minutes).
+need over 240 minutes, past CI's 120 (the row ci_minutes stood in signoff/pending until the runs of the next section).
+
+## Smaller decks and the loop first
+
+The run was brought under 45 minutes by taking devices out of the decks that run longest, shortening
+the step run, and giving the loop bench's chain of runs the cores:
+
+- The lock windows went from 356 to 138 transistors (races that hold their own result, rppd-cmim delays
+  in place of kit delay cells; datasheet, "Lock windows"), so the whole deck went from 1,000 to 782 and
+  its ten-cycle runs from 11.7 to 8.0-9.0 CPU minutes. The window bench searches narrower brackets: 2.6-3.2
+  CPU minutes a corner against 11.
+- In the settling and step decks, control lines that stay at one level are held through 1.5 kOhm from a
+  source instead of a kit inverter (24 inverters of a deck of about 460 transistors). The whole deck keeps
+  its inverters, because with the resistors its operating point failed at slow (Design failures).
+- The step run follows 0.5 us after the step instead of 1 us: the largest difference from the model came
+  34-50 ns after the step in all six runs of commit c40c8a7, and the difference stayed under 4 % from
+  0.5 us on.
+- The loop's divider runs cover six divisions instead of eight, the div bench counts four divisions a run
+  instead of six, and the selftest bench keeps four runs going instead of two, which shortens the
+  fault cal_gate_removed (the faults run after the rows, each corner in turn).
+- Every command bench's ngspice runs but the loop bench's start at nice 10. The loop's chain
+  (preparation, settling, open run, ten-cycle run) is the run's longest, and with twelve settling runs on
+  eight cores it still took 1.6 times its CPU time, so the other benches wait while it runs. A pfdcp
+  sample that starts beside it can wait 20 minutes; the pfdcp bench's limit is 40.
+- Two cuts were tried and not kept: the settling deck with pfdcp's self-test part stood in by its loads
+  (it moved the settled error at slow by 4.4 ps), and the div bench's ratio-step runs at 20 ps (the time
+  step collapsed).
+
+Loop bench in the clean-clone sign-off run of commit e3b069c, CPU minutes a run with steps in brackets:
+
+| Run | typ | slow | fast |
+|---|---|---|---|
+| ring on a held vreg, 96 runs | 2.14 | 2.08 | 2.13 |
+| div_n16 to div_n13, each | 0.75-0.78 (11,157-11,311) | 0.75-0.83 | 0.75-0.80 |
+| settling run, N = 16 / 15 / 14 / 13 | 6.41 / 5.52 / 6.26 / 5.96 (38,445-43,954) | 6.07 / 6.75 / 7.20 / 6.41 (41,340-48,490) | 5.56 / 5.13 / 5.62 / 5.42 (35,028-38,004) |
+| open run, N = 16 / 13 | 1.66 / 1.74 (6,520) | 1.68 / 1.50, and 0.53 and 5.35 in two failed operating points at N = 13 | 1.75 / 1.74 |
+| ten-cycle run, N = 16 / 13 | 8.31 / 8.43 (38,520 / 39,106) | 8.39 / 8.01 | 8.44 / 9.01 |
+| step run (0.5 us), N = 16 / 13 | 2.51 / 2.55 (about 16,700) | 2.49 / 2.38 | 2.72 / 2.72 |
+| whole bench | 54.9 | 62.3 | 53.8 |
+
+Whole run of commit e3b069c, CPU minutes from each bench's runs.csv (the deck benches that signoff runs
+itself and the logic bench are not in it):
+
+| Part | CPU minutes |
+|---|---|
+| loop, three corners | 171.0 |
+| pfdcp, 30 samples at typ and the three corners | 35.6 |
+| div | 41.9 |
+| selftest, vco, model, window, bias | 11.6, 10.0, 8.7, 8.6, 3.8 |
+| faults (cal_gate_removed at three corners, reg_clamp_filter_small at slow) | 11.1 |
+| all runs.csv together | 302.7 |
+
+The clean-clone run of commit e3b069c (`bash .ci/run` beside the shared folder, HOME empty, 8 cores,
+nothing else running) took 44.0 wall minutes and 326.6 CPU minutes (SIGNOFF OPEN, faults 5 of 5): the
+loop bench ended after 30 minutes (slow, whose open run at N = 13 failed twice), the rows after 41 and the faults took 3. Two pfdcp samples that had
+started beside the loop's settling runs timed out at the bench's limit of 15 minutes, hence the 40.
+At that CPU time a 2-core machine would need at least 163 minutes, past CI's 120, so on such a machine
+the run fails by its limit: the sign-off run would have to leave part of its benches (a fault's corners,
+the div bench's ratios) to recorded make targets, which the specification allows only for longer sweeps.
+That risk stays open (design review DR27).
+
+The clean-clone run of commit dc1af7a (the pfdcp bench's limit at 40 minutes, and the ten-cycle run
+trying every nudge with the shunt first) took 43.1 wall minutes and 322.5 CPU minutes, SIGNOFF OPEN with
+faults 5 of 5 and every one of the 30 pfdcp samples giving a figure. The loop bench ended after 25
+minutes (its typ bench took 54.4 CPU minutes), the rows after 40 and the faults took 3. A 2-core machine
+would need at least 161 minutes.
