@@ -562,12 +562,13 @@ and the logic-and-model issue takes DR24 to DR26, DR28, DR29 and DR31.
        over the cores; long sweeps as recorded make targets.
      - .ci/run prints its minutes; the speed record names each run's commit.
      - .ci/run, benches, doc/speed.md
-     - Built for 8 cores, short of the aim of 30. .ci/run prints its wall and CPU minutes; each ratio's ten-cycle and step runs
+     - Open, at the limit. .ci/run prints its wall and CPU minutes; each ratio's ten-cycle and step runs
        follow its own settling run, the open run is at 10 ps, the step run follows 0.5 µs, the lock
        windows are 138 transistors, and the loop bench's runs keep their cores while the other benches
-       yield theirs. The clean-clone run of commit dc1af7a took 43.1 wall minutes and 322.5 CPU minutes
-       (70.5 and 497.9 for commit c40c8a7; Simulation speed, "Smaller decks and the loop first"). Open
-       for 2 cores: at that CPU time such a machine would need at least 161 minutes, past CI's 120.
+       yield theirs. The clean-clone runs of commits dc1af7a and cd2a70e took 43.1 and 45.2 wall minutes
+       and 322.5 and 336.4 CPU minutes (70.5 and 497.9 for commit c40c8a7; Simulation speed, "Smaller
+       decks and the loop first"). At that CPU time a 2-core machine would need at least 161 minutes,
+       past CI's 120. Pending: ci_minutes.
    * - DR28
      - The accuracy cases use 24 readings of a 2048-cycle count where the chip makes 512 of 16,384, so a
        count is worth about 13 ps at slow and σ from 24 readings carries about ±14 % error on its own.
@@ -628,7 +629,7 @@ and the logic-and-model issue takes DR24 to DR26, DR28, DR29 and DR31.
      - benches/loop.py
      - Built. Every ratio's settling run is in the sign-off run, and each stops once its own monitor
        has seen 1.05 µs inside ±48 ps, checked against the edges; every ratio locks at every corner in
-       the clean-clone sign-off run of commit dc1af7a, which took 43.1 minutes.
+       the clean-clone sign-off runs of commits dc1af7a and cd2a70e (43.1 and 45.2 minutes).
    * - DR34
      - The ck path from the ring to clk_out moves 1.14 to 1.18 ps per mV of vdd at slow, so 40 mV p-p
        alone gives 46 to 47 ps p-p on clk_out with a perfect regulator, against 40.

@@ -39,8 +39,10 @@ signoff/pending, which `make test` prints. Unless marked, figures come from the 
 (`bash .ci/run`) of commit f8a942a on 2026-12-21, which ended SIGNOFF OPEN (every failing row on signoff/pending) in 66 minutes.
 The loop's rows, static_phase_error and the window and offset rows come from the clean-clone run of
 commit dc1af7a on 2026-12-22, with the input stage, fb's buffers and the lock windows: SIGNOFF OPEN,
-faults 5 of 5, 43.1 wall minutes and 322.5 CPU minutes on 8 cores, within the 45 minutes the project
-allows (aim 30; doc/speed.md has what a 2-core machine would take).
+faults 5 of 5, 43.1 wall minutes and 322.5 CPU minutes on 8 cores. The same run of commit cd2a70e, which
+changed only documents and the pending list, gave the same figures in 45.2 wall and 336.4 CPU minutes, so
+the run sits at the 45 minutes the project allows (aim 30; signoff/pending, ci_minutes; doc/speed.md has
+what a 2-core machine would take).
 
 | Row (the specification's limit) | Value | Source and run |
 |---|---|---|

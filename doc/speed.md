@@ -265,3 +265,11 @@ trying every nudge with the shunt first) took 43.1 wall minutes and 322.5 CPU mi
 faults 5 of 5 and every one of the 30 pfdcp samples giving a figure. The loop bench ended after 25
 minutes (its typ bench took 54.4 CPU minutes), the rows after 40 and the faults took 3. A 2-core machine
 would need at least 161 minutes.
+
+The same run of commit cd2a70e, which changed only documents and the pending list, gave the same figures
+to the last digit in 45.2 wall and 336.4 CPU minutes: the loop bench ended after 26 minutes, the rows
+after 42, and the faults took 3. Two runs of the same benches on the same idle machine thus differ by
+about 2 minutes and 4 % of CPU time, and the run has no margin under 45 minutes (signoff/pending,
+ci_minutes). What is left to take: the open run folded into the ten-cycle run (ref placed from fb's
+edges measured in the same run, 1.5-1.7 CPU minutes a run and about 1.7 minutes of the loop's chain),
+kit inverters on static control lines in the benches' ring decks, and the div bench's decks.
