@@ -847,3 +847,23 @@ Each entry: what failed, its cause, its fix. Newest last.
   on vst at every fb edge, and the input stage that makes refb and fbb runs on the same rail.
 - Fix: the settling and step decks hold the whole self-test part again; only the lock windows, on vdd,
   are stood in by their one-inverter load.
+
+## div bench: cal2's width read 1 ps wider at slow in the merged N = 16 run (mended)
+- What: the first cut of the merged N = 16 run read calp_cal2_error_ps 5.72 ps at slow against 4.73 ps
+  from the former cal2 run, and calp_error_ps 5.28 against 4.78 ps (div bench, `signoff sim` at slow,
+  schematic).
+- Cause: T, the median of ck's periods over the whole run, against which both widths are judged. ck's
+  periods alternate between about 997.5 and 1002.5 ps at slow, so the median depends on the span: it was
+  1000.90 ps over the 600 ns run and 1000.43-1000.44 ps over the former 101 and 117 ns runs. The former
+  cal2 deck run at 10 ps instead of 5 gave 4.78 ps, so the step was not the cause.
+- Fix: T is the median of ck's periods out of reset, before rst, for both widths; the figures then moved
+  by at most 0.19 ps at every corner.
+
+## KLU and fewer saved vectors in the div decks (not kept)
+- What: 60 ns of the N = 15 deck at typ (6,644 steps, one run each, two at a time on the shared machine)
+  took 29.9 CPU s as it stands, 28.5 s with `.option klu`, 31.8 s with `.save` of the five written
+  vectors and 28.2 s with both; `.option trtol=1` left the steps of the former cal2 deck, run at slow with
+  a 10 ps step, unchanged at 11,311.
+- Cause: not isolated. Each variant ran once, and differences under 6 % are smaller than the spread of
+  one deck's CPU time between runs on the shared machine.
+- Fix: none kept; the decks were made shorter and fewer instead.

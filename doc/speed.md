@@ -273,3 +273,44 @@ about 2 minutes and 4 % of CPU time, and the run has no margin under 45 minutes 
 ci_minutes). What is left to take: the open run folded into the ten-cycle run (ref placed from fb's
 edges measured in the same run, 1.5-1.7 CPU minutes a run and about 1.7 minutes of the loop's chain),
 kit inverters on static control lines in the benches' ring decks, and the div bench's decks.
+
+## The div bench in five runs
+
+From commit 073a911 the div bench runs five ngspice decks a corner instead of twelve. N = 16 at 1 GHz
+is one run at a 10 ps step: the count, calp, power and edges out of reset, then rst held 47.7 ns and
+released with cal2 raised during the hold, whose pulses after the release give the cal2 width, then the
+eight ratio writes of the two former sequences joined (16, 13, 15, 14, 16, 14, 15, 13, 16), 33.3 ns
+apart instead of 61.3, so that each write lands after the division that follows the one written in.
+That run takes the place of the N = 16 count, cal2, reset and two ratio-step runs. The four ratios at
+the top frequency are one run at 5 ps that writes the ratio down from 16 to 13 in the middle of a
+division and counts four periods on each ratio alone. N = 15, 14 and 13 at their locked frequencies
+stop two ck periods after the latest time at which their sixth fb edge can come. Every ratio is now
+counted over four periods, the bench's DIVISIONS, where the former runs' stops left five. calp is judged
+at 10 ps instead of 5; on the former cal2 deck at slow that step alone moved the width by 0.05 ps.
+
+CPU seconds of each corner's ngspice runs from runs.csv, time steps in brackets, schematic,
+`signoff sim signoff/pll.toml div --corner C` with SPICE_JOBS=2, the machine shared with two other
+workers. Before: commit f8ca23f. After: commit 073a911.
+
+| Run | typ | slow | fast |
+|---|---|---|---|
+| before: preset | 2.7 (3,015) | 2.2 | 2.0 |
+| before: top_n16 / n15 / n14 / n13 | 56.6 / 43.2 / 40.0 / 39.1 (9,500-11,432) | 59.2 / 54.7 / 61.4 / 54.5 | 49.4 / 54.0 / 40.7 / 40.6 |
+| before: locked_n16 (5 ps) | 110.0 (24,803) | 100.3 | 104.2 |
+| before: locked_n15 / n14 / n13 | 61.5 / 54.0 / 52.6 (12,921-12,951) | 62.8 / 63.6 / 68.6 | 79.3 / 51.7 / 55.9 |
+| before: steps_0 / steps_1 | 163.6 / 177.5 (37,457 each) | 147.7 / 148.3 | 172.4 / 169.4 |
+| before: calp_cal2 / rst | 84.3 / 83.1 (21,411 / 20,586) | 78.7 / 79.0 | 77.7 / 83.5 |
+| before: whole bench | 968.2 (225,400) | 981.0 (230,248) | 980.8 (225,456) |
+| after: preset | 2.3 (3,015) | 1.9 | 2.4 |
+| after: top, four ratios | 135.0 (30,040) | 124.6 (33,796) | 121.1 (30,048) |
+| after: locked_n15 / n14 / n13 | 47.5 / 44.0 / 43.8 (11,653-11,710) | 49.1 / 58.2 / 67.5 | 47.4 / 48.1 / 47.7 |
+| after: n16 | 235.4 (56,326) | 226.4 | 233.5 |
+| after: whole bench | 508.0 (124,401) | 527.7 (128,157) | 500.2 (124,409) |
+
+That is 46-49 % less CPU time and 44-45 % fewer steps a corner; the bench's wall time fell from about
+8.5 to 4.5-5 minutes a corner. The same deck's CPU time varies with the machine's other work: in four
+runs at typ of the same N = 15..13 decks (11,653-11,710 steps) a run took 44-85 s, so the steps are the
+firmer measure. Every row of the bench gave the same verdict at every corner, and the counts were the
+same. The figures that moved: calp_error_ps 1.82 / 4.78 / 5.16 to 1.90 / 4.81 / 5.02 ps
+at typ / slow / fast, calp_cal2_error_ps 4.23 / 4.73 / 2.79 to 4.27 / 4.79 / 2.60 ps, ck_to_fb_ps_n16 by
++0.1 to +0.2 ps, power_uw by -0.1 uW at typ and slow, and fb_out_edge_ps at slow from 99.6 to 99.7 ps.
