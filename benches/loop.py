@@ -7,6 +7,7 @@ Importing it runs the preparation (steps 1 to 3: preset voltages, band search, K
 """
 import itertools
 import os
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -41,13 +42,12 @@ LOCK_HOLD = 1e-6
 STOP_TOL = 48e-12        # the run's own lock monitor, inside the judgement's window
 STOP_HOLD = 1.05e-6
 
-T_OPEN = 40e-9           # whole deck with the PFD held reset before the first reference edge
+T_SEEK = 20e-9           # whole deck with the PFD disabled: the first fb edge after this, then the next takes ref
 CYCLES = 10
 OFFSET = 100e-12         # deliberate phase offset at the first reference edge
 CYCLE_MAXSTEP = 5e-12    # 200 steps a cycle at 1 GHz: the spur is judged on this run
-OPEN_MAXSTEP = 10e-12    # open run: fb 3-6 ps later than at 5 ps by the first reference edge
 OPEN_TOL = 10e-12        # the ten-cycle run's first phase error against OFFSET
-CYCLE_BUDGET = 60000      # accepted steps, open and ten-cycle runs together
+CYCLE_BUDGET = 60000     # accepted steps of the ten-cycle run
 STEP = 500e-12           # every reference edge after STEP_AT delayed by this: well above the pump's +-25 ps dither
 STEP_AT = 0.5e-6         # after the start from the settled state
 STEP_SPAN = 0.5e-6       # followed after the step: the largest difference from the model comes 34-50 ns after it
@@ -114,9 +114,10 @@ REG_NODES = reg_nodes()
 
 
 def ref_source(t_first):
-    """The 62.5 MHz reference, first rising edge at t_first (None: held low), through two kit inverters."""
-    src = "0" if t_first is None else f"pulse(0 {vdd} {t_first - 25e-12:.6e} 50p 50p 7.95n 16n)"
-    return f"vrefs refs vss {src}\nxrf1 refb refs vdd vss sg13g2_inv_1\nxrf2 ref refb vdd vss sg13g2_inv_2"
+    """The 62.5 MHz reference, first rising edge at t_first (None: held low until the deck's control script
+    places it), through two kit inverters."""
+    td = 1.0 if t_first is None else t_first - 25e-12
+    return f"vrefs refs vss pulse(0 {vdd} {td:.6e} 50p 50p 7.95n 16n)\nxrf1 refb refs vdd vss sg13g2_inv_1\nxrf2 ref refb vdd vss sg13g2_inv_2"
 
 
 def poly(c, x):
@@ -611,9 +612,10 @@ def step_against_model(r, lp):
 
 
 # ---- 5. ten reference cycles of the whole transistor deck, started in lock --------------------------
-# Run A holds the PFD reset and finds where fb's edges fall; run B is the same deck at the finer step, so its
-# fb edges fall within OPEN_TOL of those times, with the reference's first edge OFFSET after an fb edge and
-# the PFD enabled before it.
+# One run: the deck starts with the PFD disabled and ref low, its control script finds fb's edges as they
+# come and places ref's first edge OFFSET from an fb edge, with the PFD enabled before it (cycle_control).
+# fb's delay from its ck edge is read at the edge before, so the placement does not depend on the ring's
+# frequency, which is still moving after the start (0.2 % over the first 65 ns at typ).
 # The regulator's nodes start from the settling run's end: from its own operating point (the ring at its
 # balanced point, drawing through every stage) it takes over 150 ns to recover, and the deck ran 2.5 %
 # slow for the ten cycles.
@@ -631,17 +633,65 @@ cw_sle slip_early vss 22f
 cw_sll slip_late vss 22f"""
 
 
-def cycle_deck(n, t_stop, ref_td=None, t_en=None, nudge=0.0, shunt=None, maxstep=CYCLE_MAXSTEP):
+def cycle_control(n, ref_delay):
+    """The run's own placement of ref: it stops at fb's first rising edge after T_SEEK, takes fb's delay from
+    its ck edge, stops again at the ck edge N periods on and places ref's first edge OFFSET from the fb edge
+    that follows it by the same delay, with the PFD enabled 3 ns before. The offset's sign follows fb's
+    frequency error over that last division, so that the phase error grows away from zero."""
+    tck = 1 / (n * FREF)
+    t_max = T_SEEK + (CYCLES + 3) / FREF
+    ck = f"v(xpll.ck)={vdd / 2}"
+
+    # a resume after the run's end (or after a failed operating point) starts the whole analysis again
+    def until(*conditions):
+        return "".join(f"""  delete all
+  stop when {c}
+  if time[length(time)-1] < {t_max - 1e-12:.6e}
+    resume
+  end
+""" for c in conditions)
+
+    return f"""stop when time > {T_SEEK:.4e}
+tran {CYCLE_MAXSTEP} {t_max:.6e} 0 {CYCLE_MAXSTEP}
+if length(time) > 1
+  echo "seek_reached = 1"
+  let vfb = v(xpll.vst)[length(time)-1]/2
+{until("v(xpll.fb) < $&vfb", "v(xpll.fb) > $&vfb")}  meas tran open_fb when v(xpll.fb)=$&vfb rise=LAST
+  meas tran open_ck when {ck} rise=LAST
+  let tfrom = open_ck - {(n + 0.5) * tck:.6e}
+  meas tran open_ck0 when {ck} rise=1 from=$&tfrom
+  let tnext = 2*open_ck - open_ck0
+  let cycle_en = tnext + open_fb - open_ck - 3e-9
+  alter @vpfd_en[pulse] = [ {vdd} 0 $&cycle_en 1n 1n 1 2 ]
+  let tpause = tnext - {tck / 2:.6e}
+{until("time > $&tpause", f"v(xpll.ck) < {vdd / 2}", f"v(xpll.ck) > {vdd / 2}")}  meas tran cycle_ck when {ck} rise=LAST
+  let cycle_period = cycle_ck - open_ck
+  let cycle_fb_first = cycle_ck + open_fb - open_ck
+  let cycle_offset = {OFFSET:.4e}
+  if cycle_period < {1 / FREF:.6e}
+    let cycle_offset = {-OFFSET:.4e}
+  end
+  let cycle_ref1 = cycle_fb_first - cycle_offset
+  let td = cycle_ref1 - {ref_delay + 25e-12:.6e}
+  alter @vrefs[pulse] = [ 0 {vdd} $&td 50p 50p 7.95n 16n ]
+  print open_fb cycle_en cycle_period cycle_fb_first cycle_offset cycle_ref1
+  let tstop = cycle_ref1 + {CYCLES / FREF + 2e-9:.6e}
+{until("time > $&tstop")}  let npts = length(time)
+  echo "steps = $&npts"
+  write cycle.raw v(ref) v(xpll.fb) v(xpll.ck) v(clk_out) v(xpll.vctrl) v(xpll.vc1) v(xpll.vst) i(vvdd)
+end"""
+
+
+def cycle_deck(n, nudge=0.0, shunt=None):
     b = choice[n]
     s = settled[n]
-    en = 0 if t_en is None else f"pwl(0 {vdd} {t_en:.6e} {vdd} {t_en + 1e-9:.6e} 0)"
     return f"""* loop 5: whole transistor PLL at N = {n}, band {b}, icp {code[n]}, from the settling run's end state
 .include header.spice
 .include cells.spice
 vvdd vdd 0 {vdd}
 vvss vss 0 0
-{ref_source(ref_td)}
-{controls(n, 0, en, whole=True)}
+{ref_source(None)}
+{controls(n, 0, f"pulse({vdd} 0 1 1n 1n 1 2)", whole=True)}
 {PLL_LOADED}
 ikick vss xpll.xring.p1 pulse(0 100u 1n 10p 10p 200p 1)
 .ic v(xpll.vctrl)={s['vctrl'] + nudge:.5f} v(xpll.vc1)={s['vc1'] + nudge:.5f}
@@ -649,10 +699,8 @@ ikick vss xpll.xring.p1 pulse(0 100u 1n 10p 10p 200p 1)
 .option klu{"" if shunt is None else f" rshunt={shunt:.0e}"}
 .control
 set filetype=binary
-tran {maxstep} {t_stop:.6e} 0 {maxstep}
-let npts = length(time)
-echo "steps = $&npts"
-write cycle.raw v(ref) v(xpll.fb) v(xpll.ck) v(clk_out) v(xpll.vctrl) v(xpll.vc1) v(xpll.vst) i(vvdd)
+set numdgt=10
+{cycle_control(n, s["ref_delay"])}
 .endc
 .end
 """
@@ -667,28 +715,19 @@ def cycle_run(n):
     # operating point took 6-15 minutes to fail), so every nudge is tried with 10 GOhm at every node
     # (100 pA at 1 V, 0.2 uV on the filter over the run) before any is tried without it.
     for shunt, nudge in itertools.product(SHUNTS, NUDGES):
-        d, va = corner.ngspice(f"cycle_open_n{n}", cycle_deck(n, T_OPEN + 25e-9, nudge=nudge, shunt=shunt,
-                                                              maxstep=OPEN_MAXSTEP), must_pass=False)
-        if va is not None:
+        d, vals = corner.ngspice(f"cycle_n{n}", cycle_deck(n, nudge, shunt), must_pass=False)
+        if vals is not None:
             break
+        log = open(os.path.join(d, "run.log"), errors="replace").read()
+        if re.search(r"^seek_reached\s*=", log, re.M):
+            fail(f"ten-cycle N = {n} failed after its operating point (nudge {nudge * 1e6:.0f} uV): see {d}/run.log")
     else:
         fail(f"ten-cycle N = {n}: no operating point at any of {len(NUDGES)} held values, with or without a shunt")
-    w = pllwave.read_raw(os.path.join(d, "cycle.raw"))
-    vst = float(np.median(w["v(xpll.vst)"]))
-    t_fb = pllwave.rising_edges(w["time"], w["v(xpll.fb)"], vst / 2)
-    after = t_fb[t_fb > T_OPEN - 20e-9]
-    if after.size < 2:
-        fail(f"ten-cycle N = {n}: the open run gave fewer than 2 fb edges after {T_OPEN - 20e-9:.1e} s")
-    t_first = after[1] if after[0] < T_OPEN - 16e-9 else after[0]
-    period = np.diff(after).mean()
-    fast = period < 1 / FREF
-    offset = -OFFSET if fast else OFFSET   # the offset grows with the frequency error, never crosses zero
-    t_ref1 = t_first - offset
-    ref_td = t_ref1 - settled[n]["ref_delay"]
-    t_en = t_first - 3e-9
-    t_stop = t_ref1 + CYCLES / FREF + 2e-9
-    d, vb = corner.ngspice(f"cycle_n{n}", cycle_deck(n, t_stop, ref_td, t_en, nudge, shunt))
     wall = time.monotonic() - t0
+    for k in ("steps", "cycle_period", "cycle_offset", "cycle_ref1", "cycle_en"):
+        if k not in vals:
+            fail(f"ten-cycle N = {n} printed no {k}")
+    t_ref1, t_en = vals["cycle_ref1"], vals["cycle_en"]
     w = pllwave.read_raw(os.path.join(d, "cycle.raw"))
     t = w["time"]
     vst = float(np.median(w["v(xpll.vst)"]))
@@ -710,10 +749,9 @@ def cycle_run(n):
     span = (t > t_ref[0]) & (t < t_ref[0] + (CYCLES - 1) / FREF)
     power = -np.trapezoid(w["i(vvdd)"][span], t[span]) / (t[span][-1] - t[span][0]) * vdd
     out = t_out[(t_out > t_ref[0]) & (t_out < t_ref[0] + (CYCLES - 1) / FREF)]
-    if "steps" not in va or "steps" not in vb:
-        fail(f"ten-cycle N = {n}: a run printed no step count")
-    return dict(n=n, nudge=nudge, shunt=shunt, period=period, offset=offset, err=err, counts=counts, dvc1=dvc1, dvctrl=dvctrl,
-                power=power, spur=pllwave.spur_dbc(out, FREF), steps=va["steps"] + vb["steps"], wall=wall)
+    return dict(n=n, nudge=nudge, shunt=shunt, period=vals["cycle_period"], offset=vals["cycle_offset"], err=err,
+                counts=counts, dvc1=dvc1, dvctrl=dvctrl, power=power, spur=pllwave.spur_dbc(out, FREF),
+                steps=vals["steps"], wall=wall)
 
 
 def main():
@@ -790,7 +828,7 @@ def main():
         print(f"cycle_phase_error_first_ps_n{n} = {c['err'][0] * 1e12:.1f}")
         if abs(c["err"][0] - c["offset"]) > OPEN_TOL:
             fail(f"ten-cycle N = {n} started {c['err'][0] * 1e12:.1f} ps from fb, more than "
-                 f"{OPEN_TOL * 1e12:.0f} ps from the offset: the open run misplaced fb's edge")
+                 f"{OPEN_TOL * 1e12:.0f} ps from the offset: the run misplaced ref's edge")
         print(f"cycle_phase_error_last_ps_n{n} = {c['err'][-1] * 1e12:.1f}")
         print(f"cycle_wrong_counts_n{n} = {int(np.sum(c['counts'] != n))}")
         print(f"cycle_dvc1_uv_n{n} = {c['dvc1'] * 1e6:.1f}")

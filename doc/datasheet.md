@@ -541,9 +541,12 @@ allows in that case, both in the loop bench (`signoff sim signoff/pll.toml loop 
    started from the settling run's end state (vctrl, vc1, band and codes) at 200 steps a ck cycle, every
    control line through a kit inverter. Its operating point is found with vctrl and vc1 held and a
    10 GOhm shunt at every node (100 pA at 1 V), the held values nudged by up to 0.12 mV where it fails,
-   and only then without the shunt, whose failures take minutes. An open run with the PFD held reset (at 10 ps steps) finds where fb's edges fall; the same deck then runs with the PFD
-   enabled and the reference's first edge 100 ps from an fb edge, the sign chosen so that the whole
-   deck's own frequency error carries the phase error away from zero. The bench prints the ck periods in
+   and only then without the shunt, whose failures take minutes. The run starts with the PFD disabled
+   and ref low; its control script stops at fb's first rising edge after 20 ns and reads fb's delay from
+   its ck edge, stops again at the ck edge N periods later, and places the reference's first edge 100 ps
+   from the fb edge that follows by the same delay, with the PFD enabled 3 ns before it. The sign is
+   chosen from fb's period over that last division, so that the whole deck's own frequency error carries
+   the phase error away from zero. The bench prints the ck periods in
    every fb period (each must equal N) and vc1's move against the sign of the deliberate offset (it must
    correct). The settling run's lock_us stands as loop.lock_us only if both hold at both ratios;
    otherwise it is printed as 1000 us. power_mw (self-test off, clk_out into 200 fF) and spur_dbc (the
