@@ -847,3 +847,39 @@ Each entry: what failed, its cause, its fix. Newest last.
   on vst at every fb edge, and the input stage that makes refb and fbb runs on the same rail.
 - Fix: the settling and step decks hold the whole self-test part again; only the lock windows, on vdd,
   are stood in by their one-inverter load.
+
+## Ten-cycle run folded with the open run: ref placed from ck's period times N (not kept)
+- What: with the open run folded into the ten-cycle run, fb's next edge predicted as N ck periods after
+  the edge found at the stop lay 21 ps from the edge that came (typ, N = 16, on the recorded waveform of
+  the folded run), against OPEN_TOL of 10 ps. Not run in the bench.
+- Cause: the whole deck's ring frequency still moves after its start: the sum of 16 ck periods goes from
+  15.96 to 16.02 ns and back to 15.99 ns within the first 65 ns (open run at typ, N = 16).
+- Fix: the run stops again at the ck edge that clocks fb's next edge and adds fb's delay from its ck edge,
+  read at the edge before (307.5 / 370.8 / 286.7 ps at typ / slow / fast, N = 16, and within 0.1 ps of
+  it at the next edge); the first phase error then lies within 0.7 ps of the offset at every corner.
+
+## Ten-cycle run folded with the open run: the offset's sign from the last eight ck periods (not kept)
+- What: with fb's frequency error taken from the last eight ck periods before ref's first edge, the
+  folded run at slow, N = 13, chose -100 ps where the open run had chosen +100 ps (+0.007 % against
+  -0.026 %), and that ratio's figures moved: first phase error 95.3 to -100.4 ps, vc1 +16.4 to
+  -118.4 uV, spur -47.24 to -45.09 dBc (loop bench at slow, `signoff sim`, schematic).
+- Cause: fb's frequency error lies within 0.03 % of zero at typ and slow, N = 13, and moves by more than
+  that in the first 65 ns, so its sign depends on the window.
+- Fix: the sign follows fb's period over the last division before ref's first edge, the first of the
+  periods that the open run averaged; it gives the open run's sign at every corner and ratio. At typ,
+  N = 13, that error is +0.001 %.
+
+## Step run: the wait before the step not shortened
+- What: the step run waits 0.5 us from its start in the settled state before the reference step. In the
+  six step runs of commit f8ca23f (loop bench at typ, slow and fast, `signoff sim`, schematic) the phase
+  error starts at -114 / -160 / -65 ps (typ / slow / fast, N = 16) and settles near 0 / +18 / +3 ps; at
+  typ and fast it is within 2-3 ps of that after about 0.25 us, but at slow it overshoots to +20 ps at
+  0.35-0.40 us and still falls about 1 ps every 50 ns at 0.5 us (step_drift_before_ps 1.98 and 3.54 at
+  N = 16 and 13 over the last 0.2 us).
+- Cause: the deck starts fb's phase from the settled error less the divider's ck-to-fb delay, while its
+  fb leaves the phase-domain element through the divider's output stage alone (288 against 320 ps at
+  typ) and ref comes through two kit inverters (62 ps at typ): the first edges lie 94 / 146 / 62 ps
+  below the settled error at typ / slow / fast, as the step runs show.
+- Fix: none; STEP_AT stays 0.5 us. A start at the settled error would shorten the start-up, but the deck
+  settles 20-30 ps above the settling run's error at typ and slow, so a start-up of that size would
+  remain there; not tried.

@@ -273,3 +273,64 @@ about 2 minutes and 4 % of CPU time, and the run has no margin under 45 minutes 
 ci_minutes). What is left to take: the open run folded into the ten-cycle run (ref placed from fb's
 edges measured in the same run, 1.5-1.7 CPU minutes a run and about 1.7 minutes of the loop's chain),
 kit inverters on static control lines in the benches' ring decks, and the div bench's decks.
+
+## The open run folded into the ten-cycle run
+
+From commit b8dd24b the loop bench's ten-cycle run places the reference itself and the open run is gone.
+The whole deck starts at the 5 ps step with the PFD disabled and ref low; its control script stops at
+fb's first rising edge after 20 ns, stops again at the ck edge that clocks the next fb edge, and there
+moves ref's and pfd_en's pulse sources with `alter` before it resumes for the ten reference cycles
+(datasheet, "Whole loop"). The first reference edge now falls one fb period later than before (46-51 ns
+against 30-35 ns), where the open run also read fb's frequency, so the 5 ps span grows by 16 ns, about
+3,100 steps. The first phase error now lies within 0.7 ps of the offset, against 4-6 ps from the 10 ps
+open run. Two ways of placing ref and choosing the offset's sign were not kept, and the step run's
+0.5 us wait was not shortened (Design failures).
+
+The same decks run by hand side by side, three at a time (the open and ten-cycle runs of commit
+f8ca23f's loop bench and the folded run of commit b8dd24b's, schematic, `ngspice -b`, one thread each),
+CPU minutes with steps in brackets:
+
+| Corner, ratio | open run (10 ps) | ten-cycle run | both | folded run | saving |
+|---|---|---|---|---|---|
+| typ, N = 16 | 1.96 (6,520) | 9.31 (38,520) | 11.27 | 10.06 (41,591) | 1.21 (11 %) |
+| typ, N = 13 | 1.69 (6,520) | 9.26 (39,106) | 10.95 | 9.96 (42,179) | 0.99 (9 %) |
+| slow, N = 16 | 1.84 (6,520) | 8.72 (38,920) | 10.56 | 9.29 (41,994) | 1.27 (12 %) |
+| fast, N = 16 | 1.52 (6,520) | 8.14 (38,508) | 9.66 | 8.72 (41,580) | 0.94 (10 %) |
+
+The loop bench itself (`signoff sim signoff/pll.toml loop --corner C`, schematic, SPICE_JOBS=4, one
+corner at a time, commit f8ca23f before and b8dd24b after) ran beside two other workers' benches, whose
+load changed between the runs: the settling and step runs, whose decks did not change, took from 9 %
+more to 26 % less CPU in the runs after. CPU minutes a run from runs.csv:
+
+| Run | typ before | typ after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| open run, N = 16 / 13 | 2.15 / 1.95 | | 1.85 / 1.86, and 0.58 in a failed operating point | | 2.03 / 1.85 | |
+| ten-cycle run, N = 16 / 13 | 10.20 / 10.97 | 8.79 / 8.91 | 9.11 / 9.14 | 9.60 / 10.47, and 0.44 in a failed operating point | 10.20 / 10.77 | 10.82 / 11.02 |
+| step run, N = 16 / 13 | 3.18 / 3.18 | 2.35 / 2.33 | 2.83 / 2.68 | 2.13 / 2.24 | 3.16 / 2.94 | 3.20 / 2.89 |
+| whole bench | 67.7 | 54.1 | 62.7 | 57.6 | 62.3 | 58.1 |
+| wall minutes from N = 16's settling end to the bench's end | 13.3 | 8.8 | 13.5 | 11.7 | 12.5 | 10.8 |
+
+The fold takes about 1.1 CPU minutes from each of the six ten-cycle runs, about 6.6 of the whole CI
+run's 322-389, and shortens the loop's chain by the open run's wall time less the 16 ns, about 1.2
+minutes when each run has a core. Every row keeps its verdict and the step runs' figures are unchanged;
+the ten-cycle runs' figures moved as follows (N = 16 / 13; wrong counts 0 and correction right 1
+before and after, slow's N = 13 with its 10 uV nudge in both):
+
+| Figure | typ before | typ after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| cycle_freq_error_pct | 0.053 / 0.014 | 0.039 / 0.001 | 0.048 / -0.026 | 0.024 / -0.014 | 0.071 / 0.034 | 0.077 / 0.040 |
+| cycle_offset_ps | -100 / -100 | -100 / -100 | -100 / 100 | -100 / 100 | -100 / -100 | -100 / -100 |
+| cycle_phase_error_first_ps | -105.4 / -104.2 | -100.5 / -100.5 | -106.1 / 95.3 | -100.2 / 99.7 | -105.3 / -104.3 | -100.7 / -100.6 |
+| cycle_phase_error_last_ps | -79.0 / -38.7 | -81.4 / -40.0 | -102.9 / -53.4 | -107.5 / -56.0 | -66.4 / -28.7 | -67.9 / -29.3 |
+| cycle_dvc1_uv | -114.0 / -85.2 | -117.7 / -87.7 | -149.7 / 16.4 | -158.9 / 9.0 | -111.2 / -85.8 | -111.3 / -85.1 |
+| cycle_dvctrl_uv | -323.7 / -174.4 | -373.9 / -220.6 | -591.2 / -194.6 | -654.6 / -250.0 | -258.4 / -148.6 | -293.7 / -176.4 |
+| cycle_steps | 45,040 / 45,626 | 41,591 / 42,179 | 45,440 / 46,060 | 41,994 / 42,615 | 45,028 / 45,625 | 41,580 / 42,178 |
+| power_mw | 5.216 / 5.076 | 5.215 / 5.076 | 4.807 / 4.672 | 4.806 / 4.671 | 5.731 / 5.567 | 5.731 / 5.567 |
+| spur_dbc | -46.54 / -46.93 | -46.13 / -46.66 | -45.72 / -47.24 | -45.42 / -47.32 | -46.85 / -47.90 | -46.72 / -47.85 |
+
+cycle_steps before counts the open and ten-cycle runs together. vctrl's move grows by 28-63 uV because
+the cycle before ref's first edge, its reference, now lies 16 ns later in vctrl's drift after the start
+with the PFD disabled; vc1's, which judges the correction, moves by 0.1-9.2 uV. The offset at slow,
+N = 13, keeps its sign, but vc1's move there stays small (+9.0 uV, +16.4 before), since the phase error
+crosses zero in the ten cycles in both runs (Design failures, "Ten-cycle run: the correction judged
+against the mean phase error").
