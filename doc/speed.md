@@ -375,3 +375,44 @@ with the PFD disabled; vc1's, which judges the correction, moves by 0.1-9.2 uV. 
 N = 13, keeps its sign, but vc1's move there stays small (+9.0 uV, +16.4 before), since the phase error
 crosses zero in the ten cycles in both runs (Design failures, "Ten-cycle run: the correction judged
 against the mean phase error").
+
+## The faults' tail
+
+From commit 273e417 the fault cal_gate_removed is caught by the row cp2_one_pulse on the pfdcp_st_tb
+deck (the charge with calp every 16 ns and st_cal held, against one calp pulse), about one CPU minute a
+corner, where before it ran the selftest bench at three corners for cal_in_band after every row had
+ended. With the patch the deck gives 1.977-1.989 at the three corners against 0.98-1.02 (1.000 clean);
+the selftest bench still catches it by cal_in_band (-65 to -171 mV in the run of commit dc1af7a). The
+faults that run last are then the three logic ones and reg_clamp_filter_small, the model bench at slow.
+
+## Tolerance and the whole pfdcp in the settling deck
+
+One settling deck, typ, N = 16, the loop bench's settle_n16 of commit f8ca23f copied and changed by hand
+in one option or instance at a time (`ngspice -b`, schematic, one thread each, the machine shared with
+up to ten other runs, so CPU seconds are good to about 10 %). The settled error is the mean phase error
+over the run's last microsecond, as the bench takes it.
+
+| Deck | Settled error | lock_us | Accepted (rejected) steps | CPU s |
+|---|---|---|---|---|
+| pfdcp's parts, reltol 1e-3 (the bench's deck) | -19.77 ps | 1.377 | 43,954 (13,703) | 475 |
+| parts, reltol 3e-4 | -12.30 ps | 1.329 | 64,863 (25,311) | 614 |
+| parts, reltol 1e-4 | -11.48 ps | 1.329 | 92,131 (37,978) | 987 |
+| parts, reltol 3e-5 | -11.46 ps | 1.329 | 133,869 (52,742) | 1,318 |
+| parts, 1e-3, max step 500 ps | -20.33 ps | 1.377 | 38,395 (13,561) | 472 |
+| parts, 1e-3, max step 150 ps / 100 ps | -19.96 / -19.83 ps | 1.377 / 1.361 | 46,734 / 52,567 | 490 / 545 |
+| parts, 1e-3, abstol 1e-14, vntol 1e-7 | -20.51 ps | 1.377 | 43,658 (13,543) | 432 |
+| whole pfdcp (lock windows in), reltol 1e-3 | -19.12 ps | 1.393 | 50,033 (17,446) | 690 |
+| whole pfdcp, reltol 3e-4 | -12.78 ps | 1.329 | 75,365 (30,160) | 971 |
+
+trtol = 1 gave the same 43,954 steps as the default, and itl4 = 40 the same steps as 10 on the first
+0.6 us, so the rejected steps are truncation-error rejections that these options do not move, and
+neither changes the cost. An `option reltol` given while the run is stopped did not change the steps
+after a `resume`. reltol 1e-3 puts the settled error 8.3 ps below the 3e-5 figure; 3e-4 lies within
+0.84 ps of it at 1.29 times the CPU time, and 1e-4 within 0.02 ps at 2.08 times. At 3e-4 to 3e-5 the loop
+settles at -11.5 to -12.3 ps against -6.5 ps from the pfdcp bench at vmid (clean-clone run of commit
+dc1af7a), so 8.3 ps of that 13.3 ps gap is the tolerance. The whole pfdcp costs 1.45 times the parts at
+1e-3 (its lock windows switch at every edge) and moves the settled error by 0.65 ps; whole and at 3e-4
+it costs 2.04 times the bench's deck. The ten-cycle deck at N = 16 ran 38,520 steps at reltol 3e-4 as at
+1e-3 (its 5 ps step sets them), in 612 CPU s against 636 s at 1e-3 in the loop bench beside it. The
+settling and step decks stay at 1e-3 until the issue that puts every bench on the whole cell takes
+these figures up (design review DR35, DR36).
