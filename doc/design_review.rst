@@ -141,9 +141,11 @@ Review of the plan
        the charge delivered equal to one pulse within 2 %. A model assertion of one CP2 pulse per reading.
        Planned fault cal_gate_removed.
      - pfdcp_st_tb deck bench, selftest bench, model
-     - Gate built (charge delivered over one pulse 1.00000 at typ, pfdcp_st_tb). The real-number model
-       asserts one CP2 pulse per reading in every logic bench case. Pending: selftest_bench,
-       cal_gate_removed.
+     - Gate built (charge delivered over one pulse 1.000 at typ, slow and fast, pfdcp_st_tb, row
+       cp2_one_pulse; 1.000 in the selftest bench's own deck, row selftest_one_pulse). The real-number
+       model asserts one CP2 pulse per reading in every logic bench case. The planned fault
+       cal_gate_removed is caught by cp2_one_pulse (1.977-1.989 at the three corners, clean-clone
+       sign-off run of commit 5c3d8fc).
    * - DR9
      - DL1, PFD2 and the fb path on raw VDD move the sampled edge about 2 ps p-p under 40 mV, against a
        truth that the regulator makes small (10 to 14 ps, less at 1 MHz). Summed linearly the error
@@ -565,10 +567,11 @@ and the logic-and-model issue takes DR24 to DR26, DR28, DR29 and DR31.
      - Open, at the limit. .ci/run prints its wall and CPU minutes; each ratio's ten-cycle and step runs
        follow its own settling run, the open run is at 10 ps, the step run follows 0.5 µs, the lock
        windows are 138 transistors, and the loop bench's runs keep their cores while the other benches
-       yield theirs. The clean-clone runs of commits dc1af7a and cd2a70e took 43.1 and 45.2 wall minutes
-       and 322.5 and 336.4 CPU minutes (70.5 and 497.9 for commit c40c8a7; Simulation speed, "Smaller
-       decks and the loop first"). At that CPU time a 2-core machine would need at least 161 minutes,
-       past CI's 120. Pending: ci_minutes.
+       yield theirs; the open run is folded into the ten-cycle run and the div bench runs five decks a
+       corner. The clean-clone runs of commits dc1af7a, cd2a70e and 5c3d8fc took 43.1, 45.2 and 43.2
+       wall minutes and 322.5, 336.4 and 323.2 CPU minutes (70.5 and 497.9 for commit c40c8a7;
+       Simulation speed, "The run of commit 5c3d8fc"), within 45 by under two minutes. At that CPU time
+       a 2-core machine would need at least 162 minutes, past CI's 120. Pending: ci_minutes.
    * - DR28
      - The accuracy cases use 24 readings of a 2048-cycle count where the chip makes 512 of 16,384, so a
        count is worth about 13 ps at slow and σ from 24 readings carries about ±14 % error on its own.
@@ -629,7 +632,7 @@ and the logic-and-model issue takes DR24 to DR26, DR28, DR29 and DR31.
      - benches/loop.py
      - Built. Every ratio's settling run is in the sign-off run, and each stops once its own monitor
        has seen 1.05 µs inside ±48 ps, checked against the edges; every ratio locks at every corner in
-       the clean-clone sign-off runs of commits dc1af7a and cd2a70e (43.1 and 45.2 minutes).
+       the clean-clone sign-off runs of commits dc1af7a, cd2a70e and 5c3d8fc (43.1, 45.2 and 43.2 minutes).
    * - DR34
      - The ck path from the ring to clk_out moves 1.14 to 1.18 ps per mV of vdd at slow, so 40 mV p-p
        alone gives 46 to 47 ps p-p on clk_out with a perfect regulator, against 40.

@@ -38,19 +38,19 @@ started in lock (the datasheet, "Whole loop"). Rows not met and parts not built 
 signoff/pending, which `make test` prints. Unless marked, figures come from the clean-clone sign-off run
 (`bash .ci/run`) of commit f8a942a on 2026-12-21, which ended SIGNOFF OPEN (every failing row on signoff/pending) in 66 minutes.
 The loop's rows, static_phase_error and the window and offset rows come from the clean-clone run of
-commit dc1af7a on 2026-12-22, with the input stage, fb's buffers and the lock windows: SIGNOFF OPEN,
-faults 5 of 5, 43.1 wall minutes and 322.5 CPU minutes on 8 cores. The same run of commit cd2a70e, which
-changed only documents and the pending list, gave the same figures in 45.2 wall and 336.4 CPU minutes, so
-the run sits at the 45 minutes the project allows (aim 30; signoff/pending, ci_minutes; doc/speed.md has
-what a 2-core machine would take).
+commit 5c3d8fc on 2026-12-22, with the input stage, fb's buffers and the lock windows: SIGNOFF OPEN,
+faults 5 of 5, 43.2 wall minutes and 323.2 CPU minutes on 8 cores, within the 45 minutes the project
+allows (aim 30). Runs of the same benches on the same idle machine have taken 43.1 to 45.2 minutes, so
+the margin is under two minutes (signoff/pending, ci_minutes; doc/speed.md has what a 2-core machine
+would take).
 
 | Row (the specification's limit) | Value | Source and run |
 |---|---|---|
-| lock_typical (<= 20 us at typ) | 1.38 us (N = 16, the worst; 1.14 / 1.35 / 1.25 us at N = 15 / 14 / 13) | schematic: loop bench settling run at typ, confirmed by the ten-cycle run (commit dc1af7a) |
-| lock (<= 20 us, every corner) | 1.38 / 1.81 / 0.95 us at typ / slow / fast (worst ratio); every ratio locks at every corner | schematic: loop bench settling runs, confirmed by the ten-cycle runs (commit dc1af7a) |
-| power (<= 12 mW at typ, self-test off) | 5.22 mW | schematic: ten-cycle run of the whole deck at typ, N = 16, clk_out into 200 fF (commit dc1af7a) |
-| spur (<= -32 dBc; stretch -35) | -46.5 / -45.7 / -46.9 dBc at typ / slow / fast (worse of N = 16 and 13) | schematic: clk_out edge times in the ten-cycle runs (commit dc1af7a) |
-| step_agreement (<= 20 %) | 9.72 / 7.66 / 11.23 % at typ / slow / fast (worse of N = 16 and 13) | schematic loop against budget.py on blocks measured in the same run (commit dc1af7a) |
+| lock_typical (<= 20 us at typ) | 1.38 us (N = 16, the worst; 1.14 / 1.35 / 1.25 us at N = 15 / 14 / 13) | schematic: loop bench settling run at typ, confirmed by the ten-cycle run (commit 5c3d8fc) |
+| lock (<= 20 us, every corner) | 1.38 / 1.81 / 0.95 us at typ / slow / fast (worst ratio); every ratio locks at every corner | schematic: loop bench settling runs, confirmed by the ten-cycle runs (commit 5c3d8fc) |
+| power (<= 12 mW at typ, self-test off) | 5.22 mW | schematic: ten-cycle run of the whole deck at typ, N = 16, clk_out into 200 fF (commit 5c3d8fc) |
+| spur (<= -32 dBc; stretch -35) | -46.1 / -45.4 / -46.7 dBc at typ / slow / fast (worse of N = 16 and 13) | schematic: clk_out edge times in the ten-cycle runs (commit 5c3d8fc) |
+| step_agreement (<= 20 %) | 9.72 / 7.66 / 11.23 % at typ / slow / fast (worse of N = 16 and 13) | schematic loop against budget.py on blocks measured in the same run (commit 5c3d8fc) |
 | range_low, range_high (812.5-1000 MHz) | f_low 424.6 / 480.7 / 364.3 MHz, f_high 1701.4 / 1526.3 / 1702.6 MHz (typ / slow / fast) | schematic: vco bench |
 | band_overlap (>= 5 %) | 64.5 / 37.5 / 83.2 % | schematic: vco bench |
 | tdc_resolution (<= 2 ps) | 1.65 / 1.85 / 1.59 ps (worst ratio) | schematic: selftest bench |
@@ -62,28 +62,29 @@ what a 2-core machine would take).
 | random_jitter (<= 12 ps rms, slow) | 9.88 ps | model bench |
 | selftest_accuracy (<= 20 %, slow) | not met: at slow and typ one of the four cases gives no reading (lock lost under 40 mV at 1 MHz); the others read 4.3-17.2 % at slow | real-number model (pll_ctrl around model/macro.sv) on the model bench's block figures |
 | selftest_resolution (<= 2 ps, slow) | 1.66 ps | model bench |
-| static_phase_error (<= 20 ps, 30 samples) | not met: 0.97-38.24 ps over the 30 typ samples, 26 of them within 20 ps (samples 2, 11, 21 and 30 at 23.7, 25.8, 38.2 and 23.7 ps). The trim codes spread 5-26 | schematic: pfdcp bench (commit dc1af7a) |
-| window_fine_edges (project, 50 +- 10 ps) | 4.57 / 5.69 / 4.51 ps from 50 at typ / slow / fast | schematic: window bench (commit dc1af7a) |
-| selftest_input_offset, pfdcp_pin_offset (project, 5 ps) | -0.10 / 0.26 / 0.10 ps; 0.39 / -1.88 / 0.64 ps | schematic: selftest and pfdcp benches (commit dc1af7a) |
+| static_phase_error (<= 20 ps, 30 samples) | not met: 0.97-38.24 ps over the 30 typ samples, 26 of them within 20 ps (samples 2, 11, 21 and 30 at 23.7, 25.8, 38.2 and 23.7 ps). The trim codes spread 5-26 | schematic: pfdcp bench (commit 5c3d8fc) |
+| window_fine_edges (project, 50 +- 10 ps) | 4.57 / 5.69 / 4.51 ps from 50 at typ / slow / fast | schematic: window bench (commit 5c3d8fc) |
+| selftest_input_offset, pfdcp_pin_offset (project, 5 ps) | -0.10 / 0.26 / 0.10 ps; 0.39 / -1.88 / 0.64 ps | schematic: selftest and pfdcp benches (commit 5c3d8fc) |
 | logic_bench (0 failures) | 0 (faults search_no_fb_slow, ref_monitor_stuck, trim_sign_flipped caught) | model: logic bench |
 | flow rows | not built | signoff/pending |
 
 The project's own rows are met at every corner: bias start-up 886 / 1157 / 749 ns against 2000, the
 preset within 0.75 mV and its step within 0.61 %, CP2's Q0 -2.3 to 1.0 % of a pulse, one pulse's
-charge with st_cal held, CP1's current over the window (UP 0.9 / 7.2 / 0.6 % against 10 %) and its
+charge with st_cal held (selftest_one_pulse, and cp2_one_pulse on the self-test part alone), CP1's current over the window (UP 0.9 / 7.2 / 0.6 % against 10 %) and its
 trim's reach (10.8-12.1 % either way), the divider's counts at every ratio and at 1.25 x f_max, its
 ratio steps and calp's width. Of the block benches' rows, the self-test path's and the level shifter's
 supply sensitivity and the regulator's rejection at slow and its power split stand in signoff/pending
-(the datasheet, "Block benches"). All five faults of the run are caught: cal_gate_removed by
-cal_in_band (-65 to -171 mV), reg_clamp_filter_small (the regulator's clamp reference under-filtered)
-by random_jitter at slow (13.12 ps against 12), and search_no_fb_slow, ref_monitor_stuck and
+(the datasheet, "Block benches"). All five faults of the run are caught: cal_gate_removed (the one-pulse gate removed) by
+cp2_one_pulse on the pfdcp_st_tb deck (1.977-1.989 against 0.98-1.02), reg_clamp_filter_small (the
+regulator's clamp reference under-filtered) by random_jitter at slow (13.12 ps against 12), and
+search_no_fb_slow, ref_monitor_stuck and
 trim_sign_flipped by the logic bench. cp1_fixed_legs_short is caught by bandwidth_low at typ and slow in a check
 of its own (1.155 and 1.357 MHz against 1.5, model bench with the patch, schematic), but is not an entry
 of the sign-off run, which it would lengthen by about 30 minutes (signoff/pending).
 
 | Loop detail | Value | Run |
 |---|---|---|
-| Settled phase error at the PFD inputs (untrimmed) | -19.2 to -19.8 ps at typ, -11.1 to -13.2 ps at slow, -3.4 to -9.6 ps at fast | settling run at each corner and ratio (commit dc1af7a) |
+| Settled phase error at the PFD inputs (untrimmed) | -19.2 to -19.8 ps at typ, -11.1 to -13.2 ps at slow, -3.4 to -9.6 ps at fast | settling run at each corner and ratio (commit 5c3d8fc) |
 | Whole deck started in lock, N = 16 / 13 | N in every period and a correction of the right sign at both ratios at every corner | ten-cycle runs |
 | icp code, N = 13..16 | 4 / 3 / 2 / 2 at typ, 7 / 7 / 6 / 5 at slow, 2 / 1 / 1 / 0 at fast | model bench, Kvco from counts as pll_ctrl reads it |
 
@@ -104,8 +105,8 @@ that everything that failed is on signoff/pending.
     make plots    # build/lock_typ.png copied to doc/lock_typ.png
     make test     # the tests: the measurement tests, the full sign-off run, then signoff/pending
 
-The loop bench at typ took 54 CPU minutes and 25 wall minutes in the clean-clone sign-off run of commit
-dc1af7a, beside every other bench. `signoff sim` prints nothing until a bench ends, so `make` shows the bench's progress log
+The loop bench at typ took 58 CPU minutes and 25 wall minutes in the clean-clone sign-off run of commit
+5c3d8fc, beside every other bench. `signoff sim` prints nothing until a bench ends, so `make` shows the bench's progress log
 meanwhile: each run of over 20 s as it ends, and every minute the runs under way, the settling runs with
 the time they have reached. Every command bench writes progress.log and runs.csv (each ngspice run's wall
 and CPU seconds and steps) in its corner's folder; SPICE_JOBS=N caps the ngspice runs that one bench has

@@ -261,17 +261,18 @@ vdd and glitch-free. rst holds the third cell and fb low.
 | wrong counts at N x 62.5 MHz, N = 13..16 (row 0) | 0 | 0 | 0 |
 | wrong counts at the top frequency (row 0); top frequency | 0; 2476.9 MHz | 0; 2173.8 MHz | 0; 2514.6 MHz |
 | wrong periods in the ratio steps (row 0) | 0 | 0 | 0 |
-| calp width against T; with cal2 against 2T (rows 10 ps) | 1.82; 4.23 ps | 4.78; 4.73 ps | 5.16; 2.79 ps |
-| ck to fb, N = 16 / 13 | 316.4 / 316.1 ps | 381.8 / 381.4 ps | 292.6 / 292.4 ps |
-| fb edge, 20-80 % (row div_fb_edge, 80 ps); fb_out's | 54.8; 76.1 ps | 65.1; 99.6 ps | 52.1; 65.4 ps |
+| calp width against T; with cal2 against 2T (rows 10 ps) | 1.90; 4.27 ps | 4.81; 4.79 ps | 5.02; 2.60 ps |
+| ck to fb, N = 16 / 13 | 316.6 / 316.1 ps | 381.9 / 381.4 ps | 292.7 / 292.4 ps |
+| fb edge, 20-80 % (row div_fb_edge, 80 ps); fb_out's | 54.8; 76.1 ps | 65.1; 99.7 ps | 52.1; 65.4 ps |
 | fb rise, 10-90 % | 80.6 ps | 95.9 ps | 76.2 ps |
-| power at N = 16, 1 GHz, vdd and vst | 102.8 uW | 92.5 uW | 114.2 uW |
+| power at N = 16, 1 GHz, vdd and vst | 102.7 uW | 92.4 uW | 114.2 uW |
 
 Schematic, div bench (`signoff sim signoff/pll.toml div --corner C`) in the clean-clone sign-off run of
-commit dc1af7a, four counted divisions a run (out of reset every division repeats the same states). The
+commit 5c3d8fc, five runs a corner, four counted divisions a ratio (out of reset every division repeats
+the same states). The
 top frequency is 1.25 x the corner's f_max (band 0 with vctrl at the supply, vco bench) at
 typ and fast, and at slow too, where ck from the kit inverters that stand in for the level shifter swings
-only 0.03-0.99 V at 2.52 GHz and the prescaler stops. The ratio steps write 16, 13, 15, 14, 16 and back at
+only 0.03-0.99 V at 2.52 GHz and the prescaler stops. The ratio steps write 16, 13, 15, 14, 16, 14, 15, 13 and 16 at
 times not aligned to a division. Cells 3 and 4 are
 frozen, not reset, while rst is high, so the first division after its release may use the ratio held
 before it; every later one is right.
@@ -338,7 +339,7 @@ before commit f2341d4; the whole macro went from 1,000 to 782 transistors).
 | flags first cleared after ref's falling edge | 1.83 ns | 2.49 ns | 1.35 ns |
 
 Schematic, window bench (`signoff sim signoff/pll.toml window --corner C`, circuits of commit 8cf48d3; the
-clean-clone sign-off run of commit dc1af7a gave the same edges):
+clean-clone sign-off runs of commits dc1af7a and 5c3d8fc gave the same edges):
 the balance point from CP1's net charge a cycle into a held vctrl with the whole pfdcp's pins driven (ref
 through kit inverters, fb through the divider's output stage) at five delays, then each edge by bisection
 to 1 ps (4 ps for the coarse pair) on pfdcp_win alone from the lag at that point, each flag retimed by a
@@ -563,7 +564,7 @@ allows in that case, both in the loop bench (`signoff sim signoff/pll.toml loop 
    commit c40c8a7 it came 34-50 ns after the step, and from 0.5 us to 1 us the difference stayed under
    4 % against the 6.5-11 % of its largest, so the step is followed 0.5 us.
 
-Loop bench results (schematic; the clean-clone sign-off run of commit dc1af7a, 2026-12-22, with the
+Loop bench results (schematic; the clean-clone sign-off run of commit 5c3d8fc, 2026-12-22, with the
 input stage, fb's buffers and the lock windows of 138 transistors):
 
 | Figure | typ | slow | fast |
@@ -576,11 +577,11 @@ input stage, fb's buffers and the lock windows of 138 transistors):
 | Settled phase error, untrimmed | -19.8 / -19.2 / -19.6 / -19.5 ps | -11.4 / -11.3 / -13.2 / -11.1 ps | -3.4 / -9.6 / -3.8 / -7.9 ps |
 | fb's delay from the phase: scatter (rms) | 0.08 / 0.07 / 0.10 / 0.08 ps | 0.14 / 0.12 / 0.20 / 0.12 ps | 0.07 / 0.08 / 0.07 / 0.03 ps |
 | Settling run: end, steps | 2.317-2.557 us; 38,445-43,954 steps | 2.621-2.989 us; 41,340-48,490 steps | 2.013-2.109 us; 35,028-38,004 steps |
-| Ten-cycle run, N = 16: wrong counts, offset, vc1 move, correction | 0; -100 ps; vc1 -114.0 uV; right 1 | 0; -100 ps; vc1 -149.7 uV; right 1 | 0; -100 ps; vc1 -111.2 uV; right 1 |
-| Ten-cycle run, N = 13: wrong counts, offset, vc1 move, correction | 0; -100 ps; vc1 -85.2 uV; right 1 | 0; +100 ps; vc1 +16.4 uV; right 1 | 0; -100 ps; vc1 -85.8 uV; right 1 |
-| Ten-cycle runs: steps (open and ten-cycle run together) | 45,040 / 45,626 | 45,440 / 46,060 | 45,028 / 45,625 |
-| power_mw at N = 16 / 13 | 5.216 / 5.076 mW | 4.807 / 4.672 mW | 5.731 / 5.567 mW |
-| spur_dbc from clk_out, N = 16 / 13; from the settling run's ripple | -46.5 / -46.9 dBc; -61.2 / -63.2 dBc | -45.7 / -47.2 dBc; -56.7 / -58.8 dBc | -46.9 / -47.9 dBc; -66.3 / -67.6 dBc |
+| Ten-cycle run, N = 16: wrong counts, offset, vc1 move, correction | 0; -100 ps; vc1 -117.7 uV; right 1 | 0; -100 ps; vc1 -158.9 uV; right 1 | 0; -100 ps; vc1 -111.3 uV; right 1 |
+| Ten-cycle run, N = 13: wrong counts, offset, vc1 move, correction | 0; -100 ps; vc1 -87.7 uV; right 1 | 0; +100 ps; vc1 +9.0 uV; right 1 | 0; -100 ps; vc1 -85.1 uV; right 1 |
+| Ten-cycle runs: steps (the open part and the ten cycles in one run) | 41,591 / 42,179 | 41,994 / 42,615 | 41,580 / 42,178 |
+| power_mw at N = 16 / 13 | 5.215 / 5.076 mW | 4.806 / 4.671 mW | 5.731 / 5.567 mW |
+| spur_dbc from clk_out, N = 16 / 13; from the settling run's ripple | -46.1 / -46.7 dBc; -61.2 / -63.2 dBc | -45.4 / -47.3 dBc; -56.7 / -58.8 dBc | -46.7 / -47.9 dBc; -66.3 / -67.6 dBc |
 | step_error_pct, N = 16 / 13 | 9.72 / 9.45 % | 6.63 / 7.66 % | 10.39 / 11.23 % |
 | loop.lock_us | 1.377 us | 1.809 us | 0.945 us |
 

@@ -376,6 +376,38 @@ N = 13, keeps its sign, but vc1's move there stays small (+9.0 uV, +16.4 before)
 crosses zero in the ten cycles in both runs (Design failures, "Ten-cycle run: the correction judged
 against the mean phase error").
 
+## The run of commit 5c3d8fc
+
+The clean-clone sign-off run of commit 5c3d8fc (`bash .ci/run` beside the shared folder, HOME empty,
+8 cores, nothing else running), with the div bench in five runs, the open run folded into the ten-cycle
+run and cal_gate_removed caught on the pfdcp_st_tb deck, took 43.2 wall minutes and 323.2 CPU minutes
+(SIGNOFF OPEN, faults 5 of 5, every figure as in the run of commit dc1af7a but the ten-cycle runs',
+tabled above, and the div bench's). Half a minute of unit tests, 39.9 minutes in the rows and 3.0 in the
+faults, where the faults had taken 3 before as well. The loop bench ended after 24.6 (fast), 25.4 (typ)
+and 26.1 (slow) minutes; the pfdcp samples ran from the start to 30 minutes, two at a time beside the
+loop; the div bench, whose five runs follow one another, started only after 30 minutes and ended the
+rows at 40.
+
+CPU minutes from each bench's runs.csv, against the run of commit e3b069c:
+
+| Part | e3b069c | 5c3d8fc |
+|---|---|---|
+| loop, three corners | 171.0 | 175.4 (settling 81.8, ten-cycle 59.0, step 15.1, divider 10.3, ring and the rest 9.2) |
+| pfdcp, 30 samples at typ and the three corners | 35.6 | 41.7 |
+| div | 41.9 | 26.4 |
+| selftest, vco, model, window, bias | 11.6, 10.0, 8.7, 8.6, 3.8 | 11.8, 10.7, 9.3, 9.9, 4.2 |
+| faults' own runs.csv | 11.1 | 3.1 |
+| all runs.csv together | 302.7 | 292.4 |
+
+The run is bound by its CPU time: 323.2 CPU minutes on 8 cores is 40.4 minutes at full load, against
+43.2 taken. The div bench gave back 15.5 CPU minutes and the faults 8, but the same settling decks took
+81.8 CPU minutes against 72.3 in the run of commit e3b069c, and the pfdcp samples 6 more, since runs
+that share the machine's caches with up to twenty others take longer per step. Four clean-clone runs
+of these benches have now taken 43.1 to 45.2 minutes, so the run is within 45 by under two minutes
+(signoff/pending, ci_minutes). A 2-core machine would need at least 162 minutes at this CPU time, past
+CI's 120 (design review DR27). The whole pfdcp in the settling decks and the loop's decks at a tighter
+tolerance (the last section) will cost more, and are to be paid for inside the 45 minutes.
+
 ## The faults' tail
 
 From commit 273e417 the fault cal_gate_removed is caught by the row cp2_one_pulse on the pfdcp_st_tb
