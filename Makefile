@@ -1,31 +1,35 @@
 # `make` runs the main job: the loop bench at the typical corner (its settling and ten-cycle runs) and the
 # lock-transient plot in build/; `make plots` copies that plot over doc/lock_typ.png. `make test` runs the
-# tests: the measurement tests, the full sign-off run, then signoff/pending.
+# tests: the measurement tests, the full sign-off run, then signoff/pending. Both first install or check
+# what they use (scripts/setup.sh), so a missing package stops them within seconds.
 PYTHON ?= /usr/bin/python3
 LOOP_TYP := build/signoff/pll.sim.loop/spec/loop/typ
 
-.PHONY: all loop plot plots test unit signoff behavioural loop-full tuning clean
+.PHONY: all setup loop plot plots test unit signoff behavioural loop-full tuning clean
 all: loop plot
 
+setup:
+	@PYTHON=$(PYTHON) bash scripts/setup.sh
+
 # signoff sim prints nothing until the bench ends, so the bench's progress log is followed meanwhile
-loop:
+loop: setup
 	@rm -f $(LOOP_TYP)/progress.log
 	@signoff sim signoff/pll.toml loop --corner typ & sim=$$!; \
 	tail -n +1 -F --pid=$$sim $(LOOP_TYP)/progress.log 2>/dev/null; \
 	wait $$sim
 
-plot:
+plot: setup
 	$(PYTHON) scripts/plot_lock.py $(LOOP_TYP) 16 build/lock_typ.png
 
 plots: plot
 	cp build/lock_typ.png doc/lock_typ.png
 
-unit:
+unit: setup
 	$(PYTHON) -m pytest -q tests
 
 # the full sign-off run; its last line is the verdict (only SIGNOFF PASS is signed off).
 # signoff/pending is printed whatever the verdict, and the run's exit status is kept.
-signoff:
+signoff: setup
 	@status=0; signoff run signoff/pll.toml || status=$$?; \
 	echo "---- signoff/pending: rows, cells, benches and faults not met or not built yet ----"; \
 	cat signoff/pending; exit $$status
