@@ -97,9 +97,11 @@ is made by scripts/plot_lock.py from the loop bench's own run. `make` draws it a
 ## Set-up and use
 
 Tools the project needs: ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Icarus Verilog and Yosys for
-the logic, Python 3 with NumPy, SciPy, Matplotlib and pytest, GNU make, and `signoff`, the sign-off
-command of this machine. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means
-that everything that failed is on signoff/pending.
+the logic, Python 3 (/usr/bin/python3) with NumPy, Matplotlib and pytest, GNU make, and `signoff`, the
+sign-off command of this machine. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN
+means that everything that failed is on signoff/pending. `make` and `make test` first run
+scripts/setup.sh, which installs a missing Python module from Debian's packages when run as root, and
+otherwise stops within seconds, naming what is missing (a module, a tool or the kit).
 
     make          # the main job: the loop bench at typ (settling, step and ten-cycle runs) and build/lock_typ.png
     make plots    # build/lock_typ.png copied to doc/lock_typ.png
