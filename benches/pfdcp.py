@@ -1,6 +1,7 @@
 """Bench `pfdcp`: the detector and pumps' static phase error after the pump-balance trim, one mismatch sample.
 
-The transistor pfdcp (PFD1, CP1 and the self-test part), lf and bias run in a fast behavioural loop: fb's
+The whole transistor pfdcp (input stage, PFD1, CP1, the self-test part and the lock windows), lf and bias
+run in a fast behavioural loop: fb's
 phase moves by a fixed fraction of the charge that CP1 delivers a cycle, so the loop settles where that
 charge is zero, which is where the whole loop settles at the same control voltage. vctrl and vc1 start at
 vmid as bias and the filter's preset hold it at the corner (step 1, a run of its own). At each ratio the
@@ -13,7 +14,11 @@ The loop corrects 0.9 of each cycle's error, so it settles in two or three refer
 error is the mean of the last two edges, which must agree within SETTLE_TOL. N = 13 starts from the phase
 where N = 16 settled, and its trimmed run from the step a code that N = 16's trim showed (the register's
 step when N = 16 kept code 16). A sample is 21 reference cycles, about 6,500-7,100 time points.
-The pins' zero against the shared nets' (refb, fbb) is read on the settled edges at trim 16.
+The pins' zero against the shared nets' (refb, fbb) is read on the settled edges at trim 16. The self-test's
+input offset is fb's delay from its pin to fbb in the normal reading less ref's delay from its pin to fbb in
+the st_zero reading: the trim nulls the pins' error as the self-test reads it, so this is the error it leaves.
+ref reaches its pin from a ramp through REF_OHMS, 50 ps (10-90 %) for every step; in the nominal runs (no
+mismatch sample) a last run at N = 13 and its trimmed code repeats the pins' zero with a 300 ps ref edge.
 With --vctrl V the lock point is V instead of vmid (a designer's sweep of the control window).
 Prints name = value lines; exits non-zero when a simulation fails or the loop does not settle.
 """
@@ -44,11 +49,15 @@ CPH = 1e-15              # on 1 nF the phase node's own truncation error set a f
 MAXSTEP = 200e-12        # 500 ps and 1 ns limits ended in a time-step collapse just before fb's behavioural edge
 RELTOL = 1e-4            # 3e-4 moved the settled error by up to 10 ps; 3e-5 agrees with 1e-4 within 0.5 ps
 VST_TOL = 30e-3          # V; step 1 draws its own mismatch, a half-started bias is 0.5 V off
-STEP_BUDGET = 14000      # accepted time points, all runs of a sample: 9,105-10,602 with the lock windows (slow, fast)
+STEP_BUDGET = 14000      # accepted time points, all runs of a sample
+REF_OHMS = 500           # ref's source impedance
+REF_EDGES = (50e-12, 300e-12)   # ref's 10-90 % edge at its pin: the normal one, and the slow one of the nominal runs
+SLOW_CYCLES = 3          # the slow ref edge's run: the pins' zero from its last MEAN_CYCLES edges
 
 sys.stdout.reconfigure(line_buffering=True)
 corner = spicerun.Corner("pfdcp")
 vdd = corner.vdd
+nominal = not os.environ.get("SIGNOFF_SEED")
 
 
 def fail(msg):
@@ -63,6 +72,13 @@ def pwl(events):
         pts.append((t, pts[-1][1]))
         pts.append((t + 50e-12, v))
     return " ".join(f"{t:.6e} {vdd * (1 - v):.4f}" for t, v in pts)
+
+
+def ref_pulse(edge_10_90):
+    """ref's source: a ramp whose 10-90 % takes edge_10_90, crossing vdd/2 at each reference edge. The
+    resistor rounds it by a few ps at the pin, where the edge is measured."""
+    ramp = edge_10_90 / 0.8
+    return f"0 {vdd} {T_FIRST - ramp / 2:.6e} {ramp:.6e} {ramp:.6e} {TREF / 2 - ramp:.6e} {TREF:.6e}"
 
 
 def edge(k):
@@ -135,7 +151,7 @@ def gain(n):
 def tran(stop, raw):
     return [f"tran {MAXSTEP} {stop:.6e} 0 {MAXSTEP}",
             "let total = $steps + length(time)", 'set steps = "$&total"',
-            f"write {raw} v(ref) v(fb) v(vctrl) v(vc1) v(ph) v(vst) v(pfd_refb) v(pfd_fbb)"]
+            f"write {raw} v(ref) v(fb) v(vctrl) v(vc1) v(ph) v(vst) v(xpfdcp.refb) v(xpfdcp.fbb)"]
 
 
 def script():
@@ -191,6 +207,10 @@ def script():
         s += tran(t_end, f"n{n}_trimmed.raw")
         s += [f"meas tran ph_end find v(ph) at={t_end - 1e-9:.6e}",
               "let phi = ($th_s) - ph_end", f'set phit_n{n} = "$&phi"']
+    if nominal:
+        # the last ratio's trimmed lock again, with the slow ref edge
+        s += [f"alter vrefs pulse = [ {ref_pulse(REF_EDGES[1])} ]", f"let th = $phit_n{RATIOS[-1]}", "alter vth0 dc=$&th"]
+        s += tran(edge(SLOW_CYCLES) + 10e-9, f"n{RATIOS[-1]}_slow_ref.raw")
     s += ["echo steps = $steps"]
     return "\n".join(s)
 
@@ -202,9 +222,8 @@ deck = f"""* pfdcp 2: static phase error at N = {", ".join(map(str, RATIOS))}, t
 .include cells.spice
 vvdd vdd 0 {vdd}
 vvss vss 0 0
-vrefs refs vss pulse(0 {vdd} {T_FIRST - 25e-12:.6e} 50p 50p 7.95n 16n)
-xrf1 refb refs vdd vss sg13g2_inv_1
-xrf2 ref refb vdd vss sg13g2_inv_2
+vrefs refs vss pulse({ref_pulse(REF_EDGES[0])})
+rref refs ref {REF_OHMS}
 {corner.drive("en", vdd)}
 {corner.drive("preset", 0)}
 {corner.drive("preset_hi", 0)}
@@ -217,8 +236,8 @@ vn1 n1 0 0
 {chr(10).join(f"vist{b} ist{b} 0 {vdd if (IST_CODE >> b) & 1 else 0}" for b in range(3))}
 xbias en ib_cp ib_st ib_reg vmid vmid_hi vst vdd vss bias
 xrrg ib_reg ib_reg vss vss sg13_lv_nmos w=4u l=2u
-* without the lock windows: with them a sample took 3.75 CPU minutes against about 1
-{spicerun.pfdcp_without_windows("vcp", "vcs")}
+xpfdcp ref fb calp pfd_en st_arm st_cal st_zero trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2
++ ist0 ist1 ist2 n0 n1 ib_cp ib_st vst vcp vcs ph_early ph_late slip_early slip_late vdd vss pfdcp
 vscp vcp vctrl 0
 vsst vcs vc1 0
 xlf vctrl vc1 vmid vmid_hi preset preset_hi vdd vss lf
@@ -249,13 +268,25 @@ cfbs ys vss 20f
 d, vals = corner.ngspice("loop", deck)
 
 
+def wave(raw):
+    try:
+        return pllwave.read_raw(os.path.join(d, raw))
+    except (OSError, ValueError) as e:
+        fail(f"{raw}: {e}")
+
+
+def after(times, t0, raw, what):
+    """The first of times after t0, within a quarter period."""
+    later = times[(times > t0) & (times < t0 + TREF / 4)]
+    if not later.size:
+        fail(f"{raw}: no {what} edge within a quarter period after {t0 * 1e9:.3f} ns")
+    return float(later[0])
+
+
 def settled_error(raw, cycles):
     """Mean of t_fb - t_ref over the last settling edges, vctrl at the last of them, and the same mean on
     the shared nets refb and fbb less the pins' (fb's path from its pin longer: positive)."""
-    try:
-        w = pllwave.read_raw(os.path.join(d, raw))
-    except (OSError, ValueError) as e:
-        fail(f"{raw}: {e}")
+    w = wave(raw)
     t = w["time"]
     vst = float(np.median(w["v(vst)"]))
     if abs(vst - vst_v) > VST_TOL:
@@ -271,15 +302,38 @@ def settled_error(raw, cycles):
     last = err[-MEAN_CYCLES:]
     if np.ptp(last) > SETTLE_TOL:
         fail(f"{raw}: not settled (last errors {', '.join(f'{e * 1e12:.2f}' for e in last)} ps)")
-    tb = pllwave.rising_edges(t, w["v(pfd_refb)"], vdd / 2)
+    tb = pllwave.rising_edges(t, w["v(xpfdcp.refb)"], vdd / 2)
     tb = tb[tb > te[-MEAN_CYCLES]]
     try:
-        errb = pllwave.nearest_error(tb[:MEAN_CYCLES], pllwave.rising_edges(t, w["v(pfd_fbb)"], vdd / 2))
+        errb = pllwave.nearest_error(tb[:MEAN_CYCLES], pllwave.rising_edges(t, w["v(xpfdcp.fbb)"], vdd / 2))
     except ValueError as e:
         fail(f"{raw}: shared nets: {e}")
     if errb.size != MEAN_CYCLES:
         fail(f"{raw}: {errb.size} edges on refb after the settled reference edges, {MEAN_CYCLES} expected")
     return float(np.mean(last)), float(np.interp(edge(cycles), t, w["v(vctrl)"])), float(np.mean(errb - last))
+
+
+def selftest_offset(raw, r):
+    """fb's delay from its pin to fbb in the normal reading less ref's from its pin to fbb in the st_zero
+    reading (ref edges k + 1 and k + 2): the pins' lag that the self-test reads as zero, negated."""
+    w = wave(raw)
+    t = w["time"]
+    vst = float(np.median(w["v(vst)"]))
+    fbb = pllwave.rising_edges(t, w["v(xpfdcp.fbb)"], vdd / 2)
+    t_ref = [after(pllwave.rising_edges(t, w["v(ref)"], vdd / 2), edge(r.k + j) - TREF / 8, raw, "ref") for j in (1, 2)]
+    t_fb = after(pllwave.rising_edges(t, w["v(fb)"], vst / 2), t_ref[0] - TREF / 8, raw, "fb")
+    normal = after(fbb, t_fb, raw, "fbb") - t_fb
+    zero = after(fbb, t_ref[1], raw, "fbb") - t_ref[1]
+    return normal - zero
+
+
+def ref_edge(raw):
+    """ref's 10-90 % rise time at its pin, on the last reference edge of a run."""
+    w = wave(raw)
+    t, v = w["time"], w["v(ref)"]
+    low = pllwave.rising_edges(t, v, 0.1 * vdd)
+    high = pllwave.rising_edges(t, v, 0.9 * vdd)
+    return float(high[-1] - low[-1])
 
 
 for key in ["ip2_a", "steps", "q_cal1", "q_cal2"] + [f"{q}_n{n}" for n in RATIOS for q in ("code", "q_normal", "q_zero")]:
@@ -294,9 +348,11 @@ print(f"trim_step_register_ps = {step * 1e12:.3f}")
 print(f"ip2_ma = {ip2 * 1e3:.4f}")
 worst = 0.0
 pin_offset = []
+input_offset = []
 for n in RATIOS:
     spe0, vctrl, offset = settled_error(f"n{n}_trim16.raw", SETTLE_CYCLES[n])
     pin_offset.append(offset)
+    input_offset.append(selftest_offset(f"n{n}_trim16.raw", readings[n]))
     reading = (vals[f"q_normal_n{n}"] - vals[f"q_zero_n{n}"]) / ip2
     code = pllwave.trim_code(reading, step, TRIM_MID)
     if code != int(vals[f"code_n{n}"]):
@@ -305,6 +361,8 @@ for n in RATIOS:
     print(f"spe_untrimmed_ps_n{n} = {spe0 * 1e12:.2f}")
     print(f"pin_offset_ps_n{n} = {offset * 1e12:.2f}")
     print(f"selftest_reading_ps_n{n} = {reading * 1e12:.2f}")
+    print(f"selftest_reading_error_ps_n{n} = {(reading - spe0) * 1e12:.2f}")
+    print(f"selftest_input_offset_ps_n{n} = {input_offset[-1] * 1e12:.2f}")
     print(f"trim_code_n{n} = {code}")
     print(f"spe_trimmed_ps_n{n} = {spe * 1e12:.2f}")
     print(f"vctrl_settled_v_n{n} = {vctrl:.4f}")
@@ -312,3 +370,10 @@ for n in RATIOS:
 print(f"steps = {vals['steps']:.0f}")
 print(f"spe_ps = {worst * 1e12:.2f}")
 print(f"pin_offset_ps = {max(pin_offset, key=abs) * 1e12:.2f}")
+print(f"selftest_input_offset_ps = {max(input_offset, key=abs) * 1e12:.2f}")
+print(f"ref_edge_ps = {ref_edge(f'n{RATIOS[-1]}_trimmed.raw') * 1e12:.1f}")
+if nominal:
+    raw = f"n{RATIOS[-1]}_slow_ref.raw"
+    _, _, offset = settled_error(raw, SLOW_CYCLES)
+    print(f"ref_edge_slow_ps = {ref_edge(raw) * 1e12:.1f}")
+    print(f"pin_offset_slow_ref_ps = {offset * 1e12:.2f}")

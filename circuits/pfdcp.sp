@@ -121,69 +121,66 @@ CW15 vfol vss 5f
 CW20 no2 vss 3f
 .ends pfdcp_loop
 
-* div_fbout of circuits/div.sp, device for device (tests/test_fbout_copy.py)
-.subckt pfdcp_fbout y ck xb rst fb fb_out vp vn vdd
-XP3 q y vp vp sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; alone, no series device: steep, low-jitter edge on q
-XN3A q ck t3 vn sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; three-high stack for the falling edge (timing not critical)
-XN3B t3 y t4 vn sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; three-high stack
-XN3C t4 xb vn vn sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; blocks the pull-down unless D = 1: no dip on q
-XNR q rst vn vn sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; rst holds q low while Y is high (ck stopped low); small, only static
-* fb buffer
-XFN1 qn q vn vn sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; sets fb's edge: XFP2's gate falls in ~50 ps
-XFP1 qn q vp vp sg13_lv_pmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; 2x n for equal edges
-XFN2 fb qn vn vn sg13_lv_nmos w=4.0u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; fb edges under 80 ps into its route and pfdcp_in
-XFP2 fb qn vp vp sg13_lv_pmos w=8.0u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; 2x n for equal edges
-* fb_out buffer on vdd, for the logic's kit cells
-XON1 qo q vn vn sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; small: light load on q
-XOP1 qo q vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u ; weak p: falls against a 0.25-0.39 V vsg
-XON2 fb_out qo vn vn sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives a flip-flop clock and 20 fF of route
-XOP2 fb_out qo vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 2x n for equal edges
-CQ q vn 2f
-CQN qn vn 2f
-CQO qo vn 2f
-CFB fb vn 5f
-.ends pfdcp_fbout
-
 * input stage
-* ref passes a copy of fb's output stage in div, so both reach the shared buffers with the same swing
-* and edge. The copy's delay would put the pins' zero that far from the buffered zero, so fb passes an
-* equal copy as well. ref's node yr is precharged to vdd and its stack is narrower: ref's full swing
-* would otherwise reach the foot's threshold 21-29 ps before fb at vst swing does (typ to fast).
-.subckt pfdcp_in ref fb refb fbb vst vdd vss
-XRP yr ref vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u ; as div_s23gr's precharge, to vdd
-XRA yr vst tr vss sg13_lv_nmos w=1.25u l=0.13u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u ; gate at vst: sets yr's fall, not ref's level
-XRB tr ref vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; wide foot, on at its threshold
-XRO yr vdd vst vss refd refd_o vst vss vdd pfdcp_fbout
-XFP yf fb vst vst sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u ; as div_s23gr's precharge
-XFA yf vst tf vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; as div_s23gr's XN2A, x held high
-XFB tf fb vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; as XRB
-XFO yf vdd vst vss fbd fbd_o vst vss vdd pfdcp_fbout
-CRY yr vss 2f
-CFY yf vss 2f
-CRD refd vss 10f ; fb's route in pll.sp
-CFD fbd vss 10f ; fb's route in pll.sp
-CRO refd_o vss 22f ; the logic's clock pin and route on fb_out
-CFO fbd_o vss 22f ; the logic's clock pin and route on fb_out
+* Each pin is squared first where its zero is defined, ref at vdd/2 and fb at vst/2. The zero select
+* sits right behind the squarers: with st_zero high the fb path carries squared ref, so the trim nulls
+* every stage after it.
+.subckt pfdcp_in ref fb st_zero pfd_en refb fbb vdd vst vss
+
+* squarers
+XR1N r1 ref vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; wide against its load: a slow ref lags less
+XR1P r1 ref vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; weak p: trips early, against the lag of a slow ref
+XR2 rq r1 vdd vss sg13g2_inv_2                   ; kit inverter: two select legs
+XF1N f1 fb vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; as XR1N
+XF1P f1 fb vst vst sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; on vst, weak p: trips early on fb's edge
+XF2 fq f1 vdd vss sg13g2_inv_2                   ; same cell as XR2
+CR1 r1 vss 1f
+CF1 f1 vss 1f
+CRQ rq vss 9f ; fb's squarer is the slower: its delay is matched here at typ
+CFQ fq vss 2f
+
+* zero select
+* st_zero acts only while PFD1 is off, because pll_ctrl raises it before it opens the loop.
+XZS zsel pfd_en st_zero vdd vss sg13g2_nor2b_1  ; st_zero and not pfd_en
+* every enable gate is held by a kit inverter, so the live legs of both modes match
+XZB sel_b zsel vdd vss sg13g2_inv_1              ; minimum kit inverter
+XZA sel sel_b vdd vss sg13g2_inv_1               ; minimum kit inverter
+XZL off vdd vdd vss sg13g2_inv_1                 ; ref side's enable: as sel_b
+XZH on off vdd vss sg13g2_inv_1                  ; ref side's enable: as sel
+XTF fs fq sel_b sel vdd vss pfdcp_in_tsi         ; fb in, on when sel low
+XTR fs rq sel sel_b vdd vss pfdcp_in_tsi         ; ref in, on when sel high
+XTC rs rq on off vdd vss pfdcp_in_tsi             ; ref in, always on: twin of XTF
+XTD rs fq off on vdd vss pfdcp_in_tsi             ; fb in, always off: load twin of XTR
+CS sel vss 2f
+CSB sel_b vss 2f
+CON on vss 2f
+COFF off vss 2f
+CRS rs vss 3f
+CFS fs vss 3f
 
 * shared buffers
-* On vdd, so the kit flip-flops behind them take full-swing clocks. Their delay is common to both nets.
-XSR1 rs refd vdd vss sg13g2_inv_1      ; minimum kit inverter: light load on the copy
-XSR2 refb rs vdd vss sg13g2_inv_2      ; twice XSR1: a flip-flop clock, two selects and a window input
-XSF1 fs fbd vdd vss sg13g2_inv_1       ; same cell as XSR1
-XSF2 fbb fs vdd vss sg13g2_inv_2       ; same cell as XSR2
-CRS rs vss 2f
-CFS fs vss 2f
+XSR refb rs vdd vss sg13g2_inv_2                 ; a flip-flop clock, the self-test's input and a window input
+XSF fbb fs vdd vss sg13g2_inv_2                  ; same cell as XSR
 CRB refb vss 5f
 CFBB fbb vss 5f
 .ends pfdcp_in
 
+* Select leg: z = not a while en is high (en_b low). The enable devices sit next to the output, so an
+* off leg passes its input's edges to z only through an off device.
+.subckt pfdcp_in_tsi z a en en_b vdd vss
+XN2 z en n1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u ; enable, next to the output
+XN1 n1 a vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u ; data: stack of two into a kit inv_2
+XP2 z en_b p1 vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u ; enable, 2x n: equal edges
+XP1 p1 a vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u ; data, 2x n: equal edges
+.ends pfdcp_in_tsi
+
 * top of the block
-* refb and fbb each carry one flip-flop clock of PFD1, two select inputs of pfdcp_st and one window inverter
+* refb and fbb each carry one flip-flop clock of PFD1, one input inverter of pfdcp_st and one window inverter
 .subckt pfdcp ref fb calp pfd_en st_arm st_cal st_zero trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2
 + ist0 ist1 ist2 n0 n1 ib_cp ib_st vst vctrl vc1 ph_early ph_late slip_early slip_late vdd vss
-xin ref fb refb fbb vst vdd vss pfdcp_in
+xin ref fb st_zero pfd_en refb fbb vdd vst vss pfdcp_in
 xloop refb fbb pfd_en trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 n0 n1 ib_cp vctrl vdd vss pfdcp_loop
-xst refb fbb calp st_arm st_cal st_zero ist0 ist1 ist2 ib_st vst vc1 vdd vss pfdcp_st
+xst refb fbb calp st_arm st_cal ist0 ist1 ist2 ib_st vst vc1 vdd vss pfdcp_st
 xwin refb fbb ph_early ph_late slip_early slip_late vdd vss pfdcp_win
 .ends pfdcp
 
@@ -193,9 +190,8 @@ xwin refb fbb ph_early ph_late slip_early slip_late vdd vss pfdcp_win
 * Part of the pfdcp cell (this file); pfdcp instantiates it as xst; helpers are pfdcp_st_*.
 *
 * Timing path, on the quiet rail vst (0.95 V): refb and fbb, squared once in pfdcp_in for PFD1 and this
-* part alike; a matched select of four equal tri-state inverters (st_zero puts ref on the fb side; the
-* ref side carries a permanently off twin so both nets see the same load); DL1, seven inverters on the
-* fb side against one on the ref side; PFD2 as static set-reset latches, cleared only by st_arm low:
+* part alike (st_zero's select is there, at the pins); one equal inverter on each; DL1, seven inverters
+* on the fb side against one on the ref side; PFD2 as static set-reset latches, cleared only by st_arm low:
 *   A  set by ref rising while st_arm is high              (pulse start; st_arm rises with ref low)
 *   E  set by fd low while st_arm is high                  (B may now take an fd rising edge)
 *   B  set by fd rising once E is set, or by st_cal         (pulse end; no PFD2 pulse in calibration)
@@ -226,21 +222,14 @@ xwin refb fbb ph_early ph_late slip_early slip_late vdd vss pfdcp_win
 *                         Ip2 falls ~7 % from vc1 0.6 to 0.8 V: pfdcp_st_range)
 * Diffusion: ng=1, ad=as=W*0.34u, pd=ps=2*(W+0.34u), per finger with m=.
 
-.subckt pfdcp_st refb fbb calp st_arm st_cal st_zero ist0 ist1 ist2 ib_st vst vc1 vdd vss
+.subckt pfdcp_st refb fbb calp st_arm st_cal ist0 ist1 ist2 ib_st vst vc1 vdd vss
 
-*---------------------------------------------------------------- st_zero select (vst)
-* refb and fbb come squared from pfdcp_in; each carries two tri-state inverters (one live, one off twin)
-* zb, z: st_zero re-made at vst swing so the enable gates of the live and tied-on inverters match
-XIZ1 zb st_zero vst vss sg13g2_inv_1 ; minimum: static select
-XIZ2 z  zb      vst vss sg13g2_inv_1 ; minimum: static select
-C_zb zb vss 2f ; wire load
-C_z  z  vss 2f ; wire load
-* fb side: fo = not (st_zero ? ref : fb)
-XTA fo fbb  zb z  vst vss pfdcp_st_tsi ; fb in, on when st_zero low
-XTB fo refb z  zb vst vss pfdcp_st_tsi ; ref in, on when st_zero high
-* ref side: ro = not ref always, through the same kind of stage, with the same off twin on its output
-XTC ro refb vst vss vst vss pfdcp_st_tsi ; ref in, tied on
-XTD ro fbb  vss vst vst vss pfdcp_st_tsi ; fb in, tied off: load twin of XTB
+*---------------------------------------------------------------- inputs (vst)
+* refb and fbb come squared from pfdcp_in, where st_zero puts ref on the fb side
+XNFO fo fbb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; drives DL1's first stage and a dummy
+XPFO fo fbb vst vst sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u ; 2x N: equal edges
+XNRO ro refb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; same as XNFO
+XPRO ro refb vst vst sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u ; same as XPFO
 C_fo fo vss 3f ; wire load
 C_ro ro vss 3f ; wire load
 * ra: ref again, through a DL1 stage; ro also sets latch F, so fo carries a gate equal to F's set gate
@@ -371,17 +360,6 @@ XSWH2 ns gc nd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=
 XMNH nd nd vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=3 ; 12 um: ~0.8 V at 1 mA, where vc1 sits at the lock point
 C_nd nd vss 3f ; wire load
 C_vc1 vc1 vss 15f ; wire load (leaves the block)
-.ends
-
-* Tri-state inverter: z = not a while en is high (en_b low). The enable devices sit next to the output:
-* when off, the data input's edges reach z only through an off device, not through the data device's
-* gate-drain overlap (with the data device at z, fb's edges leaked into the ref side through the off
-* twin and moved the reading by 9 ps at zero lag).
-.subckt pfdcp_st_tsi z a en en_b vdd vss
-XN2 z  en n1  vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; enable, next to the output
-XN1 n1 a  vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; data: stack of two
-XP2 z  en_b p1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u ; enable, 2x N: equal edges
-XP1 p1 a  vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u ; data, 2x N: equal edges
 .ends
 
 * Static set-reset latch: x is pulled low when s (edge, next to x) and e (enable) are both high;
