@@ -1,9 +1,9 @@
 """Bench `pfdcp`: the detector and pumps' static phase error after the pump-balance trim, one mismatch sample.
 
 The whole transistor pfdcp (input stage, PFD1, CP1, the self-test part and the lock windows), lf and bias
-run in a fast behavioural loop: fb's
-phase moves by a fixed fraction of the charge that CP1 delivers a cycle, so the loop settles where that
-charge is zero, which is where the whole loop settles at the same control voltage. vctrl and vc1 start at
+run in a fast behavioural loop: fb's phase moves by a fixed fraction of the charge that CP1 delivers a
+cycle, so the loop settles where that charge is zero, which is where the whole loop settles at the same
+control voltage. vctrl and vc1 start at
 vmid as bias and the filter's preset hold it at the corner (step 1, a run of its own). At each ratio the
 loop first settles at trim 16; the self-test then takes a normal and a st_zero reading with the loop open
 (at the first ratio also the one- and two-period calibration pulses), and the trim code follows from their
@@ -13,12 +13,15 @@ of a sample, so the trim is applied to the same mismatch.
 The loop corrects 0.9 of each cycle's error, so it settles in two or three reference cycles; the settled
 error is the mean of the last two edges, which must agree within SETTLE_TOL. N = 13 starts from the phase
 where N = 16 settled, and its trimmed run from the step a code that N = 16's trim showed (the register's
-step when N = 16 kept code 16). A sample is 21 reference cycles, about 6,500-7,100 time points.
+step when N = 16 kept code 16). A sample is 21 reference cycles, about 7,500-8,500 time points with the
+slow ref edge's run.
 The pins' zero against the shared nets' (refb, fbb) is read on the settled edges at trim 16. The self-test's
-input offset is fb's delay from its pin to fbb in the normal reading less ref's delay from its pin to fbb in
-the st_zero reading: the trim nulls the pins' error as the self-test reads it, so this is the error it leaves.
-ref reaches its pin from a ramp through REF_OHMS, 50 ps (10-90 %) for every step; in the nominal runs (no
-mismatch sample) a last run at N = 13 and its trimmed code repeats the pins' zero with a 300 ps ref edge.
+input offset is its reading at trim 16 less the settled error at the pins, what the trim leaves; its input
+stage's part is read from the edges on refb and fbb in the normal and the st_zero reading.
+ref reaches its pin from kit inverters; in the nominal runs (no mismatch sample) a last run at N = 13 and
+its trimmed code reads the pins' zero again with the driver's route raised to REF_OHMS[1], about 300 ps
+(10-90 %) at the pin. A ramp through a resistor instead left the operating point to the transient op in
+some samples, with vst and PFD1's balance point moved.
 With --vctrl V the lock point is V instead of vmid (a designer's sweep of the control window).
 Prints name = value lines; exits non-zero when a simulation fails or the loop does not settle.
 """
@@ -49,10 +52,11 @@ CPH = 1e-15              # on 1 nF the phase node's own truncation error set a f
 MAXSTEP = 200e-12        # 500 ps and 1 ns limits ended in a time-step collapse just before fb's behavioural edge
 RELTOL = 1e-4            # 3e-4 moved the settled error by up to 10 ps; 3e-5 agrees with 1e-4 within 0.5 ps
 VST_TOL = 30e-3          # V; step 1 draws its own mismatch, a half-started bias is 0.5 V off
+VCTRL_TOL = 5e-3         # V; vctrl at the settled edges against the lock point, as the filter holds it
+RSHUNT = 1e12            # ohm at every node
 STEP_BUDGET = 14000      # accepted time points, all runs of a sample
-REF_OHMS = 500           # ref's source impedance
-REF_EDGES = (50e-12, 300e-12)   # ref's 10-90 % edge at its pin: the normal one, and the slow one of the nominal runs
-SLOW_CYCLES = 3          # the slow ref edge's run: the pins' zero from its last MEAN_CYCLES edges
+REF_OHMS = (1, 5.4e3)    # ref's route from its kit driver: every step, and the nominal runs' last run (about 300 ps)
+SLOW_CYCLES = 5          # the slow ref edge's run: ref's edge comes about 90 ps later, and the loop halves that a cycle
 
 sys.stdout.reconfigure(line_buffering=True)
 corner = spicerun.Corner("pfdcp")
@@ -72,13 +76,6 @@ def pwl(events):
         pts.append((t, pts[-1][1]))
         pts.append((t + 50e-12, v))
     return " ".join(f"{t:.6e} {vdd * (1 - v):.4f}" for t, v in pts)
-
-
-def ref_pulse(edge_10_90):
-    """ref's source: a ramp whose 10-90 % takes edge_10_90, crossing vdd/2 at each reference edge. The
-    resistor rounds it by a few ps at the pin, where the edge is measured."""
-    ramp = edge_10_90 / 0.8
-    return f"0 {vdd} {T_FIRST - ramp / 2:.6e} {ramp:.6e} {ramp:.6e} {TREF / 2 - ramp:.6e} {TREF:.6e}"
 
 
 def edge(k):
@@ -209,7 +206,7 @@ def script():
               "let phi = ($th_s) - ph_end", f'set phit_n{n} = "$&phi"']
     if nominal:
         # the last ratio's trimmed lock again, with the slow ref edge
-        s += [f"alter vrefs pulse = [ {ref_pulse(REF_EDGES[1])} ]", f"let th = $phit_n{RATIOS[-1]}", "alter vth0 dc=$&th"]
+        s += [f"alter rref {REF_OHMS[1]:g}", f"let th = $phit_n{RATIOS[-1]}", "alter vth0 dc=$&th"]
         s += tran(edge(SLOW_CYCLES) + 10e-9, f"n{RATIOS[-1]}_slow_ref.raw")
     s += ["echo steps = $steps"]
     return "\n".join(s)
@@ -222,8 +219,13 @@ deck = f"""* pfdcp 2: static phase error at N = {", ".join(map(str, RATIOS))}, t
 .include cells.spice
 vvdd vdd 0 {vdd}
 vvss vss 0 0
-vrefs refs vss pulse({ref_pulse(REF_EDGES[0])})
-rref refs ref {REF_OHMS}
+vrefs refs vss pulse(0 {vdd} {T_FIRST - 25e-12:.6e} 50p 50p 7.95n 16n)
+xrf1 refb refs vdd vss sg13g2_inv_1
+* three kit inv_2 side by side: ref's squarer takes about 20 fF, and one left 85-115 ps edges
+xrf2 refd refb vdd vss sg13g2_inv_2
+xrf3 refd refb vdd vss sg13g2_inv_2
+xrf4 refd refb vdd vss sg13g2_inv_2
+rref refd ref {REF_OHMS[0]:g}
 {corner.drive("en", vdd)}
 {corner.drive("preset", 0)}
 {corner.drive("preset_hi", 0)}
@@ -259,7 +261,7 @@ rfbs ys0 ys 1k
 cfbs ys vss 20f
 {fb_netlist}
 .ic v(ph)=0 v(vctrl)={vlock:.5f} v(vc1)={vc1_lock:.5f}
-.option klu reltol={RELTOL}
+.option klu reltol={RELTOL} rshunt={RSHUNT:.0e}
 .control
 {script()}
 .endc
@@ -310,21 +312,25 @@ def settled_error(raw, cycles):
         fail(f"{raw}: shared nets: {e}")
     if errb.size != MEAN_CYCLES:
         fail(f"{raw}: {errb.size} edges on refb after the settled reference edges, {MEAN_CYCLES} expected")
-    return float(np.mean(last)), float(np.interp(edge(cycles), t, w["v(vctrl)"])), float(np.mean(errb - last))
+    vctrl = float(np.interp(edge(cycles), t, w["v(vctrl)"]))
+    if abs(vctrl - vlock) > VCTRL_TOL:
+        fail(f"{raw}: vctrl {vctrl:.4f} V against the lock point {vlock:.4f} V (operating point off)")
+    return float(np.mean(last)), vctrl, float(np.mean(errb - last))
 
 
-def selftest_offset(raw, r):
-    """fb's delay from its pin to fbb in the normal reading less ref's from its pin to fbb in the st_zero
-    reading (ref edges k + 1 and k + 2): the pins' lag that the self-test reads as zero, negated."""
+def input_stage_offset(raw, r):
+    """The input stage's part of the self-test's zero: fbb - refb in the normal reading less fbb - refb in
+    the st_zero reading (ref edges k + 1 and k + 2), less fb - ref at the pins in the normal reading."""
     w = wave(raw)
     t = w["time"]
     vst = float(np.median(w["v(vst)"]))
     fbb = pllwave.rising_edges(t, w["v(xpfdcp.fbb)"], vdd / 2)
+    refb = pllwave.rising_edges(t, w["v(xpfdcp.refb)"], vdd / 2)
     t_ref = [after(pllwave.rising_edges(t, w["v(ref)"], vdd / 2), edge(r.k + j) - TREF / 8, raw, "ref") for j in (1, 2)]
     t_fb = after(pllwave.rising_edges(t, w["v(fb)"], vst / 2), t_ref[0] - TREF / 8, raw, "fb")
-    normal = after(fbb, t_fb, raw, "fbb") - t_fb
-    zero = after(fbb, t_ref[1], raw, "fbb") - t_ref[1]
-    return normal - zero
+    normal = after(fbb, min(t_fb, t_ref[0]), raw, "fbb") - after(refb, t_ref[0], raw, "refb")
+    zero = after(fbb, t_ref[1], raw, "fbb") - after(refb, t_ref[1], raw, "refb")
+    return normal - zero - (t_fb - t_ref[0])
 
 
 def ref_edge(raw):
@@ -352,7 +358,7 @@ input_offset = []
 for n in RATIOS:
     spe0, vctrl, offset = settled_error(f"n{n}_trim16.raw", SETTLE_CYCLES[n])
     pin_offset.append(offset)
-    input_offset.append(selftest_offset(f"n{n}_trim16.raw", readings[n]))
+    stage_offset = input_stage_offset(f"n{n}_trim16.raw", readings[n])
     reading = (vals[f"q_normal_n{n}"] - vals[f"q_zero_n{n}"]) / ip2
     code = pllwave.trim_code(reading, step, TRIM_MID)
     if code != int(vals[f"code_n{n}"]):
@@ -361,8 +367,9 @@ for n in RATIOS:
     print(f"spe_untrimmed_ps_n{n} = {spe0 * 1e12:.2f}")
     print(f"pin_offset_ps_n{n} = {offset * 1e12:.2f}")
     print(f"selftest_reading_ps_n{n} = {reading * 1e12:.2f}")
-    print(f"selftest_reading_error_ps_n{n} = {(reading - spe0) * 1e12:.2f}")
+    input_offset.append(reading - spe0)
     print(f"selftest_input_offset_ps_n{n} = {input_offset[-1] * 1e12:.2f}")
+    print(f"selftest_input_stage_offset_ps_n{n} = {stage_offset * 1e12:.2f}")
     print(f"trim_code_n{n} = {code}")
     print(f"spe_trimmed_ps_n{n} = {spe * 1e12:.2f}")
     print(f"vctrl_settled_v_n{n} = {vctrl:.4f}")

@@ -128,16 +128,17 @@ CW20 no2 vss 3f
 .subckt pfdcp_in ref fb st_zero pfd_en refb fbb vdd vst vss
 
 * squarers
-XR1N r1 ref vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; wide against its load: a slow ref lags less
+XR1A r1 vst r1t vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; gate at vst: its pull-down follows fb's squarer over the corners
+XR1B r1t ref vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; wide foot: little mismatch
 XR1P r1 ref vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; weak p: trips early, against the lag of a slow ref
 XR2 rq r1 vdd vss sg13g2_inv_2                   ; kit inverter: two select legs
-XF1N f1 fb vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; as XR1N
+XF1N f1 fb vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; as XR1B
 XF1P f1 fb vst vst sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; on vst, weak p: trips early on fb's edge
 XF2 fq f1 vdd vss sg13g2_inv_2                   ; same cell as XR2
 CR1 r1 vss 1f
 CF1 f1 vss 1f
-CRQ rq vss 9f ; fb's squarer is the slower: its delay is matched here at typ
-CFQ fq vss 2f
+CRQ rq vss 2f
+CFQ fq vss 3.2f ; balances the squarers at typ
 
 * zero select
 * st_zero acts only while PFD1 is off, because pll_ctrl raises it before it opens the loop.
