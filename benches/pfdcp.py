@@ -53,8 +53,8 @@ MAXSTEP = 200e-12        # 500 ps and 1 ns limits ended in a time-step collapse 
 RELTOL = 1e-4            # 3e-4 moved the settled error by up to 10 ps; 3e-5 agrees with 1e-4 within 0.5 ps
 VST_TOL = 30e-3          # V; step 1 draws its own mismatch, a half-started bias is 0.5 V off
 VCTRL_TOL = 5e-3         # V; vctrl at the settled edges against the lock point, as the filter holds it
-RSHUNT = 1e12            # ohm at every node
-STEP_BUDGET = 14000      # accepted time points, all runs of a sample
+SHUNTS = (1e12, 1e10)    # ohm at every node, tried in turn: 1e10 is 0.1 nA at 1 V, 0.03 ps of CP1's charge a cycle
+NUDGES = (0, 10e-6, -10e-6)   # V on the held vctrl and vc1, tried in turn at each shuntSTEP_BUDGET = 14000      # accepted time points, all runs of a sample
 REF_OHMS = (1, 5.4e3)    # ref's route from its kit driver: every step, and the nominal runs' last run (about 300 ps)
 SLOW_CYCLES = 5          # the slow ref edge's run: ref's edge comes about 90 ps later, and the loop halves that a cycle
 
@@ -214,7 +214,9 @@ def script():
 
 first = readings[RATIOS[0]].controls()
 fb_netlist, fb_inverts = fb_stage()
-deck = f"""* pfdcp 2: static phase error at N = {", ".join(map(str, RATIOS))}, trim 16 and the self-test's trim; icp {ICP_CODE}, ist {IST_CODE}
+def deck(shunt, nudge):
+    """The whole run, vctrl and vc1 held at the lock point plus nudge for each operating point."""
+    return f"""* pfdcp 2: static phase error at N = {", ".join(map(str, RATIOS))}, trim 16 and the self-test's trim; icp {ICP_CODE}, ist {IST_CODE}
 .include header.spice
 .include cells.spice
 vvdd vdd 0 {vdd}
@@ -260,14 +262,42 @@ bfbs ys0 0 v=min(max(v(vst), 0), 2)*0.5*(1 {"-" if fb_inverts else "+"} tanh(50*
 rfbs ys0 ys 1k
 cfbs ys vss 20f
 {fb_netlist}
-.ic v(ph)=0 v(vctrl)={vlock:.5f} v(vc1)={vc1_lock:.5f}
-.option klu reltol={RELTOL} rshunt={RSHUNT:.0e}
+.ic v(ph)=0 v(vctrl)={vlock + nudge:.6f} v(vc1)={vc1_lock + nudge:.6f}
+.option klu reltol={RELTOL} rshunt={shunt:.0e}
 .control
 {script()}
 .endc
 .end
 """
-d, vals = corner.ngspice("loop", deck)
+def raws():
+    names = [f"n{n}_{kind}.raw" for n in RATIOS for kind in ("trim16", "trimmed")]
+    return names + ([f"n{RATIOS[-1]}_slow_ref.raw"] if nominal else [])
+
+
+def operating_points_held(d):
+    """Whether every transient started from the held vctrl: a failed operating point leaves a run without
+    its raw file, and the transient op that ngspice falls back on can leave vctrl far off."""
+    for raw in raws():
+        try:
+            w = pllwave.read_raw(os.path.join(d, raw))
+        except (OSError, ValueError):
+            return False
+        if abs(float(np.interp(T_FIRST, w["time"], w["v(vctrl)"])) - vlock) > VCTRL_TOL:
+            return False
+    return True
+
+
+# In some samples an operating point fails (gmin and source stepping and the transient op) at one held
+# vctrl and passes 10 uV away, so the held value is nudged, and then the shunt lowered, in a fixed order
+# until every transient starts from it.
+tries = [(shunt, nudge) for shunt in SHUNTS for nudge in NUDGES]
+for i, (shunt, nudge) in enumerate(tries):
+    d, vals = corner.ngspice("loop" if i == 0 else f"loop_retry{i}", deck(shunt, nudge), must_pass=False)
+    if vals is not None and operating_points_held(d):
+        break
+else:
+    fail(f"no run whose every transient started from the held vctrl, over {len(tries)} held values and shunts")
+print(f"operating_point_retries = {i}")
 
 
 def wave(raw):
