@@ -54,7 +54,8 @@ RELTOL = 1e-4            # 3e-4 moved the settled error by up to 10 ps; 3e-5 agr
 VST_TOL = 30e-3          # V; step 1 draws its own mismatch, a half-started bias is 0.5 V off
 VCTRL_TOL = 5e-3         # V; vctrl at the settled edges against the lock point, as the filter holds it
 SHUNTS = (1e12, 1e10)    # ohm at every node, tried in turn: 1e10 is 0.1 nA at 1 V, 0.03 ps of CP1's charge a cycle
-NUDGES = (0, 10e-6, -10e-6)   # V on the held vctrl and vc1, tried in turn at each shuntSTEP_BUDGET = 14000      # accepted time points, all runs of a sample
+NUDGES = (0, 10e-6, -10e-6)   # V on the held vctrl and vc1, tried in turn at each shunt
+STEP_BUDGET = 14000      # accepted time points, all runs of a sample
 REF_OHMS = (1, 5.4e3)    # ref's route from its kit driver: every step, and the nominal runs' last run (about 300 ps)
 SLOW_CYCLES = 5          # the slow ref edge's run: ref's edge comes about 90 ps later, and the loop halves that a cycle
 
