@@ -100,9 +100,9 @@ xd1 n1 n1_b vdd vss sg13g2_inv_1
 {corner.drive("cal2", cal2)}
 xdiv ck n0 n1 rst fb fb_out calp cal2 vst vdd vss div
 cwfb fb vss 13f
-* fb: pfdcp_in's gates; fb_out: a flip-flop clock of the logic and its route
-xfbl1 vstl fb vstl vstl sg13_lv_pmos w=0.84u l=0.13u
-xfbl2 vss fb vss vss sg13_lv_nmos w=6u l=0.13u
+* fb: the gates of pfdcp's fb squarer; fb_out: a flip-flop clock of the logic and its route
+xfbl1 vstl fb vstl vstl sg13_lv_pmos w=2u l=0.13u
+xfbl2 vss fb vss vss sg13_lv_nmos w=8u l=0.13u
 xfol folq folqn fb_out vss vdd vdd vss sg13g2_dfrbp_1
 cwfo fb_out vss 20f
 ccalp calp vss 15f
