@@ -34,7 +34,8 @@ PHASE0 = 2e-9            # fb behind ref at the release
 T_SETTLE = 5.0e-6        # simulated after the release
 SETTLE_MAXSTEP = 200e-12
 SETTLE_RETRY_MAXSTEP = 150e-12
-SETTLE_BUDGET = 90000    # accepted steps a settling run
+SETTLE_BUDGET = 150000   # accepted steps a settling run, the step after it included
+RELTOL = 3e-4            # settled error within 1 ps of reltol 3e-5 (1e-3 put it 8 ps low); the ten-cycle run's 5 ps step sets its own steps
 EDGE_LEAD = 60e-12       # phase-locked time point ahead of the source's crossing
 EDGE_RAMP = 20e-12       # and a second one after it
 LOCK_TOL = 50e-12
@@ -48,9 +49,9 @@ OFFSET = 100e-12         # deliberate phase offset at the first reference edge
 CYCLE_MAXSTEP = 5e-12    # 200 steps a cycle at 1 GHz: the spur is judged on this run
 OPEN_TOL = 10e-12        # the ten-cycle run's first phase error against OFFSET
 CYCLE_BUDGET = 60000     # accepted steps of the ten-cycle run
-STEP = 500e-12           # every reference edge after STEP_AT delayed by this: well above the pump's +-25 ps dither
-STEP_AT = 0.5e-6         # after the start from the settled state
+STEP = 500e-12           # every reference edge after the settling run's lock stop delayed by this: well above the pump's +-25 ps dither
 STEP_SPAN = 0.5e-6       # followed after the step: the largest difference from the model comes 34-50 ns after it
+STEP_BASE = 0.2e-6       # the phase error's mean over this before the step is the step's base
 NUDGES = (0.0, 1e-5, -1e-5, 3e-5, -3e-5, 7e-5, -7e-5, 1.2e-4)
 SHUNTS = (1e10, None)    # ohm to ground at every node, then none
 
@@ -92,21 +93,26 @@ def controls(n, preset, pfd_en, whole):
 
 
 def reg_nodes():
-    """The regulator's internal nodes, read from its netlist: their settled values start the whole deck."""
-    models = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"}
-    ports = {"vctrl", "vreg", "en", "ib_reg", "vdd", "vss", "0"}
+    """The regulator's internal nodes, read from its subcircuit in the netlist that signoff gives: their
+    settled values start the whole deck."""
+    text = re.sub(r"\n\s*\+", " ", corner.cells)
+    m = re.search(r"^\s*\.subckt\s+reg\s+([^\n]*)\n(.*?)^\s*\.ends", text, re.M | re.S | re.I)
+    if not m:
+        fail("the netlist holds no subcircuit reg")
+    ports = set(m.group(1).split()) | {"0"}
     nodes = []
-    for line in open(os.path.join(corner.root, "circuits", "reg.sp")):
+    for line in m.group(2).splitlines():
         t = line.split(";")[0].split()
-        if not t or t[0][0].lower() != "x":
+        if not t or t[0][0] in "*.":
             continue
-        for tok in t[1:]:
-            if tok in models or "=" in tok:
-                break
+        names = [tok for tok in t[1:] if "=" not in tok]
+        kind = t[0][0].lower()
+        terminals = names[:-1] if kind == "x" else names[:4] if kind == "m" else names[:2]
+        for tok in terminals:
             if tok not in ports and tok not in nodes:
                 nodes.append(tok)
     if len(nodes) < 5:
-        fail("circuits/reg.sp: could not read the regulator's nodes")
+        fail("could not read the regulator's nodes from the netlist")
     return nodes
 
 
@@ -357,16 +363,11 @@ aedge fedge edge edgeosc
 redge edge 0 1meg"""
 
 
-# the windows give the loop nothing back, and their only load on refb and fbb stays in; where the parts
-# find no operating point, the whole pfdcp is tried
-PFDCP_PARTS = spicerun.pfdcp_without_windows()
-PFDCP_WHOLE = """xpfdcp ref fb calp pfd_en st_arm st_cal st_zero trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2
-+ ist0 ist1 ist2 n0 n1 ib_cp ib_st vst vctrl vc1 ph_early ph_late slip_early slip_late vdd vss pfdcp"""
-SETTLE_DECKS = (False, True)   # whole pfdcp: no, then yes
-
+# pfdcp whole, as its drawn cell will be, its self-test part idle (st_arm low)
 SETTLE_BLOCKS = """xbias bias_en ib_cp ib_st ib_reg vmid vmid_hi vst vdd vss bias
 xlf vctrl vc1 vmid vmid_hi preset preset_hi vdd vss lf
-{pfdcp}
+xpfdcp ref fb calp pfd_en st_arm st_cal st_zero trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2
++ ist0 ist1 ist2 n0 n1 ib_cp ib_st vst vctrl vc1 ph_early ph_late slip_early slip_late vdd vss pfdcp
 xreg vctrl vreg reg_en ib_reg vdd vss reg
 cw_fb fb vss 10f
 cw_calp calp vss 10f
@@ -413,12 +414,27 @@ def settle_theta0(n):
     return FREF * (5e-9 + PHASE0 - divres[n][1])
 
 
-def settle_blocks(whole):
-    return SETTLE_BLOCKS.format(pfdcp=PFDCP_WHOLE if whole else PFDCP_PARTS)
+def step_control(t_stop):
+    """The reference phase step, folded into the run after its lock monitor: the run goes on to a quiet
+    point in the reference's low half, every later reference edge is delayed by STEP (the pulse source's
+    delay moved by STEP, which leaves its level there unchanged), and STEP_SPAN is followed."""
+    def until(t):
+        return f"""delete all
+stop when time > $&{t}
+if time[length(time)-1] < {t_stop - 1e-12:.6e}
+  resume
+end
+"""
+    return f"""meas tran step_ref when v(ref)={vdd / 2} rise=LAST
+let tquiet = step_ref + 12e-9
+{until("tquiet")}alter @vrefs[pulse] = [ 0 {vdd} {5e-9 - 25e-12 + STEP:.6e} 50p 50p 7.95n 16n ]
+let tfollow = step_ref + {16e-9 + STEP_SPAN + 10e-9:.6e}
+{until("tfollow")}"""
 
 
-def settle_deck(n, maxstep=SETTLE_MAXSTEP, whole=False):
+def settle_deck(n, maxstep=SETTLE_MAXSTEP):
     theta0 = settle_theta0(n)
+    t_stop = T_REL + T_SETTLE + (STEP_SPAN + 50e-9 if n in CYCLE_RATIOS else 0)
     return f"""* loop 4: settling at N = {n}, band {choice[n]}, icp {code[n]}: transistor pfdcp, lf, bias, reg; ring and divider as one phase-domain element
 .include header.spice
 .include cells.spice
@@ -426,17 +442,18 @@ vvdd vdd 0 {vdd}
 vvss vss 0 0
 {ref_source(5e-9)}
 {controls(n, PRESET_RELEASE, PFD_ENABLE, whole=False)}
-{settle_blocks(whole)}
+{SETTLE_BLOCKS}
 {phase_element(n, theta0, T_REL)}
 .ic v(ph)=0
-.option klu rshunt=1e12
+.option klu rshunt=1e12 reltol={RELTOL}
 .control
 set filetype=binary
-{lock_monitor(f"tran {maxstep} {T_REL + T_SETTLE} 0 {maxstep}", T_REL + T_SETTLE)}
+{lock_monitor(f"tran {maxstep} {t_stop:.6e} 0 {maxstep}", T_REL + T_SETTLE)}
+write state.raw v(vreg) {" ".join(f"v(xreg.{k})" for k in REG_NODES)}
+{step_control(t_stop) if n in CYCLE_RATIOS else ""}
 let npts = length(time)
 echo "steps = $&npts"
 write settle.raw v(ref) v(fb) v(vctrl) v(vc1) v(vreg) v(vst) v(ph)
-write state.raw {" ".join(f"v(xreg.{k})" for k in REG_NODES)}
 .endc
 .end
 """
@@ -447,8 +464,8 @@ def settle_run(n):
     # then repeated once with a smaller step limit, and if that stops too, the span it reached is used
     # and printed: lock_us stands only where a whole 1 us hold lies inside it.
     t0 = time.monotonic()
-    for maxstep, whole in itertools.product((SETTLE_MAXSTEP, SETTLE_RETRY_MAXSTEP), SETTLE_DECKS):
-        d, vals = corner.ngspice(f"settle_n{n}", settle_deck(n, maxstep, whole), must_pass=False)
+    for maxstep in (SETTLE_MAXSTEP, SETTLE_RETRY_MAXSTEP):
+        d, vals = corner.ngspice(f"settle_n{n}", settle_deck(n, maxstep), must_pass=False)
         if vals is not None:
             break
     wall = time.monotonic() - t0
@@ -456,11 +473,21 @@ def settle_run(n):
         w = pllwave.read_raw(os.path.join(d, "settle.raw"))
     except (OSError, ValueError) as e:
         fail(f"settling N = {n}: no waveform ({e})")
-    t = w["time"]
+    # the regulator's state and the waveform up to the lock stop; the step follows after it
+    try:
+        st = pllwave.read_raw(os.path.join(d, "state.raw"))
+        state = {k: float(st[f"v(xreg.{k})"][-1]) for k in REG_NODES}
+        state["vreg"] = float(st["v(vreg)"][-1])
+    except (OSError, ValueError, KeyError) as e:
+        fail(f"settling N = {n}: no regulator state ({e})")
+    t_stop = float(st["time"][-1])
     if vals is None:
-        vals = {"steps": float(t.size)}
-        if t[-1] < T_REL + 1.5e-6:
-            fail(f"settling N = {n} stopped at {t[-1] * 1e6:.3f} us")
+        vals = {"steps": float(w["time"].size)}
+        if t_stop < T_REL + 1.5e-6:
+            fail(f"settling N = {n} stopped at {t_stop * 1e6:.3f} us")
+    full = w
+    w = {k: v[w["time"] <= t_stop] for k, v in full.items()}
+    t = w["time"]
     vst = float(np.median(w["v(vst)"][t > T_REL]))
     t_ref = pllwave.rising_edges(t, w["v(ref)"], vdd / 2)
     t_fb = pllwave.rising_edges(t, w["v(fb)"], vst / 2)
@@ -488,60 +515,38 @@ def settle_run(n):
     # fb's edge from the phase's integer crossing, over the run's last 0.5 us
     t_dly, dly = pllwave.edge_delay(t, FREF * t + w["v(ph)"] - settle_theta0(n), t_fb)
     dly = dly[t_dly > t[-1] - 0.5e-6]
-    try:
-        st = pllwave.read_raw(os.path.join(d, "state.raw"))
-        state = {k: float(st[f"v(xreg.{k})"][-1]) for k in REG_NODES}
-    except (OSError, ValueError, KeyError) as e:
-        fail(f"settling N = {n}: no regulator state ({e})")
-    state["vreg"] = float(w["v(vreg)"][-1])
-    return dict(n=n, d=d, whole=whole, lock=lk, settle=settle, spe=spe, steps=vals.get("steps"), wall=wall, end=t[-1], state=state,
-                ref_delay=t_ref[0] - 5e-9,
-                stopped=stopped, agrees=agrees, fb_delay=(float(np.mean(dly)), float(np.std(dly))),
-                fb_rise=pllwave.rise_time(t[t > T_REL], w["v(fb)"][t > T_REL], vst),
-                vctrl_rel=float(w["v(vctrl)"][i_rel]), vst_rel=float(w["v(vst)"][i_rel]),
-                vctrl=float(np.mean(w["v(vctrl)"][end])), vc1=float(np.mean(w["v(vc1)"][end])),
-                vreg=(float(w["v(vreg)"][t > T_REL].min()), float(w["v(vreg)"][t > T_REL].max())),
-                ripple=pllwave.tone(t[end], w["v(vctrl)"][end], FREF), te=te, err=err)
+    r = dict(n=n, d=d, lock=lk, settle=settle, spe=spe, steps=vals.get("steps"), wall=wall, end=t[-1], state=state,
+             ref_delay=t_ref[0] - 5e-9,
+             stopped=stopped, agrees=agrees, fb_delay=(float(np.mean(dly)), float(np.std(dly))),
+             fb_rise=pllwave.rise_time(t[t > T_REL], w["v(fb)"][t > T_REL], vst),
+             vctrl_rel=float(w["v(vctrl)"][i_rel]), vst_rel=float(w["v(vst)"][i_rel]),
+             vctrl=float(np.mean(w["v(vctrl)"][end])), vc1=float(np.mean(w["v(vc1)"][end])),
+             vreg=(float(w["v(vreg)"][t > T_REL].min()), float(w["v(vreg)"][t > T_REL].max())),
+             ripple=pllwave.tone(t[end], w["v(vctrl)"][end], FREF), te=te, err=err)
+    if n in CYCLE_RATIOS:
+        r["step"] = step_response(n, d, full, t_stop, vals["steps"] - st["time"].size)
+    return r
 
 
 # ---- 6. reference phase step from the settled state, against the model ---------------------------------
-# Starts from the settling run's end (vctrl, vc1, the regulator's nodes, fb at the settled error), waits for
-# the start-up to die out, delays every reference edge after STEP_AT by STEP, and follows the phase error.
-def step_ref_source(t_first, t_stop):
-    edges = t_first + np.arange(int((t_stop - t_first) * FREF) + 1) / FREF
-    edges = np.where(edges > STEP_AT, edges + STEP, edges)
-    pts = []
-    for e in edges:
-        pts += [(e - 25e-12, 0), (e + 25e-12, vdd), (e + 7.975e-9, vdd), (e + 8.025e-9, 0)]
-    body = "\n".join(f"+ {t:.6e} {v:.4f}" for t, v in pts)
-    return f"vrefs refs vss pwl(0 0\n{body})\nxrf1 refb refs vdd vss sg13g2_inv_1\nxrf2 ref refb vdd vss sg13g2_inv_2"
-
-
-def step_deck(n, whole=False):
-    s = settled[n]
-    theta0 = FREF * (5e-9 + s["spe"] - divres[n][1])
-    ic = " ".join(f"v({'' if k == 'vreg' else 'xreg.'}{k})={v:.5f}" for k, v in s["state"].items())
-    return f"""* loop 6: reference phase step of {STEP * 1e12:.0f} ps at N = {n}, band {choice[n]}, icp {code[n]}, from the settled state
-.include header.spice
-.include cells.spice
-vvdd vdd 0 {vdd}
-vvss vss 0 0
-{step_ref_source(5e-9, STEP_AT + STEP_SPAN)}
-{controls(n, 0, vdd, whole=False)}
-{settle_blocks(whole)}
-{phase_element(n, theta0, 0)}
-.ic v(ph)=0 v(vctrl)={s["vctrl"]:.5f} v(vc1)={s["vc1"]:.5f}
-.ic {ic}
-.option klu rshunt=1e12
-.control
-set filetype=binary
-tran {SETTLE_MAXSTEP} {STEP_AT + STEP_SPAN} 0 {SETTLE_MAXSTEP}
-let npts = length(time)
-echo "steps = $&npts"
-write step.raw v(ref) v(fb) v(vctrl) v(vst)
-.endc
-.end
-"""
+# The settling run goes on after its lock stop with every reference edge from there delayed by STEP, so the
+# step's base is the settled state itself (the phase error's mean over the STEP_BASE before the step).
+def step_response(n, d, w, t_stop, steps):
+    t = w["time"]
+    vst = float(np.median(w["v(vst)"][t > T_REL]))
+    te, err = pllwave.phase_error(pllwave.rising_edges(t, w["v(ref)"], vdd / 2),
+                                  pllwave.rising_edges(t, w["v(fb)"], vst / 2))
+    after = te > t_stop
+    if not after.any():
+        fail(f"step N = {n}: no reference edge after the lock stop")
+    t_step = te[after][0] - STEP
+    before = (te > t_step - STEP_BASE) & (te < t_stop)
+    if before.sum() < 5 or after.sum() < 0.9 * STEP_SPAN * FREF:
+        fail(f"step N = {n}: too few reference edges around the step")
+    base = float(np.mean(err[before]))
+    drift = float(np.ptp(err[before]))
+    return dict(d=d, steps=steps, base=base, drift=drift, t=te[after] - t_step,
+                response=(err[after] - base) / -STEP)
 
 
 def step_model(lp, t):
@@ -578,30 +583,6 @@ def model_loops(ratios):
         icp = (pump["up"] + pump["dn"]) / 2 * n / 16
         loops[n] = budget.Loop(n, icp, kvco, r, c1, c2, 1 / FREF, f_reg)
     return loops
-
-
-def step_run(n):
-    for whole in SETTLE_DECKS:
-        d, vals = corner.ngspice(f"step_n{n}", step_deck(n, whole), must_pass=False)
-        if vals is not None:
-            break
-    else:
-        fail(f"step N = {n}: no operating point with or without pfdcp's lock windows")
-    if "steps" not in vals:
-        fail(f"step N = {n} printed no step count")
-    w = pllwave.read_raw(os.path.join(d, "step.raw"))
-    t = w["time"]
-    vst = float(np.median(w["v(vst)"]))
-    te, err = pllwave.phase_error(pllwave.rising_edges(t, w["v(ref)"], vdd / 2),
-                                  pllwave.rising_edges(t, w["v(fb)"], vst / 2))
-    before = (te > STEP_AT - 0.2e-6) & (te < STEP_AT)
-    after = te > STEP_AT
-    if before.sum() < 5 or after.sum() < 0.9 * STEP_SPAN * FREF:
-        fail(f"step N = {n}: too few reference edges around the step")
-    base = float(np.mean(err[before]))
-    drift = float(np.ptp(err[before]))
-    return dict(d=d, steps=vals["steps"], base=base, drift=drift, t=te[after] - STEP_AT,
-                response=(err[after] - base) / -STEP)
 
 
 def step_against_model(r, lp):
@@ -696,7 +677,7 @@ vvss vss 0 0
 ikick vss xpll.xring.p1 pulse(0 100u 1n 10p 10p 200p 1)
 .ic v(xpll.vctrl)={s['vctrl'] + nudge:.5f} v(xpll.vc1)={s['vc1'] + nudge:.5f}
 .ic {" ".join(f"v(xpll.{'' if k == 'vreg' else 'xreg.'}{k})={v:.5f}" for k, v in s['state'].items())}
-.option klu{"" if shunt is None else f" rshunt={shunt:.0e}"}
+.option klu reltol={RELTOL}{"" if shunt is None else f" rshunt={shunt:.0e}"}
 .control
 set filetype=binary
 set numdgt=10
@@ -756,26 +737,25 @@ def cycle_run(n):
 
 def main():
     global settled
-    # each ten-cycle ratio's open, ten-cycle and step runs start once its own settling run has ended
+    # each ten-cycle ratio's ten-cycle run starts once its own settling run, the step included, has ended
     settled = {}
     ratios = tuple(n for n in CYCLE_RATIOS if n in counting)
     with ThreadPoolExecutor(max_workers=len(RATIOS)) as ex, \
-            ThreadPoolExecutor(max_workers=2 * len(CYCLE_RATIOS) + 1) as follow:
+            ThreadPoolExecutor(max_workers=len(CYCLE_RATIOS) + 1) as follow:
         settle_jobs = {ex.submit(settle_run, n): n for n in counting}
-        cycle_jobs, step_jobs = {}, {}
+        cycle_jobs = {}
         model_job = None
         for job in as_completed(settle_jobs):
             n = settle_jobs[job]
             settled[n] = job.result()
-            corner.note(f"settling N = {n} ended at {settled[n]['end'] * 1e6:.3f} us")
+            corner.note(f"settling N = {n} stopped locked at {settled[n]['end'] * 1e6:.3f} us")
             if n in ratios:
                 cycle_jobs[n] = follow.submit(cycle_run, n)
-                step_jobs[n] = follow.submit(step_run, n)
             if ratios and model_job is None and all(m in settled for m in ratios):
                 model_job = follow.submit(model_loops, ratios)
         cycles = {n: cycle_jobs[n].result() for n in ratios}
         loops = model_job.result() if ratios else {}
-        steps = {n: step_against_model(step_jobs[n].result(), loops[n]) for n in ratios}
+        steps = {n: step_against_model(settled[n]["step"], loops[n]) for n in ratios}
 
     lock_worst = 0.0
     for n in RATIOS:
@@ -792,7 +772,6 @@ def main():
         if r["steps"] is None:
             fail(f"settling N = {n} printed no step count")
         print(f"settle_steps_n{n} = {int(r['steps'])}")
-        print(f"settle_whole_pfdcp_n{n} = {int(r['whole'])}")
         print(f"settle_end_us_n{n} = {r['end'] * 1e6:.3f}")
         print(f"settle_stopped_locked_n{n} = {int(r['stopped'])}")
         print(f"settle_stop_agrees_n{n} = {int(r['agrees'])}")

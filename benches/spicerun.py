@@ -57,16 +57,6 @@ def _steps(vals, log):
     return int(m[-1]) if m else 0
 
 
-def pfdcp_without_windows(vctrl="vctrl", vc1="vc1"):
-    """pfdcp's parts but its lock windows, on nets of their own (pfd_refb, pfd_fbb). The windows give the
-    loop and the detector nothing back, and their load on refb and fbb, one kit inverter each, is kept."""
-    return f"""xin ref fb pfd_refb pfd_fbb vst vdd vss pfdcp_in
-xloop pfd_refb pfd_fbb pfd_en trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 n0 n1 ib_cp {vctrl} vdd vss pfdcp_loop
-xst pfd_refb pfd_fbb calp st_arm st_cal st_zero ist0 ist1 ist2 ib_st vst {vc1} vdd vss pfdcp_st
-xwr pfd_refw pfd_refb vdd vss sg13g2_inv_1
-xwf pfd_fbw pfd_fbb vdd vss sg13g2_inv_1"""
-
-
 class Corner:
     """The corner that signoff set: its folder, supply, temperature, header and the blocks' netlist."""
 
