@@ -1,8 +1,9 @@
 """Bench `loop`: the PLL's lock at one corner in the two runs that stand in for the whole transistor deck.
 
 Settling run: pfdcp, lf, bias and reg as transistors; ring and divider as one phase-domain element fitted
-in this run to the corner's real reg, ring and divider. Ten-cycle run: the whole transistor deck, started in
-lock from the settling run's end state. Prints name = value lines; exits non-zero when a simulation fails.
+in this run to the corner's real reg, ring and divider. At N = 16 and 13 it goes on after its lock stop with
+a reference phase step. Ten-cycle run: the whole transistor deck, started in lock from the settling run's
+state at its lock stop. Prints name = value lines; exits non-zero when a simulation fails.
 Importing it runs the preparation (steps 1 to 3: preset voltages, band search, Kvco reading, divider).
 """
 import itertools
