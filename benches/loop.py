@@ -36,7 +36,7 @@ T_SETTLE = 5.0e-6        # simulated after the release
 SETTLE_MAXSTEP = 500e-12  # against 200 ps: 7 % less CPU, the settled error 0.05 ps and the step response 0.16 % apart (typ, N = 16)
 SETTLE_RETRY_MAXSTEP = 150e-12
 SETTLE_BUDGET = 150000   # accepted steps a settling run, the step after it included
-RELTOL = 3e-4            # settled error within 1 ps of reltol 3e-5 (1e-3 put it 8 ps low); the ten-cycle run's 5 ps step sets its own steps
+RELTOL = 3e-4            # settled error within 1 ps of reltol 3e-5 (1e-3 put it 8 ps low); the ten-cycle run's step limit sets its steps
 EDGE_LEAD = 60e-12       # phase-locked time point ahead of the source's crossing
 EDGE_RAMP = 20e-12       # and a second one after it
 LOCK_TOL = 50e-12
@@ -47,7 +47,7 @@ STOP_HOLD = 1.05e-6
 T_SEEK = 20e-9           # whole deck with the PFD disabled: the first fb edge after this, then the next takes ref
 CYCLES = 10
 OFFSET = 100e-12         # deliberate phase offset at the first reference edge
-CYCLE_MAXSTEP = 5e-12    # 200 steps a cycle at 1 GHz: the spur is judged on this run
+CYCLE_MAXSTEP = 10e-12   # 100 steps a cycle at 1 GHz: against 5 ps the spur moved 0.15 dB and the power 1 uW (typ, N = 16), at 39 % less CPU
 OPEN_TOL = 10e-12        # the ten-cycle run's first phase error against OFFSET
 CYCLE_BUDGET = 60000     # accepted steps of the ten-cycle run
 STEP = 500e-12           # every reference edge after the settling run's lock stop delayed by this: well above the pump's +-25 ps dither
