@@ -381,13 +381,23 @@ cw_fbo fb_out vss 22f"""
 def lock_monitor(tran, t_end):
     """The run stops itself once locked: 8 ns after each reference edge the last ref and fb edges are
     compared, and the run ends when STOP_HOLD has passed since the last edge outside STOP_TOL. Every
-    measurement must find its edge, or ngspice prints an error and the run fails."""
+    measurement must find its edge, or ngspice prints an error and the run fails.
+    A resume after a failed step (time step too small) starts the whole analysis again, and did so without
+    end, so a run that falls short of its stop is marked short and not resumed again. The stop times are
+    echoed to six digits, hence the 0.1 ns margin."""
     return f"""let tbad = {T_REL:.4e}
 let locked = 0
+let short = 0
 stop when time > {T_REL + 8e-9:.6e}
 {tran}
 let tnow = time[length(time)-1]
+if tnow < {T_REL + 8e-9 - 1e-10:.6e}
+  let short = 1
+end
 while tnow < {t_end:.6e} - 1e-12
+  if short > 0.5
+    break
+  end
   meas tran tr when v(ref)={vdd / 2} rise=LAST
   let vth = v(vst)[length(time)-1]/2
   meas tran tf when v(fb)=$&vth rise=LAST
@@ -404,6 +414,11 @@ while tnow < {t_end:.6e} - 1e-12
   stop when time > $&tnext
   resume
   let tnow = time[length(time)-1]
+  if tnow < tnext - 1e-10
+    if tnow < {t_end:.6e} - 1e-12
+      let short = 1
+    end
+  end
 end
 echo "stop_locked = $&locked"
 echo "stop_last_out = $&tbad"
@@ -420,17 +435,24 @@ def step_control(t_stop):
     point in the reference's low half, every later reference edge is delayed by STEP (the pulse source's
     delay moved by STEP, which leaves its level there unchanged), and STEP_SPAN is followed."""
     def until(t):
-        return f"""delete all
-stop when time > $&{t}
-if time[length(time)-1] < {t_stop - 1e-12:.6e}
-  resume
-end
+        return f"""  delete all
+  stop when time > $&{t}
+  if time[length(time)-1] < {t_stop - 1e-12:.6e}
+    resume
+  end
+  if time[length(time)-1] < {t} - 1e-10
+    let short = 1
+  end
 """
-    return f"""meas tran step_ref when v(ref)={vdd / 2} rise=LAST
-let tquiet = step_ref + 12e-9
-{until("tquiet")}alter @vrefs[pulse] = [ 0 {vdd} {5e-9 - 25e-12 + STEP:.6e} 50p 50p 7.95n 16n ]
-let tfollow = step_ref + {16e-9 + STEP_SPAN + 10e-9:.6e}
-{until("tfollow")}"""
+    return f"""if short < 0.5
+  meas tran step_ref when v(ref)={vdd / 2} rise=LAST
+  let tquiet = step_ref + 12e-9
+{until("tquiet")}end
+if short < 0.5
+  alter @vrefs[pulse] = [ 0 {vdd} {5e-9 - 25e-12 + STEP:.6e} 50p 50p 7.95n 16n ]
+  let tfollow = step_ref + {16e-9 + STEP_SPAN + 10e-9:.6e}
+{until("tfollow")}end
+"""
 
 
 def settle_deck(n, maxstep=SETTLE_MAXSTEP):
@@ -452,6 +474,9 @@ set filetype=binary
 {lock_monitor(f"tran {maxstep} {t_stop:.6e} 0 {maxstep}", T_REL + T_SETTLE)}
 write state.raw v(vreg) {" ".join(f"v(xreg.{k})" for k in REG_NODES)}
 {step_control(t_stop) if n in CYCLE_RATIOS else ""}
+if short > 0.5
+  echo "error: the run fell short of a stop, its time step too small"
+end
 let npts = length(time)
 echo "steps = $&npts"
 write settle.raw v(ref) v(fb) v(vctrl) v(vc1) v(vreg) v(vst) v(ph)
