@@ -33,7 +33,7 @@ VCTRL_SPAN = (-0.16, 0.06)  # V below vmid and above vmid_hi, regulator DC sweep
 T_REL = 0.1e-6           # preset released and PFD enabled
 PHASE0 = 2e-9            # fb behind ref at the release
 T_SETTLE = 5.0e-6        # simulated after the release
-SETTLE_MAXSTEP = 500e-12  # against 200 ps: 7 % less CPU, the settled error 0.05 ps and the step response 0.16 % apart (typ, N = 16)
+SETTLE_MAXSTEP = 200e-12  # 500 ps took 7 % less CPU at typ, N = 16, but its time step collapsed at fast, N = 15, where 200 ps passed
 SETTLE_RETRY_MAXSTEP = 150e-12
 SETTLE_BUDGET = 150000   # accepted steps a settling run, the step after it included
 RELTOL = 3e-4            # settled error within 1 ps of reltol 3e-5 (1e-3 put it 8 ps low); the ten-cycle run's step limit sets its steps
