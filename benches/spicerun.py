@@ -88,7 +88,7 @@ class Corner:
                 fh.write(body)
         returncode, wall, cpu = self._spawn(name, d)
         log = open(os.path.join(d, "run.log"), errors="replace").read()
-        failed = returncode != 0 or re.search(r"^\s*(Error|error):", log, re.M) or "simulation(s) aborted" in log
+        failed = returncode != 0 or re.search(r"^\s*(Error|error):", log, re.M) or re.search(r"simulation(\(s\))? aborted", log)
         vals = {}
         for m in re.finditer(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?![\w.])",
                              log, re.M):
