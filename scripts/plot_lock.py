@@ -20,10 +20,14 @@ folder, n, out = sys.argv[1], int(sys.argv[2]), sys.argv[3]
 log = open(os.path.join(folder, "command.log")).read()
 m = re.search(r"^release_us = ([0-9.eE+-]+)", log, re.M)
 lk = re.search(rf"^lock_us_n{n} = ([0-9.eE+-]+)", log, re.M)
-if not m or not lk:
-    sys.exit(f"plot_lock: {folder}/command.log has no release_us or lock_us_n{n}")
+end = re.search(rf"^settle_end_us_n{n} = ([0-9.eE+-]+)", log, re.M)
+if not m or not lk or not end:
+    sys.exit(f"plot_lock: {folder}/command.log has no release_us, lock_us_n{n} or settle_end_us_n{n}")
 t_rel = float(m.group(1))
 w = pllwave.read_raw(os.path.join(folder, f"settle_n{n}", "settle.raw"))
+# the run goes on past its lock stop with the reference phase step, which the plot leaves out
+keep = w["time"] <= float(end.group(1)) * 1e-6
+w = {k: v[keep] for k, v in w.items()}
 t = w["time"]
 vdd = float(np.max(w["v(ref)"]))
 vst = float(np.median(w["v(vst)"][t > t[-1] / 2]))
