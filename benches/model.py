@@ -49,7 +49,8 @@ ST_PATH_PS_PER_MV = 0.23
 ST_CAL_ERROR_PCT = 2.0   # the plan's calibration-step budget (pulse width within 1 %, CP2 linearity)
 
 # time points a transient run of each kind may take (None: no transient), and all of a corner's together
-STEPS = {"static": None, "preset": 4000, "icp": 6000, "ip2": 9000, "ring": 5000, "ckpath": 7000, "isf": 40000}
+STEPS = {"static": None, "preset": 4000, "icp": 6000, "reset": 12000, "ip2": 12000, "ring": 5000, "ckpath": 7000,
+         "isf": 40000}
 STEP_BUDGET = 300000     # 261,340 at slow, the longest, and 15 %
 
 
@@ -324,21 +325,40 @@ echo "lf_y22i = $&y22i"
         except KeyError as err:
             self.fail(f"the filter deck did not print {err}")
 
-    def pump_deck(self, title, code, body, pfd_en=None):
-        """pfdcp's loop part (PFD1 and CP1) at N = 16 on the corner's bias; the self-test part is idle here.
-        pfd_en: a source for pfd_en's inverter input in place of a static high."""
+    def pump_deck(self, title, code, body, vhold, pfd_en=None):
+        """The whole pfdcp at N = 16 on the corner's bias, PFD1 and CP1 studied and the self-test part idle
+        (st_arm low, vc1 held at vhold); body drives ref and fb and holds vctrl. pfd_en: a source for
+        pfd_en's inverter input in place of a static high."""
         c = self.corner
         return self.head(title) + f"""{c.drive("bias_en", self.vdd)}
 {c.drive("pfd_en", self.vdd if pfd_en is None else pfd_en)}
+{chr(10).join(c.drive(name, 0) for name in ("st_arm", "st_cal", "st_zero", "calp"))}
 {c.bits("n", 3, 2)}
 {c.bits("trim", TRIM_MID, 5)}
 {c.bits("icp", code, 3)}
+{c.bits("ist", 3, 3)}
 xbias bias_en ib_cp ib_st ib_reg vmid vmid_hi vst vdd vss bias
-xloop ref fb pfd_en trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 n0 n1 ib_cp vctrl vdd vss pfdcp_loop
-xrst ib_st ib_st vss vss sg13_lv_nmos w=0.3u l=0.3u m=2
+xpfdcp ref fb calp pfd_en st_arm st_cal st_zero trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2
++ ist0 ist1 ist2 n0 n1 ib_cp ib_st vst vctrl vc1 ph_early ph_late slip_early slip_late vdd vss pfdcp
+vhc1 vc1 vss {vhold:.4f}
 xrrg ib_reg ib_reg vss vss sg13_lv_nmos w=4u l=2u
+cw_flags ph_early vss 22f
+cw_flagl ph_late vss 22f
+cw_slipe slip_early vss 22f
+cw_slipl slip_late vss 22f
 {body}
 """
+
+    @staticmethod
+    def fb_stage(points):
+        """fb through the divider's output stage on vst, high while the 0/1 source of points is 1."""
+        return f"""vfbs fbs vss {points}
+bys ys0 vss v=v(vst)*(1-v(fbs))
+rys ys0 ys 1k
+cys ys vss 20f
+xfbo ys vst vst vss fb fb_out vst vss vdd div_fbout
+cw_fbo fb_out vss 22f
+cw_fb fb vss 10f"""
 
     # CP1: UP then DN alone into a held vctrl at N = 16, then both on for the reset pulse. pfd_en is held
     # low over the operating point and raised at 2 ns: enabled from the start, the flip-flops could leave
@@ -346,16 +366,12 @@ xrrg ib_reg ib_reg vss vss sg13_lv_nmos w=4u l=2u
     def icp(self, code, vhold):
         body = f"""vhold vctrl vss {vhold:.4f}
 vrefs refs vss pwl(0 0 5n 0 5.05n {self.vdd} 40n {self.vdd} 40.05n 0 50n 0 50.05n {self.vdd})
-xrf1 refb refs vdd vss sg13g2_inv_1
-xrf2 ref refb vdd vss sg13g2_inv_2
-vfbs fbs vss pwl(0 0 25n 0 25.05n {self.vdd} 28n {self.vdd} 28.05n 0 30n 0 30.05n {self.vdd})
-xff1 fbb fbs vdd vss sg13g2_inv_1
-xff2 fb fbb vdd vss sg13g2_inv_2
-cw_fb fb vss 10f
+xrf1 refs_b refs vdd vss sg13g2_inv_1
+xrf2 ref refs_b vdd vss sg13g2_inv_2
+{self.fb_stage("pwl(0 0 25n 0 25.05n 1 28n 1 28.05n 0 30n 0 30.05n 1)")}
 .tran 0.5n 55n 0 40p
 .meas tran iup_a avg i(vhold) from=12n to=24n
 .meas tran idn_a avg i(vhold) from=37n to=49n
-.meas tran t_reset trig v(xloop.up) val={self.vdd / 2} rise=2 targ v(xloop.up) val={self.vdd / 2} fall=2
 .control
 set filetype=binary
 run
@@ -366,38 +382,101 @@ write pump.raw all
 """
         enable = f"pwl(0 {self.vdd} 2n {self.vdd} 2.05n 0)"
         d, v = self.run(f"icp{code}", self.pump_deck(f"CP1 range code {code} at N = 16: UP and DN into vctrl held at "
-                                                     f"{vhold:.4f} V", code, body, pfd_en=enable), "icp")
-        for k in ("iup_a", "idn_a", "t_reset"):
+                                                     f"{vhold:.4f} V", code, body, vhold, pfd_en=enable), "icp")
+        for k in ("iup_a", "idn_a"):
             if k not in v:
                 self.fail(f"the CP1 deck of code {code} did not measure {k}")
         # i(vhold) is the current into the source's + terminal: UP pushes it in, DN pulls it out
-        return dict(up=v["iup_a"], dn=-v["idn_a"], t_reset=v["t_reset"], folder=d)
+        return dict(up=v["iup_a"], dn=-v["idn_a"], folder=d)
+
+    # PFD1's reset pulse from charge: UP alone, then ref = fb every 8 ns, at trim 0 and at trim 31. UP's
+    # time on at each reset is the difference of the two codes' charges a cycle over that of their UP
+    # currents; the reset pulse is that time less fbb's lag behind refb where fb is the later.
+    def reset(self, code, vhold):
+        v0, lead = self.vdd, 0.2e-9
+        ref = " ".join(f"{t}n 0 {t + 0.05:g}n {v0} {t + 4 if t > 8 else 15}n {v0} {(t + 4 if t > 8 else 15) + 0.05:g}n 0"
+                       for t in (8, 20, 28, 36))
+        body = f"""vhold vctrl vss {vhold:.4f}
+vrefs refs vss pwl(0 0 {ref})
+xrf1 refs_b refs vdd vss sg13g2_inv_1
+xrf2 ref refs_b vdd vss sg13g2_inv_2
+{self.fb_stage(f"pulse(0 1 {20e-9 - lead:.5e} 20p 20p 3.95n 8n)")}
+.control
+alter vtrim4 dc={v0}
+tran 10p 42n 0 20p
+meas tran iup0 avg i(vhold) from=11n to=19n
+meas tran q0 integ i(vhold) from=26n to=42n
+let iup0_s = iup0
+let q0_s = q0
+set iup0 = "$&iup0_s"
+set q0 = "$&q0_s"
+destroy all
+{chr(10).join(f"alter vtrim{b} dc=0" for b in range(5))}
+tran 10p 42n 0 20p
+meas tran iup31 avg i(vhold) from=11n to=19n
+meas tran q31 integ i(vhold) from=26n to=42n
+meas tran trb1 when v(xpfdcp.refb)={v0 / 2} rise=3
+meas tran tfbb1 when v(xpfdcp.fbb)={v0 / 2} rise=2
+meas tran trb2 when v(xpfdcp.refb)={v0 / 2} rise=4
+meas tran tfbb2 when v(xpfdcp.fbb)={v0 / 2} rise=3
+let up_on = (q31 - $q0)/2/(iup31 - $iup0)
+let fbb_lag = (tfbb1 - trb1 + tfbb2 - trb2)/2
+echo "reset_up_on_s = $&up_on"
+echo "reset_fbb_lag_s = $&fbb_lag"
+.endc
+.end
+"""
+        _, v = self.run("reset", self.pump_deck(f"PFD1's reset pulse from CP1's charge at trim 0 and 31, CP1 code {code}, "
+                                                f"vctrl held at {vhold:.4f} V", code, body, vhold), "reset")
+        for k in ("reset_up_on_s", "reset_fbb_lag_s"):
+            if k not in v:
+                self.fail(f"the reset deck did not print {k}")
+        return v["reset_up_on_s"] - max(0.0, v["reset_fbb_lag_s"])
 
     # CP2: calp held high while armed in calibration, ist stepped through its codes, vc1 held
     def ip2(self, vhold):
+        """Ip2 at each ist code with vc1 at vhold, then at ist 3 with vc1 0.1 V below and above it and at
+        ist 7 0.1 V above it: ([Ip2 by code], {name: Ip2})."""
         c = self.corner
         span = 8e-9
         t0 = 10e-9
+        segments = [(k, 0.0) for k in range(IST_CODES)] + [(3, -0.1), (3, 0.1), (7, 0.1)]
+        names = {IST_CODES: "ip2_low_a", IST_CODES + 1: "ip2_high_a", IST_CODES + 2: "ip2_ist7_high_a"}
         bits = []
         for i in range(3):
             pts = [f"0 {self.vdd}"]
-            for k in range(1, IST_CODES):
+            for k in range(1, len(segments)):
                 t = t0 + k * span
-                old, new = ((k - 1) >> i) & 1, (k >> i) & 1
+                old, new = (segments[k - 1][0] >> i) & 1, (segments[k][0] >> i) & 1
                 if old != new:
                     pts += [f"{t - 50e-12:.4e} {self.vdd * (1 - old)}", f"{t:.4e} {self.vdd * (1 - new)}"]
             bits.append(f"vist{i} ist{i}_b vss pwl({' '.join(pts)})\nxdist{i} ist{i} ist{i}_b vdd vss sg13g2_inv_1")
-        stop = t0 + IST_CODES * span
+        held = [f"0 {vhold:.4f}"]
+        for k in range(1, len(segments)):
+            if segments[k][1] != segments[k - 1][1]:
+                t = t0 + k * span
+                held += [f"{t - 50e-12:.4e} {vhold + segments[k - 1][1]:.4f}", f"{t:.4e} {vhold + segments[k][1]:.4f}"]
+        stop = t0 + len(segments) * span
         meas = "\n".join(f".meas tran ip2_a_{k} avg i(vhc1) from={t0 + k * span + span / 2:.4e} "
-                         f"to={t0 + (k + 1) * span - 0.2e-9:.4e}" for k in range(IST_CODES))
-        deck = self.head("CP2 with calp held high in calibration, ist stepped 0 to 7, vc1 held") + f"""{c.drive("bias_en", self.vdd)}
+                         f"to={t0 + (k + 1) * span - 0.2e-9:.4e}" for k in range(len(segments)))
+        deck = self.head("CP2 of the whole pfdcp with calp held high in calibration, ist stepped 0 to 7 with vc1 held, "
+                         "then ist 3 and 7 with vc1 0.1 V off; PFD1 off") + f"""{c.drive("bias_en", self.vdd)}
 xbias bias_en ib_cp ib_st ib_reg vmid vmid_hi vst vdd vss bias
-xst ref fb calp st_arm st_cal st_zero ist0 ist1 ist2 ib_st vst vc1 vdd vss pfdcp_st
-xrcp ib_cp ib_cp vss vss sg13_lv_nmos w=1u l=4u m=16
+xpfdcp ref fb calp pfd_en st_arm st_cal st_zero trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2
++ ist0 ist1 ist2 n0 n1 ib_cp ib_st vst vctrl vc1 ph_early ph_late slip_early slip_late vdd vss pfdcp
 xrrg ib_reg ib_reg vss vss sg13_lv_nmos w=4u l=2u
-vhc1 vc1 vss {vhold:.4f}
+vhc1 vc1 vss pwl({" ".join(held)})
+vhct vctrl vss {vhold:.4f}
 vref ref vss 0
 vfb fb vss 0
+{c.drive("pfd_en", 0)}
+{c.bits("n", 3, 2)}
+{c.bits("trim", TRIM_MID, 5)}
+{c.bits("icp", 3, 3)}
+cw_flags ph_early vss 22f
+cw_flagl ph_late vss 22f
+cw_slipe slip_early vss 22f
+cw_slipl slip_late vss 22f
 {c.drive("st_arm", f"pwl(0 {self.vdd} 4n {self.vdd} 4.05n 0)")}
 {c.drive("st_cal", self.vdd)}
 {c.drive("st_zero", 0)}
@@ -408,12 +487,10 @@ vfb fb vss 0
 .end
 """
         _, v = self.run("ip2", deck, "ip2")
-        out = []
-        for k in range(IST_CODES):
+        for k in range(len(segments)):
             if f"ip2_a_{k}" not in v:
-                self.fail(f"the CP2 deck did not measure ist {k}")
-            out.append(v[f"ip2_a_{k}"])
-        return out
+                self.fail(f"the CP2 deck did not measure segment {k} (ist {segments[k][0]}, vc1 {segments[k][1]:+.1f} V)")
+        return [v[f"ip2_a_{k}"] for k in range(IST_CODES)], {name: v[f"ip2_a_{k}"] for k, name in names.items()}
 
     # regulator DC output against vctrl and a load current
     def reg_table(self, lo, hi):
@@ -556,7 +633,7 @@ wrdata regnoise.txt onoise_spectrum
         t = w["time"]
         fixed = {"v(vdd)", "v(vss)", "v(vctrl)"}
         nodes = [k for k in w if k.startswith("v(") and k not in fixed and not k.endswith("_b)") and "#" not in k
-                 and not k.startswith(("v(ref", "v(fb"))]
+                 and not k.startswith(("v(ref", "v(fb", "v(ys"))]
         out = {}
         for state, at, ref, fb in (("up", 23e-9, self.vdd, 0), ("dn", 48e-9, 0, self.vdd)):
             i = int(np.argmin(np.abs(t - at)))
@@ -564,7 +641,7 @@ wrdata regnoise.txt onoise_spectrum
             body = f"""vhold vh vss dc {vhold:.4f} ac 1
 rsense vctrl vh 1 noisy=0
 vref ref vss {ref}
-vfb fb vss {fb}
+bfb fb vss v={"v(vst)" if fb else 0}
 {sets}
 .control
 op
@@ -577,7 +654,7 @@ wrdata pumpnoise.txt onoise_spectrum
 .end
 """
             d, v = self.run(f"pumpnoise_{state}", self.pump_deck(f"CP1 code {code}, {state.upper()} on: noise current "
-                                                                 f"into vctrl", code, body), "static")
+                                                                 f"into vctrl", code, body, vhold), "static")
             if "pump_i" not in v:
                 self.fail(f"pump noise {state}: no operating point")
             data = np.loadtxt(os.path.join(d, "pumpnoise.txt"))
@@ -812,10 +889,11 @@ def main():
     isf_job = pool.submit(bench.isf, L16["band"], L16["vr"], 16 * FREF)
 
     icp = {k: j.result() for k, j in icp_jobs.items()}
-    ip2 = ip2_job.result()
+    ip2, ip2_range = ip2_job.result()
     icp_n16 = [(icp[k]["up"] + icp[k]["dn"]) / 2 for k in range(ICP_CODES)]
     code16 = lock[16]["code"]
     pump_job = pool.submit(bench.pump_noise, code16, vmid, icp[code16]["folder"])
+    reset_job = pool.submit(bench.reset, code16, vmid)
 
     for n in RATIOS:
         lo, hi = ck[n][0].result(), ck[n][1].result()
@@ -841,7 +919,7 @@ def main():
 
     # CP1 noise, averaged over the reference period by the both-on time
     pn = pump_job.result()
-    t_reset = icp[code16]["t_reset"]
+    t_reset = reset_job.result()
     cp_noise = pump_noise_average(pn["up"]["f"], pn["up"]["s"] + pn["dn"]["s"], t_reset * FREF, FC_TARGET)
     for state in ("up", "dn"):
         want = icp[code16][state]
@@ -930,6 +1008,8 @@ def main():
     for k in range(IST_CODES):
         print(f"ip2_ma_ist{k} = {ip2[k] * 1e3:.4f}")
         print(f"ip2_law_error_pct_ist{k} = {100 * (ip2[k] / ((0.55 + 0.15 * k) * 1e-3) - 1):.2f}")
+    for name, value in ip2_range.items():
+        print(f"{name[:-2]}_ma = {value * 1e3:.4f}")
     for b in range(BANDS):
         print(f"band{b}_mhz_at_vmid = {f_mid[b] / 1e6:.2f}")
     for n in RATIOS:

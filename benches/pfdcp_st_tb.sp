@@ -1,135 +1,197 @@
-pfdcp_st_tb -- self-test pump: charge per armed reading at fb lag 0, 100 and 500 ps, Ip2, DL1, Q0, zero reading, one calp pulse per arming, quiescent current; ist 3, vc1 at vmid
-* eight copies in one 40 ns run, each into an ideal 80 pF charged to vmid until 8 ns; st_arm is high from
-* 10.5 to 36.5 ns, the reading is the ref edge at 18 ns, and each copy's charge is C1 times vc's move from 9 to 38 ns
-*   xl0, xl1, xl2  normal reading, fb 0, 100, 500 ps behind ref: the slope of Q against lag is Ip2
-*   xs1, xs2       st_cal with one calp pulse of 1 and 2 ns: Q0, the charge of a zero-width pulse
-*   fit Q = Ip2 (t + DL1) + Q0, so DL1 = (intercept of the lag line - Q0) / Ip2
-*   xz             st_zero with fb 300 ps late, which must be ignored
-*   xc             st_cal with calp every 16 ns: delivered over one pulse is 1 when one pulse reaches CP2 (DR8)
-*   xq             self-test off, ref and fb running: quiescent current from vdd and vst
-.include ../circuits/pfdcp.sp
-.param c1=80p lagz=300p
-vsup vdd 0 {vdd}
+pfdcp_st_tb -- self-test part of the whole pfdcp: readings at fb lag 0, 100 and 500 ps and fb leading by 100 and 200 ps, st_zero, calp widths 0.1 to 2.5 ns, one calp pulse per arming, idle current
+* Written by benches/pfdcp_st_decks.py. One reading a 12 ns reference cycle, ist 3, vc1 held at vmid.
+* Each reading's charge is CP2's current into vc1 integrated over its cycle, arming and disarming included;
+* the lags are measured at pfdcp's pins (ref at vdd/2, fb at vst/2), and the fits take them as measured.
+* calper holds st_cal over two cycles with calp in each: one pulse reaches CP2 when the arm gate closes.
+* the divider's output stage, a copy of div_fbout in circuits/div.sp (tests/test_pfdcp_whole.py)
+.subckt div_fbout y ck xb rst fb fb_out vp vn vdd
+XP3 q y vp vp sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; alone, no series device: steep, low-jitter edge on q
+XN3A q ck t3 vn sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; three-high stack for the falling edge (timing not critical)
+XN3B t3 y t4 vn sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; three-high stack
+XN3C t4 xb vn vn sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; blocks the pull-down unless D = 1: no dip on q
+XNR q rst vn vn sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; rst holds q low while Y is high (ck stopped low); small, only static
+* fb buffer
+XFN1 qn q vn vn sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; sets fb's edge: XFP2's gate falls in ~50 ps
+XFP1 qn q vp vp sg13_lv_pmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; 2x n for equal edges
+XFN2 fb qn vn vn sg13_lv_nmos w=4.0u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; fb edges under 80 ps into its route and pfdcp_in
+XFP2 fb qn vp vp sg13_lv_pmos w=8.0u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; 2x n for equal edges
+* fb_out buffer on vdd, for the logic's kit cells
+XON1 qo q vn vn sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; small: light load on q
+XOP1 qo q vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u ; weak p: falls against a 0.25-0.39 V vsg
+XON2 fb_out qo vn vn sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives a flip-flop clock and 20 fF of route
+XOP2 fb_out qo vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 2x n for equal edges
+CQ q vn 2f
+CQN qn vn 2f
+CQO qo vn 2f
+CFB fb vn 5f
+.ends div_fbout
 
-* bias at the corner: vst, vmid and ib_st, each copy's ib_st mirrored from it
+* bias at the corner: ib_cp and ib_st straight into pfdcp, vst and vmid through buffers
 ven en 0 {vdd}
-xb en ib_cp bst ib_reg vmid vmid_hi vstb vdd 0 bias
-xlcp ib_cp ib_cp 0 0 sg13_lv_nmos w=1u l=4u m=16
-vmst bst ib_st_d 0
-xlst ib_st_d ib_st_d 0 0 sg13_lv_nmos w=0.3u l=0.3u m=2
+xb en ib_cp ib_st ib_reg vmid vmid_hi vstb vdd 0 bias
 xlrg ib_reg ib_reg 0 0 sg13_lv_nmos w=4u l=2u
-evst vst 0 vstb 0 1
 emid mid 0 vmid 0 1
 
-* ideal reference and feedback, vdd swing, 50 ps edges
-vref ref   0 pulse(0 {vdd} 2n 50p 50p 7.95n 16n)
-vfb0 fb0   0 pulse(0 {vdd} 2n 50p 50p 7.95n 16n)
-vfb1 fb1   0 pulse(0 {vdd} 2.1n 50p 50p 7.95n 16n)
-vfb2 fb2   0 pulse(0 {vdd} 2.5n 50p 50p 7.95n 16n)
-vfbz fbz   0 pulse(0 {vdd} {2n+lagz} 50p 50p 7.95n 16n)
-* controls from the logic (vdd swing)
-varm arm   0 pwl(0 0 10.5n 0 10.55n {vdd} 36.5n {vdd} 36.55n 0)
-vhi  hi    0 dc {vdd}
-vlo  lo    0 dc 0
-* calp: one pulse 1 ns / 2 ns at the reading's ref edge (+0.3 ns), or one every 16 ns
-vcp1 cp1   0 pwl(0 0 18.3n 0 18.35n {vdd} 19.3n {vdd} 19.35n 0)
-vcp2 cp2   0 pwl(0 0 18.3n 0 18.35n {vdd} 20.3n {vdd} 20.35n 0)
-vcpp cpp   0 pulse(0 {vdd} 2.3n 50p 50p 0.95n 16n)
-* each copy's ib_st
-fib_l0 vdd ib_l0 vmst 1
-fib_l1 vdd ib_l1 vmst 1
-fib_l2 vdd ib_l2 vmst 1
-fib_s1 vdd ib_s1 vmst 1
-fib_s2 vdd ib_s2 vmst 1
-fib_z vdd ib_z vmst 1
-fib_c vdd ib_c vmst 1
-fib_q vdd ib_q vmst 1
+* ref through kit inverters, 50 ps source edges; fb through the divider's output stage on its own vst
+vrefs refs 0 pulse(0 {vdd} 7.9750n 50p 50p 3.3500n 12.0000n)
+xrf1 refs_b refs vdd 0 sg13g2_inv_1
+xrf2 ref refs_b vdd 0 sg13g2_inv_2
+evfb vst_fb 0 vstb 0 1
+vfbs fbs 0 pwl(0.0000n 1 7.7930n 1 7.8130n 0 11.1930n 0 11.2130n 1 19.7930n 1 19.8130n 0 23.1930n 0 23.2130n 1 31.8930n 1 31.9130n 0 35.2930n 0 35.3130n 1 44.2930n 1 44.3130n 0 47.6930n 0 47.7130n 1 55.6930n 1 55.7130n 0 59.0930n 0 59.1130n 1 67.5930n 1 67.6130n 0 70.9930n 0 71.0130n 1 80.0930n 1 80.1130n 0 83.4930n 0 83.5130n 1 91.7930n 1 91.8130n 0 95.1930n 0 95.2130n 1 103.7930n 1 103.8130n 0 107.1930n 0 107.2130n 1 115.7930n 1 115.8130n 0 119.1930n 0 119.2130n 1 127.7930n 1 127.8130n 0 131.1930n 0 131.2130n 1 139.7930n 1 139.8130n 0 143.1930n 0 143.2130n 1 151.7930n 1 151.8130n 0 155.1930n 0 155.2130n 1 163.7930n 1 163.8130n 0 167.1930n 0 167.2130n 1 175.7930n 1 175.8130n 0 179.1930n 0 179.2130n 1 187.7930n 1 187.8130n 0 191.1930n 0 191.2130n 1)
+bys ys0 0 v=v(vst_fb)*v(fbs)
+rys ys0 ys 1k
+cys ys 0 20f
+xfbo ys vst_fb vst_fb 0 fb fb_out vst_fb 0 vdd div_fbout
+cw_fbo fb_out 0 22f
+cw_fb fb 0 10f
+bhalf fb_half 0 v=v(vst_fb)/2
 
-*   ref fb  calp st_arm st_cal st_zero ist0 ist1 ist2 ib_st vst vc1 vdd vss
-xl0 ref fb0 lo  arm  lo  lo  hi hi lo ib_l0 vst vc_l0 vdd 0 pfdcp_st
-xl1 ref fb1 lo  arm  lo  lo  hi hi lo ib_l1 vst vc_l1 vdd 0 pfdcp_st
-xl2 ref fb2 lo  arm  lo  lo  hi hi lo ib_l2 vst vc_l2 vdd 0 pfdcp_st
-xs1 ref fb0 cp1 arm  hi  lo  hi hi lo ib_s1 vst vc_s1 vdd 0 pfdcp_st
-xs2 ref fb0 cp2 arm  hi  lo  hi hi lo ib_s2 vst vc_s2 vdd 0 pfdcp_st
-xz  ref fbz lo  arm  lo  hi  hi hi lo ib_z  vst vc_z  vdd 0 pfdcp_st
-xc  ref fb0 cpp arm  hi  lo  hi hi lo ib_c  vst vc_c  vdd 0 pfdcp_st
-* quiescent copy on its own meters; its ib_st comes from the mirror, not from vddq
-vmq vdd vddq dc 0
-vmsq vst vstq dc 0
-xq  ref fb0 cpp lo   lo  lo  hi hi lo ib_q  vstq vc_q vddq 0 pfdcp_st
+* controls from the logic through kit inverters; static codes as levels on switch gates
+vsarm arm_b 0 pwl(0.0000n {vdd} 13.6000n {vdd} 13.6200n 0 23.8000n 0 23.8200n {vdd} 25.6000n {vdd} 25.6200n 0 35.8000n 0 35.8200n {vdd} 37.6000n {vdd} 37.6200n 0 47.8000n 0 47.8200n {vdd} 49.6000n {vdd} 49.6200n 0 59.8000n 0 59.8200n {vdd} 61.6000n {vdd} 61.6200n 0 71.8000n 0 71.8200n {vdd} 73.6000n {vdd} 73.6200n 0 83.8000n 0 83.8200n {vdd} 85.6000n {vdd} 85.6200n 0 95.8000n 0 95.8200n {vdd} 97.6000n {vdd} 97.6200n 0 107.8000n 0 107.8200n {vdd} 109.6000n {vdd} 109.6200n 0 119.8000n 0 119.8200n {vdd} 121.6000n {vdd} 121.6200n 0 131.8000n 0 131.8200n {vdd} 133.6000n {vdd} 133.6200n 0 143.8000n 0 143.8200n {vdd} 145.6000n {vdd} 145.6200n 0 155.8000n 0 155.8200n {vdd} 157.6000n {vdd} 157.6200n 0 167.8000n 0 167.8200n {vdd} 169.6000n {vdd} 169.6200n 0 191.8000n 0 191.8200n {vdd})
+xdarm st_arm arm_b vdd 0 sg13g2_inv_1
+vscal cal_b 0 pwl(0.0000n {vdd} 84.5000n {vdd} 84.6000n 0 192.5000n 0 192.6000n {vdd})
+xdcal st_cal cal_b vdd 0 sg13g2_inv_1
+vszero zero_b 0 pwl(0.0000n {vdd} 72.5000n {vdd} 72.6000n 0 84.5000n 0 84.6000n {vdd})
+xdzero st_zero zero_b vdd 0 sg13g2_inv_1
+vscalp calp_b 0 pwl(0.0000n {vdd} 92.3000n {vdd} 92.3200n 0 92.4000n 0 92.4200n {vdd} 104.3000n {vdd} 104.3200n 0 104.5500n 0 104.5700n {vdd} 116.3000n {vdd} 116.3200n 0 116.8000n 0 116.8200n {vdd} 128.3000n {vdd} 128.3200n 0 129.3000n 0 129.3200n {vdd} 140.3000n {vdd} 140.3200n 0 141.8000n 0 141.8200n {vdd} 152.3000n {vdd} 152.3200n 0 154.3000n 0 154.3200n {vdd} 164.3000n {vdd} 164.3200n 0 166.8000n 0 166.8200n {vdd} 176.3000n {vdd} 176.3200n 0 177.3000n 0 177.3200n {vdd} 188.3000n {vdd} 188.3200n 0 189.3000n 0 189.3200n {vdd})
+xdcalp calp calp_b vdd 0 sg13g2_inv_2
+cw_calp calp 0 10f
+ven_pfd pfd_en_b 0 {vdd}
+xdpfd pfd_en pfd_en_b vdd 0 sg13g2_inv_1
+vn0 n0 0 {vdd}
+vn1 n1 0 {vdd}
+vt0 trim0 0 0
+vt1 trim1 0 0
+vt2 trim2 0 0
+vt3 trim3 0 0
+vt4 trim4 0 {vdd}
+vi0 icp0 0 {vdd}
+vi1 icp1 0 {vdd}
+vi2 icp2 0 0
+vs0 ist0 0 {vdd}
+vs1 ist1 0 {vdd}
+vs2 ist2 0 0
 
-* ideal C1 on each vc1
-cl0 vc_l0 0 {c1}
-cl1 vc_l1 0 {c1}
-cl2 vc_l2 0 {c1}
-cs1 vc_s1 0 {c1}
-cs2 vc_s2 0 {c1}
-cz  vc_z  0 {c1}
-cc  vc_c  0 {c1}
-cq  vc_q  0 {c1}
+* the whole block; PFD1 held off, CP1 into vctrl held at vmid, vc1 held through the charge sense
+xpfdcp ref fb calp pfd_en st_arm st_cal st_zero trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2
++ ist0 ist1 ist2 n0 n1 ib_cp ib_st vst vctrl vc1 ph_early ph_late slip_early slip_late vddp 0 pfdcp
+evct vctrl 0 vmid 0 1
+evc1 vc1h 0 vmid 0 1
+vsst vc1 vc1h 0
+cw_phe ph_early 0 22f
+cw_phl ph_late 0 22f
+cw_sle slip_early 0 22f
+cw_sll slip_late 0 22f
 
-* each vc charged to vmid until 8 ns
-vload load 0 pwl(0 1 8n 1 8.05n 0)
-.model charge sw vt=0.5 vh=0.1 ron=100 roff=1e15
-s_l0 mid vc_l0 load 0 charge
-s_l1 mid vc_l1 load 0 charge
-s_l2 mid vc_l2 load 0 charge
-s_s1 mid vc_s1 load 0 charge
-s_s2 mid vc_s2 load 0 charge
-s_z mid vc_z load 0 charge
-s_c mid vc_c load 0 charge
-s_q mid vc_q load 0 charge
+* pfdcp's own supplies on meters
+vsup vdd 0 {vdd}
+vmq vdd vddp 0
+evst vstm 0 vstb 0 1
+vmsq vstm vst 0
 
-.option itl4=50
-.tran 1p 40n 0 10p
+.option itl4=50 method=gear reltol=1e-4
+.tran 1p 192.6000n 0 10p
 
-* charge per reading, pC
-.meas tran vl0a find v(vc_l0) at=9n
-.meas tran vl0b find v(vc_l0) at=38n
-.meas tran vl1a find v(vc_l1) at=9n
-.meas tran vl1b find v(vc_l1) at=38n
-.meas tran vl2a find v(vc_l2) at=9n
-.meas tran vl2b find v(vc_l2) at=38n
-.meas tran vs1a find v(vc_s1) at=9n
-.meas tran vs1b find v(vc_s1) at=38n
-.meas tran vs2a find v(vc_s2) at=9n
-.meas tran vs2b find v(vc_s2) at=38n
-.meas tran vza  find v(vc_z) at=9n
-.meas tran vzb  find v(vc_z) at=38n
-.meas tran vca  find v(vc_c) at=9n
-.meas tran vcb  find v(vc_c) at=38n
-.meas tran vqa  find v(vc_q) at=9n
-.meas tran vqb  find v(vc_q) at=38n
-.meas tran q_lag0_pc   param='80*(vl0b-vl0a)'
-.meas tran q_lag100_pc param='80*(vl1b-vl1a)'
-.meas tran q_lag500_pc param='80*(vl2b-vl2a)'
-.meas tran q_cal1ns_pc param='80*(vs1b-vs1a)'
-.meas tran q_cal2ns_pc param='80*(vs2b-vs2a)'
-.meas tran q_zero_pc   param='80*(vzb-vza)'
-.meas tran q_calper_pc param='80*(vcb-vca)'
-.meas tran q_off_fc    param='80000*(vqb-vqa)'
-* least-squares slope over lags 0, 0.1 and 0.5 ns
+* charge of each reading, pC
+.meas tran q_lag0_c integ i(vsst) from=13.3000n to=24.4000n
+.meas tran tr_lag0 when v(ref)={vdd/2} rise=2
+.meas tran tf_lag0 when v(fb)=v(fb_half) rise=2
+.meas tran lag_lag0_ps param='1e12*(tf_lag0-tr_lag0)'
+.meas tran q_lag100_c integ i(vsst) from=25.3000n to=36.4000n
+.meas tran tr_lag100 when v(ref)={vdd/2} rise=3
+.meas tran tf_lag100 when v(fb)=v(fb_half) rise=3
+.meas tran lag_lag100_ps param='1e12*(tf_lag100-tr_lag100)'
+.meas tran q_lag500_c integ i(vsst) from=37.3000n to=48.4000n
+.meas tran tr_lag500 when v(ref)={vdd/2} rise=4
+.meas tran tf_lag500 when v(fb)=v(fb_half) rise=4
+.meas tran lag_lag500_ps param='1e12*(tf_lag500-tr_lag500)'
+.meas tran q_lead100_c integ i(vsst) from=49.3000n to=60.4000n
+.meas tran tr_lead100 when v(ref)={vdd/2} rise=5
+.meas tran tf_lead100 when v(fb)=v(fb_half) rise=5
+.meas tran lag_lead100_ps param='1e12*(tf_lead100-tr_lead100)'
+.meas tran q_lead200_c integ i(vsst) from=61.3000n to=72.4000n
+.meas tran tr_lead200 when v(ref)={vdd/2} rise=6
+.meas tran tf_lead200 when v(fb)=v(fb_half) rise=6
+.meas tran lag_lead200_ps param='1e12*(tf_lead200-tr_lead200)'
+.meas tran q_zero_c integ i(vsst) from=73.3000n to=84.4000n
+.meas tran tr_zero when v(ref)={vdd/2} rise=7
+.meas tran tf_zero when v(fb)=v(fb_half) rise=7
+.meas tran lag_zero_ps param='1e12*(tf_zero-tr_zero)'
+.meas tran q_cal100ps_c integ i(vsst) from=85.3000n to=96.4000n
+.meas tran q_cal250ps_c integ i(vsst) from=97.3000n to=108.4000n
+.meas tran q_cal500ps_c integ i(vsst) from=109.3000n to=120.4000n
+.meas tran q_cal1ns_c integ i(vsst) from=121.3000n to=132.4000n
+.meas tran q_cal1500ps_c integ i(vsst) from=133.3000n to=144.4000n
+.meas tran q_cal2ns_c integ i(vsst) from=145.3000n to=156.4000n
+.meas tran q_cal2500ps_c integ i(vsst) from=157.3000n to=168.4000n
+.meas tran q_calper_c integ i(vsst) from=169.3000n to=192.4000n
+.meas tran q_off_c integ i(vsst) from=1.3000n to=12.4000n
+.meas tran q_lag0_pc param='1e12*q_lag0_c'
+.meas tran q_lag100_pc param='1e12*q_lag100_c'
+.meas tran q_lag500_pc param='1e12*q_lag500_c'
+.meas tran q_lead100_pc param='1e12*q_lead100_c'
+.meas tran q_lead200_pc param='1e12*q_lead200_c'
+.meas tran q_zero_pc param='1e12*q_zero_c'
+.meas tran q_cal100ps_pc param='1e12*q_cal100ps_c'
+.meas tran q_cal250ps_pc param='1e12*q_cal250ps_c'
+.meas tran q_cal500ps_pc param='1e12*q_cal500ps_c'
+.meas tran q_cal1ns_pc param='1e12*q_cal1ns_c'
+.meas tran q_cal1500ps_pc param='1e12*q_cal1500ps_c'
+.meas tran q_cal2ns_pc param='1e12*q_cal2ns_c'
+.meas tran q_cal2500ps_pc param='1e12*q_cal2500ps_c'
+.meas tran q_calper_pc param='1e12*q_calper_c'
+.meas tran q_off_fc param='1e15*q_off_c'
+
+* Ip2 as the slope of charge against the measured lag, least squares over lags 0, 100 and 500 ps
+.meas tran xbar_ns param='(lag_lag0_ps+lag_lag100_ps+lag_lag500_ps)/3000'
 .meas tran qbar_pc param='(q_lag0_pc+q_lag100_pc+q_lag500_pc)/3'
-.meas tran ip2_ma param='((-0.2)*(q_lag0_pc-qbar_pc)+(-0.1)*(q_lag100_pc-qbar_pc)+0.3*(q_lag500_pc-qbar_pc))/0.14'
-.meas tran qlag_icpt_pc param='qbar_pc-ip2_ma*0.2'
+.meas tran sxx param='(lag_lag0_ps/1000-xbar_ns)^2+(lag_lag100_ps/1000-xbar_ns)^2+(lag_lag500_ps/1000-xbar_ns)^2'
+.meas tran sxq param='(lag_lag0_ps/1000-xbar_ns)*(q_lag0_pc-qbar_pc)+(lag_lag100_ps/1000-xbar_ns)*(q_lag100_pc-qbar_pc)+(lag_lag500_ps/1000-xbar_ns)*(q_lag500_pc-qbar_pc)'
+.meas tran ip2_ma param='sxq/sxx'
+.meas tran qlag_icpt_pc param='qbar_pc-ip2_ma*xbar_ns'
 .meas tran ip2_cal_ma param='(q_cal2ns_pc-q_cal1ns_pc)/1'
 .meas tran q0_fc param='1000*(2*q_cal1ns_pc-q_cal2ns_pc)'
 .meas tran dl1_ps param='1000*(qlag_icpt_pc-q0_fc/1000)/ip2_ma'
 .meas tran t_zero_ps param='1000*(q_zero_pc-q0_fc/1000)/ip2_ma'
-.meas tran zero_minus_lag0_ps param='1000*(q_zero_pc-q_lag0_pc)/ip2_ma'
-.meas tran lagfit_resid_ps param='1000*max(max(abs(q_lag0_pc-qlag_icpt_pc),abs(q_lag100_pc-qlag_icpt_pc-0.1*ip2_ma)),abs(q_lag500_pc-qlag_icpt_pc-0.5*ip2_ma))/ip2_ma'
+.meas tran zero_minus_lag0_ps param='1000*(q_zero_pc-qlag_icpt_pc)/ip2_ma'
+.meas tran lagfit_resid_ps param='1000*max(max(abs(q_lag0_pc-qlag_icpt_pc-ip2_ma*lag_lag0_ps/1000),abs(q_lag100_pc-qlag_icpt_pc-ip2_ma*lag_lag100_ps/1000)),abs(q_lag500_pc-qlag_icpt_pc-ip2_ma*lag_lag500_ps/1000))/ip2_ma'
 .meas tran cal_deliv_over_exp param='q_calper_pc/q_cal1ns_pc'
-* electrical pulse at the pump switch gate for lag 0
-.meas tran gate_w_lag0 trig v(xl0.gb) val={vdd/2} fall=1 targ v(xl0.gb) val={vdd/2} rise=1
-.meas tran dl1_gate_ps param='gate_w_lag0*1e12'
-* quiescent, self-test off, two ref cycles
-.meas tran ivdd_off avg i(vmq) from=4n to=36n
-.meas tran ivst_off avg i(vmsq) from=4n to=36n
-.meas tran idd_off_ua param='1e6*ivdd_off'
-.meas tran ist_off_ua param='1e6*ivst_off'
-.meas tran vst_v find v(vst) at=20n
-.meas tran p_off_uw param='idd_off_ua*vdd+ist_off_ua*vst_v'
-* the pump while armed, before the pulse
-.meas tran ns_hold_v find v(xl0.ns) at=17.5n
-.meas tran pg_v find v(xl0.pg) at=17.5n
+
+* reading error with fb leading, against the lag-0 reading and the measured lags
+.meas tran lead100_err_ps param='1000*(q_lead100_pc-q_lag0_pc)/ip2_cal_ma-(lag_lead100_ps-lag_lag0_ps)'
+.meas tran lead200_err_ps param='1000*(q_lead200_pc-q_lag0_pc)/ip2_cal_ma-(lag_lead200_ps-lag_lag0_ps)'
+
+* calp width: straight line Q = Ip2 w + Q0 over all seven widths, and over 0.25 to 2.5 ns
+.meas tran sumq param='q_cal100ps_pc+q_cal250ps_pc+q_cal500ps_pc+q_cal1ns_pc+q_cal1500ps_pc+q_cal2ns_pc+q_cal2500ps_pc'
+.meas tran sumwq param='0.1*q_cal100ps_pc+0.25*q_cal250ps_pc+0.5*q_cal500ps_pc+1.0*q_cal1ns_pc+1.5*q_cal1500ps_pc+2.0*q_cal2ns_pc+2.5*q_cal2500ps_pc'
+.meas tran lin_ip2_ma param='(7*sumwq-7.85*sumq)/(7*13.8225-61.6225)'
+.meas tran lin_q0_fc param='1000*(sumq-lin_ip2_ma*7.85)/7'
+.meas tran r0_pct param='100*(q_cal100ps_pc-lin_ip2_ma*0.1-lin_q0_fc/1000)/(lin_ip2_ma*2.5)'
+.meas tran r1_pct param='100*(q_cal250ps_pc-lin_ip2_ma*0.25-lin_q0_fc/1000)/(lin_ip2_ma*2.5)'
+.meas tran r2_pct param='100*(q_cal500ps_pc-lin_ip2_ma*0.5-lin_q0_fc/1000)/(lin_ip2_ma*2.5)'
+.meas tran r3_pct param='100*(q_cal1ns_pc-lin_ip2_ma*1.0-lin_q0_fc/1000)/(lin_ip2_ma*2.5)'
+.meas tran r4_pct param='100*(q_cal1500ps_pc-lin_ip2_ma*1.5-lin_q0_fc/1000)/(lin_ip2_ma*2.5)'
+.meas tran r5_pct param='100*(q_cal2ns_pc-lin_ip2_ma*2.0-lin_q0_fc/1000)/(lin_ip2_ma*2.5)'
+.meas tran r6_pct param='100*(q_cal2500ps_pc-lin_ip2_ma*2.5-lin_q0_fc/1000)/(lin_ip2_ma*2.5)'
+.meas tran lin_err_pct param='max(max(max(max(max(max(abs(r0_pct),abs(r1_pct)),abs(r2_pct)),abs(r3_pct)),abs(r4_pct)),abs(r5_pct)),abs(r6_pct))'
+.meas tran sumq6 param='sumq-q_cal100ps_pc'
+.meas tran sumwq6 param='sumwq-0.1*q_cal100ps_pc'
+.meas tran ip2_wide_ma param='(6*sumwq6-7.75*sumq6)/(6*13.8125-60.0625)'
+.meas tran q0_wide_fc param='1000*(sumq6-ip2_wide_ma*7.75)/6'
+.meas tran s1_pct param='100*(q_cal250ps_pc-ip2_wide_ma*0.25-q0_wide_fc/1000)/(ip2_wide_ma*2.5)'
+.meas tran s2_pct param='100*(q_cal500ps_pc-ip2_wide_ma*0.5-q0_wide_fc/1000)/(ip2_wide_ma*2.5)'
+.meas tran s3_pct param='100*(q_cal1ns_pc-ip2_wide_ma*1.0-q0_wide_fc/1000)/(ip2_wide_ma*2.5)'
+.meas tran s4_pct param='100*(q_cal1500ps_pc-ip2_wide_ma*1.5-q0_wide_fc/1000)/(ip2_wide_ma*2.5)'
+.meas tran s5_pct param='100*(q_cal2ns_pc-ip2_wide_ma*2.0-q0_wide_fc/1000)/(ip2_wide_ma*2.5)'
+.meas tran s6_pct param='100*(q_cal2500ps_pc-ip2_wide_ma*2.5-q0_wide_fc/1000)/(ip2_wide_ma*2.5)'
+.meas tran lin_err_wide_pct param='max(max(max(max(max(abs(s1_pct),abs(s2_pct)),abs(s3_pct)),abs(s4_pct)),abs(s5_pct)),abs(s6_pct))'
+.meas tran short_pulse_deficit_ps param='1000*(ip2_wide_ma*0.1+q0_wide_fc/1000-q_cal100ps_pc)/ip2_wide_ma'
+
+* the whole block idle (PFD1 and the self-test off) over the lead-in cycle, ref and fb running
+.meas tran ivdd_idle avg i(vmq) from=1.3000n to=12.4000n
+.meas tran ivst_idle avg i(vmsq) from=1.3000n to=12.4000n
+.meas tran idd_idle_ua param='1e6*ivdd_idle'
+.meas tran ist_idle_ua param='1e6*ivst_idle'
+.meas tran vst_v find v(vst) at=8.0000n
+.meas tran p_idle_uw param='idd_idle_ua*vdd+ist_idle_ua*vst_v'
 .end

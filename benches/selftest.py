@@ -1,16 +1,16 @@
 """Bench `selftest`: the self-test's resolution and calibration headroom at one corner, with bias, filter,
-regulator, ring and the self-test part of pfdcp as transistors.
+regulator, ring and the whole pfdcp as transistors.
 
 The band is searched from counts at vmid as pll_ctrl searches it. Each ratio's lock point is where the
 searched band's ring, on the regulator's DC output under that ring's current, runs at N x fref. A calibration
-reading is the self-test part armed as pll_ctrl arms it (st_cal held, st_arm high for nine reference cycles)
-with calp pulsing one or two VCO periods wide every reference cycle, into the real filter from the lock point;
+reading is pfdcp's self-test armed as pll_ctrl arms it (st_cal held, st_arm high for nine reference cycles,
+PFD1 disabled) with calp pulsing one or two VCO periods wide every reference cycle, into the real filter from
+the lock point, ref and fb running at pfdcp's pins;
 the settled vctrl gives the ring's frequency after the pulse, and kRES = T0/(mean N_2 - mean N_1) with the
 counts over 16384 reference cycles, which is 1/(16384 (f_2 - f_1)). The ist code is chosen from kRES at the
 start code as self_test.sv chooses it, and kRES is then measured again at that code. CP2's fixed charge Q0
-comes from calp widths of 0.2 to 3 T0 (design review DR7), the one-pulse check from calp every cycle against
-calp once (DR8), and the input offset: the self-test's zero-lag reading against PFD1's balance point, where
-PFD1's two flip-flop clocks (the shared nets refb and fbb) rise together, with the loop's ref and fb edges.
+comes from calp widths of 0.2 to 3 T0 (design review DR7), and the one-pulse check from calp every cycle
+against calp once (DR8).
 Prints name = value lines; exits non-zero when a simulation fails.
 """
 import os
@@ -46,12 +46,7 @@ PULSE_STEP = 200e-12
 Q0_WIDTHS = (0.2, 3.0)   # VCO periods, besides the one- and two-period readings (design review DR7)
 Q0_RATIO = 16
 
-OFFSET_PERIOD = 8e-9     # input-offset run: reference period (only the edges matter)
-OFFSET_ARM = 0.5e-9      # st_arm rises, 8 ns before the first edge, as for a reading
-OFFSET_FIRST = 8.5e-9    # fb's output stage switched at OFFSET_FIRST + k OFFSET_PERIOD
-OFFSET_EDGES = 4         # zero, measure, zero, measure
-OFFSET_STEP = 10e-12
-FB_DELAY = 0.205e-9      # from the switching of fb's output stage to fb at vst/2, so that ref and fb arrive together
+FB_LEAD = 0.2e-9         # fb's source leads ref's by its output stage's delay, so the two reach the pins together
 
 STEP_BUDGET = 260000     # time points over every run of a corner: 217,172 at slow, and 20 %
 
@@ -179,104 +174,9 @@ echo "steps = 0"
     return data[:, 0], data[:, 1]
 
 
-# ---- 2. every band at two held vreg levels about vmid; the self-test's input offset alongside ---------
-def offset_run():
-    """ref through kit inverters on vdd; fb through a copy of the divider's output stage on vst, as the loop
-    bench's settling run makes it. st_zero is high at the first and third edge and low at the second and
-    fourth. The offset is the time from fbb to fo in a measuring edge less the time from refb to fo in a zero
-    edge: what the self-test reads at zero lag where PFD1's clocks rise together, which the trim takes for
-    phase error. Beside it, pfdcp_in's own offset in the same edges: fb's delay from its pin to fbb less
-    ref's to refb (the pfdcp bench's pin_offset_ps)."""
-    ys = [f"0 {vst_v:.4f}"]
-    zs = [f"0 {vdd}"]
-    for k in range(OFFSET_EDGES):
-        e = OFFSET_FIRST + k * OFFSET_PERIOD
-        ys += [f"{e - 10e-12:.5e} {vst_v:.4f}", f"{e + 10e-12:.5e} 0", f"{e + 2.99e-9:.5e} 0",
-               f"{e + 3.01e-9:.5e} {vst_v:.4f}"]
-        if k % 2 == 0:
-            zs += [f"{e - 2.5e-9:.5e} {vdd}", f"{e - 2.45e-9:.5e} 0", f"{e + 5.6e-9:.5e} 0", f"{e + 5.65e-9:.5e} {vdd}"]
-    t_stop = OFFSET_FIRST + OFFSET_EDGES * OFFSET_PERIOD - 2e-9
-    text = head("self-test input offset with the loop's ref and fb edges") + f"""{corner.drive("en", vdd)}
-xbias en ib_cp ib_st ib_reg vmid vmid_hi vst vdd vss bias
-xrrg ib_reg ib_reg vss vss sg13_lv_nmos w=4u l=2u
-xlf vctrl vc1 vmid vmid_hi preset preset_hi vdd vss lf
-{corner.drive("preset", 0)}
-{corner.drive("preset_hi", 0)}
-vrefs refs vss pulse(0 {vdd} {OFFSET_FIRST + FB_DELAY - 25e-12:.5e} 50p 50p {OFFSET_PERIOD / 2 - 50e-12:.5e} {OFFSET_PERIOD:.5e})
-xrf1 refb refs vdd vss sg13g2_inv_1
-xrf2 ref refb vdd vss sg13g2_inv_2
-* fb: the divider's output stage (div_fbout) on vst, its input driven like its node y
-vys ys0 vss pwl({" ".join(ys)})
-rys ys0 ys 1k
-cys ys vss 20f
-xfbo ys vst vst vss fb fb_out vst vss vdd div_fbout
-xfol folq folqn fb_out vss vdd vdd vss sg13g2_dfrbp_1
-cw_fbo fb_out vss 20f
-{corner.drive("calp", 0)}
-{corner.drive("pfd_en", 0)}
-{corner.drive("st_arm", f"pwl(0 {vdd} {OFFSET_ARM:.5e} {vdd} {OFFSET_ARM + 50e-12:.5e} 0)")}
-{corner.drive("st_cal", 0)}
-{corner.drive("st_zero", f"pwl({' '.join(zs)})")}
-{corner.bits("n", 3, 2)}
-{corner.bits("trim", 16, 5)}
-{corner.bits("icp", 3, 3)}
-{corner.bits("ist", IST_START, 3)}
-xpfdcp ref fb calp pfd_en st_arm st_cal st_zero trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2
-+ ist0 ist1 ist2 n0 n1 ib_cp ib_st vst vctrl vc1 ph_early ph_late slip_early slip_late vdd vss pfdcp
-cw_phe ph_early vss 22f
-cw_phl ph_late vss 22f
-cw_sle slip_early vss 22f
-cw_sll slip_late vss 22f
-cw_fb fb vss 10f
-cw_calp calp vss 10f
-cw_vctrl vctrl vss 10f
-cw_vc1 vc1 vss 10f
-cw_vst vst vss 20f
-.ic v(vctrl)={vmid:.4f} v(vc1)={vmid:.4f}
-.option klu
-.control
-set filetype=binary
-tran 1p {t_stop:.5e} 0 {OFFSET_STEP}
-let npts = length(time)
-echo "steps = $&npts"
-write offset.raw v(ref) v(fb) v(vst) v(xpfdcp.refb) v(xpfdcp.fbb) v(xpfdcp.xst.fo)
-.endc
-.end
-"""
-    d, vals = corner.ngspice("offset", text)
-    count(vals, "the input-offset run")
-    try:
-        w = pllwave.read_raw(os.path.join(d, "offset.raw"))
-    except (OSError, ValueError) as e:
-        fail(f"input-offset run: no waveform ({e})")
-    t = w["time"]
-    vst = float(np.median(w["v(vst)"]))
-    t_ref = pllwave.rising_edges(t, w["v(ref)"], vdd / 2)
-    t_fb = pllwave.rising_edges(t, w["v(fb)"], vst / 2)
-    t_refb = pllwave.rising_edges(t, w["v(xpfdcp.refb)"], vdd / 2)
-    t_fbb = pllwave.rising_edges(t, w["v(xpfdcp.fbb)"], vdd / 2)
-    # fo is the select's inverted output: its falling edge carries the timing, the first within 1 ns of
-    # refb and fbb (st_zero's own switching can move it later in the cycle)
-    if t_refb.size != t_fbb.size:
-        fail(f"input-offset run: {t_refb.size} refb and {t_fbb.size} fbb edges")
-    first = np.minimum(t_refb, t_fbb)
-    falls = pllwave.rising_edges(t, -w["v(xpfdcp.xst.fo)"], -vst / 2)
-    t_fo = np.array([f for f in falls if np.any((f > first) & (f < first + 1e-9))])
-    sizes = [x.size for x in (t_ref, t_fb, t_refb, t_fbb, t_fo)]
-    if any(k != OFFSET_EDGES for k in sizes):
-        fail(f"input-offset run: {', '.join(map(str, sizes))} ref, fb, refb, fbb and fo edges, "
-             f"{OFFSET_EDGES} of each expected")
-    zero = t_fo[0::2] - t_refb[0::2]
-    measure = t_fo[1::2] - t_fbb[1::2]
-    pins = np.mean((t_fbb - t_fb) - (t_refb - t_ref))
-    return dict(offset=float(np.mean(measure) - np.mean(zero)), pins=float(pins),
-                skew=float(np.max(np.abs(t_fb - t_ref))), settle=float(np.ptp(zero) + np.ptp(measure)),
-                fb_rise=pllwave.rise_time(t, w["v(fb)"], vst), ref_rise=pllwave.rise_time(t, w["v(ref)"], vdd))
-
-
+# ---- 2. every band at two held vreg levels about vmid ----------------------------------------------
 t_wall = time.monotonic()
 pool = ThreadPoolExecutor(max_workers=4)
-offset_job = pool.submit(offset_run)
 search_pts = vmid + np.array(SEARCH_OFFSETS)
 search = np.array(list(pool.map(ring_run, [(b, vr, f"b{b}_s{i}") for b in range(16)
                                           for i, vr in enumerate(search_pts)]))).reshape(16, len(search_pts), 2)
@@ -399,25 +299,36 @@ def pulse_run(job):
                 f"{' once' if single else ' every cycle'}, from vctrl {v_start:.4f} V") + f"""{corner.drive("en", vdd)}
 xbias en ib_cp ib_st ib_reg vmid vmid_hi vst vdd vss bias
 xrrg ib_reg ib_reg vss vss sg13_lv_nmos w=4u l=2u
-xrcp ib_cp ib_cp vss vss sg13_lv_nmos w=1u l=4u m=16
 xlf vctrl vc1 vmid vmid_hi preset preset_hi vdd vss lf
 {corner.drive("preset", 0)}
 {corner.drive("preset_hi", 0)}
 vq vc1p vc1 0
-* ref and fb as pfdcp_in leaves them on its shared nets: kit inverters on vdd
+* ref through kit inverters; fb through the divider's output stage on vst, three ck periods high
 vrefs refs vss pulse(0 {vdd} {T_REF0 - 25e-12:.5e} 50p 50p 7.95n {1 / FREF:.5e})
-xrf1 refb refs vdd vss sg13g2_inv_1
-xrf2 ref refb vdd vss sg13g2_inv_2
-vfbs fbs vss pulse(0 {vdd} {T_REF0 - 60e-12:.5e} 50p 50p 2.95n {1 / FREF:.5e})
-xfb1 fbb fbs vdd vss sg13g2_inv_1
-xfb2 fb fbb vdd vss sg13g2_inv_2
+xrf1 refs_b refs vdd vss sg13g2_inv_1
+xrf2 ref refs_b vdd vss sg13g2_inv_2
+vfbs fbs vss pulse(0 1 {T_REF0 - FB_LEAD - 10e-12:.5e} 20p 20p {3 * t0:.5e} {1 / FREF:.5e})
+bys ys0 vss v=v(vst)*(1-v(fbs))
+rys ys0 ys 1k
+cys ys vss 20f
+xfbo ys vst vst vss fb fb_out vst vss vdd div_fbout
+cw_fbo fb_out vss 22f
 vcalp calp_b vss {calp}
 xdcalp calp calp_b vdd vss sg13g2_inv_2
 {corner.drive("st_arm", f"pwl(0 {vdd} {t_arm:.5e} {vdd} {t_arm + 50e-12:.5e} 0 {t_off:.5e} 0 {t_off + 50e-12:.5e} {vdd})")}
 {corner.drive("st_cal", vdd)}
 {corner.drive("st_zero", 0)}
+{corner.drive("pfd_en", 0)}
 {corner.bits("ist", code, 3)}
-xst ref fb calp st_arm st_cal st_zero ist0 ist1 ist2 ib_st vst vc1p vdd vss pfdcp_st
+{corner.bits("trim", 16, 5)}
+{corner.bits("icp", 3, 3)}
+{corner.bits("n", n - 13, 2)}
+xpfdcp ref fb calp pfd_en st_arm st_cal st_zero trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2
++ ist0 ist1 ist2 n0 n1 ib_cp ib_st vst vctrl vc1p ph_early ph_late slip_early slip_late vdd vss pfdcp
+cw_phe ph_early vss 22f
+cw_phl ph_late vss 22f
+cw_sle slip_early vss 22f
+cw_sll slip_late vss 22f
 cw_fb fb vss 10f
 cw_calp calp vss 25f
 cw_vctrl vctrl vss 10f
@@ -520,7 +431,6 @@ q_code = codes[Q0_RATIO] if codes[Q0_RATIO] is not None else IST_START
 jobs = [(Q0_RATIO, q_code, w, False, f"q_w{w:g}") for w in Q0_WIDTHS]
 jobs.append((Q0_RATIO, q_code, 1, True, "q_single"))
 qres = dict(zip([j[4] for j in jobs], pool.map(pulse_run, jobs)))
-off = offset_job.result()
 pool.shutdown()
 wall = time.monotonic() - t_wall
 
@@ -589,12 +499,6 @@ single = qres["q_single"]
 print(f"one_pulse_ratio = {base['one']['q'] / single['q']:.4f}")
 print(f"one_pulse_single_fc = {1e15 * single['q']:.2f}")
 
-print(f"input_offset_ps = {1e12 * off['offset']:.2f}")
-print(f"input_stage_pin_offset_ps = {1e12 * off['pins']:.2f}")
-print(f"input_offset_fb_rise_ps = {1e12 * off['fb_rise']:.1f}")
-print(f"input_offset_ref_rise_ps = {1e12 * off['ref_rise']:.1f}")
-print(f"input_offset_skew_ps = {1e12 * off['skew']:.1f}")
-print(f"input_offset_spread_ps = {1e12 * off['settle']:.2f}")
 
 print(f"ngspice_runs = {len(steps)}")
 print(f"steps = {sum(steps)}")

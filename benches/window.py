@@ -1,26 +1,22 @@
-"""Bench `window`: the edges of the lock windows in pfdcp_win, against PFD1's balance point.
+"""Bench `window`: the edges of the lock windows of the whole pfdcp, against PFD1's balance point.
 
-PFD1's balance point comes first, from the whole pfdcp with its pins driven (ref through kit inverters, fb
-through the divider's output stage): CP1's net charge a cycle into vctrl held at vmid, at trim 16 and
-N = 16, against fb - ref at the pins, and the lag of fbb behind refb that the input stage makes there.
-The edges are then searched on pfdcp_win alone, refb and fbb driven through kit inverters from
-vdd-swing sources, each net carrying PFD1's flip-flop clock input besides the windows, as in pfdcp; the
-lag at the balance point is their zero. The search on the whole block took 15 minutes a corner alone,
-and the input stage only shifts the two nets by a constant. Each flag is retimed on ref's falling edge
-by a kit flip-flop, as pll_ctrl retimes it, and read from that flip-flop; the flag itself is also read
-just before that edge, and the two must agree, so every flag is static by then. settle_ns is the latest
-a flag rises after ref's rising edge, and clear_ns the earliest a flag is cleared after ref's falling edge.
+ref drives pfdcp's pin through kit inverters and fb through the divider's output stage on vst, as in the
+loop. PFD1's balance point comes first: CP1's net charge a cycle into vctrl held at vmid, at trim 16 and
+N = 16, against fb - ref at the pins, and the source delay that puts fb there. The edges are then
+searched on the same block with PFD1 disabled, fb - ref measured at the pins against that balance point.
+Each flag is retimed on ref's falling edge by a kit flip-flop, as pll_ctrl retimes it, and read from that
+flip-flop; the flag itself is also read just before that edge, and the two must agree, so every flag is
+static by then. settle_ns is the latest a flag rises after ref's rising edge, and clear_ns the earliest a
+flag is cleared after ref's falling edge.
 Every reference cycle of a run takes its own fb - ref delay. Each flag's edge is found by bisection on
 that delay, one probe a flag a run: the fine pair in one deck and the coarse pair in another, run side by
 side. The first run of each deck also checks both ends of the search (the flag low at the inner end,
 high at the outer one), and the coarse deck's first run checks each slip flag with fb 6 ns out. An edge
-is the mean of the measured fb - ref delays (on the nets where the zero is defined, less the zero) of the
-last probes on either side of it. With the pins, PFD1's balance point comes first from CP1's net charge
-a cycle into vctrl held at vmid, at trim 16 and N = 16.
+is the mean of the measured fb - ref delays (less the balance point) of the last probes on either side
+of it.
 Prints name = value lines; exits non-zero when a run fails, a figure is missing or the flags disagree.
 """
 import os
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -36,9 +32,6 @@ EDGE = 50e-12            # the sources' edges, before the kit inverters
 READ_FLAG = 7.5e-9       # after ref rises: the flag just before pll_ctrl retimes it
 READ_RETIMED = 12e-9     # after ref rises: the retimed flag
 WINDOW = 50e-12
-# the zero: "pins" is PFD1's balance point at pfdcp's pins, as the row asks; "buffered" is refb and fbb
-# rising together, for a designer's look at the window by itself
-ZERO = "pins"
 BALANCE = tuple(-240e-12 + k * 30e-12 for k in range(5))   # source fb - ref, pins only: fb's path from the
                         # source (the divider's output stage and its buffer) is about 175 ps longer than ref's
 CHARGE_C = 1e-13         # F: 1e-17 C is 0.1 mV
@@ -96,20 +89,10 @@ def sources(delays):
     return text(ref), text(fb)
 
 
-def dut(ref_src, fb_src, mode):
-    """The block under test from the sources to the four flags, and the nets and levels at which the
-    zero is defined. With the pins, pfdcp's ports are those of the plan, the four flags after vc1."""
-    if mode == "buffered":
-        return f"""vrefs refs vss pwl({ref_src})
-vfbs fbs vss pwl({fb_src})
-xrb refb refs vdd vss sg13g2_inv_1
-xfb fbb fbs vdd vss sg13g2_inv_1
-* PFD1's flip-flop clock inputs
-xpr refb_pfd refb vdd vss sg13g2_inv_1
-xpf fbb_pfd fbb vdd vss sg13g2_inv_1
-xwin refb fbb ph_early ph_late slip_early slip_late vdd vss pfdcp_win""", ("refb", "half"), ("fbb", "half")
-    # ref through kit inverters, fb through the divider's output stage on vst; CP1 into vctrl held at
-    # vmid by a source whose current is the pump's
+def dut(ref_src, fb_src, charge):
+    """pfdcp from the sources to the four flags: ref through kit inverters, fb through the divider's output
+    stage on vst, PFD1 enabled and CP1 into vctrl held at vmid by a source whose current is the pump's
+    where the charge is read, PFD1 disabled elsewhere; the self-test part held idle."""
     n_bits = N - 13
     return f"""vrefs refs vss pwl({ref_src})
 vfbs fbs vss pwl({fb_src})
@@ -122,7 +105,7 @@ cys ys vss 20f
 xfbo ys vst vst vss fb fb_out vst vss vdd div_fbout
 cw_fbo fb_out vss 22f
 {corner.drive("en", vdd)}
-{corner.drive("pfd_en", vdd)}
+{corner.drive("pfd_en", vdd if charge else 0)}
 {chr(10).join(corner.drive(name, 0) for name in ("st_arm", "st_cal", "st_zero", "calp"))}
 {corner.bits("trim", TRIM_MID, 5)}
 {corner.bits("icp", ICP_CODE, 3)}
@@ -142,42 +125,16 @@ bhalf fb_half vss v=v(vst)/2
 * points moved a cycle's charge by 1e-16 C
 bq vss charge i=i(vscp)*(time > 2e-9 ? 1 : 0)
 cq charge vss {CHARGE_C:.0e}
-rq charge vss 1e9""", ("ref", "half"), ("fb", "fb_half")
-
-
-def window_cells():
-    """pfdcp_win and its helpers from circuits/pfdcp.sp, with the kit cells that they and the bench use and
-    the netlist lacks. pfdcp does not instantiate pfdcp_win yet, so signoff's netlist leaves it out."""
-    if re.search(r"^\s*\.subckt\s+pfdcp_win\s", corner.cells, re.M | re.I):
-        return ""
-    own = re.findall(r"^\.subckt\s+pfdcp_win.*?^\.ends\b.*?$", open(os.path.join(corner.root, "circuits", "pfdcp.sp")).read(),
-                     re.M | re.S | re.I)
-    if len(own) < 3:
-        fail("circuits/pfdcp.sp holds no pfdcp_win, pfdcp_win_side and pfdcp_win_race")
-    have = {m.lower() for m in re.findall(r"^\s*\.subckt\s+(\S+)", corner.cells, re.M | re.I)}
-    need = {m.lower() for m in re.findall(r"\b(sg13g2_\w+)", "\n".join(own))} | {"sg13g2_inv_1", "sg13g2_dfrbp_1"}
-    kit_path = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell",
-                            "spice", "sg13g2_stdcell.spice")
-    kit = open(kit_path).read()
-    for name in sorted(need - have):
-        m = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b.*?$", kit, re.M | re.S | re.I)
-        if not m:
-            fail(f"the kit's standard cells hold no {name}")
-        own.append(m.group(0))
-    return "\n".join(own)
+rq charge vss 1e9"""
 
 
 def deck(name, delays, rising, charge=False, rshunt=None):
     ref_src, fb_src = sources(delays)
-    netlist, (ref_net, ref_level), (fb_net, fb_level) = dut(ref_src, fb_src, "pins" if charge else "buffered")
-
-    def when(net, level, k):
-        return f"v({net})={vdd / 2}" if level == "half" else f"v({net})=v({level})"
     stop = edge(len(delays)) + 1e-9
     meas = []
     for k in range(len(delays)):
-        meas += [f"meas tran tref_{k} when {when(ref_net, ref_level, k)} rise={k + 1}",
-                 f"meas tran tfb_{k} when {when(fb_net, fb_level, k)} rise={k + 1}"]
+        meas += [f"meas tran tref_{k} when v(ref)={vdd / 2} rise={k + 1}",
+                 f"meas tran tfb_{k} when v(fb)=v(fb_half) rise={k + 1}"]
         if charge:
             meas += [f"meas tran qa_{k} find v(charge) at={edge(k) - 2e-9:.6e}",
                      f"meas tran qb_{k} find v(charge) at={edge(k) + 14e-9:.6e}",
@@ -194,16 +151,15 @@ def deck(name, delays, rising, charge=False, rshunt=None):
     return f"""* window {name}: lock-window flags with fb - ref set a reference cycle
 .include header.spice
 .include cells.spice
-.include window.spice
-vvdd vdd 0 {vdd}
+{corner.kit_cells()}vvdd vdd 0 {vdd}
 vvss vss 0 0
-{netlist}
+{dut(ref_src, fb_src, charge)}
 * pll_ctrl's retiming flip-flops on ref's falling edge
 xrc1 rck_b refs vdd vss sg13g2_inv_1
 xrc2 rck rck_b vdd vss sg13g2_inv_1
 {retime}
 btemp tsim 0 v=temper
-.option reltol={RELTOL} rshunt={rshunt or RSHUNTS[0]:.0e}
+.option reltol={RELTOL} rshunt={rshunt:.0e}
 .control
 tran {STEP:.0e} {stop:.6e} 0 {MAXSTEP:.0e}
 meas tran sim_temp_c avg v(tsim) from=1n to=2n
@@ -247,9 +203,9 @@ def run(group, searches, n):
     probes += [(s, s.mid(), None) for s in searches if not s.done()]
     if n == 0 and group == "coarse":
         probes += [(s, FAR, "far") for s in searches]
-    delays = [center + s.sign * x for s, x, _ in probes]
-    d, vals = corner.ngspice(f"{group}_{n}", deck(f"{group} {n}", delays, [s.flag for s in searches] if n == 0 else []),
-                             extra={"window.spice": cells}, must_pass=False)
+    delays = [source_zero + s.sign * x for s, x, _ in probes]
+    d, vals = corner.ngspice(f"{group}_{n}", deck(f"{group} {n}", delays, [s.flag for s in searches] if n == 0 else [],
+                                                  rshunt=shunt), must_pass=False)
     if vals is None:
         return f"ngspice failed in {d}", 0, None, None
     for k, (s, x, expect) in enumerate(probes):
@@ -289,12 +245,13 @@ def run(group, searches, n):
 
 
 def balance():
-    """PFD1's balance point: fb - ref at which CP1's net charge a cycle is zero, between the two delays of
-    BALANCE whose charges straddle it; and the source delay that puts fb there."""
+    """PFD1's balance point: fb - ref at the pins at which CP1's net charge a cycle is zero, between the two
+    delays of BALANCE whose charges straddle it; the source delay that puts fb there; and the shunt that
+    gave the operating point."""
     delays = [BALANCE[0]] * BALANCE_LEAD + list(BALANCE)
     for rshunt in RSHUNTS:
         d, vals = corner.ngspice(f"balance_{rshunt:.0e}", deck("balance", delays, [], charge=True, rshunt=rshunt),
-                                 extra={"window.spice": cells}, must_pass=False)
+                                 must_pass=False)
         if vals is not None:
             break
     else:
@@ -315,15 +272,15 @@ def balance():
     slope = (charge[k + 1] - charge[k]) / (seen[k + 1] - seen[k])
     at = seen[k] - charge[k] / slope
     shift = sum(b - x for b, x in zip(lag, seen)) / len(seen)
+    source = [delays[j] for j in counted]
+    at_source = source[k] + (at - seen[k]) * (source[k + 1] - source[k]) / (seen[k + 1] - seen[k])
     print(f"balance_point_ps = {at * 1e12:.2f}")
     print(f"buffered_lag_at_balance_ps = {(at + shift) * 1e12:.2f}")
     print(f"cp1_gain_fc_per_ps = {slope * 1e3:.4f}")
-    return at + shift
+    return at, at_source, rshunt
 
 
-cells = window_cells()
-zero = balance() if ZERO == "pins" else 0.0
-center = zero
+zero, source_zero, shunt = balance()
 searches = {g: [Search(*s) for s in v] for g, v in SEARCHES.items()}
 cycles, settle, clear, first = 0, -TREF, TREF, None
 with ThreadPoolExecutor(max_workers=2) as pool:
@@ -348,7 +305,7 @@ s = {x.name: x for g in searches.values() for x in g}
 early, late = s["early"].edge(), s["late"].edge()
 print(f"early_edge_ps = {early * 1e12:.2f}")
 print(f"late_edge_ps = {late * 1e12:.2f}")
-print(f"fine_edge_error_{ZERO}_ps = {max(abs(early - WINDOW), abs(late - WINDOW)) * 1e12:.2f}")
+print(f"fine_edge_error_pins_ps = {max(abs(early - WINDOW), abs(late - WINDOW)) * 1e12:.2f}")
 print(f"slip_early_edge_ns = {s['slip_early'].edge() * 1e9:.4f}")
 print(f"slip_late_edge_ns = {s['slip_late'].edge() * 1e9:.4f}")
 print(f"settle_ns = {settle * 1e9:.3f}")
