@@ -90,6 +90,7 @@ evdd vddp 0 vol='{vdd}+v(dvdd)'
 vdvst dvst 0 pwl(0.0000n 0 84.5000n 0 84.6000n 0.01 96.5000n 0.01 96.6000n -0.01 108.5000n -0.01 108.6000n 0)
 evst vst 0 vol='v(vstb)+v(dvst)'
 
+* gear at reltol 1e-4: with trap, and with gear at 1e-3, the time step collapsed at a reference edge
 .option itl4=50 method=gear reltol=1e-4
 .tran 1p 108.6000n 0 10p
 

@@ -89,6 +89,7 @@ vmq vdd vddp 0
 evst vstm 0 vstb 0 1
 vmsq vstm vst 0
 
+* gear at reltol 1e-4: with trap, and with gear at 1e-3, the time step collapsed at a reference edge
 .option itl4=50 method=gear reltol=1e-4
 .tran 1p 192.6000n 0 10p
 
