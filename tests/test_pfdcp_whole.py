@@ -93,3 +93,10 @@ def test_deck_copy_of_the_fb_stage_matches_the_divider(name):
         pytest.skip("no copy of div_fbout")
     div = open(os.path.join(ROOT, "circuits", "div.sp")).read()
     assert devices(text, "div_fbout") == devices(div, "div_fbout")
+
+
+# the benches take pfdcp from signoff's netlist or their cell list, never from its schematic
+@pytest.mark.parametrize("name", bench_files())
+def test_bench_does_not_read_pfdcp_schematic(name):
+    text = open(os.path.join(ROOT, "benches", name)).read()
+    assert not re.search(r"circuits/pfdcp\.sp|[\"']pfdcp\.sp[\"']", text), f"benches/{name} reads circuits/pfdcp.sp"
