@@ -277,7 +277,7 @@ vmsq vstm vst 0
 
 def deck_psr():
     s = Schedule()
-    nom = [s.add("nom"), s.add("nomcal", mode="cal", calp=(1e-9,))]
+    s.add("nomcal", mode="cal", calp=(1e-9,))
     up = [s.add("vddp"), s.add("vddpcal", mode="cal", calp=(1e-9,))]
     down = [s.add("vddm"), s.add("vddmcal", mode="cal", calp=(1e-9,))]
     vst_up = [s.add("vstp")]
@@ -288,8 +288,9 @@ def deck_psr():
     stop = ref_edge(s.end() - 1) + WINDOW[1] + 0.2e-9
     body = common(src)
     return f"""pfdcp_st_psr -- self-test reading of the whole pfdcp against supply: shift of the charge-equivalent pulse width per mV of vdd and of vst, and Ip2 per mV of vdd; fb at zero lag, ist 3, vc1 at vmid
-* Written by benches/pfdcp_st_decks.py. One reading a 12 ns reference cycle: at the nominal supplies, then with
-* pfdcp's vdd 20 mV up and down, then with its vst 10 mV up and down (the stimulus keeps its own supplies).
+* Written by benches/pfdcp_st_decks.py. One reading a 12 ns reference cycle: a calp pulse at the nominal
+* supplies, then with pfdcp's vdd 20 mV up and down, then with its vst 10 mV up and down (the stimulus keeps
+* its own supplies; the zero-lag reading at the nominal supplies is pfdcp_st_tb's).
 * Each width is Q / Ip2 less the lag measured at the pins, with Ip2 from a 1 ns calp pulse on the same vdd,
 * so CP2's own move with vdd is kept apart.
 {body}
@@ -305,7 +306,6 @@ evst vst 0 vol='v(vstb)+v(dvst)'
 .tran 1p {stop * 1e9:.4f}n 0 {MAXSTEP * 1e12:g}p
 
 {s.meas()}
-.meas tran q_nom_pc param='1e12*q_nom_c'
 .meas tran q_cal_pc param='1e12*q_nomcal_c'
 
 * Ip2 from the 1 ns pulse alone; Q0 is a few per cent of it

@@ -1,6 +1,7 @@
 pfdcp_st_psr -- self-test reading of the whole pfdcp against supply: shift of the charge-equivalent pulse width per mV of vdd and of vst, and Ip2 per mV of vdd; fb at zero lag, ist 3, vc1 at vmid
-* Written by benches/pfdcp_st_decks.py. One reading a 12 ns reference cycle: at the nominal supplies, then with
-* pfdcp's vdd 20 mV up and down, then with its vst 10 mV up and down (the stimulus keeps its own supplies).
+* Written by benches/pfdcp_st_decks.py. One reading a 12 ns reference cycle: a calp pulse at the nominal
+* supplies, then with pfdcp's vdd 20 mV up and down, then with its vst 10 mV up and down (the stimulus keeps
+* its own supplies; the zero-lag reading at the nominal supplies is pfdcp_st_tb's).
 * Each width is Q / Ip2 less the lag measured at the pins, with Ip2 from a 1 ns calp pulse on the same vdd,
 * so CP2's own move with vdd is kept apart.
 * the divider's output stage, a copy of div_fbout in circuits/div.sp (tests/test_pfdcp_whole.py)
@@ -37,7 +38,7 @@ vrefs refs 0 pulse(0 {vdd} 7.9750n 50p 50p 3.3500n 12.0000n)
 xrf1 refs_b refs vdd 0 sg13g2_inv_1
 xrf2 ref refs_b vdd 0 sg13g2_inv_2
 evfb vst_fb 0 vstb 0 1
-vfbs fbs 0 pwl(0.0000n 1 7.7930n 1 7.8130n 0 11.1930n 0 11.2130n 1 19.7930n 1 19.8130n 0 23.1930n 0 23.2130n 1 31.7930n 1 31.8130n 0 35.1930n 0 35.2130n 1 43.7930n 1 43.8130n 0 47.1930n 0 47.2130n 1 55.7930n 1 55.8130n 0 59.1930n 0 59.2130n 1 67.7930n 1 67.8130n 0 71.1930n 0 71.2130n 1 79.7930n 1 79.8130n 0 83.1930n 0 83.2130n 1 91.7930n 1 91.8130n 0 95.1930n 0 95.2130n 1 103.7930n 1 103.8130n 0 107.1930n 0 107.2130n 1)
+vfbs fbs 0 pwl(0.0000n 1 7.7930n 1 7.8130n 0 11.1930n 0 11.2130n 1 19.7930n 1 19.8130n 0 23.1930n 0 23.2130n 1 31.7930n 1 31.8130n 0 35.1930n 0 35.2130n 1 43.7930n 1 43.8130n 0 47.1930n 0 47.2130n 1 55.7930n 1 55.8130n 0 59.1930n 0 59.2130n 1 67.7930n 1 67.8130n 0 71.1930n 0 71.2130n 1 79.7930n 1 79.8130n 0 83.1930n 0 83.2130n 1 91.7930n 1 91.8130n 0 95.1930n 0 95.2130n 1)
 bys ys0 0 v=v(vst_fb)*v(fbs)
 rys ys0 ys 1k
 cys ys 0 20f
@@ -47,13 +48,13 @@ cw_fb fb 0 10f
 bhalf fb_half 0 v=v(vst_fb)/2
 
 * controls from the logic through kit inverters; static codes as levels on switch gates
-vsarm arm_b 0 pwl(0.0000n {vdd} 13.6000n {vdd} 13.6200n 0 23.8000n 0 23.8200n {vdd} 25.6000n {vdd} 25.6200n 0 35.8000n 0 35.8200n {vdd} 37.6000n {vdd} 37.6200n 0 47.8000n 0 47.8200n {vdd} 49.6000n {vdd} 49.6200n 0 59.8000n 0 59.8200n {vdd} 61.6000n {vdd} 61.6200n 0 71.8000n 0 71.8200n {vdd} 73.6000n {vdd} 73.6200n 0 83.8000n 0 83.8200n {vdd} 85.6000n {vdd} 85.6200n 0 95.8000n 0 95.8200n {vdd} 97.6000n {vdd} 97.6200n 0 107.8000n 0 107.8200n {vdd})
+vsarm arm_b 0 pwl(0.0000n {vdd} 13.6000n {vdd} 13.6200n 0 23.8000n 0 23.8200n {vdd} 25.6000n {vdd} 25.6200n 0 35.8000n 0 35.8200n {vdd} 37.6000n {vdd} 37.6200n 0 47.8000n 0 47.8200n {vdd} 49.6000n {vdd} 49.6200n 0 59.8000n 0 59.8200n {vdd} 61.6000n {vdd} 61.6200n 0 71.8000n 0 71.8200n {vdd} 73.6000n {vdd} 73.6200n 0 83.8000n 0 83.8200n {vdd} 85.6000n {vdd} 85.6200n 0 95.8000n 0 95.8200n {vdd})
 xdarm st_arm arm_b vdd 0 sg13g2_inv_1
-vscal cal_b 0 pwl(0.0000n {vdd} 24.5000n {vdd} 24.6000n 0 36.5000n 0 36.6000n {vdd} 48.5000n {vdd} 48.6000n 0 60.5000n 0 60.6000n {vdd} 72.5000n {vdd} 72.6000n 0 84.5000n 0 84.6000n {vdd})
+vscal cal_b 0 pwl(0.0000n {vdd} 12.5000n {vdd} 12.6000n 0 24.5000n 0 24.6000n {vdd} 36.5000n {vdd} 36.6000n 0 48.5000n 0 48.6000n {vdd} 60.5000n {vdd} 60.6000n 0 72.5000n 0 72.6000n {vdd})
 xdcal st_cal cal_b vdd 0 sg13g2_inv_1
 vszero zero_b 0 pwl(0.0000n {vdd})
 xdzero st_zero zero_b vdd 0 sg13g2_inv_1
-vscalp calp_b 0 pwl(0.0000n {vdd} 32.3000n {vdd} 32.3200n 0 33.3000n 0 33.3200n {vdd} 56.3000n {vdd} 56.3200n 0 57.3000n 0 57.3200n {vdd} 80.3000n {vdd} 80.3200n 0 81.3000n 0 81.3200n {vdd})
+vscalp calp_b 0 pwl(0.0000n {vdd} 20.3000n {vdd} 20.3200n 0 21.3000n 0 21.3200n {vdd} 44.3000n {vdd} 44.3200n 0 45.3000n 0 45.3200n {vdd} 68.3000n {vdd} 68.3200n 0 69.3000n 0 69.3200n {vdd})
 xdcalp calp calp_b vdd 0 sg13g2_inv_2
 cw_calp calp 0 10f
 ven_pfd pfd_en_b 0 {vdd}
@@ -85,39 +86,34 @@ cw_sll slip_late 0 22f
 
 * pfdcp's own supplies, stepped between readings
 vsup vdd 0 {vdd}
-vdvdd dvdd 0 pwl(0.0000n 0 36.5000n 0 36.6000n 0.02 60.5000n 0.02 60.6000n -0.02 84.5000n -0.02 84.6000n 0)
+vdvdd dvdd 0 pwl(0.0000n 0 24.5000n 0 24.6000n 0.02 48.5000n 0.02 48.6000n -0.02 72.5000n -0.02 72.6000n 0)
 evdd vddp 0 vol='{vdd}+v(dvdd)'
-vdvst dvst 0 pwl(0.0000n 0 84.5000n 0 84.6000n 0.01 96.5000n 0.01 96.6000n -0.01 108.5000n -0.01 108.6000n 0)
+vdvst dvst 0 pwl(0.0000n 0 72.5000n 0 72.6000n 0.01 84.5000n 0.01 84.6000n -0.01 96.5000n -0.01 96.6000n 0)
 evst vst 0 vol='v(vstb)+v(dvst)'
 
 * gear at reltol 1e-4: with trap, and with gear at 1e-3, the time step collapsed at a reference edge
 .option itl4=50 method=gear reltol=1e-4
-.tran 1p 108.6000n 0 10p
+.tran 1p 96.6000n 0 10p
 
-.meas tran q_nom_c integ i(vsst) from=13.3000n to=24.4000n
-.meas tran tr_nom when v(ref)={vdd/2} rise=2
-.meas tran tf_nom when v(fb)=v(fb_half) rise=2
-.meas tran lag_nom_ps param='1e12*(tf_nom-tr_nom)'
-.meas tran q_nomcal_c integ i(vsst) from=25.3000n to=36.4000n
-.meas tran q_vddp_c integ i(vsst) from=37.3000n to=48.4000n
-.meas tran tr_vddp when v(ref)={vdd/2} rise=4
-.meas tran tf_vddp when v(fb)=v(fb_half) rise=4
+.meas tran q_nomcal_c integ i(vsst) from=13.3000n to=24.4000n
+.meas tran q_vddp_c integ i(vsst) from=25.3000n to=36.4000n
+.meas tran tr_vddp when v(ref)={vdd/2} rise=3
+.meas tran tf_vddp when v(fb)=v(fb_half) rise=3
 .meas tran lag_vddp_ps param='1e12*(tf_vddp-tr_vddp)'
-.meas tran q_vddpcal_c integ i(vsst) from=49.3000n to=60.4000n
-.meas tran q_vddm_c integ i(vsst) from=61.3000n to=72.4000n
-.meas tran tr_vddm when v(ref)={vdd/2} rise=6
-.meas tran tf_vddm when v(fb)=v(fb_half) rise=6
+.meas tran q_vddpcal_c integ i(vsst) from=37.3000n to=48.4000n
+.meas tran q_vddm_c integ i(vsst) from=49.3000n to=60.4000n
+.meas tran tr_vddm when v(ref)={vdd/2} rise=5
+.meas tran tf_vddm when v(fb)=v(fb_half) rise=5
 .meas tran lag_vddm_ps param='1e12*(tf_vddm-tr_vddm)'
-.meas tran q_vddmcal_c integ i(vsst) from=73.3000n to=84.4000n
-.meas tran q_vstp_c integ i(vsst) from=85.3000n to=96.4000n
-.meas tran tr_vstp when v(ref)={vdd/2} rise=8
-.meas tran tf_vstp when v(fb)=v(fb_half) rise=8
+.meas tran q_vddmcal_c integ i(vsst) from=61.3000n to=72.4000n
+.meas tran q_vstp_c integ i(vsst) from=73.3000n to=84.4000n
+.meas tran tr_vstp when v(ref)={vdd/2} rise=7
+.meas tran tf_vstp when v(fb)=v(fb_half) rise=7
 .meas tran lag_vstp_ps param='1e12*(tf_vstp-tr_vstp)'
-.meas tran q_vstm_c integ i(vsst) from=97.3000n to=108.4000n
-.meas tran tr_vstm when v(ref)={vdd/2} rise=9
-.meas tran tf_vstm when v(fb)=v(fb_half) rise=9
+.meas tran q_vstm_c integ i(vsst) from=85.3000n to=96.4000n
+.meas tran tr_vstm when v(ref)={vdd/2} rise=8
+.meas tran tf_vstm when v(fb)=v(fb_half) rise=8
 .meas tran lag_vstm_ps param='1e12*(tf_vstm-tr_vstm)'
-.meas tran q_nom_pc param='1e12*q_nom_c'
 .meas tran q_cal_pc param='1e12*q_nomcal_c'
 
 * Ip2 from the 1 ns pulse alone; Q0 is a few per cent of it
