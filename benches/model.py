@@ -52,6 +52,7 @@ ST_CAL_ERROR_PCT = 2.0   # the plan's calibration-step budget (pulse width withi
 STEPS = {"static": None, "preset": 4000, "icp": 6000, "reset": 12000, "ip2": 12000, "ring": 5000, "ckpath": 7000,
          "isf": 40000}
 STEP_BUDGET = 300000     # 261,340 at slow, the longest, and 15 %
+RSHUNT = 1e10            # ohm at every node of the whole pfdcp's decks: their operating point fails without it
 
 
 # measurement
@@ -346,6 +347,7 @@ cw_flags ph_early vss 22f
 cw_flagl ph_late vss 22f
 cw_slipe slip_early vss 22f
 cw_slipl slip_late vss 22f
+.option rshunt={RSHUNT:.0e}
 {body}
 """
 
@@ -482,6 +484,7 @@ cw_slipl slip_late vss 22f
 {c.drive("st_zero", 0)}
 {c.drive("calp", f"pwl(0 {self.vdd} {t0 - 1e-9:.4e} {self.vdd} {t0 - 0.95e-9:.4e} 0)")}
 {chr(10).join(bits)}
+.option rshunt={RSHUNT:.0e}
 .tran 0.5n {stop:.4e} 0 20p
 {meas}
 .end

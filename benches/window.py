@@ -43,12 +43,13 @@ N = 16
 
 # name, flag, sign of the delay (fb lagging is positive), search interval from the zero in the
 # flag's direction, resolution. The fine interval spans the row's 40-60 ps with room either side and
-# halves to 1 ps in six runs; an edge outside an interval stops the bench at its first run.
+# halves to 1 ps in six runs; the coarse one halves to 32 ps in as many, since a run of the whole block
+# takes four times one of the windows alone. An edge outside an interval stops the bench at its first run.
 SEARCHES = {
     "fine": [("early", "ph_early", -1, 20e-12, 83e-12, 1e-12),
              ("late", "ph_late", 1, 20e-12, 83e-12, 1e-12)],
-    "coarse": [("slip_early", "slip_early", -1, 400e-12, 2.4e-9, 4e-12),
-               ("slip_late", "slip_late", 1, 400e-12, 2.4e-9, 4e-12)],
+    "coarse": [("slip_early", "slip_early", -1, 400e-12, 2.4e-9, 32e-12),
+               ("slip_late", "slip_late", 1, 400e-12, 2.4e-9, 32e-12)],
 }
 FLAGS = ("ph_early", "ph_late", "slip_early", "slip_late")
 FAR = 6e-9               # fb far outside the windows, as when unlocked: each coarse flag must be high there
