@@ -453,11 +453,12 @@ echo "reset_fbb_lag_s = $&fbb_lag"
                 if old != new:
                     pts += [f"{t - 50e-12:.4e} {self.vdd * (1 - old)}", f"{t:.4e} {self.vdd * (1 - new)}"]
             bits.append(f"vist{i} ist{i}_b vss pwl({' '.join(pts)})\nxdist{i} ist{i} ist{i}_b vdd vss sg13g2_inv_1")
+        # vc1 moves over 1 ns: a 50 ps step collapsed the time step
         held = [f"0 {vhold:.4f}"]
         for k in range(1, len(segments)):
             if segments[k][1] != segments[k - 1][1]:
                 t = t0 + k * span
-                held += [f"{t - 50e-12:.4e} {vhold + segments[k - 1][1]:.4f}", f"{t:.4e} {vhold + segments[k][1]:.4f}"]
+                held += [f"{t:.4e} {vhold + segments[k - 1][1]:.4f}", f"{t + 1e-9:.4e} {vhold + segments[k][1]:.4f}"]
         stop = t0 + len(segments) * span
         meas = "\n".join(f".meas tran ip2_a_{k} avg i(vhc1) from={t0 + k * span + span / 2:.4e} "
                          f"to={t0 + (k + 1) * span - 0.2e-9:.4e}" for k in range(len(segments)))

@@ -148,7 +148,8 @@ foreach k 1 2 3
     meas tran tfb when v(fb)=v(fb_half) rise=1
     let lead = (tfb - 20n) - (tref - 8n)
     set lead = "$&lead"
-    echo "fb_stage_lead_ps = $&lead"
+    let lead_ps = lead*1e12
+    echo "fb_stage_lead_ps = $&lead_ps"
   end
   destroy all
 end
