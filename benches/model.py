@@ -485,7 +485,8 @@ cw_slipl slip_late vss 22f
 {c.drive("st_zero", 0)}
 {c.drive("calp", f"pwl(0 {self.vdd} {t0 - 1e-9:.4e} {self.vdd} {t0 - 0.95e-9:.4e} 0)")}
 {chr(10).join(bits)}
-.option rshunt={RSHUNT:.0e}
+* gear: with trap the time step collapsed as ist stepped down from 7 to 3
+.option rshunt={RSHUNT:.0e} method=gear
 .tran 0.5n {stop:.4e} 0 20p
 {meas}
 .end
