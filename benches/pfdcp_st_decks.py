@@ -13,7 +13,7 @@ DISARM = 3.8e-9         # and falls after ref's falling edge has closed the arm 
 WINDOW = (-6.7e-9, 4.4e-9)    # charge window about the ref edge, arming and disarming inside it
 CHANGE = 4.5e-9         # selects and supplies change here, between two windows
 CALP_AT = 0.3e-9        # calp's rising edge after the reading's ref edge
-FB_ADVANCE = 197e-12    # fb's source leads by its stage's delay less ref's (typ); the pins' lag is measured
+FB_ADVANCE = 199e-12    # fb's source leads by its stage's delay less ref's (typ); the pins' lag is measured
 EDGE = 20e-12
 MAXSTEP = 10e-12
 

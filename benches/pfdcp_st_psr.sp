@@ -38,7 +38,7 @@ vrefs refs 0 pulse(0 {vdd} 7.9750n 50p 50p 3.3500n 12.0000n)
 xrf1 refs_b refs vdd 0 sg13g2_inv_1
 xrf2 ref refs_b vdd 0 sg13g2_inv_2
 evfb vst_fb 0 vstb 0 1
-vfbs fbs 0 pwl(0.0000n 1 7.7930n 1 7.8130n 0 11.1930n 0 11.2130n 1 19.7930n 1 19.8130n 0 23.1930n 0 23.2130n 1 31.7930n 1 31.8130n 0 35.1930n 0 35.2130n 1 43.7930n 1 43.8130n 0 47.1930n 0 47.2130n 1 55.7930n 1 55.8130n 0 59.1930n 0 59.2130n 1 67.7930n 1 67.8130n 0 71.1930n 0 71.2130n 1 79.7930n 1 79.8130n 0 83.1930n 0 83.2130n 1 91.7930n 1 91.8130n 0 95.1930n 0 95.2130n 1)
+vfbs fbs 0 pwl(0.0000n 1 7.7910n 1 7.8110n 0 11.1910n 0 11.2110n 1 19.7910n 1 19.8110n 0 23.1910n 0 23.2110n 1 31.7910n 1 31.8110n 0 35.1910n 0 35.2110n 1 43.7910n 1 43.8110n 0 47.1910n 0 47.2110n 1 55.7910n 1 55.8110n 0 59.1910n 0 59.2110n 1 67.7910n 1 67.8110n 0 71.1910n 0 71.2110n 1 79.7910n 1 79.8110n 0 83.1910n 0 83.2110n 1 91.7910n 1 91.8110n 0 95.1910n 0 95.2110n 1)
 bys ys0 0 v=v(vst_fb)*v(fbs)
 rys ys0 ys 1k
 cys ys 0 20f

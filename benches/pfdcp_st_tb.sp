@@ -37,7 +37,7 @@ vrefs refs 0 pulse(0 {vdd} 7.9750n 50p 50p 3.3500n 12.0000n)
 xrf1 refs_b refs vdd 0 sg13g2_inv_1
 xrf2 ref refs_b vdd 0 sg13g2_inv_2
 evfb vst_fb 0 vstb 0 1
-vfbs fbs 0 pwl(0.0000n 1 7.7930n 1 7.8130n 0 11.1930n 0 11.2130n 1 19.7930n 1 19.8130n 0 23.1930n 0 23.2130n 1 31.8930n 1 31.9130n 0 35.2930n 0 35.3130n 1 44.2930n 1 44.3130n 0 47.6930n 0 47.7130n 1 55.6930n 1 55.7130n 0 59.0930n 0 59.1130n 1 67.5930n 1 67.6130n 0 70.9930n 0 71.0130n 1 80.0930n 1 80.1130n 0 83.4930n 0 83.5130n 1 91.7930n 1 91.8130n 0 95.1930n 0 95.2130n 1 103.7930n 1 103.8130n 0 107.1930n 0 107.2130n 1 115.7930n 1 115.8130n 0 119.1930n 0 119.2130n 1 127.7930n 1 127.8130n 0 131.1930n 0 131.2130n 1 139.7930n 1 139.8130n 0 143.1930n 0 143.2130n 1 151.7930n 1 151.8130n 0 155.1930n 0 155.2130n 1 163.7930n 1 163.8130n 0 167.1930n 0 167.2130n 1 175.7930n 1 175.8130n 0 179.1930n 0 179.2130n 1 187.7930n 1 187.8130n 0 191.1930n 0 191.2130n 1)
+vfbs fbs 0 pwl(0.0000n 1 7.7910n 1 7.8110n 0 11.1910n 0 11.2110n 1 19.7910n 1 19.8110n 0 23.1910n 0 23.2110n 1 31.8910n 1 31.9110n 0 35.2910n 0 35.3110n 1 44.2910n 1 44.3110n 0 47.6910n 0 47.7110n 1 55.6910n 1 55.7110n 0 59.0910n 0 59.1110n 1 67.5910n 1 67.6110n 0 70.9910n 0 71.0110n 1 80.0910n 1 80.1110n 0 83.4910n 0 83.5110n 1 91.7910n 1 91.8110n 0 95.1910n 0 95.2110n 1 103.7910n 1 103.8110n 0 107.1910n 0 107.2110n 1 115.7910n 1 115.8110n 0 119.1910n 0 119.2110n 1 127.7910n 1 127.8110n 0 131.1910n 0 131.2110n 1 139.7910n 1 139.8110n 0 143.1910n 0 143.2110n 1 151.7910n 1 151.8110n 0 155.1910n 0 155.2110n 1 163.7910n 1 163.8110n 0 167.1910n 0 167.2110n 1 175.7910n 1 175.8110n 0 179.1910n 0 179.2110n 1 187.7910n 1 187.8110n 0 191.1910n 0 191.2110n 1)
 bys ys0 0 v=v(vst_fb)*v(fbs)
 rys ys0 ys 1k
 cys ys 0 20f
