@@ -428,8 +428,9 @@ echo "reset_fbb_lag_s = $&fbb_lag"
 .endc
 .end
 """
+        enable = f"pwl(0 {v0} 2n {v0} 2.05n 0)"
         _, v = self.run("reset", self.pump_deck(f"PFD1's reset pulse from CP1's charge at trim 0 and 31, CP1 code {code}, "
-                                                f"vctrl held at {vhold:.4f} V", code, body, vhold), "reset")
+                                                f"vctrl held at {vhold:.4f} V", code, body, vhold, pfd_en=enable), "reset")
         for k in ("reset_up_on_s", "reset_fbb_lag_s"):
             if k not in v:
                 self.fail(f"the reset deck did not print {k}")
