@@ -47,6 +47,7 @@ Q0_WIDTHS = (0.2, 3.0)   # VCO periods, besides the one- and two-period readings
 Q0_RATIO = 16
 
 FB_LEAD = 0.2e-9         # fb's source leads ref's by its output stage's delay, so the two reach the pins together
+ARM_AFTER_FALL = 0.3e-9  # st_arm, from pll_ctrl's flip-flop on ref's falling edge, after that edge at pfdcp's pin
 
 STEP_BUDGET = 260000     # time points over every run of a corner: 217,172 at slow, and 20 %
 
@@ -286,7 +287,7 @@ def pulse_run(job):
     n, code, width, single, tag = job
     t0 = 1 / (n * FREF)
     v_start = lock[n][0]
-    t_arm = T_REF0 + 8e-9 + 0.3e-9
+    t_arm = T_REF0 + 8e-9 + ARM_AFTER_FALL
     t_off = t_arm + ARM_CYCLES / FREF
     t_stop = t_off + 3e-9
     rise = T_REF0 + 1 / FREF - t0
