@@ -336,7 +336,8 @@ cw_vctrl vctrl vss 10f
 cw_vc1 vc1 vss 10f
 cw_vst vst vss 20f
 .ic v(vctrl)={v_start:.5f} v(vc1)={v_start:.5f}
-.option klu
+* gear: with trap the whole pfdcp lost the time step at a reference edge (typ, calp 3 T0)
+.option klu method=gear
 .control
 set filetype=binary
 tran 50p {t_stop:.5e} 0 {PULSE_STEP}
