@@ -52,7 +52,8 @@ ST_CAL_ERROR_PCT = 2.0   # the plan's calibration-step budget (pulse width withi
 STEPS = {"static": None, "preset": 4000, "icp": 6000, "reset": 12000, "ip2": 12000, "ring": 5000, "ckpath": 7000,
          "isf": 40000}
 STEP_BUDGET = 300000     # 261,340 at slow, the longest, and 15 %
-RSHUNT = 1e10            # ohm at every node of the whole pfdcp's decks: their operating point fails without it
+RSHUNTS = (1e10, 3e10, 1e11)  # ohm at every node of the whole pfdcp's decks, tried in turn: their operating
+                         # point fails without a shunt, and at slow CP2's deck failed at 1e10
 
 
 # measurement
@@ -233,7 +234,15 @@ class Bench:
                 text = text.replace(".endc", "rusage tranpoints\nquit\n.endc", 1)
             else:
                 text = text.replace("\n.end\n", "\n.control\nrun\nrusage tranpoints\nquit\n.endc\n.end\n")
-        d, vals = self.corner.ngspice(name, text)
+        shunt = f"rshunt={RSHUNTS[0]:.0e}"
+        for r in RSHUNTS[1:] if shunt in text else ():
+            d, vals = self.corner.ngspice(name, text, must_pass=False)
+            if vals is not None:
+                break
+            text = text.replace(shunt, f"rshunt={r:.0e}")
+            shunt = f"rshunt={r:.0e}"
+        else:
+            d, vals = self.corner.ngspice(name, text)
         log = open(os.path.join(d, "run.log"), errors="replace").read()
         m = re.search(r"Transient timepoints\s*=\s*(\d+)", log)
         if STEPS[kind]:
@@ -347,7 +356,7 @@ cw_flags ph_early vss 22f
 cw_flagl ph_late vss 22f
 cw_slipe slip_early vss 22f
 cw_slipl slip_late vss 22f
-.option rshunt={RSHUNT:.0e}
+.option rshunt={RSHUNTS[0]:.0e}
 {body}
 """
 
@@ -487,7 +496,7 @@ cw_slipl slip_late vss 22f
 {c.drive("calp", f"pwl(0 {self.vdd} {t0 - 1e-9:.4e} {self.vdd} {t0 - 0.95e-9:.4e} 0)")}
 {chr(10).join(bits)}
 * gear: with trap the time step collapsed as ist stepped down from 7 to 3
-.option rshunt={RSHUNT:.0e} method=gear
+.option rshunt={RSHUNTS[0]:.0e} method=gear
 .tran 0.5n {stop:.4e} 0 20p
 {meas}
 .end
