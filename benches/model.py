@@ -43,9 +43,10 @@ BIAS_POINTS = 16
 WORKERS = 2
 REF_JITTER_PS = 0.5      # estimate: a crystal reference's edge jitter, not simulated
 DIV_JITTER_PS = 0.5      # estimate: not simulated here
-# estimate, not measured here: the pfdcp_st_psr bench reads a zero-lag reading's width 0.19 / 0.17 / 0.23 ps per
-# mV of vdd at typ / slow / fast (schematic, with vst held); the worst is taken, and vst's own ripple is left out
-ST_PATH_PS_PER_MV = 0.23
+# estimate, not measured here: the pfdcp_st_psr bench reads a zero-lag reading's width 0.22 / 0.19 / 0.27 ps per
+# mV of vdd at typ / slow / fast (schematic, the whole pfdcp, with vst held); the worst is taken, and vst's own
+# ripple is left out
+ST_PATH_PS_PER_MV = 0.27
 ST_CAL_ERROR_PCT = 2.0   # the plan's calibration-step budget (pulse width within 1 %, CP2 linearity)
 
 # time points a transient run of each kind may take (None: no transient), and all of a corner's together
