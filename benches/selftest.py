@@ -336,8 +336,9 @@ cw_vctrl vctrl vss 10f
 cw_vc1 vc1 vss 10f
 cw_vst vst vss 20f
 .ic v(vctrl)={v_start:.5f} v(vc1)={v_start:.5f}
-* gear: with trap the whole pfdcp lost the time step at a reference edge (typ, calp 3 T0)
-.option klu method=gear
+* gear and a 1 Tohm shunt (0.1 fC over a reading): with trap the whole pfdcp lost the time step at a
+* reference edge (typ, calp 3 T0), and with gear alone at fast (calp 0.2 T0)
+.option klu method=gear rshunt=1e12
 .control
 set filetype=binary
 tran 50p {t_stop:.5e} 0 {PULSE_STEP}
