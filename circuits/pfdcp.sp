@@ -193,7 +193,8 @@ xwin refb fbb ph_early ph_late slip_early slip_late vdd vss pfdcp_win
 * Timing path, on the quiet rail vst (0.95 V): refb and fbb, squared once in pfdcp_in for PFD1 and this
 * part alike (st_zero's select is there, at the pins); one equal inverter on each; DL1, seven inverters
 * on the fb side against one on the ref side; PFD2 as static set-reset latches, cleared only by st_arm low:
-*   A  set by ref rising while st_arm is high              (pulse start; st_arm rises with ref low)
+*   G  set by ref low while st_arm is high                 (st_arm may rise before ref's fall reaches the part)
+*   A  set by ref rising once G is set                     (pulse start)
 *   E  set by fd low while st_arm is high                  (B may now take an fd rising edge)
 *   B  set by fd rising once E is set, or by st_cal         (pulse end; no PFD2 pulse in calibration)
 *   F  set by ref low once A is set                        (closes the arm gate)
@@ -268,8 +269,15 @@ C_d6 d6 vss 2f ; wire load
 C_fd fd vss 3f ; wire load
 
 *---------------------------------------------------------------- PFD2 one-shot and arm latch (vst)
-* A: ref rising while armed. E: fd low while armed. B: fd rising once E is set. F: ref low once A is set.
-XLA xa qa ra  st_arm st_arm vst vss pfdcp_st_latch ; start of the PFD2 pulse
+* G: ref low at ra while armed. A: ref rising once G is set. E: fd low while armed. B: fd rising once E is
+* set. F: ref low once A is set.
+* pll_ctrl raises st_arm about 0.3 ns after ref falls at the pin, while ref's fall is still on its way through
+* the input stage (0.8 ns to ra at typ), so A waits for G: armed on ra's own low level, never on its last high.
+XNRN rn ra vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; minimum: only G's set gate
+XPRN rn ra vst vst sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; 2x N
+C_rn rn vss 1f ; wire load
+XLG xg qg rn  st_arm st_arm vst vss pfdcp_st_latch ; ref has been low at ra since arming
+XLA xa qa ra  qg     st_arm vst vss pfdcp_st_latch ; start of the PFD2 pulse
 XLE xe qe d6  st_arm st_arm vst vss pfdcp_st_latch ; fd has been low since arming: B may now take an fd rising edge
 * B is also set outright while st_cal is high, so PFD2 gives no pulse in calibration
 XLB xb qb fd  qe     st_arm st_cal vst vss pfdcp_st_latchc ; end of the PFD2 pulse
