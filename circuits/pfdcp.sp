@@ -193,8 +193,7 @@ xwin refb fbb ph_early ph_late slip_early slip_late vdd vss pfdcp_win
 * Timing path, on the quiet rail vst (0.95 V): refb and fbb, squared once in pfdcp_in for PFD1 and this
 * part alike (st_zero's select is there, at the pins); one equal inverter on each; DL1, seven inverters
 * on the fb side against one on the ref side; PFD2 as static set-reset latches, cleared only by st_arm low:
-*   G  set by ref low while st_arm is high                 (st_arm may rise before ref's fall reaches the part)
-*   A  set by ref rising once G is set                     (pulse start)
+*   A  set by ref's rising edge while st_arm is high       (pulse start; st_arm may rise before ref's fall reaches the part)
 *   E  set by fd low while st_arm is high                  (B may now take an fd rising edge)
 *   B  set by fd rising once E is set, or by st_cal         (pulse end; no PFD2 pulse in calibration)
 *   F  set by ref low once A is set                        (closes the arm gate)
@@ -269,15 +268,25 @@ C_d6 d6 vss 2f ; wire load
 C_fd fd vss 3f ; wire load
 
 *---------------------------------------------------------------- PFD2 one-shot and arm latch (vst)
-* G: ref low at ra while armed. A: ref rising once G is set. E: fd low while armed. B: fd rising once E is
-* set. F: ref low once A is set.
+* A: ref rising while armed. E: fd low while armed. B: fd rising once E is set. F: ref low once A is set.
 * pll_ctrl raises st_arm about 0.3 ns after ref falls at the pin, while ref's fall is still on its way through
-* the input stage (0.8 ns to ra at typ), so A waits for G: armed on ra's own low level, never on its last high.
-XNRN rn ra vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; minimum: only G's set gate
-XPRN rn ra vst vst sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; 2x N
-C_rn rn vss 1f ; wire load
-XLG xg qg rn  st_arm st_arm vst vss pfdcp_st_latch ; ref has been low at ra since arming
-XLA xa qa ra  qg     st_arm vst vss pfdcp_st_latch ; start of the PFD2 pulse
+* the input stage (0.8 ns to ra at typ), so A is set by ra's rising edge (ras, ra while rd still follows its
+* low), never by ra's last high level.
+XND1R rd1 ra vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; DL1 stage: ~90 ps
+XPD1R rd1 ra vst vst sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 2x N: equal edges
+XND2R rd2 rd1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; DL1 stage
+XPD2R rd2 rd1 vst vst sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 2x N
+XND3R rd rd2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; DL1 stage: rd = not ra, ~270 ps late
+XPD3R rd rd2 vst vst sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 2x N
+XNS1 rsn ra nsn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; edge gate: ra next to the output
+XNS2 nsn rd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; stack of two
+XPS1 rsn ra vst vst sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; pull-up
+XPS2 rsn rd vst vst sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; pull-up
+XNS3 ras rsn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives A's set gate
+XPS3 ras rsn vst vst sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 2x N: equal edges
+C_rd rd vss 1f ; wire load
+C_ras ras vss 2f ; wire load
+XLA xa qa ras st_arm st_arm vst vss pfdcp_st_latch ; start of the PFD2 pulse
 XLE xe qe d6  st_arm st_arm vst vss pfdcp_st_latch ; fd has been low since arming: B may now take an fd rising edge
 * B is also set outright while st_cal is high, so PFD2 gives no pulse in calibration
 XLB xb qb fd  qe     st_arm st_cal vst vss pfdcp_st_latchc ; end of the PFD2 pulse

@@ -903,3 +903,68 @@ Each entry: what failed, its cause, its fix. Newest last.
 - Fix: none; STEP_AT stays 0.5 us. A start at the settled error would shorten the start-up, but the deck
   settles 20-30 ps above the settling run's error at typ and slow, so a start-up of that size would
   remain there; not tried.
+
+## ref's squarer: a kit inverter pair lags a slow ref edge (open)
+- What: with ref squared first by a kit inverter pair on vdd (1 um / 2 um into an inv_2), a 300 ps ref
+  edge (10-90 %) put the pins' zero 47-60 ps later than a 50 ps edge (designer decks of the pfdcp bench,
+  typ / slow / fast, schematic).
+- Cause: the first stage draws no current until ref passes its threshold, and the second stage lags again
+  on the slower edge it is given; the plan's 15-30 ps estimate left out the second term.
+- Fix: a wide nmos foot with a weak pmos in the first stage trips earlier on a slow edge (10-30 ps, and
+  -17.4 / -31.1 / -1.5 ps at 294-301 ps in the pfdcp bench); the datasheet states ref's edge at 60 ps or
+  less. A linear front end (a pair against vdd/2) is not built (pending, pfdcp_pin_offset_slow_ref).
+
+## ref's and fb's squarers balanced by a capacitor (mended)
+- What: a load on ref's squared node balanced the two squarers at typ but left -5.7 / +0.3 / +9.4 ps at
+  slow / typ / fast between the pins' zero and the buffered one.
+- Cause: fb's squarer on vst is slowest against ref's at fast, where a gate delay is fastest.
+- Fix: ref's squarer pulls down through a 4 um nmos whose gate is at vst, so both squarers follow vst
+  alike: -4.7 / +0.5 / +2.9 ps, with 3.2 fF on fb's side.
+
+## st_zero select with the ref side's enables tied to the rails (mended)
+- What: the zero-lag reading at the pins read 8 ps apart from the normal reading's zero.
+- Cause: the live legs on the fb side had their enables driven by kit inverters, the ref side's were tied,
+  so the legs' gate coupling differed between the two modes.
+- Fix: every enable of both sides is driven by a mirrored pair of kit inverters; the modes agree within
+  0.2 ps.
+
+## pfdcp bench: ref from a ramp through a resistor (mended)
+- What: in some mismatch samples the operating point failed at ref's node, ngspice fell back to a
+  transient operating point that left vctrl at 0.50 V, and one sample reported 52 ps.
+- Cause: a ramped source through a resistor into the squarer's wide gate gave the solver a poorly
+  defined node; nothing checked vctrl at the settled edges.
+- Fix: ref is driven by kit inverters, rshunt is set, vctrl must lie within 5 mV of the lock point at the
+  settled edges, and a run that fails either is repeated with vctrl nudged by 10 uV and then with a lower
+  shunt (5 of the 30 typ samples needed one to three repeats).
+
+## Self-test armed while ref's fall is still in the input stage (mended)
+- What: on the whole pfdcp, with st_arm raised 0.3 ns after ref's fall at the pin as pll_ctrl raises it,
+  no calibration charge reached CP2: tdc_resolution read 1000 ps, selftest_q0 -278 % and
+  selftest_one_pulse 1.135 at typ (selftest bench on the whole pfdcp, schematic).
+- Cause: ref's fall reaches the self-test part's own ref (ra) 0.79 ns after the pin at typ, so latch A
+  (set by ra high while armed) set at arming and latch F closed the arm gate at once. The bench had fed
+  the part at refb and fbb, and never saw the input stage's delay.
+- Fix: a latch G, set by ra's low level while armed, enables A, so A waits for ref's next rise at the
+  part: tdc_resolution 1.85 / 1.60 ps and selftest_one_pulse 1.000 at slow / fast with st_arm 0.3 ns
+  after the fall.
+
+## Whole pfdcp with latch G: the readings' operating point (mended)
+- What: the selftest bench's reading decks at typ, N = 16 and 13, found no operating point (gmin and
+  source stepping failed) with any shunt from 1e9 to 1e12 ohm.
+- Cause: not found. The same deck converged with G's output left off A's enable, with G's nodes given in
+  .ic, or with gmin at 1e-13.
+- Fix: the bench tries gmin 1e-13 among its shunts and nudges.
+
+## Settling run: an endless restart after a collapsed time step (mended)
+- What: at fast, N = 15, with a 500 ps step limit the time step collapsed at 0.396 us, and ngspice then
+  restarted the analysis 21,226 times in 13 minutes.
+- Cause: the lock monitor resumed the aborted run, and a resume after an abort restarts the analysis;
+  spicerun looked only for "simulation(s) aborted", so the run was not marked failed.
+- Fix: a run that stops short is marked short, not resumed, and prints an error line, so the retry at the
+  smaller step limit follows; spicerun also counts "simulation aborted"; the step limit stays 200 ps.
+
+## Step run from the settled state: 12 ps off its base (mended)
+- What: the separate step run's phase error before the step sat 12 ps off the settling run's settled
+  error (+8.28 against -4.19 ps at typ, N = 16, whole pfdcp at reltol 3e-4).
+- Cause: the run restarts from .ic values of a few nodes and drifts (-67 ps in its first 0.1 us).
+- Fix: the step follows the settling run's lock stop in the same run, so its base is the settled state.
