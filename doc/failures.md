@@ -944,16 +944,17 @@ Each entry: what failed, its cause, its fix. Newest last.
 - Cause: ref's fall reaches the self-test part's own ref (ra) 0.79 ns after the pin at typ, so latch A
   (set by ra high while armed) set at arming and latch F closed the arm gate at once. The bench had fed
   the part at refb and fbb, and never saw the input stage's delay.
-- Fix: a latch G, set by ra's low level while armed, enables A, so A waits for ref's next rise at the
-  part: tdc_resolution 1.85 / 1.60 ps and selftest_one_pulse 1.000 at slow / fast with st_arm 0.3 ns
-  after the fall.
+- Fix: A is set by ref's rising edge at the part (ra while rd, ra inverted through three DL1 stages,
+  still follows its low), so a level left high at arming no longer sets it (selftest bench at the three
+  corners with st_arm 0.3 ns after the fall).
 
-## Whole pfdcp with latch G: the readings' operating point (mended)
-- What: the selftest bench's reading decks at typ, N = 16 and 13, found no operating point (gmin and
-  source stepping failed) with any shunt from 1e9 to 1e12 ohm.
-- Cause: not found. The same deck converged with G's output left off A's enable, with G's nodes given in
-  .ic, or with gmin at 1e-13.
-- Fix: the bench tries gmin 1e-13 among its shunts and nudges.
+## Self-test arming: a latch G on A's enable (not kept)
+- What: a first fix set a latch G by ra's low level while armed and enabled A from it. The whole pfdcp's
+  operating point then failed (gmin and source stepping) in the selftest bench's reading decks at typ,
+  N = 16 and 13, and in three of the four settling decks at typ, with any shunt from 1e9 to 1e12 ohm.
+- Cause: not found. The same decks converged with G's output left off A's enable, with G's nodes in .ic,
+  or with gmin at 1e-13; with gmin at 1e-13 for every deck, three other reading decks failed instead.
+- Fix: the edge gate above, which adds no latch; all eight decks converged at the first try.
 
 ## Settling run: an endless restart after a collapsed time step (mended)
 - What: at fast, N = 15, with a 500 ps step limit the time step collapsed at 0.396 us, and ngspice then
