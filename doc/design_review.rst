@@ -5,8 +5,8 @@ The plan of the macro was reviewed by working concrete cases through it: headroo
 start-up at the worst corner, the logic's sequences and the CPU time of the longest run. Faults DR1 to
 DR10 were found in the plan before any circuit existed, cases 1 to 5 in a second review of the plan, and
 DR11 to DR21 in the first transistor loop, its sign-off run and the plan as revised after it, and
-DR22 to DR34 in the loop in two runs. The plan carries every fix, and no limit of the specification was
-eased.
+DR22 to DR34 in the loop in two runs, and DR35 to DR40 in the landed loop read against the block to be
+drawn. The plan carries every fix, and no limit of the specification was eased.
 
 Figures measured on the first transistor loop come from its sign-off run unless another run is named,
 and the other figures in a failing case are arithmetic on the plan's values. Every circuit run simulated
@@ -642,3 +642,115 @@ and the logic-and-model issue takes DR24 to DR26, DR28, DR29 and DR31.
      - Model bench: the ck path's sensitivity at slow, 0.1 ps/mV or less; supply_jitter.
      - circuits/ring.sp, circuits/obuf.sp
      - Open. Pending: pll:spec:supply_jitter, ck_supply_sensitivity, pll:spec:ring_shift_supply.
+
+Review of the landed loop against the drawn block
+-------------------------------------------------
+
+DR35 and DR36 come from reading the landed benches against the drawn block that they must simulate
+next, and from the clean-clone sign-off run of commit f8ca23f (52.0 wall and 388.6 CPU minutes);
+DR37 to DR40 from a pass over the landed pfdcp, div, pll.sp, the logic's lock paths and the loop,
+pfdcp, window and selftest benches. The pfdcp-ready issue takes DR35 to DR38, and the lock-rules issue
+takes DR39 and DR40.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 10 18 16 11 13
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that guards it
+     - Where
+     - Status
+   * - DR35
+     - The benches simulate pfdcp's parts, not pfdcp: the settling and step decks (pfdcp_in and
+       pfdcp_loop), the pfdcp bench, pfdcp_tb, the model bench's CP1 and CP2 decks, the selftest bench,
+       the self-test part's decks and the window bench (pfdcp_win copied out of the circuit file by a
+       regular expression). Once pfdcp is drawn the sign-off netlist holds one flat extracted pfdcp, so
+       these benches would simulate the schematic or fail.
+     - High, because no figure of the loop would see the extraction.
+     - Every bench instantiates pfdcp whole from the sign-off netlist, the parts it does not study held
+       idle by their own pins; no bench reads the circuit files itself.
+     - tests/test_pfdcp_whole.py over the decks the benches write and benches/*.sp, with a planted
+       deck that instantiates pfdcp_st; the loop and pfdcp benches re-run on the whole cell.
+     - benches/
+     - Built. The settling decks (with the step after their lock stop), the ten-cycle, pfdcp, window,
+       selftest and model benches and the decks pfdcp_tb, pfdcp_st_tb and pfdcp_st_psr instantiate pfdcp
+       whole; the last two are written by benches/pfdcp_st_decks.py, one reading a reference cycle in one
+       cell, with pfdcp_st_lin and pfdcp_st_range folded into pfdcp_st_tb and the model bench. The benches
+       probe no net of pfdcp deeper than refb and fbb. On the whole cell the selftest bench found st_arm
+       racing ref's fall through the input stage (Design failures, "Self-test armed while ref's fall is
+       still in the input stage"), mended. Cost: Simulation speed, "The whole pfdcp at the project's
+       tolerance".
+   * - DR36
+     - The loop's settling, step and ten-cycle decks ran at ngspice's default reltol of 1e-3, while the
+       pfdcp and window benches use 1e-4. The loop settled at −19.2 to −19.8 ps at typ against −6.5 and
+       −4.4 ps from the pfdcp bench at vmid, a 13 ps gap that was not explained.
+     - Medium, because lock_us and the untrimmed budget are read from these decks.
+     - The loop's decks at the loosest tolerance that moves the settled error by under 1 ps against
+       3e-5, from a recorded run.
+     - The tolerance run in the speed record (Simulation speed, "Tolerance and the whole pfdcp in the
+       settling deck").
+     - benches/loop.py
+     - Built. The settling and ten-cycle decks run at reltol 3e-4 (the step follows the settling run's lock
+       stop in the same deck). The loop settles at −12.0 to −12.8 ps at typ (designer run); 8 ps of the
+       former gap was the tolerance, and the rest is mostly a tail that still settles in the 1 µs over
+       which the settled error is taken. Pending: dr21_static_offset.
+   * - DR37
+     - The input stage balanced ref and fb for the bench's 50 ps ref edge only: ref's first device was
+       a 6 µm foot that conducts near its threshold, so a slower edge at the macro's pin moves the
+       pins' lock point (by 15 to 30 ps at 200 ps, a reading estimate), and the self-test, which saw
+       only the shared nets, cannot trim it.
+     - High, because the lock point would follow the PHY's clock edge.
+     - ref squared first at its pin by a stage on vdd that trips near mid-supply, fb by one on vst
+       that trips near vst/2; the ref pin's slew range stated in the datasheet.
+     - pfdcp bench at every corner: the pins' zero against the buffered zero with ref edges of 50 and
+       300 ps, within 5 ps.
+     - circuits/pfdcp.sp, benches/pfdcp.py
+     - Built; the 300 ps case open. ref is squared by a wide nmos with a weak pmos on vdd and fb by one on
+       vst, each into a kit inv_2; the pins' zero against the buffered zero is 0.51 / −4.70 / 2.85 ps at
+       typ / slow / fast with the bench's 43-81 ps ref edges, and −17.4 / −31.1 / −1.5 ps at 294-301 ps
+       (pfdcp bench, designer run). The datasheet states ref's edge at 60 ps or less. Pending:
+       pll:spec:pfdcp_pin_offset_slow_ref.
+   * - DR38
+     - The two offset rows could hardly fail: selftest_input_offset compared two identical tri-state
+       inverters on identically loaded nets, and pfdcp_pin_offset was judged on the nominal run. The
+       input stage's own offset (σ 8.3 ps) and the self-test part's against the buffered lag (σ about
+       15 ps) put 4 of the 30 samples at 23.7 to 38.2 ps.
+     - High, because static_phase_error cannot be met while the trim cannot see them.
+     - The self-test's zero-lag reading taken at pfdcp's pins, ahead of the input stage, so the trim
+       nulls both paths; both offsets judged over the 30 samples.
+     - pfdcp bench: both offsets and static_phase_error over the 30 samples.
+     - circuits/pfdcp.sp, benches/pfdcp.py
+     - Built; both offsets open over the samples. st_zero feeds squared ref into the fb path behind the
+       squarers, so the trim nulls the input stage's and the self-test part's own offsets:
+       static_phase_error 0.59 to 19.63 ps, all 30 samples within 20 (designer run). Over the 30 samples
+       the pin offset spreads −7.49 to +6.22 ps (σ 3.17) and the self-test's input offset −6.62 to +8.73 ps
+       (σ 4.22). Pending: pll:spec:pfdcp_pin_offset_mismatch, pll:spec:selftest_input_offset,
+       pll:spec:selftest_input_offset_corners.
+   * - DR39
+     - The pfdcp bench trims each ratio with its own code (codes differ by up to 2 between N = 16 and
+       13, 4.3 to 5 ps a code at typ), but pll_ctrl trims only when software starts a self-test, so a
+       part trimmed at one ratio runs at another with up to about 10 ps more than the bench reports.
+     - Medium, because static_phase_error would hold only at the ratio trimmed.
+     - pll_ctrl runs the trim after every lock that follows power-on or a ratio write, before ready
+       rises, ready low through it, so each ratio runs on its own code.
+     - Logic bench: a ratio write is followed by a trim before ready; the pfdcp bench keeps each
+       ratio's own code.
+     - rtl/
+     - Open: the lock-rules issue changes the same paths (lock from the frequency check, ready low
+       through a self-test) and takes it there.
+   * - DR40
+     - The lock detector qualifies lock from 16 cycles inside the ±50 ps fine window and loses it from
+       the same window. Untrimmed, the 60 settled errors of the 30 typ samples have σ 23.1 ps and 5 lie
+       outside the window's measured edges (the worst −58.0 ps): such a part never qualifies, ends in
+       FAILED with ready and clk_out low, and is never trimmed.
+     - High, because a part outside the window is dead after start-up.
+     - As DR24 and DR29: lock from the frequency check and a fixed settling time; loss of lock from
+       four cycles outside the coarse window, the exact count and the reference monitor; the fine
+       window a status and the trim's judge.
+     - Logic bench: a macro whose untrimmed error is 60 ps locks, is trimmed and reaches ready; the
+       model cases of DR24.
+     - rtl/, model/
+     - Open: taken by the lock-rules issue with DR24 and DR29, whose logic bench gets the 60 ps case.
