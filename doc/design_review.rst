@@ -672,7 +672,7 @@ takes DR39 and DR40.
      - High, because no figure of the loop would see the extraction.
      - Every bench instantiates pfdcp whole from the sign-off netlist, the parts it does not study held
        idle by their own pins; no bench reads the circuit files itself.
-     - tests/test_pfdcp_whole.py over the decks the benches write and benches/*.sp, with a planted
+     - tests/test_pfdcp_whole.py over the decks the benches write and the decks in benches/, with a planted
        deck that instantiates pfdcp_st; the loop and pfdcp benches re-run on the whole cell.
      - benches/
      - Built. The settling decks (with the step after their lock stop), the ten-cycle, pfdcp, window,
