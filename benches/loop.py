@@ -35,6 +35,7 @@ PHASE0 = 2e-9            # fb behind ref at the release
 T_SETTLE = 5.0e-6        # simulated after the release
 SETTLE_MAXSTEP = 200e-12  # 500 ps took 7 % less CPU at typ, N = 16, but its time step collapsed at fast, N = 15, where 200 ps passed
 SETTLE_RETRY_MAXSTEP = 150e-12
+OP_RETRIES = ("rshunt=1e12", "rshunt=1e12 gmin=1e-13", "rshunt=1e11", "rshunt=1e11 gmin=1e-13")  # tried in turn where the operating point fails
 SETTLE_BUDGET = 150000   # accepted steps a settling run, the step after it included
 RELTOL = 3e-4            # settled error within 1 ps of reltol 3e-5 (1e-3 put it 8 ps low); the ten-cycle run's step limit sets its steps
 EDGE_LEAD = 60e-12       # phase-locked time point ahead of the source's crossing
@@ -485,13 +486,28 @@ write settle.raw v(ref) v(fb) v(vctrl) v(vc1) v(vreg) v(vst) v(ph)
 """
 
 
+def no_operating_point(d):
+    """True where a failed run never left its operating point."""
+    try:
+        log = open(os.path.join(d, "run.log"), errors="replace").read()
+    except OSError:
+        return False
+    return bool(re.search(r"operating point could not be simulated|initial timepoint", log))
+
+
 def settle_run(n):
     # The time step can collapse on the reference's breakpoints late in a run (slow, 3.35 us). The run is
     # then repeated once with a smaller step limit, and if that stops too, the span it reached is used
     # and printed: lock_us stands only where a whole 1 us hold lies inside it.
+    # The whole pfdcp's operating point at times fails in gmin and source stepping (typ, N = 13 in one
+    # designer run): such a run is repeated with a smaller gmin, then another shunt, before a smaller step.
     t0 = time.monotonic()
     for maxstep in (SETTLE_MAXSTEP, SETTLE_RETRY_MAXSTEP):
-        d, vals = corner.ngspice(f"settle_n{n}", settle_deck(n, maxstep), must_pass=False)
+        for extra in OP_RETRIES:
+            text = settle_deck(n, maxstep).replace(".option klu rshunt=1e12 ", f".option klu {extra} ")
+            d, vals = corner.ngspice(f"settle_n{n}", text, must_pass=False)
+            if vals is not None or not no_operating_point(d):
+                break
         if vals is not None:
             break
     wall = time.monotonic() - t0

@@ -289,22 +289,7 @@ C_ras ras vss 2f ; wire load
 XLA xa qa ras st_arm st_arm vst vss pfdcp_st_latch ; start of the PFD2 pulse
 XLE xe qe d6  st_arm st_arm vst vss pfdcp_st_latch ; fd has been low since arming: B may now take an fd rising edge
 * B is also set outright while st_cal is high, so PFD2 gives no pulse in calibration
-* fd's edge gate, equal to ra's, so both ends of the PFD2 pulse pass the same delay
-XND1F fdd1 fd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; as the ref side's
-XPD1F fdd1 fd vst vst sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as the ref side's
-XND2F fdd2 fdd1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; as the ref side's
-XPD2F fdd2 fdd1 vst vst sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as the ref side's
-XND3F fdn fdd2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; as the ref side's
-XPD3F fdn fdd2 vst vst sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as the ref side's
-XNF1 fsn fd nfn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as the ref side's
-XNF2 nfn fdn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as the ref side's
-XPF1 fsn fd vst vst sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as the ref side's
-XPF2 fsn fdn vst vst sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as the ref side's
-XNF3 fds fsn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as the ref side's
-XPF3 fds fsn vst vst sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; as the ref side's
-C_fdn fdn vss 1f ; wire load
-C_fds fds vss 2f ; wire load
-XLB xb qb fds qe     st_arm st_cal vst vss pfdcp_st_latchc ; end of the PFD2 pulse
+XLB xb qb fd  qe     st_arm st_cal vst vss pfdcp_st_latchc ; end of the PFD2 pulse
 XLF xf qf ro  qa     st_arm vst vss pfdcp_st_latch ; closes the arm gate at the next falling ref edge
 
 *---------------------------------------------------------------- mux and arm gate (vdd)
