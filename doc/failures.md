@@ -945,8 +945,11 @@ Each entry: what failed, its cause, its fix. Newest last.
   (set by ra high while armed) set at arming and latch F closed the arm gate at once. The bench had fed
   the part at refb and fbb, and never saw the input stage's delay.
 - Fix: A is set by ref's rising edge at the part (ra while rd, ra inverted through three DL1 stages,
-  still follows its low), so a level left high at arming no longer sets it (selftest bench at the three
-  corners with st_arm 0.3 ns after the fall).
+  still follows its low), so a level left high at arming no longer sets it: tdc_resolution 1.66 / 1.85 ps
+  and selftest_one_pulse 1.000 at typ / slow with st_arm 0.3 ns after the fall (selftest bench, designer
+  runs). The edge gate delays the PFD2 pulse's start, so the zero-lag reading's effective DL1 fell from
+  455 to 275 ps and a reading with fb 200 ps ahead gives no pulse (pfdcp_st_tb at typ; pending,
+  selftest_lead_range).
 
 ## Self-test arming: a latch G on A's enable (not kept)
 - What: a first fix set a latch G by ra's low level while armed and enabled A from it. The whole pfdcp's
@@ -954,7 +957,9 @@ Each entry: what failed, its cause, its fix. Newest last.
   N = 16 and 13, and in three of the four settling decks at typ, with any shunt from 1e9 to 1e12 ohm.
 - Cause: not found. The same decks converged with G's output left off A's enable, with G's nodes in .ic,
   or with gmin at 1e-13; with gmin at 1e-13 for every deck, three other reading decks failed instead.
-- Fix: the edge gate above, which adds no latch; all eight decks converged at the first try.
+- Fix: the edge gate above, which adds no latch; all eight decks converged at the first try. An equal
+  edge gate on fd, and then a plain inverter pair there, to give the pulse's end the same delay, each left
+  three of the eight decks without an operating point, and were taken out again.
 
 ## Settling run: an endless restart after a collapsed time step (mended)
 - What: at fast, N = 15, with a 500 ps step limit the time step collapsed at 0.396 us, and ngspice then
