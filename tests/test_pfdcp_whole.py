@@ -86,11 +86,19 @@ def devices(text, name):
 
 
 # a deck that lists div must instantiate the whole divider, so the decks drive fb through their own copy
-@pytest.mark.parametrize("name", [f for f in bench_files() if f.endswith(".sp")])
+def decks_with_fb_stage():
+    folder = os.path.join(ROOT, "benches")
+    return [f for f in bench_files() if f.endswith(".sp")
+            and re.search(r"^\.subckt div_fbout ", open(os.path.join(folder, f)).read(), re.M)]
+
+
+def test_some_deck_copies_the_fb_stage():
+    assert decks_with_fb_stage(), "no deck in benches/ holds a copy of div_fbout"
+
+
+@pytest.mark.parametrize("name", decks_with_fb_stage())
 def test_deck_copy_of_the_fb_stage_matches_the_divider(name):
     text = open(os.path.join(ROOT, "benches", name)).read()
-    if not re.search(r"^\.subckt div_fbout ", text, re.M):
-        pytest.skip("no copy of div_fbout")
     div = open(os.path.join(ROOT, "circuits", "div.sp")).read()
     assert devices(text, "div_fbout") == devices(div, "div_fbout")
 
