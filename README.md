@@ -11,11 +11,11 @@ real-number model of the macro.
 ## Block diagram
 
 ```
- ref 62.5 MHz ─┐  pfdcp                                                  pll_ctrl (rtl/)
-               ├─► copy of fb's stage ─► refb ─┬─► PFD1 ─► CP1 (N legs, range, trim) ──┐ vctrl
- fb ──────────►├─► copy of fb's stage ─► fbb ──┤                                       ▼
-               │                               ├─► DL1 ─► PFD2 one-shot ─┐   lf: R─C1, C2, preset
-               │                               └─► windows ─► ph_early, ph_late, slip_early, slip_late ──► pll_ctrl
+ ref 62.5 MHz ─► squarer (vdd) ─┐  pfdcp                                     pll_ctrl (rtl/)
+                                ├► st_zero select ─► refb ─┬─► PFD1 ─► CP1 (N legs, range, trim) ──┐ vctrl
+ fb ──────────► squarer (vst) ──┘                 ─► fbb ──┤                                       ▼
+                                                           ├─► DL1 ─► PFD2 one-shot ─┐   lf: R─C1, C2, preset
+                                                           └─► windows ─► ph_early, ph_late, slip_early, slip_late ──► pll_ctrl
  calp ──────────► mux ─► arm gate ──────────────────────────────────────► CP2 (range) ──► vc1
                                                                          │
                                  vctrl ─► reg (PMOS pass, clamp) ─► vreg ─► ring (3 stages, 16 bands)
@@ -116,9 +116,9 @@ going at once. `bash .ci/run` ends with its wall and CPU minutes.
 
 While designing, one bench at one corner: `signoff sim signoff/pll.toml loop --corner typ` (benches
 loop, model, vco, bias, selftest, pfdcp, div, window and logic, and the block decks benches/*.sp, each a bench of its own
-name: bias_dc, bias_tran, lf_preset, lf_leak, obuf_tb, pfdcp_tb, pfdcp_st_tb, pfdcp_st_lin,
-pfdcp_st_range, pfdcp_st_psr, reg_tb, reg_ring, ring_bands, ring_shift and ring_vsweep; the sign-off run runs those of
-them that feed a row). `make loop-full` runs the whole transistor deck's lock from
+name: bias_dc, bias_tran, lf_preset, lf_leak, obuf_tb, pfdcp_tb, pfdcp_st_tb, pfdcp_st_psr, reg_tb,
+reg_ring, ring_bands, ring_shift and ring_vsweep; the sign-off run runs those of them that feed a row;
+benches/pfdcp_st_decks.py writes pfdcp_st_tb and pfdcp_st_psr). `make loop-full` runs the whole transistor deck's lock from
 the preset release at typ (over an hour), `make behavioural` the behavioural reference loop, `make
 tuning` the vco bench at typ and doc/tuning_typ.png. signoff/crossings.toml runs the benches at the corners
 where the ranges cross.
