@@ -48,8 +48,8 @@ Q0_RATIO = 16
 
 FB_LEAD = 0.2e-9         # fb's source leads ref's by its output stage's delay, so the two reach the pins together
 ARM_AFTER_FALL = 0.3e-9  # st_arm, from pll_ctrl's flip-flop on ref's falling edge, after that edge at pfdcp's pin
-PULSE_RETRIES = ((1e12, 0.0, ""), (1e12, 0.0, " gmin=1e-13"), (1e10, 0.0, " gmin=1e-13"), (1e11, 1e-5, ""),
-                 (1e10, 1e-5, " gmin=1e-13"))  # ohm at every node, V on vctrl and vc1, gmin
+PULSE_RETRIES = ((1e12, 0.0, ""), (1e12, 0.0, " gmin=1e-13"), (1e12, 1e-5, ""), (1e12, 1e-5, " gmin=1e-13"),
+                 (1e12, -1e-5, ""), (1e11, 0.0, " gmin=1e-13"))  # ohm at every node, V on vctrl and vc1, gmin
 
 STEP_BUDGET = 260000     # time points over every run of a corner: 217,172 at slow, and 20 %
 
@@ -350,8 +350,9 @@ write pulse.raw v(vctrl) v(vc1) i(vq) v(calp)
 .endc
 .end
 """
-    # the whole pfdcp's operating point at times fails in gmin stepping (typ at N = 16 and 13, fast): a
-    # smaller gmin, other shunts and vctrl and vc1 10 uV higher are tried in turn
+    # the whole pfdcp's operating point at times fails in gmin stepping, and at fast a run's time step at
+    # times collapses: a smaller gmin and vctrl and vc1 10 uV either way are tried in turn before a lower
+    # shunt, because at 1e10 ohm the 3 T0 reading at fast moved CP2's fixed charge by 17 % of a period
     for shunt, nudge, gmin in PULSE_RETRIES:
         deck = text.replace("rshunt=1e12", f"rshunt={shunt:.0e}{gmin}").replace(
             f".ic v(vctrl)={v_start:.5f} v(vc1)={v_start:.5f}",
