@@ -448,3 +448,45 @@ it costs 2.04 times the bench's deck. The ten-cycle deck at N = 16 ran 38,520 st
 1e-3 (its 5 ps step sets them), in 612 CPU s against 636 s at 1e-3 in the loop bench beside it. The
 settling and step decks stay at 1e-3 until the issue that puts every bench on the whole cell takes
 these figures up (design review DR35, DR36).
+
+## The whole pfdcp at the project's tolerance
+
+From the pfdcp-ready issue every bench instantiates pfdcp whole (design review DR35), and the loop's
+settling and ten-cycle decks run at reltol 3e-4 (DR36). The settling deck at typ, N = 16, took 475 CPU s
+with pfdcp's parts at 1e-3 and 971 s whole at 3e-4 (the tolerance run above), 2.04 times. Three changes
+in the loop bench pay part of it back, each measured on the bench's own decks at typ, N = 16, by hand
+(`ngspice -b`, one thread, the machine shared):
+
+- The reference phase step follows the settling run's lock stop in the same run, with ref's source
+  moved by `alter` while the run is stopped, so the separate step run (1 us from the settled state, of
+  which 0.5 us only waited) is gone: the folded 0.52 us took 207 CPU s (14,381 steps) against 335 s
+  (28,177 steps) for the separate run at the same settings. The step is followed 0.25 us, where its
+  largest difference from the model comes 32-50 ns after it and stays under 2.2 % from 0.25 us on.
+- The ten-cycle run's step limit is 10 ps instead of 5 ps: 352 against 577 CPU s; the spur moved from
+  -46.14 to -46.29 dBc and the power by 1 uW, the counts and the correction's sign are the same, and of
+  the figures no row judges, the last phase error moved from -81.4 to -72.3 ps and vc1's move from
+  -117.6 to -109.9 uV.
+- A 500 ps step limit in the settling deck took 7 % less CPU and moved the settled error by 0.05 ps, but
+  the time step collapsed at fast, N = 15, where 200 ps passed; it was not kept.
+
+The XSPICE edge oscillator of the phase-domain element makes ngspice reduce trtol to 1 for the whole
+settling deck ("Reducing trtol to 1 for xspice 'A' devices"), which is why trtol = 1 changed nothing in
+the tolerance run. After lock at typ the settling deck takes about 434 steps a reference cycle, 43 % of
+them in the 4 ns after ref's and fb's falling edges, where the lock windows' clear and coarse taps switch.
+
+CPU minutes a run in designer runs of the loop bench (`signoff sim signoff/pll.toml loop --corner C`,
+SPICE_JOBS=2, the machine shared with two other workers; typ before the ten-cycle change, slow after):
+
+| Run | typ | slow |
+|---|---|---|
+| settling N = 16 / 15 / 14 / 13 (N = 16 and 13 with the step) | 21.45 / 14.59 / 17.91 / 18.58 | 18.51 / 16.98 / 17.79 / 19.99 |
+| ten-cycle N = 16 / 13 | 9.61 / 10.54 (5 ps) | 5.21 / 5.42 (10 ps) |
+| divider, ring, regulator DC and the model's decks | 5.9 | 5.6 |
+| whole bench | 98.6 | 89.4 |
+
+The other benches on the whole cell, CPU seconds at typ before (commit e48c3d6) and after, designer runs
+with the machine loaded 6-8 on 8 cores: the self-test decks 186 to 268 (pfdcp_st_lin and pfdcp_st_range
+folded into pfdcp_st_tb and the model bench), pfdcp_tb 61 to 161, the model bench 210 to 324, the
+window bench 181 to 453 and the selftest bench 221 to 454. The pfdcp bench's samples take about 104 CPU s
+each against 67, with 7,200 steps as before, and 5 of the 30 typ samples needed one to three repeats
+for their operating point (1,182 s of the 4,379 s that the 30 samples took).
