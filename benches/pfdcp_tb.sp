@@ -86,6 +86,8 @@ c1 vc1 0 80p
 vvc vforce 0 0
 rforce vforce vcx 1
 .options reltol=1e-4 abstol=1e-12 itl4=100 rshunt=1e10
+* the bias block's two states: without a guess for its rails the operating point failed at fast
+.nodeset v(vst)=0.9 v(vmid)=0.8
 
 .control
 op
