@@ -15,8 +15,10 @@ def setup(**env):
 
 def test_both_commands_set_up_first():
     for target in ("all", "test"):
-        plan = subprocess.run(["make", "-n", target], cwd=ROOT, capture_output=True, text=True, check=True)
-        first = next(line for line in plan.stdout.splitlines() if line.strip())
+        env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
+        plan = subprocess.run(["make", "-n", "--no-print-directory", target], cwd=ROOT, capture_output=True,
+                              text=True, check=True, env=env)
+        first = next(line for line in plan.stdout.splitlines() if line.strip() and not line.startswith("make"))
         assert "scripts/setup.sh" in first, f"make {target} starts with {first!r}"
 
 
