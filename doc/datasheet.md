@@ -40,8 +40,11 @@ Loops" (its Sections II to IV). Each change and its reason:
 Each block has short decks of its own in benches/, and each deck is a bench of the sign-off run under its
 file's name (`signoff sim signoff/pll.toml BENCH --corner C`). A deck takes vmid, vst and its bias
 currents from the bias block at the corner, so every figure below is read at the corner's own operating
-point. The self-test decks drive ideal 62.5 MHz ref and fb edges into pfdcp_st with an ideal 80 pF on
-vc1, charged to vmid before the reading.
+point. The pfdcp decks instantiate the whole pfdcp, the parts they do not study held idle by its own pins
+(st_arm low, pfd_en low), with ref from kit inverters and fb through a copy of the divider's output
+stage on vst; they probe no net of pfdcp deeper than refb and fbb. pfdcp_st_tb and pfdcp_st_psr are
+written by benches/pfdcp_st_decks.py, one reading a 12 ns reference cycle in one cell with vc1 held at
+vmid, and a unit test checks that the committed decks are what it writes.
 
 | Bench | What it runs | Rows |
 |---|---|---|
@@ -49,11 +52,9 @@ vc1, charged to vmid before the reading.
 | bias_tran | 1.2 us: vst loaded by three flip-flops and six buffers clocked at 62.5 MHz; a second bias with 40 mV p-p at 10 MHz on its vdd | none |
 | lf_preset | 6 us: preset from 0 V to vmid, to vmid_hi and back, release; R from a 10 mV DC difference, C1 and C2 from AC currents | none |
 | lf_leak | 263 us: three filters held at vmid and 0.1 V either side with the preset open, three more with vc1 forced through ammeters | lf_held_drift |
-| pfdcp_tb | pfdcp_loop on an ideal filter: UP and DN at vmid and 0.1 V either side and at N = 13, trim codes 0 and 31, five cycles with ref = fb, two held cycles | cp1_window_up, cp1_window_dn, cp1_trim_down, cp1_trim_up, pfd_reset_delay |
-| pfdcp_st_tb | 40 ns, eight pfdcp_st copies: readings at fb lag 0, 100 and 500 ps, calp of 1 and 2 ns, st_zero, calp every cycle, self-test off | none |
-| pfdcp_st_lin | 34 ns, seven copies with one calp pulse of 0.1 to 2.5 ns | none |
-| pfdcp_st_range | 34 ns, eleven copies: calp pairs at ist 3 with vc1 at vmid and 0.1 V either side, at ist 7 with vc1 0.1 V above, readings with fb leading | none |
-| pfdcp_st_psr | 34 ns, eight copies: zero-lag readings with vdd +-20 mV and vst +-10 mV, calp references on each vdd | selftest_path_supply |
+| pfdcp_tb | the whole pfdcp, the self-test idle, on an ideal filter: UP and DN at vmid and 0.1 V either side and at N = 13, trim codes 0 and 31, cycles with ref = fb, the reset pulse from the charge at trim 0 and 31 | cp1_window_up, cp1_window_dn, cp1_trim_down, cp1_trim_up, pfd_reset_delay |
+| pfdcp_st_tb | the whole pfdcp, PFD1 off: readings at fb lag 0, 100 and 500 ps and fb leading by 100 and 200 ps, st_zero, calp of 0.1 to 2.5 ns, calp every cycle with st_cal held, idle current | cp2_one_pulse |
+| pfdcp_st_psr | the whole pfdcp: zero-lag readings with pfdcp's vdd +-20 mV and vst +-10 mV, calp references on each vdd | selftest_path_supply |
 | reg_tb | regulator into 2 kOhm: operating point, DC sweep of vctrl, two AC runs, 20 mV step, 1 GHz pulsed load, en off and on | reg_headroom, reg_supply_rejection, reg_power |
 | reg_ring | 600 ns, regulator and ring at vmid, band 0, with 40 mV p-p at 10 MHz on vdd throughout: means over 400-500 ns, the ripple's effect over 500-600 ns | none |
 | ring_bands | ten 30 ns runs of the ring on vreg = vmid + dv: band 0 wired and bare, bands 0 and 15 at four points | none |
@@ -133,6 +134,7 @@ Decks that were removed, and the bench and figure that now hold what they printe
 |---|---|---|
 | div_tb, div_step, div_fmax | They measured the first divider (prescaler and Johnson swallow counter), which the chain of design review DR13 replaces | the div bench (section Divider): div.wrong_counts at each ratio's locked frequency and div.wrong_counts_top at div.f_top_mhz (div_tb's and div_fmax's counts), div.step_wrong_periods (div_step), div.calp_error_ps and calp_cal2_error_ps, div.power_uw |
 | ring_tb | Its one point (band 0, one vreg) is one point of ring_vsweep | ring_vsweep.f_b0_mid_mhz, duty_b0_mid_pct, ivreg_b0_mid_ua, ivdd_b0_mid_ua, power_b0_mid_mw |
+| pfdcp_st_lin, pfdcp_st_range | They held six to eleven copies of the self-test part side by side, which the whole pfdcp (design review DR35) would have made about 3.6 times the devices | pfdcp_st_tb (calp widths 0.1-2.5 ns: lin_err_pct, lin_err_wide_pct, short_pulse_deficit_ps; fb leading: lead100_err_ps, lead200_err_ps), the model bench's CP2 deck (model.ip2_low_ma, ip2_high_ma, ip2_ist7_high_ma) |
 
 Parts of the kept decks were dropped because a signed-off bench prints them at every corner:
 bias_tran's start-up from en (bias.startup_ns and bias.startup_NAME_ns), ring_bands' band table at one vreg (model.bandB_mhz_at_vmid with the
