@@ -693,10 +693,11 @@ takes DR39 and DR40.
      - The tolerance run in the speed record (Simulation speed, "Tolerance and the whole pfdcp in the
        settling deck").
      - benches/loop.py
-     - Built. The settling and ten-cycle decks run at reltol 3e-4 (the step follows the settling run's lock
-       stop in the same deck). The loop settles at −12.0 to −12.8 ps at typ (designer run); 8 ps of the
-       former gap was the tolerance, and the rest is mostly a tail that still settles in the 1 µs over
-       which the settled error is taken. Pending: dr21_static_offset.
+     - Built. The settling and ten-cycle decks run at reltol 3e-4 (the step follows the settling run's
+       lock stop in the same deck). With the present input stage the loop settles at −7.4 to −7.7 ps at
+       typ, within about 1 ps of the pfdcp bench's −6.5 / −6.1 ps, and at −2.4 to −5.2 / −2.7 to +2.3 ps
+       at slow / fast (clean-clone run of commit 0f6ca16); 8 ps of the former gap was the tolerance.
+       Pending: dr21_static_offset (5 to 10 ps left at slow and fast).
    * - DR37
      - The input stage balanced ref and fb for the bench's 50 ps ref edge only: ref's first device was
        a 6 µm foot that conducts near its threshold, so a slower edge at the macro's pin moves the
@@ -709,10 +710,10 @@ takes DR39 and DR40.
        300 ps, within 5 ps.
      - circuits/pfdcp.sp, benches/pfdcp.py
      - Built; the 300 ps case open. ref is squared by a wide nmos with a weak pmos on vdd and fb by one on
-       vst, each into a kit inv_2; the pins' zero against the buffered zero is 0.51 / −4.70 / 2.85 ps at
-       typ / slow / fast with the bench's 43-81 ps ref edges, and −17.4 / −31.1 / −1.5 ps at 294-301 ps
-       (pfdcp bench, designer run). The datasheet states ref's edge at 60 ps or less. Pending:
-       pll:spec:pfdcp_pin_offset_slow_ref.
+       vst, each into a kit inv_2; the pins' zero against the buffered zero is 0.58 / −4.60 / 2.89 ps at
+       typ / slow / fast with the bench's 43-81 ps ref edges, and −17.3 / −30.6 / −1.5 ps at 292-300 ps
+       (pfdcp bench, clean-clone run of commit 0f6ca16). The datasheet states ref's edge at 60 ps or
+       less. Pending: pll:spec:pfdcp_pin_offset_slow_ref.
    * - DR38
      - The two offset rows could hardly fail: selftest_input_offset compared two identical tri-state
        inverters on identically loaded nets, and pfdcp_pin_offset was judged on the nominal run. The
@@ -723,11 +724,12 @@ takes DR39 and DR40.
        nulls both paths; both offsets judged over the 30 samples.
      - pfdcp bench: both offsets and static_phase_error over the 30 samples.
      - circuits/pfdcp.sp, benches/pfdcp.py
-     - Built; both offsets open over the samples. st_zero feeds squared ref into the fb path behind the
-       squarers, so the trim nulls the input stage's and the self-test part's own offsets:
-       static_phase_error 0.59 to 19.63 ps, all 30 samples within 20 (designer run). Over the 30 samples
-       the pin offset spreads −7.49 to +6.22 ps (σ 3.17) and the self-test's input offset −6.62 to +8.73 ps
-       (σ 4.22). Pending: pll:spec:pfdcp_pin_offset_mismatch, pll:spec:selftest_input_offset,
+     - Built; both offsets and static_phase_error open. st_zero feeds squared ref into the fb path
+       behind the squarers, so the trim nulls the input stage's and the self-test part's own offsets:
+       static_phase_error 0.16 to 18.93 ps in the 28 typ samples that give a figure, samples 3 and 10
+       giving none (clean-clone run of commit 0f6ca16). Over those samples the pin offset spreads −7.46
+       to +6.57 ps (σ 3.23) and the self-test's input offset −8.32 to +10.13 ps (σ 5.19). Pending:
+       pll:spec:static_phase_error, pll:spec:pfdcp_pin_offset_mismatch, pll:spec:selftest_input_offset,
        pll:spec:selftest_input_offset_corners.
    * - DR39
      - The pfdcp bench trims each ratio with its own code (codes differ by up to 2 between N = 16 and

@@ -36,35 +36,33 @@ transistor deck would take over 30 minutes a corner: a settling run with the rin
 phase-domain element fitted at that corner, and ten reference cycles of the whole transistor deck
 started in lock (the datasheet, "Whole loop"). Rows not met and parts not built stand in
 signoff/pending, which `make test` prints. Unless marked, figures come from the clean-clone sign-off run
-(`bash .ci/run`) of commit f8a942a on 2026-12-21, which ended SIGNOFF OPEN (every failing row on signoff/pending) in 66 minutes.
-The loop's rows, static_phase_error and the window and offset rows come from the clean-clone run of
-commit 5c3d8fc on 2026-12-22, with the input stage, fb's buffers and the lock windows: SIGNOFF OPEN,
-faults 5 of 5, 43.2 wall minutes and 323.2 CPU minutes on 8 cores, within the 45 minutes the project
-allows (aim 30). Runs of the same benches on the same idle machine have taken 43.1 to 45.2 minutes, so
-the margin is under two minutes (signoff/pending, ci_minutes; doc/speed.md has what a 2-core machine
-would take).
+(`bash .ci/run`) of commit f8a942a on 2026-12-21. The loop's rows, the pfdcp, window, selftest, div and
+model benches' rows and the offsets come from the clean-clone run of commit 0f6ca16 on 2026-12-23, with
+every bench on the whole pfdcp and the loop's decks at reltol 3e-4: SIGNOFF FAIL on one row left off the
+pending list (div_top_counts at fast, now pending), faults as listed below, and over the 45 minutes the
+project allows (signoff/pending, ci_minutes; doc/speed.md).
 
 | Row (the specification's limit) | Value | Source and run |
 |---|---|---|
-| lock_typical (<= 20 us at typ) | 1.38 us (N = 16, the worst; 1.14 / 1.35 / 1.25 us at N = 15 / 14 / 13) | schematic: loop bench settling run at typ, confirmed by the ten-cycle run (commit 5c3d8fc) |
-| lock (<= 20 us, every corner) | 1.38 / 1.81 / 0.95 us at typ / slow / fast (worst ratio); every ratio locks at every corner | schematic: loop bench settling runs, confirmed by the ten-cycle runs (commit 5c3d8fc) |
-| power (<= 12 mW at typ, self-test off) | 5.22 mW | schematic: ten-cycle run of the whole deck at typ, N = 16, clk_out into 200 fF (commit 5c3d8fc) |
-| spur (<= -32 dBc; stretch -35) | -46.1 / -45.4 / -46.7 dBc at typ / slow / fast (worse of N = 16 and 13) | schematic: clk_out edge times in the ten-cycle runs (commit 5c3d8fc) |
-| step_agreement (<= 20 %) | 9.72 / 7.66 / 11.23 % at typ / slow / fast (worse of N = 16 and 13) | schematic loop against budget.py on blocks measured in the same run (commit 5c3d8fc) |
+| lock_typical (<= 20 us at typ) | 1.31 us (N = 16, the worst; 1.07 / 1.30 / 1.20 us at N = 15 / 14 / 13) | schematic: loop bench settling run at typ, confirmed by the ten-cycle run (commit 0f6ca16) |
+| lock (<= 20 us, every corner) | 1.31 / 1.70 / 0.93 us at typ / slow / fast (worst ratio); every ratio locks at every corner | schematic: loop bench settling runs, confirmed by the ten-cycle runs (commit 0f6ca16) |
+| power (<= 12 mW at typ, self-test off) | 5.22 mW | schematic: ten-cycle run of the whole deck at typ, N = 16, clk_out into 200 fF (commit 0f6ca16) |
+| spur (<= -32 dBc; stretch -35) | -46.3 / -45.4 / -47.3 dBc at typ / slow / fast (worse of N = 16 and 13) | schematic: clk_out edge times in the ten-cycle runs at 10 ps steps (commit 0f6ca16) |
+| step_agreement (<= 20 %) | 11.28 / 9.46 / 12.26 % at typ / slow / fast (worse of N = 16 and 13) | schematic loop, the step after the settling run's lock stop, against budget.py on blocks measured in the same run (commit 0f6ca16) |
 | range_low, range_high (812.5-1000 MHz) | f_low 424.6 / 480.7 / 364.3 MHz, f_high 1701.4 / 1526.3 / 1702.6 MHz (typ / slow / fast) | schematic: vco bench |
 | band_overlap (>= 5 %) | 64.5 / 37.5 / 83.2 % | schematic: vco bench |
-| tdc_resolution (<= 2 ps) | 1.65 / 1.85 / 1.59 ps (worst ratio) | schematic: selftest bench |
-| cal_in_band (>= 0 mV) | 77.1 / 57.5 / 71.4 mV | schematic: selftest bench |
-| phase_margin (>= 55 deg) | 64.1 / 62.9 / 62.3 deg | model on the schematic blocks: model bench |
-| bandwidth_low (>= 1.5 MHz) | 1.67 / 1.69 / 1.68 MHz | model bench |
-| bandwidth_high (<= 4 MHz) | 3.20 / 3.81 / 3.10 MHz | model bench |
+| tdc_resolution (<= 2 ps) | 1.66 / 1.85 / 1.60 ps (worst ratio) | schematic: selftest bench on the whole pfdcp (commit 0f6ca16) |
+| cal_in_band (>= 0 mV) | 77.1 / 57.4 / 68.7 mV | schematic: selftest bench on the whole pfdcp (commit 0f6ca16) |
+| phase_margin (>= 55 deg) | 64.1 / 62.9 / 62.3 deg | model on the schematic blocks: model bench (commit 0f6ca16) |
+| bandwidth_low (>= 1.5 MHz) | 1.67 / 1.69 / 1.68 MHz | model bench (commit 0f6ca16) |
+| bandwidth_high (<= 4 MHz) | 3.21 / 3.81 / 3.11 MHz | model bench (commit 0f6ca16) |
 | supply_jitter (<= 40 ps p-p, slow) | not met: 113.0 ps (87.0 at typ, 57.1 at fast) | model bench (regulator and ck path, design review DR12) |
 | random_jitter (<= 12 ps rms, slow) | 9.88 ps | model bench |
 | selftest_accuracy (<= 20 %, slow) | not met: at slow and typ one of the four cases gives no reading (lock lost under 40 mV at 1 MHz); the others read 4.3-17.2 % at slow | real-number model (pll_ctrl around model/macro.sv) on the model bench's block figures |
 | selftest_resolution (<= 2 ps, slow) | 1.66 ps | model bench |
-| static_phase_error (<= 20 ps, 30 samples) | not met: 0.97-38.24 ps over the 30 typ samples, 26 of them within 20 ps (samples 2, 11, 21 and 30 at 23.7, 25.8, 38.2 and 23.7 ps). The trim codes spread 5-26 | schematic: pfdcp bench (commit 5c3d8fc) |
-| window_fine_edges (project, 50 +- 10 ps) | 4.57 / 5.69 / 4.51 ps from 50 at typ / slow / fast | schematic: window bench (commit 5c3d8fc) |
-| selftest_input_offset, pfdcp_pin_offset (project, 5 ps) | -0.10 / 0.26 / 0.10 ps; 0.39 / -1.88 / 0.64 ps | schematic: selftest and pfdcp benches (commit 5c3d8fc) |
+| static_phase_error (<= 20 ps, 30 samples) | not met: 0.16-18.93 ps over the 28 typ samples that give a figure; samples 3 and 10 give none (a trimmed run not settled within the bench's check, an operating point not found). The trim codes spread 3-29 | schematic: pfdcp bench on the whole pfdcp (commit 0f6ca16) |
+| window_fine_edges (project, 50 +- 10 ps) | 7.03 / 1.12 / 6.16 ps from 50 at typ / slow / fast | schematic: window bench on the whole pfdcp (commit 0f6ca16) |
+| selftest_input_offset, pfdcp_pin_offset (project, 5 ps) | with no mismatch 0.54 / -3.44 / 5.55 ps and 0.58 / -4.60 / 2.89 ps; over the 28 typ samples -8.32 to +10.13 ps (sigma 5.19) and -7.46 to +6.57 ps (sigma 3.23); with a 300 ps ref edge -17.3 / -30.6 / -1.5 ps (rows pending) | schematic: pfdcp bench on the whole pfdcp (commit 0f6ca16) |
 | logic_bench (0 failures) | 0 (faults search_no_fb_slow, ref_monitor_stuck, trim_sign_flipped caught) | model: logic bench |
 | flow rows | not built | signoff/pending |
 
@@ -84,7 +82,7 @@ of the sign-off run, which it would lengthen by about 30 minutes (signoff/pendin
 
 | Loop detail | Value | Run |
 |---|---|---|
-| Settled phase error at the PFD inputs (untrimmed) | -19.2 to -19.8 ps at typ, -11.1 to -13.2 ps at slow, -3.4 to -9.6 ps at fast | settling run at each corner and ratio (commit 5c3d8fc) |
+| Settled phase error at the PFD inputs (untrimmed) | -7.4 to -7.7 ps at typ, -2.4 to -5.2 ps at slow, -2.7 to +2.3 ps at fast | settling run at each corner and ratio, whole pfdcp at reltol 3e-4 (commit 0f6ca16) |
 | Whole deck started in lock, N = 16 / 13 | N in every period and a correction of the right sign at both ratios at every corner | ten-cycle runs |
 | icp code, N = 13..16 | 4 / 3 / 2 / 2 at typ, 7 / 7 / 6 / 5 at slow, 2 / 1 / 1 / 0 at fast | model bench, Kvco from counts as pll_ctrl reads it |
 

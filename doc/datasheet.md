@@ -139,7 +139,7 @@ Decks that were removed, and the bench and figure that now hold what they printe
 Parts of the kept decks were dropped because a signed-off bench prints them at every corner:
 bias_tran's start-up from en (bias.startup_ns and bias.startup_NAME_ns), ring_bands' band table at one vreg (model.bandB_mhz_at_vmid with the
 regulator) and its Kvco/f of bands 1 to 14 (model.kvco_f_per_v_nN at each ratio's lock band), ring_vsweep's curves from 0.30 to 0.84 V (vco.bandB_bottom_mhz and bandB_top_mhz over the
-window), pfdcp_st_range's Ip2 at ist 0 and 7 at vmid (model.ip2_ma_istK), pfdcp_tb's CP1 by icp code
+window), the self-test part's Ip2 at ist 0 and 7 at vmid (model.ip2_ma_istK), pfdcp_tb's CP1 by icp code
 (model.icp_up_ua_codeK and icp_dn_ua_codeK), and reg_ring's 20 mV step (reg_tb.rise_ns into a resistor,
 model.reg_pole_mhz_nN with the ring). pfdcp_tb's locked run with a full-swing fb stopped with a time step
 too small at the detector's flip-flop when ref and fb edges coincide exactly; the run with fb on vst, as
@@ -281,16 +281,18 @@ before it; every later one is right.
 
 ## Detector and pump
 
-ref and fb are squared once, in pfdcp's input stage, and every detector takes the same two nets
-(design review DR22, DR30). Each pin first passes an exact copy of the divider's fb output stage
-(pfdcp_fbout, kept equal to div_fbout by a unit test), so ref arrives at the shared buffers with fb's
-swing and edge, and the copies' own delay is common to both. ref's copy has its input node precharged to
-vdd and a narrower stack, because ref's full swing would otherwise trip it 21-29 ps before fb at vst
-swing. Two kit inverter pairs on vdd then make refb and fbb, which clock PFD1's flip-flops and feed the
-self-test's select and the lock windows; each net carries the same gates. The zero at the pins and the
-zero of refb and fbb agree within 0.33 / 1.40 / 0.52 ps at typ / slow / fast (row pfdcp_pin_offset, 5 ps),
-and the self-test's zero-lag reading sits within 0.09 / 0.34 / 0.08 ps of PFD1's balance point (row
-selftest_input_offset, 5 ps).
+Each pin is squared first where its zero is defined: ref by a wide nmos with a weak pmos on vdd (trip
+near vdd/2), whose pull-down passes a device gated by vst, and fb by the same stage on vst (trip near
+vst/2), each into a kit inv_2 (design review DR37). Right behind the squarers sits st_zero's select, four
+equal tri-state legs whose enables are all driven by kit inverters: with st_zero high and pfd_en low the
+fb path carries squared ref, and the ref path always passes an equal leg. A kit inv_2 on each path then
+makes refb and fbb, which clock PFD1's flip-flops and feed the self-test part and the lock windows. So the
+self-test's zero-lag reading is taken at the pins (DR38), and the trim nulls the mismatch of every stage
+behind the select, the self-test part's own included. The squarers' designed balance and their mismatch
+are what the trim cannot see. ref's edge at the pin must be 60 ps or less (10-90 %): with 43-81 ps edges
+from the bench's kit drivers the pins' zero sits within 0.51 / -4.70 / 2.85 ps of the buffered zero at
+typ / slow / fast, and with 294-301 ps edges at -17.4 / -31.1 / -1.5 ps (pfdcp bench with no mismatch,
+designer run of the branch of commit 5bfa036, schematic; pending, pfdcp_pin_offset_slow_ref).
 
 PFD1 is a tri-state detector of two kit flip-flops whose reset passes a kit delay cell, so both pumps are
 on for 279-558 ps at every reset. CP1 steers each tail between vctrl and vfol, a node held at vctrl by a
@@ -304,11 +306,19 @@ ps at N = 13 at typ / slow / fast, and -2.8 / -1.7 / -3.8 ps and +2.0 / -0.3 / -
 taken from the self-test (pfdcp bench with no mismatch, `--samples 0`, schematic, circuits of commit
 05fdbef).
 
-Over the 30 mismatch samples at typ the trim codes now spread from 3 to 27, and 22 of the 25 samples
-that give a figure end within 20 ps, the worst at 31.2 ps (static_phase_error, pending; pfdcp bench in the
-clean-clone sign-off run of commit c40c8a7). Two terms of mismatch stay out of the trim's sight: the input
-stage's own pin offset (sigma 8.3 ps over the samples) and the self-test part's own offset between its
-reading and the buffered lag (sigma about 15 ps), because the self-test reads the buffered nets.
+Over the 30 mismatch samples at typ the untrimmed error spreads -70.1 to +59.4 ps (sigma 31.5), the
+trim codes 3 to 29, and the 28 samples that give a figure end within 0.16-18.93 ps after the trim;
+samples 3 and 10 give none (one trimmed run not settled within the bench's 5 ps check, one without an
+operating point), so static_phase_error stays pending. The pins' zero against the buffered zero spreads
+-7.46 to +6.57 ps (sigma 3.23, against 8.3 with the former input stage) and the self-test's reading at
+trim 16 against the settled error -8.32 to +10.13 ps (sigma 5.19). Figures from the pfdcp bench in the
+clean-clone sign-off run of commit 0f6ca16, schematic.
+
+The self-test part's latch A, which starts the PFD2 pulse, is set by ref's rising edge at the part (ra
+while a 270 ps inverted copy of it is still high), because pll_ctrl raises st_arm about 0.3 ns after ref's
+fall at the pin, before that fall has passed the input stage. The edge gate shortens every reading's
+pulse: the zero-lag reading's effective DL1 is 275 ps, and a reading with fb 200 ps ahead of ref gives no
+pulse (pfdcp_st_tb at typ, designer run; pending, selftest_lead_range).
 
 ### Lock windows
 
