@@ -39,8 +39,8 @@ signoff/pending, which `make test` prints. Unless marked, figures come from the 
 (`bash .ci/run`) of commit f8a942a on 2026-12-21. The loop's rows, the pfdcp, window, selftest, div and
 model benches' rows and the offsets come from the clean-clone run of commit 0f6ca16 on 2026-12-23, with
 every bench on the whole pfdcp and the loop's decks at reltol 3e-4: SIGNOFF FAIL on one row left off the
-pending list (div_top_counts at fast, now pending), faults as listed below, and over the 45 minutes the
-project allows (signoff/pending, ci_minutes; doc/speed.md).
+pending list (div_top_counts at fast, now pending), faults 5 of 5, in 82.7 wall and 591.4 CPU minutes,
+over the 45 minutes the project allows (signoff/pending, ci_minutes; doc/speed.md).
 
 | Row (the specification's limit) | Value | Source and run |
 |---|---|---|

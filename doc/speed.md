@@ -490,3 +490,15 @@ folded into pfdcp_st_tb and the model bench), pfdcp_tb 61 to 161, the model benc
 window bench 181 to 453 and the selftest bench 221 to 454. The pfdcp bench's samples take about 104 CPU s
 each against 67, with 7,200 steps as before, and 5 of the 30 typ samples needed one to three repeats
 for their operating point (1,182 s of the 4,379 s that the 30 samples took).
+
+The clean-clone sign-off run of commit 0f6ca16 (`bash .ci/run` beside the shared folder, HOME empty, 8
+cores, nothing else running), with every bench on the whole pfdcp and the loop's decks at reltol 3e-4,
+took 82.7 wall minutes and 591.4 CPU minutes (SIGNOFF FAIL on div_top_counts at fast, faults 5 of 5):
+73 minutes in its rows and 10 in its faults. The loop bench took 75.9 / 77.5 / 71.4 CPU minutes at typ /
+slow / fast (175.4 over the three in the run of commit 5c3d8fc) and ended after about 33 minutes; its
+settling runs took 56,330-76,577 steps. The pfdcp bench's samples, the selftest bench's readings and the
+model and window benches' decks repeated runs whose operating point failed (two of the pfdcp bench's
+nominal runs took four and five tries), and the pfdcp bench's last samples and its nominal runs ended
+the rows. The run is nearly twice the 45 minutes, and a 2-core machine would need about 296 minutes
+(design review DR27; signoff/pending, ci_minutes).
+
