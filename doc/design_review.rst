@@ -571,7 +571,9 @@ and the logic-and-model issue takes DR24 to DR26, DR28, DR29 and DR31.
        corner. The clean-clone runs of commits dc1af7a, cd2a70e and 5c3d8fc took 43.1, 45.2 and 43.2
        wall minutes and 322.5, 336.4 and 323.2 CPU minutes (70.5 and 497.9 for commit c40c8a7;
        Simulation speed, "The run of commit 5c3d8fc"), within 45 by under two minutes. At that CPU time
-       a 2-core machine would need at least 162 minutes, past CI's 120. Pending: ci_minutes.
+       a 2-core machine would need at least 162 minutes, past CI's 120. With every bench on the whole
+       pfdcp and the loop's decks at reltol 3e-4 (DR35, DR36) the clean-clone run of commit 0f6ca16
+       took 82.7 wall and 591.4 CPU minutes. Pending: ci_minutes.
    * - DR28
      - The accuracy cases use 24 readings of a 2048-cycle count where the chip makes 512 of 16,384, so a
        count is worth about 13 ps at slow and σ from 24 readings carries about ±14 % error on its own.
