@@ -135,9 +135,9 @@ XR2 rq r1 vdd vss sg13g2_inv_2                   ; kit inverter: two select legs
 XF1N f1 fb vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; as XR1B
 XF1P f1 fb vst vst sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; on vst, weak p: trips early on fb's edge
 XF2 fq f1 vdd vss sg13g2_inv_2                   ; same cell as XR2
-CR1 r1 vss 1f
-CF1 f1 vss 1f
-CRQ rq vss 2f
+CR1 r1 vss 1f ; wire load
+CF1 f1 vss 1f ; wire load
+CRQ rq vss 2f ; wire load
 CFQ fq vss 3.2f ; balances the squarers at typ
 
 * zero select
@@ -152,18 +152,18 @@ XTF fs fq sel_b sel vdd vss pfdcp_in_tsi         ; fb in, on when sel low
 XTR fs rq sel sel_b vdd vss pfdcp_in_tsi         ; ref in, on when sel high
 XTC rs rq on off vdd vss pfdcp_in_tsi             ; ref in, always on: twin of XTF
 XTD rs fq off on vdd vss pfdcp_in_tsi             ; fb in, always off: load twin of XTR
-CS sel vss 2f
-CSB sel_b vss 2f
-CON on vss 2f
-COFF off vss 2f
-CRS rs vss 3f
-CFS fs vss 3f
+CS sel vss 2f ; wire load
+CSB sel_b vss 2f ; wire load
+CON on vss 2f ; wire load
+COFF off vss 2f ; wire load
+CRS rs vss 3f ; wire load
+CFS fs vss 3f ; wire load
 
 * shared buffers
 XSR refb rs vdd vss sg13g2_inv_2                 ; a flip-flop clock, the self-test's input and a window input
 XSF fbb fs vdd vss sg13g2_inv_2                  ; same cell as XSR
-CRB refb vss 5f
-CFBB fbb vss 5f
+CRB refb vss 5f ; wire load
+CFBB fbb vss 5f ; wire load
 .ends pfdcp_in
 
 * Select leg: z = not a while en is high (en_b low). The enable devices sit next to the output, so an
