@@ -42,26 +42,32 @@ def need(tool):
     return path
 
 
-def main():
-    iverilog, vvp, yosys = need("iverilog"), need("vvp"), need("yosys")
+def compile_bench(work):
+    """pll_ctrl's testbench with the model, compiled into work; returns the image's path."""
+    iverilog = need("iverilog")
     for source in SOURCES:
         if not source.is_file():
             sys.exit(f"logic: {source} is missing")
-    work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "bench"))
-    work.mkdir(parents=True, exist_ok=True)
-
-    image = work / "pll_ctrl_tb.vvp"
+    image = Path(work) / "pll_ctrl_tb.vvp"
     compiled = subprocess.run([iverilog, "-g2012", "-o", str(image)] + [str(s) for s in SOURCES],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         sys.stderr.write(compiled.stdout + compiled.stderr)
         sys.exit("logic: the bench does not compile")
+    return str(image)
+
+
+def main():
+    vvp, yosys = need("vvp"), need("yosys")
+    work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "bench"))
+    work.mkdir(parents=True, exist_ok=True)
+    image = compile_bench(work)
 
     failures = 0
     for name, plusargs in CASES:
         log = work / f"{name}.log"
         try:
-            run = subprocess.run([vvp, "-n", str(image), f"+case={name}"] + plusargs, cwd=work,
+            run = subprocess.run([vvp, "-n", image, f"+case={name}"] + plusargs, cwd=work,
                                  capture_output=True, text=True, timeout=CASE_SECONDS)
             text = run.stdout + run.stderr
         except subprocess.TimeoutExpired as expired:

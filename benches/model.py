@@ -55,6 +55,8 @@ STEPS = {"static": None, "preset": 4000, "icp": 6000, "reset": 12000, "ip2": 120
 STEP_BUDGET = 300000     # 261,340 at slow, the longest, and 15 %
 RSHUNTS = (1e10, 3e10, 1e11)  # ohm at every node of the whole pfdcp's decks, tried in turn: their operating
                          # point fails without a shunt, and at slow CP2's deck failed at 1e10
+RETRY_RELTOL = 1e-4      # then the first shunt again at this tolerance: with slow devices and fast passives
+                         # CP2's deck stopped at a code change with the time step too small at every shunt
 
 
 # measurement
@@ -235,15 +237,14 @@ class Bench:
                 text = text.replace(".endc", "rusage tranpoints\nquit\n.endc", 1)
             else:
                 text = text.replace("\n.end\n", "\n.control\nrun\nrusage tranpoints\nquit\n.endc\n.end\n")
-        shunt = f"rshunt={RSHUNTS[0]:.0e}"
-        for r in RSHUNTS[1:] if shunt in text else ():
-            d, vals = self.corner.ngspice(name, text, must_pass=False)
+        first = f"rshunt={RSHUNTS[0]:.0e}"
+        options = [f"rshunt={r:.0e}" for r in RSHUNTS] + [f"{first} reltol={RETRY_RELTOL:g}"]
+        for option in options[:-1] if first in text else ():
+            d, vals = self.corner.ngspice(name, text.replace(first, option), must_pass=False)
             if vals is not None:
                 break
-            text = text.replace(shunt, f"rshunt={r:.0e}")
-            shunt = f"rshunt={r:.0e}"
         else:
-            d, vals = self.corner.ngspice(name, text)
+            d, vals = self.corner.ngspice(name, text.replace(first, options[-1]) if first in text else text)
         log = open(os.path.join(d, "run.log"), errors="replace").read()
         m = re.search(r"Transient timepoints\s*=\s*(\d+)", log)
         if STEPS[kind]:

@@ -64,6 +64,13 @@ module macro (
   real icp_code_ua [8]   = '{-1.0, -1.0, -1.0, -1.0, -1.0, -1.0, -1.0, -1.0};
   real ip2_code_ma [8]   = '{-1.0, -1.0, -1.0, -1.0, -1.0, -1.0, -1.0, -1.0};
 
+  // measured ck by band with vctrl held at vmid, in MHz, used in place of band0_mhz and band_step_pct where
+  // given; with vctrl at vmid + preset_step_mv too, each band a line through the two, in place of kvco_per_v
+  real band_mid_mhz [16] = '{-1.0, -1.0, -1.0, -1.0, -1.0, -1.0, -1.0, -1.0,
+                             -1.0, -1.0, -1.0, -1.0, -1.0, -1.0, -1.0, -1.0};
+  real band_hi_mhz [16]  = '{-1.0, -1.0, -1.0, -1.0, -1.0, -1.0, -1.0, -1.0,
+                             -1.0, -1.0, -1.0, -1.0, -1.0, -1.0, -1.0, -1.0};
+
   // (df/f)/dV of regulator and ring with vctrl held, by ratio: points in Hz, taken log-log between them
   integer sens_ratio [$];
   real    sens_hz [$];
@@ -108,10 +115,13 @@ module macro (
     return 13.0 + n;
   endfunction
 
-  real band_now, icp_dn_now, icp_up_now, ip2_now;
+  real band_now, kvco_now, icp_dn_now, icp_up_now, ip2_now;
 
   task automatic cache_figures();
-    band_now   = band0_mhz * 1.0e6 / ((1.0 + band_step_pct / 100.0) ** band);
+    band_now = (band_mid_mhz[band] > 0.0) ? band_mid_mhz[band] * 1.0e6
+                                           : band0_mhz * 1.0e6 / ((1.0 + band_step_pct / 100.0) ** band);
+    kvco_now = (band_mid_mhz[band] > 0.0 && band_hi_mhz[band] > 0.0)
+             ? (band_hi_mhz[band] / band_mid_mhz[band] - 1.0) / (preset_step_mv * 1.0e-3) : kvco_per_v;
     icp_dn_now = ((icp_code_ua[icp] >= 0.0) ? icp_code_ua[icp] : icp_mid_ua * (icp_code_ratio ** (icp - 3.5)))
                * 1.0e-6 * ((13.0 + n) / 16.0);
     icp_up_now = icp_dn_now * (1.0 + pump_mismatch_pct / 100.0) * (144.0 + trim) / 160.0;
@@ -227,7 +237,7 @@ module macro (
     real clipped;
     clipped = (v > vclamp) ? vclamp : ((v < vfloor) ? vfloor : v);
     if (!(bias_en && reg_en)) return 0.0;
-    return band_hz() * (1.0 + kvco_per_v * (clipped - vmid));
+    return band_hz() * (1.0 + kvco_now * (clipped - vmid));
   endfunction
 
 
@@ -279,7 +289,7 @@ module macro (
     if (!(bias_en && reg_en)) return 0.0;
     v_end = vctrl_at(h);
     if (vctrl > vfloor && vctrl < vclamp && v_end > vfloor && v_end < vclamp)
-      return band_hz() * (h + kvco_per_v * (vctrl_integral(h) - vmid * h)) + supply_cycles(t_last, h);
+      return band_hz() * (h + kvco_now * (vctrl_integral(h) - vmid * h)) + supply_cycles(t_last, h);
     total = vco_hz(vctrl) + vco_hz(v_end);
     for (int k = 1; k < 8; k++)
       total = total + ((k % 2) ? 4.0 : 2.0) * vco_hz(vctrl_at(h * k / 8.0));
@@ -602,6 +612,16 @@ module macro (
         end
         if (key == $sformatf("ip2_code%0d_ma", k)) begin
           ip2_code_ma[k] = value;
+          known = 1'b1;
+        end
+      end
+      for (int k = 0; k < 16; k++) begin
+        if (key == $sformatf("band%0d_mid_mhz", k)) begin
+          band_mid_mhz[k] = value;
+          known = 1'b1;
+        end
+        if (key == $sformatf("band%0d_hi_mhz", k)) begin
+          band_hi_mhz[k] = value;
           known = 1'b1;
         end
       end

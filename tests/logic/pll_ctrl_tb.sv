@@ -167,7 +167,8 @@ module pll_ctrl_tb;
     return {near_edge, 3'((passed >= 8) ? 0 : 7 - ((passed == 0) ? 0 : passed - 1))};
   endfunction
 
-  task automatic power_on(input integer nsel);
+  // shorter count windows than the reset values unless reset_timing is set
+  task automatic power_on(input integer nsel, input logic reset_timing = 1'b0);
     logic [31:0] status;
     presetn = 1'b0;
     repeat (10) @(posedge pclk);
@@ -178,7 +179,7 @@ module pll_ctrl_tb;
       if (ref_ok) break;
     end
     if (!ref_ok) fail("ref_ok not set within 2 us of reset");
-    write_register(TIMING, {4'd9, 4'd7, 12'd64});
+    if (!reset_timing) write_register(TIMING, {4'd9, 4'd7, 12'd64});
     write_register(CTRL, {28'd0, 1'b1, 2'(nsel), 1'b1});
   endtask
 
@@ -486,6 +487,41 @@ module pll_ctrl_tb;
     else check_locked(16, "divider limit");
   endtask
 
+  // start-up at +nsel= with the registers' reset values, on the ring that the model is given (the search
+  // bench's measured bands): what the search and the Kvco reading chose, and ready
+  // bands that the search tried and the Kvco reading counted with vctrl at vmid, and that the reading
+  // counted at vmid_hi
+  logic [15:0] tried_mid = '0, tried_hi = '0;
+  always @(posedge ref_clk) begin
+    if (dut.u_sequencer.state == 4'd1) tried_mid[dut.u_sequencer.trial] <= 1'b1;
+    if (dut.u_sequencer.state == 4'd2) tried_mid[band] <= 1'b1;
+    if (dut.u_sequencer.state == 4'd3) tried_hi[band] <= 1'b1;
+  end
+
+  function automatic string band_list(input logic [15:0] set);
+    string text;
+    text = "";
+    for (int b = 0; b < 16; b++) if (set[b]) text = {text, $sformatf(" %0d", b)};
+    return text;
+  endfunction
+
+  task automatic case_search();
+    logic reached;
+    logic [31:0] codes, errors, counts;
+    integer nsel;
+    if (!$value$plusargs("nsel=%d", nsel)) $fatal(1, "case search needs +nsel=");
+    power_on(nsel, 1'b1);
+    wait_until_ready(300.0, reached);
+    read_register(CODES, codes);
+    read_register(ERRORS, errors);
+    read_register(KVCO, counts);
+    $display("search: N = %0d band %0d icp %0d count_mid %0d count_step %0d errors %b lock %b ready %b",
+             13 + nsel, codes[3:0], codes[6:4], counts[15:0], counts[31:16], errors[2:0], lock, reached);
+    $display("search: tried at vmid%s", band_list(tried_mid));
+    $display("search: tried at vmid_hi%s", band_list(tried_hi));
+    if (!reached) fail($sformatf("not ready within 300 us at N = %0d", 13 + nsel));
+  endtask
+
   initial begin
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "no +case=");
     if      (case_name == "start_n13")      case_start(0);
@@ -498,6 +534,7 @@ module pll_ctrl_tb;
     else if (case_name == "reference_stop") case_reference_stop();
     else if (case_name == "self_test")      case_self_test();
     else if (case_name == "divider_limit")  case_divider_limit();
+    else if (case_name == "search")         case_search();
     else $fatal(1, "unknown case %s", case_name);
     if (macro.violations != 0)
       fail($sformatf("%0d model assertions", macro.violations));
