@@ -4,11 +4,11 @@ module sequencer #(
   // Kvco edges of the icp codes in MHz/V, lowest first: code 7 below the second edge, code 0 above the
   // eighth, and no code outside the first and the last. Inner edges at the geometric means of CP1's codes
   // for a 1.9 MHz crossover at typ, taken 10 % lower: the reading is a secant from vmid to vmid_hi, where
-  // the curve bends, and comes out 5-25 % below the slope at the lock point.
-  // The first edge lies lower: the regulator's gain falls near vmid_hi at slow, where the reading comes
-  // out at 2.0-2.5 GHz/V (N = 13 to 16).
+  // the curve bends, and comes out 5-31 % below the slope at the lock point.
+  // The first edge lies 6 % below the lowest reading of a loop that code 7 holds within its margin and
+  // crossover: 1.76 GHz/V at N = 13 with slow devices and fast passives, where the regulator's gain is low.
   parameter logic [9*13-1:0] KVCO_EDGES_MHZ = {13'd5250, 13'd4060, 13'd3580, 13'd3210, 13'd2900,
-                                               13'd2650, 13'd2440, 13'd2260, 13'd1950},
+                                               13'd2650, 13'd2440, 13'd2260, 13'd1650},
   parameter int LOCK_TIMEOUT = 1250,
   parameter int ATTEMPTS     = 3
 ) (
