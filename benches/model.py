@@ -18,6 +18,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
 import accuracy  # noqa: E402
 import pllwave  # noqa: E402
+import vco  # noqa: E402
 
 FREF = 62.5e6
 RATIOS = (13, 14, 15, 16)
@@ -994,9 +995,18 @@ def main():
         json.dump(params, fh, indent=2)
         fh.write("\n")
 
-    # the same figures under the real-number model's own keys (model/macro.sv, +macro_params=)
+    # the same figures under the real-number model's own keys (model/macro.sv, +macro_params=); its clamp at
+    # the regulator's knee (the vco bench's window top) under N = 16's band, or at the DC table's top where the
+    # gain has not fallen to one half there, its floor at the table's bottom, and the window below vmid as far
+    # as the knee lies above
     steps = np.log(f_mid[:-1] / f_mid[1:])
+    grid = np.arange(vmid, float(vc_tab[-1]) + 1e-6, 0.01)
+    try:
+        vclamp = vco.knee(grid, [vreg_of(lock[16]["band"], x) for x in grid])
+    except ValueError:
+        vclamp = float(vc_tab[-1])
     macro = {"r_kohm": r / 1e3, "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12, "vmid": vmid,
+             "vclamp": vclamp, "vfloor": float(vc_tab[0]), "window_low": 2 * vmid - vclamp,
              "preset_step_mv": 1e3 * (vmid_hi - vmid), "reset_ps": t_reset * 1e12,
              "kvco_per_v": lock[16]["kvco"] / (16 * FREF), "band0_mhz": f_mid[0] / 1e6,
              "band_step_pct": 100 * (math.exp(float(np.mean(steps))) - 1)}
@@ -1014,6 +1024,7 @@ def main():
     print(f"preset_step_mv = {1e3 * (vmid_hi - vmid):.2f}")
     print(f"preset_step_read_mv = {1e3 * ctrl['step']:.1f}")
     print(f"vst_v = {vst:.4f}")
+    print(f"macro_vclamp_v = {vclamp:.4f}")
     print(f"lf_r_kohm = {r / 1e3:.4f}")
     print(f"lf_c1_pf = {c1 * 1e12:.3f}")
     print(f"lf_c2_pf = {c2 * 1e12:.4f}")

@@ -758,3 +758,10 @@ takes DR39 and DR40.
        model cases of DR24.
      - rtl/, model/
      - Open: taken by the lock-rules issue with DR24 and DR29, whose logic bench gets the 60 ps case.
+   * - DR41
+     - At two crossings the Kvco reading fell below the first edge, so ready stayed low on a stable loop.
+     - High
+     - First edge 1.65 GHz/V.
+     - Search bench, crossings.
+     - rtl/
+     - Mended.

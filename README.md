@@ -119,7 +119,9 @@ reg_ring, ring_bands, ring_shift and ring_vsweep; the sign-off run runs those of
 benches/pfdcp_st_decks.py writes pfdcp_st_tb and pfdcp_st_psr). `make loop-full` runs the whole transistor deck's lock from
 the preset release at typ (over an hour), `make behavioural` the behavioural reference loop, `make
 tuning` the vco bench at typ and doc/tuning_typ.png. signoff/crossings.toml runs the benches at the corners
-where the ranges cross.
+where the ranges cross, outside CI; there the search bench runs pll_ctrl from power-on on the bands
+measured on transistors (row search_ready), and the model bench judges the loop that its codes close
+(`signoff sim signoff/crossings.toml search --corner fast_hot_low`).
 
 ## Documents
 

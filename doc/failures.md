@@ -974,3 +974,15 @@ Each entry: what failed, its cause, its fix. Newest last.
   error (+8.28 against -4.19 ps at typ, N = 16, whole pfdcp at reltol 3e-4).
 - Cause: the run restarts from .ic values of a few nodes and drifts (-67 ps in its first 0.1 us).
 - Fix: the step follows the settling run's lock stop in the same run, so its base is the settled state.
+
+## Kvco reading below the first edge at the crossings (mended)
+- What: pll_ctrl from power-on, on the bands measured on transistors, set the Kvco error and never set
+  ready at fast_hot_low (N = 13, reading 1.90 GHz/V) and at slow_fast_passives (N = 13 and 14), although
+  code 7 holds the loop there.
+- Cause: the first edge (1.95 GHz/V) sat 2.5 % below the slow corner's lowest reading. At fast_hot_low
+  the filter holds a 46.4 mV step against the register's 50 mV and N = 13 locks 51 mV below vmid in the
+  slowest band, so the secant reads 31 % below the slope there; with slow devices and fast passives the
+  regulator's gain (-2.74 dB) lowers Kvco itself.
+- Fix: the first edge at 1.65 GHz/V, 6 % below the lowest reading of a loop that code 7 holds (search and
+  model benches at the crossings, Crossings in the datasheet). The search bench keeps the case as the row
+  search_ready of signoff/crossings.toml.

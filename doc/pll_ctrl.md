@@ -60,9 +60,10 @@ waits REGULATOR_WAIT cycles and releases div_rst. The ref-domain sequencer then 
    vmid_hi (preset_hi) after PRESET_WAIT cycles (C_hi). The filter is held at vmid again for
    PRESET_WAIT cycles before the release.
 4. icp code. Kvco = (C_hi - C_mid) x N x fref / (C_mid x PRESET_STEP_MV). PRESET_STEP_MV is the preset
-   step as the filter holds it, 50 mV by default: the ladder's step at typ, which the preset holds within
-   0.6 % at every corner (DR18). The code comes from the
-   table below.
+   step as the filter holds it, 50 mV by default: the ladder's step at typ. The preset holds the ladder's
+   step within 0.6 % at every corner (DR18), but the ladder's step follows vmid, from 42.4 to 54.6 mV over
+   the corners and crossings, so the reading moves with it (Crossings in the datasheet). The code
+   comes from the table below.
 5. Close. preset falls and pfd_en rises on the same edge. Lock must be qualified within 1250 cycles
    (20 us); after three attempts through preset and search the sequencer stops with the lock error.
 6. Locked. lock and obuf_en are set, and ready is set when no band or Kvco error is flagged.
@@ -76,11 +77,12 @@ CP1 is linear in the code, (7 + icp) units. The edges (the parameter KVCO_EDGES_
 lie at the geometric means of neighbouring codes for a 1.9 MHz crossover at typ, with CP1 and R as the
 model bench measures them there, and are taken 10 % lower than that: the reading is a secant from vmid to
 vmid_hi and comes out 5-25 % below the tuning curve's slope at the lock point (model bench, typ, slow and
-fast, clean-clone sign-off run of commit 6a9d032, schematic). The first edge lies lower (1.95 GHz/V),
-because the regulator's gain falls near vmid_hi at slow and the reading there is 2.0-2.5 GHz/V (N = 13 to
-16).
+fast, clean-clone sign-off run of commit 6a9d032, schematic); at the crossings it comes out up to 31 %
+below. The first edge lies lower (1.65 GHz/V), 6 % below the lowest reading of a loop that code 7 holds
+within its margin and crossover: 1.76 GHz/V at N = 13 with slow devices and fast passives, where the
+regulator's gain is low (search and model benches at the crossings, Crossings in the datasheet).
 
-| Kvco read (GHz/V) | below 1.95 | 1.95-2.26 | 2.26-2.44 | 2.44-2.65 | 2.65-2.90 | 2.90-3.21 | 3.21-3.58 | 3.58-4.06 | 4.06-5.25 | 5.25 and above |
+| Kvco read (GHz/V) | below 1.65 | 1.65-2.26 | 2.26-2.44 | 2.44-2.65 | 2.65-2.90 | 2.90-3.21 | 3.21-3.58 | 3.58-4.06 | 4.06-5.25 | 5.25 and above |
 |---|---|---|---|---|---|---|---|---|---|---|
 | icp | 7, error | 7 | 6 | 5 | 4 | 3 | 2 | 1 | 0 | 0, error |
 
@@ -191,7 +193,7 @@ served on return.
 | Error | Cause | Behaviour |
 |---|---|---|
 | band | no band reaches N x fref at vmid, or fb is missing in the Kvco reading | the loop is closed on the band found, ready stays low |
-| Kvco | Kvco outside 1.95-5.25 GHz/V, or C_hi not above C_mid | icp takes the end code, the loop is closed, ready stays low |
+| Kvco | Kvco outside 1.65-5.25 GHz/V, or C_hi not above C_mid | icp takes the end code, the loop is closed, ready stays low |
 | lock | three closings without qualified lock | pfd_en stays high, lock follows the detector, ready stays low |
 | kRES | no ist code gives 1.3-1.8 ps | the run ends after calibration, codes unchanged, the loop stays locked |
 | aborted | loss of lock, a lost reference or a ratio write during a run | the run ends, readings in progress are discarded |
@@ -257,6 +259,8 @@ stops the run.
 | ip2_base_ma, ip2_step_ma, ip2_scale | 0.5, 0.142857, 1 | CP2 current (base + step x ist) x scale |
 | lock_limit_us | 20 | lock assertion |
 | icp_code0_ua .. icp_code7_ua | not given | measured CP1 current at N = 16 by code, in place of icp_mid_ua and icp_code_ratio |
+| band0_mid_mhz .. band15_mid_mhz | not given | measured band at vmid, in place of band0_mhz and band_step_pct |
+| band0_hi_mhz .. band15_hi_mhz | not given | measured band at vmid_hi; with the band at vmid, the band's Kvco/f in place of kvco_per_v |
 | ip2_code0_ma .. ip2_code7_ma | not given | measured CP2 current by code, in place of the base and step (ip2_scale still applies) |
 | ck_path_ps_per_mv, st_path_ps_per_mv | 0, 0 | fb's and DL1's delay per mV of supply |
 | supply_sens_n13 .. supply_sens_n16 | none | sensitivity points, (df/f)/dV at Hz, rising in frequency |
@@ -356,6 +360,11 @@ previous reading (DR17). Every APB transfer must end within 80 pclk cycles.
 | reference_stop | typical | ref_clk stopped 10 us during power-up, in preset, search, both Kvco counts, closing, locked, in the random wait, armed and counting: lol set and lock, ready and pfd_en low within 2 us, reads and writes during the stop and in flight end with PSLVERR, no reading enters the sums, lock and ready again after the return |
 | self_test | pump_mismatch_pct -5.7 | ST_LENGTH 2048 and 3 rounds: kRES scaled to 16384 cycles in 1.3-1.8 ps, readings spread at most one count with no jitter injected, mean error read within one count and 3 ps of the model's, phase error within 20 ps after the trim |
 | synthesis | | yosys ends without error |
+
+The testbench's case search is not a case of the logic bench: the search bench (signoff/crossings.toml)
+runs it at each ratio with +nsel= on the bands that it measures on transistors. It starts with the
+registers' reset values and reports the band, icp, the two counts, the error flags, ready, and the bands
+counted at vmid and at vmid_hi.
 
 The self-test case uses readings of 2048 cycles, so a count is about 11.5 ps and the deterministic
 counting of a noiseless model reads the mean error to within one count. The full-length figures of
