@@ -5,8 +5,8 @@ module sequencer #(
   // eighth, and no code outside the first and the last. Inner edges at the geometric means of CP1's codes
   // for a 1.9 MHz crossover at typ, taken 10 % lower: the reading is a secant from vmid to vmid_hi, where
   // the curve bends, and comes out 5-31 % below the slope at the lock point.
-  // The first edge lies 6 % below the lowest reading of a loop that code 7 holds within its margin and
-  // crossover: 1.76 GHz/V at N = 13 with slow devices and fast passives, where the regulator's gain is low.
+  // The first edge lies 7 % below the lowest reading of a loop that code 7 holds within its margin and
+  // crossover: 1.77 GHz/V at N = 13 with slow devices and fast passives, where the regulator's gain is low.
   parameter logic [9*13-1:0] KVCO_EDGES_MHZ = {13'd5250, 13'd4060, 13'd3580, 13'd3210, 13'd2900,
                                                13'd2650, 13'd2440, 13'd2260, 13'd1650},
   parameter int LOCK_TIMEOUT = 1250,

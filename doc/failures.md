@@ -983,6 +983,6 @@ Each entry: what failed, its cause, its fix. Newest last.
   the filter holds a 46.4 mV step against the register's 50 mV and N = 13 locks 51 mV below vmid in the
   slowest band, so the secant reads 31 % below the slope there; with slow devices and fast passives the
   regulator's gain (-2.74 dB) lowers Kvco itself.
-- Fix: the first edge at 1.65 GHz/V, 6 % below the lowest reading of a loop that code 7 holds (search and
+- Fix: the first edge at 1.65 GHz/V, 7 % below the lowest reading of a loop that code 7 holds (search and
   model benches at the crossings, Crossings in the datasheet). The search bench keeps the case as the row
   search_ready of signoff/crossings.toml.

@@ -78,8 +78,8 @@ lie at the geometric means of neighbouring codes for a 1.9 MHz crossover at typ,
 model bench measures them there, and are taken 10 % lower than that: the reading is a secant from vmid to
 vmid_hi and comes out 5-25 % below the tuning curve's slope at the lock point (model bench, typ, slow and
 fast, clean-clone sign-off run of commit 6a9d032, schematic); at the crossings it comes out up to 31 %
-below. The first edge lies lower (1.65 GHz/V), 6 % below the lowest reading of a loop that code 7 holds
-within its margin and crossover: 1.76 GHz/V at N = 13 with slow devices and fast passives, where the
+below. The first edge lies lower (1.65 GHz/V), 7 % below the lowest reading of a loop that code 7 holds
+within its margin and crossover: 1.77 GHz/V at N = 13 with slow devices and fast passives, where the
 regulator's gain is low (search and model benches at the crossings, Crossings in the datasheet).
 
 | Kvco read (GHz/V) | below 1.65 | 1.65-2.26 | 2.26-2.44 | 2.44-2.65 | 2.65-2.90 | 2.90-3.21 | 3.21-3.58 | 3.58-4.06 | 4.06-5.25 | 5.25 and above |
