@@ -387,8 +387,9 @@ The step follows the ladder over corners, so pll_ctrl's fixed step register (50 
 ## Crossings
 
 The locked corners pair slow devices with slow passives, a low supply and heat, and fast with fast, a
-high supply and cold. The ranges also allow four crossings, kept in signoff/crossings.toml with no rows
-and run once outside CI (`signoff sim signoff/crossings.toml BENCH --corner C`).
+high supply and cold. The ranges also allow four crossings, kept in signoff/crossings.toml and run once
+outside CI (`signoff sim signoff/crossings.toml BENCH --corner C`). The block benches there have no rows;
+the search and model benches judge theirs (pll_ctrl at the crossings, below).
 
 | Crossing | Devices | vdd | Temperature | res, cap, hbt |
 |---|---|---|---|---|
@@ -465,8 +466,51 @@ At fast_hot_low the ring reaches 2431.8 MHz with vctrl at the supply, so the div
 fast_slow_passives against 4.9 /V at fast (ring_bands, Block benches), and the loop's bandwidth and margin there are not known.
 
 The pfdcp, div and selftest benches have not been run at the crossings, because their circuits are still
-changing, and neither have the pfdcp_tb and pfdcp_st decks, reg_ring, ring_shift, or the loop and model
-benches (signoff/pending, crossing_pfdcp_div_selftest).
+changing, and neither have the pfdcp_tb and pfdcp_st decks, reg_ring, ring_shift or the loop bench
+(signoff/pending, crossing_pfdcp_div_selftest).
+
+### pll_ctrl at the crossings
+
+The search bench holds each band alone on transistors (bias, filter, regulator, ring, divider and output
+buffer, clk_out into 200 fF) with vctrl on the filter's preset at vmid and at vmid_hi until vreg settles,
+and reads ck. pll_ctrl then runs from power-on with its registers' reset values in Icarus around the
+real-number model given those bands, and every band that it counts is measured before its last run
+(row search_ready: ratios with ready low, limit 0). The figures are from the schematic, search bench
+through signoff/crossings.toml on commit 313f274 at fast_hot_low and slow_fast_passives and on commit
+93291ea at the other three corners (the same bench and RTL).
+
+| Figure | typ | slow_cold | fast_hot_low | slow_fast_passives | fast_slow_passives |
+|---|---|---|---|---|---|
+| vctrl held at vmid; step to vmid_hi | 0.8188 V; 49.9 mV | 0.8745 V; 53.2 mV | 0.7609 V; 46.4 mV | 0.9059 V; 54.6 mV | 0.6977 V; 42.4 mV |
+| band, N = 13 / 14 / 15 / 16 | 9 / 7 / 6 / 4 | 4 / 2 / 1 / 0 | 15 / 15 / 15 / 13 | 12 / 10 / 8 / 7 | 2 / 1 / 0 / 0 |
+| Kvco read, N = 13 / 14 / 15 / 16 (GHz/V) | 2.80 / 3.04 / 3.26 / 3.44 | 3.18 / 3.44 / 3.68 / 3.91 | 1.90 / 2.03 / 2.19 / 2.30 | 1.77 / 1.94 / 2.07 / 2.20 | 3.71 / 4.01 / 4.26 / 4.56 |
+| icp, N = 13 / 14 / 15 / 16 | 4 / 3 / 2 / 2 | 3 / 2 / 1 / 1 | 7 / 7 / 7 / 6 | 7 / 7 / 7 / 7 | 1 / 1 / 0 / 0 |
+| ready | every ratio | every ratio | every ratio | every ratio | not at N = 16 (band error) |
+| search_ready (limit 0) | 0 | 0 | 0 | 0 | 1 |
+
+The reading divides by the register's 50 mV, while the filter holds the ladder's step, 42.4 to 54.6 mV
+here, and it is a secant from vmid to vmid_hi: at fast_hot_low, N = 13 locks in the slowest band, and the
+slope at the lock point is 2.72 GHz/V against the 1.90 read (model bench). The first edge lies at 1.65 GHz/V, below
+the lowest reading here (pll_ctrl reference, icp and ist code laws).
+
+At fast_slow_passives no band reaches 1000 MHz at vmid: band 0 runs at 946.1 MHz, and the search ends
+there at N = 16 with the band error and ready low (signoff/pending, crossing_search_fast_slow_passives).
+
+With the codes that pll_ctrl picks (7 where the reading lies below the second edge), the model bench
+(schematic, through signoff/crossings.toml on commit b833f97) gives:
+
+| Figure (row) | fast_hot_low | slow_fast_passives |
+|---|---|---|
+| Kvco at the lock point, N = 13 / 14 / 15 / 16 | 2716 / 2678 / 2577 / 2737 MHz/V | 1993 / 2111 / 2288 / 2337 MHz/V |
+| icp code, N = 13 / 14 / 15 / 16 | 7 / 7 / 7 / 6 | 7 / 7 / 7 / 7 |
+| phase margin, least (phase_margin, 55 deg) | 62.36 deg | 61.42 deg |
+| crossover, least (bandwidth_low, 1.5 MHz) | 1.916 MHz | 1.540 MHz (N = 13) |
+| closed-loop -3 dB, greatest (bandwidth_high, 4 MHz) | 3.683 MHz | 3.574 MHz |
+
+The crossover at slow_fast_passives, N = 13, is 2.7 % above its limit with CP1 at its top code; it scales
+about as Kvco x Icp, so 3 % less of either there would miss the limit with no code left to raise.
+
+The model bench has not been run at slow_cold or fast_slow_passives.
 
 ## Logic and model
 

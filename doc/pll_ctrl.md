@@ -274,7 +274,8 @@ The keys differ from those of the budget's parameter file (model/params_typical.
 current tables map onto icp_codeK_ua and ip2_codeK_ma and whose Kvco at each ratio, divided by N x fref,
 gives kvco_per_v. The model bench writes macro.params beside params.json with the same figures under
 these keys, the supply figures included (ck_path_ps_per_mv, st_path_ps_per_mv and each ratio's
-supply_sens_points).
+supply_sens_points), with vclamp at the regulator's knee under N = 16's band (gain 0.5, the vco bench's
+window top), window_low as far below vmid, and vfloor at the bottom of its regulator table.
 
 ### Self-test accuracy
 
