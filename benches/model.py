@@ -240,12 +240,13 @@ class Bench:
                 text = text.replace("\n.end\n", "\n.control\nrun\nrusage tranpoints\nquit\n.endc\n.end\n")
         first = f"rshunt={RSHUNTS[0]:.0e}"
         options = [f"rshunt={r:.0e}" for r in RSHUNTS] + [f"{first} reltol={RETRY_RELTOL:g}"]
-        for option in options[:-1] if first in text else ():
-            d, vals = self.corner.ngspice(name, text.replace(first, option), must_pass=False)
+        variants = [text.replace(first, option) for option in options] if first in text else [text]
+        for variant in variants[:-1]:
+            d, vals = self.corner.ngspice(name, variant, must_pass=False)
             if vals is not None:
                 break
         else:
-            d, vals = self.corner.ngspice(name, text.replace(first, options[-1]) if first in text else text)
+            d, vals = self.corner.ngspice(name, variants[-1])
         log = open(os.path.join(d, "run.log"), errors="replace").read()
         m = re.search(r"Transient timepoints\s*=\s*(\d+)", log)
         if STEPS[kind]:

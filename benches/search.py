@@ -21,18 +21,14 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import logic  # noqa: E402
 import pllwave  # noqa: E402
 from model import rtl_settings  # noqa: E402
-from vco import mean_over  # noqa: E402
+from vco import CHUNK, TAIL, mean_over, settle_chunks  # noqa: E402
 
 FREF = 62.5e6
 RATIOS = (13, 14, 15, 16)
 BANDS = 16
-DIV_RATIO = 16          # the divider counts at N = 16 while ck is read; its load is the same at any ratio
+DIV_RATIO = 16          # the divider counts at N = 16 while ck is read
 STEP = 12.5e-12         # 50 time points a cycle at 1.6 GHz
-STEPS_PER_CYCLE = 40    # at least, in the cycles read
-CHUNK = 150e-9
-TAIL = 50e-9            # ck read over whole fb periods in the chunk's last 50 ns; vreg's two 25 ns means
-SETTLE_TOL = 0.15e-3    # V between those means
-MAX_CHUNKS = 8
+STEPS_PER_CYCLE = 40    # at least, in the cycles read; ck over whole fb periods in the settled chunk's tail
 WORKERS = 4
 ROUNDS = 8              # of measuring and running pll_ctrl again; the search has four trials and the reading one
 CASE_SECONDS = 240
@@ -145,33 +141,29 @@ set filetype=binary
             return ".ic v(xring.p1)=0"
         return "\n".join(f".ic {k}={state[k]:.9g}" for k in nodes)
 
-    def settle(band, hi, seed):
-        """One band held until vreg moves less than SETTLE_TOL between the chunk's last two 25 ns means;
-        each chunk starts where the last one ended."""
-        level = "vmid_hi" if hi else "vmid"
-        state = seed
-        for k in range(MAX_CHUNKS):
-            control = f"""{saves}
+    control = f"""{saves}
 tran {STEP:.4e} {CHUNK:.4e} {CHUNK - TAIL:.4e} {STEP:.4e}
 rusage tranpoints
-write chunk.raw"""
-            d, _ = corner.ngspice(f"{level}_b{band}_{k}", deck(f"band {band} with vctrl on the preset at {level}, "
-                                                               f"chunk {k}", band, hi, control, ic_lines(state)))
-            w = pllwave.read_raw(os.path.join(d, "chunk.raw"))
-            os.remove(os.path.join(d, "chunk.raw"))
-            t = w["time"]
-            first = mean_over(t, w["v(vreg)"], CHUNK - TAIL, CHUNK - TAIL / 2)
-            last = mean_over(t, w["v(vreg)"], CHUNK - TAIL / 2, CHUNK)
-            state = {n: float(w[n][-1]) for n in nodes}
-            if abs(last - first) <= SETTLE_TOL:
-                f = frequency_whole_periods(t, w["v(ck)"], vdd / 2, CHUNK - TAIL, CHUNK)
-                per_cycle = np.count_nonzero(t >= CHUNK - TAIL) / (TAIL * f)
-                if per_cycle < STEPS_PER_CYCLE:
-                    sys.exit(f"search: {per_cycle:.1f} time points a cycle in band {band} at {level} "
-                             f"({f / 1e6:.1f} MHz), under {STEPS_PER_CYCLE}")
-                return dict(state=state, vctrl=mean_over(t, w["v(vctrl)"], CHUNK - TAIL, CHUNK), f=f, chunks=k + 1)
-        sys.exit(f"search: vreg still moved {1e3 * abs(last - first):.3f} mV in 25 ns after {MAX_CHUNKS} chunks "
-                 f"in band {band} at {level}")
+write settle.raw"""
+
+    def settle(band, hi, seed):
+        """One band held until vreg settles (vco.settle_chunks), and ck read over the last chunk's tail."""
+        level = "vmid_hi" if hi else "vmid"
+
+        def chunk(k, state):
+            return corner.ngspice(f"{level}_b{band}_{k}", deck(f"band {band} with vctrl on the preset at {level}, "
+                                                               f"chunk {k}", band, hi, control, ic_lines(state)))[0]
+        try:
+            w, state, chunks, _ = settle_chunks(chunk, nodes, seed)
+        except ValueError as err:
+            sys.exit(f"search: {err} in band {band} at {level}")
+        t = w["time"]
+        f = frequency_whole_periods(t, w["v(ck)"], vdd / 2, CHUNK - TAIL, CHUNK)
+        per_cycle = np.count_nonzero(t >= CHUNK - TAIL) / (TAIL * f)
+        if per_cycle < STEPS_PER_CYCLE:
+            sys.exit(f"search: {per_cycle:.1f} time points a cycle in band {band} at {level} "
+                     f"({f / 1e6:.1f} MHz), under {STEPS_PER_CYCLE}")
+        return dict(state=state, vctrl=mean_over(t, w["v(vctrl)"], CHUNK - TAIL, CHUNK), f=f, chunks=chunks)
 
     # each band starts from the settled state of the nearest band measured at its level; the first at vmid
     # from the operating point, the first at vmid_hi from the nearest at vmid with vctrl and vc1 moved to

@@ -88,6 +88,25 @@ def mean_over(t, v, start, stop):
     return float(np.trapezoid(v[k], t[k]) / (t[k][-1] - t[k][0]))
 
 
+def settle_chunks(run_chunk, nodes, seed):
+    """Chunks of CHUNK, each started from the state the last one ended in, until vreg moves SETTLE_TOL or
+    less between the two 25 ns means of the chunk's tail. run_chunk(k, state) runs chunk k from state (None:
+    the deck's own start) and returns the folder of its settle.raw, which is read and removed. Returns the
+    last chunk's waveform, its end state on nodes, the chunks run and vreg's last mean."""
+    state = seed
+    for k in range(MAX_CHUNKS):
+        d = run_chunk(k, state)
+        w = pllwave.read_raw(os.path.join(d, "settle.raw"))
+        os.remove(os.path.join(d, "settle.raw"))
+        t = w["time"]
+        first = mean_over(t, w["v(vreg)"], CHUNK - TAIL, CHUNK - TAIL / 2)
+        last = mean_over(t, w["v(vreg)"], CHUNK - TAIL / 2, CHUNK)
+        state = {n: float(w[n][-1]) for n in nodes}
+        if abs(last - first) <= SETTLE_TOL:
+            return w, state, k + 1, last
+    raise ValueError(f"vreg still moved {1e3 * abs(last - first):.3f} mV in 25 ns after {MAX_CHUNKS} chunks")
+
+
 def knee(vctrl, vreg, gain=KNEE_GAIN):
     """vctrl at which the incremental gain d(vreg)/d(vctrl), taken between held levels and placed at
     their midpoints, first falls through `gain`."""
@@ -307,25 +326,20 @@ set filetype=binary
     def settle(tag, vc, seed=None, band=0):
         """One band held at vc until vreg moves less than SETTLE_TOL between the last two 25 ns means;
         each chunk restarts from the state the last one ended in."""
-        state = seed
-        for k in range(MAX_CHUNKS):
-            control = f"""{saves}
+        control = f"""{saves}
 tran {SETTLE_STEP} {CHUNK} {CHUNK - TAIL} {SETTLE_STEP}
 rusage tranpoints
 write settle.raw"""
-            d, _ = run(f"{tag}_settle{k}", deck(f"band {band} settling at vctrl {vc:.4f} V, chunk {k}", vc,
-                                                band, control, ic_lines(state)))
-            w = pllwave.read_raw(os.path.join(d, "settle.raw"))
-            os.remove(os.path.join(d, "settle.raw"))
-            t = w["time"]
-            first = mean_over(t, w["v(vreg)"], CHUNK - TAIL, CHUNK - TAIL / 2)
-            last = mean_over(t, w["v(vreg)"], CHUNK - TAIL / 2, CHUNK)
-            state = {n: float(w[n][-1]) for n in nodes}
-            if abs(last - first) <= SETTLE_TOL:
-                f0 = frequency(t, w["v(ck)"], vdd / 2, CHUNK - TAIL, CHUNK)
-                return dict(state=state, vc=vc, vreg=last, f0=f0, chunks=k + 1, band=band)
-        sys.exit(f"vco: vreg still moved {1e3 * abs(last - first):.3f} mV in 25 ns after {MAX_CHUNKS} chunks "
-                 f"at vctrl {vc:.4f} V")
+
+        def chunk(k, state):
+            return run(f"{tag}_settle{k}", deck(f"band {band} settling at vctrl {vc:.4f} V, chunk {k}", vc,
+                                                band, control, ic_lines(state)))[0]
+        try:
+            w, state, chunks, last = settle_chunks(chunk, nodes, seed)
+        except ValueError as err:
+            sys.exit(f"vco: {err} at vctrl {vc:.4f} V")
+        f0 = frequency(w["time"], w["v(ck)"], vdd / 2, CHUNK - TAIL, CHUNK)
+        return dict(state=state, vc=vc, vreg=last, f0=f0, chunks=chunks, band=band)
 
     def sweep(tag, settled):
         """Every band at the settled level, from that state, one after the other."""

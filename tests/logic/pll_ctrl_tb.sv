@@ -487,8 +487,6 @@ module pll_ctrl_tb;
     else check_locked(16, "divider limit");
   endtask
 
-  // start-up at +nsel= with the registers' reset values, on the ring that the model is given (the search
-  // bench's measured bands): what the search and the Kvco reading chose, and ready
   // bands that the search tried and the Kvco reading counted with vctrl at vmid, and that the reading
   // counted at vmid_hi
   logic [15:0] tried_mid = '0, tried_hi = '0;
@@ -505,6 +503,8 @@ module pll_ctrl_tb;
     return text;
   endfunction
 
+  // start-up at +nsel= with the registers' reset values, on the ring that the model is given (the search
+  // bench's measured bands): what the search and the Kvco reading chose, and ready
   task automatic case_search();
     logic reached;
     logic [31:0] codes, errors, counts;
