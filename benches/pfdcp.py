@@ -8,8 +8,10 @@ vmid as bias and the filter's preset hold it at the corner (step 1, a run of its
 loop first settles at trim 16; the self-test then takes a normal and a st_zero reading with the loop open
 (at the first ratio also the one- and two-period calibration pulses), and the trim code follows from their
 CP2 charges into vc1 as pll_ctrl computes it from counts, with its trim step register's reset value. The
-loop then settles again at that code, and the error there is the figure. One ngspice run holds every step
-of a sample, so the trim is applied to the same mismatch.
+loop then settles again at that code, and the error there is the figure. Each ratio has one ngspice run,
+started from nodesets at its state's operating point that a short op-only run finds first; the header's
+seed gives every run of a sample the same mismatch (their bias nodes agree within 1 nV), so the trim is
+applied to the same mismatch, and the first ratio's run hands its phases, code and CP2 current on.
 The loop corrects 0.9 of each cycle's error, so it settles in two or three reference cycles; the settled
 error is the mean of the last two edges, which must agree within SETTLE_TOL. N = 13 starts from the phase
 where N = 16 settled, and its trimmed run from the step a code that N = 16's trim showed (the register's
@@ -26,6 +28,7 @@ With --vctrl V the lock point is V instead of vmid (a designer's sweep of the co
 Prints name = value lines; exits non-zero when a simulation fails or the loop does not settle.
 """
 import os
+import re
 import sys
 
 import numpy as np
@@ -146,77 +149,96 @@ def gain(n):
     return LOOP_GAIN * FREF * CPH / icp
 
 
-def tran(stop, raw):
-    return [f"tran {MAXSTEP} {stop:.6e} 0 {MAXSTEP}",
-            "let total = $steps + length(time)", 'set steps = "$&total"',
-            f"write {raw} v(ref) v(fb) v(vctrl) v(vc1) v(ph) v(vst) v(xpfdcp.refb) v(xpfdcp.fbb)"]
+def tran(stop, raw, held):
+    """A transient that ends the run when its operating point failed or left vctrl off the held value."""
+    return spicerun.checked_tran(f"tran {MAXSTEP} {stop:.6e} 0 {MAXSTEP}", "vctrl", held, VCTRL_TOL) + [
+        "let total = $steps + length(time)", 'set steps = "$&total"',
+        f"write {raw} v(ref) v(fb) v(vctrl) v(vc1) v(ph) v(vst) v(xpfdcp.refb) v(xpfdcp.fbb)"]
 
 
-def script():
-    """fb's phase in cycles is v(th0) - v(ph); each transient starts with v(ph) at 0, so v(th0) carries
-    the phase from one transient to the next. Vectors stay in the plot of the transient that made them,
-    so the values that later transients need are kept as strings."""
+# strings that a ratio's run hands to the next ratio's run
+CARRIED = [f"phi_n{RATIOS[0]}", f"phit_n{RATIOS[0]}", f"code_n{RATIOS[0]}_s", "ip2s"]
+
+
+def start(i, carried):
+    """Control lines that set ratio i's state at trim 16 as its first transient starts."""
+    n = RATIOS[i]
+    r = readings[n]
+    s = [f"alter vn0 dc={vdd if (n - 13) & 1 else 0}", f"alter vn1 dc={vdd if (n - 13) & 2 else 0}",
+         f"alter vkg dc={gain(n):.6e}", f"alter vtopen dc={r.t_open * 1e9:.4f}"]
+    s += [f"alter v{name} pwl = [ {pwl(ev)} ]" for name, ev in r.controls().items()]
+    s += [f"alter vtrim{b} dc={vdd if (TRIM_MID >> b) & 1 else 0}" for b in range(5)]
+    s += [f'set {k} = "{v}"' for k, v in carried.items()]
+    s += [f"let th = {FREF * (T_FIRST + PHASE0):.6f}" if i == 0 else f"let th = $phi_n{RATIOS[0]}",
+          "alter vth0 dc=$&th", 'set th_s = "$&th"']
+    return s
+
+
+def script(i, carried, held):
+    """Ratio i's run: settling at trim 16 and the readings, then settling at the chosen code (and in the
+    nominal runs, after the last ratio, the slow ref edge's run). fb's phase in cycles is v(th0) - v(ph);
+    each transient starts with v(ph) at 0, so v(th0) carries the phase from one transient to the next.
+    Vectors stay in the plot of the transient that made them, so the values that later transients need
+    are kept as strings, and those that the next ratio's run needs are echoed as carry_ lines."""
     s = ["set filetype=binary", 'set steps = "0"']
-    for i, n in enumerate(RATIOS):
-        r = readings[n]
-        kind = "cal" if i == 0 else "phase"
-        s += [f"alter vn0 dc={vdd if (n - 13) & 1 else 0}", f"alter vn1 dc={vdd if (n - 13) & 2 else 0}",
-              f"alter vkg dc={gain(n):.6e}", f"alter vtopen dc={r.t_open * 1e9:.4f}"]
-        s += [f"alter v{name} pwl = [ {pwl(ev)} ]" for name, ev in r.controls().items()]
-        s += [f"alter vtrim{b} dc={vdd if (TRIM_MID >> b) & 1 else 0}" for b in range(5)]
-        s += [f"let th = {FREF * (T_FIRST + PHASE0):.6f}" if i == 0 else f"let th = $phi_n{RATIOS[0]}",
-              "alter vth0 dc=$&th", 'set th_s = "$&th"']
-        s += tran(r.stop[kind], f"n{n}_trim16.raw")
-        s += [f"meas tran q_normal_n{n} integ i(vsst) {r.window(0)}",
-              f"meas tran q_zero_n{n} integ i(vsst) {r.window(1)}"]
-        if kind == "cal":
-            s += [f"meas tran q_cal1 integ i(vsst) {r.window(2)}",
-                  f"meas tran q_cal2 integ i(vsst) {r.window(3)}",
-                  f"let ip2 = (q_cal2 - q_cal1) / {t0_cal:.6e}",
-                  "echo ip2_a = $&ip2", 'set ip2s = "$&ip2"']
-        else:
-            s += ["let ip2 = $ip2s"]
-        s += [f"let rd = (q_normal_n{n} - q_zero_n{n}) / ip2",
-              f"let dl = floor(abs(rd) / {step:.6e} + 0.5)",
-              "if dl > 31", "let dl = 31", "end",
-              f"let code = {TRIM_MID} + dl",
-              "if rd < 0", f"let code = {TRIM_MID} - dl", "end",
-              "if code < 0", "let code = 0", "end",
-              "if code > 31", "let code = 31", "end",
-              f"echo code_n{n} = $&code",
-              f"echo q_normal_n{n} = $&q_normal_n{n}",
-              f"echo q_zero_n{n} = $&q_zero_n{n}",
-              f'set code_n{n}_s = "$&code"',
-              f"meas tran ph_settled find v(ph) at={edge(r.k) + 5e-9:.6e}",
-              "let phi = ($th_s) - ph_settled", f'set phi_n{n} = "$&phi"']
-        # the trimmed run starts where the settled phase moves by one code's step times the codes:
-        # the register's step at the first ratio, the first ratio's measured step at the next
-        s += [f"let per_code = {step * FREF:.6e}"]
-        if i > 0:
-            m = RATIOS[0]
-            s += [f"let code_first = $code_n{m}_s", f"if code_first <> {TRIM_MID}",
-                  f"let per_code = (($phi_n{m}) - ($phit_n{m})) / (code_first - {TRIM_MID})", "end"]
-        s += [f"let th = ($phi_n{n}) - (code - {TRIM_MID}) * per_code", "alter vth0 dc=$&th",
-              'set th_s = "$&th"', "alter vtopen dc=1e6", f"alter vpfd_en pwl = [ {pfd_en_closed} ]"]
-        for b in range(5):
-            s += [f"let bit = (floor(code / {2 ** b}) - 2 * floor(code / {2 ** (b + 1)})) * {vdd}",
-                  f"alter vtrim{b} dc=$&bit"]
-        t_end = edge(TRIMMED_CYCLES[n]) + 10e-9
-        s += tran(t_end, f"n{n}_trimmed.raw")
-        s += [f"meas tran ph_end find v(ph) at={t_end - 1e-9:.6e}",
-              "let phi = ($th_s) - ph_end", f'set phit_n{n} = "$&phi"']
-    if nominal:
+    n = RATIOS[i]
+    r = readings[n]
+    kind = "cal" if i == 0 else "phase"
+    s += start(i, carried)
+    s += tran(r.stop[kind], f"n{n}_trim16.raw", held)
+    s += [f"meas tran q_normal_n{n} integ i(vsst) {r.window(0)}",
+          f"meas tran q_zero_n{n} integ i(vsst) {r.window(1)}"]
+    if kind == "cal":
+        s += [f"meas tran q_cal1 integ i(vsst) {r.window(2)}",
+              f"meas tran q_cal2 integ i(vsst) {r.window(3)}",
+              f"let ip2 = (q_cal2 - q_cal1) / {t0_cal:.6e}",
+              "echo ip2_a = $&ip2", 'set ip2s = "$&ip2"']
+    else:
+        s += ["let ip2 = $ip2s"]
+    s += [f"let rd = (q_normal_n{n} - q_zero_n{n}) / ip2",
+          f"let dl = floor(abs(rd) / {step:.6e} + 0.5)",
+          "if dl > 31", "let dl = 31", "end",
+          f"let code = {TRIM_MID} + dl",
+          "if rd < 0", f"let code = {TRIM_MID} - dl", "end",
+          "if code < 0", "let code = 0", "end",
+          "if code > 31", "let code = 31", "end",
+          f"echo code_n{n} = $&code",
+          f"echo q_normal_n{n} = $&q_normal_n{n}",
+          f"echo q_zero_n{n} = $&q_zero_n{n}",
+          f'set code_n{n}_s = "$&code"',
+          f"meas tran ph_settled find v(ph) at={edge(r.k) + 5e-9:.6e}",
+          "let phi = ($th_s) - ph_settled", f'set phi_n{n} = "$&phi"']
+    # the trimmed run starts where the settled phase moves by one code's step times the codes:
+    # the register's step at the first ratio, the first ratio's measured step at the next
+    s += [f"let per_code = {step * FREF:.6e}"]
+    if i > 0:
+        m = RATIOS[0]
+        s += [f"let code_first = $code_n{m}_s", f"if code_first <> {TRIM_MID}",
+              f"let per_code = (($phi_n{m}) - ($phit_n{m})) / (code_first - {TRIM_MID})", "end"]
+    s += [f"let th = ($phi_n{n}) - (code - {TRIM_MID}) * per_code", "alter vth0 dc=$&th",
+          'set th_s = "$&th"', "alter vtopen dc=1e6", f"alter vpfd_en pwl = [ {pfd_en_closed} ]"]
+    for b in range(5):
+        s += [f"let bit = (floor(code / {2 ** b}) - 2 * floor(code / {2 ** (b + 1)})) * {vdd}",
+              f"alter vtrim{b} dc=$&bit"]
+    t_end = edge(TRIMMED_CYCLES[n]) + 10e-9
+    s += tran(t_end, f"n{n}_trimmed.raw", held)
+    s += [f"meas tran ph_end find v(ph) at={t_end - 1e-9:.6e}",
+          "let phi = ($th_s) - ph_end", f'set phit_n{n} = "$&phi"']
+    if nominal and n == RATIOS[-1]:
         # the last ratio's trimmed lock again, with the slow ref edge
         s += [f"alter rref {REF_OHMS[1]:g}", f"let th = $phit_n{RATIOS[-1]}", "alter vth0 dc=$&th"]
-        s += tran(edge(SLOW_CYCLES) + 10e-9, f"n{RATIOS[-1]}_slow_ref.raw")
+        s += tran(edge(SLOW_CYCLES) + 10e-9, f"n{RATIOS[-1]}_slow_ref.raw", held)
+    if n == RATIOS[0]:
+        s += [f"echo carry_{k} = ${k}" for k in CARRIED]
     s += ["echo steps = $steps"]
     return "\n".join(s)
 
 
 first = readings[RATIOS[0]].controls()
 fb_netlist, fb_inverts = fb_stage()
-def deck(shunt, nudge):
-    """The whole run, vctrl and vc1 held at the lock point plus nudge for each operating point."""
+def deck(shunt, nudge, control, sets="", solver="klu"):
+    """A run of the whole loop with control as its .control block and sets as its .nodeset lines; vctrl
+    and vc1 held at the lock point plus nudge for each operating point."""
     return f"""* pfdcp 2: static phase error at N = {", ".join(map(str, RATIOS))}, trim 16 and the self-test's trim; icp {ICP_CODE}, ist {IST_CODE}
 .include header.spice
 .include cells.spice
@@ -264,21 +286,23 @@ rfbs ys0 ys 1k
 cfbs ys vss 20f
 {fb_netlist}
 .ic v(ph)=0 v(vctrl)={vlock + nudge:.6f} v(vc1)={vc1_lock + nudge:.6f}
-.option klu reltol={RELTOL} rshunt={shunt:.0e}
+{sets}
+.option {solver} reltol={RELTOL} rshunt={shunt:.0e}
 .control
-{script()}
+{control}
 .endc
 .end
 """
-def raws():
-    names = [f"n{n}_{kind}.raw" for n in RATIOS for kind in ("trim16", "trimmed")]
-    return names + ([f"n{RATIOS[-1]}_slow_ref.raw"] if nominal else [])
+def raws(n):
+    names = [f"n{n}_{kind}.raw" for kind in ("trim16", "trimmed")]
+    return names + ([f"n{n}_slow_ref.raw"] if nominal and n == RATIOS[-1] else [])
 
 
-def operating_points_held(d):
-    """Whether every transient started from the held vctrl: a failed operating point leaves a run without
-    its raw file, and the transient op that ngspice falls back on can leave vctrl far off."""
-    for raw in raws():
+def operating_points_held(d, n):
+    """Whether every transient of ratio n's run started from the held vctrl: a failed operating point
+    leaves a run without its raw file, and the transient op that ngspice falls back on can leave vctrl
+    far off (the run's own check stops it there)."""
+    for raw in raws(n):
         try:
             w = pllwave.read_raw(os.path.join(d, raw))
         except (OSError, ValueError):
@@ -288,22 +312,63 @@ def operating_points_held(d):
     return True
 
 
-# In some samples an operating point fails (gmin and source stepping and the transient op) at one held
-# vctrl and passes 10 uV away, so the held value is nudged, and then the shunt lowered, in a fixed order
-# until every transient starts from it.
+HELD = ("vctrl", "vc1", "ph")    # the nodes that .ic holds
+
+
+def op_decks(i, carried, seed):
+    """Op-only decks of ratio i's state as its first transient starts, in a fixed order: from the previous
+    ratio's operating point (seed), then from zero with KLU and with Sparse at each shunt."""
+    control = "\n".join(spicerun.op_script(start(i, carried)))
+    if seed:
+        yield deck(SHUNTS[0], 0, control, spicerun.nodesets(seed, deck(SHUNTS[0], 0, ""), HELD))
+    for shunt in SHUNTS:
+        for solver in ("klu", "sparse"):
+            yield deck(shunt, 0, control, solver=solver)
+
+
+def op_found(state):
+    return abs(state.get("vctrl", 0) - vlock) < VCTRL_TOL and abs(state.get("vst", 0) - vst_v) < VST_TOL
+
+
+# One ngspice run a ratio, started from nodesets at its own state's operating point, which short op-only
+# runs find first (spicerun): the ratio's legs move CP1's bias, and from the other ratio's point a
+# quarter of the operating points failed; the trim bits, which change within a run, never mattered. A run
+# stops at its first failed operating point. Should one still fail, the held value is nudged, and then
+# the shunt lowered, in a fixed order until every transient starts from it.
 tries = [(shunt, nudge) for shunt in SHUNTS for nudge in NUDGES]
-for i, (shunt, nudge) in enumerate(tries):
-    d, vals = corner.ngspice("loop" if i == 0 else f"loop_retry{i}", deck(shunt, nudge), must_pass=False)
-    if vals is not None and operating_points_held(d):
-        break
-else:
-    fail(f"no run whose every transient started from the held vctrl, over {len(tries)} held values and shunts")
-print(f"operating_point_retries = {i}")
+vals, folder, carried, seed = {"steps": 0}, {}, {}, None
+retries = op_retries = 0
+for i, n in enumerate(RATIOS):
+    state, k = corner.operating_point(f"op_n{n}", op_decks(i, carried, seed), op_found)
+    op_retries += k
+    sets = spicerun.nodesets(state, deck(SHUNTS[0], 0, ""), HELD) if state else ""
+    for j, (shunt, nudge) in enumerate(tries):
+        d, v = corner.ngspice(f"loop_n{n}" if j == 0 else f"loop_n{n}_retry{j}",
+                              deck(shunt, nudge, script(i, carried, vlock + nudge), sets), must_pass=False)
+        if v is not None and operating_points_held(d, n):
+            break
+    else:
+        fail(f"N = {n}: no run whose every transient started from the held vctrl, over {len(tries)} held "
+             "values and shunts")
+    retries += j
+    folder.update({raw: d for raw in raws(n)})
+    if "steps" not in v:
+        fail(f"N = {n}: the run did not report steps")
+    vals["steps"] += v.pop("steps")
+    vals.update(v)
+    if i == 0:
+        log = open(os.path.join(d, "run.log"), errors="replace").read()
+        carried = dict(re.findall(r"^carry_(\w+) = (\S+)\s*$", log, re.M))
+        if sorted(carried) != sorted(CARRIED):
+            fail(f"N = {n}: the run handed on {sorted(carried)}, not {sorted(CARRIED)}")
+    seed = state
+print(f"operating_point_retries = {retries}")
+print(f"op_only_retries = {op_retries}")
 
 
 def wave(raw):
     try:
-        return pllwave.read_raw(os.path.join(d, raw))
+        return pllwave.read_raw(os.path.join(folder[raw], raw))
     except (OSError, ValueError) as e:
         fail(f"{raw}: {e}")
 

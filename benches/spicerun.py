@@ -127,6 +127,22 @@ class Corner:
             if _slots:
                 _slots.release()
 
+    def operating_point(self, name, decks, check):
+        """The first of decks (op-only decks, see op_script) whose operating point passes check; returns
+        ({node: volts}, the number of decks that failed before it) or (None, that number) when none did."""
+        i = -1
+        for i, text in enumerate(decks):
+            d, vals = self.ngspice(name if i == 0 else f"{name}_try{i}", text, must_pass=False)
+            if vals is None:
+                continue
+            try:
+                state = op_state(os.path.join(d, "op.raw"))
+            except (OSError, ValueError):
+                continue
+            if check(state):
+                return state, i
+        return None, i + 1
+
     def note(self, line):
         """A line in the corner's progress.log, beside those of its runs."""
         _log(self.run, line)
@@ -165,3 +181,50 @@ class Corner:
                 sys.exit(f"{self.bench}: the deck did not report {k}")
         print(f"corner_temp_c = {vals['sim_temp_c']:.1f}")
         print(f"corner_vdd_v = {vals['sim_vdd_v']:.4f}")
+
+
+# The whole pfdcp's operating point: Newton's method from zero never converged, and gmin stepping, true gmin
+# stepping and source stepping fail in about a fifth of its operating points (23 % of 135 in the pfdcp
+# bench's states), at one held vctrl and not 10 uV away, with KLU and with Sparse; the transient op that
+# ngspice then falls back on drops .ic (vctrl and vc1 float) or fails on NaN. Started from a .nodeset of
+# every node at the same state's own operating point, all 186 converged in Newton's first attempt, also
+# where the run had changed static gate levels (pfdcp's trim bits); from the point of a state whose bias
+# differs (pfdcp's ratio legs), 15 of 64 failed, as many as from zero. So a run first finds its state's
+# operating point once in short op-only runs (a fixed order of solvers and shunts), and its transients
+# start from nodesets at that point.
+
+
+def op_script(alters):
+    """Control lines of an op-only run: the alters that set the state, a transient of one 1 ps step (its
+    first point is the operating point, with .ic) and every node written to op.raw."""
+    return list(alters) + ["tran 1e-12 1e-12 0 1e-12", "write op.raw"]
+
+
+def op_state(raw):
+    """{node: volts} at an op-only run's operating point, every node of the netlist as simulated, less
+    the models' inner nodes (names with '#')."""
+    import pllwave
+    w = pllwave.read_raw(raw)
+    return {k[2:-1]: float(v[0]) for k, v in w.items() if k.startswith("v(") and "#" not in k}
+
+
+def nodesets(state, deck, skip=()):
+    """.nodeset lines for a state's nodes, less those that the deck's own voltage sources (behavioural ones
+    too) drive and skip. Only nodes that the simulated netlist had are named, so a netlist with other
+    inner nodes (an extracted layout) gets nodesets for those it has."""
+    driven = set()
+    for line in deck.splitlines():
+        words = line.split()
+        if len(words) >= 3 and (words[0][0] in "vV" or words[0][0] in "bB" and "v=" in line.lower()):
+            driven.update(w.lower() for w in words[1:3])
+    skip = {n.lower() for n in skip} | driven | {"0"}
+    return "\n".join(f".nodeset v({n})={v:.6g}" for n, v in state.items() if n.lower() not in skip)
+
+
+def checked_tran(tran, node, value, tol):
+    """Control lines: tran, then quit with an error when it gave no time point (its operating point
+    failed) or node started more than tol from value (the transient op, which drops .ic): the run stops
+    at its first failed operating point instead of running on."""
+    return [tran, "let npts_checked = length(time)", 'set npts_checked = "0$&npts_checked"',
+            "if $npts_checked < 2", "quit 1", "end",
+            f"let off_checked = abs(v({node})[0] - {value:.6f})", f"if off_checked > {tol:g}", "quit 1", "end"]
