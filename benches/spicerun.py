@@ -183,15 +183,10 @@ class Corner:
         print(f"corner_vdd_v = {vals['sim_vdd_v']:.4f}")
 
 
-# The whole pfdcp's operating point: Newton's method from zero never converged, and gmin stepping, true gmin
-# stepping and source stepping fail in about a fifth of its operating points (23 % of 135 in the pfdcp
-# bench's states), at one held vctrl and not 10 uV away, with KLU and with Sparse; the transient op that
-# ngspice then falls back on drops .ic (vctrl and vc1 float) or fails on NaN. Started from a .nodeset of
-# every node at the same state's own operating point, all 186 converged in Newton's first attempt, also
-# where the run had changed static gate levels (pfdcp's trim bits); from the point of a state whose bias
-# differs (pfdcp's ratio legs), 15 of 64 failed, as many as from zero. So a run first finds its state's
-# operating point once in short op-only runs (a fixed order of solvers and shunts), and its transients
-# start from nodesets at that point.
+# The whole pfdcp's operating point fails in gmin and source stepping at some held values and not at
+# others 10 uV away, and the transient op that ngspice then falls back on drops .ic. From a .nodeset of
+# every node at the same state's own operating point it converges at once, so a run first finds that
+# point in short op-only runs and its transients start from nodesets there.
 
 
 def op_script(alters):

@@ -502,3 +502,24 @@ nominal runs took four and five tries), and the pfdcp bench's last samples and i
 the rows. The run is nearly twice the 45 minutes, and a 2-core machine would need about 296 minutes
 (design review DR27; signoff/pending, ci_minutes).
 
+
+## The settling deck's step control
+
+The settling deck at typ, N = 16 (the loop bench's settle_n16 from the clean-clone run of commit e16886c,
+copied and run by hand with `ngspice -b`, one thread, schematic, the machine shared with up to six other
+runs), with one option changed at a time:
+
+| Deck | lock_us | Settled error | Time points | CPU s |
+|---|---|---|---|---|
+| as the bench runs it (trtol 1, which the edge oscillator forces) | 1.313 | -7.68 ps | 76,577 | 1,455 |
+| xtrtol = 3 | 1.361 | -13.88 ps | 51,906 | 1,011 |
+| xtrtol = 7 (trtol left at ngspice's default) | 1.425 | -24.28 ps | 38,578 | 753 |
+
+The deck as the bench runs it gave the figures of the sign-off run to the last digit, in 1,455 CPU s
+against 1,602 s there. A looser truncation-error test moves the settled error by 6 and 17 ps, far past
+the 1 ps that the tolerance run allows (design review DR36), so trtol stays at 1. Gear integration (order
+2) had reached 0.19 us of the run when the deck as run had reached 0.70 us, and was stopped. Saving only
+the nodes that the deck writes cut its memory from 350 to 63 MB but not its time: both had reached 0.70
+us after 448 CPU s. After lock about 400 time points fall in each reference cycle: about 170 within 2 ns
+of ref's rising edge, where the pumps switch, about 180 from 1 ns before to 3 ns after its falling edge,
+where the lock windows clear, and 5 a ns in between, where the 200 ps step limit holds.
