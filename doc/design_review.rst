@@ -573,7 +573,9 @@ and the logic-and-model issue takes DR24 to DR26, DR28, DR29 and DR31.
        Simulation speed, "The run of commit 5c3d8fc"), within 45 by under two minutes. At that CPU time
        a 2-core machine would need at least 162 minutes, past CI's 120. With every bench on the whole
        pfdcp and the loop's decks at reltol 3e-4 (DR35, DR36) the clean-clone run of commit 0f6ca16
-       took 82.7 wall and 591.4 CPU minutes. Pending: ci_minutes.
+       took 82.7 wall and 591.4 CPU minutes, and that of commit e16886c, on the same decks, 118.9 and
+       859.2. With the pfdcp bench's runs started from their own operating points the clean-clone run
+       of commit 9b9fb12 took 98.7 wall and 703.2 CPU minutes. Pending: ci_minutes.
    * - DR28
      - The accuracy cases use 24 readings of a 2048-cycle count where the chip makes 512 of 16,384, so a
        count is worth about 13 ps at slow and σ from 24 readings carries about ±14 % error on its own.

@@ -36,11 +36,12 @@ transistor deck would take over 30 minutes a corner: a settling run with the rin
 phase-domain element fitted at that corner, and ten reference cycles of the whole transistor deck
 started in lock (the datasheet, "Whole loop"). Rows not met and parts not built stand in
 signoff/pending, which `make test` prints. Unless marked, figures come from the clean-clone sign-off run
-(`bash .ci/run`) of commit f8a942a on 2026-12-21. The loop's rows, the pfdcp, window, selftest, div and
-model benches' rows and the offsets come from the clean-clone run of commit 0f6ca16 on 2026-12-23, with
-every bench on the whole pfdcp and the loop's decks at reltol 3e-4: SIGNOFF FAIL on one row left off the
-pending list (div_top_counts at fast, now pending), faults 5 of 5, in 82.7 wall and 591.4 CPU minutes,
-over the 45 minutes the project allows (signoff/pending, ci_minutes; doc/speed.md).
+(`bash .ci/run`) of commit f8a942a on 2026-12-21. The loop's rows, the selftest, window, div and
+model benches' rows come from the clean-clone run of commit 0f6ca16 on 2026-12-23, with every bench on
+the whole pfdcp and the loop's decks at reltol 3e-4; the clean-clone run of commit 9b9fb12 on
+2026-12-24 gave the loop's rows to the last digit and the pfdcp bench's figures and offsets below:
+SIGNOFF OPEN, faults 5 of 5, in 98.7 wall and 703.2 CPU minutes, over the 45 minutes the project allows
+(signoff/pending, ci_minutes; doc/speed.md).
 
 | Row (the specification's limit) | Value | Source and run |
 |---|---|---|
@@ -60,9 +61,9 @@ over the 45 minutes the project allows (signoff/pending, ci_minutes; doc/speed.m
 | random_jitter (<= 12 ps rms, slow) | 9.88 ps | model bench |
 | selftest_accuracy (<= 20 %, slow) | not met: at slow and typ one of the four cases gives no reading (lock lost under 40 mV at 1 MHz); the others read 4.3-17.2 % at slow | real-number model (pll_ctrl around model/macro.sv) on the model bench's block figures |
 | selftest_resolution (<= 2 ps, slow) | 1.66 ps | model bench |
-| static_phase_error (<= 20 ps, 30 samples) | not met: 0.16-18.93 ps over the 28 typ samples that give a figure; samples 3 and 10 give none (a trimmed run not settled within the bench's check, an operating point not found). The trim codes spread 3-29 | schematic: pfdcp bench on the whole pfdcp (commit 0f6ca16) |
+| static_phase_error (<= 20 ps, 30 samples) | not met: 0.21-17.46 ps over the 29 typ samples that give a figure; sample 3 gives none (its untrimmed run at N = 13 not settled within the bench's check). The trim codes spread 2-29 | schematic: pfdcp bench on the whole pfdcp (commit 9b9fb12) |
 | window_fine_edges (project, 50 +- 10 ps) | 7.03 / 1.12 / 6.16 ps from 50 at typ / slow / fast | schematic: window bench on the whole pfdcp (commit 0f6ca16) |
-| selftest_input_offset, pfdcp_pin_offset (project, 5 ps) | with no mismatch 0.54 / -3.44 / 5.55 ps and 0.58 / -4.60 / 2.89 ps; over the 28 typ samples -8.32 to +10.13 ps (sigma 5.19) and -7.46 to +6.57 ps (sigma 3.23); with a 300 ps ref edge -17.3 / -30.6 / -1.5 ps (rows pending) | schematic: pfdcp bench on the whole pfdcp (commit 0f6ca16) |
+| selftest_input_offset, pfdcp_pin_offset (project, 5 ps) | with no mismatch 2.09 / -2.00 / 3.56 ps and 0.58 / -4.61 / 2.84 ps; over the 29 typ samples -9.39 to +11.25 ps (sigma 5.43) and -7.57 to +6.69 ps (sigma 3.18); with a 300 ps ref edge -17.4 / -31.2 / -1.5 ps (rows pending) | schematic: pfdcp bench on the whole pfdcp (commit 9b9fb12) |
 | logic_bench (0 failures) | 0 (faults search_no_fb_slow, ref_monitor_stuck, trim_sign_flipped caught) | model: logic bench |
 | flow rows | not built | signoff/pending |
 

@@ -306,13 +306,13 @@ ps at N = 13 at typ / slow / fast, and -2.8 / -1.7 / -3.8 ps and +2.0 / -0.3 / -
 taken from the self-test (pfdcp bench with no mismatch, `--samples 0`, schematic, circuits of commit
 05fdbef).
 
-Over the 30 mismatch samples at typ the untrimmed error spreads -70.1 to +59.4 ps (sigma 31.5), the
-trim codes 3 to 29, and the 28 samples that give a figure end within 0.16-18.93 ps after the trim;
-samples 3 and 10 give none (one trimmed run not settled within the bench's 5 ps check, one without an
-operating point), so static_phase_error stays pending. The pins' zero against the buffered zero spreads
--7.46 to +6.57 ps (sigma 3.23, against 8.3 with the former input stage) and the self-test's reading at
-trim 16 against the settled error -8.32 to +10.13 ps (sigma 5.19). Figures from the pfdcp bench in the
-clean-clone sign-off run of commit 0f6ca16, schematic.
+Over the 30 mismatch samples at typ the untrimmed error spreads -68.8 to +59.3 ps (sigma 30.7), the
+trim codes 2 to 29, and the 29 samples that give a figure end within 0.21-17.46 ps after the trim;
+sample 3 gives none (its untrimmed run at N = 13 ends 5.8 ps apart over its last two edges, against the
+bench's 5 ps check), so static_phase_error stays pending. The pins' zero against the buffered zero
+spreads -7.57 to +6.69 ps (sigma 3.18, against 8.3 with the former input stage) and the self-test's
+reading at trim 16 against the settled error -9.39 to +11.25 ps (sigma 5.43). Figures from the pfdcp
+bench in the clean-clone sign-off run of commit 9b9fb12, schematic.
 
 The self-test part's latch A, which starts the PFD2 pulse, is set by ref's rising edge at the part (ra
 while a 270 ps inverted copy of it is still high), because pll_ctrl raises st_arm about 0.3 ns after ref's

@@ -986,3 +986,18 @@ Each entry: what failed, its cause, its fix. Newest last.
 - Fix: the first edge at 1.65 GHz/V, 7 % below the lowest reading of a loop that code 7 holds (search and
   model benches at the crossings, Crossings in the datasheet). The search bench keeps the case as the row
   search_ready of signoff/crossings.toml.
+
+## CI past its 120 minutes (mended in part)
+- What: the clean-clone run of commit e16886c took 118.9 minutes here, and the landing run of the same
+  change reached CI's 120-minute limit, so nothing landed.
+- Cause: the pfdcp bench repeated a whole sample whenever one of its five operating points failed: 69
+  runs for 33 samples, 106 of the bench's 195 CPU minutes, two samples at signoff's 40-minute time-out
+  and one that gave up after six tries. The whole pfdcp's operating point fails in gmin and source
+  stepping at some held vctrl values and not 10 uV away, and the transient op that ngspice then falls
+  back on drops the held vctrl. The same decks also took 45-65 % more CPU time than in the run of commit
+  0f6ca16 (loop bench 370 against 225 CPU minutes).
+- Fix: the pfdcp bench finds each ratio's operating point in short op-only runs and starts that ratio's
+  run from nodesets of every node at it; a run stops at its first failed operating point. A looser time
+  step in the settling deck was tried and not kept (Simulation speed, "The settling deck's step control").
+  The clean-clone run of commit 9b9fb12 took 98.7 minutes with no repeated pfdcp run; the 45 minutes are
+  still missed (signoff/pending, ci_minutes).

@@ -523,3 +523,40 @@ the nodes that the deck writes cut its memory from 350 to 63 MB but not its time
 us after 448 CPU s. After lock about 400 time points fall in each reference cycle: about 170 within 2 ns
 of ref's rising edge, where the pumps switch, about 180 from 1 ns before to 3 ns after its falling edge,
 where the lock windows clear, and 5 a ns in between, where the 200 ps step limit holds.
+
+## The pfdcp bench from its own operating points
+
+In the clean-clone run of commit e16886c the pfdcp bench ran 69 ngspice runs for its 33 samples and
+corners: a sample was repeated with a nudged vctrl or a lower shunt whenever one of its five transients'
+operating points failed, 106 of the bench's 195 CPU minutes went to such repeats, samples 1 and 2 ended at
+signoff's 40-minute time-out and sample 10 gave up after six tries. The whole pfdcp's operating point was
+tried alone on the 135 states of those samples (a 1 ps transient, the CI decks): gmin, true gmin and
+source stepping failed in 31 of them, with KLU and with Sparse, and nodesets of the latches or of the bias
+alone, more gmin or source steps, itl1 = 500, noopiter, or vctrl held through a switch instead of .ic did
+not mend it. From a .nodeset of every node at the same state's own operating point all 186 converged at
+once, also after the trim bits had changed; from the other ratio's point 15 of 64 failed, because the
+ratio legs move CP1's bias.
+
+The bench now runs each ratio on its own: a short op-only run finds that ratio's operating point (from the
+previous ratio's point, then from zero with KLU and Sparse at each shunt), and the ratio's run starts from
+nodesets of every node there and stops at its first failed operating point. N = 16's run hands its phases,
+code and CP2 current to N = 13's; the same seed gives both runs the same mismatch (their bias nodes agree
+within 1 nV). Samples 1, 2, 5, 7, 10, 11, 12, 13, 15, 16, 22 and 23 (the bench run directly with signoff's
+environment on copies of those samples' header and netlist) and the typ and fast nominal runs (`signoff
+sim`) needed no repeated run, in 130-257 CPU s against 156-1,082 s before, with 0-3 op-only retries of
+4-35 s each. In the samples that had been repeated with a nudged vctrl or the lower shunt the figures
+moved by up to 3.7 ps (sample 7's selftest_input_offset_ps), and in those that had not by up to 0.84 ps.
+On the unchanged bench a held vctrl 1 uV higher moves sample 5's spe_ps by 0.61 ps, its
+selftest_input_offset_ps by 1.44 ps and its reading at N = 13 by 3.31 ps.
+
+The clean-clone sign-off run of commit 9b9fb12 (`bash .ci/run` beside the shared folder, HOME empty, 8
+cores, nothing else running) took 98.7 wall minutes and 703.2 CPU minutes, SIGNOFF OPEN with faults 5 of
+5: 87.2 minutes in its rows and 10.9 in its faults. Every pfdcp sample's runs passed at the first try (20 short
+op-only runs were tried again), and the bench took 100.9 CPU minutes against 194.7 and
+two time-outs. Sample 3's untrimmed run at N = 13 did not settle within the bench's check, so it gave no
+figure. The loop bench took 341.4 CPU minutes (its figures to the last digit those of commit 0f6ca16),
+the selftest bench 56.1, the window bench 35.8, the div bench 35.1, the model bench 27.9 and the vco
+bench 14.1. The twelve settling runs at nice 0 held the cores for their first 35-38 minutes, so samples 1
+and 2, which started beside them, took 38.6 and 39.3 minutes of the bench's 40, and the vco bench's runs
+waited likewise. The faults' tail is cal_gate_removed, whose pfdcp_st_tb decks fall back on ngspice's
+transient operating point.
