@@ -27,6 +27,8 @@ CASES = [
     ("start_n16", []),
     ("divider_limit", ["+band0_mhz=1954", "+div_fmax_mhz=1212"]),
     ("kvco_out", ["+kvco_per_v=1.5"]),
+    ("band_above_vmid", ["+band0_mhz=950"]),
+    ("band_out", ["+band0_mhz=800"]),
     ("kres_out", ["+ip2_scale=0.25"]),
     ("reference_stop", []),
     ("self_test", ["+pump_mismatch_pct=-5.7"]),
@@ -75,7 +77,7 @@ def main():
             text += f"\nlogic: case {name} timed out after {CASE_SECONDS} s\n"
         log.write_text(text)
         for line in text.splitlines():
-            if line.startswith(("FAIL", "macro:")) or re.match(r"^(start-up|ratio write|divider limit|self-test|ref stop|transfer)", line):
+            if line.startswith(("FAIL", "macro:")) or re.match(r"^(start-up|ratio write|divider limit|band above vmid|self-test|ref stop|transfer)", line):
                 print(f"  {line}")
         found = re.search(rf"^case {re.escape(name)} failures = (\d+)$", text, re.M)
         if found is None:

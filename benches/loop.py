@@ -241,7 +241,7 @@ print(f"vreg_at_vmid_v = {np.interp(vmid, *dc[0]):.4f}")
 choice = {}
 for n in RATIOS:
     try:
-        choice[n] = blocks.search_band(f_mid, n * FREF, ctrl["search"])
+        choice[n] = blocks.search_band(f_mid, n * FREF, ctrl["search"], f_hi[0], ctrl["kvco"])
     except ValueError as e:
         fail(str(e))
     print(f"band_n{n} = {choice[n]}")

@@ -99,13 +99,17 @@ def self_test_settings(root):
                 trim_step=int(trim_step.group(1)) * 1e-15)
 
 
-def search_band(f_mid, target, window=SEARCH_WINDOW):
-    """The band pll_ctrl's search takes: the slowest whose count over the window exceeds the window."""
+def search_band(f_mid, target, window=SEARCH_WINDOW, f0_hi=None, kvco_window=KVCO_WINDOW):
+    """The band pll_ctrl's search takes: the slowest whose count over the window exceeds the window. Where
+    none does, the search ends on band 0, which pll_ctrl keeps without the band error if its count at
+    vmid_hi (band 0 at f0_hi) is at least the Kvco window less one: the loop locks between vmid and vmid_hi."""
     f_mid = np.asarray(f_mid, dtype=float)
     counts = np.floor(window * f_mid / target)
     ok = [b for b in range(f_mid.size) if counts[b] > window]
     if not ok:
-        raise ValueError(f"no band reaches {target / 1e6:.1f} MHz at vmid")
+        if f0_hi is not None and math.floor(kvco_window * f0_hi / target) + 1 >= kvco_window:
+            return 0
+        raise ValueError(f"no band reaches {target / 1e6:.1f} MHz at vmid, nor band 0 at vmid_hi (band error)")
     return max(ok, key=lambda b: (-f_mid[b], b))
 
 
@@ -845,7 +849,8 @@ def main():
 
     f_mid = np.array([f_of(b, vmid) for b in range(BANDS)])
     try:
-        searched = {n: search_band(f_mid, n * FREF, ctrl["search"]) for n in RATIOS}
+        searched = {n: search_band(f_mid, n * FREF, ctrl["search"], f_of(0, vmid_hi), ctrl["kvco"])
+                    for n in RATIOS}
     except ValueError as err:
         bench.fail(str(err))
 
@@ -868,7 +873,8 @@ def main():
             fit_resid = max(fit_resid, float(np.max(np.abs(np.polyval(fit_f[b], all_pts) / got[:, 0] - 1))))
         bands |= set(new)
         f_mid = np.array([f_of(b, vmid) for b in range(BANDS)])
-        searched = {n: search_band(f_mid, n * FREF, ctrl["search"]) for n in RATIOS}
+        searched = {n: search_band(f_mid, n * FREF, ctrl["search"], f_of(0, vmid_hi), ctrl["kvco"])
+                    for n in RATIOS}
     if set(searched.values()) - bands:
         bench.fail("the band search did not settle on refined bands")
     f_hi = np.array([f_of(b, vmid_hi) if b in bands else math.nan for b in range(BANDS)])
@@ -878,7 +884,8 @@ def main():
         target = n * FREF
         b = searched[n]
         try:
-            vc = lock_vctrl(lambda x: f_of(b, x), target, vmid - 0.07, vmid + 0.01)
+            vc = lock_vctrl(lambda x: f_of(b, x), target, vmid - 0.07,
+                            vmid + 0.01 if f_mid[b] >= target else vmid_hi)
         except ValueError as err:
             bench.fail(f"N = {n}: {err}")
         h = 0.002

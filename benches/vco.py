@@ -212,7 +212,8 @@ def tone_fit(t, y, f):
 
 
 def lock_band(f_mid, target):
-    """The band the search takes: the slowest that still runs at or above the target at vmid."""
+    """The band the search takes: the slowest that still runs at or above the target at vmid. Where none
+    does, pll_ctrl keeps band 0 if it reaches the target by vmid_hi, which this mode does not read: it stops."""
     f_mid = np.asarray(f_mid, dtype=float)
     ok = np.nonzero(f_mid >= target)[0]
     if ok.size == 0:

@@ -208,7 +208,6 @@ module sequencer #(
               window_left <= '0;
               if (state == KVCO_MID) begin
                 count_mid <= {1'b0, window_count};
-                if (window_count + 15'd1 < 15'(16'd1 << kvco_log2)) error_band <= 1'b1;
                 state     <= KVCO_HI;
                 preset_hi <= 1'b1;
                 wait_left <= {4'd0, preset_wait};
@@ -221,6 +220,9 @@ module sequencer #(
                 kvco_done     <= 1'b0;
                 kvco_rhs_base <= 36'(24'(count_mid) * 24'(step_mv));
                 kvco_lhs      <= kvco_product;
+                // band error: the band found is short of N x fref even at vmid_hi. Band 0 short at vmid
+                // alone locks between vmid and vmid_hi, inside the control window
+                if (window_count + 15'd1 < 15'(16'd1 << kvco_log2)) error_band <= 1'b1;
                 if (window_count <= count_mid[14:0]) error_kvco <= 1'b1;
               end
             end

@@ -456,6 +456,11 @@ def test_search_takes_the_slowest_band_above_the_target():
     assert bench.search_band([1000e6, 1010e6], 1000e6) == 1
     with pytest.raises(ValueError):
         bench.search_band(f, 1400e6)
+    # none at vmid: band 0, kept where its count at vmid_hi reaches the Kvco window less one
+    assert bench.search_band(f, 1400e6, f0_hi=1500e6) == 0
+    assert bench.search_band(f, 1400e6, f0_hi=1400e6 * 1023 / 1024) == 0
+    with pytest.raises(ValueError):
+        bench.search_band(f, 1400e6, f0_hi=1400e6 * 1022 / 1024 - 1)
 
 
 def test_kvco_reading_and_code():

@@ -254,6 +254,41 @@ module pll_ctrl_tb;
     if (icp != 3'd7) fail($sformatf("icp %0d, not the end code 7", icp));
   endtask
 
+  // band 0 short of N x fref at vmid but not at vmid_hi: the loop locks on band 0 between the two and
+  // ready rises with no error
+  task automatic case_band_above_vmid();
+    logic reached;
+    logic [31:0] codes, errors;
+    power_on(3);
+    wait_until_ready(150.0, reached);
+    if (!reached) fail("not ready with band 0 short at vmid only");
+    read_register(CODES, codes);
+    read_register(ERRORS, errors);
+    if (codes[3:0] != 4'd0) fail($sformatf("band %0d, not band 0", codes[3:0]));
+    if (errors[4:0] != 0) fail($sformatf("error flags %b", errors[4:0]));
+    if (macro.lock_us < 0.0 || macro.lock_us > 20.0)
+      fail($sformatf("model lock %0.2f us after the release", macro.lock_us));
+    if (macro.vctrl <= macro.vmid || macro.vctrl >= macro.vmid + macro.preset_step_mv * 1.0e-3)
+      fail($sformatf("vctrl %0.4f V in lock, not between vmid and vmid_hi", macro.vctrl));
+    $display("band above vmid: band %0d icp %0d, vctrl %0.4f V, model lock %0.2f us after the release",
+             codes[3:0], codes[6:4], macro.vctrl, macro.lock_us);
+  endtask
+
+  // band 0 short of N x fref at vmid_hi too: the band error, the loop closed on band 0, ready never set
+  task automatic case_band_out();
+    logic reached;
+    logic [31:0] codes, errors, status;
+    power_on(3);
+    wait_until_ready(150.0, reached);
+    if (reached) fail("ready set with band 0 short at vmid_hi");
+    read_register(CODES, codes);
+    read_register(ERRORS, errors);
+    read_register(STATUS, status);
+    if (!errors[0] || !status[6]) fail($sformatf("band error not flagged (errors %b)", errors[4:0]));
+    if (codes[3:0] != 4'd0) fail($sformatf("band %0d, not band 0", codes[3:0]));
+    if (!pfd_en) fail("loop not closed on band 0");
+  endtask
+
   task automatic wait_test_done(input real limit_us, output logic finished);
     logic [31:0] status;
     real start;
@@ -530,6 +565,8 @@ module pll_ctrl_tb;
     else if (case_name == "start_n16")      case_start(3);
     else if (case_name == "reset")          case_reset();
     else if (case_name == "kvco_out")       case_kvco_out();
+    else if (case_name == "band_above_vmid") case_band_above_vmid();
+    else if (case_name == "band_out")       case_band_out();
     else if (case_name == "kres_out")       case_kres_out();
     else if (case_name == "reference_stop") case_reference_stop();
     else if (case_name == "self_test")      case_self_test();
