@@ -767,3 +767,10 @@ takes DR39 and DR40.
      - Search bench, crossings.
      - rtl/
      - Mended.
+   * - DR42
+     - At fast_slow_passives no band reached 1000 MHz at vmid: band error, ready low at N = 16.
+     - High
+     - Band error only where band 0 is short at vmid_hi too.
+     - Search bench at the crossings; logic bench.
+     - rtl/
+     - Mended.

@@ -217,10 +217,11 @@ bands are then read in one run.
 The window's top is the regulator's knee, the vctrl at which d(vreg)/d(vctrl) falls to 0.5, measured at
 the corner with the ring running. The knee is soft, so the top lies below the vreg that the clamp reaches
 with vctrl at the supply. The bottom lies as far below vmid as the top lies above it, because the band
-search places the lock point at vmid less the search error. The overlap of adjacent bands b and b + 1 is
-min(H_b, H_b+1) - max(L_b, L_b+1) in per cent of the midpoint of those two frequencies, where L and H are
-the lowest and highest frequencies the band reaches inside the window. It is judged for every pair whose
-union touches 812.5-1000 MHz.
+search places the lock point at vmid less the search error (above vmid only in band 0 where band 0 is
+short at vmid, up to vmid_hi; pll_ctrl reference, Operating sequence). The overlap of adjacent bands b and
+b + 1 is min(H_b, H_b+1) - max(L_b, L_b+1) in per cent of the midpoint of those two frequencies, where L
+and H are the lowest and highest frequencies the band reaches inside the window. It is judged for every
+pair whose union touches 812.5-1000 MHz.
 
 | Corner | vmid | Window | f_low | f_high | Least overlap | f_max (band 0, vctrl = vdd) |
 |---|---|---|---|---|---|---|
@@ -463,7 +464,8 @@ band 0 at vmid + 0.1 V, duty cycle 58.0 %), and the vco bench reaches f_max at 1
 
 At fast_hot_low the ring reaches 2431.8 MHz with vctrl at the supply, so the divider has to count to
 3.04 GHz there (1.25 x f_max, DR5) against 2.51 GHz at fast. Kvco/f of band 0 at vmid is 5.7 /V at
-fast_slow_passives against 4.9 /V at fast (ring_bands, Block benches), and the loop's bandwidth and margin there are not known.
+fast_slow_passives against 4.9 /V at fast (ring_bands, Block benches); the loop's margin and bandwidth
+there are under pll_ctrl at the crossings.
 
 The pfdcp, div and selftest benches have not been run at the crossings, because their circuits are still
 changing, and neither have the pfdcp_tb and pfdcp_st decks, reg_ring, ring_shift or the loop bench
@@ -476,8 +478,7 @@ buffer, clk_out into 200 fF) with vctrl on the filter's preset at vmid and at vm
 and reads ck. pll_ctrl then runs from power-on with its registers' reset values in Icarus around the
 real-number model given those bands, and every band that it counts is measured before its last run
 (row search_ready: ratios with ready low, limit 0). The figures are from the schematic, search bench
-through signoff/crossings.toml on commit 313f274 at fast_hot_low and slow_fast_passives and on commit
-93291ea at the other three corners (the same bench and RTL).
+through signoff/crossings.toml on commit c024032 at each corner.
 
 | Figure | typ | slow_cold | fast_hot_low | slow_fast_passives | fast_slow_passives |
 |---|---|---|---|---|---|
@@ -485,32 +486,38 @@ through signoff/crossings.toml on commit 313f274 at fast_hot_low and slow_fast_p
 | band, N = 13 / 14 / 15 / 16 | 9 / 7 / 6 / 4 | 4 / 2 / 1 / 0 | 15 / 15 / 15 / 13 | 12 / 10 / 8 / 7 | 2 / 1 / 0 / 0 |
 | Kvco read, N = 13 / 14 / 15 / 16 (GHz/V) | 2.80 / 3.04 / 3.26 / 3.44 | 3.18 / 3.44 / 3.68 / 3.91 | 1.90 / 2.03 / 2.19 / 2.30 | 1.77 / 1.94 / 2.07 / 2.20 | 3.71 / 4.01 / 4.26 / 4.56 |
 | icp, N = 13 / 14 / 15 / 16 | 4 / 3 / 2 / 2 | 3 / 2 / 1 / 1 | 7 / 7 / 7 / 6 | 7 / 7 / 7 / 7 | 1 / 1 / 0 / 0 |
-| ready | every ratio | every ratio | every ratio | every ratio | not at N = 16 (band error) |
-| search_ready (limit 0) | 0 | 0 | 0 | 0 | 1 |
+| ready | every ratio | every ratio | every ratio | every ratio | every ratio |
+| search_ready (limit 0) | 0 | 0 | 0 | 0 | 0 |
 
 The reading divides by the register's 50 mV, while the filter holds the ladder's step, 42.4 to 54.6 mV
 here, and it is a secant from vmid to vmid_hi: at fast_hot_low, N = 13 locks in the slowest band, and the
 slope at the lock point is 2.72 GHz/V against the 1.90 read (model bench). The first edge lies at 1.65 GHz/V, below
 the lowest reading here (pll_ctrl reference, icp and ist code laws).
 
-At fast_slow_passives no band reaches 1000 MHz at vmid: band 0 runs at 946.1 MHz, and the search ends
-there at N = 16 with the band error and ready low (signoff/pending, crossing_search_fast_slow_passives).
+At fast_slow_passives no band reaches 1000 MHz at vmid: band 0 runs at 946.1 MHz there and at 1162.0 MHz
+at vmid_hi. The search ends on band 0 at N = 16, which pll_ctrl keeps because it reaches 1000 MHz by vmid_hi
+(969 and 1190 counts in 1024 cycles at vmid and vmid_hi), and the loop locks 10.9 mV above vmid (model
+bench, below; design review DR42).
 
 With the codes that pll_ctrl picks (7 where the reading lies below the second edge), the model bench
-(schematic, through signoff/crossings.toml on commit b833f97) gives:
+(schematic, through signoff/crossings.toml on commit b833f97 at fast_hot_low and slow_fast_passives and on
+commit c024032 at fast_slow_passives) gives:
 
-| Figure (row) | fast_hot_low | slow_fast_passives |
-|---|---|---|
-| Kvco at the lock point, N = 13 / 14 / 15 / 16 | 2716 / 2678 / 2577 / 2737 MHz/V | 1993 / 2111 / 2288 / 2337 MHz/V |
-| icp code, N = 13 / 14 / 15 / 16 | 7 / 7 / 7 / 6 | 7 / 7 / 7 / 7 |
-| phase margin, least (phase_margin, 55 deg) | 62.36 deg | 61.42 deg |
-| crossover, least (bandwidth_low, 1.5 MHz) | 1.916 MHz | 1.540 MHz (N = 13) |
-| closed-loop -3 dB, greatest (bandwidth_high, 4 MHz) | 3.683 MHz | 3.574 MHz |
+| Figure (row) | fast_hot_low | slow_fast_passives | fast_slow_passives |
+|---|---|---|---|
+| Kvco at the lock point, N = 13 / 14 / 15 / 16 | 2716 / 2678 / 2577 / 2737 MHz/V | 1993 / 2111 / 2288 / 2337 MHz/V | 4444 / 4744 / 5052 / 5098 MHz/V |
+| icp code, N = 13 / 14 / 15 / 16 | 7 / 7 / 7 / 6 | 7 / 7 / 7 / 7 | 1 / 1 / 0 / 0 |
+| phase margin, least (phase_margin, 55 deg) | 62.36 deg | 61.42 deg | 64.47 deg |
+| crossover, least (bandwidth_low, 1.5 MHz) | 1.916 MHz | 1.540 MHz (N = 13) | 1.658 MHz |
+| closed-loop -3 dB, greatest (bandwidth_high, 4 MHz) | 3.683 MHz | 3.574 MHz | 3.314 MHz |
+
+At fast_slow_passives N = 16 locks in band 0 at vctrl 0.7085 V, 10.9 mV above vmid (0.6976 V) and 31.6 mV
+below vmid_hi, and N = 13 to 15 at 0.6932-0.6962 V, below vmid.
 
 The crossover at slow_fast_passives, N = 13, is 2.7 % above its limit with CP1 at its top code; it scales
 about as Kvco x Icp, so 3 % less of either there would miss the limit with no code left to raise.
 
-The model bench has not been run at slow_cold or fast_slow_passives.
+The model bench has not been run at slow_cold.
 
 ## Logic and model
 

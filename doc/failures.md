@@ -1001,3 +1001,18 @@ Each entry: what failed, its cause, its fix. Newest last.
   step in the settling deck was tried and not kept (Simulation speed, "The settling deck's step control").
   The clean-clone run of commit 9b9fb12 took 98.7 minutes with no repeated pfdcp run; the 45 minutes are
   still missed (signoff/pending, ci_minutes).
+
+## No band reaches 1000 MHz at vmid with fast devices and slow passives (mended)
+- What: at fast_slow_passives (ff, 1.26 V, -40 C, wcs) pll_ctrl from power-on ended the search at N = 16
+  on band 0 with the band error, closed the loop, locked and never set ready (search bench, row
+  search_ready at 1).
+- Cause: the slow capacitors slow the ring and vmid is 0.698 V there against 0.742 V at fast, so band 0
+  at vmid runs at 946.1 MHz, 5.4 % short of 1000 MHz, although the control window reaches 1000 MHz in
+  band 0 about 11 mV above vmid. The band error was set on the count at vmid, so the search's rule, not
+  the window, refused the ratio.
+- Fix: the band error is set on the Kvco reading's count at vmid_hi instead. Where no band reaches the
+  target at vmid, the search ends on band 0 as before, and band 0 is kept if it reaches the target by
+  vmid_hi; the loop then locks between vmid and vmid_hi. The ring, vmid and the search itself are
+  unchanged. On commit c024032 the search bench gives ready at every ratio at typ and at the four
+  crossings, with the bands and codes of its earlier runs, and at fast_slow_passives N = 16 locks in
+  band 0 10.9 mV above vmid with a phase margin of 64.5 deg (model bench; Crossings in the datasheet).

@@ -58,7 +58,9 @@ waits REGULATOR_WAIT cycles and releases div_rst. The ref-domain sequencer then 
    too fast (design review DR5).
 3. Kvco reading. fb is counted over 2^KVCO_LOG2 cycles at vmid (C_mid), then with the filter preset to
    vmid_hi (preset_hi) after PRESET_WAIT cycles (C_hi). The filter is held at vmid again for
-   PRESET_WAIT cycles before the release.
+   PRESET_WAIT cycles before the release. The band error is set where C_hi is short of the window by more
+   than one count: where no band reaches N x fref at vmid, the search ends on band 0, which is kept if it
+   reaches N x fref by vmid_hi, and the loop then locks between vmid and vmid_hi (design review DR42).
 4. icp code. Kvco = (C_hi - C_mid) x N x fref / (C_mid x PRESET_STEP_MV). PRESET_STEP_MV is the preset
    step as the filter holds it, 50 mV by default: the ladder's step at typ. The preset holds the ladder's
    step within 0.6 % at every corner (DR18), but the ladder's step follows vmid, from 42.4 to 54.6 mV over
@@ -192,7 +194,7 @@ served on return.
 
 | Error | Cause | Behaviour |
 |---|---|---|
-| band | no band reaches N x fref at vmid, or fb is missing in the Kvco reading | the loop is closed on the band found, ready stays low |
+| band | the band found is short of N x fref at vmid_hi, or fb is missing in the Kvco reading | the loop is closed on the band found, ready stays low |
 | Kvco | Kvco outside 1.65-5.25 GHz/V, or C_hi not above C_mid | icp takes the end code, the loop is closed, ready stays low |
 | lock | three closings without qualified lock | pfd_en stays high, lock follows the detector, ready stays low |
 | kRES | no ist code gives 1.3-1.8 ps | the run ends after calibration, codes unchanged, the loop stays locked |
@@ -357,6 +359,8 @@ previous reading (DR17). Every APB transfer must end within 80 pclk cycles.
 | start_n13 .. start_n16 | typical | ready within 150 us at N; band and icp as the model's figures give; model lock within 20 us; then a ratio write, which clears ready and locks at the new N without lol |
 | divider_limit | band0_mhz 1954, div_fmax_mhz 1212 | the search's first trial gives no fb edge; the right band (15) and lock follow |
 | kvco_out | kvco_per_v 1.5 | Kvco error flagged, icp 7, ready never set |
+| band_above_vmid | band0_mhz 950 | N = 16: band 0, short at vmid only; ready with no error flag, model lock within 20 us, vctrl in lock between vmid and vmid_hi |
+| band_out | band0_mhz 800 | N = 16: band 0, short at vmid_hi too; band error flagged, loop closed, ready never set |
 | kres_out | ip2_scale 0.25 | the run ends with the kRES error, the loop stays ready |
 | reference_stop | typical | ref_clk stopped 10 us during power-up, in preset, search, both Kvco counts, closing, locked, in the random wait, armed and counting: lol set and lock, ready and pfd_en low within 2 us, reads and writes during the stop and in flight end with PSLVERR, no reading enters the sums, lock and ready again after the return |
 | self_test | pump_mismatch_pct -5.7 | ST_LENGTH 2048 and 3 rounds: kRES scaled to 16384 cycles in 1.3-1.8 ps, readings spread at most one count with no jitter injected, mean error read within one count and 3 ps of the model's, phase error within 20 ps after the trim |
@@ -371,10 +375,13 @@ The self-test case uses readings of 2048 cycles, so a count is about 11.5 ps and
 counting of a noiseless model reads the mean error to within one count. The full-length figures of
 the self-test rows come from the model bench, not from this one.
 
-Results of the bench on this RTL (model figures, `python3 benches/logic.py`, 83 s on one core):
-failures = 0. The searched band and icp code were 10 and 5 at N = 13, 9 and 4 at N = 14, 7 and 4 at
-N = 15, and 6 and 3 at N = 16, and the model locked 1.3-1.9 us after the release. In the self-test case
-ist 3 gave kRES 1.44 ps scaled to the full length, the mean error read 23.0 ps against the model's
-26.6 ps, and the trim moved from 16 to 23, leaving 7.9 ps. Each of the three planted faults
-(tests/faults/) makes the bench fail: search_no_fb_slow in divider_limit, ref_monitor_stuck in
-reference_stop, trim_sign_flipped in self_test.
+Results of the bench on this RTL (model figures, `python3 benches/logic.py`, 46 s on one core, run of
+2026-12-24 on the RTL of commit c024032, which brought the cases band_above_vmid and band_out):
+failures = 0. The searched band and icp code at start-up were 10 and 3 at N = 13, 9 and 2 at N = 14, 7 and
+2 at N = 15, and 6 and 1 at N = 16, and the model locked 1.4-1.9 us after the release. With band 0 at 950
+MHz at vmid, N = 16 locked on band 0 with vctrl at 0.8342 V, 14.2 mV above vmid, 1.53 us after the
+release. In the self-test case ist 2 gave kRES 1.71 ps scaled to the full length, the mean error read 27.4
+ps against the model's 31.6 ps, and the trim moved from 16 to 21, leaving 14.0 ps. The same bench on the
+RTL before that commit fails band_above_vmid twice (ready never set, the band error flagged). Each of the
+three planted faults (tests/faults/) makes the bench fail: search_no_fb_slow in divider_limit,
+ref_monitor_stuck in reference_stop, trim_sign_flipped in self_test.
