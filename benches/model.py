@@ -848,9 +848,9 @@ def main():
         return float(np.polyval(fit_f[b], vreg_of(b, vctrl)))
 
     f_mid = np.array([f_of(b, vmid) for b in range(BANDS)])
+    f0_hi = f_of(0, vmid_hi)
     try:
-        searched = {n: search_band(f_mid, n * FREF, ctrl["search"], f_of(0, vmid_hi), ctrl["kvco"])
-                    for n in RATIOS}
+        searched = {n: search_band(f_mid, n * FREF, ctrl["search"], f0_hi, ctrl["kvco"]) for n in RATIOS}
     except ValueError as err:
         bench.fail(str(err))
 
@@ -873,8 +873,8 @@ def main():
             fit_resid = max(fit_resid, float(np.max(np.abs(np.polyval(fit_f[b], all_pts) / got[:, 0] - 1))))
         bands |= set(new)
         f_mid = np.array([f_of(b, vmid) for b in range(BANDS)])
-        searched = {n: search_band(f_mid, n * FREF, ctrl["search"], f_of(0, vmid_hi), ctrl["kvco"])
-                    for n in RATIOS}
+        f0_hi = f_of(0, vmid_hi)
+        searched = {n: search_band(f_mid, n * FREF, ctrl["search"], f0_hi, ctrl["kvco"]) for n in RATIOS}
     if set(searched.values()) - bands:
         bench.fail("the band search did not settle on refined bands")
     f_hi = np.array([f_of(b, vmid_hi) if b in bands else math.nan for b in range(BANDS)])
