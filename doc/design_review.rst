@@ -774,3 +774,11 @@ takes DR39 and DR40.
      - Search bench at the crossings; logic bench.
      - rtl/
      - Mended.
+   * - DR43
+     - Lock rows gave the settling run's time as the loop's; the whole transistor deck locks later
+       (1.90 against 1.441 us at slow, N = 16).
+     - Medium
+     - Results name the settling run.
+     - `make loop-full`, run again.
+     - doc/
+     - Open: loop_full_record.

@@ -45,8 +45,8 @@ SIGNOFF OPEN, faults 5 of 5, in 98.7 wall and 703.2 CPU minutes, over the 45 min
 
 | Row (the specification's limit) | Value | Source and run |
 |---|---|---|
-| lock_typical (<= 20 us at typ) | 1.31 us (N = 16, the worst; 1.07 / 1.30 / 1.20 us at N = 15 / 14 / 13) | schematic: loop bench settling run at typ, confirmed by the ten-cycle run (commit 0f6ca16) |
-| lock (<= 20 us, every corner) | 1.31 / 1.70 / 0.93 us at typ / slow / fast (worst ratio); every ratio locks at every corner | schematic: loop bench settling runs, confirmed by the ten-cycle runs (commit 0f6ca16) |
+| lock_typical (<= 20 us at typ) | 1.31 us (N = 16, the worst; 1.07 / 1.30 / 1.20 us at N = 15 / 14 / 13) | schematic: loop bench settling run at typ, ring and divider as a fitted phase element; the ten-cycle run confirms the count and the correction's sign, not the time; the whole transistor deck locks later from the preset release (datasheet, "Whole loop") (commit 0f6ca16) |
+| lock (<= 20 us, every corner) | 1.31 / 1.70 / 0.93 us at typ / slow / fast (worst ratio); every ratio locks at every corner | schematic: loop bench settling runs, with the same reading as lock_typical (commit 0f6ca16) |
 | power (<= 12 mW at typ, self-test off) | 5.22 mW | schematic: ten-cycle run of the whole deck at typ, N = 16, clk_out into 200 fF (commit 0f6ca16) |
 | spur (<= -32 dBc; stretch -35) | -46.3 / -45.4 / -47.3 dBc at typ / slow / fast (worse of N = 16 and 13) | schematic: clk_out edge times in the ten-cycle runs at 10 ps steps (commit 0f6ca16) |
 | step_agreement (<= 20 %) | 11.28 / 9.46 / 12.26 % at typ / slow / fast (worse of N = 16 and 13) | schematic loop, the step after the settling run's lock stop, against budget.py on blocks measured in the same run (commit 0f6ca16) |

@@ -200,10 +200,10 @@ leave about -23 dB of injection at 10 MHz before the loop (designer deck on comm
 the loop gains only 2 to 3 there, because the pass device's gate holds the crossover near 18 MHz at slow.
 The attempts are in the design failures reference ("Regulator: supply rejection at slow").
 
-The whole loop at typ on these circuits (`signoff sim signoff/pll.toml loop --corner typ`, schematic) locks
-in 1.57-1.67 us at N = 13..16 and settles at -23.2 to -26.6 ps of phase error. The ten-cycle runs at
-N = 16 and 13 count right and correct with the right sign, the loop draws 5.11 mW at N = 16, the spur is
--53.4 dBc and the step run agrees with budget.py within 18.6 %.
+The loop bench at typ on these circuits (`signoff sim signoff/pll.toml loop --corner typ`, schematic): its
+settling runs lock in 1.57-1.67 us at N = 13..16 and settle at -23.2 to -26.6 ps of phase error. The
+ten-cycle runs at N = 16 and 13 count right and correct with the right sign, the loop draws 5.11 mW at N =
+16, the spur is -53.4 dBc and the step run agrees with budget.py within 18.6 %.
 
 ## Tuning range and band overlap
 
@@ -657,6 +657,18 @@ nudge (there the first held value failed and 10 uV above it passed). The spur fr
 11-21 dB above the settling run's estimate from vctrl's ripple; the cause is not
 shown, and the phase-domain element leaves out the ring's own edges and its supply current's effect on
 the regulator.
+
+loop.lock_us is therefore the settling run's lock time, with the ring and divider as the fitted
+phase-domain element; the ten-cycle runs confirm the count and the sign of the correction, not the time.
+The whole transistor deck locks later from the preset release. Designer runs of it (schematic; every block
+on transistors, the lock windows included, clk_out into 200 fF; N = 16 with the codes of the table above,
+released after the bias, regulator and preset had settled) gave: at slow, the phase error held within +-50
+ps from 1.90 us after the release, against the settling run's 1.441 us; at typ, it was still 48 ps off
+when the run ended 2.3 us after the release, against 1.377 us; from the settling run's own start (fb 2 ns
+behind ref) at typ, it was still 103 ps off when the run ended 1.8 us after the release. vc1 settled at
+the same 0.808 V at typ in both decks, but the phase error's tail decayed with a time constant of about 0.4-0.55
+us on transistors against about 0.25 us in the settling run. These are designer runs, not benches of the
+sign-off run, and `make loop-full` has no record on the present circuits (signoff/pending).
 
 Earlier records of the whole transistor deck's lock from the preset release (the first loop bench, now
 `make loop-full`): a designer run of the typ deck at N = 13 (circuits of commit 00c484a) had the phase
